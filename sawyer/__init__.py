@@ -1,0 +1,1 @@
+"""sawyer-clock measurements"""

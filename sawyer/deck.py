@@ -1,0 +1,124 @@
+"""Bench decks: corner environment, cell library, ngspice runs."""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICE_LEVELS = [ROOT / "spice" / "fbdiv.spice", ROOT / "spice" / "pll.spice"]
+COIL = ROOT / "models" / "coil.spice"
+BEHAVIOURAL = ROOT / "behav" / "blocks.spice"
+BEHAVIOURAL_COIL = ROOT / "behav" / "coil.spice"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def corner_from_environment():
+    """Read the corner that signoff (or a make target) sets."""
+    names = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("environment lacks " + ", ".join(missing))
+    corner = Corner(
+        name=os.environ["SIGNOFF_CORNER"],
+        vdd=float(os.environ["SIGNOFF_VDD"]),
+        header=Path(os.environ["SIGNOFF_HEADER"]),
+        netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+        folder=Path(os.environ["SIGNOFF_DIR"]),
+    )
+    for path in (corner.header, corner.netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} does not exist")
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    return corner
+
+
+def split_subcircuits(text):
+    """Map each top-level .subckt name to its text, in order."""
+    blocks = {}
+    name = None
+    lines = []
+    for line in text.splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if name is None and word == ".subckt":
+            name = line.split()[1]
+            lines = [line]
+        elif name is not None:
+            lines.append(line)
+            if word == ".ends":
+                blocks[name] = "\n".join(lines) + "\n"
+                name = None
+    if name is not None:
+        raise BenchError(f"subcircuit {name} has no .ends")
+    return blocks
+
+
+def behavioural_blocks():
+    return split_subcircuits(BEHAVIOURAL.read_text())
+
+
+def cell_library(corner, behavioural=()):
+    """Text of every cell the loop needs, with the named blocks behavioural."""
+    cells = split_subcircuits(corner.netlist.read_text())
+    stand_ins = behavioural_blocks()
+    parts = []
+    for name in behavioural:
+        if name not in stand_ins:
+            raise BenchError(f"no behavioural block named {name}")
+        parts.append(stand_ins[name])
+    for name, text in cells.items():
+        if name not in behavioural:
+            parts.append(text)
+    coil = BEHAVIOURAL_COIL if "vco" in behavioural else COIL
+    levels = [path for path in SPICE_LEVELS if path.stem not in behavioural]
+    for path in [coil] + levels:
+        if not path.is_file():
+            raise BenchError(f"{path} does not exist")
+        parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+def missing_cells(corner, needed, behavioural=()):
+    """Leaf cells that neither the netlist nor a behavioural block gives."""
+    present = set(split_subcircuits(corner.netlist.read_text())) | set(behavioural)
+    if "fbdiv" in behavioural:
+        present |= {"etspc_div2", "tspc_div2"}
+    return [name for name in needed if name not in present]
+
+
+def run_ngspice(deck_text, folder, name):
+    """Run one deck in batch mode and fail on any ngspice error."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    result = subprocess.run(
+        ["ngspice", "-b", deck.name],
+        cwd=folder,
+        stdout=subprocess.PIPE,
+        stderr=subprocess.STDOUT,
+        text=True,
+    )
+    log.write_text(result.stdout)
+    bad = [
+        line
+        for line in result.stdout.splitlines()
+        if re.search(r"\berror\b|could not|singular matrix|timestep too small|aborted", line, re.I)
+        and "warning" not in line.lower()
+    ]
+    if result.returncode != 0 or bad:
+        tail = "\n".join((bad or result.stdout.splitlines())[-8:])
+        raise BenchError(f"ngspice failed on {deck}:\n{tail}")
+    return result.stdout

@@ -1,0 +1,107 @@
+"""Loop lock, frequency and power"""
+
+import numpy as np
+
+CONVENTIONS = ("ngspice", "drawn")
+
+
+def _edges(name, edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise ValueError(f"{name} edges must be a 1-D array")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError(f"{name} edges hold a non-finite time")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name} edges must increase strictly")
+    return edges
+
+
+def _count(last, least):
+    if int(last) != last or last < least:
+        raise ValueError(f"last must be a whole number of at least {least}, not {last!r}")
+    return int(last)
+
+
+def edge_offsets_ps(t_ref_edges, t_fb_edges, last=16):
+    last = _count(last, 2)
+    ref = _edges("reference", t_ref_edges)
+    fb = _edges("feedback", t_fb_edges)
+    if ref.size < last:
+        raise ValueError(f"{ref.size} reference edges, {last} needed")
+    if fb.size == 0:
+        raise ValueError("no feedback edges")
+
+    # Take the window and its mean reference period
+    ref = ref[-last:]
+    period = (ref[-1] - ref[0]) / (last - 1)
+
+    # Pair each reference edge with its nearest feedback edge
+    after = np.searchsorted(fb, ref)
+    left = np.clip(after - 1, 0, fb.size - 1)
+    right = np.clip(after, 0, fb.size - 1)
+    nearer = np.where(np.abs(fb[left] - ref) <= np.abs(fb[right] - ref), left, right)
+    offsets = fb[nearer] - ref
+
+    # Refuse a pairing that could belong to the next cycle
+    far = np.flatnonzero(np.abs(offsets) >= period / 2)
+    if far.size:
+        at = ref[far[0]]
+        raise ValueError(
+            f"reference edge at {at:.6e} s has no feedback edge within half a period "
+            f"({period / 2 * 1e12:.1f} ps)"
+        )
+    return offsets * 1e12
+
+
+def lock_error_ps(t_ref_edges, t_fb_edges, last=16):
+    return float(np.max(np.abs(edge_offsets_ps(t_ref_edges, t_fb_edges, last))))
+
+
+def frequency_error_ppm(t_edges, f_target, last=16, absolute=False):
+    last = _count(last, 1)
+    edges = _edges("divided clock", t_edges)
+    if not (np.isfinite(f_target) and f_target > 0):
+        raise ValueError("target frequency must be positive")
+    if edges.size < last + 1:
+        raise ValueError(f"{edges.size} edges, {last + 1} needed for {last} periods")
+
+    # Average over the whole window, first edge to last
+    frequency = last / (edges[-1] - edges[-1 - last])
+    error = (frequency - f_target) / f_target * 1e6
+    return float(abs(error)) if absolute else float(error)
+
+
+def power_mw(time, supply_current, vdd, t_start, t_stop, source_current_convention="ngspice"):
+    if source_current_convention not in CONVENTIONS:
+        raise ValueError(
+            f"unknown convention {source_current_convention!r}; use 'ngspice' or 'drawn'"
+        )
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(supply_current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
+        raise ValueError("time and current must be 1-D arrays of one length, two samples at least")
+    voltage = np.broadcast_to(np.asarray(vdd, dtype=float), time.shape)
+    if not all(np.all(np.isfinite(array)) for array in (time, current, voltage)):
+        raise ValueError("time, current or supply holds a non-finite value")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase strictly")
+    if not (t_start < t_stop):
+        raise ValueError(f"empty window {t_start!r} to {t_stop!r}")
+    if t_start < time[0] or t_stop > time[-1]:
+        raise ValueError(
+            f"window {t_start:.6e} to {t_stop:.6e} s lies outside the data "
+            f"({time[0]:.6e} to {time[-1]:.6e} s)"
+        )
+
+    # Turn the source current into power delivered
+    power = voltage * current
+    if source_current_convention == "ngspice":
+        power = -power
+
+    # Integrate over the window with interpolated ends
+    inside = (time > t_start) & (time < t_stop)
+    grid = np.concatenate(([t_start], time[inside], [t_stop]))
+    ends = np.interp([t_start, t_stop], time, power)
+    samples = np.concatenate(([ends[0]], power[inside], [ends[1]]))
+    energy = np.sum((samples[1:] + samples[:-1]) * np.diff(grid)) / 2
+    return float(energy / (t_stop - t_start) * 1e3)

@@ -1,0 +1,44 @@
+* sawyer-clock PLL top level
+
+.subckt pll vdd vss en ref band0 band1 band2 band3 preset m1 m2 m3 load rstb clk_out fb f16
+
+* bias and vmid
+xbias vdd vss en ib_cp ib_vco vmid bias
+
+* detector inputs swapped because the oscillator's gain is negative
+xpfd vdd vss fb ref en up upb dn dnb pfd
+xcp vdd vss up upb dn dnb ib_cp preset vmid vctrl chargepump
+xlf vctrl vss loopfilter
+
+* oscillator and coil
+xvco vdd vss en vctrl vmid band0 band1 band2 band3 ib_vco tp tn ct vco
+xcoil tp tn ct coil
+
+* feedback path
+xbuffb vdd vss tp tn ckfb ckfbb clkbuf
+xfbdiv vdd vss ckfb rstb fb f16 fbdiv
+
+* output path
+xbufout vdd vss tp tn ckout ckoutb clkbuf
+xoutdiv vdd vss ckout ckoutb rstb load m1 m2 m3 odiv outdiv
+xoutbuf vdd vss odiv clk_out outbuf
+
+* estimated wiring
+cwtp tp vss 20f
+cwtn tn vss 20f
+cwct ct vss 10f
+cwvctrl vctrl vss 10f
+cwup up vss 3f
+cwupb upb vss 3f
+cwdn dn vss 3f
+cwdnb dnb vss 3f
+cwckfb ckfb vss 10f
+cwckfbb ckfbb vss 10f
+cwckout ckout vss 10f
+cwckoutb ckoutb vss 10f
+cwodiv odiv vss 10f
+cwfb fb vss 5f
+cwref ref vss 5f
+cwvmid vmid vss 10f
+
+.ends

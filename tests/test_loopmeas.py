@@ -1,0 +1,312 @@
+"""Loop measurement tests"""
+
+import numpy as np
+import pytest
+
+from sawyer.loopmeas import edge_offsets_ps, frequency_error_ppm, lock_error_ps, power_mw
+from sawyer.waves import crossings, read_wrdata
+
+F_REF = 125e6
+T_REF = 1 / F_REF
+VDD = 1.8
+PS = 1e-12
+
+
+def uneven_grid(t_stop, shortest, longest, seed):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(shortest, longest, int(t_stop / shortest) + 2)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time < t_stop]
+
+
+def clock(time, first_rise, period, ramp):
+    # Build a trapezoid clock from its corners
+    corners, levels = [], []
+    for start in np.arange(first_rise - period, time[-1] + period, period):
+        corners += [start, start + ramp, start + period / 2, start + period / 2 + ramp]
+        levels += [0.0, VDD, VDD, 0.0]
+    return np.interp(time, corners, levels)
+
+
+def write_wrdata(path, names, columns):
+    # Write the single-scale form as ngspice prints it
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    for row in zip(*columns):
+        lines.append("".join(f"{value: .8e} " for value in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def reference_and_feedback(count, lag):
+    ref = 3.1 * PS + T_REF * np.arange(count)
+    return ref, ref + lag
+
+
+# Reading ngspice output
+def test_read_wrdata_round_trip(tmp_path):
+    time = uneven_grid(1e-9, 2 * PS, 5 * PS, seed=1)
+    ref = 0.9 + 0.9 * np.sin(2 * np.pi * 4e9 * time)
+    current = -0.02 + 1e-3 * np.cos(2 * np.pi * 4e9 * time)
+    path = tmp_path / "loop.txt"
+    write_wrdata(path, ["time", "v(ref)", "i(vdd)"], [time, ref, current])
+    data = read_wrdata(path)
+    assert list(data) == ["time", "v(ref)", "i(vdd)"]
+    assert np.allclose(data["time"], time, rtol=1e-8, atol=0)
+    assert np.allclose(data["i(vdd)"], current, rtol=1e-8, atol=0)
+
+
+GOOD_HEADER = " time            v(ref)          v(fb)\n"
+BAD_FILES = {
+    "empty": "",
+    "blank": "\n  \n",
+    "header only": GOOD_HEADER,
+    "no header": " 0.0e+00  0.0e+00  0.0e+00\n 1.0e-12  1.0e-01  2.0e-01\n",
+    "time per vector": " time  v(ref)  time  v(fb)\n 0 0 0 0\n 1e-12 0.1 1e-12 0.2\n",
+    "repeated name": " time  v(ref)  v(ref)\n 0 0 0\n 1e-12 0.1 0.2\n",
+    "short row": GOOD_HEADER + " 0 0 0\n 1e-12 0.1\n",
+    "long row": GOOD_HEADER + " 0 0 0\n 1e-12 0.1 0.2 0.3\n",
+    "garbled number": GOOD_HEADER + " 0 0 0\n 1e-12 0.1 2.0e-\n",
+    "word": GOOD_HEADER + " 0 0 0\n 1e-12 0.1 volts\n",
+    "not a number": GOOD_HEADER + " 0 0 0\n 1e-12 nan 0.2\n",
+    "time goes back": GOOD_HEADER + " 0 0 0\n 2e-12 0.1 0.2\n 1e-12 0.1 0.2\n",
+    "time repeats": GOOD_HEADER + " 0 0 0\n 1e-12 0.1 0.2\n 1e-12 0.1 0.2\n",
+    "blank inside": GOOD_HEADER + " 0 0 0\n\n 1e-12 0.1 0.2\n",
+}
+MESSAGES = {"short row": "fields", "long row": "fields", "time goes back": "line 4", "time repeats": "line 4"}
+
+
+@pytest.mark.parametrize("case", BAD_FILES)
+def test_read_wrdata_rejects(tmp_path, case):
+    path = tmp_path / "bad.txt"
+    path.write_text(BAD_FILES[case])
+    with pytest.raises(ValueError, match=MESSAGES.get(case)):
+        read_wrdata(path)
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(ValueError, match="no such file"):
+        read_wrdata(tmp_path / "absent.txt")
+
+
+# Edge times
+def test_ramp_crossing_on_5ps_grid():
+    time = uneven_grid(200 * PS, 4 * PS, 5 * PS, seed=2)
+    cross = 101.2345 * PS
+    values = VDD / 2 + 1e10 * (time - cross)
+    rises = crossings(time, values, VDD / 2, "rise")
+    assert rises.size == 1
+    assert abs(rises[0] - cross) < 0.1 * PS
+    assert crossings(time, values, VDD / 2, "fall").size == 0
+
+
+def test_clock_edges_not_swapped():
+    time = uneven_grid(40e-9, 2 * PS, 5 * PS, seed=3)
+    first_rise = 1.2345e-9
+    ramp = 20 * PS
+    values = clock(time, first_rise, T_REF, ramp)
+    rises = crossings(time, values, VDD / 2, "rise")
+    falls = crossings(time, values, VDD / 2, "fall")
+    rise_expected = first_rise + ramp / 2 + T_REF * np.arange(rises.size)
+    assert rises.size == 5 and falls.size == 5
+    assert np.max(np.abs(rises - rise_expected)) < 0.1 * PS
+    assert np.max(np.abs(falls - (rise_expected + T_REF / 2))) < 0.1 * PS
+
+
+def test_sine_crossings():
+    frequency = 4e9
+    delay = 17.5 * PS
+    time = uneven_grid(2e-9, 2 * PS, 5 * PS, seed=4)
+    values = VDD / 2 + 0.9 * np.sin(2 * np.pi * frequency * (time - delay))
+    rises = crossings(time, values, VDD / 2, "rise")
+    falls = crossings(time, values, VDD / 2, "fall")
+    expected = delay + np.arange(rises.size) / frequency
+    assert rises.size == 8
+    assert np.max(np.abs(rises - expected)) < 0.1 * PS
+    assert np.max(np.abs(falls - expected[: falls.size] - 0.5 / frequency)) < 0.1 * PS
+
+
+def test_hysteresis_counts_ringing_once():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 1.0, 0.8, 1.8, 1.8])
+    assert np.allclose(crossings(time, values, 0.9, "rise"), [0.9, 2.1], rtol=0, atol=1e-9)
+    assert np.allclose(crossings(time, values, 0.9, "fall"), [1.5], rtol=0, atol=1e-9)
+    assert np.allclose(crossings(time, values, 0.9, "rise", hysteresis=0.15), [2.1], rtol=0, atol=1e-9)
+    assert crossings(time, values, 0.9, "fall", hysteresis=0.15).size == 0
+    assert np.allclose(crossings(time, VDD - values, 0.9, "fall", hysteresis=0.15), [2.1], rtol=0, atol=1e-9)
+
+
+@pytest.mark.parametrize(
+    "call",
+    [
+        lambda: crossings([0, 1], [0, 1], 0.5, "rising"),
+        lambda: crossings([0, 1, 1], [0, 1, 0], 0.5, "rise"),
+        lambda: crossings([0, 1], [0, 1, 0], 0.5, "rise"),
+        lambda: crossings([0, 1], [0, np.nan], 0.5, "rise"),
+        lambda: crossings([0, 1], [0, 1], 0.5, "rise", hysteresis=-0.1),
+    ],
+)
+def test_crossings_rejects(call):
+    with pytest.raises(ValueError):
+        call()
+
+
+# Lock error and signed offsets
+def test_lag_of_37ps():
+    ref, fb = reference_and_feedback(40, 37 * PS)
+    assert np.allclose(edge_offsets_ps(ref, fb), 37.0)
+    assert lock_error_ps(ref, fb) == pytest.approx(37.0, abs=1e-6)
+
+
+def test_outlier_inside_window_counts():
+    ref, fb = reference_and_feedback(40, 37 * PS)
+    fb[30] += 43 * PS
+    assert lock_error_ps(ref, fb) == pytest.approx(80.0, abs=1e-6)
+
+
+def test_outlier_before_window_ignored():
+    ref, fb = reference_and_feedback(40, 37 * PS)
+    fb[20] += 43 * PS
+    assert lock_error_ps(ref, fb) == pytest.approx(37.0, abs=1e-6)
+
+
+def test_swapped_trains_flip_sign():
+    ref, fb = reference_and_feedback(40, 37 * PS)
+    assert np.allclose(edge_offsets_ps(fb, ref), -37.0)
+    assert lock_error_ps(fb, ref) == pytest.approx(37.0, abs=1e-6)
+
+
+@pytest.mark.parametrize(
+    "early, late",
+    [(80, -60), (-60, 80), (-80, 60), (60, -80)],
+)
+def test_lock_error_picks_largest_magnitude(early, late):
+    ref, fb = reference_and_feedback(40, 37 * PS)
+    fb[28] = ref[28] + early * PS
+    fb[33] = ref[33] + late * PS
+    offsets = edge_offsets_ps(ref, fb)
+    assert offsets[28 - 24] == pytest.approx(early, abs=1e-6)
+    assert offsets[33 - 24] == pytest.approx(late, abs=1e-6)
+    assert lock_error_ps(ref, fb) == pytest.approx(80.0, abs=1e-6)
+
+
+def test_lock_error_from_waveforms():
+    time = uneven_grid(20 * T_REF, 2 * PS, 5 * PS, seed=5)
+    ref = crossings(time, clock(time, 1e-9, T_REF, 50 * PS), VDD / 2, "rise")
+    fb = crossings(time, clock(time, 1e-9 + 37 * PS, T_REF, 30 * PS), VDD / 2, "rise")
+    assert np.allclose(edge_offsets_ps(ref, fb), 37.0 - 10.0, atol=0.1)
+
+
+def test_lock_error_rejects_missing_feedback_edge():
+    ref, fb = reference_and_feedback(40, 37 * PS)
+    with pytest.raises(ValueError, match="half a period"):
+        lock_error_ps(ref, np.delete(fb, 35))
+
+
+def test_lock_error_rejects_feedback_ending_early():
+    ref, fb = reference_and_feedback(40, 37 * PS)
+    with pytest.raises(ValueError, match="half a period"):
+        lock_error_ps(ref, fb[:-1])
+
+
+def test_lock_error_rejects_too_few_edges():
+    ref, fb = reference_and_feedback(15, 37 * PS)
+    with pytest.raises(ValueError, match="15 reference edges"):
+        lock_error_ps(ref, fb)
+    with pytest.raises(ValueError):
+        lock_error_ps(ref, [])
+    with pytest.raises(ValueError):
+        lock_error_ps(ref[::-1], fb[::-1], last=8)
+
+
+# Frequency error
+def edge_train(frequency, count, start=2.2e-9):
+    return start + np.arange(count) / frequency
+
+
+@pytest.mark.parametrize("ppm", [50.0, -50.0])
+def test_frequency_error_sign(ppm):
+    edges = edge_train(F_REF * (1 + ppm * 1e-6), 40)
+    assert frequency_error_ppm(edges, F_REF) == pytest.approx(ppm, abs=0.5)
+    assert frequency_error_ppm(edges, F_REF, absolute=True) == pytest.approx(50.0, abs=0.5)
+
+
+def test_frequency_error_catches_factor_of_two():
+    assert frequency_error_ppm(edge_train(F_REF / 2, 40), F_REF) == pytest.approx(-5e5, abs=1)
+    assert frequency_error_ppm(edge_train(F_REF * 2, 40), F_REF) == pytest.approx(1e6, abs=1)
+
+
+def test_frequency_error_uses_last_periods_only():
+    early = edge_train(F_REF * 1.01, 20)
+    late = early[-1] + np.arange(1, 17) / F_REF
+    edges = np.concatenate((early, late))
+    assert frequency_error_ppm(edges, F_REF) == pytest.approx(0.0, abs=0.5)
+    assert frequency_error_ppm(edges, F_REF, last=17) > 500
+
+
+def test_frequency_error_from_waveform():
+    frequency = F_REF * (1 + 50e-6)
+    time = uneven_grid(17.5 / frequency, 2 * PS, 5 * PS, seed=6)
+    edges = crossings(time, clock(time, 1e-9, 1 / frequency, 30 * PS), VDD / 2, "rise")
+    assert frequency_error_ppm(edges, F_REF) == pytest.approx(50.0, abs=0.5)
+
+
+def test_frequency_error_rejects():
+    with pytest.raises(ValueError, match="17 needed"):
+        frequency_error_ppm(edge_train(F_REF, 16), F_REF)
+    assert frequency_error_ppm(edge_train(F_REF, 17), F_REF) == pytest.approx(0.0, abs=0.5)
+    with pytest.raises(ValueError):
+        frequency_error_ppm(edge_train(F_REF, 40), 0.0)
+    with pytest.raises(ValueError):
+        frequency_error_ppm(edge_train(F_REF, 40)[::-1], F_REF)
+
+
+# Supply power
+def supply_trace(seed):
+    # Sample 10 mA plus a 4 mA trapezoid (1 ns ramps, 3 ns top, 8 ns period)
+    period = 8e-9
+    corners = np.concatenate([start + np.array([0.0, 1.0, 4.0, 5.0]) * 1e-9 for start in np.arange(0, 48e-9, period)])
+    levels = np.tile([0.0, 4e-3, 4e-3, 0.0], corners.size // 4)
+    time = np.union1d(uneven_grid(48e-9, 20 * PS, 300 * PS, seed=seed), corners)
+    return time, 10e-3 + np.interp(time, corners, levels)
+
+
+def test_power_of_known_current():
+    time, drawn = supply_trace(seed=8)
+
+    # Check whole periods (12 mA), a top (14 mA) and a floor (10 mA)
+    assert power_mw(time, -drawn, VDD, 8e-9, 40e-9) == pytest.approx(12e-3 * VDD * 1e3, rel=1e-9)
+    assert power_mw(time, -drawn, VDD, 17.13e-9, 19.91e-9) == pytest.approx(14e-3 * VDD * 1e3, rel=1e-9)
+    assert power_mw(time, -drawn, VDD, 13.2e-9, 15.9e-9) == pytest.approx(10e-3 * VDD * 1e3, rel=1e-9)
+
+    # Check ends on the ramps (13.75 mA from mid-rise to mid-fall)
+    assert power_mw(time, -drawn, VDD, 8.5e-9, 12.5e-9) == pytest.approx(13.75e-3 * VDD * 1e3, rel=1e-9)
+
+
+def test_power_sign_convention():
+    time, drawn = supply_trace(seed=9)
+    expected = 12e-3 * VDD * 1e3
+    assert power_mw(time, -drawn, VDD, 8e-9, 40e-9, "ngspice") == pytest.approx(expected)
+    assert power_mw(time, drawn, VDD, 8e-9, 40e-9, "drawn") == pytest.approx(expected)
+    assert power_mw(time, drawn, VDD, 8e-9, 40e-9, "ngspice") == pytest.approx(-expected)
+
+
+def test_power_with_supply_waveform():
+    time, drawn = supply_trace(seed=10)
+    supply = np.where(time < 24e-9, 1.71, 1.89)
+    assert power_mw(time, -drawn, supply, 8e-9, 16e-9) == pytest.approx(12e-3 * 1.71 * 1e3)
+
+
+@pytest.mark.parametrize(
+    "window, convention",
+    [
+        ((20e-9, 20e-9), "ngspice"),
+        ((30e-9, 20e-9), "ngspice"),
+        ((-1e-9, 20e-9), "ngspice"),
+        ((20e-9, 60e-9), "ngspice"),
+        ((60e-9, 70e-9), "ngspice"),
+        ((8e-9, 40e-9), "spice"),
+    ],
+)
+def test_power_rejects(window, convention):
+    time, drawn = supply_trace(seed=11)
+    with pytest.raises(ValueError):
+        power_mw(time, -drawn, VDD, *window, source_current_convention=convention)
