@@ -73,8 +73,8 @@ rib vdd ib_cp 100k
 
 * Loop filter: ideal elements of the plan's values
 .subckt loopfilter vctrl vss
-r1 vctrl n1 22k
-c1 n1 vss 15p
+r1 vctrl zero 22k
+c1 zero vss 15p
 c2 vctrl vss 0.25p
 .ends
 

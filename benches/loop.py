@@ -172,7 +172,7 @@ def loop_deck(corner, code, vctrl, ref_delay, stop_ns, wrdata=None, probe_first_
         "rref refsrc ref 1k",
         "xpll vdd 0 en ref band0 band1 band2 band3 preset m1 m2 m3 load rstb clk_out fb f16 pll",
         "cload clk_out 0 150f",
-        f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.xlf.n1)={vctrl:.5f} v(xpll.tp)=0.75 v(xpll.tn)=0.65",
+        f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.xlf.zero)={vctrl:.5f} v(xpll.tp)=0.75 v(xpll.tn)=0.65",
         *control,
     ])
 
