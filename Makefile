@@ -26,20 +26,28 @@ clean:
 # Benches while designing, one corner at a time
 CORNER ?= tt
 
-.PHONY: test loop vco pfdcp outdiv cpu-time signoff
+.PHONY: setup test loop vco pfdcp outdiv cpu-time signoff
 
-test: netlist
+# Install the Python packages that the benches and tests import
+setup:
+	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest numpy
+
+test: setup netlist
 	python3 -m pytest -q tests
 
-loop: netlist
+loop: setup netlist
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
 
-vco pfdcp outdiv: netlist
+vco pfdcp outdiv: setup netlist
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
-# Time 50 ns of the whole transistor deck and record the steps a cycle and CPU seconds
-cpu-time: netlist
-	LOOP_STOP_NS=50 LOOP_CPU_RECORD=$(CURDIR)/runs/cpu_time.md signoff sim signoff/pll.toml loop --corner tt
+# Time 50 ns of the whole transistor deck and record the steps a cycle and CPU seconds.
+# signoff sim exits non-zero here because the short run prints no row's figure, so the
+# record itself is the test: it is removed first and must be written again.
+cpu-time: setup netlist
+	rm -f runs/cpu_time.md
+	-LOOP_STOP_NS=50 LOOP_CPU_RECORD=$(CURDIR)/runs/cpu_time.md signoff sim signoff/pll.toml loop --corner tt
+	@test -s runs/cpu_time.md || { echo "cpu-time: no record written"; exit 1; }
 
-signoff: netlist
+signoff: setup netlist
 	signoff run signoff/pll.toml

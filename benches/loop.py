@@ -18,6 +18,7 @@ LAST_CYCLES = 16
 CELLS = ["bias", "pfd", "chargepump", "loopfilter", "vco", "clkbuf", "etspc_div2", "tspc_div2", "outdiv", "outbuf"]
 BEHAVIOURAL = os.environ.get("LOOP_BEHAVIOURAL", "").split()
 STOP_NS = float(os.environ.get("LOOP_STOP_NS", "1000"))
+CPU_RECORD = os.environ.get("LOOP_CPU_RECORD")
 OSC_SEARCH_RUNS = 6
 VCTRL_SEARCH_RUNS = 4
 
@@ -177,6 +178,40 @@ def loop_deck(corner, code, vctrl, ref_delay, stop_ns, wrdata=None, probe_first_
     ])
 
 
+def rusage_figure(output, label):
+    for line in output.splitlines():
+        if line.strip().startswith(label) and "=" in line:
+            return float(line.split("=")[1].split()[0])
+    raise BenchError(f"ngspice printed no '{label}'")
+
+
+def record_cpu_time(corner, output, stop_ns):
+    """Write the timing record that decides between the whole loop and the two-run form."""
+    seconds = rusage_figure(output, "Total analysis time (seconds)")
+    accepted = rusage_figure(output, "Accepted timepoints")
+    rejected = rusage_figure(output, "Rejected timepoints")
+    cycles = stop_ns * 1e-9 * F_TARGET
+    per_microsecond = seconds * 1000 / stop_ns
+    text = "\n".join([
+        "# CPU time of the whole transistor loop",
+        "",
+        f"Written by `make cpu-time` (benches/loop.py with LOOP_CPU_RECORD set): {stop_ns:.0f} ns of the whole",
+        f"transistor deck at {corner.name}, closed loop from the bench's own preset, one ngspice thread.",
+        "",
+        "| Figure | Value |",
+        "|---|---|",
+        f"| Simulated time | {stop_ns:.0f} ns ({cycles:.0f} oscillator cycles) |",
+        f"| Accepted steps | {accepted:.0f} |",
+        f"| Rejected steps | {rejected:.0f} |",
+        f"| Accepted steps a cycle | {accepted / cycles:.1f} |",
+        f"| CPU time | {seconds:.1f} s |",
+        f"| CPU time for 1 us, extrapolated | {per_microsecond / 60:.1f} min |",
+        "",
+    ])
+    Path(CPU_RECORD).write_text(text)
+    print(text, flush=True)
+
+
 def main():
     corner = corner_from_environment()
     absent = missing_cells(corner, CELLS, BEHAVIOURAL)
@@ -209,6 +244,10 @@ def main():
     for line in output.splitlines():
         if "Total analysis time" in line or "Accepted timepoints" in line:
             print("  " + line.strip(), flush=True)
+
+    if CPU_RECORD:
+        record_cpu_time(corner, output, STOP_NS)
+        return
 
     waveforms = waves.read_wrdata(data)
     time = waveforms["time"]

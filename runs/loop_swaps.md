@@ -14,3 +14,4 @@ the transistor blocks, since the behavioural blocks draw no supply current.
 | swap 4 | bias, pfd, chargepump, loopfilter | 23.2 | 5.7 | 1.2 | 542,999 | 188 |
 | swap 5 | as swap 4, with both clkbuf and fbdiv | 17.6 | 6.5 | 4.7 | 282,839 | 181 |
 | swap 6 | as swap 5, with outdiv and outbuf in divide-by-1 | 17.4 | 5.3 | 9.1 | 205,752 | 204 |
+| swap 7 | every block (the whole transistor loop) | 12.9 | 1.5 | 14.8 | 205,760 | 465 |
