@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Turns the tank's two sine outputs into complementary CMOS clocks (ck high while inp is above inn). Each side is AC coupled into an inverter biased at its own threshold by a high-resistance feedback, so the crossings sit at mid-swing at every corner without a bias pin. Two weak cross-coupled inverter pairs tie the sides together, so each edge is the average of the two sides and the tank's common mode (its second harmonic) cancels to first order.} -600 -400 0 0 0.25 0.25 {}
-T {inp drives the ckb side and inn the ck side, three inversions each.} -600 -280 0 0 0.25 0.25 {}
+T {inp drives the ck side and inn the ckb side, four inversions each.} -600 -280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 T {200 fF coupling, 20x the gate so the divider loses little swing} 240 45 0 0 0.15 0.15 {}
 C {lab_pin.sym} 200 -30 0 1 {name=l1 lab=inp}
@@ -106,26 +106,48 @@ C {lab_pin.sym} 480 900 0 0 {name=l72 lab=b2}
 C {lab_pin.sym} 520 930 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 520 900 0 1 {name=l74 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=M17 W=8 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-T {Drivers 4/8 um for 30 fF of output divider} 840 945 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 930 0 1 {name=l75 lab=ckb}
-C {lab_pin.sym} 780 900 0 0 {name=l76 lab=a2}
-C {lab_pin.sym} 820 870 0 1 {name=l77 lab=vdd}
-C {lab_pin.sym} 820 900 0 1 {name=l78 lab=vdd}
+T {Taper 4/8 um, the load a2 and b2 always had} 840 945 0 0 0.15 0.15 {}
+C {lab_pin.sym} 820 870 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 780 900 0 0 {name=l92 lab=a2}
+C {lab_pin.sym} 820 930 0 1 {name=l93 lab=a3}
+C {lab_pin.sym} 820 900 0 1 {name=l94 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 900 0 0 {name=M18 W=4 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 870 0 1 {name=l79 lab=ckb}
-C {lab_pin.sym} 1080 900 0 0 {name=l80 lab=a2}
-C {lab_pin.sym} 1120 930 0 1 {name=l81 lab=vss}
-C {lab_pin.sym} 1120 900 0 1 {name=l82 lab=vss}
+C {lab_pin.sym} 1120 870 0 1 {name=l95 lab=a3}
+C {lab_pin.sym} 1080 900 0 0 {name=l96 lab=a2}
+C {lab_pin.sym} 1120 930 0 1 {name=l97 lab=vss}
+C {lab_pin.sym} 1120 900 0 1 {name=l98 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 900 0 0 {name=M19 W=8 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 930 0 1 {name=l83 lab=ck}
-C {lab_pin.sym} 1380 900 0 0 {name=l84 lab=b2}
-C {lab_pin.sym} 1420 870 0 1 {name=l85 lab=vdd}
-C {lab_pin.sym} 1420 900 0 1 {name=l86 lab=vdd}
+C {lab_pin.sym} 1420 870 0 1 {name=l99 lab=vdd}
+C {lab_pin.sym} 1380 900 0 0 {name=l100 lab=b2}
+C {lab_pin.sym} 1420 930 0 1 {name=l101 lab=b3}
+C {lab_pin.sym} 1420 900 0 1 {name=l102 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 900 0 0 {name=M20 W=4 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 870 0 1 {name=l87 lab=ck}
-C {lab_pin.sym} 1680 900 0 0 {name=l88 lab=b2}
-C {lab_pin.sym} 1720 930 0 1 {name=l89 lab=vss}
-C {lab_pin.sym} 1720 900 0 1 {name=l90 lab=vss}
+C {lab_pin.sym} 1720 870 0 1 {name=l103 lab=b3}
+C {lab_pin.sym} 1680 900 0 0 {name=l104 lab=b2}
+C {lab_pin.sym} 1720 930 0 1 {name=l105 lab=vss}
+C {lab_pin.sym} 1720 900 0 1 {name=l106 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=M21 W=16 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {ck 8/16 um for about 38 um of output divider gate} 240 1245 0 0 0.15 0.15 {}
+C {lab_pin.sym} 220 1170 0 1 {name=l107 lab=vdd}
+C {lab_pin.sym} 180 1200 0 0 {name=l108 lab=a3}
+C {lab_pin.sym} 220 1230 0 1 {name=l109 lab=ck}
+C {lab_pin.sym} 220 1200 0 1 {name=l110 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1200 0 0 {name=M22 W=8 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 1170 0 1 {name=l111 lab=ck}
+C {lab_pin.sym} 480 1200 0 0 {name=l112 lab=a3}
+C {lab_pin.sym} 520 1230 0 1 {name=l113 lab=vss}
+C {lab_pin.sym} 520 1200 0 1 {name=l114 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=M23 W=8 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {ckb 4/8 um for about 14 um of gate, so the edges match} 840 1245 0 0 0.15 0.15 {}
+C {lab_pin.sym} 820 1170 0 1 {name=l115 lab=vdd}
+C {lab_pin.sym} 780 1200 0 0 {name=l116 lab=b3}
+C {lab_pin.sym} 820 1230 0 1 {name=l117 lab=ckb}
+C {lab_pin.sym} 820 1200 0 1 {name=l118 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1200 0 0 {name=M24 W=4 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 1170 0 1 {name=l119 lab=ckb}
+C {lab_pin.sym} 1080 1200 0 0 {name=l120 lab=b3}
+C {lab_pin.sym} 1120 1230 0 1 {name=l121 lab=vss}
+C {lab_pin.sym} 1120 1200 0 1 {name=l122 lab=vss}
 C {iopin.sym} -600 -700 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -670 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -640 0 0 {name=p3 lab=inp}

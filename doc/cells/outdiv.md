@@ -1,8 +1,8 @@
 # outdiv
 
-outdiv divides the buffered oscillator clock by 1, 2 or 3 and drives outbuf. The ÷1 path gates ck with a latch that only moves while ck is low. The ÷2 path is a TSPC toggle and the ÷3 path a two-flip-flop TSPC counter whose output div3a is high one cycle in three. The next-state logic (the enables and the ÷3 NOR) is merged into the first stage of each TSPC flip-flop, in the extended-TSPC manner of ÷2/3 prescalers.
+outdiv divides the buffered oscillator clock by 1, 2 or 3 and drives outbuf. The ÷1 path gates ck with a latch that only moves while ck is low. The ÷2 path is a TSPC toggle and the ÷3 path a two-flip-flop TSPC counter whose output div3a is high one cycle in three. The next-state logic (the enables and the ÷3 NOR) is merged into the first stage of each TSPC flip-flop, in the extended-TSPC manner of ÷2/3 prescalers. In each first stage the clocked PMOS is the device next to the precharged node `x`, so an input that changes while ck is high cannot share the charge of the stack's inner nodes into `x`.
 
-A TSPC output rises more slowly than it falls, so neither divider drives the output directly. Each is retimed by a master-slave flip-flop on ck (transmission gates and inverters), whose rising and falling outputs both follow the rising edge of ck through one gate and one inverter. The ÷2 flip-flop gives `r2b`, low while the divided clock is high. The ÷3 flip-flop gives `r3`, high one cycle in three, and a transmission gate open while ck is low copies it half a cycle later (`r3c`) through the same gate and inverter sizes. The NOR of `r3` and `r3c` is low 1.5 cycles in 3. `o` is a NAND3 of the three active-low path outputs (`pass_b`, `r2b` and the ÷3 NOR). Each path has its own trim stage ahead of the NAND3 (the pass NAND, the `r2b` inverter and the ÷3 NOR), sized so that its rising and falling delays to `y` match.
+A TSPC output rises more slowly than it falls, so neither divider drives the output directly. Each is retimed by a master-slave flip-flop on ck, whose rising and falling outputs both follow the rising edge of ck. The ÷2 flip-flop (transmission gates and inverters) gives `r2b`, low while the divided clock is high, one gate and one inverter after ck. The ÷3 flip-flop has a clocked inverter on `div3a` as its master, so the TSPC output sees only gates and its data reaches the master without passing an inverter first. It gives `r3`, high one cycle in three, one gate and two inverters after ck, and a transmission gate open while ck is low copies `r3` half a cycle later (`r3c`) through the same gate and two inverters. The NOR of `r3` and `r3c` is low 1.5 cycles in 3. `o` is a NAND3 of the three active-low path outputs (`pass_b`, `r2b` and the ÷3 NOR). Each path has its own trim stage ahead of the NAND3 (the pass NAND, the `r2b` inverter and the ÷3 NOR), sized so that its rising and falling delays to `y` match.
 
 A mode change is taken on `load`. Two static flip-flops on ck retime it into `hold`. While `hold` is high every enable is low, so each running path finishes its current pulse and parks with its output low, and the three mode latches follow `m1` to `m3`. One clock after `load` falls, `hold` falls and only the selected path is enabled. It starts from its parked state, so its first pulse has full width. The output therefore goes break before make, with a low gap as long as the `load` pulse.
 
@@ -37,6 +37,8 @@ A mode written with `load` while the clock is not running is never taken, becaus
 | TSPC second stage | P 1.0, N 1.5 | discharge of the precharged node |
 | TSPC third stage | P 3.0, N 1.0 | drives the buffer inverter and the counter feedback only |
 | Retiming flip-flops | gates N 1.0, P 2.0, inverters N 1.0, P 2.0 | settle within half a cycle at tt and ff |
+| ÷3 master, clocked inverter | N 0.75, P 1.5 in each stack | light on `div3a`, whose counter loop fails with more load at ss |
+| `r3` and `r3c` output inverters | N 1.0, P 2.0 | the same on both, so the copy's delay matches |
 | `r2b` inverter | N 2.0, P 2.5 | trims the ÷2 duty at `y` |
 | ÷3 NOR | N 2.0, P 3.5 | trims the ÷3 duty at `y` |
 | Pass NAND2 | N 3.0, P 3.0 | ck through matched gating, trims the ÷1 duty |
@@ -47,16 +49,16 @@ A mode written with `load` while the clock is not running is never taken, becaus
 
 ## Simulated here
 
-The figures below are schematic figures from `benches/outdiv.py` (clkbuf, outdiv and outbuf from their schematics, tank sines at 4.0 GHz, 10 fF on ck and ckb, 5 fF on `o`, 160 fF on `y`), run in a scratch folder with the corner headers at the supplies and temperatures of the corners. The load strobe lasts 16 ns, one logic cycle, and the bench changes mode 1 to 2, 2 to 3, 3 to 1 and 1 to 3.
+The figures below are schematic figures from `benches/outdiv.py` (clkbuf, outdiv and outbuf from their schematics, tank sines at 4.0 GHz through 75 Ω, 10 fF on ck and ckb, 5 fF on `o`, 160 fF on `y`), run in a scratch folder with the corner headers at the supplies and temperatures of the corners. The load strobe lasts 16 ns, one logic cycle, and the bench changes mode 1 to 2, 2 to 3, 3 to 1 and 1 to 3.
 
 | Run | duty1_pct | duty2_pct | duty3_pct | runt_pulses |
 |---|---|---|---|---|
-| tt | 50.67 | 51.03 | 50.78 | 0 |
-| ff | 45.81 | 52.07 | 49.19 | 0 |
-| ss | fails | fails | fails | fails |
-| tt, mismatch seed 1 | 49.18 | 51.47 | 49.84 | 0 |
-| tt, mismatch seed 2 (the seed 1 header with `.option seed=2`) | 50.82 | 51.29 | 51.46 | 0 |
+| tt | 52.48 | 49.79 | 49.07 | 0 |
+| ss | 49.50 | 51.55 | 47.43 | 0 |
+| ff | 48.56 | 47.42 | 48.98 | 0 |
+| tt, mismatch seed 1 | 52.55 | 49.75 | 48.55 | 0 |
+| tt, mismatch seed 2 (the seed 1 header with `.option seed=2`) | 56.34 | 50.17 | 50.03 | 0 |
 
-At tt in ÷1 mode outdiv draws 0.33 mA, outbuf 2.50 mA and clkbuf 1.23 mA. A bench run takes 12 to 14 s of CPU.
+The ÷1 duty of the seed 2 sample is outside the specification's 50 ± 5%, so that row is not met. At tt in ÷1 mode outdiv draws 0.35 mA, outbuf 2.50 mA and clkbuf 1.74 mA. A bench run takes 12 to 15 s of CPU.
 
-At ss the stage does not divide at 4.0 GHz, so the bench stops with an error. Two causes were seen. The ck and ckb gate load of outdiv (about 37 µm of gate on ck and 13 µm on ckb) is more than clkbuf's output stage was sized for, and at ss its ck swings only from 0.15 to 1.52 V. Even with a local clock driver tried in a scratch copy, which restored a full swing, the TSPC toggle and counter miscounted at ss (÷2 dividing by 3). The same load lowers ck's duty to 47.4% at tt. Not yet simulated: speed at 5.0 GHz at ss, the six mode changes at each ÷3 phase, more mismatch samples, and an extracted layout. None of the duty rows can be met until the stage is drawn and extracted.
+At ss the stage divides in every mode at 4.0 GHz. At 5.0 GHz at ss (steady-state scratch runs of each mode) no mode gave an output, so the speed target of the plan is not met. The ÷1 duty moved by more than 10 points when the pass NAND's PMOS was changed from 3.0 to 4.5 µm in a scratch run, which was not explained, so the pass NAND was left at 3.0 µm. Not yet simulated: the six mode changes at each ÷3 phase, more mismatch samples, and an extracted layout. None of the duty rows can be met until the stage is drawn and extracted.

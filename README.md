@@ -1,0 +1,79 @@
+# sawyer-clock
+
+sawyer-clock is the sampling-clock IP of an ADC test chip. It is an integer-N charge-pump PLL in SKY130 at 1.8 V ± 5% and -40 to 125 °C that locks an LC oscillator at 4.0 GHz to a 125 MHz reference (N = 32). Behind the oscillator, an extended-TSPC output stage divides by 1, 2 or 3 and drives the ADC's 150 fF clock load with 4.0, 2.0 or 1.333 GHz. In divide-by-3 the stage ORs its one-in-three output with a copy retimed half a cycle later, which corrects it to half duty.
+
+```
+ ref 125 MHz ──► pfd ──up/dn──► chargepump ──vctrl──┬──► vco ◄── band[3:0]        coil (pi model, Q 11)
+                  ▲                  ▲            loopfilter    │ tp/tn ─────────── outside every cell
+                  │ fb 125 MHz       │ preset, vmid             ├──► clkbuf ─► fbdiv: etspc_div2 + 4 × tspc_div2 ─► fb, f16
+                  │                  │                          └──► clkbuf ─► outdiv (÷1/2/3) ─► outbuf ─► clk_out, 150 fF
+              bias (constant-gm beta multiplier, vmid/R leg for the pump)
+```
+
+The oscillator's gain is negative (varactor gates on `vctrl`, wells on the tank), so the top level feeds the divided clock to the detector's `ref` input and the reference to its `fb` input.
+
+## Status
+
+Every analog block exists as first-cut transistors, and the whole transistor loop locks at the typical corner. The SystemVerilog logic, the loop model, the noise budget and the drawn output stage are not built yet. Every row that is not met, and every part that is not built, stands in `signoff/pending`, which CI prints.
+
+Only `SIGNOFF PASS`, the last line of `signoff run`, signs the design off. Until `signoff/pending` is empty the run ends in `SIGNOFF OPEN` at best, which means that everything that failed is on that list.
+
+## How to run
+
+You need the tools of this machine's image (ngspice, xschem, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the project's sign-off command). The two commands below install the Python packages, netlist the cells, and run the main job and the tests:
+
+```
+make loop        # the closed transistor loop at tt, through `signoff sim`
+make test        # the measurement code's tests (pytest)
+```
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make netlist` | netlists every xschem cell into `build/xschem/` |
+| `make vco CORNER=ss` | one bench at one corner (also `pfdcp`, `outdiv`, `loop`) |
+| `make cpu-time` | times 50 ns of the whole transistor deck and rewrites `runs/cpu_time.md` |
+| `make signoff` | `signoff run signoff/pll.toml`, every bench at every corner, as CI does |
+
+CI (`.ci/run`) installs what it uses, netlists every cell, runs `make test`, prints `signoff/pending` and runs `signoff run signoff/pll.toml` whole.
+
+## Closed loop on transistors
+
+The loop bench (`benches/loop.py`) first runs the oscillator with its two clock buffers and its bias to choose the band code whose frequency at `vmid` is nearest 4.0 GHz, then searches `vctrl` for 4.0 GHz at that code. It presets the loop filter to that voltage, finds the first feedback edge with the loop open, and then runs the whole transistor loop for 1000 ns with the reference 200 ps early, in divide-by-1 mode into 150 fF. The lock error is the largest reference-to-feedback edge offset over the last 16 reference cycles, the frequency error is the feedback clock's mean frequency over those cycles, and the power is the supply's mean over them (`doc/measurements.md`).
+
+`make cpu-time` measured 50 ns of the whole deck at about 52 to 54 accepted steps an oscillator cycle and 26 to 34 CPU seconds (`runs/cpu_time.md`), which is 9 to 12 CPU-minutes a microsecond. That is under the 30 minutes a corner that the plan allows for the whole transistor loop, so the loop runs on transistors at every corner and the two-run form is not used. The corners run in parallel in `signoff run`.
+
+The loop was first closed on the behavioural blocks of `behav/blocks.spice` and the blocks were swapped for transistors one group at a time. `runs/loop_swaps.md` records each step.
+
+## Results
+
+RESULTS_TABLE
+
+## Cells and benches
+
+| Cell | Source | Page |
+|---|---|---|
+| bias | `cells/bias.sch` | `doc/cells/bias.md` |
+| pfd | `cells/pfd.sch` | `doc/cells/pfd.md` |
+| chargepump | `cells/chargepump.sch` | `doc/cells/chargepump.md` |
+| loopfilter | `cells/loopfilter.sch` | `doc/cells/loopfilter.md` |
+| vco | `cells/vco.sch`, coil in `models/coil.spice` | `doc/cells/vco.md` |
+| clkbuf | `cells/clkbuf.sch` | `doc/cells/clkbuf.md` |
+| etspc_div2 | `cells/etspc_div2.sch` | `doc/cells/etspc_div2.md` |
+| tspc_div2 | `cells/tspc_div2.sch` | `doc/cells/tspc_div2.md` |
+| fbdiv | `spice/fbdiv.spice` | `doc/cells/fbdiv.md` |
+| outdiv | `cells/outdiv.sch` | `doc/cells/outdiv.md` |
+| outbuf | `cells/outbuf.sch` | `doc/cells/outbuf.md` |
+| pll | `spice/pll.spice` | this page |
+
+| Bench | Command | Rows |
+|---|---|---|
+| vco | `benches/vco.py` | oscillator range and band overlap, gain at the locking point |
+| pfdcp | `benches/pfdcp.py` | reference spur, static phase error |
+| outdiv | `benches/outdiv.py` | duty in each mode, runt pulses after mode changes |
+| loop | `benches/loop.py` | lock at tt and at every corner, frequency error, power |
+
+The leaf cells are xschem schematics, netlisted with the kit's xschemrc. The levels above them, `fbdiv` and `pll`, are plain SPICE and carry the estimated wiring of every long net as plain capacitors. Every device is a kit device, and the coil's pi model is the one ideal element. Design failures met on the way are kept in `doc/notes/`, and the design review's findings with their tests in `doc/design_review.rst`.
+
+The reference paper for the divider style is "An Ultra-Low-Voltage LC-VCO with a Frequency Extension Circuit for Future 0.5-V Clock Generation" (W. Deng, K. Okada, A. Matsuzawa), Section II.A.
