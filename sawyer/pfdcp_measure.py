@@ -4,24 +4,12 @@ import math
 
 import numpy as np
 
-
-def _trace(time, values):
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape:
-        raise ValueError("time and values must be 1-D arrays of one length")
-    if time.size < 2:
-        raise ValueError("a trace needs at least two samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise ValueError("trace holds a non-finite value")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time must increase strictly")
-    return time, values
+from sawyer.waves import check_trace
 
 
 def _clip(time, values, start, stop):
     """Samples inside [start, stop], with the ends interpolated onto the bounds."""
-    time, values = _trace(time, values)
+    time, values = check_trace(time, values)
     if not (math.isfinite(start) and math.isfinite(stop)) or stop <= start:
         raise ValueError("window must have a finite stop after its start")
     if start < time[0] or stop > time[-1]:

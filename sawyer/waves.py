@@ -61,7 +61,8 @@ def read_wrdata(path):
     return {name: data[:, column].copy() for column, name in enumerate(names)}
 
 
-def _check_trace(time, values):
+def check_trace(time, values):
+    """Both arrays as floats, one length, finite, on a strictly rising time."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.ndim != 1 or time.shape != values.shape:
@@ -82,7 +83,7 @@ def crossings(time, values, level, edge, hysteresis=0.0):
         raise ValueError("level must be finite")
     if not (np.isfinite(hysteresis) and hysteresis >= 0):
         raise ValueError("hysteresis must be finite and not negative")
-    time, values = _check_trace(time, values)
+    time, values = check_trace(time, values)
 
     # Treat a falling edge as a rising one of the negated trace
     if edge == "fall":
