@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Oscillator bench"""
 
+import resource
 import sys
 import time
 from pathlib import Path
@@ -11,8 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sawyer.deck import COIL, BenchError, corner_from_environment, run_ngspice, split_subcircuits  # noqa: E402
 from sawyer.vco_measure import (  # noqa: E402
-    frequency, least_overlap, slope_at, steepest, step_capacitance, value_at, window_mean,
-    worst_magnitude,
+    frequency, least_overlap, lock_gain, nearest_code, slope_at, steepest, step_capacitance, value_at,
+    window_mean, worst_magnitude,
 )
 from sawyer.waves import crossings, read_wrdata  # noqa: E402
 
@@ -36,6 +37,7 @@ PROFILE_CODES = (0b0000, 0b1000, 0b1111)
 STRESS_CODES = (0b0000, 0b1111)
 STEPS_PER_CYCLE = 50
 HIGHEST_FREQUENCY = 4.6e9
+TARGET = 4.0e9
 
 
 def code_name(code):
@@ -80,10 +82,11 @@ def stress_nodes():
     return nodes
 
 
-def build_deck(corner, cells, steps):
+def build_deck(corner, cells, steps, code, count, per_cycle):
     vdd = corner.vdd
+    name = code_name(code)
     lines = [
-        f"Oscillator bench, {corner.name} at {vdd} V, every bank code over the control staircase",
+        f"Oscillator bench, {corner.name} at {vdd} V, code {name} over {count} control levels",
         "",
         "* includes",
         f".include {corner.header}",
@@ -91,21 +94,24 @@ def build_deck(corner, cells, steps):
         f".include {COIL}",
         "",
         "* options",
-        ".options method=trap xmu=0.45",
+        ".options method=trap",
         "",
         "* supplies and logic",
         "vosc vdd_osc 0 {vdd}",
         "vsup vdd 0 {vdd}",
         "ven en 0 {vdd}",
     ]
+
+    # Bank bits from logic drivers over their wiring
     for bit in range(4):
-        lines += [f"vb{bit} drive{bit} 0 0", f"rb{bit} drive{bit} b{bit} 100"]
+        level = "{vdd}" if code >> bit & 1 else "0"
+        lines += [f"vb{bit} drive{bit} 0 {level}", f"rb{bit} drive{bit} b{bit} 1k", f"cwb{bit} b{bit} 0 20f"]
 
     # Control voltage through 200 Ohm, with the filter's C2 remainder as the stand-in load
     lines += [
         "",
         "* control staircase",
-        f"vctl drivec 0 pwl({staircase(steps)})",
+        f"vctl drivec 0 pwl({staircase(steps[:count])})",
         "rctl drivec vctrl 200",
         "cctl vctrl 0 0.3p",
         "vsense vctrl vctrl_pin 0",
@@ -131,47 +137,77 @@ def build_deck(corner, cells, steps):
         "xcoil tp tn ct coil",
     ]
 
-    # Loads: two clkbuf inputs and the tank wiring estimate
+    # Loads: feedback and output clkbuf with their dividers, and the wiring of the loop
     lines += ["", "* loads"]
     if "clkbuf" in cells:
-        for index in (1, 2):
-            lines += [
-                f"xbuf{index} vdd 0 tp tn ck{index} ckb{index} clkbuf",
-                f"cck{index} ck{index} 0 10f",
-                f"cckb{index} ckb{index} 0 10f",
-            ]
+        lines += [
+            "xbuffb vdd 0 tp tn ckfb ckfbb clkbuf",
+            "cdivfb ckfb 0 10f",
+            "xbufout vdd 0 tp tn ckout ckoutb clkbuf",
+            "cdivout ckout 0 30f",
+            "cdivoutb ckoutb 0 30f",
+        ]
+        lines += [f"cw{net} {net} 0 10f" for net in ("ckfb", "ckfbb", "ckout", "ckoutb")]
     else:
         lines += ["cbufp tp 0 30f", "cbufn tn 0 30f"]
-    lines += ["cwirep tp 0 10f", "cwiren tn 0 10f"]
+    lines += ["cwtp tp 0 20f", "cwtn tn 0 20f", "cwct ct 0 10f"]
 
     # Kick the symmetric tank out of its operating point
     lines += ["", "* start-up kick", "ikick tp tn pulse(0 200u 20p 20p 20p 100p 1)"]
+
+    # One transient, saving only what is measured
+    step = 1 / (per_cycle * HIGHEST_FREQUENCY)
+    vectors = "v(tp) v(tn) v(vctrl) v(vmid)"
+    if count > SHORT_LEVELS:
+        vectors += " i(vsense) i(vosc)"
+    if code in STRESS_CODES:
+        vectors += " " + " ".join(" ".join(nodes) for nodes in stress_nodes().values())
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {vectors}",
+        f"tran {step:.4e} {level_end(count - 1):.4e} 0 {step:.4e}",
+        f"wrdata code{name}.txt {vectors}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
     return lines
 
 
-def control_block(runs, vdd):
-    step = 1 / (STEPS_PER_CYCLE * HIGHEST_FREQUENCY)
-    basic = "v(tp) v(tn) v(vctrl) v(vmid)"
-    stress = " ".join(f"{plus} {minus} {gate}" for plus, minus, gate in stress_nodes().values())
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             f"save {basic} i(vsense) i(vosc) {stress}"]
-    for code, count in runs:
-        stop = level_end(count - 1)
-        vectors = basic
-        if code in PROFILE_CODES:
-            vectors += " i(vsense) i(vosc)"
-        if code in STRESS_CODES:
-            vectors += " " + stress
-        for bit in range(4):
-            lines.append(f"alter vb{bit} dc = {vdd if code >> bit & 1 else 0}")
-        lines += [
-            f"echo run code {code_name(code)}",
-            f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-            f"wrdata code{code_name(code)}.txt {vectors}",
-            "destroy all",
-        ]
-    lines += ["quit", ".endc", ".end"]
-    return lines
+def profile(points):
+    """Control voltages and frequencies of the ends and fine levels of a whole staircase.
+
+    The vmid level and its small step lie within a few tens of mV of a fine level, so a slope
+    taken across them is mostly noise. They are left out.
+    """
+    kept = points[:2] + points[4:]
+    return np.array([v for v, _ in kept]), np.array([f for _, f in kept])
+
+
+def run_code(corner, cells, steps, code, count):
+    """Run one bank code in its own ngspice process and measure its levels.
+
+    The kit varactor's series resistance depends on its own voltage, and now and then a Newton
+    step sends it far enough to overflow the model's cosh. Such a run is repeated once at twice
+    the time steps a cycle, and any other failure stops the bench.
+    """
+    name = code_name(code)
+    print(f"code {name}: {count} levels", flush=True)
+    for per_cycle in (STEPS_PER_CYCLE, 2 * STEPS_PER_CYCLE):
+        deck = build_deck(corner, cells, steps, code, count, per_cycle)
+        try:
+            run_ngspice("\n".join(deck) + "\n", corner.folder, f"vco_code{name}")
+            break
+        except BenchError as error:
+            if "out of range for cosh" not in str(error) or per_cycle != STEPS_PER_CYCLE:
+                raise
+            print(f"code {name}: varactor model overflowed, repeated at {2 * STEPS_PER_CYCLE} steps a cycle")
+    wave = read_wrdata(corner.folder / f"code{name}.txt")
+    return {"wave": wave, "points": measure_levels(wave, count, steps)}
 
 
 def measure_levels(wave, count, steps):
@@ -207,24 +243,20 @@ def main():
     else:
         print("bias: stand-in, ideal 50 uA sink on ib_vco and vdd/2 through 10 kOhm on vmid")
     if "clkbuf" in cells:
-        print("loads: two clkbuf cells, 10 fF on each output, 10 fF wiring a side")
+        print("loads: two clkbuf cells, 10 fF of divider on the feedback ck, 30 fF on each output ck, "
+              "the loop's wiring estimates")
     else:
-        print("loads: stand-in, 30 fF a side for two clkbuf inputs, 10 fF wiring a side")
+        print("loads: stand-in, 30 fF a side for two clkbuf inputs, the loop's wiring estimates")
 
-    # Write and run one deck for all codes
+    # Run every code in its own process, the profile codes over the whole staircase
     steps = levels(corner.vdd)
-    runs = [(code, len(steps) if code in PROFILE_CODES else SHORT_LEVELS) for code in range(16)]
-    deck = build_deck(corner, cells, steps) + [""] + control_block(runs, corner.vdd)
-    print(f"running {len(runs)} oscillator runs at {corner.name}", flush=True)
-    run_ngspice("\n".join(deck) + "\n", corner.folder, "vco")
-
-    # Measure every code on the short levels
-    low, high = steps[0], steps[1]
+    print(f"running 16 codes at {corner.name}", flush=True)
     results = {}
-    for code, count in runs:
-        wave = read_wrdata(corner.folder / f"code{code_name(code)}.txt")
-        points = measure_levels(wave, count, steps)
-        results[code] = {"wave": wave, "points": points}
+    for code in range(16):
+        count = len(steps) if code in PROFILE_CODES else SHORT_LEVELS
+        results[code] = run_code(corner, cells, steps, code, count)
+
+    # Band edges and overlap on the short levels
     ranges = []
     for code in range(16):
         hertz = [f for _, f in results[code]["points"][:SHORT_LEVELS]]
@@ -243,8 +275,7 @@ def main():
     # Gain profile, pull and control capacitance
     for code in PROFILE_CODES:
         wave = results[code]["wave"]
-        volts = np.array([v for v, _ in results[code]["points"]])
-        hertz = np.array([f for _, f in results[code]["points"]])
+        volts, hertz = profile(results[code]["points"])
         vmid = window_mean(wave["time"], wave["v(vmid)"], level_end(1), level_end(len(steps) - 1))
         peak_at, _ = steepest(volts, hertz)
         at_mid = value_at(volts, hertz, vmid)
@@ -299,31 +330,26 @@ def main():
                 part = {key: value for key, value in group[kind].items() if f" {name}" in key}
                 figures[f"{label}_{kind}_max_v_code{name}"] = worst_magnitude(part)[0]
 
-    # Locking code and control voltage for 4.0 GHz
-    target = 4.0e9
-    best = None
-    for code in range(16):
-        volts = np.array([v for v, _ in results[code]["points"]])
-        hertz = np.array([f for _, f in results[code]["points"]])
-        order = np.argsort(volts)
-        volts, hertz = volts[order], hertz[order]
-        if not hertz.min() <= target <= hertz.max():
-            continue
-        vlock = float(np.interp(target, hertz[::-1], volts[::-1])) if hertz[0] > hertz[-1] else None
-        if vlock is None:
-            continue
-        distance = abs(vlock - steps[2])
-        if best is None or distance < best[0]:
-            best = (distance, code, vlock)
-    if best is None:
-        raise BenchError("no code reaches 4.0 GHz with a falling tuning curve")
-    figures["lock_code"] = best[1]
-    figures["lock_vctrl_v"] = best[2]
+    # Locking point: the code nearest 4.0 GHz at vmid, then its whole staircase
+    code = nearest_code([results[code]["points"][2][1] for code in range(16)], TARGET)
+    if len(results[code]["points"]) < len(steps):
+        results[code] = run_code(corner, cells, steps, code, len(steps))
+    volts, hertz = profile(results[code]["points"])
+    try:
+        vlock, gain = lock_gain(volts, hertz, TARGET, steps[2])
+    except ValueError as error:
+        raise BenchError(f"code {code_name(code)} does not reach 4.0 GHz in the control window: {error}") from None
+    figures["lock_code"] = code
+    figures["lock_vctrl_v"] = vlock
+    figures["lock_gain_mhz_per_v"] = gain / 1e6
+    text = " ".join(f"{v:.3f} V {f / 1e9:.4f} GHz" for v, f in sorted(zip(volts, hertz)))
+    print(f"lock code {code_name(code)}: {text}")
 
     # Print the figures
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"bench CPU {time.process_time() - began:.1f} s in python, ngspice in its own log")
+    spice = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench CPU {time.process_time() - began:.1f} s in python, {spice.ru_utime + spice.ru_stime:.1f} s in ngspice")
 
 
 if __name__ == "__main__":

@@ -162,3 +162,46 @@ def worst_magnitude(traces):
         if worst is None or peak > worst[0]:
             worst = (peak, name)
     return worst
+
+
+def nearest_code(hertz_at_middle, target):
+    """Code whose frequency at vmid lies nearest the target; the lower code wins a tie."""
+    if not hertz_at_middle:
+        raise ValueError("no codes")
+    best = None
+    for code, hertz in enumerate(hertz_at_middle):
+        if not np.isfinite(hertz):
+            raise ValueError(f"code {code} has a non-finite frequency")
+        distance = abs(hertz - target)
+        if best is None or distance < best[0]:
+            best = (distance, code)
+    return best[1]
+
+
+def lock_point(volts, hertz, target, middle):
+    """Control voltage where the sampled curve crosses the target, nearest `middle` if it crosses twice."""
+    volts, hertz = _finite_pairs(volts, hertz, 2)
+    order = np.argsort(volts)
+    volts, hertz = volts[order], hertz[order]
+    if np.any(np.diff(volts) <= 0):
+        raise ValueError("repeated control voltage")
+    found = []
+    for k in range(volts.size - 1):
+        a, b = hertz[k] - target, hertz[k + 1] - target
+        if a == 0:
+            found.append(volts[k])
+        elif a * b < 0:
+            found.append(volts[k] + (volts[k + 1] - volts[k]) * a / (a - b))
+    if hertz[-1] == target:
+        found.append(volts[-1])
+    if not found:
+        raise ValueError(
+            f"{target / 1e9:.3f} GHz lies outside {hertz.min() / 1e9:.4f} to {hertz.max() / 1e9:.4f} GHz"
+        )
+    return float(min(found, key=lambda v: abs(v - middle)))
+
+
+def lock_gain(volts, hertz, target, middle):
+    """Control voltage at the target and minus the slope there, so a falling curve gives a positive gain."""
+    where = lock_point(volts, hertz, target, middle)
+    return where, -slope_at(volts, hertz, where)

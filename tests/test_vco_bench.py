@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from sawyer.vco_measure import (
-    frequency, least_overlap, slope_at, steepest, step_capacitance, value_at, worst_magnitude,
+    frequency, least_overlap, lock_gain, lock_point, nearest_code, slope_at, steepest, step_capacitance,
+    value_at, worst_magnitude,
 )
 
 
@@ -154,3 +155,50 @@ def test_worst_magnitude_rejects_empty():
         worst_magnitude({"pair": np.array([])})
     with pytest.raises(ValueError):
         worst_magnitude({"pair": np.array([np.nan])})
+
+
+# locking point
+def test_nearest_code_in_either_order():
+    assert nearest_code([4.10e9, 4.03e9, 3.98e9, 3.90e9], 4.0e9) == 2
+    assert nearest_code([3.90e9, 3.98e9, 4.03e9, 4.10e9], 4.0e9) == 1
+    assert nearest_code([4.01e9, 3.99e9], 4.0e9) == 0
+
+
+def test_nearest_code_rejects_garbled():
+    with pytest.raises(ValueError):
+        nearest_code([], 4.0e9)
+    with pytest.raises(ValueError):
+        nearest_code([4.0e9, np.nan], 4.0e9)
+
+
+def test_lock_gain_of_falling_curve_is_positive():
+    volts = np.linspace(0.35, 1.39, 14)
+    where, gain = lock_gain(volts, 4.05e9 - 100e6 * (volts - 0.4), 4.0e9, 0.9)
+    assert where == pytest.approx(0.9)
+    assert gain == pytest.approx(100e6)
+
+
+def test_lock_gain_of_rising_curve_is_negative():
+    volts = np.linspace(0.35, 1.39, 14)
+    where, gain = lock_gain(volts[::-1], (3.97e9 + 60e6 * (volts - 0.35))[::-1], 4.0e9, 0.9)
+    assert where == pytest.approx(0.85)
+    assert gain == pytest.approx(-60e6)
+
+
+def test_lock_point_nearest_middle_of_two_crossings():
+    volts = np.linspace(0.35, 1.39, 14)
+    hertz = 4.0e9 + 200e6 * (volts - 0.6) * (volts - 1.2)
+    assert lock_point(volts, hertz, 4.0e9, 0.7) == pytest.approx(0.6, abs=0.01)
+    assert lock_point(volts, hertz, 4.0e9, 1.1) == pytest.approx(1.2, abs=0.01)
+
+
+def test_lock_point_out_of_reach_fails():
+    volts = np.linspace(0.35, 1.39, 14)
+    with pytest.raises(ValueError):
+        lock_point(volts, 4.2e9 - 100e6 * volts, 4.0e9, 0.9)
+    with pytest.raises(ValueError):
+        lock_point(volts[:1], 4.0e9 - volts[:1], 4.0e9, 0.9)
+    hertz = 4.05e9 - 100e6 * (volts - 0.4)
+    hertz[3] = np.nan
+    with pytest.raises(ValueError):
+        lock_gain(volts, hertz, 4.0e9, 0.9)

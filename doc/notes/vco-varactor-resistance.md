@@ -8,3 +8,5 @@ The kit's varactor model puts the n-well and poly resistance in series with the 
 
 ## Fix
 The varactor is split into ten W=3 L=0.5 devices a side, repeated as instances. Each one has a series time constant of 3 to 10 ps, and the tt tuning curve became monotonic with 100 to 130 MHz/V at vmid.
+
+A later revision shortened the devices to W=5 L=0.3, nine a side, which keeps the area per device and cuts its well resistance to about a third. The reason is in the note on the corner spread.
