@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sawyer.deck import COIL, BenchError, corner_from_environment, run_ngspice, split_subcircuits  # noqa: E402
 from sawyer.vco_measure import (  # noqa: E402
-    frequency, least_overlap, lock_gain, nearest_code, slope_at, steepest, step_capacitance, value_at,
+    codes_by_distance, frequency, least_overlap, lock_gain, slope_at, steepest, step_capacitance, value_at,
     window_mean, worst_magnitude,
 )
 from sawyer.waves import crossings, read_wrdata  # noqa: E402
@@ -34,6 +34,7 @@ CAP_STEP = 0.02
 FINE_LEVELS = 12
 SHORT_LEVELS = 3
 PROFILE_CODES = (0b0000, 0b1000, 0b1111)
+LOCK_CANDIDATES = 3
 STRESS_CODES = (0b0000, 0b1111)
 STEPS_PER_CYCLE = 50
 HIGHEST_FREQUENCY = 4.6e9
@@ -330,8 +331,13 @@ def main():
                 part = {key: value for key, value in group[kind].items() if f" {name}" in key}
                 figures[f"{label}_{kind}_max_v_code{name}"] = worst_magnitude(part)[0]
 
-    # Locking point: the code nearest 4.0 GHz at vmid, then its whole staircase
-    code = nearest_code([results[code]["points"][2][1] for code in range(16)], TARGET)
+    # Locking point: the code nearest 4.0 GHz at vmid whose range holds 4.0 GHz, then its whole staircase
+    middle = [results[code]["points"][2][1] for code in range(16)]
+    candidates = [code for code in codes_by_distance(middle, TARGET)[:LOCK_CANDIDATES]
+                  if ranges[code][0] <= TARGET <= ranges[code][1]]
+    if not candidates:
+        raise BenchError(f"none of the {LOCK_CANDIDATES} codes nearest 4.0 GHz at vmid reaches it in the control window")
+    code = candidates[0]
     if len(results[code]["points"]) < len(steps):
         results[code] = run_code(corner, cells, steps, code, len(steps))
     volts, hertz = profile(results[code]["points"])

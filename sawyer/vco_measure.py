@@ -164,18 +164,14 @@ def worst_magnitude(traces):
     return worst
 
 
-def nearest_code(hertz_at_middle, target):
-    """Code whose frequency at vmid lies nearest the target; the lower code wins a tie."""
+def codes_by_distance(hertz_at_middle, target):
+    """Codes ordered by how near their frequency at vmid lies to the target; the lower code wins a tie."""
     if not hertz_at_middle:
         raise ValueError("no codes")
-    best = None
     for code, hertz in enumerate(hertz_at_middle):
         if not np.isfinite(hertz):
             raise ValueError(f"code {code} has a non-finite frequency")
-        distance = abs(hertz - target)
-        if best is None or distance < best[0]:
-            best = (distance, code)
-    return best[1]
+    return sorted(range(len(hertz_at_middle)), key=lambda code: (abs(hertz_at_middle[code] - target), code))
 
 
 def lock_point(volts, hertz, target, middle):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from sawyer.vco_measure import (
-    frequency, least_overlap, lock_gain, lock_point, nearest_code, slope_at, steepest, step_capacitance,
+    codes_by_distance, frequency, least_overlap, lock_gain, lock_point, slope_at, steepest, step_capacitance,
     value_at, worst_magnitude,
 )
 
@@ -158,17 +158,17 @@ def test_worst_magnitude_rejects_empty():
 
 
 # locking point
-def test_nearest_code_in_either_order():
-    assert nearest_code([4.10e9, 4.03e9, 3.98e9, 3.90e9], 4.0e9) == 2
-    assert nearest_code([3.90e9, 3.98e9, 4.03e9, 4.10e9], 4.0e9) == 1
-    assert nearest_code([4.01e9, 3.99e9], 4.0e9) == 0
+def test_codes_by_distance_in_either_order():
+    assert codes_by_distance([4.10e9, 4.03e9, 3.98e9, 3.90e9], 4.0e9) == [2, 1, 0, 3]
+    assert codes_by_distance([3.90e9, 3.98e9, 4.03e9, 4.10e9], 4.0e9) == [1, 2, 0, 3]
+    assert codes_by_distance([4.01e9, 3.99e9], 4.0e9) == [0, 1]
 
 
-def test_nearest_code_rejects_garbled():
+def test_codes_by_distance_rejects_garbled():
     with pytest.raises(ValueError):
-        nearest_code([], 4.0e9)
+        codes_by_distance([], 4.0e9)
     with pytest.raises(ValueError):
-        nearest_code([4.0e9, np.nan], 4.0e9)
+        codes_by_distance([4.0e9, np.nan], 4.0e9)
 
 
 def test_lock_gain_of_falling_curve_is_positive():

@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who saw only the
+specification and the plan. Each finding below is a failing case that they showed by hand
+calculation, with the fix taken into the plan and the test or run that covers it here. A second
+reading of the plan added cases 12 to 14. The column *Covered* says whether that test exists and
+runs in CI today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 28 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Covered
+   * - 1
+     - A four-decision binary band search keeps the last code above the target, up to one step plus
+       one count away, so at ss 75.6 MHz needs 0.95 V of control against 0.5 V of reach.
+     - blocks lock
+     - The search ends on whichever of the two codes around the crossing counted nearer its
+       target. The bank step is at most 45 MHz and the last windows are 128 cycles long.
+     - Model cold start at every corner with 4.0 GHz at 0.1, 0.5 and 0.9 of a step, row
+       ``lock_time``; logic bench cases. The loop bench's own band choice uses the same rule.
+     - partly: loop bench only
+   * - 2
+     - With varactor gates on the tank and wells on ``vctrl`` the C–V step falls at ``vctrl`` of
+       0.2 to 0.5 V, below the pump's floor, and the oscillator hardly moves above ``vmid``.
+     - blocks lock
+     - Gates on ``vctrl``, wells on ``tp``/``tn``. The oscillator's gain is negative and the
+       detector's inputs are swapped in ``pll``.
+     - ``vco`` bench prints where the gain peaks against ``vmid`` and the pull on each side at
+       codes 0000, 1000 and 1111. The planted fault ``varactor_reversed`` turns the varactors
+       round. The loop bench shows the correction's sign.
+     - yes
+   * - 3
+     - A constant-gm pump current follows 1/(µR²), so margin and bandwidth spread 5.3 times
+       between ss and ff.
+     - phase_margin, loop_bandwidth
+     - ``ib_cp`` is ``vmid``/R in the loop filter's resistor type, so Icp·R stays flat.
+     - ``model`` rows ``phase_margin`` and ``loop_bandwidth`` at every corner. In the ``bias``
+       cell's own runs (schematic) ``ib_cp`` moved from 16.0 to 25.8 µA between ss and ff while
+       ``ib_cp`` times the filter resistance moved only from 0.419 to 0.476 V.
+     - no: model not built
+   * - 4
+     - C2 left out the varactors, so no crossover reached 55°.
+     - phase_margin
+     - C2 counts every capacitance on ``vctrl``. The MIM is the remainder.
+     - ``vco`` bench prints the capacitance on ``vctrl`` while oscillating (``ctrl_cap_pf``)
+     - yes
+   * - 5
+     - A drain-switched pump shares about 16 fC a pulse, 80 ps of static phase error.
+     - static_phase_error
+     - Current steering into a dummy node held at ``out`` by a unity-gain buffer.
+     - ``pfdcp`` row ``static_phase_error`` at 0.35 V, ``vmid`` and the compliance top, 10
+       mismatch samples at each corner
+     - yes
+   * - 6
+     - One count in a 2.05 µs window is 3906 ppm, so a loop slipping at 211 ppm reads as locked.
+     - loss-of-lock detection
+     - Free-running counts on ``f16`` and the reference, read in Gray code. The detector follows
+       their accumulated difference.
+     - Logic bench with the model slipping at 200 and 4000 ppm
+     - no: logic not built
+   * - 7
+     - Code 0000 is never counted, the too-slow test ignores the varactor's pull, and a 10-bit
+       count wraps below 31 MHz.
+     - calibration failure case
+     - End codes are counted, ``cal_error`` allows for the pull, counts are 16 bits.
+     - Logic bench at references just inside and outside the reachable range and at 28 MHz
+     - no: logic not built
+   * - 8
+     - From ÷2 to ÷3 with a free-running ÷3 that is high at the switch, the output carries a
+       125 ps runt.
+     - mode_change_runts
+     - One retimed ``load`` strobe, break before make, the new divider released in a known state.
+     - ``outdiv`` bench, stretch row ``mode_change_runts``: four mode changes (÷1 to ÷2, ÷2 to ÷3,
+       ÷3 to ÷1, ÷1 to ÷3) with a 16 ns strobe. The six changes at each ÷3 phase with skewed mode
+       bits are not run yet.
+     - partly
+   * - 9
+     - Off bank switches held at ``vdd`` peak at 2.3 to 2.4 V at ff in code 0000.
+     - device rating
+     - Off switch nodes held at ``vmid`` through ``res_high_po``.
+     - ``vco`` bench prints the worst \|Vgd\| and \|Vds\| of the pair and the switches
+     - yes
+   * - 10
+     - The centre tap's second harmonic, about 40 mV of common mode, skews a single-ended
+       buffer's duty to about 52.9%.
+     - duty_div1 margin
+     - Differential first stage in ``clkbuf`` and MIM decoupling at ``ct``.
+     - ``outdiv`` bench driven from tank-level sines with 40 mV of second harmonic, through
+       ``clkbuf``, row ``duty_div1`` under mismatch. The built ``clkbuf`` rejects the common mode by
+       symmetry (AC-coupled self-biased inverters averaged by cross-coupled pairs) rather than
+       with a tail-current pair, which starved at the tank's common mode.
+     - yes
+   * - 11
+     - The transistor loop at 70 to 90 steps a cycle takes 35 to 45 minutes a corner.
+     - CI time, lock rows
+     - 50 ns of the whole deck is timed first by ``make cpu-time``; above 30 minutes a corner the
+       two-run form serves.
+     - ``runs/cpu_time.md`` and CI's wall-clock time
+     - yes
+   * - 12
+     - A mode written before the oscillator runs is never taken, because ``load`` is retimed by
+       a clock that has no edges yet, and a restart with the mode kept has no write at all.
+     - wrong output frequency
+     - The sequencer holds the output stage in reset until the oscillator runs, then issues
+       ``load`` with the stored mode at every start. Earlier writes are deferred.
+     - Logic bench with a combined enable and mode write
+     - no: logic not built (pending ``logic_mode_at_start``)
+   * - 13
+     - The duty rows start at ``ck``, after ``clkbuf``, so a 46% buffer and a 2.5% loss read
+       47.5% against a 50% source while the real output is 43.5%.
+     - duty_div1
+     - The duty bench starts at ``tp``/``tn`` with tank-level sines through a source impedance,
+       with ``clkbuf``, ``outdiv`` and ``outbuf`` in every mismatch sample.
+     - ``outdiv`` bench: tank-level sines through 75 Ω and 30 fF into ``clkbuf``, ``outdiv`` and
+       ``outbuf``, duty at the 150 fF load, every mismatch sample varying all three cells
+     - yes
+   * - 14
+     - The output stage is never drawn, so the duty rows would be judged on a schematic, where
+       unequal wiring of 12.5 ps (5% at 4 GHz) goes unseen.
+     - duty rows
+     - A configuration of kind analog for the drawn output stage and buffer, with DRC, LVS and
+       extraction. The duty rows stay pending until its extracted netlist is simulated.
+     - pending ``layout``
+     - no: layout not built
