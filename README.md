@@ -48,7 +48,31 @@ The loop was first closed on the behavioural blocks of `behav/blocks.spice` and 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic netlists (no layout is drawn yet), in one whole `signoff run signoff/pll.toml` on this machine, the run that CI repeats. "Met" means met at every corner that the row names.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| Lock on transistors, edge offset over the last 16 cycles (`lock_typical`, `lock_corners`) | at most 100 ps | 16.5 ps | 33.0 ps | 12.1 ps | met |
+| Frequency error over the last 16 cycles | at most 100 ppm | 1.7 ppm | 6.6 ppm | 1.2 ppm | met |
+| Power in lock, divide-by-1 into 150 fF | at most 36 mW (tt) | 17.1 mW | | | met |
+| Oscillator's lowest frequency (`vco_range_low`) | at most 3.90 GHz | 3.698 GHz | 3.533 GHz | 3.871 GHz | met |
+| Oscillator's highest frequency (`vco_range_high`) | at least 4.10 GHz | 4.347 GHz | 4.159 GHz | 4.528 GHz | met |
+| Least overlap of adjacent codes (`vco_band_overlap`) | at least 1 MHz | 54.4 MHz | 26.9 MHz | 75.8 MHz | met |
+| Gain at the locking point (`vco_gain_at_lock`, own row) | 80 to 150 MHz/V | 125.1 | 88.1 | 129.7 | met |
+| Reference spur (`reference_spur`, at 150 MHz/V) | at most -42 dBc | -75.0 dBc | -74.6 dBc | -77.2 dBc | met |
+| Static phase error, 10 mismatch samples a corner | at most 100 ps | | | | met, worst 27.9 ps (ss) |
+| Duty, divide-by-1, 2, 3, under mismatch | 50 ± 5, ± 3, ± 3 % | | | | pending: no output in 6 of 10 ss samples, divide-by-1 up to 60.4% at tt |
+| Runt pulses after a change into divide-by-3 (stretch) | 0 | 0 | 0 | 0 | met (stretch) |
+| Bandwidth, phase margin, jitter, lock time, model agreement | | | | | pending: no model yet |
+| Logic bench, reset, calibration failure, slack, routing | | | | | pending: no logic yet |
+
+The oscillator bench also reports the design review's figures. At code 1000 the gain peaks 0.02 V above `vmid` at tt, 0.21 V above at ss and 0.20 V below at ff. The capacitance on `vctrl` while oscillating is 0.18, 0.10 and 0.32 pF at tt, ss and ff, and the worst voltage across any pair device or bank switch at code 0000 is 1.44 V (ff). An on bank switch at code 1111 sees 1.92 V from gate to plate at ff, from the supply alone. The core draws 2.8 mA.
+
+![Lock transient at tt](doc/img/lock_tt.png)
+
+![Tuning curves of the 16 bank codes](doc/img/vco_tuning.png)
+
+The plots are written by `tools/plot_lock.py` and `tools/plot_tuning.py` from that run's loop data and oscillator logs.
 
 ## Cells and benches
 
