@@ -261,12 +261,19 @@ def main():
     power = loopmeas.power_mw(time, waveforms["i(vdd)"], corner.vdd, window_start, window_end)
 
     print(f"first offset {offsets[0]:.1f} ps, last offset {offsets[-1]:.1f} ps", flush=True)
-    print(f"band_code = {code}")
-    print(f"preset_vctrl_v = {vctrl:.4f}")
-    print(f"vco_gain_mhz_per_v = {gain / 1e6:.2f}")
-    print(f"lock_error_ps = {lock_error:.3f}")
-    print(f"frequency_error_ppm = {frequency_error:.3f}")
-    print(f"power_mw = {power:.3f}")
+    figures = {
+        "band_code": f"{code}",
+        "preset_vctrl_v": f"{vctrl:.4f}",
+        "vco_gain_mhz_per_v": f"{gain / 1e6:.2f}",
+        "lock_error_ps": f"{lock_error:.3f}",
+        "frequency_error_ppm": f"{frequency_error:.3f}",
+        "power_mw": f"{power:.3f}",
+    }
+    text = "".join(f"{name} = {value}\n" for name, value in figures.items())
+    print(text, end="")
+
+    # Record the figures, which marks a finished run for make loop
+    (corner.folder / "figures.txt").write_text(text)
 
 
 if __name__ == "__main__":

@@ -27,6 +27,8 @@ make loop        # the closed transistor loop at tt, through `signoff sim`
 make test        # the measurement code's tests (pytest)
 ```
 
+`make loop` prints the loop's figures and the verdict of each row that the loop bench feeds. Until the loop model exists, `signoff sim` reports the model agreement row as not measured and exits non-zero, so the target instead succeeds when the bench itself has finished and written its figures (`build/loop/spec/loop/tt/figures.txt`). Set `CORNER=ss` or `CORNER=ff` for another corner.
+
 Other targets:
 
 | Target | What it does |

@@ -35,7 +35,7 @@ Note that the regular `pfet_01v8` has a threshold near 1 V at these lengths, so 
 
 ## Results
 
-Schematic, transient runs with `en` rising at 100 ns and the outputs held at `vdd` − 0.8 V (`ib_cp`) and `vdd` − 0.7 V (`ib_vco`), values at 400 ns. These first-cut decks are not part of CI.
+Schematic, transient runs with `en` rising at 100 ns and the outputs held at `vdd` − 0.8 V (`ib_cp`) and `vdd` − 0.7 V (`ib_vco`), values at 400 ns. These first-cut decks are not part of CI, and they ran without the `.spiceinit` that signoff gives every bench (it sets `ngbehavior=hsa`). A later run with that file, loaded by the oscillator's own mirror, read `ib_vco` as 44.3 µA at ss, so the ss column below may read high.
 
 | Corner | vmid (V) | ib_cp (µA) | ib_vco (µA) | ib_cp·R (V) | Off current |
 |---|---|---|---|---|---|

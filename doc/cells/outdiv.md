@@ -49,16 +49,19 @@ A mode written with `load` while the clock is not running is never taken, becaus
 
 ## Simulated here
 
-The figures below are schematic figures from `benches/outdiv.py` (clkbuf, outdiv and outbuf from their schematics, tank sines at 4.0 GHz through 75 Ω, 10 fF on ck and ckb, 5 fF on `o`, 160 fF on `y`), run in a scratch folder with the corner headers at the supplies and temperatures of the corners. The load strobe lasts 16 ns, one logic cycle, and the bench changes mode 1 to 2, 2 to 3, 3 to 1 and 1 to 3.
+The figures below are schematic figures from `benches/outdiv.py` (clkbuf, outdiv and outbuf from their schematics, tank sines at 4.0 GHz through 75 Ω, 10 fF on ck and ckb, 5 fF on `o`, 160 fF on `y`) in the whole sign-off run that the README's results table names, with the `.spiceinit` that signoff gives every bench. The load strobe lasts 16 ns, one logic cycle, and the bench changes mode 1 to 2, 2 to 3, 3 to 1 and 1 to 3.
 
 | Run | duty1_pct | duty2_pct | duty3_pct | runt_pulses |
 |---|---|---|---|---|
-| tt | 52.48 | 49.79 | 49.07 | 0 |
-| ss | 49.50 | 51.55 | 47.43 | 0 |
-| ff | 48.56 | 47.42 | 48.98 | 0 |
-| tt, mismatch seed 1 | 52.55 | 49.75 | 48.55 | 0 |
-| tt, mismatch seed 2 (the seed 1 header with `.option seed=2`) | 56.34 | 50.17 | 50.03 | 0 |
+| tt | 53.64 | 49.26 | 48.92 | 0 |
+| ss | 58.85 | 50.73 | 47.47 | 0 |
+| ff | 47.72 | 47.12 | 48.82 | 0 |
+| tt, 10 mismatch samples | 46.43 to 60.43 | 48.30 to 50.05 | 47.86 to 49.86 | 0 |
+| ss, 10 mismatch samples | 49.63 to 74.36, and 6 samples with fewer than two output cycles | 49.51 to 51.99 | 47.70 to 49.65 | 0 |
+| ff, 10 mismatch samples | 44.80 to 50.54 | 46.42 to 47.63 | 48.04 to 49.38 | 0 |
 
-The ÷1 duty of the seed 2 sample is outside the specification's 50 ± 5%, so that row is not met. At tt in ÷1 mode outdiv draws 0.35 mA, outbuf 2.50 mA and clkbuf 1.74 mA. A bench run takes 12 to 15 s of CPU.
+Earlier scratch runs without signoff's `.spiceinit` (which sets `ngbehavior=hsa`) read the ss ÷1 duty as 49.50%, so figures from decks run by hand must use the same start-up file.
+
+The ÷1 duty is outside the specification's 50 ± 5% at ss and in several mismatch samples, and ÷2 reads below 47% in most ff samples, so the duty rows are not met. At tt in ÷1 mode outdiv draws 0.35 mA, outbuf 2.50 mA and clkbuf 1.74 mA. A bench run takes 12 to 15 s of CPU.
 
 At ss the stage divides in every mode at 4.0 GHz. At 5.0 GHz at ss (steady-state scratch runs of each mode) no mode gave an output, so the speed target of the plan is not met. The ÷1 duty moved by more than 10 points when the pass NAND's PMOS was changed from 3.0 to 4.5 µm in a scratch run, which was not explained, so the pass NAND was left at 3.0 µm. Not yet simulated: the six mode changes at each ÷3 phase, more mismatch samples, and an extracted layout. None of the duty rows can be met until the stage is drawn and extracted.
