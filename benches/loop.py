@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sawyer.deck import BenchError, cell_library, corner_from_environment, missing_cells, run_ngspice
+from sawyer.deck import BenchError, cell_library, corner_from_environment, missing_cells, run_bench, run_ngspice
 from sawyer import loopmeas, waves
 
 F_REF = 125e6
@@ -277,8 +277,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "loop")

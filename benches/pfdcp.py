@@ -8,7 +8,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sawyer.deck import BenchError, corner_from_environment, run_ngspice, split_subcircuits  # noqa: E402
+from sawyer.deck import (  # noqa: E402
+    BenchError, corner_from_environment, print_figures, run_bench, run_ngspice, split_subcircuits,
+)
 from sawyer.pfdcp_measure import (  # noqa: E402
     ZeroSearch, charge_per_cycle, spur_dbc, tone_amplitude, worst_magnitude,
 )
@@ -220,14 +222,9 @@ def main():
         "ripple_mv": ripple * 1e3,
         "spur_dbc": spur_dbc(kvco, ripple, REFERENCE_HZ),
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     print(f"bench CPU {time.process_time() - began:.1f} s in python, ngspice in its own logs")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError, KeyError, OSError) as error:
-        print(f"pfdcp bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "pfdcp")

@@ -10,7 +10,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sawyer.deck import COIL, BenchError, corner_from_environment, run_ngspice, split_subcircuits  # noqa: E402
+from sawyer.deck import (  # noqa: E402
+    COIL, BenchError, corner_from_environment, print_figures, run_bench, run_ngspice, split_subcircuits,
+)
 from sawyer.vco_measure import (  # noqa: E402
     codes_by_distance, frequency, least_overlap, lock_gain, slope_at, steepest, step_capacitance, value_at,
     window_mean, worst_magnitude,
@@ -352,15 +354,10 @@ def main():
     print(f"lock code {code_name(code)}: {text}")
 
     # Print the figures
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     spice = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench CPU {time.process_time() - began:.1f} s in python, {spice.ru_utime + spice.ru_stime:.1f} s in ngspice")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError, KeyError, OSError) as error:
-        print(f"vco bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "vco")

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -122,3 +123,18 @@ def run_ngspice(deck_text, folder, name):
         tail = "\n".join((bad or result.stdout.splitlines())[-8:])
         raise BenchError(f"ngspice failed on {deck}:\n{tail}")
     return result.stdout
+
+
+def print_figures(figures):
+    """Print each figure as the line 'name = number' that signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def run_bench(main, name):
+    """Run a bench and exit 1 with the reason on any failure that it names."""
+    try:
+        main()
+    except (BenchError, ValueError, KeyError, OSError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
