@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sawyer.deck import (  # noqa: E402
-    BenchError, corner_from_environment, print_figures, run_bench, run_ngspice, split_subcircuits,
+    BenchError, corner_from_environment, ports_of, print_figures, run_bench, run_ngspice, split_subcircuits,
 )
 from sawyer.pfdcp_measure import (  # noqa: E402
     ZeroSearch, charge_per_cycle, spur_dbc, tone_amplitude, worst_magnitude,
@@ -48,14 +48,6 @@ KVCO_MHZ_PER_V = 150.0
 
 # Windows begin a quarter cycle before a reference edge, clear of both clock edges
 WINDOW_LEAD = PERIOD / 4
-
-
-def ports_of(text, name):
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
-            return [word for word in words[2:] if "=" not in word]
-    raise BenchError(f"no .subckt {name}")
 
 
 def pulse(delay, vdd):

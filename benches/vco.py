@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sawyer.deck import (  # noqa: E402
-    COIL, BenchError, corner_from_environment, print_figures, run_bench, run_ngspice, split_subcircuits,
+    COIL, BenchError, corner_from_environment, ports_of, print_figures, run_bench, run_ngspice, split_subcircuits,
 )
 from sawyer.vco_measure import (  # noqa: E402
     codes_by_distance, frequency, least_overlap, lock_gain, slope_at, steepest, step_capacitance, value_at,
@@ -45,14 +45,6 @@ TARGET = 4.0e9
 
 def code_name(code):
     return format(code, "04b")
-
-
-def ports_of(text, name):
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
-            return [word for word in words[2:] if "=" not in word]
-    raise BenchError(f"no .subckt {name}")
 
 
 def levels(vdd):

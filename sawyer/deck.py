@@ -67,6 +67,15 @@ def split_subcircuits(text):
     return blocks
 
 
+def ports_of(text, name):
+    """Port names of one .subckt in a netlist's text."""
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return [word for word in words[2:] if "=" not in word]
+    raise BenchError(f"no .subckt {name}")
+
+
 def behavioural_blocks():
     return split_subcircuits(BEHAVIOURAL.read_text())
 

@@ -100,6 +100,6 @@ The plots are written by `tools/plot_lock.py` and `tools/plot_tuning.py` from th
 | outdiv | `benches/outdiv.py` | duty in each mode, runt pulses after mode changes |
 | loop | `benches/loop.py` | lock at tt and at every corner, frequency error, power |
 
-The leaf cells are xschem schematics, netlisted with the kit's xschemrc. The levels above them, `fbdiv` and `pll`, are plain SPICE and carry the estimated wiring of every long net as plain capacitors. Every device is a kit device, and the coil's pi model is the one ideal element. Design failures met on the way are kept in `doc/notes/`, and the design review's findings with their tests in `doc/design_review.rst`.
+The leaf cells are xschem schematics, netlisted with the kit's xschemrc. Several of them were first laid out by one-off placement scripts that are not kept, and every schematic is maintained by hand as the source. The levels above them, `fbdiv` and `pll`, are plain SPICE and carry the estimated wiring of every long net as plain capacitors. Every device is a kit device, and the coil's pi model is the one ideal element. Design failures met on the way are kept in `doc/notes/`, and the design review's findings with their tests in `doc/design_review.rst`.
 
 The reference paper for the divider style is "An Ultra-Low-Voltage LC-VCO with a Frequency Extension Circuit for Future 0.5-V Clock Generation" (W. Deng, K. Okada, A. Matsuzawa), Section II.A.
