@@ -1,11 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who saw only the
-specification and the plan. Each finding below is a failing case that they showed by hand
-calculation, with the fix taken into the plan and the test or run that covers it here. A second
-reading of the plan added cases 12 to 14. The column *Covered* says whether that test exists and
-runs in CI today.
+The plan's design review found the failing cases 1 to 11 below by hand calculation, without
+simulating a circuit, and a second reading of the plan added cases 12 to 14. Each row gives the
+case, the fix taken into the design, and the test or run here that covers it. The column
+*Covered* says whether that test exists and runs in CI today.
 
 .. list-table::
    :header-rows: 1
