@@ -48,11 +48,13 @@ vco pfdcp outdiv: setup netlist
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 # Time 50 ns of the whole transistor deck and record the steps a cycle and CPU seconds.
-# signoff sim exits non-zero here because the short run prints no row's figure, so the
-# record itself is the test: it is removed first and must be written again.
+# FARM_NGSPICE=0 selects the stock ngspice build, which CI runs; a design session's faster
+# build reads about four times less CPU. signoff sim exits non-zero here because the short
+# run prints no row's figure, so the record itself is the test: it is removed first and
+# must be written again.
 cpu-time: setup netlist
 	rm -f runs/cpu_time.md
-	-LOOP_STOP_NS=50 LOOP_CPU_RECORD=$(CURDIR)/runs/cpu_time.md signoff sim signoff/pll.toml loop --corner tt --out build/cpu-time
+	-FARM_NGSPICE=0 LOOP_STOP_NS=50 LOOP_CPU_RECORD=$(CURDIR)/runs/cpu_time.md signoff sim signoff/pll.toml loop --corner tt --out build/cpu-time
 	@test -s runs/cpu_time.md || { echo "cpu-time: no record written"; exit 1; }
 
 signoff: setup netlist

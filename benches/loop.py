@@ -17,7 +17,8 @@ PHASE_STEP = 200e-12
 LAST_CYCLES = 16
 CELLS = ["bias", "pfd", "chargepump", "loopfilter", "vco", "clkbuf", "etspc_div2", "tspc_div2", "outdiv", "outbuf"]
 BEHAVIOURAL = os.environ.get("LOOP_BEHAVIOURAL", "").split()
-STOP_NS = float(os.environ.get("LOOP_STOP_NS", "1000"))
+RUN_NS = 500
+STOP_NS = float(os.environ.get("LOOP_STOP_NS", RUN_NS))
 CPU_RECORD = os.environ.get("LOOP_CPU_RECORD")
 OSC_SEARCH_RUNS = 6
 VCTRL_SEARCH_RUNS = 4
@@ -191,12 +192,13 @@ def record_cpu_time(corner, output, stop_ns):
     accepted = rusage_figure(output, "Accepted timepoints")
     rejected = rusage_figure(output, "Rejected timepoints")
     cycles = stop_ns * 1e-9 * F_TARGET
-    per_microsecond = seconds * 1000 / stop_ns
+    per_run = seconds * RUN_NS / stop_ns
     text = "\n".join([
         "# CPU time of the whole transistor loop",
         "",
         f"Written by `make cpu-time` (benches/loop.py with LOOP_CPU_RECORD set): {stop_ns:.0f} ns of the whole",
-        f"transistor deck at {corner.name}, closed loop from the bench's own preset, one ngspice thread.",
+        f"transistor deck at {corner.name}, closed loop from the bench's own preset, one ngspice thread,",
+        "with the stock ngspice build that CI runs.",
         "",
         "| Figure | Value |",
         "|---|---|",
@@ -205,7 +207,7 @@ def record_cpu_time(corner, output, stop_ns):
         f"| Rejected steps | {rejected:.0f} |",
         f"| Accepted steps a cycle | {accepted / cycles:.1f} |",
         f"| CPU time | {seconds:.1f} s |",
-        f"| CPU time for 1 us, extrapolated | {per_microsecond / 60:.1f} min |",
+        f"| CPU time for the bench's {RUN_NS} ns, extrapolated | {per_run / 60:.1f} min |",
         "",
     ])
     Path(CPU_RECORD).write_text(text)

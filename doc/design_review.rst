@@ -101,7 +101,9 @@ case, the fix taken into the design, and the test or run here that covers it. Th
      - CI time, lock rows
      - 50 ns of the whole deck is timed first by ``make cpu-time``; above 30 minutes a corner the
        two-run form serves.
-     - ``runs/cpu_time.md`` and CI's wall-clock time
+     - ``runs/cpu_time.md``, made with the stock ngspice build that CI runs, and CI's wall-clock
+       time. A first record made with a faster build read four times low, and the loop run was
+       cut from 1000 to 500 ns after a clean-clone CI run.
      - yes
    * - 12
      - A mode written before the oscillator runs is never taken, because ``load`` is retimed by

@@ -42,9 +42,9 @@ CI (`.ci/run`) installs what it uses, netlists every cell, runs `make test`, pri
 
 ## Closed loop on transistors
 
-The loop bench (`benches/loop.py`) first runs the oscillator with its two clock buffers and its bias to choose the band code whose frequency at `vmid` is nearest 4.0 GHz, then searches `vctrl` for 4.0 GHz at that code. It presets the loop filter to that voltage, finds the first feedback edge with the loop open, and then runs the whole transistor loop for 1000 ns with the reference 200 ps early, in divide-by-1 mode into 150 fF. The lock error is the largest reference-to-feedback edge offset over the last 16 reference cycles, the frequency error is the feedback clock's mean frequency over those cycles, and the power is the supply's mean over them (`doc/measurements.md`).
+The loop bench (`benches/loop.py`) first runs the oscillator with its two clock buffers and its bias to choose the band code whose frequency at `vmid` is nearest 4.0 GHz, then searches `vctrl` for 4.0 GHz at that code. It presets the loop filter to that voltage, finds the first feedback edge with the loop open, and then runs the whole transistor loop for 500 ns with the reference 200 ps early, in divide-by-1 mode into 150 fF. The lock error is the largest reference-to-feedback edge offset over the last 16 reference cycles, the frequency error is the feedback clock's mean frequency over those cycles, and the power is the supply's mean over them (`doc/measurements.md`).
 
-`make cpu-time` measured 50 ns of the whole deck at about 52 to 54 accepted steps an oscillator cycle and 26 to 34 CPU seconds (`runs/cpu_time.md`), which is 9 to 12 CPU-minutes a microsecond. That is under the 30 minutes a corner that the plan allows for the whole transistor loop, so the loop runs on transistors at every corner and the two-run form is not used. The corners run in parallel in `signoff run`.
+`make cpu-time` measured 50 ns of the whole deck at tt with the stock ngspice build that CI runs: 57.6 accepted steps an oscillator cycle and 61.4 CPU seconds (`runs/cpu_time.md`), about 10 CPU-minutes for the bench's 500 ns. The stock build takes about four times as long as the faster build of a design session, and a clean-clone CI run of the earlier 1000 ns loop took over 30 CPU-minutes a corner (doc/notes/loop-cpu-time.md). At 500 ns the loop stays under the 30 minutes a corner that the plan allows for the whole transistor loop, so the loop runs on transistors at every corner and the two-run form is not used. The corners run in parallel in `signoff run`. The 1000 ns runs had settled by 500 ns at every corner (5 to 16 ppm and 12 to 38 ps over the last 16 cycles).
 
 The loop was first closed on the behavioural blocks of `behav/blocks.spice` and the blocks were swapped for transistors one group at a time. `runs/loop_swaps.md` records each step.
 

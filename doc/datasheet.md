@@ -39,7 +39,7 @@ You start the macro as follows, and the logic will do the same:
 3. Release `rstb`, then strobe `load` with the wanted mode while the oscillator runs. A mode strobed while the oscillator is stopped is not taken.
 4. Release `preset`. The loop pulls in from the preset control voltage.
 
-From a preset at the control voltage for 4.0 GHz and a reference 200 ps early, the transistor loop settles to 12 to 33 ps of edge offset and under 7 ppm within 1 µs at every corner.
+From a preset at the control voltage for 4.0 GHz and a reference 200 ps early, the transistor loop settles to 12 to 38 ps of edge offset and under 17 ppm within 500 ns at every corner, and to 12 to 33 ps and under 7 ppm within 1000 ns.
 
 ## Mode changes
 
