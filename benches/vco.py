@@ -14,7 +14,7 @@ from sawyer.deck import (  # noqa: E402
     COIL, BenchError, corner_from_environment, ports_of, print_figures, run_bench, run_ngspice, split_subcircuits,
 )
 from sawyer.vco_measure import (  # noqa: E402
-    codes_by_distance, frequency, least_overlap, lock_gain, slope_at, steepest, step_capacitance, value_at,
+    codes_by_distance, frequency, least_overlap, lock_gain, nearest_gain, slope_at, steepest, step_capacitance, value_at,
     window_mean, worst_magnitude,
 )
 from sawyer.waves import crossings, read_wrdata  # noqa: E402
@@ -327,18 +327,22 @@ def main():
 
     # Locking point: the code nearest 4.0 GHz at vmid whose range holds 4.0 GHz, then its whole staircase
     middle = [results[code]["points"][2][1] for code in range(16)]
-    candidates = [code for code in codes_by_distance(middle, TARGET)[:LOCK_CANDIDATES]
-                  if ranges[code][0] <= TARGET <= ranges[code][1]]
-    if not candidates:
-        raise BenchError(f"none of the {LOCK_CANDIDATES} codes nearest 4.0 GHz at vmid reaches it in the control window")
-    code = candidates[0]
+    nearest = codes_by_distance(middle, TARGET)[:LOCK_CANDIDATES]
+    candidates = [code for code in nearest if ranges[code][0] <= TARGET <= ranges[code][1]]
+    code = candidates[0] if candidates else nearest[0]
     if len(results[code]["points"]) < len(steps):
         results[code] = run_code(corner, cells, steps, code, len(steps))
     volts, hertz = profile(results[code]["points"])
-    try:
-        vlock, gain = lock_gain(volts, hertz, TARGET, steps[2])
-    except ValueError as error:
-        raise BenchError(f"code {code_name(code)} does not reach 4.0 GHz in the control window: {error}") from None
+    if candidates:
+        try:
+            vlock, gain = lock_gain(volts, hertz, TARGET, steps[2])
+        except ValueError as error:
+            raise BenchError(f"code {code_name(code)} does not reach 4.0 GHz in the control window: {error}") from None
+    else:
+        # The loop would rail at the window's edge nearest 4.0 GHz, so the gain is read there
+        vlock, gain = nearest_gain(volts, hertz, TARGET)
+        print(f"none of codes {', '.join(code_name(c) for c in nearest)} reaches 4.0 GHz in the control window; "
+              f"gain read at {vlock:.3f} V, nearest 4.0 GHz at code {code_name(code)}")
     figures["lock_code"] = code
     figures["lock_vctrl_v"] = vlock
     figures["lock_gain_mhz_per_v"] = gain / 1e6

@@ -197,6 +197,16 @@ def lock_point(volts, hertz, target, middle):
     return float(min(found, key=lambda v: abs(v - middle)))
 
 
+def nearest_gain(volts, hertz, target):
+    """Control voltage of the sample nearest the target frequency, and minus the slope there."""
+    volts, hertz = _finite_pairs(volts, hertz, 2)
+    order = np.argsort(volts)
+    volts, hertz = volts[order], hertz[order]
+    where = float(volts[np.argmin(np.abs(hertz - target))])
+    middle, _ = slopes(volts, hertz)
+    return where, -slope_at(volts, hertz, float(np.clip(where, middle[0], middle[-1])))
+
+
 def lock_gain(volts, hertz, target, middle):
     """Control voltage at the target and minus the slope there, so a falling curve gives a positive gain."""
     where = lock_point(volts, hertz, target, middle)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from sawyer.vco_measure import (
-    codes_by_distance, frequency, least_overlap, lock_gain, lock_point, slope_at, steepest, step_capacitance,
+    codes_by_distance, frequency, least_overlap, lock_gain, lock_point, nearest_gain, slope_at, steepest, step_capacitance,
     value_at, worst_magnitude,
 )
 
@@ -202,3 +202,22 @@ def test_lock_point_out_of_reach_fails():
     hertz[3] = np.nan
     with pytest.raises(ValueError):
         lock_gain(volts, hertz, 4.0e9, 0.9)
+
+
+def test_nearest_gain_where_the_target_is_out_of_reach():
+    volts = np.linspace(0.35, 1.30, 12)
+    rising = 3.95e9 + 20e6 * (volts - 0.35)
+    where, gain = nearest_gain(volts, rising, 4.0e9)
+    assert where == pytest.approx(1.30)
+    assert gain == pytest.approx(-20e6, rel=1e-6)
+    falling = 3.90e9 - 100e6 * (volts - 0.35)
+    where, gain = nearest_gain(volts[::-1], falling[::-1], 4.0e9)
+    assert where == pytest.approx(0.35)
+    assert gain == pytest.approx(100e6, rel=1e-6)
+
+
+def test_nearest_gain_rejects_garbled():
+    with pytest.raises(ValueError):
+        nearest_gain([0.5], [4.0e9], 4.0e9)
+    with pytest.raises(ValueError):
+        nearest_gain([0.4, 0.5], [4.0e9, np.nan], 4.0e9)
