@@ -44,18 +44,18 @@ CI (`.ci/run`) installs what it uses, netlists every cell, runs `make test`, pri
 
 The loop bench (`benches/loop.py`) first runs the oscillator with its two clock buffers and its bias to choose the band code whose frequency at `vmid` is nearest 4.0 GHz, then searches `vctrl` for 4.0 GHz at that code. It presets the loop filter to that voltage, finds the first feedback edge with the loop open, and then runs the whole transistor loop for 500 ns with the reference 200 ps early, in divide-by-1 mode into 150 fF. The lock error is the largest reference-to-feedback edge offset over the last 16 reference cycles, the frequency error is the feedback clock's mean frequency over those cycles, and the power is the supply's mean over them (`doc/measurements.md`).
 
-`make cpu-time` measured 50 ns of the whole deck at tt with the stock ngspice build that CI runs: 57.6 accepted steps an oscillator cycle and 61.4 CPU seconds (`runs/cpu_time.md`), about 10 CPU-minutes for the bench's 500 ns. The stock build takes about four times as long as the faster build of a design session, and a clean-clone CI run of the earlier 1000 ns loop took over 30 CPU-minutes a corner (doc/notes/loop-cpu-time.md). At 500 ns the loop stays under the 30 minutes a corner that the plan allows for the whole transistor loop, so the loop runs on transistors at every corner and the two-run form is not used. The corners run in parallel in `signoff run`. The 1000 ns runs had settled by 500 ns at every corner (5 to 16 ppm and 12 to 38 ps over the last 16 cycles).
+`make cpu-time` measured 50 ns of the whole deck at tt with the stock ngspice build that CI runs: 57.6 accepted steps an oscillator cycle and 61.4 CPU seconds (`runs/cpu_time.md`), about 10 CPU-minutes for the bench's 500 ns. The stock build takes about four times as long as the faster build of a design session, and a clean-clone CI run of the earlier 1000 ns loop took over 30 CPU-minutes a corner (doc/notes/loop-cpu-time.md). At 500 ns the loop stays under the 30 minutes a corner that the plan allows for the whole transistor loop, so the loop runs on transistors at every corner and the two-run form is not used. In the clean-clone CI run below, the 500 ns closed-loop transients took 11.8, 10.0 and 16.0 CPU-minutes at tt, ss and ff. The corners run in parallel in `signoff run`. The 1000 ns runs had settled by 500 ns at every corner (5 to 16 ppm and 12 to 38 ps over the last 16 cycles).
 
 The loop was first closed on the behavioural blocks of `behav/blocks.spice` and the blocks were swapped for transistors one group at a time. `runs/loop_swaps.md` records each step.
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet), in one whole `signoff run signoff/pll.toml` on this machine, the run that CI repeats. "Met" means met at every corner that the row names.
+Every figure below is from the schematic netlists (no layout is drawn yet), in the whole `signoff run signoff/pll.toml` of a clean-clone run of `.ci/run` on this machine with the stock ngspice build (25 minutes on 8 cores, 88 CPU-minutes). It ended in SIGNOFF OPEN. "Met" means met at every corner that the row names.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Lock on transistors, edge offset over the last 16 cycles (`lock_typical`, `lock_corners`) | at most 100 ps | 16.5 ps | 33.0 ps | 12.1 ps | met |
-| Frequency error over the last 16 cycles | at most 100 ppm | 1.7 ppm | 6.6 ppm | 1.2 ppm | met |
+| Lock on transistors, edge offset over the last 16 cycles (`lock_typical`, `lock_corners`) | at most 100 ps | 18.4 ps | 39.5 ps | 14.1 ps | met |
+| Frequency error over the last 16 cycles | at most 100 ppm | 5.1 ppm | 16.1 ppm | 9.0 ppm | met |
 | Power in lock, divide-by-1 into 150 fF | at most 36 mW (tt) | 17.1 mW | | | met |
 | Oscillator's lowest frequency (`vco_range_low`) | at most 3.90 GHz | 3.698 GHz | 3.533 GHz | 3.871 GHz | met |
 | Oscillator's highest frequency (`vco_range_high`) | at least 4.10 GHz | 4.347 GHz | 4.159 GHz | 4.528 GHz | met |

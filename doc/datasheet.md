@@ -2,7 +2,7 @@
 
 sawyer-clock multiplies a 125 MHz reference by 32 and locks an LC oscillator at 4.0 GHz. Its output stage divides that by 1, 2 or 3 and drives the ADC's clock input (150 fF) with 4.0, 2.0 or 1.333 GHz. This page describes the analog macro `pll` (`spice/pll.spice`) as it is built today. The logic that will sequence it (start-up, band search, lock detection and the register block) is not built yet, so the macro's control pins are listed here as the logic will drive them.
 
-Every figure on this page is from schematic netlists at the corners below, in the sign-off run that the README's results table names. No layout has been drawn or extracted.
+Every figure on this page is from schematic netlists at the corners below, in the clean-clone CI run that the README's results table names. No layout has been drawn or extracted.
 
 ## Operating conditions
 
@@ -39,7 +39,7 @@ You start the macro as follows, and the logic will do the same:
 3. Release `rstb`, then strobe `load` with the wanted mode while the oscillator runs. A mode strobed while the oscillator is stopped is not taken.
 4. Release `preset`. The loop pulls in from the preset control voltage.
 
-From a preset at the control voltage for 4.0 GHz and a reference 200 ps early, the transistor loop settles to 12 to 38 ps of edge offset and under 17 ppm within 500 ns at every corner, and to 12 to 33 ps and under 7 ppm within 1000 ns.
+From a preset at the control voltage for 4.0 GHz and a reference 200 ps early, the transistor loop settles to 14 to 40 ps of edge offset and under 17 ppm within 500 ns at every corner. Earlier 1000 ns runs settled further, to 12 to 33 ps and under 7 ppm.
 
 ## Mode changes
 
@@ -51,7 +51,7 @@ A mode change is break before make. While `load` is high the outgoing divider fi
 |---|---|---|---|
 | Oscillator range over the control window (GHz) | 3.698 to 4.347 | 3.533 to 4.159 | 3.871 to 4.528 |
 | Oscillator gain at 4.0 GHz (MHz/V) | -125 | -88 | -130 |
-| Edge offset in lock (ps) | 16.5 | 33.0 | 12.1 |
+| Edge offset in lock after 500 ns (ps) | 18.4 | 39.5 | 14.1 |
 | Reference spur at 150 MHz/V (dBc) | -75.0 | -74.6 | -77.2 |
 | Static phase error, worst of 10 mismatch samples (ps) | 19.6 | 27.9 | 18.6 |
 | Supply power in lock, divide-by-1 (mW) | 17.1 | | |
