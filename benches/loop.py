@@ -74,13 +74,20 @@ def oscillator_deck(corner, code, vctrl):
     ])
 
 
+def printed_value(output, label):
+    """Number after '=' on the first line of ngspice output that starts with the label."""
+    for line in output.splitlines():
+        if line.strip().startswith(label) and "=" in line:
+            return float(line.split("=")[1].split()[0])
+    raise BenchError(f"ngspice printed no '{label}'")
+
+
 def oscillator_frequency(corner, code, vctrl, count):
     output = run_ngspice(oscillator_deck(corner, code, vctrl), corner.folder, f"osc_{count:02d}")
-    for line in output.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] == "fosc" and words[1] == "=":
-            return float(words[2])
-    raise BenchError(f"no frequency measured at code {code:04b}, vctrl {vctrl}")
+    try:
+        return printed_value(output, "fosc")
+    except BenchError:
+        raise BenchError(f"no frequency measured at code {code:04b}, vctrl {vctrl}") from None
 
 
 def choose_band(corner, vmid):
@@ -179,18 +186,11 @@ def loop_deck(corner, code, vctrl, ref_delay, stop_ns, wrdata=None, probe_first_
     ])
 
 
-def rusage_figure(output, label):
-    for line in output.splitlines():
-        if line.strip().startswith(label) and "=" in line:
-            return float(line.split("=")[1].split()[0])
-    raise BenchError(f"ngspice printed no '{label}'")
-
-
 def record_cpu_time(corner, output, stop_ns):
     """Write the timing record that decides between the whole loop and the two-run form."""
-    seconds = rusage_figure(output, "Total analysis time (seconds)")
-    accepted = rusage_figure(output, "Accepted timepoints")
-    rejected = rusage_figure(output, "Rejected timepoints")
+    seconds = printed_value(output, "Total analysis time (seconds)")
+    accepted = printed_value(output, "Accepted timepoints")
+    rejected = printed_value(output, "Rejected timepoints")
     cycles = stop_ns * 1e-9 * F_TARGET
     per_run = seconds * RUN_NS / stop_ns
     text = "\n".join([
@@ -232,12 +232,10 @@ def main():
 
     print("first feedback edge with the loop open", flush=True)
     output = run_ngspice(loop_deck(corner, code, vctrl, 0, 30, probe_first_edge=True), corner.folder, "loop_probe")
-    first = None
-    for line in output.splitlines():
-        if line.strip().startswith("tfirst") and "=" in line:
-            first = float(line.split("=")[1].split()[0])
-    if first is None:
-        raise BenchError("the feedback divider gave no edge in 30 ns")
+    try:
+        first = printed_value(output, "tfirst")
+    except BenchError:
+        raise BenchError("the feedback divider gave no edge in 30 ns") from None
     print(f"  first feedback edge at {first * 1e9:.4f} ns", flush=True)
 
     print(f"closed loop for {STOP_NS:.0f} ns, reference {PHASE_STEP * 1e12:.0f} ps early", flush=True)

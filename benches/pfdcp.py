@@ -46,6 +46,9 @@ SPUR_SETTLE_CYCLES = 8
 SPUR_CYCLES = 8
 KVCO_MHZ_PER_V = 150.0
 
+# Control block opening of every deck
+CONTROL_HEAD = ["* control", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+
 # Windows begin a quarter cycle before a reference edge, clear of both clock edges
 WINDOW_LEAD = PERIOD / 4
 
@@ -107,11 +110,7 @@ def held_deck(corner, runs):
         "* vctrl held by an ideal source in place of the loop filter, for the charge a cycle",
         "vhold vctrl 0 0.9",
         "",
-        "* control",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        *CONTROL_HEAD,
         "save i(vsense)",
     ]
     for name, level, offset in runs:
@@ -142,11 +141,7 @@ def spur_deck(corner, offset):
         "cvaractor vctrl 0 0.25p",
         f".ic v(vctrl)={vdd / 2:.6f} v(xlf.zero)={vdd / 2:.6f}",
         "",
-        "* control",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        *CONTROL_HEAD,
         "save v(vctrl) v(vmid)",
         f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
         "wrdata spur.txt v(vctrl) v(vmid)",
