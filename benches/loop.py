@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sawyer.deck import BenchError, cell_library, corner_from_environment, missing_cells, run_bench, run_ngspice
 from sawyer import loopmeas, waves
+from sawyer.pfdcp_measure import spur_dbc, tone_amplitude
 
 F_REF = 125e6
 N_DIV = 32
@@ -259,6 +260,11 @@ def main():
     window_end = ref_edges[-1]
     window_start = ref_edges[-1 - LAST_CYCLES]
     power = loopmeas.power_mw(time, waveforms["i(vdd)"], corner.vdd, window_start, window_end)
+    drift = loopmeas.settling_drift_ps(ref_edges, fb_edges, window=LAST_CYCLES, absolute=True)
+
+    # Take the spur from the loop's own control ripple over the last window
+    ripple = tone_amplitude(time, waveforms["v(xpll.vctrl)"], F_REF, window_start, LAST_CYCLES)
+    spur = spur_dbc(gain, ripple, F_REF)
 
     print(f"first offset {offsets[0]:.1f} ps, last offset {offsets[-1]:.1f} ps", flush=True)
     figures = {
@@ -268,6 +274,9 @@ def main():
         "lock_error_ps": f"{lock_error:.3f}",
         "frequency_error_ppm": f"{frequency_error:.3f}",
         "power_mw": f"{power:.3f}",
+        "settle_drift_ps": f"{drift:.3f}",
+        "ripple_mv": f"{ripple * 1e3:.4f}",
+        "spur_dbc": f"{spur:.2f}",
     }
     text = "".join(f"{name} = {value}\n" for name, value in figures.items())
     print(text, end="")

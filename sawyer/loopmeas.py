@@ -57,6 +57,15 @@ def lock_error_ps(t_ref_edges, t_fb_edges, last=16):
     return float(np.max(np.abs(edge_offsets_ps(t_ref_edges, t_fb_edges, last))))
 
 
+def settling_drift_ps(t_ref_edges, t_fb_edges, window=16, absolute=False):
+    window = _count(window, 2)
+    offsets = edge_offsets_ps(t_ref_edges, t_fb_edges, last=2 * window)
+
+    # Compare the mean offset of the last window with the one before it
+    drift = np.mean(offsets[window:]) - np.mean(offsets[:window])
+    return float(abs(drift)) if absolute else float(drift)
+
+
 def frequency_error_ppm(t_edges, f_target, last=16, absolute=False):
     last = _count(last, 1)
     edges = _edges("divided clock", t_edges)

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from sawyer.loopmeas import edge_offsets_ps, frequency_error_ppm, lock_error_ps, power_mw
+from sawyer.loopmeas import edge_offsets_ps, frequency_error_ppm, lock_error_ps, power_mw, settling_drift_ps
 from sawyer.waves import crossings, read_wrdata
 
 F_REF = 125e6
@@ -215,6 +215,39 @@ def test_lock_error_rejects_too_few_edges():
         lock_error_ps(ref, [])
     with pytest.raises(ValueError):
         lock_error_ps(ref[::-1], fb[::-1], last=8)
+
+
+# Settling drift between the last two windows
+def test_drift_of_a_settling_offset():
+    ref = 3.1 * PS + T_REF * np.arange(48)
+    fb = ref + 30 * PS
+    fb[-32:-16] += 5 * PS
+    assert settling_drift_ps(ref, fb) == pytest.approx(-5.0, abs=1e-6)
+    assert settling_drift_ps(ref, fb, absolute=True) == pytest.approx(5.0, abs=1e-6)
+    assert settling_drift_ps(fb, ref) == pytest.approx(5.0, abs=1e-6)
+
+
+def test_drift_ignores_a_steady_offset_and_earlier_cycles():
+    ref, fb = reference_and_feedback(48, -37 * PS)
+    fb[:16] += 90 * PS
+    assert settling_drift_ps(ref, fb) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_drift_of_a_ramp_is_one_window_of_slope():
+    ref = 3.1 * PS + T_REF * np.arange(40)
+    fb = ref + 0.5 * PS * np.arange(40)
+    assert settling_drift_ps(ref, fb, window=8) == pytest.approx(4.0, abs=1e-6)
+    assert not settling_drift_ps(ref, fb, window=8) == pytest.approx(8.0, abs=1.0)
+
+
+def test_drift_rejects():
+    ref, fb = reference_and_feedback(31, 37 * PS)
+    with pytest.raises(ValueError, match="31 reference edges"):
+        settling_drift_ps(ref, fb)
+    with pytest.raises(ValueError):
+        settling_drift_ps(ref, fb, window=1)
+    with pytest.raises(ValueError, match="half a period"):
+        settling_drift_ps(*reference_and_feedback(40, 37 * PS)[:1], np.delete(fb, 20), window=8)
 
 
 # Frequency error

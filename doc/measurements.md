@@ -35,8 +35,11 @@ With a hysteresis `h`, a rising edge counts only once the trace has been below `
 | --- | --- | --- |
 | Edge offsets (ps) | `edge_offsets_ps(t_ref_edges, t_fb_edges, last=16)` | For each of the last `last` reference edges, the feedback edge nearest to it minus the reference edge. Positive means that the feedback edge comes after the reference edge. |
 | Lock error (ps) | `lock_error_ps(t_ref_edges, t_fb_edges, last=16)` | The largest magnitude among those offsets. |
+| Settling drift (ps) | `settling_drift_ps(t_ref_edges, t_fb_edges, window=16, absolute=False)` | The mean of the last `window` edge offsets minus the mean of the `window` offsets before them. With `absolute=True` it returns the magnitude, which is what the row judges. It needs `2 * window` reference edges, each paired as for the lock error. |
 | Frequency error (ppm) | `frequency_error_ppm(t_edges, f_target, last=16, absolute=False)` | `(f - f_target) / f_target * 1e6`, signed, where `f` is `last` divided by the time from the edge `last` periods before the final edge to the final edge. With `absolute=True` it returns the magnitude, which is what the row judges. |
 | Power (mW) | `power_mw(time, supply_current, vdd, t_start, t_stop, source_current_convention="ngspice")` | The mean of the supply voltage times the current drawn, over the window from `t_start` to `t_stop`. |
+
+The loop bench also takes the reference spur from its own control voltage in lock: the 125 MHz amplitude of `v(xpll.vctrl)` over the last 16 reference cycles (`tone_amplitude` of `sawyer/pfdcp_measure.py`), turned into a sideband with the oscillator gain that the bench measured itself (`spur_dbc`).
 
 For the loop you pass the rising edges of `v(ref)` and `v(fb)`. The frequency error is taken on the feedback edges with `f_target` set to 125 MHz, because each feedback period holds 32 oscillator cycles. Its window therefore needs `last + 1` edges.
 
