@@ -9,6 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sawyer.deck import BenchError, cell_library, corner_from_environment, missing_cells, run_bench, run_ngspice
 from sawyer import loopmeas, waves
+from sawyer.fit import loop_parameters
+from sawyer.loopmodel import model_offsets_ps, step_error_pct
 from sawyer.pfdcp_measure import spur_dbc, tone_amplitude
 
 F_REF = 125e6
@@ -28,7 +30,7 @@ VCTRL_SEARCH_RUNS = 4
 def header_lines(corner):
     return [
         f".include {corner.header}",
-        ".include cells.spice",
+        ".include loop_cells.spice",
         ".options method=trap reltol=1e-4",
     ]
 
@@ -220,7 +222,8 @@ def main():
     absent = missing_cells(corner, CELLS, BEHAVIOURAL)
     if absent:
         raise BenchError("cells missing from the netlist: " + ", ".join(absent))
-    (corner.folder / "cells.spice").write_text(cell_library(corner, BEHAVIOURAL))
+    # Keep the loop library apart from the run folder's cells.spice, which the fitting benches include
+    (corner.folder / "loop_cells.spice").write_text(cell_library(corner, BEHAVIOURAL))
     if BEHAVIOURAL:
         print("behavioural blocks: " + " ".join(BEHAVIOURAL), flush=True)
     vmid = corner.vdd / 2
@@ -230,6 +233,14 @@ def main():
     print(f"  chosen code {code:04b}", flush=True)
     vctrl, frequency, gain = find_vctrl(corner, code, vmid, measured[code])
     print(f"  preset vctrl {vctrl:.4f} V for {frequency / 1e9:.5f} GHz, gain {gain / 1e6:.1f} MHz/V", flush=True)
+
+    # Fit the model at this corner before the long run, so a failed fit costs little
+    model_fit = None
+    if not CPU_RECORD:
+        print("model parameters at this corner", flush=True)
+        model_fit, shift = loop_parameters(corner, corner.folder / "fit", code, vctrl, frequency)
+        for note in model_fit.notes:
+            print(f"  {note}", flush=True)
 
     print("first feedback edge with the loop open", flush=True)
     output = run_ngspice(loop_deck(corner, code, vctrl, 0, 30, probe_first_edge=True), corner.folder, "loop_probe")
@@ -267,6 +278,16 @@ def main():
     spur = spur_dbc(gain, ripple, F_REF)
 
     print(f"first offset {offsets[0]:.1f} ps, last offset {offsets[-1]:.1f} ps", flush=True)
+
+    # Compare the whole phase-step response with the model's, cycle by cycle
+    response = loopmeas.edge_offsets_ps(ref_edges, fb_edges, last=ref_edges.size)
+    print(f"model response over {response.size} reference cycles", flush=True)
+    model = model_offsets_ps(model_fit.parameters, corner.folder / "model", vctrl, PHASE_STEP * 1e12, response.size)
+    step_error = step_error_pct(response, model, PHASE_STEP * 1e12)
+    with open(corner.folder / "step_response.txt", "w") as record:
+        record.write("cycle transistor_ps model_ps\n")
+        for cycle, (ours, theirs) in enumerate(zip(response, model)):
+            record.write(f"{cycle} {ours:.3f} {theirs:.3f}\n")
     figures = {
         "band_code": f"{code}",
         "preset_vctrl_v": f"{vctrl:.4f}",
@@ -277,6 +298,7 @@ def main():
         "settle_drift_ps": f"{drift:.3f}",
         "ripple_mv": f"{ripple * 1e3:.4f}",
         "spur_dbc": f"{spur:.2f}",
+        "step_error_pct": f"{step_error:.2f}",
     }
     text = "".join(f"{name} = {value}\n" for name, value in figures.items())
     print(text, end="")
