@@ -1,0 +1,376 @@
+#!/usr/bin/env python3
+"""Start-up bench"""
+
+import resource
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from sawyer.deck import (  # noqa: E402
+    SPICE_LEVELS, BenchError, cell_library, corner_from_environment, missing_cells, ports_of, print_figures,
+    run_bench, run_ngspice,
+)
+from sawyer.startup_measure import (  # noqa: E402
+    first_rise, full_swing_start, latest, noise_tones, printed_number, settling_time, tail_value, top_level, windows,
+)
+from sawyer.vco_measure import frequency  # noqa: E402
+from sawyer.waves import read_wrdata  # noqa: E402
+
+CELLS = ["bias", "pfd", "chargepump", "loopfilter", "vco", "clkbuf", "etspc_div2", "tspc_div2", "outdiv", "outbuf"]
+PLL_PORTS = "vdd vss en ref band0 band1 band2 band3 preset m1 m2 m3 load rstb clk_out fb f16".split()
+OUTDIV_PORTS = "vdd vss ck ckb rstb load m1 m2 m3 o".split()
+OUTBUF_PORTS = "vdd vss a y".split()
+DRIVEN = ("en", "ref", "band0", "band1", "band2", "band3", "preset", "rstb")
+CODE = 0b1111
+SOURCE_OHMS = 1e3
+
+# Output stage held in reset, so only its clock gates load the output clkbuf
+OUTPUT_STAGE = ("xoutdiv", "xoutbuf")
+CLOCK_EDGE = 100e-12
+
+# Power-up: supply ramp with en low and preset held
+SUPPLY_RAMP = 100e-9
+POWER_UP_RUN = 8e-6
+PRESET_BAND = 10e-3
+
+# Start: en from the logic after the supply has settled
+EN_AT = 5e-9
+EN_EDGE = 100e-12
+START_RUN = 200e-9
+STEP = 20e-12
+
+# Tank noise, sized by .noise at the enabled operating point and given as seeded tones across the band
+NOISE_SEED = 16
+NOISE_BAND = (2.5e9, 5.5e9)
+NOISE_TONES = 48
+
+# Operating point strategies, tried in turn while the varactor model overflows
+START_OPTIONS = ("gminsteps=0", "noopiter", "noopiter gminsteps=0")
+POWER_UP_OPTIONS = ("noopiter", "gminsteps=0")
+
+# Settling windows and bands
+WINDOW = 1e-9
+TAIL = 20e-9
+HOLD = 20e-9
+BIAS_BAND = 0.02
+SWING_BAND = 0.10
+DRIFT = 0.1
+
+# The pump's reference current is still rising at the end of the start run, so the supply current
+# is read over the last 20 ns and only a gross drift fails
+SUPPLY_DRIFT = 0.1
+RAIL_SHARE = 0.10
+LEAST_SWING = 0.1
+CLOCKS = ("ckfb", "ckfbb", "ckout", "ckoutb")
+
+
+def logic(name, high, supply):
+    """A logic output through its output resistance, its high level following the supply."""
+    return [f"v{name} {name}_drive 0 {supply if high else 0}", f"r{name} {name}_drive {name} {SOURCE_OHMS:g}"]
+
+
+def clock_load(corner):
+    """Charge that the output divider's clock inputs take on a rising edge, held in reset, as capacitance."""
+    vdd = corner.vdd
+    lines = [
+        f"Output divider clock inputs in reset, {corner.name} at {vdd} V",
+        "",
+        "* includes",
+        f".include {corner.header}",
+        ".include startup_cells.spice",
+        "",
+        "* supply and logic, divide-by-1 selected and held in reset",
+        f"vdd vdd 0 {vdd}",
+        *logic("m1", True, vdd),
+        *[line for name in ("m2", "m3", "load", "rstb") for line in logic(name, False, vdd)],
+        "",
+        "* clock edges one at a time, ck at 1 ns and ckb at 3 ns",
+        f"vck ck 0 pwl(0 0 1n 0 {1e-9 + CLOCK_EDGE:.4e} {vdd})",
+        f"vckb ckb 0 pwl(0 0 3n 0 {3e-9 + CLOCK_EDGE:.4e} {vdd})",
+        "",
+        "* device under test and its own load",
+        "xoutdiv vdd 0 ck ckb rstb load m1 m2 m3 odiv outdiv",
+        "xoutbuf vdd 0 odiv clk_out outbuf",
+        "cwodiv odiv 0 10f",
+        "cload clk_out 0 150f",
+        "",
+        "* options",
+        ".options method=trap",
+        "",
+        ".control",
+        "set num_threads=1",
+        "tran 1p 5n",
+        "meas tran charge_ck integ i(vck) from=0.9n to=2.5n",
+        "meas tran charge_ckb integ i(vckb) from=2.9n to=4.5n",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    output = run_ngspice("\n".join(lines) + "\n", corner.folder, "clock_load")
+
+    # A source delivering charge reads negative current in ngspice
+    return {net: -printed_number(output, f"charge_{net}") / vdd for net in ("ck", "ckb")}
+
+
+def circuit_lines(corner, supply, load):
+    lines = [
+        "* includes",
+        f".include {corner.header}",
+        ".include startup_cells.spice",
+        "",
+        "* supply",
+        f"vdd vdd 0 {supply}",
+        "",
+        "* logic: code 1111, preset held, dividers in reset, reference low",
+    ]
+    for bit in range(4):
+        lines += logic(f"band{bit}", CODE >> bit & 1, supply)
+    lines += logic("preset", True, supply)
+    for name in ("rstb", "ref"):
+        lines += logic(name, False, supply)
+    lines += [
+        "",
+        "* pll top level without its output stage, an ammeter between bias and oscillator",
+        *top_level(SPICE_LEVELS[1].read_text(), "pll", PLL_PORTS, OUTPUT_STAGE, DRIVEN, ("xvco", "ib_vco")),
+        "",
+        "* output divider clock gates in reset",
+        f"cdivck ckout 0 {load['ck']:.4e}",
+        f"cdivckb ckoutb 0 {load['ckb']:.4e}",
+    ]
+    return lines
+
+
+def operating_point_lines(vdd):
+    # Guess the tank at one Vgs and vctrl at vmid, the same on both sides so nothing is kicked
+    guess = " ".join(f"v({net})={vdd * 0.42:.3f}" for net in ("tp", "tn", "ct"))
+    return [f".nodeset {guess} v(vctrl)={vdd / 2:.3f} v(vmid)={vdd / 2:.3f}"]
+
+
+def run_with_options(corner, name, build, strategies):
+    """Run a deck, repeating it with the next operating point strategy on a varactor overflow.
+
+    The kit varactor's series resistance holds a cosh that a wild Newton step in the operating
+    point can overflow. ngspice recovers, but the bench takes every error as a failure, so such a run
+    is repeated with another way into the operating point. Any other failure stops the bench.
+    """
+    for options in strategies:
+        try:
+            return run_ngspice(build(options), corner.folder, name)
+        except BenchError as error:
+            if "out of range for cosh" not in str(error) or options == strategies[-1]:
+                raise
+            print(f"{name}: varactor model overflowed with options '{options}', repeated with the next", flush=True)
+
+
+def noise_density(corner, load):
+    """Differential noise current across the tank, referred to tp-tn, at its resonance with en high."""
+    output = run_with_options(corner, "noise", lambda options: noise_deck(corner, load, options), START_OPTIONS)
+    return printed_number(output, "density"), printed_number(output, "resonance")
+
+
+def noise_deck(corner, load, options):
+    vdd = corner.vdd
+    lines = [
+        f"Tank noise at the enabled operating point, code 1111, {corner.name} at {vdd} V",
+        "",
+        *circuit_lines(corner, vdd, load),
+        f"ven en_drive 0 {vdd}",
+        f"ren en_drive en {SOURCE_OHMS:g}",
+        "",
+        "* noise input across the tank",
+        "iinput tp tn dc 0 ac 1",
+        "",
+        "* options",
+        *operating_point_lines(vdd),
+        f".options sparse {options}",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"noise v(tp,tn) iinput lin 61 {NOISE_BAND[0]:.4e} {NOISE_BAND[1]:.4e}",
+        "setplot noise1",
+        "let peak = vecmax(onoise_spectrum)",
+        "let weight = onoise_spectrum ge peak",
+        "let density = mean(inoise_spectrum * weight) / mean(weight)",
+        "let resonance = mean(frequency * weight) / mean(weight)",
+        "print density resonance",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def power_up_deck(corner, load, options):
+    vdd = corner.vdd
+    vectors = "v(vdd) v(vctrl) v(vmid)"
+    lines = [
+        f"Power-up with en low and preset held, {SUPPLY_RAMP * 1e9:.0f} ns supply ramp, {corner.name} at {vdd} V",
+        "",
+        *circuit_lines(corner, f"pwl(0 0 {SUPPLY_RAMP:.4e} {vdd})", load),
+        f"ren en 0 {SOURCE_OHMS:g}",
+        "",
+        "* options",
+        f".options method=trap {options}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {vectors}",
+        f"tran 1n {POWER_UP_RUN:.4e} 0 10n",
+        f"wrdata power_up.txt {vectors}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def start_deck(corner, load, density, options):
+    vdd = corner.vdd
+    hertz, amplitude, phase = noise_tones(density, *NOISE_BAND, NOISE_TONES, NOISE_SEED)
+    tones = [f"inoise{k} tp tn sin(0 {a:.4e} {f:.6e} 0 0 {p:.3f})"
+             for k, (f, a, p) in enumerate(zip(hertz, amplitude, phase))]
+    vectors = "v(en) v(tp) v(tn) i(vsense) i(vdd) " + " ".join(f"v({name})" for name in CLOCKS)
+    lines = [
+        f"Start from en with the supply settled, code 1111 with preset, tank noise only, {corner.name} at {vdd} V",
+        "",
+        *circuit_lines(corner, vdd, load),
+        "",
+        "* enable from the logic",
+        f"ven en_drive 0 pwl(0 0 {EN_AT:.4e} 0 {EN_AT + EN_EDGE:.4e} {vdd})",
+        f"ren en_drive en {SOURCE_OHMS:g}",
+        "",
+        f"* tank noise, {density * 1e12:.2f} pA/sqrt(Hz) from {NOISE_BAND[0] / 1e9:g} to {NOISE_BAND[1] / 1e9:g} GHz, "
+        f"{NOISE_TONES} tones, seed {NOISE_SEED}",
+        *tones,
+        "",
+        "* options",
+        *operating_point_lines(vdd),
+        f".options method=trap {options}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"save {vectors}",
+        f"tran {STEP:.3e} {EN_AT + START_RUN:.5e} 0 {STEP:.3e}",
+        f"wrdata start.txt {vectors}",
+        "rusage everything",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def check_ports(corner):
+    text = corner.netlist.read_text()
+    for name, ports in (("outdiv", OUTDIV_PORTS), ("outbuf", OUTBUF_PORTS)):
+        if ports_of(text, name) != ports:
+            raise BenchError(f"{name} ports are {ports_of(text, name)}, expected {ports}")
+
+
+def power_up(corner, load):
+    """Time from the supply at full value to vctrl within 10 mV of its final value, and where it ends."""
+    run_with_options(corner, "power_up", lambda options: power_up_deck(corner, load, options), POWER_UP_OPTIONS)
+    wave = read_wrdata(corner.folder / "power_up.txt")
+    cut = windows(wave["time"], wave["v(vctrl)"], SUPPLY_RAMP, 10 * WINDOW)
+    middle = windows(wave["time"], wave["v(vmid)"], SUPPLY_RAMP, 10 * WINDOW)
+    share = PRESET_BAND / corner.vdd
+    final = tail_value(cut.ends, cut.means, 10 * TAIL, DRIFT * share)
+    settled = settling_time(cut.starts, cut.ends, cut.means, final, PRESET_BAND / final, 10 * HOLD) - SUPPLY_RAMP
+    return {
+        "preset_time_ns": settled * 1e9,
+        "preset_vctrl_v": final,
+        "preset_vctrl_from_vmid_mv": (final - tail_value(middle.ends, middle.means, 10 * TAIL, DRIFT * share)) * 1e3,
+    }
+
+
+def start(corner, load, density):
+    vdd = corner.vdd
+    output = run_with_options(corner, "start", lambda options: start_deck(corner, load, density, options),
+                              START_OPTIONS)
+    for line in output.splitlines():
+        if "Total analysis time" in line or "Accepted timepoints" in line:
+            print("  " + line.strip(), flush=True)
+    wave = read_wrdata(corner.folder / "start.txt")
+    times = wave["time"]
+    tank = wave["v(tp)"] - wave["v(tn)"]
+
+    # Cut the run after en into windows
+    enable = first_rise(times, wave["v(en)"], vdd / 2)
+    bias = windows(times, wave["i(vsense)"], enable, WINDOW)
+    swing = windows(times, tank, enable, WINDOW)
+    supply = windows(times, -wave["i(vdd)"], enable, WINDOW)
+
+    # Values at the end of the run
+    if swing.swings[-1] < LEAST_SWING:
+        raise BenchError(f"the oscillator did not start: {swing.swings[-1]:.3g} V differential peak at the end")
+    figures = {
+        "ib_vco_ua": tail_value(bias.ends, bias.means, TAIL, DRIFT * BIAS_BAND) * 1e6,
+        "swing_diff_vpk": tail_value(swing.ends, swing.swings, TAIL, DRIFT * SWING_BAND),
+        "supply_ma": tail_value(supply.ends, supply.means, TAIL, SUPPLY_DRIFT) * 1e3,
+    }
+    figures["frequency_ghz"] = frequency(times, tank, times[-1] - TAIL, times[-1]) / 1e9
+    print_figures(figures)
+
+    # Settle the bias current and the tank swing
+    settled = {
+        "bias": settling_time(bias.starts, bias.ends, bias.means, figures["ib_vco_ua"] / 1e6, BIAS_BAND, HOLD),
+        "swing": settling_time(swing.starts, swing.ends, swing.swings, figures["swing_diff_vpk"], SWING_BAND, HOLD),
+    }
+    print_figures({
+        "bias_time_ns": (settled["bias"] - enable) * 1e9,
+        "swing_time_ns": (settled["swing"] - enable) * 1e9,
+    })
+
+    # Clocks at full swing, the latest of the four outputs
+    clocks = {}
+    for name in CLOCKS:
+        try:
+            clocks[name] = full_swing_start(times, wave[f"v({name})"], vdd, RAIL_SHARE)
+        except ValueError as error:
+            raise BenchError(f"{name} does not run at full swing: {error}") from None
+    slowest, settled["clocks"] = latest(clocks)
+    which, worst = latest(settled)
+    print(f"slowest clock {slowest}, slowest part of the start: {which}", flush=True)
+    print_figures({"clock_time_ns": (settled["clocks"] - enable) * 1e9, "time_ns": (worst - enable) * 1e9})
+
+
+def main():
+    began = time.process_time()
+    corner = corner_from_environment()
+    absent = missing_cells(corner, CELLS)
+    if absent:
+        raise BenchError("cells missing from the netlist: " + ", ".join(absent))
+    check_ports(corner)
+    (corner.folder / "startup_cells.spice").write_text(cell_library(corner))
+
+    # Measure the output divider's clock load
+    load = clock_load(corner)
+    print(f"output divider clock load in reset: ck {load['ck'] * 1e15:.1f} fF, ckb {load['ckb'] * 1e15:.1f} fF",
+          flush=True)
+
+    # Settle the preset after the supply ramp, en low
+    print(f"power-up at {corner.name}: {SUPPLY_RAMP * 1e9:.0f} ns supply ramp, en low, {POWER_UP_RUN * 1e6:.0f} us",
+          flush=True)
+    preset = power_up(corner, load)
+    print_figures(preset)
+
+    # Size the tank noise at the enabled operating point
+    density, resonance = noise_density(corner, load)
+    print(f"tank noise {density * 1e12:.2f} pA/sqrt(Hz) at {resonance / 1e9:.3f} GHz", flush=True)
+
+    # Start from en
+    print(f"start at {corner.name}: en at {EN_AT * 1e9:.0f} ns, run to {(EN_AT + START_RUN) * 1e9:.0f} ns", flush=True)
+    start(corner, load, density)
+    spice = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench CPU {time.process_time() - began:.1f} s in python, {spice.ru_utime + spice.ru_stime:.1f} s in ngspice")
+
+
+if __name__ == "__main__":
+    run_bench(main, "startup")
