@@ -2,6 +2,7 @@
 """Detector and pump bench"""
 
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -12,52 +13,113 @@ from sawyer.deck import (  # noqa: E402
     BenchError, corner_from_environment, ports_of, print_figures, run_bench, run_ngspice, split_subcircuits,
 )
 from sawyer.pfdcp_measure import (  # noqa: E402
-    ZeroSearch, charge_per_cycle, spur_dbc, tone_amplitude, worst_magnitude,
+    charge_per_cycle, charge_slope, cycle_lags, gain_error_pct, mean_point, null_lag, spur_dbc, tone_amplitude,
+    worst_magnitude, worst_spur,
 )
-from sawyer.waves import read_wrdata  # noqa: E402
+from sawyer.waves import crossings, read_wrdata  # noqa: E402
 
 PORTS = {
     "bias": "vdd vss en ib_cp ib_vco vmid".split(),
     "pfd": "vdd vss ref fb en up upb dn dnb".split(),
     "chargepump": "vdd vss up upb dn dnb ib_cp preset vmid out".split(),
     "loopfilter": "vctrl vss".split(),
+    "tspc_div2": "vdd vss ck rstb q qb".split(),
 }
 
-# Clocks and pump window
+# Bench nodes for the oscillator ports that its varactors may use
+VARACTOR_NODES = {"vctrl": "vctrl", "tp": "tankp", "tn": "tankn", "vss": "0", "vdd": "vdd", "vmid": "vmid"}
+
+# Clocks: the divider's last stage runs from 250 MHz, the reference comes in at 125 MHz
 REFERENCE_HZ = 125e6
 PERIOD = 1 / REFERENCE_HZ
-# Edges sit off the time grid, and stops fall between edges, so no two breakpoints nearly meet
-FIRST_EDGE = 2.0013e-9
 EDGE = 50e-12
 SOURCE_OHMS = 1e3
+# rstb rises before the first 250 MHz edge, which takes q high; edges stay off the time grid
+RESET_RELEASE = 1.0e-9
+CLOCK_START = 3.0013e-9
+PROBE_STOP = 12e-9
+
+# Control levels
 CONTROL_LOW = 0.35
 CONTROL_HEADROOM = 0.41
 
-# Held runs: settle, then integrate the pump current over whole cycles
-HELD_SETTLE_CYCLES = 2
-HELD_CYCLES = 3
-STEP = 10e-12
-PUMP_SLOPE = -300e-6
-TOLERANCE = 0.3e-12
-SEARCH_COUNT = 7
+# Held runs: each lag is held for some cycles and the charge of its last cycle is kept
+STEP_MAX = 200e-12
+HELD_OPTIONS = "method=trap reltol=5e-4 chgtol=1e-16"
+FIRST_LAGS = (0.0, 20e-12)
+SPAN = 5e-12
+OUTER = 60e-12
+SETTLE_HOLD = 2
+NULL_TOLERANCE = 10e-12
 
-# Spur run with the real filter
-SPUR_SETTLE_CYCLES = 8
-SPUR_CYCLES = 8
+# Spur runs: real filter, varactor wells driven like the tank
+SPUR_SETTLE_CYCLES = 1
+SPUR_CYCLES = 1
+SPUR_STEP = 12.5e-12
+SPUR_RETRY_STEP = 6.25e-12
 KVCO_MHZ_PER_V = 150.0
-
-# Control block opening of every deck
-CONTROL_HEAD = ["* control", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+TANK_HZ = 4.0e9
+TANK_OHMS = 20.0
+# Tank swing a side and common mode at code 1000 on vmid, from the oscillator testbench on the
+# schematic (half its swing_diff_vpk_code1000 and its common_mode_v_code1000); keep with the vco page
+TANK_DRIVE = {"tt": (0.585, 0.577), "ss": (0.555, 0.575), "ff": (0.625, 0.589)}
 
 # Windows begin a quarter cycle before a reference edge, clear of both clock edges
 WINDOW_LEAD = PERIOD / 4
 
-
-def pulse(delay, vdd):
-    return f"pulse(0 {vdd} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})"
+CONTROL_HEAD = ["* control", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
 
-def bench_lines(corner, title):
+def clock_pulse(vdd):
+    """The divider's 250 MHz input, half a reference period a cycle."""
+    cycle = PERIOD / 2
+    return f"pulse(0 {vdd} {CLOCK_START:.6e} {EDGE:.3e} {EDGE:.3e} {cycle / 2 - EDGE:.6e} {cycle:.6e})"
+
+
+def reference_pwl(vdd, edges, stop):
+    """Reference source rising at each edge (its midpoint) and falling half a period later."""
+    points = ["0 0"]
+    for edge in edges:
+        start = edge - EDGE / 2
+        points += [f"{start:.6e} 0", f"{start + EDGE:.6e} {vdd}",
+                   f"{start + PERIOD / 2:.6e} {vdd}", f"{start + PERIOD / 2 + EDGE:.6e} 0"]
+    if edges[-1] + PERIOD / 2 + EDGE >= stop:
+        raise BenchError("reference pattern runs past the stop time")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def varactor_cell(netlist_text):
+    """The oscillator's varactors as a cell of their own, on the ports they use."""
+    cells = split_subcircuits(netlist_text)
+    if "vco" not in cells:
+        raise BenchError("netlist has no vco cell")
+    ports = ports_of(netlist_text, "vco")
+    devices = []
+    for line in cells["vco"].replace("\n+", " ").splitlines():
+        words = line.split()
+        models = [word for word in words if "cap_var" in word.lower()]
+        if words and words[0][0] in "xX" and models:
+            nodes = words[1:words.index(models[0])]
+            inside = [node for node in nodes if node not in ports]
+            if inside:
+                raise BenchError(f"varactor {words[0]} uses nodes inside the vco cell: {' '.join(inside)}")
+            devices.append((words[0], nodes, " ".join(words[words.index(models[0]):])))
+    if not devices:
+        raise BenchError("the vco cell holds no cap_var device")
+    used = [port for port in ports if any(port in nodes for _, nodes, _ in devices)]
+    unknown = [port for port in used if port not in VARACTOR_NODES]
+    if unknown:
+        raise BenchError(f"vco varactors use ports the bench does not drive: {' '.join(unknown)}")
+    lines = [f".subckt pfdcp_varactors {' '.join(used)}"]
+    lines += [f"{name} {' '.join(nodes)} {model}" for name, nodes, model in devices]
+    lines += [".ends"]
+    instance = "xvaractors " + " ".join(VARACTOR_NODES[port] for port in used) + " pfdcp_varactors"
+    return "\n".join(lines) + "\n", instance, len(devices)
+
+
+def bench_lines(corner, title, reference, options, gates="up upb dn dnb"):
+    """Opening of every deck. Every deck instances the same cells in the same order, so a
+    mismatch sample draws the same devices in each of them."""
     vdd = corner.vdd
     return [
         title,
@@ -67,84 +129,87 @@ def bench_lines(corner, title):
         f".include {corner.netlist}",
         "",
         "* options",
-        ".options method=trap",
+        f".options {options}",
         "",
         "* supplies and logic",
         "vsup vdd 0 {vdd}",
         "ven en 0 {vdd}",
         "vpreset preset 0 0",
+        f"vrstb rstb_source 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + EDGE:.4e} {vdd})",
+        f"rrstb rstb_source rstb {SOURCE_OHMS:g}",
         "",
-        "* clocks through 1 kOhm with 50 ps edges, feedback into the detector's ref as in the pll",
-        f"vreference reference_source 0 {pulse(FIRST_EDGE, vdd)}",
-        f"vfeedback feedback_source 0 {pulse(FIRST_EDGE, vdd)}",
-        f"rreference reference_source fb {SOURCE_OHMS:g}",
-        f"rfeedback feedback_source ref {SOURCE_OHMS:g}",
+        "* clocks through 1 kOhm with 50 ps edges",
+        f"vclock clock_source 0 {clock_pulse(vdd)}",
+        f"rclock clock_source f16 {SOURCE_OHMS:g}",
+        f"vreference reference_source 0 {reference}",
+        f"rreference reference_source refpin {SOURCE_OHMS:g}",
         "",
-        "* device under test",
+        "* last divider stage into the detector's ref, the reference into its fb, as in the pll",
+        "xdivider vdd 0 f16 rstb fbpin fbpinb tspc_div2",
         "xbias vdd 0 en ib_cp ib_vco vmid bias",
-        "xpfd vdd 0 ref fb en up upb dn dnb pfd",
+        f"xpfd vdd 0 fbpin refpin en {gates} pfd",
         "xcp vdd 0 up upb dn dnb ib_cp preset vmid out chargepump",
         "vsense out vctrl 0",
         "",
         "* oscillator mirror input on ib_vco, a diode-connected PMOS",
         "xvcomirror ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=2",
         "",
-        "* wiring estimates of the pll level",
+        "* wiring estimates of the pll and fbdiv levels",
+        "cwf16 f16 0 3f",
         "cwvctrl vctrl 0 10f",
         "cwup up 0 3f",
         "cwupb upb 0 3f",
         "cwdn dn 0 3f",
         "cwdnb dnb 0 3f",
-        "cwfb fb 0 5f",
-        "cwref ref 0 5f",
+        "cwfb fbpin 0 5f",
+        "cwref refpin 0 5f",
         "cwvmid vmid 0 10f",
     ]
 
 
-def held_deck(corner, runs):
-    """One deck of transients, each with vctrl held by a source at one level and one offset."""
-    stop = FIRST_EDGE + (HELD_SETTLE_CYCLES + HELD_CYCLES + 0.1) * PERIOD
-    lines = bench_lines(corner, f"Detector and pump, vctrl held, {corner.name} at {corner.vdd} V")
-    lines += [
-        "",
-        "* vctrl held by an ideal source in place of the loop filter, for the charge a cycle",
-        "vhold vctrl 0 0.9",
-        "",
-        *CONTROL_HEAD,
-        "save i(vsense)",
-    ]
-    for name, level, offset in runs:
-        lines += [
-            f"echo run {name} at {level:.4f} V, feedback lags by {offset * 1e12:.3f} ps",
-            f"alter vhold dc = {level:.6f}",
-            f"alter @vfeedback[pulse] = [ 0 {corner.vdd} {FIRST_EDGE + offset:.6e} "
-            f"{EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e} ]",
-            f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
-            f"wrdata {name}.txt i(vsense)",
-            "destroy all",
-        ]
-    lines += ["quit", ".endc", ".end"]
+def window_starts(first_edge, cycles):
+    return [first_edge + cycle * PERIOD - WINDOW_LEAD for cycle in range(cycles)]
+
+
+def probe_deck(corner):
+    """Divider alone against a quiet reference, for the time of its edges."""
+    lines = bench_lines(corner, f"Detector and pump, divider edge probe, {corner.name} at {corner.vdd} V",
+                        "0", HELD_OPTIONS)
+    lines += ["", "vhold vctrl 0 {vdd / 2}", "", *CONTROL_HEAD, "save v(fbpin)",
+              f"tran {STEP_MAX:.3e} {PROBE_STOP:.6e} 0 {STEP_MAX:.3e}",
+              "wrdata probe.txt v(fbpin)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def spur_deck(corner, offset):
-    """Real filter in lock at vmid, started at vmid, with the measured offset."""
-    vdd = corner.vdd
-    stop = FIRST_EDGE + (SPUR_SETTLE_CYCLES + SPUR_CYCLES + 0.1) * PERIOD
-    lines = bench_lines(corner, f"Detector, pump and loop filter in lock, {corner.name} at {vdd} V")
-    lines[lines.index(f"vfeedback feedback_source 0 {pulse(FIRST_EDGE, vdd)}")] = (
-        f"vfeedback feedback_source 0 {pulse(FIRST_EDGE + offset, vdd)}")
+def feedback_edge(corner):
+    """Where the divider's first rising edge after reset would sit in steady running.
+
+    The first edge after reset comes a few ps early, so the time is taken from the second.
+    Every held and spur run spends its first cycle settling.
+    """
+    run_ngspice(probe_deck(corner), corner.folder, "probe")
+    wave = read_wrdata(corner.folder / "probe.txt")
+    edges = crossings(wave["time"], wave["v(fbpin)"], corner.vdd / 2, "rise")
+    edges = edges[edges > RESET_RELEASE]
+    if edges.size != 2:
+        raise BenchError(f"the divider gave {edges.size} rising edges after reset, two expected")
+    if abs(edges[1] - edges[0] - PERIOD) > 20e-12:
+        raise BenchError(f"divider edges {edges[0]:.4e} and {edges[1]:.4e} s are not one reference period apart")
+    return float(edges[1] - PERIOD)
+
+
+def held_deck(corner, name, level, edges, stop):
+    lines = bench_lines(corner, f"Detector and pump, vctrl held at {level:.3f} V, {corner.name} at {corner.vdd} V",
+                        reference_pwl(corner.vdd, edges, stop), HELD_OPTIONS)
     lines += [
         "",
-        "* loop filter, and 0.25 pF standing in for the oscillator's varactors",
-        "xlf vctrl 0 loopfilter",
-        "cvaractor vctrl 0 0.25p",
-        f".ic v(vctrl)={vdd / 2:.6f} v(xlf.zero)={vdd / 2:.6f}",
+        "* vctrl held by an ideal source in place of the loop filter, for the charge a cycle",
+        f"vhold vctrl 0 {level:.6f}",
         "",
         *CONTROL_HEAD,
-        "save v(vctrl) v(vmid)",
-        f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
-        "wrdata spur.txt v(vctrl) v(vmid)",
+        "save i(vsense) v(fbpin) v(refpin)",
+        f"tran {STEP_MAX:.3e} {stop:.6e} 0 {STEP_MAX:.3e}",
+        f"wrdata {name}.txt i(vsense) v(fbpin) v(refpin)",
         "quit",
         ".endc",
         ".end",
@@ -152,10 +217,160 @@ def spur_deck(corner, offset):
     return "\n".join(lines) + "\n"
 
 
-def held_charge(folder, name):
-    wave = read_wrdata(folder / f"{name}.txt")
-    start = FIRST_EDGE + HELD_SETTLE_CYCLES * PERIOD - WINDOW_LEAD
-    return charge_per_cycle(wave["time"], wave["i(vsense)"], start, PERIOD, HELD_CYCLES)
+def held_points(corner, name, level, plan, first_edge, correction):
+    """Run one level through a plan of (lag, hold) and return the measured (lag, charge) of each.
+
+    correction is added to every commanded lag, so that the measured lags land on the plan.
+    """
+    cycles = [lag for lag, hold in plan for _ in range(hold)]
+    feedback = [first_edge + cycle * PERIOD for cycle in range(len(cycles))]
+    edges = [edge - lag - correction for edge, lag in zip(feedback, cycles)]
+    stop = first_edge + (len(cycles) - 0.2) * PERIOD
+    run_ngspice(held_deck(corner, name, level, edges, stop), corner.folder, name)
+    wave = read_wrdata(corner.folder / f"{name}.txt")
+    starts = window_starts(first_edge, len(cycles))
+    lags = cycle_lags(wave["time"], wave["v(fbpin)"], wave["v(refpin)"], corner.vdd / 2, starts, PERIOD)
+    points = []
+    last = -1
+    for lag, hold in plan:
+        last += hold
+        charge = charge_per_cycle(wave["time"], wave["i(vsense)"], starts[last], PERIOD, 1)
+        points.append((float(lags[last]), charge))
+    return points, float(lags[last] - cycles[last] - correction)
+
+
+def show(label, level, points):
+    for lag, charge in points:
+        print(f"  {label} {level:.3f} V: lag {lag * 1e12:8.3f} ps, {charge * 1e15:8.4f} fC a cycle", flush=True)
+
+
+def characterise(corner, label, level, first_edge):
+    """Null lag and the charge slopes at the null and 60 ps either side of it, at one level.
+
+    A first run finds the null from two lags. The second holds each slope's lower lag, steps
+    to the upper one for a cycle and back, so a slow drift after the jump between pairs
+    cancels in the mean of the two lower cycles.
+    """
+    points, offset = held_points(corner, f"held_{label}_0", level, [(FIRST_LAGS[0], SETTLE_HOLD),
+                                                                    (FIRST_LAGS[1], 1)], first_edge, 0.0)
+    show(label, level, points)
+    centre = null_lag(*points)
+    correction = -offset
+
+    # Hold each lower lag, step up for a cycle and back
+    plan = []
+    for middle in (centre - OUTER, centre, centre + OUTER):
+        plan += [(middle - SPAN, SETTLE_HOLD), (middle + SPAN, 1), (middle - SPAN, 1)]
+    points, offset = held_points(corner, f"held_{label}_1", level, plan, first_edge, correction)
+    show(label, level, points)
+    pairs = [(mean_point(points[index], points[index + 2]), points[index + 1]) for index in (0, 3, 6)]
+    null = null_lag(*pairs[1])
+    if abs(null - centre) > NULL_TOLERANCE:
+        raise BenchError(f"the null at {label} lies {(null - centre) * 1e12:.1f} ps from the first run's, "
+                         f"more than {NULL_TOLERANCE * 1e12:g} ps")
+    slopes = {name: charge_slope(*pair) for name, pair in zip(("minus60", "null", "plus60"), pairs)}
+    return null, slopes, correction - offset
+
+
+def icp_deck(corner):
+    """Pump with its switches held by DC gate levels and the detector's outputs left open, out at vdd/2."""
+    vdd = corner.vdd
+    lines = bench_lines(corner, f"Pump current with the switches held on, out at vdd/2, {corner.name} at {vdd} V",
+                        "0", "method=trap", gates="open_up open_upb open_dn open_dnb")
+    lines += [
+        "",
+        "* gate levels with the source on, vctrl held",
+        "vup up 0 {vdd}",
+        "vupb upb 0 0",
+        "vdn dn 0 0",
+        "vdnb dnb 0 {vdd}",
+        f"vhold vctrl 0 {vdd / 2:.6f}",
+        "",
+        *CONTROL_HEAD[:3],
+        "op",
+        "let source_current = i(vsense)",
+        "print source_current",
+        "alter vup dc = 0",
+        f"alter vupb dc = {vdd}",
+        f"alter vdn dc = {vdd}",
+        "alter vdnb dc = 0",
+        "op",
+        "let sink_current = -i(vsense)",
+        "print sink_current",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def pump_current(corner):
+    """Icp as the mean of the source and sink currents, each with its switches held on."""
+    output = run_ngspice(icp_deck(corner), corner.folder, "icp")
+    currents = {}
+    for name in ("source_current", "sink_current"):
+        found = re.search(rf"^{name}\s*=\s*(\S+)", output, re.M)
+        if not found:
+            raise BenchError(f"the pump current deck printed no {name}")
+        currents[name] = float(found.group(1))
+    if not all(value > 0 for value in currents.values()):
+        raise BenchError(f"pump currents of the wrong sign: {currents}")
+    return currents["source_current"], currents["sink_current"]
+
+
+def spur_deck(corner, label, level, lag, first_edge, varactors, instance, step):
+    """Real filter from the level in lock at the level's null, varactor wells driven like the tank."""
+    vdd = corner.vdd
+    cycles = SPUR_SETTLE_CYCLES + SPUR_CYCLES
+    stop = first_edge + (cycles - 0.2) * PERIOD
+    edges = [first_edge + cycle * PERIOD - lag for cycle in range(cycles)]
+    swing, common = TANK_DRIVE[corner.name]
+    lines = bench_lines(corner, f"Detector, pump, filter and varactors from {level:.3f} V in lock, "
+                        f"{corner.name} at {vdd} V", reference_pwl(vdd, edges, stop), "method=trap")
+    lines += [
+        "",
+        "* loop filter and the oscillator's varactors on vctrl",
+        "xlf vctrl 0 loopfilter",
+        varactors.rstrip("\n"),
+        instance,
+        "",
+        f"* tank nodes: {TANK_HZ / 1e9:g} GHz sines of the tank's swing on its common mode",
+        f"vtankp tankp_source 0 sin({common:.4f} {swing:.4f} {TANK_HZ:.4e} 0 0 0)",
+        f"vtankn tankn_source 0 sin({common:.4f} {swing:.4f} {TANK_HZ:.4e} 0 0 180)",
+        f"rtankp tankp_source tankp {TANK_OHMS:g}",
+        f"rtankn tankn_source tankn {TANK_OHMS:g}",
+        f".ic v(vctrl)={level:.6f} v(xlf.zero)={level:.6f}",
+        "",
+        *CONTROL_HEAD,
+        "save v(vctrl)",
+        f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
+        f"wrdata spur_{label}.txt v(vctrl)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def control_ripple(corner, label, level, lag, first_edge, varactors, instance):
+    """Ripple at 125 MHz on vctrl, repeated once at a shorter step if the varactor model overflows.
+
+    lag is the commanded one, the null with the reference path's own delay taken out.
+    """
+    name = f"spur_{label}"
+    try:
+        run_ngspice(spur_deck(corner, label, level, lag, first_edge, varactors, instance, SPUR_STEP),
+                    corner.folder, name)
+    except BenchError as error:
+        if "cosh" not in str(error):
+            raise
+        print(f"  spur run at {label} stopped in the varactor model; repeated at {SPUR_RETRY_STEP * 1e12:g} ps",
+              flush=True)
+        run_ngspice(spur_deck(corner, label, level, lag, first_edge, varactors, instance, SPUR_RETRY_STEP),
+                    corner.folder, name)
+    wave = read_wrdata(corner.folder / f"spur_{label}.txt")
+    start = first_edge + SPUR_SETTLE_CYCLES * PERIOD - WINDOW_LEAD
+    return tone_amplitude(wave["time"], wave["v(vctrl)"], REFERENCE_HZ, start, SPUR_CYCLES)
 
 
 def main():
@@ -170,44 +385,69 @@ def main():
             raise BenchError(f"netlist has no {name} cell")
         if ports_of(netlist_text, name) != ports:
             raise BenchError(f"{name} ports are {ports_of(netlist_text, name)}, expected {ports}")
+    if corner.name not in TANK_DRIVE:
+        raise BenchError(f"no tank drive known for corner {corner.name}")
+    varactors, instance, count = varactor_cell(netlist_text)
+    print(f"{count} varactors taken from the vco cell", flush=True)
     kvco = float(os.environ.get("PFDCP_KVCO_MHZ_PER_V", KVCO_MHZ_PER_V)) * 1e6
 
-    # Search each level for the offset that nulls the net charge
+    # Pump current with the switches held on
+    source, sink = pump_current(corner)
+    icp = (source + sink) / 2
+    print(f"pump current at vdd/2: source {source * 1e6:.2f} uA, sink {sink * 1e6:.2f} uA", flush=True)
+
+    # Time the divider's edges
+    first_edge = feedback_edge(corner)
+    print(f"divider edge at {first_edge * 1e9:.4f} ns", flush=True)
+
+    # Null and slopes at each level
     vdd = corner.vdd
     levels = {"low": CONTROL_LOW, "mid": vdd / 2, "high": vdd - CONTROL_HEADROOM}
-    searches = {name: ZeroSearch(0.0, PUMP_SLOPE, TOLERANCE, SEARCH_COUNT) for name in levels}
-    iteration = 0
-    while not all(search.done for search in searches.values()):
-        iteration += 1
-        runs = [(f"held_{name}_{iteration}", levels[name], search.next_point())
-                for name, search in searches.items() if not search.done]
-        print(f"search step {iteration}: {len(runs)} held runs", flush=True)
-        run_ngspice(held_deck(corner, runs), corner.folder, f"held_{iteration}")
-        for run, level, offset in runs:
-            name = run.split("_")[1]
-            charge = held_charge(corner.folder, run)
-            print(f"  {name} {level:.3f} V: lag {offset * 1e12:8.3f} ps, {charge * 1e15:8.4f} fC a cycle")
-            searches[name].add(offset, charge)
-    errors = {name: search.root * 1e12 for name, search in searches.items()}
+    nulls = {}
+    corrections = {}
+    slopes = {}
+    for label, level in levels.items():
+        print(f"held runs at {label}", flush=True)
+        nulls[label], found, corrections[label] = characterise(corner, label, level, first_edge)
+        for where, slope in found.items():
+            slopes[f"{label}_{where}"] = slope
+        print(f"  {label}: null at {nulls[label] * 1e12:.3f} ps, slopes (fC/ps) "
+              + ", ".join(f"{where} {slope * 1e3:.4f}" for where, slope in found.items())
+              + f", Icp {icp * 1e3:.4f}", flush=True)
+    worst_slope, gain_error = gain_error_pct(slopes, icp)
+    print(f"largest gain error at {worst_slope}", flush=True)
 
-    # Ripple in lock with the real filter at vmid
-    print("spur run with the loop filter at vmid", flush=True)
-    run_ngspice(spur_deck(corner, searches["mid"].root), corner.folder, "spur")
-    wave = read_wrdata(corner.folder / "spur.txt")
-    start = FIRST_EDGE + SPUR_SETTLE_CYCLES * PERIOD - WINDOW_LEAD
-    ripple = tone_amplitude(wave["time"], wave["v(vctrl)"], REFERENCE_HZ, start, SPUR_CYCLES)
-    print(f"vctrl at 125 MHz: {ripple * 1e3:.4f} mV, Kvco {kvco / 1e6:g} MHz/V")
+    # Ripple in lock with the real filter and varactors at each level
+    ripples = {}
+    spurs = {}
+    for label, level in levels.items():
+        print(f"spur run at {label}", flush=True)
+        lag = nulls[label] + corrections[label]
+        ripples[label] = control_ripple(corner, label, level, lag, first_edge, varactors, instance)
+        spurs[label] = spur_dbc(kvco, ripples[label], REFERENCE_HZ)
+        print(f"  vctrl at 125 MHz: {ripples[label] * 1e3:.4f} mV, {spurs[label]:.2f} dBc at "
+              f"{kvco / 1e6:g} MHz/V", flush=True)
+    worst_level, spur = worst_spur(spurs)
+    errors = {label: null * 1e12 for label, null in nulls.items()}
+    worst_name, worst = worst_magnitude(errors)
+    print(f"largest phase error at the {worst_name} level, highest spur at the {worst_level} level")
 
     # Print the figures
-    worst_name, worst = worst_magnitude(errors)
-    print(f"largest phase error at the {worst_name} level")
     figures = {
+        "icp_ua": icp * 1e6,
+        "slope_null_ua": slopes["mid_null"] * 1e6,
+        "slope_minus60_ua": slopes["mid_minus60"] * 1e6,
+        "slope_plus60_ua": slopes["mid_plus60"] * 1e6,
+        "gain_error_pct": gain_error,
         "phase_error_ps": abs(worst),
         "phase_error_ps_low": errors["low"],
         "phase_error_ps_mid": errors["mid"],
         "phase_error_ps_high": errors["high"],
-        "ripple_mv": ripple * 1e3,
-        "spur_dbc": spur_dbc(kvco, ripple, REFERENCE_HZ),
+        "ripple_mv": max(ripples.values()) * 1e3,
+        "spur_dbc_low": spurs["low"],
+        "spur_dbc_mid": spurs["mid"],
+        "spur_dbc_high": spurs["high"],
+        "spur_dbc": spur,
     }
     print_figures(figures)
     print(f"bench CPU {time.process_time() - began:.1f} s in python, ngspice in its own logs")

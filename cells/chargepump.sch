@@ -34,7 +34,7 @@ C {lab_pin.sym} 500 0 0 0 {name=l10 lab=pg}
 C {lab_pin.sym} 540 30 0 0 {name=l11 lab=pa}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vdd}
 T {PMOS unit 40/0.5 at 20 uA} 560 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 0 0 0 {name=MR2 W=60 L=0.7 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 0 0 0 {name=MR2 W=30 L=0.7 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=pa}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=ib_cp}
 C {lab_pin.sym} 800 30 0 0 {name=l15 lab=pg}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 1280 0 0 0 {name=l21 lab=pg}
 C {lab_pin.sym} 1320 30 0 0 {name=l22 lab=pc}
 C {lab_pin.sym} 1320 0 0 0 {name=l23 lab=vdd}
 T {1:1 copy} 1340 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=MR4 W=60 L=0.7 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=MR4 W=30 L=0.7 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l24 lab=pc}
 C {lab_pin.sym} -20 260 0 0 {name=l25 lab=ib_cp}
 C {lab_pin.sym} 20 290 0 0 {name=l26 lab=ncas}
@@ -60,12 +60,12 @@ C {lab_pin.sym} 260 230 0 0 {name=l28 lab=ncas}
 C {lab_pin.sym} 260 290 0 0 {name=l29 lab=ng}
 C {lab_pin.sym} 240 260 0 0 {name=l30 lab=vss}
 T {7.5 kOhm, about 0.15 V across MR6} 300 305 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 260 0 0 {name=MR5 W=12 L=0.7 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 260 0 0 {name=MR5 W=6 L=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 230 0 0 {name=l31 lab=ng}
 C {lab_pin.sym} 500 260 0 0 {name=l32 lab=ncas}
 C {lab_pin.sym} 540 290 0 0 {name=l33 lab=na}
 C {lab_pin.sym} 540 260 0 0 {name=l34 lab=vss}
-T {NMOS cascode unit 12/0.7} 560 305 0 0 0.15 0.15 {}
+T {NMOS cascode unit 6/0.7} 560 305 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 260 0 0 {name=MR6 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 230 0 0 {name=l35 lab=na}
 C {lab_pin.sym} 760 260 0 0 {name=l36 lab=ng}
@@ -116,40 +116,42 @@ C {lab_pin.sym} -20 780 0 0 {name=l64 lab=pg}
 C {lab_pin.sym} 20 810 0 0 {name=l65 lab=sa}
 C {lab_pin.sym} 20 780 0 0 {name=l66 lab=vdd}
 T {10 units, 200 uA} 40 825 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 780 0 0 {name=MS2 W=600 L=0.7 nf=60 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 780 0 0 {name=MS2 W=300 L=0.7 nf=30 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 750 0 0 {name=l67 lab=sa}
 C {lab_pin.sym} 240 780 0 0 {name=l68 lab=pcaso}
 C {lab_pin.sym} 280 810 0 0 {name=l69 lab=sd}
 C {lab_pin.sym} 280 780 0 0 {name=l70 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 520 780 0 0 {name=MS3 W=120 L=0.7 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cascode, half width keeps sd light for the steering pair} 300 825 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 780 0 0 {name=MS3 W=60 L=0.7 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 750 0 0 {name=l71 lab=kd}
 C {lab_pin.sym} 500 780 0 0 {name=l72 lab=ncaso}
 C {lab_pin.sym} 540 810 0 0 {name=l73 lab=ka}
 C {lab_pin.sym} 540 780 0 0 {name=l74 lab=vss}
+T {cascode, half width keeps kd light} 560 825 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 780 0 0 {name=MS4 W=80 L=0.5 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 750 0 0 {name=l75 lab=ka}
 C {lab_pin.sym} 760 780 0 0 {name=l76 lab=ng}
 C {lab_pin.sym} 800 810 0 0 {name=l77 lab=vss}
 C {lab_pin.sym} 800 780 0 0 {name=l78 lab=vss}
 T {10 units, 200 uA} 820 825 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 780 0 0 {name=MW1 W=20 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 780 0 0 {name=MW1 W=10 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 750 0 0 {name=l79 lab=sd}
 C {lab_pin.sym} 1020 780 0 0 {name=l80 lab=upb}
 C {lab_pin.sym} 1060 810 0 0 {name=l81 lab=out}
 C {lab_pin.sym} 1060 780 0 0 {name=l82 lab=vdd}
-T {steering pair, about 45 mV on} 1080 825 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 780 0 0 {name=MW2 W=20 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+T {steering pair, small to keep the gate load and kd, sd light} 1080 825 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 780 0 0 {name=MW2 W=10 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 750 0 0 {name=l83 lab=sd}
 C {lab_pin.sym} 1280 780 0 0 {name=l84 lab=up}
 C {lab_pin.sym} 1320 810 0 0 {name=l85 lab=dummy}
 C {lab_pin.sym} 1320 780 0 0 {name=l86 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MW3 W=20 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MW3 W=10 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 0 {name=l87 lab=out}
 C {lab_pin.sym} -20 1040 0 0 {name=l88 lab=dn}
 C {lab_pin.sym} 20 1070 0 0 {name=l89 lab=kd}
 C {lab_pin.sym} 20 1040 0 0 {name=l90 lab=vss}
 T {same gate area as the PMOS pair} 40 1085 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1040 0 0 {name=MW4 W=20 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1040 0 0 {name=MW4 W=10 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 1010 0 0 {name=l91 lab=dummy}
 C {lab_pin.sym} 240 1040 0 0 {name=l92 lab=dnb}
 C {lab_pin.sym} 280 1070 0 0 {name=l93 lab=kd}
@@ -160,22 +162,23 @@ C {lab_pin.sym} 500 1040 0 0 {name=l96 lab=ng}
 C {lab_pin.sym} 540 1070 0 0 {name=l97 lab=vss}
 C {lab_pin.sym} 540 1040 0 0 {name=l98 lab=vss}
 T {100 uA tail} 560 1085 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1040 0 0 {name=MA1 W=10 L=0.3 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1040 0 0 {name=MA1 W=30 L=1 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 1010 0 0 {name=l99 lab=afold}
 C {lab_pin.sym} 760 1040 0 0 {name=l100 lab=out}
 C {lab_pin.sym} 800 1070 0 0 {name=l101 lab=atail}
 C {lab_pin.sym} 800 1040 0 0 {name=l102 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1040 0 0 {name=MA2 W=10 L=0.3 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {1 um channels: small systematic offset at the top of the range} 820 1085 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1040 0 0 {name=MA2 W=30 L=1 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 1010 0 0 {name=l103 lab=dummy}
 C {lab_pin.sym} 1020 1040 0 0 {name=l104 lab=dummy}
 C {lab_pin.sym} 1060 1070 0 0 {name=l105 lab=atail}
 C {lab_pin.sym} 1060 1040 0 0 {name=l106 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1040 0 0 {name=MA3 W=20 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1040 0 0 {name=MA3 W=40 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 1010 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 1280 1040 0 0 {name=l108 lab=afold}
 C {lab_pin.sym} 1320 1070 0 0 {name=l109 lab=afold}
 C {lab_pin.sym} 1320 1040 0 0 {name=l110 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=MA4 W=20 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=MA4 W=40 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l111 lab=vdd}
 C {lab_pin.sym} -20 1300 0 0 {name=l112 lab=afold}
 C {lab_pin.sym} 20 1330 0 0 {name=l113 lab=dummy}
@@ -186,30 +189,31 @@ C {lab_pin.sym} 240 1300 0 0 {name=l116 lab=pg}
 C {lab_pin.sym} 280 1330 0 0 {name=l117 lab=btail}
 C {lab_pin.sym} 280 1300 0 0 {name=l118 lab=vdd}
 T {100 uA tail} 300 1345 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1300 0 0 {name=MB1 W=20 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1300 0 0 {name=MB1 W=60 L=1 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 1270 0 0 {name=l119 lab=btail}
 C {lab_pin.sym} 500 1300 0 0 {name=l120 lab=out}
 C {lab_pin.sym} 540 1330 0 0 {name=l121 lab=bfold}
 C {lab_pin.sym} 540 1300 0 0 {name=l122 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 1300 0 0 {name=MB2 W=20 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {1 um channels: small systematic offset at the bottom of the range} 560 1345 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 1300 0 0 {name=MB2 W=60 L=1 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 1270 0 0 {name=l123 lab=btail}
 C {lab_pin.sym} 760 1300 0 0 {name=l124 lab=dummy}
 C {lab_pin.sym} 800 1330 0 0 {name=l125 lab=dummy}
 C {lab_pin.sym} 800 1300 0 0 {name=l126 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1300 0 0 {name=MB3 W=10 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1300 0 0 {name=MB3 W=80 L=1 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 1270 0 0 {name=l127 lab=bfold}
 C {lab_pin.sym} 1020 1300 0 0 {name=l128 lab=bfold}
 C {lab_pin.sym} 1060 1330 0 0 {name=l129 lab=vss}
 C {lab_pin.sym} 1060 1300 0 0 {name=l130 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1300 0 0 {name=MB4 W=10 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1300 0 0 {name=MB4 W=80 L=1 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 1270 0 0 {name=l131 lab=dummy}
 C {lab_pin.sym} 1280 1300 0 0 {name=l132 lab=bfold}
 C {lab_pin.sym} 1320 1330 0 0 {name=l133 lab=vss}
 C {lab_pin.sym} 1320 1300 0 0 {name=l134 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1560 0 0 {name=CD model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1560 0 0 {name=CD model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1530 0 0 {name=l135 lab=dummy}
 C {lab_pin.sym} 0 1590 0 0 {name=l136 lab=vss}
-T {1 pF holds the dummy between edges} 40 1605 0 0 0.15 0.15 {}
+T {4 pF holds the dummy while one pulse leads the other} 40 1605 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 1560 0 0 {name=MT1 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 1530 0 0 {name=l137 lab=out}
 C {lab_pin.sym} 240 1560 0 0 {name=l138 lab=preset}

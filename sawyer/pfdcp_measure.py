@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from sawyer.waves import check_trace
+from sawyer.waves import check_trace, crossings
 
 
 def _clip(time, values, start, stop):
@@ -31,6 +31,16 @@ def _window(start, period, cycles):
     return start, start + cycles * period
 
 
+def _point(point, name):
+    try:
+        lag, charge = (float(value) for value in point)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a (lag, charge) pair of numbers") from None
+    if not (math.isfinite(lag) and math.isfinite(charge)):
+        raise ValueError(f"{name} must be finite")
+    return lag, charge
+
+
 def integral(time, values, start, stop):
     """Trapezoid integral of a trace over [start, stop] on its own time grid."""
     t, v = _clip(time, values, start, stop)
@@ -41,6 +51,71 @@ def charge_per_cycle(time, current, start, period, cycles):
     """Net charge a cycle, from the current integrated over whole cycles."""
     begin, end = _window(start, period, cycles)
     return integral(time, current, begin, end) / cycles
+
+
+def cycle_edges(time, values, level, starts, period):
+    """Time of the one rising crossing of level inside each window [start, start + period)."""
+    if not (math.isfinite(period) and period > 0):
+        raise ValueError("period must be positive")
+    edges = crossings(time, values, level, "rise")
+    found = []
+    for start in starts:
+        inside = edges[(edges >= start) & (edges < start + period)]
+        if inside.size != 1:
+            raise ValueError(f"{inside.size} rising edges in the cycle from {start:.4e} s, one expected")
+        found.append(float(inside[0]))
+    return np.array(found)
+
+
+def cycle_lags(time, feedback, reference, level, starts, period):
+    """Feedback edge minus reference edge in each cycle window, positive when the feedback lags."""
+    return (cycle_edges(time, feedback, level, starts, period)
+            - cycle_edges(time, reference, level, starts, period))
+
+
+def charge_slope(lower, upper):
+    """Charge lost per unit of added lag between two held points, (lag, charge) each.
+
+    A healthy detector and pump loses charge as the feedback lags, so the slope is positive
+    and near the pump current. A swapped detector gives a negative slope.
+    """
+    lag_low, charge_low = _point(lower, "lower point")
+    lag_high, charge_high = _point(upper, "upper point")
+    if not lag_high > lag_low:
+        raise ValueError(f"upper lag {lag_high:.4e} s must exceed lower lag {lag_low:.4e} s")
+    return -(charge_high - charge_low) / (lag_high - lag_low)
+
+
+def mean_point(first, second):
+    """Mean of two held points, (lag, charge) each."""
+    lag_a, charge_a = _point(first, "first point")
+    lag_b, charge_b = _point(second, "second point")
+    return (lag_a + lag_b) / 2, (charge_a + charge_b) / 2
+
+
+def null_lag(first, second):
+    """Lag where the straight line through two held points carries no charge."""
+    lag_a, charge_a = _point(first, "first point")
+    lag_b, charge_b = _point(second, "second point")
+    if lag_a == lag_b or charge_a == charge_b:
+        raise ValueError("two points of distinct lag and charge are needed for a null")
+    return lag_a - charge_a * (lag_b - lag_a) / (charge_b - charge_a)
+
+
+def gain_error_pct(slopes, icp):
+    """Name and size of the largest |slope / Icp - 1| x 100 among named slopes."""
+    if not (math.isfinite(icp) and icp > 0):
+        raise ValueError("Icp must be positive and finite")
+    if not slopes:
+        raise ValueError("no slopes to compare")
+    worst = None
+    for name, slope in slopes.items():
+        if not math.isfinite(slope):
+            raise ValueError(f"slope {name} is not finite")
+        error = abs(slope / icp - 1) * 100
+        if worst is None or error > worst[1]:
+            worst = (name, error)
+    return worst
 
 
 def tone_amplitude(time, values, frequency, start, cycles):
@@ -87,90 +162,17 @@ def spur_dbc(kvco_hz_per_volt, ripple_volts, reference_hz):
     return 20 * math.log10(abs(kvco_hz_per_volt) * ripple_volts / (2 * reference_hz))
 
 
-class ZeroSearch:
-    """Search for the zero of a falling function, limited by count.
-
-    The second point comes from the expected slope and later ones from the secant of the
-    last two points, until the zero is bracketed. Inside the bracket the Illinois rule
-    halves the value of an end that stays twice, so a curved function still closes in.
-    The search ends when the next step is shorter than the tolerance. It fails once the
-    count is spent, or when the points are not falling.
-    """
-
-    def __init__(self, first, expected_slope, tolerance, count):
-        if not (math.isfinite(first) and math.isfinite(expected_slope) and expected_slope < 0):
-            raise ValueError("the search needs a finite start and a negative expected slope")
-        if not (tolerance > 0 and count >= 2):
-            raise ValueError("tolerance must be positive and count at least 2")
-        self.expected_slope = expected_slope
-        self.tolerance = tolerance
-        self.count = count
-        self.points = []
-        self.root = None
-        self._next = first
-        self._above = None
-        self._below = None
-        self._kept = None
-
-    @property
-    def done(self):
-        return self.root is not None
-
-    def next_point(self):
-        if self.done:
-            raise ValueError("the search has ended")
-        return self._next
-
-    def add(self, x, y):
-        if not (math.isfinite(x) and math.isfinite(y)):
-            raise ValueError("a point must be finite")
-        self.points.append((x, y))
-
-        # Check that the points fall
-        ordered = sorted(self.points)
-        for (x0, y0), (x1, y1) in zip(ordered, ordered[1:]):
-            if x1 == x0 or y1 > y0:
-                raise ValueError(f"points do not fall with x: {ordered}")
-
-        # Keep the bracket, halving an end that stays twice
-        if y > 0:
-            self._above = [x, y]
-            if self._kept == "below":
-                self._below[1] /= 2
-            self._kept = "below" if self._below else None
-        elif y < 0:
-            self._below = [x, y]
-            if self._kept == "above":
-                self._above[1] /= 2
-            self._kept = "above" if self._above else None
-        else:
-            self.root = x
-            return
-
-        # Step from the bracket, the last two points or the expected slope
-        if self._above and self._below:
-            (xa, ya), (xb, yb) = self._above, self._below
-            following = (xa * yb - xb * ya) / (yb - ya)
-        elif len(self.points) >= 2:
-            (x0, y0), (x1, y1) = self.points[-2], self.points[-1]
-            following = x1 - y1 * (x1 - x0) / (y1 - y0)
-        else:
-            following = x - y / self.expected_slope
-        if len(self.points) >= 2 and abs(following - x) < self.tolerance:
-            self.root = following
-        elif len(self.points) >= self.count:
-            raise ValueError(f"no zero within {self.count} points: {self.points}")
-        else:
-            self._next = following
-
-
-def find_zero(function, first, expected_slope, tolerance, count):
-    """Run a ZeroSearch on a function of one variable."""
-    search = ZeroSearch(first, expected_slope, tolerance, count)
-    while not search.done:
-        x = search.next_point()
-        search.add(x, function(x))
-    return search.root
+def worst_spur(spurs):
+    """Name and value of the highest spur, in dBc."""
+    if not spurs:
+        raise ValueError("no spurs to compare")
+    worst = None
+    for name, value in spurs.items():
+        if not math.isfinite(value):
+            raise ValueError(f"spur {name} is not finite")
+        if worst is None or value > worst[1]:
+            worst = (name, value)
+    return worst
 
 
 def worst_magnitude(figures):
