@@ -429,15 +429,15 @@ def reset_deck(corner, edge=50e-12, period=8e-9):
         "* control",
         ".control",
         "set num_threads=1",
-        "save v(up) v(dn)",
+        "save v(upb) v(dn)",
         "tran 5p 26.1n",
         "",
-        "* measures",
-        f"meas tran up_rise when v(up)={vdd / 2} rise=3",
-        f"meas tran up_fall when v(up)={vdd / 2} fall=3",
+        "* measures: the source drives out while upb is low, the sink while dn is high",
+        f"meas tran upb_fall when v(upb)={vdd / 2} fall=3",
+        f"meas tran upb_rise when v(upb)={vdd / 2} rise=3",
         f"meas tran dn_rise when v(dn)={vdd / 2} rise=3",
         f"meas tran dn_fall when v(dn)={vdd / 2} fall=3",
-        "let reset_up = up_fall - up_rise",
+        "let reset_up = upb_rise - upb_fall",
         "let reset_dn = dn_fall - dn_rise",
         "print reset_up reset_dn",
         "quit",
@@ -448,7 +448,7 @@ def reset_deck(corner, edge=50e-12, period=8e-9):
 
 
 def reset_pulse(corner, folder):
-    """Mean width of up and dn with both detector inputs in phase."""
+    """Mean time that the source and the sink drive out with both detector inputs in phase."""
     output = run_ngspice(reset_deck(corner), Path(folder), "reset")
     widths = []
     for name in ("reset_up", "reset_dn"):

@@ -39,7 +39,7 @@ The parameter file holds one `name value` pair a line in SI units, then the band
 | slope_null | charge slope at the null (A, that is C per second of lag) | pump bench `slope_null_ua`, or the slope of its held runs within 20 ps of the null at `vmid` |
 | slope_minus60, slope_plus60 | charge slope at -60 and +60 ps, used as the source and sink currents | pump bench `slope_minus60_ua` and `slope_plus60_ua`, or the null's slope |
 | null_lag | lag at which the net charge is zero (s) | pump bench `phase_error_ps_mid` |
-| reset | reset pulse (s) | mean width of `up` and `dn` with both detector inputs in phase, in the bench's own transient |
+| reset | reset pulse (s) | mean time that the source (`upb` low) and the sink (`dn` high) drive `out` with both detector inputs in phase, in the bench's own transient |
 | r, c1 | filter resistor and C1 | least-squares fit of the loop filter's admittance, 1 kHz to 300 MHz |
 | c2 | every capacitance on `vctrl` | MIM part of C2 from the same fit, plus the varactors while oscillating (oscillator bench `ctrl_cap_pf`), the pump's own capacitance (the admittance of the pump at rest on top of the filter's, 100 kHz to 10 MHz) and the wiring (`cwvctrl` in `spice/pll.spice`) |
 | band table | frequency against code and `vctrl` | the oscillator bench's tuning lines, three levels a code and the whole staircase of the locking code |
