@@ -14,13 +14,14 @@ from sawyer.deck import (  # noqa: E402
     COIL, BenchError, corner_from_environment, ports_of, print_figures, run_bench, run_ngspice, split_subcircuits,
 )
 from sawyer.vco_measure import (  # noqa: E402
-    codes_by_distance, frequency, least_overlap, lock_gain, nearest_gain, slope_at, steepest, step_capacitance, value_at,
-    window_mean, worst_magnitude,
+    codes_by_distance, divides_cleanly, frequency, least_overlap, least_passing, lock_gain, nearest_gain,
+    pulse_capacitance, slope_at, steepest, swing_margin, tank_drive, value_at, window_mean, worst_magnitude,
 )
 from sawyer.waves import crossings, read_wrdata  # noqa: E402
 
 BIAS_PORTS = "vdd vss en ib_cp ib_vco vmid".split()
 CLKBUF_PORTS = "vdd vss inp inn ck ckb".split()
+DIVIDER_PORTS = "vdd vss ck rstb q qb".split()
 VCO_PORTS = "vdd vss en vctrl vmid b0 b1 b2 b3 ib_vco tp tn ct".split()
 
 # Control window of the pump at every corner
@@ -33,6 +34,7 @@ LEVEL = 2.5e-9
 MEASURE = 1.5e-9
 EDGE = 30e-12
 CAP_STEP = 0.02
+CAP_TAIL = 1.0e-9
 FINE_LEVELS = 12
 SHORT_LEVELS = 3
 PROFILE_CODES = (0b0000, 0b1000, 0b1111)
@@ -42,6 +44,21 @@ STEPS_PER_CYCLE = 50
 HIGHEST_FREQUENCY = 4.6e9
 TARGET = 4.0e9
 
+# Staircase order: the window's ends, vmid, vmid again to settle, the small pulse and back, then the fine levels
+MIDDLE = 2
+PULSE = (3, 4, 5)
+FIRST_FINE = 6
+
+# Swing search: tank-like sines into the feedback clkbuf and the first two divider stages
+SEARCH_HERTZ = 5.0e9
+SEARCH_CYCLES = 32
+SEARCH_JUDGED = 20
+SEARCH_LOW = 0.02
+SEARCH_HIGH = 1.0
+SEARCH_STEPS = 7
+SOURCE_OHMS = 75
+RESET_RELEASE = 0.5e-9
+
 
 def code_name(code):
     return format(code, "04b")
@@ -50,7 +67,7 @@ def code_name(code):
 def levels(vdd):
     low, high, middle = CONTROL_LOW, vdd - CONTROL_HEADROOM, vdd / 2
     fine = list(np.linspace(low, high, FINE_LEVELS + 2)[1:-1])
-    return [low, high, middle, middle + CAP_STEP] + fine
+    return [low, high, middle, middle, middle + CAP_STEP, middle] + fine
 
 
 def level_start(index):
@@ -118,7 +135,7 @@ def build_deck(corner, cells, steps, code, count, per_cycle):
         lines += ["vcp vdd ib_cp 0", "xbias vdd 0 en ib_cp ib_vco vmid bias"]
     else:
         lines += [
-            "iosc ib_vco 0 50u",
+            "iosc ib_vco 0 60u",
             "vmidsrc middrive 0 {vdd/2}",
             "rmid middrive vmid 10k",
             "cmid vmid 0 10p",
@@ -133,18 +150,16 @@ def build_deck(corner, cells, steps, code, count, per_cycle):
     ]
 
     # Loads: feedback and output clkbuf with their dividers, and the wiring of the loop
-    lines += ["", "* loads"]
-    if "clkbuf" in cells:
-        lines += [
-            "xbuffb vdd 0 tp tn ckfb ckfbb clkbuf",
-            "cdivfb ckfb 0 10f",
-            "xbufout vdd 0 tp tn ckout ckoutb clkbuf",
-            "cdivout ckout 0 30f",
-            "cdivoutb ckoutb 0 30f",
-        ]
-        lines += [f"cw{net} {net} 0 10f" for net in ("ckfb", "ckfbb", "ckout", "ckoutb")]
-    else:
-        lines += ["cbufp tp 0 30f", "cbufn tn 0 30f"]
+    lines += [
+        "",
+        "* loads",
+        "xbuffb vdd 0 tp tn ckfb ckfbb clkbuf",
+        "cdivfb ckfb 0 10f",
+        "xbufout vdd 0 tp tn ckout ckoutb clkbuf",
+        "cdivout ckout 0 30f",
+        "cdivoutb ckoutb 0 30f",
+    ]
+    lines += [f"cw{net} {net} 0 10f" for net in ("ckfb", "ckfbb", "ckout", "ckoutb")]
     lines += ["cwtp tp 0 20f", "cwtn tn 0 20f", "cwct ct 0 10f"]
 
     # Kick the symmetric tank out of its operating point
@@ -176,10 +191,10 @@ def build_deck(corner, cells, steps, code, count, per_cycle):
 def profile(points):
     """Control voltages and frequencies of the ends and fine levels of a whole staircase.
 
-    The vmid level and its small step lie within a few tens of mV of a fine level, so a slope
+    The vmid levels and the small pulse lie within a few tens of mV of a fine level, so a slope
     taken across them is mostly noise. They are left out.
     """
-    kept = points[:2] + points[4:]
+    kept = points[:MIDDLE] + points[FIRST_FINE:]
     return np.array([v for v, _ in kept]), np.array([f for _, f in kept])
 
 
@@ -220,6 +235,78 @@ def measure_levels(wave, count, steps):
     return points
 
 
+def search_deck(corner, amplitude, drive):
+    """Feedback clkbuf and the first two divider stages, driven by tank-like sines."""
+    vdd = corner.vdd
+    cycles = SEARCH_CYCLES / SEARCH_HERTZ
+    second = drive["second_ratio"] * amplitude
+    phase = drive["second_phase_deg"]
+    step = 1 / (STEPS_PER_CYCLE * SEARCH_HERTZ)
+    return [
+        f"Clock buffer swing search, {corner.name} at {vdd} V, {amplitude:.4f} V a side at "
+        f"{SEARCH_HERTZ / 1e9:.1f} GHz into etspc_div2 and tspc_div2",
+        "",
+        "* includes",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        "",
+        "* options",
+        ".options method=trap",
+        "",
+        "* supply and reset",
+        "vsup vdd 0 {vdd}",
+        f"vrst rstdrive 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + EDGE:.4e} {{vdd}})",
+        "rrst rstdrive rstb 1k",
+        "",
+        "* tank-like sines with the tank's own common mode and second harmonic, each side through its source",
+        f"vtp tpfund 0 sin({drive['common_mode']:.5f} {amplitude:.5f} {SEARCH_HERTZ:.4e} 0 0 0)",
+        f"vtp2 tpdrive tpfund sin(0 {second:.5f} {2 * SEARCH_HERTZ:.4e} 0 0 {phase:.2f})",
+        f"rtp tpdrive tp {SOURCE_OHMS}",
+        f"vtn tnfund 0 sin({drive['common_mode']:.5f} {amplitude:.5f} {SEARCH_HERTZ:.4e} 0 0 180)",
+        f"vtn2 tndrive tnfund sin(0 {second:.5f} {2 * SEARCH_HERTZ:.4e} 0 0 {phase:.2f})",
+        f"rtn tndrive tn {SOURCE_OHMS}",
+        "cwtp tp 0 20f",
+        "cwtn tn 0 20f",
+        "",
+        "* device under test and its divider load, with the loop's wiring",
+        "xbuf vdd 0 tp tn ck ckb clkbuf",
+        "xdiv1 vdd 0 ck rstb q1 q1b etspc_div2",
+        "xdiv2 vdd 0 q1 rstb q2 q2b tspc_div2",
+        "cwck ck 0 10f",
+        "cwckb ckb 0 10f",
+        "cwq1 q1 0 3f",
+        "cwq2 q2 0 3f",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(q1) v(q2)",
+        f"tran {step:.4e} {cycles:.4e} 0 {step:.4e}",
+        "wrdata search.txt v(q1) v(q2)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+
+
+def search_swing(corner, drive):
+    """Least swing a side at which clkbuf still drives both divider stages at the search frequency."""
+    stop = SEARCH_CYCLES / SEARCH_HERTZ
+    start = stop - SEARCH_JUDGED / SEARCH_HERTZ
+
+    def passes(amplitude):
+        run_ngspice("\n".join(search_deck(corner, amplitude, drive)) + "\n", corner.folder, "vco_search")
+        wave = read_wrdata(corner.folder / "search.txt")
+        good = all(
+            divides_cleanly(wave["time"], wave[node], corner.vdd, SEARCH_HERTZ, ratio, start, stop)
+            for node, ratio in (("v(q1)", 2), ("v(q2)", 4)))
+        print(f"swing search: {amplitude:.4f} V a side {'divides' if good else 'fails'}", flush=True)
+        return good
+
+    return least_passing(passes, SEARCH_LOW, SEARCH_HIGH, SEARCH_STEPS)
+
+
 def main():
     began = time.process_time()
     corner = corner_from_environment()
@@ -229,19 +316,20 @@ def main():
     # Check the cells present and name the stand-ins
     if "vco" not in cells:
         raise BenchError("netlist has no vco cell")
-    expected = {"vco": VCO_PORTS, "bias": BIAS_PORTS, "clkbuf": CLKBUF_PORTS}
+    expected = {"vco": VCO_PORTS, "bias": BIAS_PORTS, "clkbuf": CLKBUF_PORTS, "etspc_div2": DIVIDER_PORTS,
+                "tspc_div2": DIVIDER_PORTS}
     for name, ports in expected.items():
         if name in cells and ports_of(netlist_text, name) != ports:
             raise BenchError(f"{name} ports are {ports_of(netlist_text, name)}, expected {ports}")
+    absent = [name for name in ("clkbuf", "etspc_div2", "tspc_div2") if name not in cells]
+    if absent:
+        raise BenchError("the swing search needs " + ", ".join(absent) + " in the netlist")
     if "bias" in cells:
         print("bias: bias cell, its ib_cp drain tied to vdd")
     else:
-        print("bias: stand-in, ideal 50 uA sink on ib_vco and vdd/2 through 10 kOhm on vmid")
-    if "clkbuf" in cells:
-        print("loads: two clkbuf cells, 10 fF of divider on the feedback ck, 30 fF on each output ck, "
-              "the loop's wiring estimates")
-    else:
-        print("loads: stand-in, 30 fF a side for two clkbuf inputs, the loop's wiring estimates")
+        print("bias: stand-in, ideal 60 uA sink on ib_vco and vdd/2 through 10 kOhm on vmid")
+    print("loads: two clkbuf cells, 10 fF of divider on the feedback ck, 30 fF on each output ck, "
+          "the loop's wiring estimates")
 
     # Run every code in its own process, the profile codes over the whole staircase
     steps = levels(corner.vdd)
@@ -280,15 +368,17 @@ def main():
         figures[f"pull_below_mhz_code{name}"] = abs(hertz[0] - at_mid) / 1e6
         figures[f"pull_above_mhz_code{name}"] = abs(at_mid - hertz[1]) / 1e6
 
-    # Charge drawn by the small step at code 1000, read once a cycle
+    # Charge moved by the small pulse at code 1000, read once a cycle at the settled end of each level
     wave = results[0b1000]["wave"]
     edges = crossings(wave["time"], wave["v(tp)"] - wave["v(tn)"], 0.0, "rise")
-    edges = edges[(edges > level_end(2) - MEASURE) & (edges < level_end(3) - 50e-12)]
-    figures["ctrl_cap_pf"] = step_capacitance(
-        wave["time"], wave["i(vsense)"], wave["v(vctrl)"], edges, level_start(3), LEVEL - MEASURE) * 1e12
+    windows = [(level_end(index) - 50e-12 - CAP_TAIL, level_end(index) - 50e-12) for index in PULSE]
+    capacitance, up, down = pulse_capacitance(
+        wave["time"], wave["i(vsense)"], wave["v(vctrl)"], edges, windows)
+    figures["ctrl_cap_pf"] = capacitance * 1e12
+    print(f"control capacitance {up * 1e12:.4f} pF on the rising edge, {down * 1e12:.4f} pF on the falling edge")
 
     # Swing, common mode and supply at code 1000 on vmid
-    stop = level_end(2) - 50e-12
+    stop = level_end(MIDDLE) - 50e-12
     start = stop - MEASURE
     inside = (wave["time"] >= start) & (wave["time"] <= stop)
     diff = (wave["v(tp)"] - wave["v(tn)"])[inside]
@@ -325,8 +415,33 @@ def main():
                 part = {key: value for key, value in group[kind].items() if f" {name}" in key}
                 figures[f"{label}_{kind}_max_v_code{name}"] = worst_magnitude(part)[0]
 
+    # Tank swing of every code on the short levels, and the drive of the least
+    drives = []
+    for code in range(16):
+        wave = results[code]["wave"]
+        for index, (_, hertz) in enumerate(results[code]["points"][:SHORT_LEVELS]):
+            stop = level_end(index) - 50e-12
+            drive = tank_drive(wave["time"], wave["v(tp)"], wave["v(tn)"], hertz, stop - MEASURE, stop)
+            drives.append((drive, code, index))
+    drive, code, index = min(drives, key=lambda entry: entry[0]["swing"])
+    print(f"least tank swing {drive['swing']:.4f} V a side at code {code_name(code)}, {steps[index]:.3f} V, "
+          f"common mode {drive['common_mode']:.3f} V, second harmonic {100 * drive['second_ratio']:.1f}% "
+          f"at {drive['second_phase_deg']:.0f} deg", flush=True)
+
+    # Least swing at which the feedback clkbuf still drives its dividers
+    needed = search_swing(corner, drive)
+    if needed is None:
+        print(f"clkbuf does not drive the dividers at any swing up to {SEARCH_HIGH} V a side")
+        figures["tank_least_swing_v"] = drive["swing"]
+        figures["swing_margin"] = 0.0
+    else:
+        tank, margin = swing_margin([entry[0]["swing"] for entry in drives], needed)
+        figures["tank_least_swing_v"] = tank
+        figures["clkbuf_least_swing_v"] = needed
+        figures["swing_margin"] = margin
+
     # Locking point: the code nearest 4.0 GHz at vmid whose range holds 4.0 GHz, then its whole staircase
-    middle = [results[code]["points"][2][1] for code in range(16)]
+    middle = [results[code]["points"][MIDDLE][1] for code in range(16)]
     nearest = codes_by_distance(middle, TARGET)[:LOCK_CANDIDATES]
     candidates = [code for code in nearest if ranges[code][0] <= TARGET <= ranges[code][1]]
     code = candidates[0] if candidates else nearest[0]
@@ -335,7 +450,7 @@ def main():
     volts, hertz = profile(results[code]["points"])
     if candidates:
         try:
-            vlock, gain = lock_gain(volts, hertz, TARGET, steps[2])
+            vlock, gain = lock_gain(volts, hertz, TARGET, steps[MIDDLE])
         except ValueError as error:
             raise BenchError(f"code {code_name(code)} does not reach 4.0 GHz in the control window: {error}") from None
     else:

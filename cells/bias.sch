@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Constant-gm beta multiplier (MN1, MN2 with RS, PMOS mirror MP1, MP2) sets 10 uA in nbias. MN3 copies 5x of it into ib_vco (50 uA).} -900 -1000 0 0 0.3 0.3 {}
+T {Constant-gm beta multiplier (MN1, MN2 with RS, PMOS mirror MP1, MP2) sets 10 uA in nbias. MN3 copies 6x of it into ib_vco (60 uA).} -900 -1000 0 0 0.3 0.3 {}
 T {The pump reference is vmid/R instead: amplifier MA1 to MA4 drives follower MF so that vmid stands across RC1 and RC2, two loop filter resistor units (44 kOhm), 20 uA at tt. It is mirrored twice to the ib_cp sink, so Icp times R stays flat.} -900 -840 0 0 0.3 0.3 {}
 T {MS1 to MS3 start the core from the zero-current state. en low pulls pbias high and nbias and the follower gate low, so every output sinks nothing. The vmid divider stays on.} -900 -680 0 0 0.3 0.3 {}
 C {iopin.sym} -900 -200 0 0 {name=p1 lab=vdd}
@@ -94,12 +94,12 @@ C {lab_pin.sym} 240 520 0 0 {name=l53 lab=enb}
 C {lab_pin.sym} 280 550 0 0 {name=l54 lab=vss}
 C {lab_pin.sym} 280 520 0 0 {name=l55 lab=vss}
 T {off: follower gate to vss} 300 565 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 520 0 0 {name=MN3 W=20 L=2 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 520 0 0 {name=MN3 W=24 L=2 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 490 0 0 {name=l56 lab=ib_vco}
 C {lab_pin.sym} 500 520 0 0 {name=l57 lab=nbias}
 C {lab_pin.sym} 540 550 0 0 {name=l58 lab=vss}
 C {lab_pin.sym} 540 520 0 0 {name=l59 lab=vss}
-T {5 units, 50 uA} 560 565 0 0 0.15 0.15 {}
+T {6 units, 60 uA} 560 565 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 520 0 0 {name=MA5 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 490 0 0 {name=l60 lab=tail}
 C {lab_pin.sym} 760 520 0 0 {name=l61 lab=nbias}

@@ -119,34 +119,154 @@ def cumulative(time, values):
     return np.concatenate(([0.0], np.cumsum(steps)))
 
 
-def step_capacitance(time, current, volts, samples, step_time, settle):
-    """Capacitance from the charge that follows a voltage step, read once a cycle.
+def settled_mean(samples, values, start, stop, least=3):
+    """Mean of the samples of one trace that fall inside [start, stop]."""
+    samples, values = _finite_pairs(samples, values, 1)
+    inside = (samples >= start) & (samples <= stop)
+    if np.count_nonzero(inside) < least:
+        raise ValueError(f"{np.count_nonzero(inside)} samples in {start:.3e} to {stop:.3e} s, need {least}")
+    return float(np.mean(values[inside]))
 
-    Charge and voltage are sampled at `samples` (one phase of every cycle), so the
-    current ripple of the oscillation drops out. A line through the samples before
-    `step_time` carries the drift across the step, and the samples later than
-    `step_time + settle` give the charge and voltage moved by the step.
+
+def pulse_capacitance(time, current, volts, samples, windows, tolerance=0.25):
+    """Capacitance from the charge moved by a small pulse, up and back down, read once a cycle.
+
+    `windows` holds three (start, stop) spans at the settled ends of the level before the
+    pulse, the pulse itself and the level after it. Charge and voltage are sampled at
+    `samples` (one phase of every cycle), so the ripple of the oscillation drops out. A
+    drift that is linear in time adds to one edge what it takes from the other when the
+    windows are equally spaced, so the mean of the two edges carries none of it. A drift that is not linear, such as an amplitude
+    still settling, makes the edges disagree, and a disagreement beyond `tolerance` of
+    their mean is an error rather than a figure.
     """
     time, current = _finite_pairs(time, current, 3)
     time, volts = _finite_pairs(time, volts, 3)
     samples = np.asarray(samples, dtype=float)
-    before = samples[samples < step_time]
-    after = samples[samples > step_time + settle]
-    if before.size < 3 or after.size < 3:
-        raise ValueError("need three samples on each side of the step")
-    if before[0] < time[0] or after[-1] > time[-1]:
+    if len(windows) != 3:
+        raise ValueError("need windows before, during and after the pulse")
+    if samples.size == 0 or samples[0] < time[0] or samples[-1] > time[-1]:
         raise ValueError("samples lie outside the trace")
     charge = np.interp(samples, time, cumulative(time, current))
     level = np.interp(samples, time, volts)
-    pick_before = samples < step_time
-    pick_after = samples > step_time + settle
-    moved = []
-    for series in (charge, level):
-        slope, offset = np.polyfit(samples[pick_before], series[pick_before], 1)
-        moved.append(np.mean(series[pick_after] - (slope * samples[pick_after] + offset)))
-    if abs(moved[1]) < 1e-6:
-        raise ValueError("control voltage did not move across the step")
-    return moved[0] / moved[1]
+    q = [settled_mean(samples, charge, *window) for window in windows]
+    v = [settled_mean(samples, level, *window) for window in windows]
+    steps = (v[1] - v[0], v[1] - v[2])
+    if min(abs(step) for step in steps) < 1e-3:
+        raise ValueError("control voltage did not move across the pulse")
+    up = (q[1] - q[0]) / steps[0]
+    down = (q[1] - q[2]) / steps[1]
+    mean = 0.5 * (up + down)
+    if up <= 0 or down <= 0 or abs(up - down) > tolerance * mean:
+        raise ValueError(f"the pulse's edges give {up * 1e12:.4f} and {down * 1e12:.4f} pF")
+    return mean, up, down
+
+
+def harmonics(time, values, hertz, start, stop, orders=(1, 2), per_cycle=64):
+    """Mean and complex amplitude of each harmonic over the whole cycles that end at `stop`.
+
+    A complex amplitude c stands for |c| sin(k w t + angle(c)), with t counted from the
+    start of the cycles used.
+    """
+    time, values = _finite_pairs(time, values, 4)
+    if not (np.isfinite(hertz) and hertz > 0):
+        raise ValueError("frequency must be positive")
+    cycles = int(np.floor((stop - start) * hertz + 1e-9))
+    if cycles < 2:
+        raise ValueError("need at least two whole cycles in the window")
+    first = stop - cycles / hertz
+    if first < time[0] or stop > time[-1]:
+        raise ValueError("window lies outside the trace")
+    grid = first + np.arange(cycles * per_cycle) / (per_cycle * hertz)
+    sampled = np.interp(grid, time, values)
+    phase = 2 * np.pi * hertz * (grid - first)
+    found = {}
+    for order in orders:
+        sine = 2 * np.mean(sampled * np.sin(order * phase))
+        cosine = 2 * np.mean(sampled * np.cos(order * phase))
+        found[order] = complex(sine, cosine)
+    return float(np.mean(sampled)), found
+
+
+def tank_drive(time, plus, minus, hertz, start, stop):
+    """Swing a side, common mode and second-harmonic common mode of a tank, for a drive like it.
+
+    The swing is the fundamental of half the difference. The second harmonic of the common
+    mode is given relative to that swing, with its phase against the fundamental of `plus`,
+    so a source sin(w t) + ratio sin(2 w t + phase) reproduces it.
+    """
+    plus = np.asarray(plus, dtype=float)
+    minus = np.asarray(minus, dtype=float)
+    if plus.shape != minus.shape:
+        raise ValueError("tank traces differ in length")
+    _, difference = harmonics(time, (plus - minus) / 2, hertz, start, stop, orders=(1,))
+    common, parts = harmonics(time, (plus + minus) / 2, hertz, start, stop, orders=(2,))
+    swing = abs(difference[1])
+    if swing <= 0:
+        raise ValueError("tank does not swing")
+    phase = np.angle(parts[2]) - 2 * np.angle(difference[1])
+    return {
+        "swing": swing,
+        "common_mode": common,
+        "second_ratio": abs(parts[2]) / swing,
+        "second_phase_deg": float(np.degrees(np.angle(np.exp(1j * phase))) % 360),
+    }
+
+
+def divides_cleanly(time, output, vdd, input_hertz, ratio, start, stop, least_edges=4):
+    """True when a divider output swings rail to rail and rises once every `ratio` input cycles.
+
+    Within [start, stop] the output must reach within 10% of each rail, and every interval
+    between its rising crossings of vdd/2 must lie within 0.1 input cycles of `ratio`.
+    """
+    time, output = _finite_pairs(time, output, 4)
+    if not (vdd > 0 and input_hertz > 0 and ratio >= 1 and stop > start):
+        raise ValueError("bad vdd, frequency, ratio or window")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 4:
+        raise ValueError("window holds too few samples")
+    if output[inside].min() > 0.1 * vdd or output[inside].max() < 0.9 * vdd:
+        return False
+    edges = crossings(time, output, vdd / 2, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < least_edges:
+        return False
+    periods = np.diff(edges) * input_hertz
+    return bool(np.all(np.abs(periods - ratio) < 0.1))
+
+
+def least_passing(passes, low, high, steps):
+    """Least value that passes, by bisection in ratio between `low` and `high`.
+
+    `passes` must be monotonic: failing below some value and passing above it. The answer
+    is the lowest value seen to pass, so it errs high by at most (high / low) ** (1 / 2 ** steps).
+    None means that `high` itself fails. A pass at `low` returns `low`.
+    """
+    if not (0 < low < high) or steps < 1:
+        raise ValueError("need 0 < low < high and at least one step")
+    if not passes(high):
+        return None
+    if passes(low):
+        return low
+    for _ in range(steps):
+        middle = np.sqrt(low * high)
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def swing_margin(tank_swings, needed):
+    """Least tank swing over the codes and its ratio to the swing the buffer needs."""
+    if not tank_swings:
+        raise ValueError("no tank swings")
+    swings = np.asarray(list(tank_swings), dtype=float)
+    if not np.all(np.isfinite(swings)) or np.any(swings <= 0):
+        raise ValueError("tank swings must be positive")
+    if not (np.isfinite(needed) and needed > 0):
+        raise ValueError("needed swing must be positive")
+    least = float(swings.min())
+    return least, least / needed
 
 
 def worst_magnitude(traces):

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from sawyer.vco_measure import (
-    codes_by_distance, frequency, least_overlap, lock_gain, lock_point, nearest_gain, slope_at, steepest, step_capacitance,
-    value_at, worst_magnitude,
+    codes_by_distance, divides_cleanly, frequency, harmonics, least_overlap, least_passing, lock_gain, lock_point,
+    nearest_gain, pulse_capacitance, settled_mean, slope_at, steepest, swing_margin, tank_drive, value_at, worst_magnitude,
 )
 
 
@@ -104,39 +104,192 @@ def test_value_at_stays_inside():
 
 
 # control capacitance
-def step_trace(capacitance, ripple=1e-3, drift=5e-6):
+def pulse_trace(capacitance, ripple=1e-3, drift=1e-7, settle=None):
+    """Control pulse of 20 mV from 2 to 4 ns, charge through a 0.1 ns time constant, with ripple and drift."""
     hertz = 4.0e9
     time = np.arange(0, 6e-9, 1 / (hertz * 100))
-    step_time, tau, step = 2.0e-9, 0.1e-9, 0.02
-    rise = np.where(time > step_time, 1 - np.exp(-(time - step_time) / tau), 0.0)
-    volts = 0.9 + step * rise
-    current = capacitance * step / tau * np.where(time > step_time, np.exp(-(time - step_time) / tau), 0.0)
+    tau, step = 0.1e-9, 0.02
+    up = np.where(time > 2e-9, 1 - np.exp(-(time - 2e-9) / tau), 0.0)
+    down = np.where(time > 4e-9, 1 - np.exp(-(time - 4e-9) / tau), 0.0)
+    volts = 0.9 + step * (up - down)
+    current = capacitance * step / tau * (np.where(time > 2e-9, np.exp(-(time - 2e-9) / tau), 0.0)
+                                          - np.where(time > 4e-9, np.exp(-(time - 4e-9) / tau), 0.0))
     current += ripple * np.sin(4 * np.pi * hertz * time + 0.4) + drift
-    samples = np.arange(0.25e-9, 5.9e-9, 1 / hertz)
-    return time, current, volts, samples, step_time
+    if settle is not None:
+        current += settle * np.exp(-time / 0.5e-9)
+    samples = np.arange(0.1e-9, 5.95e-9, 1 / hertz)
+    windows = [(1.0e-9, 1.95e-9), (3.0e-9, 3.95e-9), (5.0e-9, 5.95e-9)]
+    return time, current, volts, samples, windows
 
 
-def test_step_capacitance_through_ripple():
-    time, current, volts, samples, step_time = step_trace(0.15e-12)
-    assert step_capacitance(time, current, volts, samples, step_time, 1e-9) == pytest.approx(0.15e-12, rel=0.02)
-    time, current, volts, samples, step_time = step_trace(0.30e-12)
-    assert step_capacitance(time, current, volts, samples, step_time, 1e-9) == pytest.approx(0.30e-12, rel=0.02)
+def test_pulse_capacitance_through_ripple_and_drift():
+    for farads in (0.15e-12, 0.30e-12):
+        mean, up, down = pulse_capacitance(*pulse_trace(farads))
+        assert mean == pytest.approx(farads, rel=0.02)
+    mean, up, down = pulse_capacitance(*pulse_trace(0.15e-12, drift=-1.5e-7))
+    assert mean == pytest.approx(0.15e-12, rel=0.02)
+    assert up < mean < down
 
 
-def test_step_capacitance_sign():
-    time, current, volts, samples, step_time = step_trace(0.15e-12)
-    assert step_capacitance(time, -current, volts, samples, step_time, 1e-9) < 0
-
-
-def test_step_capacitance_needs_samples_and_a_step():
-    time, current, volts, samples, step_time = step_trace(0.15e-12)
+def test_pulse_capacitance_refuses_unsettled_or_reversed_charge():
     with pytest.raises(ValueError):
-        step_capacitance(time, current, volts, samples[:2], step_time, 1e-9)
+        pulse_capacitance(*pulse_trace(0.15e-12, drift=5e-6))
+    time, current, volts, samples, windows = pulse_trace(0.15e-12, settle=-1e-4)
+    windows[0] = (0.1e-9, 0.6e-9)
     with pytest.raises(ValueError):
-        step_capacitance(time, current, np.full_like(volts, 0.9), samples, step_time, 1e-9)
+        pulse_capacitance(time, current, volts, samples, windows)
+    time, current, volts, samples, windows = pulse_trace(0.15e-12)
+    with pytest.raises(ValueError):
+        pulse_capacitance(time, -current, volts, samples, windows)
+
+
+def test_pulse_capacitance_needs_samples_windows_and_a_pulse():
+    time, current, volts, samples, windows = pulse_trace(0.15e-12)
+    with pytest.raises(ValueError):
+        pulse_capacitance(time, current, volts, samples[:2], windows)
+    with pytest.raises(ValueError):
+        pulse_capacitance(time, current, volts, samples, windows[:2])
+    with pytest.raises(ValueError):
+        pulse_capacitance(time, current, np.full_like(volts, 0.9), samples, windows)
     current[10] = np.inf
     with pytest.raises(ValueError):
-        step_capacitance(time, current, volts, samples, step_time, 1e-9)
+        pulse_capacitance(time, current, volts, samples, windows)
+
+
+def test_settled_mean_counts_its_samples():
+    samples = np.arange(10.0)
+    assert settled_mean(samples, 2 * samples, 6, 9) == pytest.approx(15.0)
+    with pytest.raises(ValueError):
+        settled_mean(samples, 2 * samples, 8.5, 9)
+
+
+# tank swing and drive
+def tank(swing=0.4, common=0.56, second=0.04, phase_deg=90.0, hertz=4.1e9, stop=3e-9):
+    time = np.arange(0, stop, 1 / (hertz * 80))
+    wt = 2 * np.pi * hertz * time + 0.7
+    extra = second * np.sin(2 * wt + np.radians(phase_deg))
+    return time, common + swing * np.sin(wt) + extra, common - swing * np.sin(wt) + extra
+
+
+def test_harmonics_of_known_sines():
+    hertz = 4.0e9
+    time = np.arange(0, 2e-9, 1 / (hertz * 50))
+    values = 0.5 + 0.3 * np.sin(2 * np.pi * hertz * time + 1.0) + 0.05 * np.sin(4 * np.pi * hertz * time - 0.5)
+    mean, parts = harmonics(time, values, hertz, 0.2e-9, 1.95e-9)
+    assert mean == pytest.approx(0.5, abs=1e-3)
+    assert abs(parts[1]) == pytest.approx(0.3, rel=5e-3)
+    assert abs(parts[2]) == pytest.approx(0.05, rel=1e-2)
+    with pytest.raises(ValueError):
+        harmonics(time, values, hertz, 1.7e-9, 1.95e-9)
+    with pytest.raises(ValueError):
+        harmonics(time, values, hertz, 0.2e-9, 2.5e-9)
+
+
+def test_tank_drive_recovers_swing_common_mode_and_harmonic():
+    for phase in (90.0, 200.0):
+        time, plus, minus = tank(phase_deg=phase)
+        drive = tank_drive(time, plus, minus, 4.1e9, 1.0e-9, 2.9e-9)
+        assert drive["swing"] == pytest.approx(0.4, rel=1e-3)
+        assert drive["common_mode"] == pytest.approx(0.56, abs=1e-3)
+        assert drive["second_ratio"] == pytest.approx(0.1, rel=1e-2)
+        assert drive["second_phase_deg"] == pytest.approx(phase, abs=1.0)
+    time, plus, minus = tank(swing=0.2)
+    assert tank_drive(time, plus, minus, 4.1e9, 1.0e-9, 2.9e-9)["swing"] == pytest.approx(0.2, rel=1e-3)
+
+
+def test_tank_drive_rejects_garbled():
+    time, plus, minus = tank()
+    with pytest.raises(ValueError):
+        tank_drive(time, plus, minus[:-1], 4.1e9, 1.0e-9, 2.9e-9)
+    with pytest.raises(ValueError):
+        tank_drive(time, plus, plus, 4.1e9, 1.0e-9, 2.9e-9)
+    plus[40] = np.nan
+    with pytest.raises(ValueError):
+        tank_drive(time, plus, minus, 4.1e9, 1.0e-9, 2.9e-9)
+
+
+# divider judged behind the buffer
+def divided(input_hertz=5e9, ratio=2, cycles=40, vdd=1.71, low=0.0, high=None, skip=None):
+    high = vdd if high is None else high
+    time = np.arange(0, cycles / input_hertz, 1 / (input_hertz * 50))
+    phase = (time * input_hertz / ratio) % 1.0
+    output = np.where(phase < 0.45, high, low)
+    if skip is not None:
+        gone = (time >= skip / input_hertz) & (time < (skip + ratio) / input_hertz)
+        output = np.where(gone, low, output)
+    return time, output
+
+
+def test_divides_cleanly_by_two_and_four():
+    time, output = divided()
+    assert divides_cleanly(time, output, 1.71, 5e9, 2, 3.2e-9, 8e-9)
+    assert not divides_cleanly(time, output, 1.71, 5e9, 4, 3.2e-9, 8e-9)
+    time, output = divided(ratio=4)
+    assert divides_cleanly(time, output, 1.71, 5e9, 4, 3.2e-9, 8e-9)
+    assert not divides_cleanly(time, output, 1.71, 5e9, 2, 3.2e-9, 8e-9)
+
+
+def test_divides_cleanly_fails_a_lost_edge_or_short_swing():
+    time, output = divided(skip=30)
+    assert not divides_cleanly(time, output, 1.71, 5e9, 2, 3.2e-9, 8e-9)
+    time, output = divided(low=0.3)
+    assert not divides_cleanly(time, output, 1.71, 5e9, 2, 3.2e-9, 8e-9)
+    time, output = divided(high=1.4)
+    assert not divides_cleanly(time, output, 1.71, 5e9, 2, 3.2e-9, 8e-9)
+    time = np.arange(0, 8e-9, 4e-12)
+    assert not divides_cleanly(time, np.zeros_like(time), 1.71, 5e9, 2, 3.2e-9, 8e-9)
+
+
+def test_divides_cleanly_rejects_garbled():
+    time, output = divided()
+    with pytest.raises(ValueError):
+        divides_cleanly(time, output[:-1], 1.71, 5e9, 2, 3.2e-9, 8e-9)
+    with pytest.raises(ValueError):
+        divides_cleanly(time, output, 1.71, 5e9, 2, 8e-9, 3.2e-9)
+    output = output.astype(float)
+    output[5] = np.nan
+    with pytest.raises(ValueError):
+        divides_cleanly(time, output, 1.71, 5e9, 2, 3.2e-9, 8e-9)
+
+
+# least swing
+def test_least_passing_brackets_the_threshold_from_above():
+    for threshold in (0.137, 0.41):
+        tried = []
+
+        def passes(value):
+            tried.append(value)
+            return value >= threshold
+
+        found = least_passing(passes, 0.02, 1.0, 7)
+        assert threshold <= found <= threshold * (1.0 / 0.02) ** (1 / 2 ** 7)
+        assert len(tried) == 9
+
+
+def test_least_passing_at_the_ends():
+    assert least_passing(lambda value: value >= 1.5, 0.02, 1.0, 7) is None
+    assert least_passing(lambda value: True, 0.02, 1.0, 7) == 0.02
+    with pytest.raises(ValueError):
+        least_passing(lambda value: True, 1.0, 0.02, 7)
+    with pytest.raises(ValueError):
+        least_passing(lambda value: True, 0.0, 1.0, 7)
+
+
+def test_swing_margin_takes_the_least_swing_in_either_order():
+    assert swing_margin([0.42, 0.31, 0.55], 0.1) == (pytest.approx(0.31), pytest.approx(3.1))
+    assert swing_margin([0.55, 0.42, 0.31][::-1], 0.2) == (pytest.approx(0.31), pytest.approx(1.55))
+    assert swing_margin([0.3], 0.4)[1] == pytest.approx(0.75)
+
+
+def test_swing_margin_rejects_garbled():
+    with pytest.raises(ValueError):
+        swing_margin([], 0.1)
+    with pytest.raises(ValueError):
+        swing_margin([0.3, np.nan], 0.1)
+    with pytest.raises(ValueError):
+        swing_margin([0.3], 0.0)
+    with pytest.raises(ValueError):
+        swing_margin([0.3, -0.1], 0.1)
 
 
 # stress

@@ -7,8 +7,8 @@ with the stock ngspice build that CI runs.
 | Figure | Value |
 |---|---|
 | Simulated time | 50 ns (200 oscillator cycles) |
-| Accepted steps | 11521 |
-| Rejected steps | 2610 |
-| Accepted steps a cycle | 57.6 |
-| CPU time | 61.4 s |
-| CPU time for the bench's 500 ns, extrapolated | 10.2 min |
+| Accepted steps | 11322 |
+| Rejected steps | 2369 |
+| Accepted steps a cycle | 56.6 |
+| CPU time | 264.5 s |
+| CPU time for the bench's 500 ns, extrapolated | 44.1 min |

@@ -1,6 +1,14 @@
 # clkbuf
 
-clkbuf turns the tank's two sine outputs into complementary CMOS clocks, with `ck` high while `inp` is above `inn`. Each side is AC coupled through a 200 fF MIM capacitor into an inverter that a res_high_po feedback resistor biases at its own threshold, so the crossings sit at mid-swing at every corner and no bias pin is needed. Two weak cross-coupled inverter pairs tie the sides together, so each edge is the average of the two sides, and a common-mode signal (the tank's second harmonic) moves one side's crossing early and the other's late by the same amount and cancels to first order. Each side ends in a two-stage taper, so `inp` drives the `ck` side and `inn` the `ckb` side, four inversions each. The last stage on `ck` is twice the one on `ckb`, because the output divider puts about 38 µm of gate on `ck` and 14 µm on `ckb`. Two instances are used, one into `fbdiv` and one into the output divider. The input side (capacitors, bias resistors and first inverters) is the same in both and sets the tank's load.
+clkbuf turns the tank's two sine outputs into complementary CMOS clocks, with `ck` high while `inp` is above `inn`. Each side is a chain of four inverters, `inp` into the `ck` side and `inn` into the `ckb` side. Every stage is AC coupled through a MIM capacitor and biased at its own threshold by a `res_high_po` from its output back to its gate, so no stage needs a bias pin and each one slices its input at the middle of that input's swing at every corner. Because the driver's gate is biased the same way, the mean of `ck` follows the mean of its gate, which holds the duty near half even where the driver's threshold is not at `vdd`/2.
+
+Nothing in the cell is cross-coupled, so nothing latches. A small input moves every node a little and the chain's gain does the rest, with no held state to overturn and no hysteresis. The two sides share only the supply, which makes the first stage a pseudo-differential pair and the duty reference of the output path. The tank's second harmonic is common to both inputs, but the chain's gain falls with frequency, so it reaches the limiting stages several times weaker than the fundamental, and over every phase of a second harmonic at 9% of a 0.4 V swing it moves the duty of `ck` by under 0.1 point at tt and 0.25 point at ss.
+
+The first three stages are low-threshold devices. A regular-threshold inverter biased at its own threshold carries about a tenth of its tt current at ss, 1.71 V and -40 °C, where its two thresholds add up to more than the supply, and gives almost no gain there. The low-threshold inverter keeps about 40% of its tt current at that crossing. The driver is a regular-threshold inverter, because its input already swings most of the way between the rails.
+
+Two instances are used, one into `fbdiv` and one into the output divider. They are the same cell, so the tank sees the same load on both sides.
+
+## Ports
 
 | Port | Direction | Function |
 |---|---|---|
@@ -15,30 +23,36 @@ clkbuf turns the tank's two sine outputs into complementary CMOS clocks, with `c
 
 | Devices | Size | Reason |
 |---|---|---|
-| C1, C2 | cap_mim_m3_1, 10 × 10 µm (about 200 fF) | about 20 times the inverter gate, so little swing is lost |
-| R1, R2 | res_high_po, 0.35 × 10 µm | bias only, far above the 200 Ω of the capacitor at 4 GHz |
-| M1 to M4 | 1.5 µm N, 3 µm P | full swing from 0.5 V peak at ss |
-| M5 to M8 | 0.42 µm N, 0.84 µm P | weak enough that 0.5 V peak still flips them |
-| M9 to M12 | 2 µm N, 4 µm P | second stage |
-| M13 to M16 | 0.84 µm N, 1.68 µm P | second cross-coupled pair |
-| M17 to M20 | 4 µm N, 8 µm P, two fingers | taper, the same load on `a2` and `b2` as before the taper was added |
-| M21, M22 | 8 µm N, 16 µm P, two fingers | `ck`, about 38 µm of output divider gate and 10 fF of wiring |
-| M23, M24 | 4 µm N, 8 µm P, two fingers | `ckb`, about 14 µm of gate, so both outputs have similar edges |
+| C1, C2 | cap_mim_m3_1, 8 × 8 µm | about four times the first stage's gate, so the tank's swing reaches the gate |
+| R1, R2 | res_high_po, 0.35 × 40 µm | bias of the first stage, long so that the tank sees little of it |
+| M1 to M4 | pfet_01v8_lvt 6/0.35, nfet_01v8_lvt 7/0.15 | first stage, 2.1 and 1.05 µm² of gate for matching, threshold near `vdd`/2 |
+| C3 to C6 | cap_mim_m3_1, 6 × 6 µm | coupling into the second and third stages |
+| R3 to R6 | res_high_po, 0.35 × 10 µm | bias of the second and third stages |
+| M5 to M12 | as M1 to M4 | second and third stages, still fed by sine-like nodes at small inputs |
+| C7, C8 | cap_mim_m3_1, 10 × 10 µm | coupling into the drivers, several times their gate |
+| R7, R8 | res_high_po, 0.35 × 10 µm | bias of the drivers at their own thresholds |
+| M13, M14 | pfet_01v8 25, nfet_01v8 10, L 0.15, two fingers | `ck`, about 38 µm of output divider gate and 10 fF of wiring, P/N 2.5 for a threshold near `vdd`/2 |
+| M15, M16 | pfet_01v8 17, nfet_01v8 7, L 0.15, two fingers | `ckb`, about 14 µm of gate |
 
 ## Simulated here
 
-Schematic runs (build/xschem/clkbuf.spice) with tank-like sines through 50 Ω at 4.0 GHz, 40 mV of second-harmonic common mode, 30 fF on each output, 60 cycles. Duty of `ck` at vdd/2:
+The oscillator bench (`benches/vco.py`) finds at its corner the least swing a side at which the feedback instance still drives `etspc_div2` and one `tspc_div2` cleanly at 5.0 GHz, from sines on the tank's own common mode and second harmonic through 75 Ω, and prints it as `clkbuf_least_swing_v` with `swing_margin`, the least tank swing over the codes divided by it. The results are on the oscillator's page.
 
-| Case (peak, common mode, second-harmonic phase) | tt | ss | ff | tt mismatch, seed 1 |
+The figures below come from scratch runs of the schematic netlist (build/xschem/clkbuf.spice) with sines through 75 Ω and 20 fF, 4.0 GHz, a second harmonic of 9% of the swing at 90°, common mode 0.56 V, 40 cycles. The output load is 60 fF on `ck` and 25 fF on `ckb` (about the output divider's gate) with 10 fF of wiring on each, and the feedback load is `etspc_div2` followed by `tspc_div2`. Duty is read at `vdd`/2 over the last 20 cycles.
+
+| Case | tt | ss | ff | slow and cold |
 |---|---|---|---|---|
-| 0.5 V, 0.6 V, 0° | 50.80% | 50.01% | 49.33% | 49.77% |
-| 0.5 V, 0.6 V, 90° | 51.01% | 49.56% | 49.79% | 49.80% |
-| 0.9 V, 0.8 V, 0° | 50.05% | 49.83% | 49.36% | 49.52% |
-| 0.7 V, 0.7 V, 180° | 50.49% | 50.53% | 49.71% | 49.70% |
-| 0.7 V, 0.7 V, no harmonic | 50.30% | 50.31% | 49.49% | 49.59% |
+| `ck` duty, output load, 0.15 V a side | 50.50% | 51.33% | 49.48% | 47.48% |
+| `ck` duty, output load, 0.4 V a side | 50.76% | 51.70% | 49.74% | 48.05% |
+| `ck` duty, output load, 0.8 V a side | 50.80% | 51.73% | 49.90% | 47.93% |
+| `ckb` duty, output load, 0.4 V a side | 51.16% | 52.18% | 50.86% | 49.10% |
+| supply, output load, 0.4 V a side | 2.68 mA | 2.27 mA | 3.20 mA | 2.10 mA |
+| supply, feedback load, 0.4 V a side | 2.16 mA | 1.82 mA | 2.64 mA | 1.67 mA |
 
-The table and the delay figures below it were taken with the earlier single 4/8 µm output stage and have not been rerun with the taper. The supply current was then 1.13 to 1.31 mA with 30 fF loads, and 0.82 mA at tt in the feedback path (etspc_div2 on `ck`, 5 fF on `ckb`). The delay from the input crossing to `ck` at vdd/2 was 118 to 197 ps (50 Ω source included).
+Six mismatch samples (the kit's mismatch on, seeds 1 to 6) at 0.4 V a side with the output load read 50.70 to 50.85% at tt and 51.62 to 51.81% at ss. The `ck` duty stays within 47.5 to 51.8% over the four cases, inside the ±3 points that the output path allows the cell.
 
-With the taper, a scratch run of clkbuf into `fbdiv` (schematic netlists, the same sines through 50 Ω, 5 fF on `ckb`, 20 ns) gave a clkbuf supply current of 1.28 mA at tt (1.17 mA at ss, 1.39 mA at ff), and `fb` kept its 8.0 ns period at 4.0 GHz at ss and ff. In the output stage bench the output instance draws 1.74 mA at tt in ÷1 mode. The extra stage adds one inverter delay from the input to `ck`, which was not measured.
+The small-signal input admittance of one side at 4.0 GHz (AC run, both inputs at 0.6 V) is 154 µS in parallel with 20.5 fF at tt and 132 µS with 19.7 fF at ss. With two instances each tank node carries about 41 fF and 0.3 mS from the buffers.
 
-The small-signal input admittance of one side at its bias point (tt, 4 GHz, AC analysis) is 139 µS in parallel with 1.1 fF, which the tank sees as about 7.2 kΩ. Only one mismatch sample was run, and the large-signal input load was not measured.
+The first cut of this cell, with latching cross-coupled pairs, needed 0.49 V a side at ss and 0.66 V slow and cold at 4.0 GHz (doc/notes/clkbuf-small-swing.md).
+
+Not simulated here: an extracted layout, and mismatch at ff or at the crossings.
