@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Oscillator bench"""
 
+import re
 import resource
 import sys
 import time
@@ -11,18 +12,24 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sawyer.deck import (  # noqa: E402
-    COIL, BenchError, corner_from_environment, ports_of, print_figures, run_bench, run_ngspice, split_subcircuits,
+    COIL, SPICE_LEVELS, BenchError, corner_from_environment, ports_of, print_figures, run_bench, run_ngspice,
+    split_subcircuits,
 )
 from sawyer.vco_measure import (  # noqa: E402
-    codes_by_distance, divides_cleanly, frequency, least_overlap, least_passing, lock_gain, nearest_gain,
-    pulse_capacitance, slope_at, steepest, swing_margin, tank_drive, value_at, window_mean, worst_magnitude,
+    clock_margin, codes_by_distance, divides_cleanly, frequency, largest_step, least_overlap, least_passing,
+    lock_gain, nearest_gain, pulse_capacitance, read_columns, slope_at, steepest, tank_drive, tank_figures, value_at,
+    window_mean, worst_magnitude, worst_ratio,
 )
 from sawyer.waves import crossings, read_wrdata  # noqa: E402
 
 BIAS_PORTS = "vdd vss en ib_cp ib_vco vmid".split()
 CLKBUF_PORTS = "vdd vss inp inn ck ckb".split()
 DIVIDER_PORTS = "vdd vss ck rstb q qb".split()
+PFD_PORTS = "vdd vss ref fb en up upb dn dnb".split()
 VCO_PORTS = "vdd vss en vctrl vmid b0 b1 b2 b3 ib_vco tp tn ct".split()
+CELL_PORTS = {"vco": VCO_PORTS, "bias": BIAS_PORTS, "clkbuf": CLKBUF_PORTS, "etspc_div2": DIVIDER_PORTS,
+              "tspc_div2": DIVIDER_PORTS, "pfd": PFD_PORTS}
+FBDIV = SPICE_LEVELS[0]
 
 # Control window of the pump at every corner
 CONTROL_LOW = 0.35
@@ -43,6 +50,8 @@ STRESS_CODES = (0b0000, 0b1111)
 STEPS_PER_CYCLE = 50
 HIGHEST_FREQUENCY = 4.6e9
 TARGET = 4.0e9
+SPAN_LOW = 3.90e9
+SPAN_HIGH = 4.10e9
 
 # Staircase order: the window's ends, vmid, vmid again to settle, the small pulse and back, then the fine levels
 MIDDLE = 2
@@ -53,11 +62,23 @@ FIRST_FINE = 6
 SEARCH_HERTZ = 5.0e9
 SEARCH_CYCLES = 32
 SEARCH_JUDGED = 20
-SEARCH_LOW = 0.02
+SEARCH_LOW = 0.005
 SEARCH_HIGH = 1.0
-SEARCH_STEPS = 7
+SEARCH_STEPS = 8
 SOURCE_OHMS = 75
 RESET_RELEASE = 0.5e-9
+
+# Whole feedback divider at the search frequency, from the least tank swing
+FBDIV_RATIO = 32
+FBDIV_SETTLE = 48
+FBDIV_CYCLES = 176
+
+# Start-up gain and tank Q: AC run at the non-oscillating operating point, bank fully on
+AC_CODE = 0b1111
+AC_POINTS = 801
+AC_LOW = 2.5e9
+AC_HIGH = 5.0e9
+PAIR_GM = "@m.x1.xm1.msky130_fd_pr__nfet_01v8[gm]"
 
 
 def code_name(code):
@@ -94,7 +115,7 @@ def stress_nodes():
     return nodes
 
 
-def build_deck(corner, cells, steps, code, count, per_cycle):
+def build_deck(corner, steps, code, count, per_cycle):
     vdd = corner.vdd
     name = code_name(code)
     lines = [
@@ -114,53 +135,9 @@ def build_deck(corner, cells, steps, code, count, per_cycle):
         "ven en 0 {vdd}",
     ]
 
-    # Bank bits from logic drivers over their wiring
-    for bit in range(4):
-        level = "{vdd}" if code >> bit & 1 else "0"
-        lines += [f"vb{bit} drive{bit} 0 {level}", f"rb{bit} drive{bit} b{bit} 1k", f"cwb{bit} b{bit} 0 20f"]
-
-    # Control voltage through 200 Ohm, with the filter's C2 remainder as the stand-in load
-    lines += [
-        "",
-        "* control staircase",
-        f"vctl drivec 0 pwl({staircase(steps[:count])})",
-        "rctl drivec vctrl 200",
-        "cctl vctrl 0 0.3p",
-        "vsense vctrl vctrl_pin 0",
-    ]
-
-    # Bias: the bias cell when built, otherwise a stand-in
-    lines += ["", "* bias"]
-    if "bias" in cells:
-        lines += ["vcp vdd ib_cp 0", "xbias vdd 0 en ib_cp ib_vco vmid bias"]
-    else:
-        lines += [
-            "iosc ib_vco 0 60u",
-            "vmidsrc middrive 0 {vdd/2}",
-            "rmid middrive vmid 10k",
-            "cmid vmid 0 10p",
-        ]
-
-    # Device under test and coil
-    lines += [
-        "",
-        "* device under test",
-        "x1 vdd_osc 0 en vctrl_pin vmid b0 b1 b2 b3 ib_vco tp tn ct vco",
-        "xcoil tp tn ct coil",
-    ]
-
-    # Loads: feedback and output clkbuf with their dividers, and the wiring of the loop
-    lines += [
-        "",
-        "* loads",
-        "xbuffb vdd 0 tp tn ckfb ckfbb clkbuf",
-        "cdivfb ckfb 0 10f",
-        "xbufout vdd 0 tp tn ckout ckoutb clkbuf",
-        "cdivout ckout 0 30f",
-        "cdivoutb ckoutb 0 30f",
-    ]
-    lines += [f"cw{net} {net} 0 10f" for net in ("ckfb", "ckfbb", "ckout", "ckoutb")]
-    lines += ["cwtp tp 0 20f", "cwtn tn 0 20f", "cwct ct 0 10f"]
+    lines += bank_lines(code)
+    lines += ["", "* control staircase", *control_lines(f"pwl({staircase(steps[:count])})")]
+    lines += ["", *oscillator_lines()]
 
     # Kick the symmetric tank out of its operating point
     lines += ["", "* start-up kick", "ikick tp tn pulse(0 200u 20p 20p 20p 100p 1)"]
@@ -188,6 +165,42 @@ def build_deck(corner, cells, steps, code, count, per_cycle):
     return lines
 
 
+def bank_lines(code):
+    """Bank bits from logic drivers over their wiring."""
+    lines = []
+    for bit in range(4):
+        level = "{vdd}" if code >> bit & 1 else "0"
+        lines += [f"vb{bit} drive{bit} 0 {level}", f"rb{bit} drive{bit} b{bit} 1k", f"cwb{bit} b{bit} 0 20f"]
+    return lines
+
+
+def control_lines(source):
+    """Control voltage through 200 Ohm, with the filter's C2 remainder as its load."""
+    return [f"vctl drivec 0 {source}", "rctl drivec vctrl 200", "cctl vctrl 0 0.3p", "vsense vctrl vctrl_pin 0"]
+
+
+def oscillator_lines():
+    """Bias cell, oscillator, coil and both clock buffers with the loop's wiring."""
+    lines = [
+        "* bias, its ib_cp drain tied to vdd",
+        "vcp vdd ib_cp 0",
+        "xbias vdd 0 en ib_cp ib_vco vmid bias",
+        "",
+        "* device under test",
+        "x1 vdd_osc 0 en vctrl_pin vmid b0 b1 b2 b3 ib_vco tp tn ct vco",
+        "xcoil tp tn ct coil",
+        "",
+        "* loads: feedback and output clkbuf with their dividers' inputs",
+        "xbuffb vdd 0 tp tn ckfb ckfbb clkbuf",
+        "cdivfb ckfb 0 10f",
+        "xbufout vdd 0 tp tn ckout ckoutb clkbuf",
+        "cdivout ckout 0 30f",
+        "cdivoutb ckoutb 0 30f",
+    ]
+    lines += [f"cw{net} {net} 0 10f" for net in ("ckfb", "ckfbb", "ckout", "ckoutb")]
+    return lines + ["cwtp tp 0 20f", "cwtn tn 0 20f", "cwct ct 0 10f"]
+
+
 def profile(points):
     """Control voltages and frequencies of the ends and fine levels of a whole staircase.
 
@@ -198,7 +211,7 @@ def profile(points):
     return np.array([v for v, _ in kept]), np.array([f for _, f in kept])
 
 
-def run_code(corner, cells, steps, code, count):
+def run_code(corner, steps, code, count):
     """Run one bank code in its own ngspice process and measure its levels.
 
     The kit varactor's series resistance depends on its own voltage, and now and then a Newton
@@ -208,7 +221,7 @@ def run_code(corner, cells, steps, code, count):
     name = code_name(code)
     print(f"code {name}: {count} levels", flush=True)
     for per_cycle in (STEPS_PER_CYCLE, 2 * STEPS_PER_CYCLE):
-        deck = build_deck(corner, cells, steps, code, count, per_cycle)
+        deck = build_deck(corner, steps, code, count, per_cycle)
         try:
             run_ngspice("\n".join(deck) + "\n", corner.folder, f"vco_code{name}")
             break
@@ -235,20 +248,33 @@ def measure_levels(wave, count, steps):
     return points
 
 
-def search_deck(corner, amplitude, drive):
-    """Feedback clkbuf and the first two divider stages, driven by tank-like sines."""
-    vdd = corner.vdd
-    cycles = SEARCH_CYCLES / SEARCH_HERTZ
+def drive_lines(amplitude, drive):
+    """Tank-like sines with the tank's own common mode and second harmonic, each side through its source."""
     second = drive["second_ratio"] * amplitude
     phase = drive["second_phase_deg"]
+    common = drive["common_mode"]
+    return [
+        f"vtp tpfund 0 sin({common:.5f} {amplitude:.5f} {SEARCH_HERTZ:.4e} 0 0 0)",
+        f"vtp2 tpdrive tpfund sin(0 {second:.5f} {2 * SEARCH_HERTZ:.4e} 0 0 {phase:.2f})",
+        f"rtp tpdrive tp {SOURCE_OHMS}",
+        f"vtn tnfund 0 sin({common:.5f} {amplitude:.5f} {SEARCH_HERTZ:.4e} 0 0 180)",
+        f"vtn2 tndrive tnfund sin(0 {second:.5f} {2 * SEARCH_HERTZ:.4e} 0 0 {phase:.2f})",
+        f"rtn tndrive tn {SOURCE_OHMS}",
+        "cwtp tp 0 20f",
+        "cwtn tn 0 20f",
+    ]
+
+
+def clocked_deck(corner, title, load, cycles, vectors, output):
+    """The feedback clkbuf driven from tank-like sines, with a divider load, over whole input cycles."""
     step = 1 / (STEPS_PER_CYCLE * SEARCH_HERTZ)
     return [
-        f"Clock buffer swing search, {corner.name} at {vdd} V, {amplitude:.4f} V a side at "
-        f"{SEARCH_HERTZ / 1e9:.1f} GHz into etspc_div2 and tspc_div2",
+        title,
         "",
         "* includes",
         f".include {corner.header}",
         f".include {corner.netlist}",
+        *[f".include {path}" for path in load["includes"]],
         "",
         "* options",
         ".options method=trap",
@@ -258,76 +284,179 @@ def search_deck(corner, amplitude, drive):
         f"vrst rstdrive 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + EDGE:.4e} {{vdd}})",
         "rrst rstdrive rstb 1k",
         "",
-        "* tank-like sines with the tank's own common mode and second harmonic, each side through its source",
-        f"vtp tpfund 0 sin({drive['common_mode']:.5f} {amplitude:.5f} {SEARCH_HERTZ:.4e} 0 0 0)",
-        f"vtp2 tpdrive tpfund sin(0 {second:.5f} {2 * SEARCH_HERTZ:.4e} 0 0 {phase:.2f})",
-        f"rtp tpdrive tp {SOURCE_OHMS}",
-        f"vtn tnfund 0 sin({drive['common_mode']:.5f} {amplitude:.5f} {SEARCH_HERTZ:.4e} 0 0 180)",
-        f"vtn2 tndrive tnfund sin(0 {second:.5f} {2 * SEARCH_HERTZ:.4e} 0 0 {phase:.2f})",
-        f"rtn tndrive tn {SOURCE_OHMS}",
-        "cwtp tp 0 20f",
-        "cwtn tn 0 20f",
+        "* tank-like drive",
+        *load["drive"],
         "",
         "* device under test and its divider load, with the loop's wiring",
         "xbuf vdd 0 tp tn ck ckb clkbuf",
-        "xdiv1 vdd 0 ck rstb q1 q1b etspc_div2",
-        "xdiv2 vdd 0 q1 rstb q2 q2b tspc_div2",
         "cwck ck 0 10f",
         "cwckb ckb 0 10f",
-        "cwq1 q1 0 3f",
-        "cwq2 q2 0 3f",
+        *load["lines"],
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(q1) v(q2)",
-        f"tran {step:.4e} {cycles:.4e} 0 {step:.4e}",
-        "wrdata search.txt v(q1) v(q2)",
+        f"save {vectors}",
+        f"tran {step:.4e} {cycles / SEARCH_HERTZ:.4e} 0 {step:.4e}",
+        f"wrdata {output} {vectors}",
         "quit",
         ".endc",
         ".end",
     ]
 
 
+def search_deck(corner, amplitude, drive):
+    """Feedback clkbuf and the first two divider stages, driven by tank-like sines."""
+    load = {
+        "includes": [],
+        "drive": drive_lines(amplitude, drive),
+        "lines": [
+            "xdiv1 vdd 0 ck rstb q1 q1b etspc_div2",
+            "xdiv2 vdd 0 q1 rstb q2 q2b tspc_div2",
+            "cwq1 q1 0 3f",
+            "cwq2 q2 0 3f",
+        ],
+    }
+    title = (f"Clock buffer swing search, {corner.name} at {corner.vdd} V, {amplitude:.4f} V a side at "
+             f"{SEARCH_HERTZ / 1e9:.1f} GHz into etspc_div2 and tspc_div2")
+    return clocked_deck(corner, title, load, SEARCH_CYCLES, "v(tp) v(tn) v(ck) v(q1) v(q2)", "search.txt")
+
+
+def fbdiv_deck(corner, amplitude, drive):
+    """Feedback clkbuf and the whole fbdiv, with the detector's input on fb."""
+    load = {
+        "includes": [FBDIV],
+        "drive": drive_lines(amplitude, drive),
+        "lines": [
+            "xfbdiv vdd 0 ck rstb fb f16 fbdiv",
+            "xpfd vdd 0 fb 0 vdd up upb dn dnb pfd",
+            "cwfb fb 0 5f",
+            "cwf16 f16 0 5f",
+        ],
+    }
+    title = (f"Feedback divider speed, {corner.name} at {corner.vdd} V, clkbuf and fbdiv from {amplitude:.4f} V "
+             f"a side at {SEARCH_HERTZ / 1e9:.1f} GHz")
+    return clocked_deck(corner, title, load, FBDIV_CYCLES, "v(tp) v(tn) v(ck) v(f16) v(fb)", "fbdiv.txt")
+
+
 def search_swing(corner, drive):
-    """Least swing a side at which clkbuf still drives both divider stages at the search frequency."""
+    """Least swing a side at the buffer's pins at which it still drives both divider stages.
+
+    A drive passes when ck rises once an input cycle and q1 and q2 once every two and four,
+    each swinging to within 10% of both rails. The swing is read at the pins, as the tank's is,
+    so the source resistance shapes the drive but does not scale the figure.
+    """
     stop = SEARCH_CYCLES / SEARCH_HERTZ
     start = stop - SEARCH_JUDGED / SEARCH_HERTZ
+    at_pins = {}
 
     def passes(amplitude):
         run_ngspice("\n".join(search_deck(corner, amplitude, drive)) + "\n", corner.folder, "vco_search")
         wave = read_wrdata(corner.folder / "search.txt")
+        at_pins[amplitude] = tank_drive(
+            wave["time"], wave["v(tp)"], wave["v(tn)"], SEARCH_HERTZ, start, stop)["swing"]
         good = all(
             divides_cleanly(wave["time"], wave[node], corner.vdd, SEARCH_HERTZ, ratio, start, stop)
-            for node, ratio in (("v(q1)", 2), ("v(q2)", 4)))
-        print(f"swing search: {amplitude:.4f} V a side {'divides' if good else 'fails'}", flush=True)
+            for node, ratio in (("v(ck)", 1), ("v(q1)", 2), ("v(q2)", 4)))
+        print(f"swing search: {amplitude:.4f} V a side from the source, {at_pins[amplitude]:.4f} V at the pins, "
+              f"{'divides' if good else 'fails'}", flush=True)
         return good
 
-    return least_passing(passes, SEARCH_LOW, SEARCH_HIGH, SEARCH_STEPS)
+    least = least_passing(passes, SEARCH_LOW, SEARCH_HIGH, SEARCH_STEPS)
+    if least == SEARCH_LOW:
+        print(f"swing search: the floor of {SEARCH_LOW} V passes, so the margin reads low")
+    return None if least is None else at_pins[least]
+
+
+def divider_speed(corner, drive):
+    """Worst fb period, in input cycles, with clkbuf and fbdiv driven from the least tank swing."""
+    deck = fbdiv_deck(corner, drive["swing"], drive)
+    run_ngspice("\n".join(deck) + "\n", corner.folder, "vco_fbdiv")
+    wave = read_wrdata(corner.folder / "fbdiv.txt")
+    # Judge from one and a half fb periods on, because the first period after reset is short by the stages' delay
+    start, stop = FBDIV_SETTLE / SEARCH_HERTZ, FBDIV_CYCLES / SEARCH_HERTZ
+    ratio = worst_ratio(wave["time"], wave["v(fb)"], corner.vdd, SEARCH_HERTZ, FBDIV_RATIO, start, stop)
+    half = worst_ratio(wave["time"], wave["v(f16)"], corner.vdd, SEARCH_HERTZ, FBDIV_RATIO // 2, start, stop)
+    print(f"fbdiv at {SEARCH_HERTZ / 1e9:.1f} GHz from {drive['swing']:.4f} V a side: worst fb period "
+          f"{ratio:.3f} input cycles, worst f16 period {half:.3f}", flush=True)
+    return ratio, half
+
+
+def ac_deck(corner, vmid):
+    """Oscillator with the bank fully on and vctrl at vmid, driven by a differential AC current."""
+    return [
+        f"Oscillator tank admittance, {corner.name} at {corner.vdd} V, code {code_name(AC_CODE)}, "
+        f"vctrl at {vmid:.4f} V, not oscillating",
+        "",
+        "* includes",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {COIL}",
+        "",
+        "* supplies and logic",
+        "vosc vdd_osc 0 {vdd}",
+        "vsup vdd 0 {vdd}",
+        "ven en 0 {vdd}",
+        *bank_lines(AC_CODE),
+        "",
+        "* control at vmid",
+        *control_lines(f"{vmid:.5f}"),
+        "",
+        *oscillator_lines(),
+        "",
+        "* differential probe current",
+        "iac tn tp dc 0 ac 1",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        f"print {PAIR_GM}",
+        f"ac lin {AC_POINTS} {AC_LOW:.4e} {AC_HIGH:.4e}",
+        "let conductance = real(1 / (v(tp) - v(tn)))",
+        "let susceptance = imag(1 / (v(tp) - v(tn)))",
+        "wrdata tank.txt conductance susceptance",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+
+
+def tank_at_startup(corner, vmid):
+    """Start-up loop gain and loaded Q with the bank fully on."""
+    output = run_ngspice("\n".join(ac_deck(corner, vmid)) + "\n", corner.folder, "vco_tank")
+    found = re.search(r"\[gm\]\s*=\s*(\S+)", output)
+    if not found:
+        raise BenchError("the AC run printed no gm for the pair device x1.xm1")
+    gm = float(found.group(1))
+    data = read_columns(corner.folder / "tank.txt", ("frequency", "conductance", "susceptance"))
+    tank = tank_figures(data["frequency"], data["conductance"], data["susceptance"], gm)
+    print(f"tank at code {code_name(AC_CODE)}: {tank['hertz'] / 1e9:.4f} GHz, gm {gm * 1e3:.2f} mS of one pair "
+          f"device, loss {tank['loss'] * 1e3:.3f} mS", flush=True)
+    return tank
+
+
+def check_cells(netlist_text):
+    """Every cell the bench needs, with its ports, and the feedback divider's SPICE level."""
+    cells = split_subcircuits(netlist_text)
+    absent = [name for name in CELL_PORTS if name not in cells]
+    if absent:
+        raise BenchError("the oscillator bench needs " + ", ".join(absent) + " in the netlist; "
+                         "it puts no ideal part in their place")
+    for name, ports in CELL_PORTS.items():
+        if ports_of(netlist_text, name) != ports:
+            raise BenchError(f"{name} ports are {ports_of(netlist_text, name)}, expected {ports}")
+    if not FBDIV.is_file():
+        raise BenchError(f"{FBDIV} does not exist")
 
 
 def main():
     began = time.process_time()
     corner = corner_from_environment()
-    netlist_text = corner.netlist.read_text()
-    cells = split_subcircuits(netlist_text)
-
-    # Check the cells present and name the stand-ins
-    if "vco" not in cells:
-        raise BenchError("netlist has no vco cell")
-    expected = {"vco": VCO_PORTS, "bias": BIAS_PORTS, "clkbuf": CLKBUF_PORTS, "etspc_div2": DIVIDER_PORTS,
-                "tspc_div2": DIVIDER_PORTS}
-    for name, ports in expected.items():
-        if name in cells and ports_of(netlist_text, name) != ports:
-            raise BenchError(f"{name} ports are {ports_of(netlist_text, name)}, expected {ports}")
-    absent = [name for name in ("clkbuf", "etspc_div2", "tspc_div2") if name not in cells]
-    if absent:
-        raise BenchError("the swing search needs " + ", ".join(absent) + " in the netlist")
-    if "bias" in cells:
-        print("bias: bias cell, its ib_cp drain tied to vdd")
-    else:
-        print("bias: stand-in, ideal 60 uA sink on ib_vco and vdd/2 through 10 kOhm on vmid")
+    check_cells(corner.netlist.read_text())
+    print("bias: bias cell, its ib_cp drain tied to vdd")
     print("loads: two clkbuf cells, 10 fF of divider on the feedback ck, 30 fF on each output ck, "
           "the loop's wiring estimates")
 
@@ -337,23 +466,29 @@ def main():
     results = {}
     for code in range(16):
         count = len(steps) if code in PROFILE_CODES else SHORT_LEVELS
-        results[code] = run_code(corner, cells, steps, code, count)
+        results[code] = run_code(corner, steps, code, count)
 
-    # Band edges and overlap on the short levels
+    # Band edges, overlap and steps on the short levels
     ranges = []
     for code in range(16):
         hertz = [f for _, f in results[code]["points"][:SHORT_LEVELS]]
         ranges.append((min(hertz), max(hertz)))
     overlap, where = least_overlap(ranges)
+    middle = [results[code]["points"][MIDDLE][1] for code in range(16)]
+    step, lower = largest_step(middle)
     figures = {
         "fmin_ghz": min(r[0] for r in ranges) / 1e9,
         "fmax_ghz": max(r[1] for r in ranges) / 1e9,
         "overlap_mhz": overlap / 1e6,
+        "spare_below_mhz": (SPAN_LOW - min(r[0] for r in ranges)) / 1e6,
+        "spare_above_mhz": (max(r[1] for r in ranges) - SPAN_HIGH) / 1e6,
+        "bank_step_max_mhz": step / 1e6,
     }
     for code in range(16):
         text = " ".join(f"{v:.3f} V {f / 1e9:.4f} GHz" for v, f in results[code]["points"][:SHORT_LEVELS])
         print(f"code {code_name(code)}: {text}")
     print(f"least overlap between codes {code_name(where)} and {code_name(where + 1)}")
+    print(f"largest step at vmid between codes {code_name(lower)} and {code_name(lower + 1)}")
 
     # Gain profile, pull and control capacitance
     for code in PROFILE_CODES:
@@ -390,14 +525,17 @@ def main():
     # Stress over the settled part of codes 0000 and 1111
     pair = {"vgd": {}, "vds": {}}
     switch = {"vgd": {}, "vds": {}}
+    varactor = {"vgw": {}}
     for code in STRESS_CODES:
         wave = results[code]["wave"]
         settled = wave["time"] >= START_LEVEL - MEASURE
-        tp, tn = wave["v(tp)"][settled], wave["v(tn)"][settled]
+        tp, tn, control = wave["v(tp)"][settled], wave["v(tn)"][settled], wave["v(vctrl)"][settled]
         name = code_name(code)
         pair["vgd"][f"pair {name}"] = tn - tp
         pair["vds"][f"pair {name} tp"] = tp
         pair["vds"][f"pair {name} tn"] = tn
+        varactor["vgw"][f"varactor {name} tp"] = control - tp
+        varactor["vgw"][f"varactor {name} tn"] = control - tn
         for bit, (plus, minus, gate) in stress_nodes().items():
             a, b, g = wave[plus][settled], wave[minus][settled], wave[gate][settled]
             switch["vds"][f"{bit} {name} across"] = a - b
@@ -405,8 +543,8 @@ def main():
             switch["vds"][f"{bit} {name} minus"] = b
             switch["vgd"][f"{bit} {name} plus"] = g - a
             switch["vgd"][f"{bit} {name} minus"] = g - b
-    for label, group in (("pair", pair), ("switch", switch)):
-        for kind in ("vgd", "vds"):
+    for label, group in (("pair", pair), ("switch", switch), ("varactor", varactor)):
+        for kind in group:
             peak, where = worst_magnitude(group[kind])
             figures[f"{label}_{kind}_max_v"] = peak
             print(f"worst {label} {kind} at {where}")
@@ -414,12 +552,21 @@ def main():
                 name = code_name(code)
                 part = {key: value for key, value in group[kind].items() if f" {name}" in key}
                 figures[f"{label}_{kind}_max_v_code{name}"] = worst_magnitude(part)[0]
+    figures["stress_max_v_code0000"] = max(
+        value for name, value in figures.items() if name.endswith("_max_v_code0000"))
 
-    # Tank swing of every code on the short levels, and the drive of the least
+    # Start-up gain and loaded Q with the bank fully on, vctrl at that code's own vmid
+    wave = results[AC_CODE]["wave"]
+    vmid = window_mean(wave["time"], wave["v(vmid)"], level_end(0), level_end(SHORT_LEVELS - 1))
+    tank = tank_at_startup(corner, vmid)
+    figures["startup_gain_code1111"] = tank["loop_gain"]
+    figures["tank_q_code1111"] = tank["q"]
+
+    # Tank swing of every code on every level, and the drive of the least
     drives = []
     for code in range(16):
         wave = results[code]["wave"]
-        for index, (_, hertz) in enumerate(results[code]["points"][:SHORT_LEVELS]):
+        for index, (_, hertz) in enumerate(results[code]["points"]):
             stop = level_end(index) - 50e-12
             drive = tank_drive(wave["time"], wave["v(tp)"], wave["v(tn)"], hertz, stop - MEASURE, stop)
             drives.append((drive, code, index))
@@ -427,26 +574,27 @@ def main():
     print(f"least tank swing {drive['swing']:.4f} V a side at code {code_name(code)}, {steps[index]:.3f} V, "
           f"common mode {drive['common_mode']:.3f} V, second harmonic {100 * drive['second_ratio']:.1f}% "
           f"at {drive['second_phase_deg']:.0f} deg", flush=True)
+    figures["tank_least_swing_v"] = drive["swing"]
 
     # Least swing at which the feedback clkbuf still drives its dividers
     needed = search_swing(corner, drive)
     if needed is None:
         print(f"clkbuf does not drive the dividers at any swing up to {SEARCH_HIGH} V a side")
-        figures["tank_least_swing_v"] = drive["swing"]
-        figures["swing_margin"] = 0.0
+        figures["clock_margin"] = 0.0
     else:
-        tank, margin = swing_margin([entry[0]["swing"] for entry in drives], needed)
-        figures["tank_least_swing_v"] = tank
+        _, margin = clock_margin([entry[0]["swing"] for entry in drives], needed)
         figures["clkbuf_least_swing_v"] = needed
-        figures["swing_margin"] = margin
+        figures["clock_margin"] = margin
+
+    # The whole feedback divider behind clkbuf, from the least tank swing
+    figures["fbdiv_ratio_5ghz"], figures["f16_ratio_5ghz"] = divider_speed(corner, drive)
 
     # Locking point: the code nearest 4.0 GHz at vmid whose range holds 4.0 GHz, then its whole staircase
-    middle = [results[code]["points"][MIDDLE][1] for code in range(16)]
     nearest = codes_by_distance(middle, TARGET)[:LOCK_CANDIDATES]
     candidates = [code for code in nearest if ranges[code][0] <= TARGET <= ranges[code][1]]
     code = candidates[0] if candidates else nearest[0]
     if len(results[code]["points"]) < len(steps):
-        results[code] = run_code(corner, cells, steps, code, len(steps))
+        results[code] = run_code(corner, steps, code, len(steps))
     volts, hertz = profile(results[code]["points"])
     if candidates:
         try:

@@ -64,11 +64,11 @@ C {lab_pin.sym} 380 700 0 0 {name=l25 lab=tp}
 C {lab_pin.sym} 420 700 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 420 670 0 0 {name=l27 lab=tn}
 C {lab_pin.sym} 420 730 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 700 0 0 {name=C13 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 700 0 0 {name=C13 model=cap_mim_m3_1 W=8.86 L=8.86 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 670 0 0 {name=l29 lab=tp}
 C {lab_pin.sym} 800 730 0 0 {name=l30 lab=tn}
 T {fixed differential capacitance, centres the span so 3.90 to 4.10 GHz has 50 MHz to spare at ss and ff} 860 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 700 0 0 {name=C14 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 700 0 0 {name=C14 model=cap_mim_m3_1 W=8.86 L=8.86 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 670 0 0 {name=l31 lab=tn}
 C {lab_pin.sym} 1200 730 0 0 {name=l32 lab=tp}
 C {sky130_fd_pr/cap_var_hvt.sym} 1600 700 0 0 {name=C30 model=cap_var_hvt W=5 L=0.3 VM=1 spiceprefix=X}
@@ -168,11 +168,11 @@ C {sky130_fd_pr/cap_var_hvt.sym} 3800 1000 0 0 {name=C53 model=cap_var_hvt W=5 L
 C {lab_pin.sym} 3800 970 0 0 {name=l1302 lab=vctrl}
 C {lab_pin.sym} 3800 1030 0 0 {name=l1303 lab=tn}
 C {lab_pin.sym} 3760 1020 0 0 {name=l1304 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=C5 model=cap_mim_m3_1 W=4.06 L=4.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=C5 model=cap_mim_m3_1 W=3.91 L=4.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 0 {name=l93 lab=tp}
 C {lab_pin.sym} 0 1430 0 0 {name=l94 lab=sp0}
-T {4.06 um wide: top step 44.4 MHz at ss, under the 45 MHz that the band search allows} 60 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1400 0 0 {name=C6 model=cap_mim_m3_1 W=4.06 L=4.0 MF=1 spiceprefix=X}
+T {3.91 um wide: largest step under the 45 MHz that the band search allows at every corner and crossing} 60 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1400 0 0 {name=C6 model=cap_mim_m3_1 W=3.91 L=4.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 1370 0 0 {name=l95 lab=tn}
 C {lab_pin.sym} 400 1430 0 0 {name=l96 lab=sn0}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=M10 W=10 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -207,10 +207,10 @@ C {lab_pin.sym} 2820 1400 0 0 {name=l116 lab=vdd}
 C {lab_pin.sym} 2820 1370 0 0 {name=l117 lab=vmid}
 C {lab_pin.sym} 2820 1430 0 0 {name=l118 lab=sm0}
 T {ties the off node to vmid} 2860 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1900 0 0 {name=C7 model=cap_mim_m3_1 W=4.06 L=8.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1900 0 0 {name=C7 model=cap_mim_m3_1 W=3.91 L=8.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1870 0 0 {name=l119 lab=tp}
 C {lab_pin.sym} 0 1930 0 0 {name=l120 lab=sp1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1900 0 0 {name=C8 model=cap_mim_m3_1 W=4.06 L=8.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1900 0 0 {name=C8 model=cap_mim_m3_1 W=3.91 L=8.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 1870 0 0 {name=l121 lab=tn}
 C {lab_pin.sym} 400 1930 0 0 {name=l122 lab=sn1}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1900 0 0 {name=M20 W=20 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -241,10 +241,10 @@ C {lab_pin.sym} 2780 1900 0 0 {name=l141 lab=b1}
 C {lab_pin.sym} 2820 1900 0 0 {name=l142 lab=vdd}
 C {lab_pin.sym} 2820 1870 0 0 {name=l143 lab=vmid}
 C {lab_pin.sym} 2820 1930 0 0 {name=l144 lab=sm1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2400 0 0 {name=C9 model=cap_mim_m3_1 W=4.06 L=16.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2400 0 0 {name=C9 model=cap_mim_m3_1 W=3.91 L=16.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2370 0 0 {name=l145 lab=tp}
 C {lab_pin.sym} 0 2430 0 0 {name=l146 lab=sp2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2400 0 0 {name=C10 model=cap_mim_m3_1 W=4.06 L=16.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2400 0 0 {name=C10 model=cap_mim_m3_1 W=3.91 L=16.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 2370 0 0 {name=l147 lab=tn}
 C {lab_pin.sym} 400 2430 0 0 {name=l148 lab=sn2}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2400 0 0 {name=M30 W=40 L=0.15 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -275,10 +275,10 @@ C {lab_pin.sym} 2780 2400 0 0 {name=l167 lab=b2}
 C {lab_pin.sym} 2820 2400 0 0 {name=l168 lab=vdd}
 C {lab_pin.sym} 2820 2370 0 0 {name=l169 lab=vmid}
 C {lab_pin.sym} 2820 2430 0 0 {name=l170 lab=sm2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2900 0 0 {name=C11 model=cap_mim_m3_1 W=4.06 L=32.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2900 0 0 {name=C11 model=cap_mim_m3_1 W=3.91 L=32.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2870 0 0 {name=l171 lab=tp}
 C {lab_pin.sym} 0 2930 0 0 {name=l172 lab=sp3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2900 0 0 {name=C12 model=cap_mim_m3_1 W=4.06 L=32.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2900 0 0 {name=C12 model=cap_mim_m3_1 W=3.91 L=32.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 2870 0 0 {name=l173 lab=tn}
 C {lab_pin.sym} 400 2930 0 0 {name=l174 lab=sn3}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2900 0 0 {name=M40 W=80 L=0.15 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}

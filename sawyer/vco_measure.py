@@ -1,5 +1,7 @@
 """Oscillator bench arithmetic"""
 
+from pathlib import Path
+
 import numpy as np
 
 from sawyer.waves import crossings
@@ -15,6 +17,31 @@ def _finite_pairs(x, y, least):
     if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
         raise ValueError("non-finite value")
     return x, y
+
+
+def read_columns(path, names):
+    """Columns of a wrdata table whose header must read exactly `names`, the first one increasing."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0].split() != list(names):
+        raise ValueError(f"{path}: header must read {' '.join(names)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            row = [float(field) for field in line.split()]
+        except ValueError:
+            raise ValueError(f"{path}: line {number} holds a non-number") from None
+        if len(row) != len(names) or not np.all(np.isfinite(row)):
+            raise ValueError(f"{path}: line {number} is not {len(names)} finite numbers")
+        rows.append(row)
+    if len(rows) < 2:
+        raise ValueError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: {names[0]} does not increase")
+    return {name: data[:, column] for column, name in enumerate(names)}
 
 
 def frequency(time, values, start, stop, least_cycles=3):
@@ -212,26 +239,51 @@ def tank_drive(time, plus, minus, hertz, start, stop):
     }
 
 
+def divider_periods(time, output, vdd, input_hertz, start, stop):
+    """Periods of a divider output in input cycles, or None when it does not swing rail to rail.
+
+    Within [start, stop] the output must reach within 10% of each rail. The periods are the
+    intervals between its rising crossings of vdd/2.
+    """
+    time, output = _finite_pairs(time, output, 4)
+    if not (vdd > 0 and input_hertz > 0 and stop > start):
+        raise ValueError("bad vdd, frequency or window")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 4:
+        raise ValueError("window holds too few samples")
+    if output[inside].min() > 0.1 * vdd or output[inside].max() < 0.9 * vdd:
+        return None
+    edges = crossings(time, output, vdd / 2, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    return np.diff(edges) * input_hertz
+
+
 def divides_cleanly(time, output, vdd, input_hertz, ratio, start, stop, least_edges=4):
     """True when a divider output swings rail to rail and rises once every `ratio` input cycles.
 
     Within [start, stop] the output must reach within 10% of each rail, and every interval
     between its rising crossings of vdd/2 must lie within 0.1 input cycles of `ratio`.
     """
-    time, output = _finite_pairs(time, output, 4)
-    if not (vdd > 0 and input_hertz > 0 and ratio >= 1 and stop > start):
-        raise ValueError("bad vdd, frequency, ratio or window")
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 4:
-        raise ValueError("window holds too few samples")
-    if output[inside].min() > 0.1 * vdd or output[inside].max() < 0.9 * vdd:
+    if ratio < 1:
+        raise ValueError("ratio must be at least 1")
+    periods = divider_periods(time, output, vdd, input_hertz, start, stop)
+    if periods is None or periods.size < least_edges - 1:
         return False
-    edges = crossings(time, output, vdd / 2, "rise")
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < least_edges:
-        return False
-    periods = np.diff(edges) * input_hertz
     return bool(np.all(np.abs(periods - ratio) < 0.1))
+
+
+def worst_ratio(time, output, vdd, input_hertz, ratio, start, stop, least_periods=3):
+    """The period furthest from `ratio`, in input cycles, or 0 when the output does not divide.
+
+    An output that stays short of either rail, or rises fewer than `least_periods` + 1 times
+    in the window, gives 0, which fails any row on the ratio.
+    """
+    if ratio < 1 or least_periods < 1:
+        raise ValueError("ratio and least_periods must be at least 1")
+    periods = divider_periods(time, output, vdd, input_hertz, start, stop)
+    if periods is None or periods.size < least_periods:
+        return 0.0
+    return float(periods[np.argmax(np.abs(periods - ratio))])
 
 
 def least_passing(passes, low, high, steps):
@@ -256,7 +308,7 @@ def least_passing(passes, low, high, steps):
     return high
 
 
-def swing_margin(tank_swings, needed):
+def clock_margin(tank_swings, needed):
     """Least tank swing over the codes and its ratio to the swing the buffer needs."""
     if not tank_swings:
         raise ValueError("no tank swings")
@@ -267,6 +319,49 @@ def swing_margin(tank_swings, needed):
         raise ValueError("needed swing must be positive")
     least = float(swings.min())
     return least, least / needed
+
+
+def largest_step(hertz_at_middle):
+    """Largest frequency change between neighbouring codes, and the lower code of that pair."""
+    hertz = np.asarray(list(hertz_at_middle), dtype=float)
+    if hertz.size < 2:
+        raise ValueError("need at least two codes")
+    if not np.all(np.isfinite(hertz)):
+        raise ValueError("non-finite frequency")
+    steps = np.abs(np.diff(hertz))
+    code = int(np.argmax(steps))
+    return float(steps[code]), code
+
+
+def tank_figures(hertz, conductance, susceptance, gm):
+    """Resonance, loss, start-up loop gain and loaded Q from a tank's differential admittance.
+
+    The admittance is taken at the non-oscillating operating point with the pair in place, so
+    its real part holds -gm/2 of one pair device. The loss is that real part plus gm/2, the
+    loop gain gm/2 over the loss, and Q is (w/2)(dB/dw) over the loss, all where B crosses
+    zero going up.
+    """
+    hertz, conductance = _finite_pairs(hertz, conductance, 3)
+    hertz, susceptance = _finite_pairs(hertz, susceptance, 3)
+    if np.any(np.diff(hertz) <= 0):
+        raise ValueError("frequencies must increase")
+    if not (np.isfinite(gm) and gm > 0):
+        raise ValueError("gm must be positive")
+    rising = np.where((susceptance[:-1] < 0) & (susceptance[1:] >= 0))[0]
+    if rising.size != 1:
+        raise ValueError(f"susceptance crosses zero upward {rising.size} times")
+    k = int(rising[0])
+    f0 = hertz[k] + (hertz[k + 1] - hertz[k]) * -susceptance[k] / (susceptance[k + 1] - susceptance[k])
+    loss = float(np.interp(f0, hertz, conductance)) + gm / 2
+    if loss <= 0:
+        raise ValueError("tank loss is not positive")
+    slope = float(np.interp(f0, hertz, np.gradient(susceptance, 2 * np.pi * hertz)))
+    return {
+        "hertz": float(f0),
+        "loss": loss,
+        "loop_gain": gm / 2 / loss,
+        "q": np.pi * f0 * slope / loss,
+    }
 
 
 def worst_magnitude(traces):

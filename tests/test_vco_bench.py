@@ -1,12 +1,20 @@
 """Oscillator bench arithmetic"""
 
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from sawyer.vco_measure import (
-    codes_by_distance, divides_cleanly, frequency, harmonics, least_overlap, least_passing, lock_gain, lock_point,
-    nearest_gain, pulse_capacitance, settled_mean, slope_at, steepest, swing_margin, tank_drive, value_at, worst_magnitude,
+    clock_margin, codes_by_distance, divider_periods, divides_cleanly, frequency, harmonics, largest_step,
+    least_overlap, least_passing, lock_gain, lock_point, nearest_gain, pulse_capacitance, read_columns,
+    settled_mean, slope_at, steepest, tank_drive, tank_figures, value_at, worst_magnitude, worst_ratio,
 )
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def sine(hertz, stop=3e-9, points_per_cycle=50, phase=0.3):
@@ -275,21 +283,174 @@ def test_least_passing_at_the_ends():
         least_passing(lambda value: True, 0.0, 1.0, 7)
 
 
-def test_swing_margin_takes_the_least_swing_in_either_order():
-    assert swing_margin([0.42, 0.31, 0.55], 0.1) == (pytest.approx(0.31), pytest.approx(3.1))
-    assert swing_margin([0.55, 0.42, 0.31][::-1], 0.2) == (pytest.approx(0.31), pytest.approx(1.55))
-    assert swing_margin([0.3], 0.4)[1] == pytest.approx(0.75)
+def test_clock_margin_takes_the_least_swing_in_either_order():
+    assert clock_margin([0.42, 0.31, 0.55], 0.1) == (pytest.approx(0.31), pytest.approx(3.1))
+    assert clock_margin([0.55, 0.42, 0.31][::-1], 0.2) == (pytest.approx(0.31), pytest.approx(1.55))
+    assert clock_margin([0.3], 0.4)[1] == pytest.approx(0.75)
 
 
-def test_swing_margin_rejects_garbled():
+def test_clock_margin_rejects_garbled():
     with pytest.raises(ValueError):
-        swing_margin([], 0.1)
+        clock_margin([], 0.1)
     with pytest.raises(ValueError):
-        swing_margin([0.3, np.nan], 0.1)
+        clock_margin([0.3, np.nan], 0.1)
     with pytest.raises(ValueError):
-        swing_margin([0.3], 0.0)
+        clock_margin([0.3], 0.0)
     with pytest.raises(ValueError):
-        swing_margin([0.3, -0.1], 0.1)
+        clock_margin([0.3, -0.1], 0.1)
+
+
+# whole feedback divider
+def test_worst_ratio_of_a_clean_divider():
+    time, output = divided(ratio=32, cycles=200)
+    assert worst_ratio(time, output, 1.71, 5e9, 32, 0, 40e-9) == pytest.approx(32, abs=0.02)
+    time, output = divided(ratio=16, cycles=200)
+    assert worst_ratio(time, output, 1.71, 5e9, 32, 0, 40e-9) == pytest.approx(16, abs=0.02)
+
+
+def pulses(rises, input_hertz=5e9, high_cycles=10, vdd=1.71):
+    time = np.arange(0, 200 / input_hertz, 1 / (input_hertz * 20))
+    cycles = time * input_hertz
+    output = np.zeros_like(time)
+    for rise in rises:
+        output[(cycles >= rise) & (cycles < rise + high_cycles)] = vdd
+    return time, output
+
+
+def test_worst_ratio_picks_the_period_furthest_off_in_either_order():
+    time, output = pulses([10, 42, 73, 105, 139, 171])
+    assert worst_ratio(time, output, 1.71, 5e9, 32, 0, 40e-9) == pytest.approx(34, abs=0.05)
+    time, output = pulses([10, 44, 76, 108, 139, 171])
+    assert worst_ratio(time, output, 1.71, 5e9, 32, 0, 40e-9) == pytest.approx(34, abs=0.05)
+    time, output = pulses([10, 42, 74, 103, 135, 167])
+    assert worst_ratio(time, output, 1.71, 5e9, 32, 0, 40e-9) == pytest.approx(29, abs=0.05)
+
+
+def test_worst_ratio_is_zero_without_division():
+    time, output = divided(ratio=32, cycles=200, high=1.3)
+    assert worst_ratio(time, output, 1.71, 5e9, 32, 0, 40e-9) == 0.0
+    time, output = divided(ratio=32, cycles=80)
+    assert worst_ratio(time, output, 1.71, 5e9, 32, 0, 16e-9) == 0.0
+    time = np.arange(0, 40e-9, 4e-12)
+    assert worst_ratio(time, np.zeros_like(time), 1.71, 5e9, 32, 0, 40e-9) == 0.0
+
+
+def test_worst_ratio_rejects_garbled():
+    time, output = divided(ratio=32, cycles=200)
+    with pytest.raises(ValueError):
+        worst_ratio(time, output[:-1], 1.71, 5e9, 32, 0, 40e-9)
+    with pytest.raises(ValueError):
+        worst_ratio(time, output, 1.71, 5e9, 0, 0, 40e-9)
+    with pytest.raises(ValueError):
+        divider_periods(time, output, 1.71, 5e9, 40e-9, 0)
+
+
+# bank step
+def test_largest_step_in_either_order():
+    falling = [4.20e9, 4.155e9, 4.115e9, 4.08e9]
+    assert largest_step(falling) == (pytest.approx(45e6), 0)
+    assert largest_step(falling[::-1]) == (pytest.approx(45e6), 2)
+    assert largest_step([4.20e9, 4.17e9, 4.12e9]) == (pytest.approx(50e6), 1)
+
+
+def test_largest_step_rejects_garbled():
+    with pytest.raises(ValueError):
+        largest_step([4.0e9])
+    with pytest.raises(ValueError):
+        largest_step([4.0e9, np.nan, 3.9e9])
+
+
+# tank admittance
+def tank_admittance(resistance=300.0, inductance=1.0e-9, capacitance=1.6e-12, gm=20e-3):
+    hertz = np.linspace(2.5e9, 5.0e9, 801)
+    omega = 2 * np.pi * hertz
+    conductance = np.full_like(hertz, 1 / resistance - gm / 2)
+    susceptance = omega * capacitance - 1 / (omega * inductance)
+    return hertz, conductance, susceptance
+
+
+def test_tank_figures_of_a_parallel_tank():
+    for resistance, gm in ((300.0, 20e-3), (150.0, 60e-3)):
+        tank = tank_figures(*tank_admittance(resistance=resistance, gm=gm), gm)
+        omega = 1 / np.sqrt(1.0e-9 * 1.6e-12)
+        assert tank["hertz"] == pytest.approx(omega / (2 * np.pi), rel=1e-4)
+        assert tank["loss"] == pytest.approx(1 / resistance, rel=1e-6)
+        assert tank["loop_gain"] == pytest.approx(gm * resistance / 2, rel=1e-6)
+        assert tank["q"] == pytest.approx(omega * resistance * 1.6e-12, rel=2e-3)
+
+
+def test_tank_figures_reject_a_tank_that_does_not_resonate_or_loses_nothing():
+    hertz, conductance, susceptance = tank_admittance()
+    with pytest.raises(ValueError):
+        tank_figures(hertz, conductance, susceptance + 1.0, 20e-3)
+    with pytest.raises(ValueError):
+        tank_figures(hertz, conductance, -susceptance, 20e-3)
+    with pytest.raises(ValueError):
+        tank_figures(hertz, conductance - 1.0, susceptance, 20e-3)
+    with pytest.raises(ValueError):
+        tank_figures(hertz, conductance, susceptance, 0.0)
+    conductance[5] = np.nan
+    with pytest.raises(ValueError):
+        tank_figures(hertz, conductance, susceptance, 20e-3)
+
+
+def test_read_columns(tmp_path):
+    table = tmp_path / "tank.txt"
+    table.write_text("frequency conductance susceptance\n2.5e9 1e-3 -2e-3\n2.6e9 1.1e-3 -1e-3\n")
+    data = read_columns(table, ("frequency", "conductance", "susceptance"))
+    assert data["susceptance"][1] == pytest.approx(-1e-3)
+    with pytest.raises(ValueError):
+        read_columns(table, ("time", "conductance", "susceptance"))
+    table.write_text("frequency conductance susceptance\n2.5e9 1e-3 -2e-3\n2.6e9 1.1e-3\n")
+    with pytest.raises(ValueError):
+        read_columns(table, ("frequency", "conductance", "susceptance"))
+    table.write_text("frequency conductance susceptance\n2.6e9 1e-3 -2e-3\n2.5e9 1.1e-3 nan\n")
+    with pytest.raises(ValueError):
+        read_columns(table, ("frequency", "conductance", "susceptance"))
+    with pytest.raises(ValueError):
+        read_columns(tmp_path / "absent.txt", ("frequency", "conductance", "susceptance"))
+
+
+# cells the bench needs
+CELL_PORTS = {
+    "vco": "vdd vss en vctrl vmid b0 b1 b2 b3 ib_vco tp tn ct",
+    "bias": "vdd vss en ib_cp ib_vco vmid",
+    "clkbuf": "vdd vss inp inn ck ckb",
+    "etspc_div2": "vdd vss ck rstb q qb",
+    "tspc_div2": "vdd vss ck rstb q qb",
+    "pfd": "vdd vss ref fb en up upb dn dnb",
+}
+
+
+def run_bench_on(tmp_path, ports):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {name} {text}\nr1 vdd vss 1k\n.ends\n" for name, text in ports.items()))
+    header = tmp_path / "header.spice"
+    header.write_text("* nokit\n")
+    folder = tmp_path / "run"
+    environment = dict(os.environ, SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8", SIGNOFF_HEADER=str(header),
+                       SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "vco.py")], cwd=ROOT, env=environment,
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, timeout=60)
+    return result, folder
+
+
+@pytest.mark.parametrize("missing", ["bias", "clkbuf", "pfd"])
+def test_bench_fails_without_a_cell(tmp_path, missing):
+    print(f"oscillator bench without {missing}")
+    ports = {name: text for name, text in CELL_PORTS.items() if name != missing}
+    result, folder = run_bench_on(tmp_path, ports)
+    assert result.returncode == 1
+    assert missing in result.stderr
+    assert not list(folder.glob("*.sp"))
+
+
+def test_bench_fails_on_wrong_ports(tmp_path):
+    ports = dict(CELL_PORTS, bias="vdd vss en ib_cp ib_vco ib_buf vmid")
+    result, folder = run_bench_on(tmp_path, ports)
+    assert result.returncode == 1
+    assert "bias ports" in result.stderr
+    assert not list(folder.glob("*.sp"))
 
 
 # stress

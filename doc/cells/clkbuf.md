@@ -36,7 +36,15 @@ Two instances are used, one into `fbdiv` and one into the output divider. They a
 
 ## Simulated here
 
-The oscillator bench (`benches/vco.py`) finds at its corner the least swing a side at which the feedback instance still drives `etspc_div2` and one `tspc_div2` cleanly at 5.0 GHz, from sines on the tank's own common mode and second harmonic through 75 Ω, and prints it as `clkbuf_least_swing_v` with `swing_margin`, the least tank swing over the codes divided by it. The results are on the oscillator's page.
+The oscillator bench (`benches/vco.py`) finds at its corner the least swing a side at which the feedback instance still drives `etspc_div2` and one `tspc_div2` cleanly at 5.0 GHz, from sines on the tank's own common mode and second harmonic through 75 Ω. A swing passes only when `ck` itself toggles rail to rail once an input cycle and both dividers count exactly. The bench prints that swing, read at the buffer's pins, as `clkbuf_least_swing_v`, and `clock_margin`, the least tank swing over the codes divided by it. It then drives the buffer with the least tank swing and checks that the whole `fbdiv` behind it divides by 32 at 5.0 GHz. The oscillator's page describes the search.
+
+| Corner (oscillator bench, schematic) | tt | ss | ff | slow and cold |
+|---|---|---|---|---|
+| least swing a side at the pins, 5.0 GHz | 17.7 mV | 50.0 mV | 12.2 mV | 107 mV |
+| least tank swing over the codes | 0.547 V | 0.507 V | 0.595 V | 0.394 V |
+| clock_margin | 30.9 | 10.1 | 48.7 | 3.67 |
+
+The chain has a small-signal gain of about 50 at 5.0 GHz at tt, which is why it clocks the divider from under 20 mV a side there (doc/notes/vco-clock-margin.md). Slow and cold, where its low-threshold inverters carry the least current, it needs 107 mV.
 
 The figures below come from scratch runs of the schematic netlist (build/xschem/clkbuf.spice) with sines through 75 Ω and 20 fF, 4.0 GHz, a second harmonic of 9% of the swing at 90°, common mode 0.56 V, 40 cycles. The output load is 60 fF on `ck` and 25 fF on `ckb` (about the output divider's gate) with 10 fF of wiring on each, and the feedback load is `etspc_div2` followed by `tspc_div2`. Duty is read at `vdd`/2 over the last 20 cycles.
 

@@ -45,13 +45,13 @@ Schematic runs of build/xschem/etspc_div2.spice in a scratch folder. The clock i
 |---|---|---|---|---|
 | ss | 28 ps | 0.25 to 8.0 | 0.25 to 6.0 | 6.5 |
 | ss | 60 to 68 ps | 0.25 to 8.0 | 0.25 to 5.5 | 6.0 |
-| ss | clkbuf, 0.9 V peak sines | 0.25 to 8.0 | 0.25 to 5.25 | 5.5 |
+| ss | first-cut clkbuf, 0.9 V peak sines | 0.25 to 8.0 | 0.25 to 5.25 | 5.5 |
 | tt | 22 to 26 ps | 0.25 to 8.0 | 0.25 to 7.5 | 8.0 |
 | tt | 52 to 59 ps | 0.25 to 8.0 | 0.25 to 7.0 | 7.5 |
 | ff | 17 to 20 ps | 0.25 to 8.0 | 0.25 to 8.0 | none |
 | ff | 45 to 55 ps | 0.25 to 8.0 | 0.25 to 8.0 | none |
 
-The lowest input tried was 0.25 GHz. The sf and fs skews (1.71 V at 125 °C, 1.89 V at −40 °C) pass at 0.25 and 5.0 GHz with both edge rates. Behind clkbuf with 0.6 V peak sines the ss runs pass to 4.4 GHz, and at 5.0 GHz the clkbuf output stops toggling, so that limit is clkbuf's and not this cell's.
+The lowest input tried was 0.25 GHz. The sf and fs skews (1.71 V at 125 °C, 1.89 V at −40 °C) pass at 0.25 and 5.0 GHz with both edge rates. Behind the first cut of clkbuf, with 0.6 V peak sines, the ss runs passed only to 4.4 GHz, because that buffer's output stopped toggling at 5.0 GHz. Behind the present clkbuf, driven by the least tank swing over the bank codes, the whole `fbdiv` divides by 32 at 5.0 GHz at tt, ss, ff and at the four crossings, up to 6.0 GHz at ss and 5.5 GHz slow and cold (oscillator bench and scratch runs of its divider deck, `fbdiv` page). Above that, this cell divides by 3 while its clock still toggles.
 
 | Figure at 4.0 GHz, tt | Value |
 |---|---|
@@ -64,4 +64,4 @@ Reset was run at tt, ss and ff at 4 GHz, with the clock running and stopped low 
 
 The whole `fbdiv` (this cell and four tspc_div2) was run from the same 28 ps pulse buffer: after the first period, `fb` came every 32.00 input cycles at ss 5.0 GHz, tt 4.0 GHz and ff 4.4 GHz, over six `fb` periods each.
 
-Not simulated: mismatch, an extracted layout, and `fbdiv` behind clkbuf.
+Not simulated: mismatch and an extracted layout.
