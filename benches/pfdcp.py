@@ -13,8 +13,8 @@ from sawyer.deck import (  # noqa: E402
     BenchError, corner_from_environment, ports_of, print_figures, run_bench, run_ngspice, split_subcircuits,
 )
 from sawyer.pfdcp_measure import (  # noqa: E402
-    charge_per_cycle, charge_slope, cycle_lags, gain_error_pct, mean_point, null_lag, spur_dbc, tone_amplitude,
-    worst_magnitude, worst_spur,
+    charge_per_cycle, charge_slope, cycle_lags, farthest_from_one, find_null, gain_error_pct, mean_point,
+    slope_ratio, spur_dbc, tone_amplitude, worst_magnitude, worst_spur,
 )
 from sawyer.waves import crossings, read_wrdata  # noqa: E402
 
@@ -51,6 +51,9 @@ SPAN = 5e-12
 OUTER = 60e-12
 SETTLE_HOLD = 2
 NULL_TOLERANCE = 10e-12
+# A null search needs a slope of at least a tenth of Icp and a null within 1 ns of zero lag
+LEAST_SLOPE_FRACTION = 0.1
+NULL_REACH = 1e-9
 
 # Spur runs: real filter, varactor wells driven like the tank
 SPUR_SETTLE_CYCLES = 1
@@ -244,7 +247,7 @@ def show(label, level, points):
         print(f"  {label} {level:.3f} V: lag {lag * 1e12:8.3f} ps, {charge * 1e15:8.4f} fC a cycle", flush=True)
 
 
-def characterise(corner, label, level, first_edge):
+def characterise(corner, label, level, first_edge, icp):
     """Null lag and the charge slopes at the null and 60 ps either side of it, at one level.
 
     A first run finds the null from two lags. The second holds each slope's lower lag, steps
@@ -254,7 +257,7 @@ def characterise(corner, label, level, first_edge):
     points, offset = held_points(corner, f"held_{label}_0", level, [(FIRST_LAGS[0], SETTLE_HOLD),
                                                                     (FIRST_LAGS[1], 1)], first_edge, 0.0)
     show(label, level, points)
-    centre = null_lag(*points)
+    centre = search_null(label, points, icp)
     correction = -offset
 
     # Hold each lower lag, step up for a cycle and back
@@ -264,12 +267,19 @@ def characterise(corner, label, level, first_edge):
     points, offset = held_points(corner, f"held_{label}_1", level, plan, first_edge, correction)
     show(label, level, points)
     pairs = [(mean_point(points[index], points[index + 2]), points[index + 1]) for index in (0, 3, 6)]
-    null = null_lag(*pairs[1])
+    null = search_null(label, pairs[1], icp)
     if abs(null - centre) > NULL_TOLERANCE:
         raise BenchError(f"the null at {label} lies {(null - centre) * 1e12:.1f} ps from the first run's, "
                          f"more than {NULL_TOLERANCE * 1e12:g} ps")
     slopes = {name: charge_slope(*pair) for name, pair in zip(("minus60", "null", "plus60"), pairs)}
     return null, slopes, correction - offset
+
+
+def search_null(label, points, icp):
+    try:
+        return find_null(*points, icp, LEAST_SLOPE_FRACTION, NULL_REACH)
+    except ValueError as error:
+        raise BenchError(f"no null at {label}: {error}") from None
 
 
 def icp_deck(corner):
@@ -408,7 +418,7 @@ def main():
     slopes = {}
     for label, level in levels.items():
         print(f"held runs at {label}", flush=True)
-        nulls[label], found, corrections[label] = characterise(corner, label, level, first_edge)
+        nulls[label], found, corrections[label] = characterise(corner, label, level, first_edge, icp)
         for where, slope in found.items():
             slopes[f"{label}_{where}"] = slope
         print(f"  {label}: null at {nulls[label] * 1e12:.3f} ps, slopes (fC/ps) "
@@ -416,6 +426,16 @@ def main():
               + f", Icp {icp * 1e3:.4f}", flush=True)
     worst_slope, gain_error = gain_error_pct(slopes, icp)
     print(f"largest gain error at {worst_slope}", flush=True)
+
+    # Slope at the null over the slopes 60 ps either side, farthest from 1 over the levels
+    ratios = {}
+    for side in ("minus60", "plus60"):
+        each = {label: slope_ratio(slopes[f"{label}_null"], slopes[f"{label}_{side}"]) for label in levels}
+        print(f"  slope at the null over the slope at {side}: "
+              + ", ".join(f"{label} {ratio:.4f}" for label, ratio in each.items()), flush=True)
+        ratios[side] = farthest_from_one(each)[1]
+    worst_side, ratio = farthest_from_one(ratios)
+    print(f"slope ratio farthest from 1 at {worst_side}", flush=True)
 
     # Ripple in lock with the real filter and varactors at each level
     ripples = {}
@@ -439,6 +459,9 @@ def main():
         "slope_minus60_ua": slopes["mid_minus60"] * 1e6,
         "slope_plus60_ua": slopes["mid_plus60"] * 1e6,
         "gain_error_pct": gain_error,
+        "slope_ratio_minus60": ratios["minus60"],
+        "slope_ratio_plus60": ratios["plus60"],
+        "slope_ratio": ratio,
         "phase_error_ps": abs(worst),
         "phase_error_ps_low": errors["low"],
         "phase_error_ps_mid": errors["mid"],

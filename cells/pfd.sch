@@ -20,7 +20,7 @@ C {opin.sym} -900 80 0 0 {name=p8 lab=dn}
 C {opin.sym} -900 120 0 0 {name=p9 lab=dnb}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MU1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ref}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=rk}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=Un1}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
 T {precharge, in series with the reset} 40 45 0 0 0.15 0.15 {}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 800 0 0 0 {name=l16 lab=vdd}
 T {fast return of b starts the reset edge} 820 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MU5 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l17 lab=Ub}
-C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=ref}
+C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=rk}
 C {lab_pin.sym} 1060 30 0 0 {name=l19 lab=Un2}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=vss}
 T {evaluate stack, sets within 40 ps} 1080 45 0 0 0.15 0.15 {}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 280 550 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 280 520 0 0 {name=l56 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=MD1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l57 lab=vdd}
-C {lab_pin.sym} -20 780 0 0 {name=l58 lab=fb}
+C {lab_pin.sym} -20 780 0 0 {name=l58 lab=fk}
 C {lab_pin.sym} 20 810 0 0 {name=l59 lab=Dn1}
 C {lab_pin.sym} 20 780 0 0 {name=l60 lab=vdd}
 T {precharge, in series with the reset} 40 825 0 0 0.15 0.15 {}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 800 780 0 0 {name=l72 lab=vdd}
 T {fast return of b starts the reset edge} 820 825 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 780 0 0 {name=MD5 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 750 0 0 {name=l73 lab=Db}
-C {lab_pin.sym} 1020 780 0 0 {name=l74 lab=fb}
+C {lab_pin.sym} 1020 780 0 0 {name=l74 lab=fk}
 C {lab_pin.sym} 1060 810 0 0 {name=l75 lab=Dn2}
 C {lab_pin.sym} 1060 780 0 0 {name=l76 lab=vss}
 T {evaluate stack, sets within 40 ps} 1080 825 0 0 0.15 0.15 {}
@@ -151,12 +151,12 @@ C {lab_pin.sym} 800 1010 0 0 {name=l93 lab=Db}
 C {lab_pin.sym} 760 1040 0 0 {name=l94 lab=vss}
 C {lab_pin.sym} 800 1070 0 0 {name=l95 lab=Dt}
 C {lab_pin.sym} 800 1040 0 0 {name=l96 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1040 0 0 {name=MD11 W=6 L=0.15 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1040 0 0 {name=MD11 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 1010 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 1020 1040 0 0 {name=l98 lab=Dt}
 C {lab_pin.sym} 1060 1070 0 0 {name=l99 lab=dn}
 C {lab_pin.sym} 1060 1040 0 0 {name=l100 lab=vdd}
-T {NMOS gate drivers: strong rise, slow fall} 1080 1085 0 0 0.15 0.15 {}
+T {NMOS gate drivers, slow fall. MD11 is 3 um so that dn rises as upb falls, which the null needs} 1080 1085 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1040 0 0 {name=MD12 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 1010 0 0 {name=l101 lab=dn}
 C {lab_pin.sym} 1280 1040 0 0 {name=l102 lab=Dt}
@@ -214,3 +214,48 @@ C {lab_pin.sym} 280 1790 0 0 {name=l141 lab=rn2}
 C {lab_pin.sym} 240 1820 0 0 {name=l142 lab=en}
 C {lab_pin.sym} 280 1850 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 280 1820 0 0 {name=l144 lab=vss}
+T {Each input passes two inverters before its flip-flop. The first switches near half the supply, so the slow edge of the divider on ref and the sharp reference edge on fb set their flip-flops at the same point of their swing.} -900 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2080 0 0 {name=MI1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2050 0 1 {name=l145 lab=vdd}
+C {lab_pin.sym} -20 2080 0 0 {name=l146 lab=ref}
+C {lab_pin.sym} 20 2110 0 1 {name=l147 lab=ri}
+C {lab_pin.sym} 20 2080 0 1 {name=l148 lab=vdd}
+T {ref input inverter, threshold near vdd/2} 40 2125 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2080 0 0 {name=MI2 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 2050 0 1 {name=l149 lab=ri}
+C {lab_pin.sym} 240 2080 0 0 {name=l150 lab=ref}
+C {lab_pin.sym} 280 2110 0 1 {name=l151 lab=vss}
+C {lab_pin.sym} 280 2080 0 1 {name=l152 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 520 2080 0 0 {name=MI3 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 2050 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 500 2080 0 0 {name=l154 lab=ri}
+C {lab_pin.sym} 540 2110 0 1 {name=l155 lab=rk}
+C {lab_pin.sym} 540 2080 0 1 {name=l156 lab=vdd}
+T {drives the flip-flop's clock gates} 560 2125 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 2080 0 0 {name=MI4 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 2050 0 1 {name=l157 lab=rk}
+C {lab_pin.sym} 760 2080 0 0 {name=l158 lab=ri}
+C {lab_pin.sym} 800 2110 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 800 2080 0 1 {name=l160 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2340 0 0 {name=MI5 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2310 0 1 {name=l161 lab=vdd}
+C {lab_pin.sym} -20 2340 0 0 {name=l162 lab=fb}
+C {lab_pin.sym} 20 2370 0 1 {name=l163 lab=fi}
+C {lab_pin.sym} 20 2340 0 1 {name=l164 lab=vdd}
+T {fb input inverter, threshold near vdd/2} 40 2385 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2340 0 0 {name=MI6 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 2310 0 1 {name=l165 lab=fi}
+C {lab_pin.sym} 240 2340 0 0 {name=l166 lab=fb}
+C {lab_pin.sym} 280 2370 0 1 {name=l167 lab=vss}
+C {lab_pin.sym} 280 2340 0 1 {name=l168 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 520 2340 0 0 {name=MI7 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 2310 0 1 {name=l169 lab=vdd}
+C {lab_pin.sym} 500 2340 0 0 {name=l170 lab=fi}
+C {lab_pin.sym} 540 2370 0 1 {name=l171 lab=fk}
+C {lab_pin.sym} 540 2340 0 1 {name=l172 lab=vdd}
+T {drives the flip-flop's clock gates} 560 2385 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 2340 0 0 {name=MI8 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 2310 0 1 {name=l173 lab=fk}
+C {lab_pin.sym} 760 2340 0 0 {name=l174 lab=fi}
+C {lab_pin.sym} 800 2370 0 1 {name=l175 lab=vss}
+C {lab_pin.sym} 800 2340 0 1 {name=l176 lab=vss}

@@ -102,6 +102,66 @@ def null_lag(first, second):
     return lag_a - charge_a * (lag_b - lag_a) / (charge_b - charge_a)
 
 
+def find_null(first, second, icp, least_fraction=0.1, reach=None):
+    """Null lag from two held points, refusing a pump that does not answer the lag.
+
+    The charge must fall by at least least_fraction of Icp per unit of added lag between the
+    two points. A dead pump, a stuck detector or swapped inputs raise here instead of sending
+    the search to a null far outside the cycle. With reach set, a null farther than reach
+    from zero lag raises too.
+    """
+    lag_a, charge_a = _point(first, "first point")
+    lag_b, charge_b = _point(second, "second point")
+    if not (math.isfinite(icp) and icp > 0):
+        raise ValueError("Icp must be positive and finite")
+    if not (math.isfinite(least_fraction) and 0 < least_fraction < 1):
+        raise ValueError("least fraction must lie between 0 and 1")
+    if lag_a == lag_b:
+        raise ValueError("two points of distinct lag are needed for a null")
+    lower, upper = sorted(((lag_a, charge_a), (lag_b, charge_b)))
+    slope = charge_slope(lower, upper)
+    if slope < 0:
+        raise ValueError(f"the charge rises by {-slope * 1e6:.1f} uA of slope as the feedback lags: "
+                         "the detector's inputs or the pump's outputs are swapped")
+    if slope < least_fraction * icp:
+        raise ValueError(f"the charge moves by {abs(upper[1] - lower[1]) * 1e15:.4g} fC over "
+                         f"{(upper[0] - lower[0]) * 1e12:.4g} ps, a slope of {slope * 1e6:.3g} uA against "
+                         f"an Icp of {icp * 1e6:.4g} uA: the pump does not answer the lag")
+    null = null_lag(lower, upper)
+    if reach is not None and not abs(null) <= reach:
+        raise ValueError(f"the null lies at {null * 1e12:.1f} ps, beyond the {reach * 1e12:g} ps reach")
+    return null
+
+
+def slope_ratio(null_slope, outer_slope):
+    """Charge slope at the null over a slope farther out.
+
+    The slope at the null must be positive, as the null search leaves it. An outer slope of the
+    wrong sign gives a negative ratio, which lies outside any band around 1.
+    """
+    for name, value in (("null", null_slope), ("outer", outer_slope)):
+        if not math.isfinite(value):
+            raise ValueError(f"{name} slope is not finite")
+    if null_slope <= 0:
+        raise ValueError(f"slope at the null of {null_slope * 1e6:.3g} uA is not positive")
+    if outer_slope == 0:
+        raise ValueError("outer slope is zero")
+    return null_slope / outer_slope
+
+
+def farthest_from_one(ratios):
+    """Name and value of the ratio farthest from 1."""
+    if not ratios:
+        raise ValueError("no ratios to compare")
+    worst = None
+    for name, value in ratios.items():
+        if not math.isfinite(value):
+            raise ValueError(f"ratio {name} is not finite")
+        if worst is None or abs(value - 1) > abs(worst[1] - 1):
+            worst = (name, value)
+    return worst
+
+
 def gain_error_pct(slopes, icp):
     """Name and size of the largest |slope / Icp - 1| x 100 among named slopes."""
     if not (math.isfinite(icp) and icp > 0):

@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from sawyer.pfdcp_measure import (
-    charge_per_cycle, charge_slope, cycle_edges, cycle_lags, gain_error_pct, integral, mean_point, null_lag,
-    spur_dbc, tone_amplitude, worst_magnitude, worst_spur,
+    charge_per_cycle, charge_slope, cycle_edges, cycle_lags, farthest_from_one, find_null, gain_error_pct, integral,
+    mean_point, null_lag, slope_ratio, spur_dbc, tone_amplitude, worst_magnitude, worst_spur,
 )
 
 F_REF = 125e6
@@ -210,3 +210,138 @@ def test_spur_of_a_known_ripple():
         spur_dbc(100e6, 0.0, F_REF)
     with pytest.raises(ValueError):
         spur_dbc(100e6, float("nan"), F_REF)
+
+
+# Slope ratio and its worst pick
+def test_slope_ratio_of_known_slopes():
+    assert slope_ratio(220 * UA, 200 * UA) == pytest.approx(1.10)
+    assert slope_ratio(180 * UA, 200 * UA) == pytest.approx(0.90)
+
+
+def test_slope_ratio_of_an_outer_slope_of_the_wrong_sign_is_negative():
+    assert slope_ratio(200 * UA, -100 * UA) == pytest.approx(-2.0)
+
+
+@pytest.mark.parametrize("null, outer", [
+    (-200 * UA, 200 * UA), (0.0, 200 * UA), (200 * UA, 0.0), (float("nan"), 200 * UA), (200 * UA, float("inf")),
+])
+def test_slope_ratio_rejects_bad_slopes(null, outer):
+    with pytest.raises(ValueError):
+        slope_ratio(null, outer)
+
+
+def test_farthest_from_one_in_both_orders():
+    print("ratios of 0.88 and 1.10, then 1.05, 0.97 and 1.02")
+    ratios = {"minus60": 0.88, "plus60": 1.10}
+    assert farthest_from_one(ratios) == ("minus60", 0.88)
+    assert farthest_from_one(dict(reversed(list(ratios.items())))) == ("minus60", 0.88)
+    ratios = {"low": 1.05, "mid": 0.97, "high": 1.02}
+    assert farthest_from_one(ratios) == ("low", 1.05)
+    assert farthest_from_one(dict(reversed(list(ratios.items())))) == ("low", 1.05)
+
+
+def test_farthest_from_one_rejects_bad_input():
+    with pytest.raises(ValueError):
+        farthest_from_one({})
+    with pytest.raises(ValueError):
+        farthest_from_one({"minus60": float("nan"), "plus60": 1.0})
+
+
+# Synthetic characteristics through the bench's steps
+ICP = 200 * UA
+SPAN = 5 * PS
+OUTER = 60 * PS
+REACH = 1000 * PS
+
+
+def characterise(charge):
+    """Null from lags 0 and 20 ps, then slopes over 10 ps at the null and 60 ps either side."""
+    null = find_null((0.0, charge(0.0)), (20 * PS, charge(20 * PS)), ICP, 0.1, REACH)
+    slopes = {}
+    for name, middle in (("minus60", null - OUTER), ("null", null), ("plus60", null + OUTER)):
+        lower, upper = middle - SPAN, middle + SPAN
+        slopes[name] = charge_slope((lower, charge(lower)), (upper, charge(upper)))
+    ratios = {side: slope_ratio(slopes["null"], slopes[side]) for side in ("minus60", "plus60")}
+    return null, slopes, ratios
+
+
+def test_straight_characteristic_reads_one():
+    print("charge falling at Icp through a null at -25 ps")
+    null, slopes, ratios = characterise(lambda lag: -ICP * (lag + 25 * PS))
+    assert null == pytest.approx(-25 * PS, abs=1e-3 * PS)
+    assert ratios["minus60"] == pytest.approx(1.0, abs=1e-9)
+    assert ratios["plus60"] == pytest.approx(1.0, abs=1e-9)
+    assert gain_error_pct(slopes, ICP)[1] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_doubled_slope_at_the_null_leaves_the_band():
+    print("twice Icp at a null of 10 ps, Icp beyond 40 ps")
+
+    def charge(lag):
+        offset = lag - 10 * PS
+        return -ICP * offset - ICP * 15 * PS * math.tanh(offset / (15 * PS))
+
+    null, slopes, ratios = characterise(charge)
+    assert null == pytest.approx(10 * PS, abs=1e-3 * PS)
+    assert farthest_from_one(ratios)[1] == pytest.approx(1.96, rel=0.02)
+    assert not 0.85 <= farthest_from_one(ratios)[1] <= 1.15
+    assert gain_error_pct(slopes, ICP)[1] == pytest.approx(96, abs=2)
+
+
+def test_uniformly_doubled_slope_is_left_to_the_gain_error():
+    null, slopes, ratios = characterise(lambda lag: -2 * ICP * lag)
+    assert farthest_from_one(ratios)[1] == pytest.approx(1.0, abs=1e-9)
+    assert gain_error_pct(slopes, ICP) == ("minus60", pytest.approx(100.0))
+
+
+def test_weak_side_is_the_one_picked():
+    print("slope 0.8 Icp beyond the null on the late side only, then on the early side only")
+
+    def late_weak(lag):
+        return -ICP * lag if lag < 30 * PS else -ICP * 30 * PS - 0.8 * ICP * (lag - 30 * PS)
+
+    ratios = characterise(late_weak)[2]
+    assert farthest_from_one(ratios) == ("plus60", pytest.approx(1.25))
+    assert ratios["minus60"] == pytest.approx(1.0, abs=0.02)
+
+    def early_weak(lag):
+        return -ICP * lag if lag > -30 * PS else ICP * 30 * PS - 0.8 * ICP * (lag + 30 * PS)
+
+    ratios = characterise(early_weak)[2]
+    assert farthest_from_one(ratios) == ("minus60", pytest.approx(1.25))
+    assert ratios["plus60"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_dead_pump_raises():
+    print("equal charges at every lag, then a trickle of 1 nA of slope")
+    with pytest.raises(ValueError, match="does not answer"):
+        characterise(lambda lag: 3 * FC)
+    with pytest.raises(ValueError, match="does not answer"):
+        characterise(lambda lag: 3 * FC - 1e-9 * lag)
+
+
+def test_swapped_detector_raises():
+    with pytest.raises(ValueError, match="swapped"):
+        characterise(lambda lag: ICP * (lag + 25 * PS))
+
+
+def test_null_beyond_reach_raises():
+    with pytest.raises(ValueError, match="reach"):
+        characterise(lambda lag: -ICP * (lag - 1500 * PS))
+
+
+def test_null_search_points_in_either_order():
+    points = [(0.0, 5 * FC), (20 * PS, 1 * FC)]
+    assert find_null(*points, ICP) == pytest.approx(25 * PS)
+    assert find_null(*reversed(points), ICP) == pytest.approx(25 * PS)
+
+
+@pytest.mark.parametrize("first, second, icp", [
+    ((0.0, 5 * FC), (0.0, 1 * FC), ICP),
+    ((0.0, 5 * FC), ("x", 1 * FC), ICP),
+    ((0.0, 5 * FC), (20 * PS, 1 * FC), 0.0),
+    ((0.0, 5 * FC), (20 * PS, float("nan")), ICP),
+])
+def test_null_search_rejects_bad_input(first, second, icp):
+    with pytest.raises(ValueError):
+        find_null(first, second, icp)

@@ -1,6 +1,28 @@
 # Loop measurements
 
-The loop bench reads its vectors from ngspice and reduces them to three figures: the lock error, the frequency error and the supply power. The code is in `sawyer/waves.py` and `sawyer/loopmeas.py` and uses Python 3.11 with numpy alone. Every function takes times in seconds and returns the units in its name.
+The loop bench (`benches/loop.py`) closes the loop twice at each corner, because the whole transistor deck takes too long to settle within the CPU time that CI allows a corner. Both runs are schematic simulations.
+
+- The settling run keeps the bias, detector, pump and loop filter on transistors, with their wiring from the `pll` level, and replaces the oscillator, both clock buffers and the first four divider stages with a behavioural oscillator that gives the divide-by-16 clock (`behav/settling.spice`). The last `tspc_div2` of `fbdiv` is on transistors and drives the detector's `ref` port, and the reference comes in on its `fb` port through 1 kΩ, as in `pll`. The run starts from the preset `vctrl` with the reference 200 ps early and runs 200 reference cycles.
+- The transistor run is the whole `pll` on transistors in divide-by-1 mode into 150 fF for ten reference cycles, started in lock with the feedback edge 40 ps later than the settling run's settled offset.
+
+The code is in `sawyer/waves.py` and `sawyer/loopmeas.py` and uses Python 3.11 with numpy alone. Every function takes times in seconds and returns the units in its name.
+
+## The behavioural oscillator
+
+The settling run's oscillator is fitted at the bench's own corner from the oscillator bench that it runs first, through the model's fit (`sawyer/fit.py`). Its frequency against `vctrl` is the locking code's tuning line as the model takes it, on a 5 mV grid, divided by 16 and given to an XSPICE `d_osc`. Its clock has 50 ps edges at the supply's level through 1 kΩ, the drive that the pump bench gives `f16`. The capacitance on `vctrl` is the varactors' capacitance while the tank runs (`ctrl_cap_pf`), as a plain capacitor.
+
+The divider by 16 has no delay of its own. A constant delay in the feedback path moves only the phase at which the oscillator runs in lock, not the offset at the detector's ports, and it adds a phase lag of 2π f τ, under 0.5° at 2 MHz for the half nanosecond of `clkbuf`, `etspc_div2` and three `tspc_div2`.
+
+The preset is the control voltage at which that tuning line gives 4.0 GHz, and the first reference edge comes 200 ps before the first feedback edge that a short run with the reference held low finds.
+
+## The transistor run
+
+Before the run, two short runs of the same deck with the reference held low keep the dividers in reset for the first 3 ns:
+
+1. The tank's frequency from 1 to 3 ns at the settling run's lock `vctrl` gives the offset of the transistor tank from the tuning line. The preset is moved along the tuning line, shifted by that offset, to 4.0 GHz.
+2. At the new preset, the first feedback edge after the release of `rstb` is found, and the tank's frequency is read again (`tank_error_ppm`).
+
+The run then places the first reference edge at that feedback edge less the settled offset and less 40 ps, and ends a quarter period after the eleventh reference edge.
 
 ## Reading the vectors
 
@@ -25,7 +47,7 @@ The reader raises `ValueError` for any file it can't take whole:
 
 ## Edges
 
-`crossings(time, values, level, edge, hysteresis=0.0)` returns the times at which the trace crosses `level`, for `edge` set to `"rise"` or `"fall"`, by linear interpolation between the two samples on either side. The loop bench uses a level of vdd/2 at the corner's own supply. Any other edge name raises.
+`crossings(time, values, level, edge, hysteresis=0.0)` returns the times at which the trace crosses `level`, for `edge` set to `"rise"` or `"fall"`, by linear interpolation between the two samples on either side. The loop bench uses a level of vdd/2 at the corner's own supply for `ref` and `fb`, and 0 V with 50 mV of hysteresis for the tank's difference `tp - tn`. Any other edge name raises.
 
 With a hysteresis `h`, a rising edge counts only once the trace has been below `level - h` and then goes above `level + h` (a falling edge is the mirror image). The time reported is the last crossing of `level` before the trace leaves the band, so ringing around the level gives one edge. An edge that is already under way at the first sample is not reported.
 
@@ -35,17 +57,41 @@ With a hysteresis `h`, a rising edge counts only once the trace has been below `
 | --- | --- | --- |
 | Edge offsets (ps) | `edge_offsets_ps(t_ref_edges, t_fb_edges, last=16)` | For each of the last `last` reference edges, the feedback edge nearest to it minus the reference edge. Positive means that the feedback edge comes after the reference edge. |
 | Lock error (ps) | `lock_error_ps(t_ref_edges, t_fb_edges, last=16)` | The largest magnitude among those offsets. |
+| Settled offset (ps) | `settled_offset_ps(t_ref_edges, t_fb_edges, last=16)` | The mean of those offsets, with its sign. |
 | Settling drift (ps) | `settling_drift_ps(t_ref_edges, t_fb_edges, window=16, absolute=False)` | The mean of the last `window` edge offsets minus the mean of the `window` offsets before them. With `absolute=True` it returns the magnitude, which is what the row judges. It needs `2 * window` reference edges, each paired as for the lock error. |
 | Frequency error (ppm) | `frequency_error_ppm(t_edges, f_target, last=16, absolute=False)` | `(f - f_target) / f_target * 1e6`, signed, where `f` is `last` divided by the time from the edge `last` periods before the final edge to the final edge. With `absolute=True` it returns the magnitude, which is what the row judges. |
+| Clock frequency (Hz) | `edge_frequency(t_edges, t_start, t_stop)` | The number of whole periods between the first and last edge inside the window, over the time between them. |
+| Cycle counts | `cycle_counts(t_osc_edges, t_fb_edges)` | For each pair of successive feedback edges, the oscillator edges from the first (included) to the second (excluded). |
+| Count errors | `count_errors(counts, ratio)` | The number of counts that differ from `ratio`. |
+| Correction sign | `correction_sign(errors_ps, control_change_v, gain_hz_per_v, least_error_ps=5.0)` | 1 when the control moved with the sign of the mean phase error times the sign of the oscillator's gain, which is the way that shrinks the error, and 0 otherwise. A mean error under `least_error_ps` decides nothing and gives 0. |
 | Power (mW) | `power_mw(time, supply_current, vdd, t_start, t_stop, source_current_convention="ngspice")` | The mean of the supply voltage times the current drawn, over the window from `t_start` to `t_stop`. |
-
-The loop bench also takes the reference spur from its own control voltage in lock: the 125 MHz amplitude of `v(xpll.vctrl)` over the last 16 reference cycles (`tone_amplitude` of `sawyer/pfdcp_measure.py`), turned into a sideband with the oscillator gain that the bench measured itself (`spur_dbc`).
 
 For the loop you pass the rising edges of `v(ref)` and `v(fb)`. The frequency error is taken on the feedback edges with `f_target` set to 125 MHz, because each feedback period holds 32 oscillator cycles. Its window therefore needs `last + 1` edges.
 
 The pairing uses the mean reference period over the window. A reference edge whose nearest feedback edge lies half a period or more away raises, so a missing feedback edge or a run that ends before the last feedback edge arrives is reported instead of being paired with the wrong cycle. In lock the offset is far below half a period. End the run at least one feedback delay after the last reference edge.
 
 The power is integrated by the trapezoidal rule on the simulator's own time points, with the window ends interpolated linearly. `vdd` can be a number or an array on the same time grid. With the `"ngspice"` convention, `i(vdd)` is the current into the source's positive terminal, which is negative while the source delivers power, and the function changes its sign so that a delivering supply gives a positive result. With `"drawn"`, the current is taken as positive while the load draws it.
+
+## What the bench prints
+
+Every figure names the run it comes from in the bench's log.
+
+| Figure | Run | Definition |
+| --- | --- | --- |
+| `lock_error_ps` | settling | Lock error over the last 16 reference cycles |
+| `frequency_error_ppm` | settling | Magnitude of the frequency error of `fb` over the last 16 cycles |
+| `settle_drift_ps` | settling | Magnitude of the settling drift between the last two 16-cycle windows |
+| `settled_offset_ps` | settling | Settled offset over the last 16 cycles |
+| `pump_null_ps` | pump bench | The pump bench's null at `vmid` (`phase_error_ps_mid`) |
+| `offset_vs_bench_ps` | both | `settled_offset_ps - pump_null_ps` |
+| `ripple_mv`, `spur_dbc` | settling | The 125 MHz amplitude of `vctrl` over the last 16 cycles (`tone_amplitude` of `sawyer/pfdcp_measure.py`), and its sideband at the oscillator bench's gain (`spur_dbc`) |
+| `step_error_pct` | settling and model | RMS difference, cycle by cycle, between the settling run's edge offsets and the model's from the same preset and step, as a share of the 200 ps step |
+| `count_errors` | transistor | Feedback periods that do not hold exactly 32 rising crossings of `tp - tn` |
+| `correction_sign` | transistor | Correction sign of the offsets less the settled offset, against the move of the filter's series capacitor (`xlf.zero`) from the first reference edge to the last, at the oscillator bench's gain |
+| `power_mw` | transistor | Supply power over the last 8 reference cycles |
+| `tank_error_ppm` | transistor | The tank's frequency error at the transistor run's preset, from its probe |
+
+The bench also prints the band code, the presets and lock `vctrl` of both runs, the filter capacitor's move and the first and last phase error of the transistor run, which no row reads.
 
 ## What raises
 
@@ -55,6 +101,9 @@ Every function raises `ValueError` rather than returning a partial figure:
 - no feedback edge, or one more than half a period from its reference edge
 - edge times that are not finite or do not increase strictly, and `last` below 2 for the offsets or below 1 for the frequency
 - a target frequency that is not positive
+- fewer than two edges inside the window of `edge_frequency`, or a window that is empty
+- fewer than two feedback edges or no oscillator edge for the counts, and counts that are not whole numbers
+- for the correction sign, no error, a value that is not finite or a gain of zero
 - for the power, an empty or reversed window, a window reaching outside the data, arrays of different lengths, a non-finite sample, or an unknown convention
 
 ## Tests
@@ -62,7 +111,7 @@ Every function raises `ValueError` rather than returning a partial figure:
 Run the tests from the top of the work tree:
 
 ```
-python3 -m pytest tests/test_loopmeas.py
+python3 -m pytest tests/test_loopmeas.py tests/test_loop_settling.py
 ```
 
 They build every signal in the test itself, on uneven time grids from fixed seeds, and check it against its known answer:
@@ -71,4 +120,8 @@ They build every signal in the test itself, on uneven time grids from fixed seed
 - a feedback train 37 ps late, with an 80 ps outlier inside the last 16 cycles (80 ps) and before them (37 ps), the two trains swapped (−37 ps), and two unequal outliers of either sign in both orders
 - a feedback train at 125 MHz × (1 ± 50 ppm), at half and at twice the frequency, and a frequency step just before the window
 - a supply current of 10 mA plus a 4 mA trapezoid, whose mean is known over whole periods, on its top, on its floor and between its ramps, with both current conventions and a stepped supply
+- a tank at 4.0 GHz ± 400 ppm and at 2.0 GHz, divided by 32, 16 and 64, with one cycle swallowed and with the two edge trains swapped
+- the correction sign for both signs of the error, the gain and the control's move, a control that did not move and an error too small to decide, and a small loop stepped cycle by cycle with its pump the right way round (1) and reversed (0)
+- the settling run's circuit taken from the real `pll` and `fbdiv` levels, from a `pll` with its detector's inputs swapped, and from seven garbled levels, each of which must raise
+- the behavioural oscillator in ngspice, held at three control voltages, one of them outside its table, whose divide-by-16 clock must come within 1 ppm of the known frequency, and its capacitance on `vctrl` charged by 1 µA
 - missing, empty and garbled files, non-monotonic time and too few edges, each of which must raise
