@@ -26,7 +26,7 @@ clean:
 # Benches while designing, one corner at a time
 CORNER ?= tt
 
-.PHONY: setup test loop vco pfdcp outdiv cpu-time signoff
+.PHONY: setup test loop vco pfdcp outdiv model startup logic cpu-time model-params signoff
 
 # Install the Python packages that the benches and tests import
 setup:
@@ -35,27 +35,42 @@ setup:
 test: setup netlist
 	python3 -m pytest -q tests
 
-# The loop at one corner. signoff sim exits non-zero while the model agreement row has no
-# figure (the model is not built), so the target succeeds when the bench itself finished,
-# which it marks by writing its figures into its run folder.
+# The loop at one corner. signoff sim exits non-zero when a row that the bench feeds is open,
+# so the target succeeds when the bench itself finished, which it marks by writing its figures
+# into its run folder.
 loop: setup netlist
 	rm -rf build/loop
 	-signoff sim signoff/pll.toml loop --corner $(CORNER) --out build/loop
 	@test -s build/loop/spec/loop/$(CORNER)/figures.txt || { echo "loop bench did not finish at $(CORNER)"; exit 1; }
 	@echo "loop bench finished at $(CORNER): build/loop/spec/loop/$(CORNER)"
 
-vco pfdcp outdiv: setup netlist
+vco pfdcp outdiv model startup: setup netlist
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
-# Time 50 ns of the whole transistor deck and record the steps a cycle and CPU seconds.
-# FARM_NGSPICE=0 selects the stock ngspice build, which CI runs; a design session's faster
-# build reads about four times less CPU. signoff sim exits non-zero here because the short
-# run prints no row's figure, so the record itself is the test: it is removed first and
-# must be written again.
+# The logic's benches simulate RTL, so they run once, at tt
+logic: setup
+	signoff sim signoff/pll.toml logic --corner tt
+
+# Time the whole loop bench at tt, sub-benches included, and record each part's CPU time.
+# FARM_NGSPICE=0 selects the stock ngspice build, which CI runs. signoff sim may exit non-zero
+# while a row that the bench feeds is open, so the record itself is the test: it is removed
+# first and must be written again.
 cpu-time: setup netlist
 	rm -f runs/cpu_time.md
-	-FARM_NGSPICE=0 LOOP_STOP_NS=50 LOOP_CPU_RECORD=$(CURDIR)/runs/cpu_time.md signoff sim signoff/pll.toml loop --corner tt --out build/cpu-time
+	-FARM_NGSPICE=0 LOOP_CPU_RECORD=$(CURDIR)/runs/cpu_time.md signoff sim signoff/pll.toml loop --corner tt --out build/cpu-time
 	@test -s runs/cpu_time.md || { echo "cpu-time: no record written"; exit 1; }
+
+# Write the loop model's parameter file for each corner from the model bench at that corner.
+# signoff sim exits non-zero while a row of the model bench is open, so each run is judged by
+# the bench's own last line instead.
+model-params: setup netlist
+	@for corner in tt ss ff; do \
+	  rm -rf build/model-params/$$corner; \
+	  signoff sim signoff/pll.toml model --corner $$corner --samples 0 -j 1 --out build/model-params/$$corner; \
+	  run=build/model-params/$$corner/spec/model/$$corner; \
+	  grep -q "^model checks passed at $$corner" $$run/command.log || { echo "model bench failed at $$corner"; exit 1; }; \
+	  cp $$run/pll_model.par model/params/$$corner.par; \
+	done
 
 signoff: setup netlist
 	signoff run signoff/pll.toml

@@ -1,80 +1,65 @@
 #!/usr/bin/env python3
-"""Closed transistor loop at one corner: preset, phase step, lock."""
+"""Loop bench in two runs"""
 
 import os
+import resource
 import sys
+import time
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sawyer.deck import BenchError, cell_library, corner_from_environment, missing_cells, run_bench, run_ngspice
-from sawyer import loopmeas, waves
-from sawyer.fit import loop_parameters
-from sawyer.loopmodel import model_offsets_ps, step_error_pct
-from sawyer.pfdcp_measure import spur_dbc, tone_amplitude
+from sawyer.deck import (  # noqa: E402
+    ROOT, SPICE_LEVELS, BenchError, cell_library, corner_from_environment, missing_cells, run_bench, run_ngspice,
+    split_subcircuits,
+)
+from sawyer import loopmeas, waves  # noqa: E402
+from sawyer.fit import fit_model  # noqa: E402
+from sawyer.loopmodel import model_offsets_ps, step_error_pct  # noqa: E402
+from sawyer.pfdcp_measure import integral, spur_dbc, tone_amplitude  # noqa: E402
 
 F_REF = 125e6
+PERIOD = 1 / F_REF
 N_DIV = 32
 F_TARGET = F_REF * N_DIV
 PHASE_STEP = 200e-12
 LAST_CYCLES = 16
+EDGE = 50e-12
 CELLS = ["bias", "pfd", "chargepump", "loopfilter", "vco", "clkbuf", "etspc_div2", "tspc_div2", "outdiv", "outbuf"]
 BEHAVIOURAL = os.environ.get("LOOP_BEHAVIOURAL", "").split()
-RUN_NS = 500
-STOP_NS = float(os.environ.get("LOOP_STOP_NS", RUN_NS))
 CPU_RECORD = os.environ.get("LOOP_CPU_RECORD")
-OSC_SEARCH_RUNS = 6
-VCTRL_SEARCH_RUNS = 4
+
+# Settling run: pll instances kept on transistors, the rest behavioural apart from the last divider stage
+SETTLING_OSCILLATOR = ROOT / "behav" / "settling.spice"
+SETTLING_INSTANCES = ("xbias", "xpfd", "xcp", "xlf")
+SETTLING_RESET = 3e-9
+SETTLING_PROBE = 20e-9
+SETTLING_CYCLES = 200
+SETTLING_STEP = 10e-12
+SETTLING_MAX_STEP = 200e-12
+SETTLING_RELTOL = 5e-4
+
+# Transistor run: dividers held in reset while the tank starts, its frequency read before release
+RESET_RELEASE = 3e-9
+LOAD_PULSE = (4e-9, 5e-9)
+TANK_WINDOW = (1e-9, 3e-9)
+TANK_HYSTERESIS = 0.05
+PROBE_AFTER_RELEASE = 3e-9
+TRANSISTOR_CYCLES = 10
+TRANSISTOR_STEP = 5e-12
+POWER_CYCLES = 8
+DELIBERATE_OFFSET = 40e-12
+LEAST_SPREAD_PS = 5.0
+
+# Evaluate nodes of the detector's flip-flops, high while cleared
+DETECTOR_NODES = ("ub", "db")
 
 
-def header_lines(corner):
-    return [
-        f".include {corner.header}",
-        ".include loop_cells.spice",
-        ".options method=trap reltol=1e-4",
-    ]
-
-
-def bits(code):
-    return [(code >> bit) & 1 for bit in range(4)]
-
-
-def oscillator_deck(corner, code, vctrl):
-    """Oscillator, coil and both buffer loads, control forced through 1 kOhm."""
-    vdd = corner.vdd
-    band = "\n".join(f"vb{bit} b{bit} 0 {vdd * level}" for bit, level in enumerate(bits(code)))
-    return "\n".join([
-        f"* oscillator at code {code:04b} and vctrl {vctrl:.4f} V, corner {corner.name}",
-        *header_lines(corner),
-        f"vdd vdd 0 {vdd}",
-        f"ven en 0 {vdd}",
-        band,
-        f"vctrl vctrlsrc 0 {vctrl}",
-        "rctrl vctrlsrc vctrl 1k",
-        "xbias vdd 0 en ib_cp ib_vco vmid bias",
-        ".ic v(tp)=0.75 v(tn)=0.65",
-        "xvco vdd 0 en vctrl vmid b0 b1 b2 b3 ib_vco tp tn ct vco",
-        "xcoil tp tn ct coil",
-        "xbuffb vdd 0 tp tn ck1 ck1b clkbuf",
-        "xbufout vdd 0 tp tn ck2 ck2b clkbuf",
-        "cwtp tp 0 20f",
-        "cwtn tn 0 20f",
-        "cl1 ck1 0 10f",
-        "cl1b ck1b 0 10f",
-        "cl2 ck2 0 30f",
-        "cl2b ck2b 0 30f",
-        "rib_cp ib_cp vdd 10k",
-        ".control",
-        "set num_threads=1",
-        "save v(tp) v(tn)",
-        "tran 5p 14n 0",
-        "meas tran tstart when v(tp)=v(tn) rise=10",
-        "meas tran tstop when v(tp)=v(tn) rise=50",
-        "let fosc = 40/(tstop-tstart)",
-        "print fosc",
-        ".endc",
-        ".end",
-    ])
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def printed_value(output, label):
@@ -85,132 +70,440 @@ def printed_value(output, label):
     raise BenchError(f"ngspice printed no '{label}'")
 
 
-def oscillator_frequency(corner, code, vctrl, count):
-    output = run_ngspice(oscillator_deck(corner, code, vctrl), corner.folder, f"osc_{count:02d}")
-    try:
-        return printed_value(output, "fosc")
-    except BenchError:
-        raise BenchError(f"no frequency measured at code {code:04b}, vctrl {vctrl}") from None
+def bits(code):
+    return [(code >> bit) & 1 for bit in range(4)]
 
 
-def choose_band(corner, vmid):
-    """Binary band search at vmid, then the nearer of the two codes around 4.0 GHz."""
-    count = 0
-    measured = {}
+def detector_reset(netlist, prefix, vdd):
+    """Initial conditions that start the detector's two flip-flops cleared.
 
-    def frequency(code):
-        nonlocal count
-        if code not in measured:
-            if count >= OSC_SEARCH_RUNS:
-                raise BenchError("band search ran out of runs")
-            measured[code] = oscillator_frequency(corner, code, vmid, count)
-            count += 1
-            print(f"  code {code:04b} at vmid: {measured[code] / 1e9:.4f} GHz", flush=True)
-        return measured[code]
-
-    code = 0
-    for bit in (3, 2, 1, 0):
-        trial = code | (1 << bit)
-        # a higher code adds capacitance, so keep the bit while the frequency stays above target
-        if frequency(trial) > F_TARGET:
-            code = trial
-    neighbour = code + 1 if code < 15 else code - 1
-    best = min((code, neighbour), key=lambda c: abs(frequency(c) - F_TARGET))
-    return best, measured
+    Their evaluate nodes are dynamic, so only leakage sets them at the operating point (1.63 V at
+    tt), and a flip-flop left set would run the pump until the first reference edge.
+    """
+    cells = split_subcircuits(Path(netlist).read_text())
+    if "pfd" not in cells:
+        raise BenchError("netlist has no pfd cell")
+    nodes = {word.lower() for line in cells["pfd"].splitlines() if line[:1] in "xX" for word in line.split()[1:5]}
+    missing = [node for node in DETECTOR_NODES if node not in nodes]
+    if missing:
+        raise BenchError("pfd has no evaluate node " + ", ".join(missing) + " to start cleared")
+    return " ".join(f"v({prefix}xpfd.{node})={vdd}" for node in DETECTOR_NODES)
 
 
-def find_vctrl(corner, code, vmid, first):
-    """Secant search of vctrl for 4.0 GHz at the chosen code."""
-    low, high = 0.35, corner.vdd - 0.41
-    points = [(vmid, first)]
-    vctrl = vmid + 0.05
-    for count in range(VCTRL_SEARCH_RUNS):
-        frequency = oscillator_frequency(corner, code, vctrl, 20 + count)
-        print(f"  vctrl {vctrl:.4f} V: {frequency / 1e9:.5f} GHz", flush=True)
-        points.append((vctrl, frequency))
-        (v0, f0), (v1, f1) = points[-2], points[-1]
-        if abs(f1 - F_TARGET) < 0.2e6:
-            break
-        if f1 == f0:
-            raise BenchError("oscillator frequency does not move with vctrl")
-        vctrl = v1 + (F_TARGET - f1) * (v1 - v0) / (f1 - f0)
-        vctrl = min(max(vctrl, low), high)
-    vctrl, frequency = min(points, key=lambda point: abs(point[1] - F_TARGET))
-    gain = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
-    return vctrl, frequency, gain
+def reference_source(vdd, first_edge):
+    """Reference source whose rising edges (their midpoints) fall at first_edge and every period on."""
+    if first_edge is None:
+        return "vref refsrc 0 0"
+    return (f"vref refsrc 0 pulse(0 {vdd} {first_edge - EDGE / 2:.6e} {EDGE} {EDGE} "
+            f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})")
 
 
-def loop_deck(corner, code, vctrl, ref_delay, stop_ns, wrdata=None, probe_first_edge=False):
-    """Whole PLL in divide-by-1 mode into the ADC's 150 fF load."""
-    vdd = corner.vdd
-    band = "\n".join(f"vb{bit} band{bit} 0 {vdd * level}" for bit, level in enumerate(bits(code)))
-    rise = 50e-12
-    if probe_first_edge:
-        reference = "vref refsrc 0 0"
-    else:
-        reference = f"vref refsrc 0 pulse(0 {vdd} {ref_delay - rise / 2:.6e} {rise} {rise} {0.5 / F_REF - rise:.6e} {1 / F_REF})"
-    control = [
-        ".control",
-        "set num_threads=1",
-        "save v(ref) v(fb) i(vdd) v(xpll.vctrl)",
+# Settling run
+def level_lines(path, name):
+    """Element lines of one .subckt as word lists, with vss put on ground."""
+    inside, lines = False, []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = True
+            ports = words[2:]
+            continue
+        if not inside:
+            continue
+        if words[0].lower() == ".ends":
+            return ports, lines
+        if words[0].startswith("+"):
+            raise BenchError(f"{path} continues a line in {name}, which the settling run does not read")
+        lines.append([words[0]] + ["0" if word == "vss" else word for word in words[1:]])
+    raise BenchError(f"{path} has no complete .subckt {name}")
+
+
+def settling_circuit(pll_level=SPICE_LEVELS[1], fbdiv_level=SPICE_LEVELS[0]):
+    """The pll's detector, pump, filter and bias with their wiring, and fbdiv's last stage.
+
+    Wiring capacitors are kept on every net that a kept instance touches.
+    """
+    _, pll = level_lines(pll_level, "pll")
+    names = [words[0].lower() for words in pll]
+    for name in SETTLING_INSTANCES + ("xfbdiv",):
+        if names.count(name) != 1:
+            raise BenchError(f"pll holds {names.count(name)} instances named {name}, expected one")
+    kept = [words for words in pll if words[0].lower() in SETTLING_INSTANCES]
+
+    # Take fbdiv's stage that drives fb, on the pll's own net names
+    ports, fbdiv = level_lines(fbdiv_level, "fbdiv")
+    placed = next(words for words in pll if words[0].lower() == "xfbdiv")
+    nets = dict(zip(ports, placed[1:-1]))
+    nets["0"] = "0"
+    if len(ports) != len(placed) - 2:
+        raise BenchError(f"xfbdiv has {len(placed) - 2} nodes, fbdiv {len(ports)} ports")
+    stages = [words for words in fbdiv if words[0][0] in "xX" and "fb" in words[1:-1]]
+    if len(stages) != 1:
+        raise BenchError(f"fbdiv holds {len(stages)} instances on fb, expected one")
+    stage = [[stages[0][0]] + [nets.get(node, f"fbdiv_{node}") for node in stages[0][1:-1]] + [stages[0][-1]]]
+    if stage[0][-1] != "tspc_div2":
+        raise BenchError(f"fbdiv drives fb from {stage[0][-1]}, not tspc_div2")
+    stage += [[words[0]] + [nets.get(node, f"fbdiv_{node}") for node in words[1:3]] + words[3:]
+              for words in fbdiv if words[0][0] in "cC" and words[1] in stages[0][1:-1]]
+
+    used = {node for words in kept + stage for node in words[1:-1]}
+    wiring = [words for words in pll if words[0][0] in "cC" and words[1] in used]
+    return [" ".join(words) for words in kept + wiring + stage]
+
+
+def oscillator_model(volts, hertz):
+    """d_osc table of the oscillator's frequency over 16 against vctrl, from its tuning line."""
+    if len(volts) != len(hertz) or len(volts) < 2:
+        raise BenchError("the tuning line needs two points at least, each with a frequency")
+    hertz = [f / (N_DIV // 2) for f in hertz]
+    control = " ".join(f"{v:.4f}" for v in volts)
+    frequency = " ".join(f"{f:.10e}" for f in hertz)
+    return [
+        f".model fitted_oscillator d_osc(cntl_array=[{control}]",
+        f"+ freq_array=[{frequency}]",
+        "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)",
     ]
-    if probe_first_edge:
-        control += [f"tran 5p {stop_ns}n 0", "meas tran tfirst when v(fb)=" + f"{vdd / 2}" + " rise=1"]
-    else:
-        control += [
-            f"tran 5p {stop_ns}n 0",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "option numdgt=12",
-            f"wrdata {wrdata} v(ref) v(fb) i(vdd) v(xpll.vctrl)",
-        ]
-    control += ["rusage everything", ".endc", ".end"]
-    return "\n".join([
-        f"* whole loop at {corner.name}, code {code:04b}, preset vctrl {vctrl:.4f} V, divide-by-1",
-        *header_lines(corner),
+
+
+def settling_deck(corner, parameters, code, vctrl, ctrl_cap, first_reference, stop, wrdata):
+    vdd = corner.vdd
+    lines = [
+        f"Settling run at {corner.name}: transistor bias, detector, pump and filter, behavioural oscillator "
+        f"and divider by 16 at code {code:04b}, preset vctrl {vctrl:.4f} V",
+        "",
+        "* includes",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {SETTLING_OSCILLATOR}",
+        "",
+        "* options",
+        f".options method=trap reltol={SETTLING_RELTOL:g}",
+        "",
+        "* oscillator fitted at this corner",
+        *oscillator_model(parameters.grid(), parameters.band_hz[code]),
+        "",
+        "* supplies and logic",
         f"vdd vdd 0 {vdd}",
         f"ven ensrc 0 {vdd}",
         "ren ensrc en 1k",
-        f"vrstb rstbsrc 0 pwl(0 0 3n 0 3.05n {vdd})",
+        f"vrstb rstbsrc 0 pwl(0 0 {SETTLING_RESET:.4e} 0 {SETTLING_RESET + EDGE:.4e} {vdd})",
         "rrstb rstbsrc rstb 1k",
-        f"vload loadsrc 0 pwl(0 0 4n 0 4.05n {vdd} 5n {vdd} 5.05n 0)",
+        "vpreset preset 0 0",
+        "",
+        "* reference through 1 kOhm with 50 ps edges",
+        reference_source(vdd, first_reference),
+        "rref refsrc ref 1k",
+        "",
+        "* pll level around the detector, and the divider stage that drives fb",
+        *settling_circuit(),
+        "",
+        "* oscillator mirror input on ib_vco, as in the pump bench",
+        "xvcomirror ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=2",
+        "",
+        "* behavioural oscillator and divider by 16",
+        f"xoscillator vdd 0 vctrl f16 settling_oscillator ctrl_cap={ctrl_cap:.4e}",
+        "",
+        f".ic v(vctrl)={vctrl:.5f} v(xlf.zero)={vctrl:.5f} {detector_reset(corner.netlist, '', vdd)}",
+        "",
+        "* control",
+        ".control",
+        "set num_threads=1",
+        "save v(ref) v(fb) v(vctrl)",
+        f"tran {SETTLING_STEP:.3e} {stop:.6e} 0 {SETTLING_MAX_STEP:.3e}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"wrdata {wrdata} v(ref) v(fb) v(vctrl)",
+        "rusage everything",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def first_feedback_edge(corner, wave, after, name):
+    edges = waves.crossings(wave["time"], wave["v(fb)"], corner.vdd / 2, "rise")
+    edges = edges[edges > after]
+    if edges.size == 0:
+        raise BenchError(f"{name}: the feedback divider gave no edge after reset")
+    return float(edges[0])
+
+
+def settling_run(corner, fit):
+    """Closed loop from the preset vctrl, reference 200 ps early, until settled."""
+    parameters = fit.parameters
+    code = parameters.lock_code
+    vctrl = parameters.lock_vctrl()
+    ctrl_cap = fit.oscillator.ctrl_cap_f
+    print(f"settling run: code {code:04b}, preset vctrl {vctrl:.4f} V from the tuning line, "
+          f"{ctrl_cap * 1e12:.4f} pF on vctrl", flush=True)
+
+    # Find the first feedback edge with the reference held low
+    deck = settling_deck(corner, parameters, code, vctrl, ctrl_cap, None, SETTLING_PROBE, "settling_probe.txt")
+    run_ngspice(deck, corner.folder, "settling_probe")
+    wave = waves.read_wrdata(corner.folder / "settling_probe.txt")
+    first = first_feedback_edge(corner, wave, SETTLING_RESET, "settling probe")
+    print(f"  first feedback edge at {first * 1e9:.4f} ns", flush=True)
+
+    # Close the loop with the reference 200 ps early
+    reference = first - PHASE_STEP
+    stop = reference + (SETTLING_CYCLES - 1) * PERIOD + PERIOD / 4
+    deck = settling_deck(corner, parameters, code, vctrl, ctrl_cap, reference, stop, "settling.txt")
+    output = run_ngspice(deck, corner.folder, "settling")
+    print(f"  {SETTLING_CYCLES} reference cycles in {printed_value(output, 'Total analysis time'):.1f} s, "
+          f"{printed_value(output, 'Accepted timepoints'):.0f} steps", flush=True)
+    wave = waves.read_wrdata(corner.folder / "settling.txt")
+    return code, vctrl, wave
+
+
+def settling_figures(corner, fit, code, preset, wave):
+    time_points = wave["time"]
+    ref_edges = waves.crossings(time_points, wave["v(ref)"], corner.vdd / 2, "rise")
+    fb_edges = waves.crossings(time_points, wave["v(fb)"], corner.vdd / 2, "rise")
+    window_start = ref_edges[-1 - LAST_CYCLES]
+    gain = fit.oscillator.lock_gain_hz_per_v
+
+    # Lock, drift and spur over the last window
+    lock_error = loopmeas.lock_error_ps(ref_edges, fb_edges, last=LAST_CYCLES)
+    frequency_error = loopmeas.frequency_error_ppm(fb_edges, F_REF, last=LAST_CYCLES, absolute=True)
+    drift = loopmeas.settling_drift_ps(ref_edges, fb_edges, window=LAST_CYCLES, absolute=True)
+    settled = loopmeas.settled_offset_ps(ref_edges, fb_edges, last=LAST_CYCLES)
+    ripple = tone_amplitude(time_points, wave["v(vctrl)"], F_REF, window_start, LAST_CYCLES)
+    spur = spur_dbc(gain, ripple, F_REF)
+    lock_vctrl = integral(time_points, wave["v(vctrl)"], window_start, ref_edges[-1]) / (ref_edges[-1] - window_start)
+    null = fit.pump.null_lag_s * 1e12
+
+    # Compare the whole phase-step response with the model's, cycle by cycle
+    response = loopmeas.edge_offsets_ps(ref_edges, fb_edges, last=ref_edges.size)
+    print(f"  offsets {response[0]:.1f} ps first, {settled:.2f} ps settled; model over {response.size} cycles",
+          flush=True)
+    model = model_offsets_ps(fit.parameters, corner.folder / "model", preset, PHASE_STEP * 1e12, response.size)
+    step_error = step_error_pct(response, model, PHASE_STEP * 1e12)
+    with open(corner.folder / "step_response.txt", "w") as record:
+        record.write("cycle settling_ps model_ps\n")
+        for cycle, (ours, theirs) in enumerate(zip(response, model)):
+            record.write(f"{cycle} {ours:.3f} {theirs:.3f}\n")
+
+    figures = {
+        "band_code": f"{code}",
+        "preset_vctrl_v": f"{preset:.4f}",
+        "lock_vctrl_v": f"{lock_vctrl:.4f}",
+        "vco_gain_mhz_per_v": f"{gain / 1e6:.2f}",
+        "lock_error_ps": f"{lock_error:.3f}",
+        "frequency_error_ppm": f"{frequency_error:.3f}",
+        "settle_drift_ps": f"{drift:.3f}",
+        "settled_offset_ps": f"{settled:.3f}",
+        "pump_null_ps": f"{null:.3f}",
+        "offset_vs_bench_ps": f"{settled - null:.3f}",
+        "ripple_mv": f"{ripple * 1e3:.4f}",
+        "spur_dbc": f"{spur:.2f}",
+        "step_error_pct": f"{step_error:.2f}",
+    }
+    return figures, lock_vctrl, settled
+
+
+# Transistor run
+def transistor_deck(corner, code, start, first_reference, stop, wrdata, vectors):
+    """Whole pll on transistors in divide-by-1 mode into the ADC's 150 fF load.
+
+    start holds the initial voltages of vctrl and of the filter's series capacitor (zero).
+    """
+    vdd = corner.vdd
+    band = "\n".join(f"vb{bit} band{bit} 0 {vdd * level}" for bit, level in enumerate(bits(code)))
+    load_on, load_off = LOAD_PULSE
+    return "\n".join([
+        f"Transistor run at {corner.name}: whole pll, code {code:04b}, filter preset to {start['zero']:.4f} V, "
+        "divide-by-1",
+        "",
+        "* includes",
+        f".include {corner.header}",
+        ".include loop_cells.spice",
+        "",
+        "* options",
+        ".options method=trap reltol=1e-4",
+        "",
+        "* supplies and logic, dividers released once the tank runs",
+        f"vdd vdd 0 {vdd}",
+        f"ven ensrc 0 {vdd}",
+        "ren ensrc en 1k",
+        f"vrstb rstbsrc 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + EDGE:.4e} {vdd})",
+        "rrstb rstbsrc rstb 1k",
+        f"vload loadsrc 0 pwl(0 0 {load_on:.4e} 0 {load_on + EDGE:.4e} {vdd} {load_off:.4e} {vdd} "
+        f"{load_off + EDGE:.4e} 0)",
         "rload loadsrc load 1k",
         "vpreset preset 0 0",
         f"vm1 m1 0 {vdd}",
         "vm2 m2 0 0",
         "vm3 m3 0 0",
         band,
-        reference,
+        "",
+        "* reference through 1 kOhm with 50 ps edges",
+        reference_source(vdd, first_reference),
         "rref refsrc ref 1k",
+        "",
+        "* device under test and the ADC's clock load",
         "xpll vdd 0 en ref band0 band1 band2 band3 preset m1 m2 m3 load rstb clk_out fb f16 pll",
         "cload clk_out 0 150f",
-        f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.xlf.zero)={vctrl:.5f} v(xpll.tp)=0.75 v(xpll.tn)=0.65",
-        *control,
+        "",
+        "* the tank pulls charge from vctrl as it starts, so vctrl may begin off its series capacitor",
+        f".ic v(xpll.vctrl)={start['vctrl']:.5f} v(xpll.xlf.zero)={start['zero']:.5f} v(xpll.tp)=0.75 v(xpll.tn)=0.65",
+        "" if "pfd" in BEHAVIOURAL else f".ic {detector_reset(corner.folder / 'loop_cells.spice', 'xpll.', vdd)}",
+        "",
+        "* control",
+        ".control",
+        "set num_threads=1",
+        f"save {vectors}",
+        f"tran {TRANSISTOR_STEP:.3e} {stop:.6e} 0",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"wrdata {wrdata} {vectors}",
+        "rusage everything",
+        ".endc",
+        ".end",
+        "",
     ])
 
 
-def record_cpu_time(corner, output, stop_ns):
-    """Write the timing record that decides between the whole loop and the two-run form."""
-    seconds = printed_value(output, "Total analysis time (seconds)")
-    accepted = printed_value(output, "Accepted timepoints")
-    rejected = printed_value(output, "Rejected timepoints")
-    cycles = stop_ns * 1e-9 * F_TARGET
-    per_run = seconds * RUN_NS / stop_ns
+def tank_edges(wave):
+    return waves.crossings(wave["time"], wave["v(xpll.tp)"] - wave["v(xpll.tn)"], 0.0, "rise",
+                           hysteresis=TANK_HYSTERESIS)
+
+
+def transistor_probe(corner, code, start, name, release):
+    """Tank frequency and mean vctrl before the dividers are released, and the first feedback edge
+    after, with the reference held low."""
+    stop = RESET_RELEASE + PROBE_AFTER_RELEASE if release else RESET_RELEASE
+    vectors = "v(fb) v(xpll.tp) v(xpll.tn) v(xpll.vctrl)"
+    deck = transistor_deck(corner, code, start, None, stop, f"{name}.txt", vectors)
+    run_ngspice(deck, corner.folder, name)
+    wave = waves.read_wrdata(corner.folder / f"{name}.txt")
+    tank = loopmeas.edge_frequency(tank_edges(wave), *TANK_WINDOW)
+    control = integral(wave["time"], wave["v(xpll.vctrl)"], *TANK_WINDOW) / (TANK_WINDOW[1] - TANK_WINDOW[0])
+    first = first_feedback_edge(corner, wave, RESET_RELEASE, name) if release else None
+    return tank, control, first
+
+
+def transistor_run(corner, fit, lock_vctrl, settled_offset):
+    """Ten reference cycles of the whole pll, started in lock with a small deliberate offset."""
+    parameters = fit.parameters
+    code = parameters.lock_code
+
+    # Read the tank against the tuning line, and how far vctrl moves as the tank starts
+    start = {"vctrl": lock_vctrl, "zero": lock_vctrl}
+    tank, control, _ = transistor_probe(corner, code, start, "transistor_tank", release=False)
+    shift = tank - parameters.frequency(code, control)
+    displacement = control - lock_vctrl
+    print(f"transistor run: from the settling run's lock vctrl {lock_vctrl:.4f} V the control moves "
+          f"{displacement * 1e3:+.1f} mV as the tank starts, and the tank runs {shift / F_TARGET * 1e6:+.0f} ppm "
+          "from the tuning line", flush=True)
+
+    # Preset the filter for 4.0 GHz on the shifted tuning line, the control ahead of the move
+    vctrl = parameters.vctrl_for(code, F_TARGET - shift, near=lock_vctrl)
+    first_start = {"vctrl": vctrl - displacement, "zero": vctrl}
+    tank, moved, first = transistor_probe(corner, code, first_start, "transistor_probe", release=True)
+    tank_error = (tank - F_TARGET) / F_TARGET * 1e6
+    print(f"  preset {vctrl:.4f} V: control at {moved:.4f} V and tank at {tank / 1e9:.5f} GHz ({tank_error:+.0f} ppm) "
+          f"before release, first feedback edge at {first * 1e9:.4f} ns", flush=True)
+
+    # Correct the control's start by the secant through both probes. A few mV move the first
+    # feedback edge by about a picosecond, so the second probe's edge still holds.
+    step = first_start["vctrl"] - start["vctrl"]
+    slope = (moved - control) / step if abs(step) > 1e-3 else 1.0
+    if not 0.2 < slope < 2.0:
+        print(f"  the control moved {slope:.3f} V a volt of its initial value between the probes; "
+              "its start is moved one for one", flush=True)
+        slope = 1.0
+    start = {"vctrl": first_start["vctrl"] + (vctrl - moved) / slope, "zero": vctrl}
+
+    # Run ten reference cycles with the feedback edge late by the settled offset and a little more
+    lag = settled_offset * 1e-12 + DELIBERATE_OFFSET
+    reference = first - lag
+    stop = reference + TRANSISTOR_CYCLES * PERIOD + PERIOD / 4
+    print(f"  feedback {lag * 1e12:.1f} ps after the reference, {TRANSISTOR_CYCLES} reference cycles", flush=True)
+    vectors = "v(ref) v(fb) v(xpll.tp) v(xpll.tn) i(vdd) v(xpll.vctrl) v(xpll.xlf.zero)"
+    deck = transistor_deck(corner, code, start, reference, stop, "transistor.txt", vectors)
+    output = run_ngspice(deck, corner.folder, "transistor")
+    timing = {
+        "run_seconds": printed_value(output, "Total analysis time"),
+        "run_steps": printed_value(output, "Accepted timepoints"),
+        "stop": stop,
+    }
+    print(f"  {stop * 1e9:.1f} ns in {timing['run_seconds']:.1f} s, {timing['run_steps']:.0f} steps", flush=True)
+    wave = waves.read_wrdata(corner.folder / "transistor.txt")
+    held = integral(wave["time"], wave["v(xpll.vctrl)"], *TANK_WINDOW) / (TANK_WINDOW[1] - TANK_WINDOW[0])
+    print(f"  control at {held:.4f} V before release", flush=True)
+    return vctrl, held, tank_error, wave, timing
+
+
+def transistor_figures(corner, settled_offset, gain, capacitance, wave):
+    time_points = wave["time"]
+    ref_edges = waves.crossings(time_points, wave["v(ref)"], corner.vdd / 2, "rise")
+    fb_edges = waves.crossings(time_points, wave["v(fb)"], corner.vdd / 2, "rise")
+    if ref_edges.size != TRANSISTOR_CYCLES + 1:
+        raise BenchError(f"transistor run holds {ref_edges.size} reference edges, {TRANSISTOR_CYCLES + 1} expected")
+
+    # Count the tank's cycles in every whole feedback period
+    counts = loopmeas.cycle_counts(tank_edges(wave), fb_edges)
+    errors = loopmeas.count_errors(counts, N_DIV)
+    print("  tank cycles a feedback period: " + " ".join(str(count) for count in counts), flush=True)
+
+    # Weigh the control's move over each cycle by that cycle's error from the settled offset. The
+    # first feedback edge after reset sits up to 20 ps off the divider's later timing, so the
+    # first cycle is left out. The move is the filter's charge over its capacitance, sampled a
+    # quarter period before each reference edge, so the series resistor's lag does not split a
+    # pulse between cycles.
+    offsets = loopmeas.edge_offsets_ps(ref_edges, fb_edges, last=ref_edges.size)
+    phase_errors = offsets - settled_offset
+    c1, c2 = capacitance
+    samples = np.append(ref_edges[1:] - PERIOD / 4, time_points[-1])
+    control = (c1 * np.interp(samples, time_points, wave["v(xpll.xlf.zero)"])
+               + c2 * np.interp(samples, time_points, wave["v(xpll.vctrl)"])) / (c1 + c2)
+    moves = np.diff(control)
+    sign = loopmeas.correction_sign(phase_errors[1:], moves, gain, LEAST_SPREAD_PS)
+    slope, intercept = loopmeas.correction_slope(phase_errors[1:], moves)
+    print("  offsets from the settled one (ps): " + " ".join(f"{error:.1f}" for error in phase_errors), flush=True)
+    print("  control moves (mV): " + " ".join(f"{move * 1e3:.3f}" for move in moves), flush=True)
+    print(f"  move against error {slope * 1e6:+.2f} uV/ps at {gain / 1e6:.1f} MHz/V, no move at "
+          f"{-intercept / slope:+.1f} ps from the settled offset", flush=True)
+
+    # Power over the last reference cycles
+    power = loopmeas.power_mw(time_points, wave["i(vdd)"], corner.vdd, ref_edges[-1 - POWER_CYCLES], ref_edges[-1])
+    figures = {
+        "count_errors": f"{errors}",
+        "correction_sign": f"{sign}",
+        "phase_error_start_ps": f"{phase_errors[1]:.2f}",
+        "phase_error_end_ps": f"{phase_errors[-1]:.2f}",
+        "control_change_mv": f"{(control[-1] - control[0]) * 1e3:.3f}",
+        "power_mw": f"{power:.3f}",
+    }
+    return figures
+
+
+def record_cpu_time(corner, parts, timing):
+    """Write the CPU record of the whole bench at one corner."""
+    cycles = timing["stop"] * F_TARGET
+    total = sum(parts.values())
+    rows = [f"| {name} | {seconds:.0f} s |" for name, seconds in parts.items()]
     text = "\n".join([
-        "# CPU time of the whole transistor loop",
+        "# CPU time of the loop bench",
         "",
-        f"Written by `make cpu-time` (benches/loop.py with LOOP_CPU_RECORD set): {stop_ns:.0f} ns of the whole",
-        f"transistor deck at {corner.name}, closed loop from the bench's own preset, one ngspice thread,",
-        "with the stock ngspice build that CI runs.",
+        f"Written by `make cpu-time` (benches/loop.py with LOOP_CPU_RECORD set): the whole loop bench at "
+        f"{corner.name}, sub-benches included, one ngspice thread, with the stock ngspice build that CI runs.",
         "",
-        "| Figure | Value |",
+        "| Part | CPU |",
         "|---|---|",
-        f"| Simulated time | {stop_ns:.0f} ns ({cycles:.0f} oscillator cycles) |",
-        f"| Accepted steps | {accepted:.0f} |",
-        f"| Rejected steps | {rejected:.0f} |",
-        f"| Accepted steps a cycle | {accepted / cycles:.1f} |",
-        f"| CPU time | {seconds:.1f} s |",
-        f"| CPU time for the bench's {RUN_NS} ns, extrapolated | {per_run / 60:.1f} min |",
+        *rows,
+        f"| Whole bench | {total:.0f} s ({total / 60:.1f} min) |",
+        "",
+        f"The transistor run simulated {timing['stop'] * 1e9:.1f} ns ({cycles:.0f} oscillator cycles) in "
+        f"{timing['run_steps']:.0f} accepted steps, {timing['run_steps'] / cycles:.1f} a cycle, "
+        f"and {timing['run_seconds']:.1f} s of ngspice analysis.",
+        "",
+        f"Other simulations shared the machine, whose load average over the last 15 minutes was "
+        f"{os.getloadavg()[2]:.1f} on {os.cpu_count()} processors when the bench finished.",
         "",
     ])
     Path(CPU_RECORD).write_text(text)
@@ -218,6 +511,7 @@ def record_cpu_time(corner, output, stop_ns):
 
 
 def main():
+    began = time.process_time()
     corner = corner_from_environment()
     absent = missing_cells(corner, CELLS, BEHAVIOURAL)
     if absent:
@@ -225,83 +519,47 @@ def main():
     # Keep the loop library apart from the run folder's cells.spice, which the fitting benches include
     (corner.folder / "loop_cells.spice").write_text(cell_library(corner, BEHAVIOURAL))
     if BEHAVIOURAL:
-        print("behavioural blocks: " + " ".join(BEHAVIOURAL), flush=True)
-    vmid = corner.vdd / 2
+        print("behavioural blocks in the transistor run: " + " ".join(BEHAVIOURAL), flush=True)
+    parts = {}
+    mark = children_cpu()
 
-    print(f"loop at {corner.name}: band search at vmid", flush=True)
-    code, measured = choose_band(corner, vmid)
-    print(f"  chosen code {code:04b}", flush=True)
-    vctrl, frequency, gain = find_vctrl(corner, code, vmid, measured[code])
-    print(f"  preset vctrl {vctrl:.4f} V for {frequency / 1e9:.5f} GHz, gain {gain / 1e6:.1f} MHz/V", flush=True)
+    # Fit the oscillator and the model at this corner from the block benches
+    print(f"loop at {corner.name}: block benches and model fit", flush=True)
+    fit = fit_model(corner, corner.folder / "fit", start=False)
+    for note in fit.notes:
+        print(f"  {note}", flush=True)
+    parts["pump and oscillator benches, filter, reset and preset fits"] = children_cpu() - mark
+    mark = children_cpu()
 
-    # Fit the model at this corner before the long run, so a failed fit costs little
-    model_fit = None
-    if not CPU_RECORD:
-        print("model parameters at this corner", flush=True)
-        model_fit, shift = loop_parameters(corner, corner.folder / "fit", code, vctrl, frequency)
-        for note in model_fit.notes:
-            print(f"  {note}", flush=True)
+    # Settling run on the behavioural oscillator and dividers
+    code, preset, wave = settling_run(corner, fit)
+    parts["settling run"] = children_cpu() - mark
+    mark = children_cpu()
+    figures, lock_vctrl, settled = settling_figures(corner, fit, code, preset, wave)
+    parts["model run"] = children_cpu() - mark
+    mark = children_cpu()
+    print("settling run figures: " + ", ".join(f"{name} {value}" for name, value in figures.items()), flush=True)
 
-    print("first feedback edge with the loop open", flush=True)
-    output = run_ngspice(loop_deck(corner, code, vctrl, 0, 30, probe_first_edge=True), corner.folder, "loop_probe")
-    try:
-        first = printed_value(output, "tfirst")
-    except BenchError:
-        raise BenchError("the feedback divider gave no edge in 30 ns") from None
-    print(f"  first feedback edge at {first * 1e9:.4f} ns", flush=True)
+    # Transistor run from the settling run's lock
+    gain = fit.oscillator.lock_gain_hz_per_v
+    vctrl, held, tank_error, wave, timing = transistor_run(corner, fit, lock_vctrl, settled)
+    parts["transistor run"] = children_cpu() - mark
+    capacitance = (fit.filter.c1_f, fit.parameters.c2_f)
+    transistor = transistor_figures(corner, settled, gain, capacitance, wave)
+    transistor["transistor_preset_v"] = f"{vctrl:.4f}"
+    transistor["preset_error_mv"] = f"{(held - vctrl) * 1e3:.2f}"
+    transistor["tank_error_ppm"] = f"{tank_error:.1f}"
+    print("transistor run figures: " + ", ".join(f"{name} {value}" for name, value in transistor.items()),
+          flush=True)
+    parts["bench itself, python"] = time.process_time() - began
 
-    print(f"closed loop for {STOP_NS:.0f} ns, reference {PHASE_STEP * 1e12:.0f} ps early", flush=True)
-    data = corner.folder / "loop.txt"
-    output = run_ngspice(loop_deck(corner, code, vctrl, first - PHASE_STEP, STOP_NS, wrdata=data.name), corner.folder, "loop")
-    for line in output.splitlines():
-        if "Total analysis time" in line or "Accepted timepoints" in line:
-            print("  " + line.strip(), flush=True)
-
-    if CPU_RECORD:
-        record_cpu_time(corner, output, STOP_NS)
-        return
-
-    waveforms = waves.read_wrdata(data)
-    time = waveforms["time"]
-    ref_edges = waves.crossings(time, waveforms["v(ref)"], corner.vdd / 2, "rise")
-    fb_edges = waves.crossings(time, waveforms["v(fb)"], corner.vdd / 2, "rise")
-    offsets = loopmeas.edge_offsets_ps(ref_edges, fb_edges)
-    lock_error = loopmeas.lock_error_ps(ref_edges, fb_edges, last=LAST_CYCLES)
-    frequency_error = loopmeas.frequency_error_ppm(fb_edges, F_REF, last=LAST_CYCLES, absolute=True)
-    window_end = ref_edges[-1]
-    window_start = ref_edges[-1 - LAST_CYCLES]
-    power = loopmeas.power_mw(time, waveforms["i(vdd)"], corner.vdd, window_start, window_end)
-    drift = loopmeas.settling_drift_ps(ref_edges, fb_edges, window=LAST_CYCLES, absolute=True)
-
-    # Take the spur from the loop's own control ripple over the last window
-    ripple = tone_amplitude(time, waveforms["v(xpll.vctrl)"], F_REF, window_start, LAST_CYCLES)
-    spur = spur_dbc(gain, ripple, F_REF)
-
-    print(f"first offset {offsets[0]:.1f} ps, last offset {offsets[-1]:.1f} ps", flush=True)
-
-    # Compare the whole phase-step response with the model's, cycle by cycle
-    response = loopmeas.edge_offsets_ps(ref_edges, fb_edges, last=ref_edges.size)
-    print(f"model response over {response.size} reference cycles", flush=True)
-    model = model_offsets_ps(model_fit.parameters, corner.folder / "model", vctrl, PHASE_STEP * 1e12, response.size)
-    step_error = step_error_pct(response, model, PHASE_STEP * 1e12)
-    with open(corner.folder / "step_response.txt", "w") as record:
-        record.write("cycle transistor_ps model_ps\n")
-        for cycle, (ours, theirs) in enumerate(zip(response, model)):
-            record.write(f"{cycle} {ours:.3f} {theirs:.3f}\n")
-    figures = {
-        "band_code": f"{code}",
-        "preset_vctrl_v": f"{vctrl:.4f}",
-        "vco_gain_mhz_per_v": f"{gain / 1e6:.2f}",
-        "lock_error_ps": f"{lock_error:.3f}",
-        "frequency_error_ppm": f"{frequency_error:.3f}",
-        "power_mw": f"{power:.3f}",
-        "settle_drift_ps": f"{drift:.3f}",
-        "ripple_mv": f"{ripple * 1e3:.4f}",
-        "spur_dbc": f"{spur:.2f}",
-        "step_error_pct": f"{step_error:.2f}",
-    }
+    figures.update(transistor)
     text = "".join(f"{name} = {value}\n" for name, value in figures.items())
     print(text, end="")
+    print(f"bench CPU {sum(parts.values()):.0f} s: "
+          + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in parts.items()), flush=True)
+    if CPU_RECORD:
+        record_cpu_time(corner, parts, timing)
 
     # Record the figures, which marks a finished run for make loop
     (corner.folder / "figures.txt").write_text(text)

@@ -23,14 +23,21 @@ module pll_model #(
   localparam real SLOPE_LAG = 60e-12;
   localparam real OVERLAP_MARGIN = 50e-12;
   localparam real SEC = 1e-9;
+  localparam real LOCK_WINDOW = 100e-12;
+  localparam int  LOCK_CYCLES = 16;
+  localparam real TABLE_GRACE = 8e-9;
+  localparam int  PARAMETERS = 19;
+  localparam int  SOURCE = 0;
+  localparam int  SINK = 1;
 
   // Fitted parameters, SI units
   real vdd, vmid, compliance_low, compliance_high;
   real null_lag, slope_null, slope_minus60, slope_plus60, reset_time;
-  real r, c1, c2, preset_time;
-  real grid_start, grid_step;
+  real r, c1, c2, preset_time, startup_time;
+  real grid_start, grid_step, table_low, table_high;
   int  grid_points;
   real band_hz [0:CODES-1][0:MAX_POINTS-1];
+  real pump_share [0:1][0:MAX_POINTS-1];
   logic ready = 0;
 
   // Loop state
@@ -41,6 +48,14 @@ module pll_model #(
   real  i_correction = 0.0;
   real  cycles = 0.0;
   logic en_state = 0;
+  logic running = 0;
+  integer start_generation = 0;
+  integer start_strobe = 0;
+  integer lock_count = 0;
+  logic locked = 0;
+  logic outside_table = 0;
+  logic table_reported = 0;
+  real  t_outside = 0.0;
   logic preset_state = 0;
   logic [3:0] band_state = 0;
   logic up = 0;
@@ -64,16 +79,18 @@ module pll_model #(
   task automatic load_parameters;
     integer fd, count, code, index, seen;
     string  file, name;
-    real    value;
+    real    value, second;
     file = PARAMETER_FILE;
     if ($value$plusargs("pll_parameters=%s", file)) $display("pll_model: parameters from %s", file);
     fd = $fopen(file, "r");
     if (fd == 0) $fatal(1, "pll_model: cannot open %s", file);
     seen = 0;
     grid_points = 0;
-    for (code = 0; code < CODES; code++)
-      for (index = 0; index < MAX_POINTS; index++)
-        band_hz[code][index] = -1.0;
+    for (index = 0; index < MAX_POINTS; index++) begin
+      pump_share[SOURCE][index] = -1.0;
+      pump_share[SINK][index] = -1.0;
+      for (code = 0; code < CODES; code++) band_hz[code][index] = -1.0;
+    end
     forever begin
       count = $fscanf(fd, "%s", name);
       if (count != 1) $fatal(1, "pll_model: %s ends before its 'end' line", file);
@@ -87,6 +104,14 @@ module pll_model #(
         if (count != 3 || code < 0 || code >= CODES || index < 0 || index >= grid_points)
           $fatal(1, "pll_model: bad band line for code %0d point %0d", code, index);
         band_hz[code][index] = value;
+        continue;
+      end
+      if (name == "pump") begin
+        count = $fscanf(fd, "%d %f %f", index, value, second);
+        if (count != 3 || index < 0 || index >= grid_points || value < 0.0 || second < 0.0)
+          $fatal(1, "pll_model: bad pump line for point %0d", index);
+        pump_share[SOURCE][index] = value;
+        pump_share[SINK][index] = second;
         continue;
       end
       if (name == "grid_points") begin
@@ -112,16 +137,21 @@ module pll_model #(
       else if (name == "c1") c1 = value;
       else if (name == "c2") c2 = value;
       else if (name == "preset") preset_time = value;
+      else if (name == "startup") startup_time = value;
+      else if (name == "table_low") table_low = value;
+      else if (name == "table_high") table_high = value;
       else if (name == "grid_start") grid_start = value;
       else if (name == "grid_step") grid_step = value;
       else $fatal(1, "pll_model: unknown parameter %s", name);
     end
     $fclose(fd);
-    if (seen != 16) $fatal(1, "pll_model: %0d of 16 parameters given", seen);
-    for (code = 0; code < CODES; code++)
-      for (index = 0; index < grid_points; index++)
+    if (seen != PARAMETERS) $fatal(1, "pll_model: %0d of %0d parameters given", seen, PARAMETERS);
+    for (index = 0; index < grid_points; index++) begin
+      if (pump_share[SOURCE][index] < 0.0) $fatal(1, "pll_model: pump table lacks point %0d", index);
+      for (code = 0; code < CODES; code++)
         if (!(band_hz[code][index] > 0.0))
           $fatal(1, "pll_model: band table lacks code %0d point %0d", code, index);
+    end
   endtask
 
   // Check the parameters at time zero
@@ -141,9 +171,16 @@ module pll_model #(
     assert (c1 > 1e-12 && c1 < 1e-10) else $fatal(1, "pll_model: C1 %g F", c1);
     assert (c2 > 1e-14 && c2 < c1) else $fatal(1, "pll_model: C2 %g F", c2);
     assert (preset_time > 0.0 && preset_time < 1e-5) else $fatal(1, "pll_model: preset time %g s", preset_time);
+    assert (startup_time >= 0.0 && startup_time < 1e-5) else $fatal(1, "pll_model: start-up time %g s", startup_time);
     assert (grid_step > 0.0 && grid_start <= compliance_low
             && grid_start + (grid_points - 1) * grid_step >= compliance_high)
       else $fatal(1, "pll_model: band table does not span the compliance");
+    assert (grid_start <= table_low && table_low < vmid && vmid < table_high
+            && table_high <= grid_start + (grid_points - 1) * grid_step)
+      else $fatal(1, "pll_model: fitted span %g to %g V of the band table", table_low, table_high);
+    assert (share_at(SOURCE, vmid) > 0.95 && share_at(SOURCE, vmid) < 1.05
+            && share_at(SINK, vmid) > 0.95 && share_at(SINK, vmid) < 1.05)
+      else $fatal(1, "pll_model: pump currents at vmid are not the fitted slopes' own");
 
     // The detector's inputs are swapped, so every code must tune downwards at vmid
     for (code = 0; code < CODES; code++) begin
@@ -164,8 +201,22 @@ module pll_model #(
   endfunction
 
   function automatic real oscillator_hz(input real volts);
-    if (!en_state) return 0.0;
+    if (!en_state || !running) return 0.0;
     return table_hz(band_state, volts);
+  endfunction
+
+  // Pump: source and sink current against vctrl, as shares of their values at half the supply
+  function automatic real share_at(input integer side, input real volts);
+    real    place;
+    integer k;
+    place = (volts - grid_start) / grid_step;
+    k = $floor(place);
+    if (k < 0) k = 0;
+    if (k > grid_points - 2) k = grid_points - 2;
+    place = place - k;
+    if (place < 0.0) place = 0.0;
+    if (place > 1.0) place = 1.0;
+    return pump_share[side][k] + place * (pump_share[side][k + 1] - pump_share[side][k]);
   endfunction
 
   // Filter: the pump current charges C2 directly and C1 through R, integrated exactly
@@ -212,15 +263,32 @@ module pll_model #(
     end
     vctrl = v;
     frequency = oscillator_hz(v);
-    if (en_state && !preset_state && (v < compliance_low || v > compliance_high)) begin
+    if (locked && (v < compliance_low || v > compliance_high)) begin
       if (!outside_reported)
-        $error("pll_model: vctrl %.4f V outside the pump's compliance %.3f to %.3f V",
+        $error("pll_model: vctrl %.4f V outside the pump's compliance %.3f to %.3f V in lock",
                v, compliance_low, compliance_high);
       outside_reported = 1;
     end
     else
       outside_reported = 0;
-    if (en_state) assert (frequency > 0.0) else $error("pll_model: oscillator frequency %g Hz", frequency);
+
+    // Pull-in from an arbitrary phase after the preset drives vctrl towards a rail for up to a
+    // few hundred nanoseconds, where the table's end slopes are held, so the span is judged in lock.
+    if (running && locked && (v < table_low || v > table_high)) begin
+      if (!outside_table) t_outside = t_state;
+      outside_table = 1;
+      if (!table_reported && t_state - t_outside > TABLE_GRACE) begin
+        $error("pll_model: vctrl %.4f V outside the band table's fitted span %.3f to %.3f V for %.1f ns",
+               v, table_low, table_high, (t_state - t_outside) / SEC);
+        table_reported = 1;
+      end
+    end
+    else begin
+      outside_table = 0;
+      table_reported = 0;
+    end
+    if (running && !$isunknown(band_state))
+      assert (frequency > 0.0) else $error("pll_model: oscillator frequency %g Hz", frequency);
   endtask
 
   // Detector and pump: charge a cycle against lag, its slope linear through three fitted points
@@ -268,8 +336,12 @@ module pll_model #(
 
   // Set the pump current and place the next divider edge again on the new trajectory
   task automatic set_pump;
+    real source, sink;
+    source = share_at(SOURCE, v);
+    sink = share_at(SINK, v);
     if (!en_state || preset_state) i_pump = 0.0;
-    else i_pump = (up ? slope_minus60 : 0.0) - (dn ? slope_plus60 : 0.0) + i_correction;
+    else i_pump = (up ? slope_minus60 * source : 0.0) - (dn ? slope_plus60 * sink : 0.0)
+                  + i_correction * (source + sink) / 2.0;
     if (edge_pending) begin
       edge_generation++;
       edge_pending = 0;
@@ -283,6 +355,12 @@ module pll_model #(
     real lag;
     lag = t_up - t_dn;
     i_correction = (fitted_charge(lag) - pulse_charge(lag)) / reset_time;
+    if (lag - null_lag < LOCK_WINDOW && lag - null_lag > -LOCK_WINDOW) begin
+      if (lock_count < LOCK_CYCLES) lock_count++;
+    end
+    else
+      lock_count = 0;
+    locked = lock_count >= LOCK_CYCLES;
     resetting = 1;
     -> begin_reset;
   endtask
@@ -327,6 +405,11 @@ module pll_model #(
   // Clear the detector, stop the pump or change the code, once the state is brought up to now
   always @(en or preset or band) if (ready) begin
     advance();
+    if (en === 1'b1 && en_state !== 1'b1) begin
+      start_generation++;
+      start_strobe <= #(startup_time / SEC) start_generation;
+    end
+    if (!en) running = 0;
     en_state = en;
     preset_state = preset;
     band_state = band;
@@ -335,8 +418,46 @@ module pll_model #(
       dn = 0;
       i_correction = 0.0;
     end
+    if (!en || preset) begin
+      lock_count = 0;
+      locked = 0;
+    end
     set_pump();
   end
+
+  // Oscillator: silent from en until it has started
+  always @(start_strobe) if (en_state && start_strobe == start_generation && !running) begin
+    advance();
+    running = 1;
+    set_pump();
+  end
+
+  // Check the logic inputs for unknown values once each has been driven. A value set at time
+  // zero raises no event, so the tick marks known inputs too.
+  logic en_known = 0, preset_known = 0, band_known = 0, reference_known = 0;
+
+  task automatic mark_known_inputs;
+    if (!$isunknown(en)) en_known = 1;
+    if (!$isunknown(preset)) preset_known = 1;
+    if (!$isunknown(band)) band_known = 1;
+    if (!$isunknown(reference)) reference_known = 1;
+  endtask
+
+  always @(en)
+    if (!$isunknown(en)) en_known = 1;
+    else if (en_known) $error("pll_model: en is unknown at %.3f ns", $realtime);
+
+  always @(preset)
+    if (!$isunknown(preset)) preset_known = 1;
+    else if (preset_known) $error("pll_model: preset is unknown at %.3f ns", $realtime);
+
+  always @(band)
+    if (!$isunknown(band)) band_known = 1;
+    else if (band_known) $error("pll_model: band is unknown at %.3f ns", $realtime);
+
+  always @(reference)
+    if (!$isunknown(reference)) reference_known = 1;
+    else if (reference_known) $error("pll_model: reference is unknown at %.3f ns", $realtime);
 
   // Divider: f16 toggles every eighth cycle and fb on each rising f16. The next edge is found
   // within two ticks on the present trajectory and placed to the femtosecond. Every change of the
@@ -345,7 +466,7 @@ module pll_model #(
   task automatic predict_edge;
     real remaining, horizon, delay, step;
     integer k;
-    if (edge_pending || !en_state) return;
+    if (edge_pending || !en_state || !running) return;
     remaining = TOGGLE_CYCLES - cycles;
     horizon = 2.0 * TICK_NS * SEC;
     if (oscillator_hz(v) * horizon < 0.5 * remaining) return;
@@ -391,13 +512,18 @@ module pll_model #(
     v = vmid;
     vz = vmid;
     en_state = en;
+    running = en === 1'b1;
     preset_state = preset;
     band_state = band;
     ready = 1;
     advance();
+
+    // Follow the pump current's fall towards the compliance ends while a switch is on
     forever begin
       #(TICK_NS);
+      mark_known_inputs();
       advance();
+      if (up || dn) set_pump();
       predict_edge();
     end
   end

@@ -14,6 +14,9 @@ module pll_tb;
   string  edges;
   integer code, step_cycle, cycles, record, n, hold;
   real    vctrl_start, start_cycles, first_ns, period_ns, step_ps, edge_ns;
+  real    modulation_ps = 0.0;
+  real    modulation_cycles = 1.0;
+  integer modulation_start = 0;
 
   // Read the run's settings
   initial begin
@@ -27,6 +30,12 @@ module pll_tb;
     if (!$value$plusargs("step_cycle=%d", step_cycle)) $fatal(1, "pll_tb: +step_cycle= missing");
     if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "pll_tb: +cycles= missing");
     if ($value$plusargs("preset=%d", hold)) preset = hold != 0;
+    if ($value$plusargs("modulation_ps=%f", modulation_ps)) begin
+      if (!$value$plusargs("modulation_cycles=%f", modulation_cycles) || modulation_cycles < 2.0)
+        $fatal(1, "pll_tb: +modulation_cycles= of at least 2 needed with +modulation_ps=");
+      if (!$value$plusargs("modulation_start=%d", modulation_start))
+        $fatal(1, "pll_tb: +modulation_start= needed with +modulation_ps=");
+    end
   end
 
   pll_model dut (
@@ -38,7 +47,7 @@ module pll_tb;
   always @(posedge reference) $fwrite(record, "reference %.6f\n", $realtime);
   always @(posedge fb) $fwrite(record, "feedback %.6f\n", $realtime);
 
-  // Preset the filter, then run the reference with its step
+  // Preset the filter, then run the reference with its step and its sinusoidal phase modulation
   initial begin
     #0;
     record = $fopen(edges, "w");
@@ -48,6 +57,8 @@ module pll_tb;
     dut.initialize(vctrl_start, vctrl_start, start_cycles);
     for (n = 0; n < cycles; n++) begin
       edge_ns = first_ns + n * period_ns - (n >= step_cycle ? step_ps * 1e-3 : 0.0);
+      if (n >= modulation_start)
+        edge_ns -= modulation_ps * 1e-3 * $sin(2.0 * 3.14159265358979 * (n - modulation_start) / modulation_cycles);
       #(edge_ns - $realtime) reference = 1;
       #(period_ns / 2.0) reference = 0;
     end

@@ -10,8 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
-from sawyer.deck import BenchError, run_ngspice
+from sawyer.deck import COIL, SPICE_LEVELS, BenchError, run_ngspice
 from sawyer.loopmodel import CODES, ModelParameters, SLOPE_LAG
+from sawyer.startup_measure import (
+    first_rise, full_swing_start, latest, noise_tones, printed_number, settling_time, tail_value, top_level, windows,
+)
+from sawyer.waves import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 PLL_LEVEL = ROOT / "spice" / "pll.spice"
@@ -23,8 +27,33 @@ CONTROL_HEADROOM = 0.41
 # Band table grid of the model
 GRID_STEP = 0.005
 
-# Preset settling of vctrl towards vmid, set by the vmid divider in bias; not fitted yet
-PRESET_TIME = 0.2e-6
+# Preset: both filter nodes start at the pump's low compliance end with the pump held in preset
+PRESET_RUN = 12e-6
+PRESET_STEP = 5e-9
+PRESET_TAIL = 1e-6
+
+# Start-up: bias, oscillator and clock buffers from en with the bank fully on, started by tank noise
+START_CODE = 0b1111
+START_EN_AT = 5e-9
+START_EN_EDGE = 100e-12
+START_RUNS = (170e-9, 450e-9, 900e-9)
+START_STEP = 20e-12
+START_NOISE_SEED = 16
+START_NOISE_BAND = (2.5e9, 5.5e9)
+START_NOISE_TONES = 48
+START_OPTIONS = ("gminsteps=0", "noopiter", "noopiter gminsteps=0")
+START_WINDOW = 1e-9
+START_TAIL = 20e-9
+START_HOLD = 20e-9
+START_DRIFT = 0.1
+START_BIAS_BAND = 0.02
+START_SWING_BAND = 0.10
+START_RAIL_SHARE = 0.10
+START_LEAST_SWING = 0.1
+START_CLOCKS = ("ckfb", "ckfbb", "ckout", "ckoutb")
+PLL_PORTS = "vdd vss en ref band0 band1 band2 band3 preset m1 m2 m3 load rstb clk_out fb f16".split()
+START_LEFT_OUT = ("xpfd", "xfbdiv", "xoutdiv", "xoutbuf")
+START_DRIVEN = ("en", "band0", "band1", "band2", "band3", "preset", "up", "upb", "dn", "dnb")
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 CODE_LINE = re.compile(r"^code ([01]{4}): (.*)$")
@@ -461,6 +490,393 @@ def reset_pulse(corner, folder):
     return sum(widths) / 2
 
 
+# Pump currents against the output voltage
+def pump_current_deck(corner):
+    vdd = corner.vdd
+    return "\n".join([
+        f"Pump source and sink current against the output voltage, {corner.name} at {vdd} V",
+        "",
+        "* includes",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        "",
+        "* supplies",
+        f"vsup vdd 0 {vdd}",
+        f"ven en 0 {vdd}",
+        "vpreset preset 0 0",
+        "",
+        "* detector outputs through 1 kOhm, both switches off to begin with",
+        *[line for name, level in (("up", 0), ("upb", vdd), ("dn", 0), ("dnb", vdd))
+          for line in (f"v{name} {name}_drive 0 {level}", f"r{name} {name}_drive {name} 1k")],
+        "",
+        "* device under test with its bias",
+        "xbias vdd 0 en ib_cp ib_vco vmid bias",
+        "xvcomirror ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=2",
+        "xcp vdd 0 up upb dn dnb ib_cp preset vmid out chargepump",
+        f"vout out 0 {vdd / 2}",
+        "",
+        "* control: both off, source on, sink on",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        "save i(vout)",
+        f"dc vout 0 {vdd} {GRID_STEP}",
+        "wrdata pump_off.txt i(vout)",
+        f"alter vup dc={vdd}",
+        "alter vupb dc=0",
+        f"dc vout 0 {vdd} {GRID_STEP}",
+        "wrdata pump_source.txt i(vout)",
+        "alter vup dc=0",
+        f"alter vupb dc={vdd}",
+        f"alter vdn dc={vdd}",
+        "alter vdnb dc=0",
+        f"dc vout 0 {vdd} {GRID_STEP}",
+        "wrdata pump_sink.txt i(vout)",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def read_sweep(path):
+    """Output voltage and the current that ngspice's source takes at each point of a DC sweep."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.strip()] if Path(path).is_file() else []
+    if not lines or len(lines[0].split()) != 2 or lines[0].split()[1] != "i(vout)":
+        raise FitError(f"{path}: missing, or its header is not a sweep of i(vout)")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise FitError(f"{path}: line {number} holds a non-number") from None
+        if len(row) != 2 or not all(math.isfinite(value) for value in row):
+            raise FitError(f"{path}: line {number} is garbled")
+        rows.append(row)
+    if len(rows) < 10:
+        raise FitError(f"{path}: {len(rows)} sweep points")
+    volts, current = np.array(rows).T
+    if np.any(np.diff(volts) <= 0):
+        raise FitError(f"{path}: the sweep does not rise")
+    return volts, current
+
+
+@dataclass
+class PumpCurrents:
+    volts: np.ndarray
+    source_a: np.ndarray
+    sink_a: np.ndarray
+
+    def shares(self, grid, vmid):
+        """Source and sink currents on the grid as shares of their values at vmid."""
+        source = np.interp(grid, self.volts, self.source_a) / np.interp(vmid, self.volts, self.source_a)
+        sink = np.interp(grid, self.volts, self.sink_a) / np.interp(vmid, self.volts, self.sink_a)
+        return np.clip(source, 0.0, None), np.clip(sink, 0.0, None)
+
+    def compliance(self, vmid, share=0.9):
+        """Output voltages below and above vmid at which the sink and the source fall to a share of their current."""
+        source, sink = self.shares(self.volts, vmid)
+        above = self.volts > vmid
+        below = self.volts < vmid
+        high = self.volts[above][source[above] < share]
+        low = self.volts[below][sink[below] < share]
+        return (float(low.max()) if low.size else float(self.volts[0]),
+                float(high.min()) if high.size else float(self.volts[-1]))
+
+
+def pump_currents_from(off, source, sink, vmid):
+    """Source and sink currents (both positive) from the three sweeps, each net of the pump at rest.
+
+    Current that the pump drives into out flows on through vout, which ngspice reads as positive.
+    """
+    volts = off[0]
+    for name, sweep in (("source", source), ("sink", sink)):
+        if sweep[0].shape != volts.shape or np.max(np.abs(sweep[0] - volts)) > 1e-9:
+            raise FitError(f"{name} sweep has other voltage points than the pump at rest")
+    source_a = source[1] - off[1]
+    sink_a = -(sink[1] - off[1])
+    currents = PumpCurrents(volts, source_a, sink_a)
+    for name, values in (("source", source_a), ("sink", sink_a)):
+        at_vmid = float(np.interp(vmid, volts, values))
+        if not 10e-6 < at_vmid < 5e-3:
+            raise FitError(f"pump {name} current at vmid reads {at_vmid * 1e6:.2f} uA")
+    return currents
+
+
+def pump_currents(corner, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    run_ngspice(pump_current_deck(corner), folder, "pump_current")
+    sweeps = [read_sweep(folder / f"pump_{name}.txt") for name in ("off", "source", "sink")]
+    return pump_currents_from(*sweeps, corner.vdd / 2)
+
+
+# Preset settling
+def preset_deck(corner, start_v, varactor_f, wiring_f):
+    vdd = corner.vdd
+    return "\n".join([
+        f"Loop filter pulled to vmid by the pump's preset from {start_v} V, {corner.name} at {vdd} V",
+        "",
+        "* includes",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        "",
+        "* supplies, bias running, detector outputs off through 1 kOhm",
+        f"vsup vdd 0 {vdd}",
+        f"ven en 0 {vdd}",
+        f"vpreset preset_drive 0 {vdd}",
+        "rpreset preset_drive preset 1k",
+        *[line for name, level in (("up", 0), ("upb", vdd), ("dn", 0), ("dnb", vdd))
+          for line in (f"v{name} {name}_drive 0 {level}", f"r{name} {name}_drive {name} 1k")],
+        "",
+        "* device under test: bias, pump in preset, filter",
+        "xbias vdd 0 en ib_cp ib_vco vmid bias",
+        "xvcomirror ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=2",
+        "xcp vdd 0 up upb dn dnb ib_cp preset vmid vctrl chargepump",
+        "xlf vctrl 0 loopfilter",
+        "",
+        "* the oscillator's varactors as measured while it runs, and the pll level's wiring",
+        f"cvaractor vctrl 0 {varactor_f:.4e}",
+        f"cwvctrl vctrl 0 {wiring_f:.4e}",
+        "cwvmid vmid 0 10f",
+        f".ic v(vctrl)={start_v} v(xlf.zero)={start_v}",
+        "",
+        "* options",
+        ".options method=trap",
+        "",
+        "* control",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        "save v(vctrl) v(xlf.zero) v(vmid)",
+        f"tran {PRESET_STEP:.3e} {PRESET_RUN:.4e} 0 {PRESET_STEP:.3e}",
+        "wrdata preset.txt v(vctrl) v(xlf.zero) v(vmid)",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def exponential_fit(time, values, final):
+    """Time constant of one exponential from values[0] to final, by least squares, and its rms error.
+
+    The error is a share of the step. The search runs over a decade either side of the time
+    at which the trace has covered 1 - 1/e of its step.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not (np.isfinite(values).all() and abs(values[0] - final) >= 1e-6):
+        raise FitError("preset trace has no step to fit")
+    share = (values - final) / (values[0] - final)
+    crossing = np.flatnonzero(share < math.exp(-1))
+    if crossing.size == 0:
+        raise FitError("preset trace never covers 1 - 1/e of its step")
+    guess = time[crossing[0]] - time[0]
+    if guess <= 0:
+        raise FitError("preset trace jumps by more than 1 - 1/e at its first point")
+
+    def error(tau):
+        return float(np.sqrt(np.mean((share - np.exp(-(time - time[0]) / tau)) ** 2)))
+
+    low, high = math.log(guess / 10), math.log(guess * 10)
+    for _ in range(100):
+        first, second = low + (high - low) * 0.382, low + (high - low) * 0.618
+        if error(math.exp(first)) < error(math.exp(second)):
+            high = second
+        else:
+            low = first
+    tau = math.exp((low + high) / 2)
+    return tau, error(tau)
+
+
+@dataclass
+class PresetFit:
+    tau_s: float
+    vmid_v: float
+    error: float
+
+
+def preset_fit(corner, folder, start_v, varactor_f, wiring_f):
+    """Preset time constant of the loop filter towards vmid, and the vmid that the bias cell gives.
+
+    The time constant is fitted to C1's node (zero), which settles last. vctrl first moves
+    quickly through the preset gate and then follows C1 through R, so a fit to vctrl would give
+    the fast part alone wherever the preset gate and the vmid source are strong.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    run_ngspice(preset_deck(corner, start_v, varactor_f, wiring_f), folder, "preset")
+    wave = read_wrdata(folder / "preset.txt")
+    time, vctrl, zero, vmid = wave["time"], wave["v(vctrl)"], wave["v(xlf.zero)"], wave["v(vmid)"]
+    tail = time > time[-1] - PRESET_TAIL
+    for name, values in (("vctrl", vctrl), ("C1", zero)):
+        if abs(values[tail][-1] - values[tail][0]) > 1e-3:
+            raise FitError(f"{name} still moves by {abs(values[tail][-1] - values[tail][0]) * 1e3:.2f} mV "
+                           f"in the last {PRESET_TAIL * 1e6:g} us of the preset run")
+    tau, worst = exponential_fit(time, zero, float(np.mean(zero[tail])))
+    return PresetFit(tau, float(np.mean(vmid[tail])), worst)
+
+
+# Start-up from en
+def start_circuit(corner, supply):
+    logic = []
+    for name, high in [(f"band{bit}", START_CODE >> bit & 1) for bit in range(4)] + [("preset", 1)]:
+        logic += [f"v{name} {name}_drive 0 {supply if high else 0}", f"r{name} {name}_drive {name} 1k"]
+    for name, level in (("up", 0), ("upb", supply), ("dn", 0), ("dnb", supply)):
+        logic += [f"v{name} {name}_drive 0 {level}", f"r{name} {name}_drive {name} 1k"]
+    return [
+        "* includes",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {COIL}",
+        "",
+        "* supply",
+        f"vdd vdd 0 {supply}",
+        "",
+        "* logic through 1 kOhm: code 1111, preset held, pump switches off",
+        *logic,
+        "",
+        "* pll top level without the detector and dividers, an ammeter between bias and oscillator",
+        *top_level(SPICE_LEVELS[1].read_text(), "pll", PLL_PORTS, START_LEFT_OUT, START_DRIVEN, ("xvco", "ib_vco")),
+        "",
+        "* divider clock inputs, as the oscillator bench loads the buffers",
+        "cdivfb ckfb 0 10f",
+        "cdivout ckout 0 30f",
+        "cdivoutb ckoutb 0 30f",
+    ]
+
+
+def start_noise_deck(corner, options):
+    vdd = corner.vdd
+    return "\n".join([
+        f"Tank noise at the enabled operating point, code 1111, {corner.name} at {vdd} V",
+        "",
+        *start_circuit(corner, vdd),
+        f"ven en_drive 0 {vdd}",
+        "ren en_drive en 1k",
+        "",
+        "* noise input across the tank",
+        "iinput tp tn dc 0 ac 1",
+        "",
+        "* options",
+        f".nodeset v(tp)={vdd * 0.42:.3f} v(tn)={vdd * 0.42:.3f} v(ct)={vdd * 0.42:.3f} v(vctrl)={vdd / 2:.3f}",
+        f".options sparse {options}",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"noise v(tp,tn) iinput lin 61 {START_NOISE_BAND[0]:.4e} {START_NOISE_BAND[1]:.4e}",
+        "setplot noise1",
+        "let peak = vecmax(onoise_spectrum)",
+        "let weight = onoise_spectrum ge peak",
+        "let density = mean(inoise_spectrum * weight) / mean(weight)",
+        "print density",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def start_deck(corner, density, options, run=START_RUNS[0]):
+    vdd = corner.vdd
+    hertz, amplitude, phase = noise_tones(density, *START_NOISE_BAND, START_NOISE_TONES, START_NOISE_SEED)
+    tones = [f"inoise{k} tp tn sin(0 {a:.4e} {f:.6e} 0 0 {p:.3f})"
+             for k, (f, a, p) in enumerate(zip(hertz, amplitude, phase))]
+    vectors = "v(en) v(tp) v(tn) i(vsense) " + " ".join(f"v({name})" for name in START_CLOCKS)
+    return "\n".join([
+        f"Start of bias, oscillator and clock buffers from en, code 1111 with preset, {corner.name} at {vdd} V",
+        "",
+        *start_circuit(corner, vdd),
+        "",
+        "* enable from the logic",
+        f"ven en_drive 0 pwl(0 0 {START_EN_AT:.4e} 0 {START_EN_AT + START_EN_EDGE:.4e} {vdd})",
+        "ren en_drive en 1k",
+        "",
+        f"* tank noise, {density * 1e12:.2f} pA/sqrt(Hz), {START_NOISE_TONES} tones, seed {START_NOISE_SEED}",
+        *tones,
+        "",
+        "* options",
+        f".nodeset v(tp)={vdd * 0.42:.3f} v(tn)={vdd * 0.42:.3f} v(ct)={vdd * 0.42:.3f} v(vctrl)={vdd / 2:.3f}",
+        f".options method=trap {options}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"save {vectors}",
+        f"tran {START_STEP:.3e} {START_EN_AT + run:.5e} 0 {START_STEP:.3e}",
+        f"wrdata start.txt {vectors}",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run_with_options(corner, folder, name, build):
+    """Run a deck, with the next operating point strategy where the varactor model overflows."""
+    for options in START_OPTIONS:
+        try:
+            return run_ngspice(build(options), folder, name)
+        except BenchError as error:
+            if "out of range for cosh" not in str(error) or options == START_OPTIONS[-1]:
+                raise
+            print(f"{name}: varactor model overflowed with options '{options}', repeated with the next", flush=True)
+
+
+def start_times(time, enable_v, bias_a, tank_v, clocks, vdd):
+    """Times from en to a settled bias current, a settled tank swing and full-swing clocks."""
+    enable = first_rise(time, enable_v, vdd / 2)
+    bias = windows(time, bias_a, enable, START_WINDOW)
+    swing = windows(time, tank_v, enable, START_WINDOW)
+    if swing.swings[-1] < START_LEAST_SWING:
+        raise FitError(f"the oscillator did not start: {swing.swings[-1]:.3g} V differential peak at the end")
+    final_bias = tail_value(bias.ends, bias.means, START_TAIL, START_DRIFT * START_BIAS_BAND)
+    final_swing = tail_value(swing.ends, swing.swings, START_TAIL, START_DRIFT * START_SWING_BAND)
+    settled = {
+        "bias": settling_time(bias.starts, bias.ends, bias.means, final_bias, START_BIAS_BAND, START_HOLD),
+        "swing": settling_time(swing.starts, swing.ends, swing.swings, final_swing, START_SWING_BAND, START_HOLD),
+    }
+    runs = {}
+    for name, values in clocks.items():
+        try:
+            runs[name] = full_swing_start(time, values, vdd, START_RAIL_SHARE)
+        except ValueError as error:
+            raise FitError(f"{name} does not run at full swing: {error}") from None
+    settled["clocks"] = latest(runs)[1]
+    return {name: value - enable for name, value in settled.items()}
+
+
+def startup_time(corner, folder, runs=START_RUNS, log=print):
+    """Time from en to full swing with the bank fully on, and its parts.
+
+    A start that has not settled by the end of the run is run again for the next of the run
+    lengths, and only the last run's failure stops the fit.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    output = run_with_options(corner, folder, "start_noise", lambda options: start_noise_deck(corner, options))
+    density = printed_number(output, "density")
+    for run in runs:
+        run_with_options(corner, folder, "start", lambda options: start_deck(corner, density, options, run))
+        wave = read_wrdata(folder / "start.txt")
+        try:
+            times = start_times(wave["time"], wave["v(en)"], wave["i(vsense)"], wave["v(tp)"] - wave["v(tn)"],
+                                {name: wave[f"v({name})"] for name in START_CLOCKS}, corner.vdd)
+        except (FitError, ValueError) as error:
+            if run == runs[-1]:
+                raise FitError(f"start-up not settled {run * 1e9:.0f} ns after en: {error}") from None
+            log(f"  start-up not settled {run * 1e9:.0f} ns after en ({error}), run again for longer", flush=True)
+            continue
+        return times, density, run
+
+
 # Whole fit
 @dataclass
 class Fit:
@@ -470,15 +886,34 @@ class Fit:
     filter: FilterFit
     wiring_f: float
     notes: list
+    currents: PumpCurrents = None
+    preset: PresetFit = None
+    start: dict = None
+    noise_density: float = float("nan")
 
 
-def assemble(corner, pump, oscillator, filter_part, wiring, reset):
+def table_span(oscillator):
+    """Control voltages between which every code's tuning curve rests on the oscillator bench's points."""
+    low = max(min(v for v, _ in pairs) for pairs in oscillator.points.values())
+    high = min(max(v for v, _ in pairs) for pairs in oscillator.points.values())
+    return low, high
+
+
+def assemble(corner, pump, oscillator, filter_part, wiring, reset, currents=None, preset=None, startup=0.0,
+             header=""):
+    """Model parameters from the block fits. Without pump currents the pump is taken as flat, and
+    without a preset fit vmid is taken as half the supply with the preset's time constant R C1."""
     grid, table = band_table(oscillator, corner.vdd)
     c2 = filter_part.c2_mim_f + oscillator.ctrl_cap_f + wiring + filter_part.pump_f
+    low, high = table_span(oscillator)
+    if currents is not None:
+        source, sink = currents.shares(grid, corner.vdd / 2)
+    else:
+        source = sink = np.ones(grid.size)
     parameters = ModelParameters(
         corner=corner.name,
         vdd=corner.vdd,
-        vmid=corner.vdd / 2,
+        vmid=preset.vmid_v if preset else corner.vdd / 2,
         compliance_low_v=CONTROL_LOW,
         compliance_high_v=corner.vdd - CONTROL_HEADROOM,
         null_lag_s=pump.null_lag_s,
@@ -489,29 +924,52 @@ def assemble(corner, pump, oscillator, filter_part, wiring, reset):
         r_ohm=filter_part.r_ohm,
         c1_f=filter_part.c1_f,
         c2_f=c2,
-        preset_s=PRESET_TIME,
+        preset_s=preset.tau_s if preset else filter_part.r_ohm * filter_part.c1_f,
         grid_start_v=float(grid[0]),
         grid_step_v=GRID_STEP,
         band_hz=table,
         lock_code=oscillator.lock_code,
+        startup_s=startup,
+        table_low_v=low,
+        table_high_v=high,
+        source_share=source,
+        sink_share=sink,
+        header=header,
     )
     return parameters
 
 
-def fit_model(corner, folder, log=print):
-    """Measure every block at this corner and fit the model's parameters."""
+def fit_model(corner, folder, log=print, start=True, header=""):
+    """Measure every block at this corner and fit the model's parameters.
+
+    With start unset, the start-up run is left out and the model's oscillator runs from en at once.
+    """
     folder = Path(folder)
+    notes = []
     log("detector and pump bench", flush=True)
     pump = pump_fit(run_sub_bench("pfdcp", corner, folder))
+    notes += pump.notes
     log("oscillator bench", flush=True)
     oscillator = oscillator_fit(run_sub_bench("vco", corner, folder))
+    log("pump currents against the output voltage", flush=True)
+    currents = pump_currents(corner, folder / "filter")
     log("loop filter and pump admittance", flush=True)
     filter_part = filter_fit(corner, folder / "filter")
     log("detector reset pulse", flush=True)
     reset = reset_pulse(corner, folder / "filter")
     wiring = wiring_capacitance()
-    parameters = assemble(corner, pump, oscillator, filter_part, wiring, reset)
-    return Fit(parameters, pump, oscillator, filter_part, wiring, list(pump.notes))
+    log("preset settling", flush=True)
+    preset = preset_fit(corner, folder / "filter", CONTROL_LOW, oscillator.ctrl_cap_f, wiring)
+    times, density = None, float("nan")
+    if start:
+        log("start-up from en with the bank fully on", flush=True)
+        times, density, run = startup_time(corner, folder / "start", log=log)
+        log(f"  start-up settled within a run of {run * 1e9:.0f} ns after en", flush=True)
+    else:
+        notes.append("start-up not run, so the model's oscillator runs from en at once")
+    parameters = assemble(corner, pump, oscillator, filter_part, wiring, reset, currents, preset,
+                          max(times.values()) if times else 0.0, header)
+    return Fit(parameters, pump, oscillator, filter_part, wiring, notes, currents, preset, times, density)
 
 
 def move_to_point(parameters, code, vctrl, frequency, limit=20e6):
@@ -530,7 +988,7 @@ def loop_parameters(corner, folder, code, vctrl, frequency, log=print):
     The pump, filter and oscillator are measured here as for the model bench, and the code that
     the loop bench chose is moved onto its own point (vctrl, frequency). The shift is noted.
     """
-    fit = fit_model(corner, folder, log)
+    fit = fit_model(corner, folder, log, start=False)
     if code != fit.parameters.lock_code:
         fit.notes.append(f"loop bench chose code {code:04b}, the oscillator bench {fit.parameters.lock_code:04b}")
     shift = move_to_point(fit.parameters, code, vctrl, frequency)

@@ -114,3 +114,82 @@ def power_mw(time, supply_current, vdd, t_start, t_stop, source_current_conventi
     samples = np.concatenate(([ends[0]], power[inside], [ends[1]]))
     energy = np.sum((samples[1:] + samples[:-1]) * np.diff(grid)) / 2
     return float(energy / (t_stop - t_start) * 1e3)
+
+
+def settled_offset_ps(t_ref_edges, t_fb_edges, last=16):
+    return float(np.mean(edge_offsets_ps(t_ref_edges, t_fb_edges, last)))
+
+
+def edge_frequency(t_edges, t_start, t_stop):
+    edges = _edges("clock", t_edges)
+    if not (np.isfinite(t_start) and np.isfinite(t_stop) and t_start < t_stop):
+        raise ValueError(f"empty window {t_start!r} to {t_stop!r}")
+
+    # Whole periods between the first and last edge inside the window
+    inside = edges[(edges >= t_start) & (edges <= t_stop)]
+    if inside.size < 2:
+        raise ValueError(f"{inside.size} edges between {t_start:.4e} and {t_stop:.4e} s, two needed")
+    return float((inside.size - 1) / (inside[-1] - inside[0]))
+
+
+def cycle_counts(t_osc_edges, t_fb_edges):
+    osc = _edges("oscillator", t_osc_edges)
+    fb = _edges("feedback", t_fb_edges)
+    if fb.size < 2:
+        raise ValueError(f"{fb.size} feedback edges, two needed for a count")
+    if osc.size == 0:
+        raise ValueError("no oscillator edges")
+
+    # Count the oscillator edges from each feedback edge up to the next
+    return np.diff(np.searchsorted(osc, fb, side="left"))
+
+
+def count_errors(counts, ratio):
+    counts = np.asarray(counts)
+    if counts.ndim != 1 or counts.size == 0:
+        raise ValueError("counts must be a 1-D array of one count at least")
+    if not np.issubdtype(counts.dtype, np.integer):
+        raise ValueError("counts must be whole numbers")
+    if int(ratio) != ratio or ratio < 1:
+        raise ValueError(f"ratio must be a whole number of at least 1, not {ratio!r}")
+    return int(np.count_nonzero(counts != ratio))
+
+
+def _cycles(errors_ps, control_moves_v):
+    errors = np.asarray(errors_ps, dtype=float)
+    moves = np.asarray(control_moves_v, dtype=float)
+    if errors.ndim != 1 or errors.size < 3 or moves.shape != errors.shape:
+        raise ValueError("errors and control moves must be 1-D arrays of one length, three cycles at least")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(moves))):
+        raise ValueError("errors and control moves must be finite")
+    return errors, moves
+
+
+def correction_slope(errors_ps, control_moves_v):
+    """Slope (V/ps) and intercept (V) of a straight line through each cycle's control move against its error."""
+    errors, moves = _cycles(errors_ps, control_moves_v)
+    if np.ptp(errors) == 0:
+        raise ValueError("every error is the same, so no slope can be fitted")
+    slope, intercept = np.polyfit(errors, moves, 1)
+    return float(slope), float(intercept)
+
+
+def correction_sign(errors_ps, control_moves_v, gain_hz_per_v, least_spread_ps=5.0):
+    """1 when the control moved, cycle by cycle, the way that shrinks the phase error, else 0.
+
+    A positive error is a late feedback edge, which needs a faster oscillator, so the control's
+    move must fall or rise with the error as the gain's sign says. The line's intercept takes up a
+    null that lies off the errors' zero. Errors that spread by under least_spread_ps rms decide
+    nothing and give 0.
+    """
+    errors, moves = _cycles(errors_ps, control_moves_v)
+    if not (np.isfinite(gain_hz_per_v) and np.isfinite(least_spread_ps)):
+        raise ValueError("gain and least spread must be finite")
+    if gain_hz_per_v == 0:
+        raise ValueError("oscillator gain is zero")
+    if least_spread_ps < 0:
+        raise ValueError("least spread must not be negative")
+    if np.std(errors) < least_spread_ps or np.ptp(errors) == 0:
+        return 0
+    slope, _ = correction_slope(errors, moves)
+    return 1 if slope != 0 and np.sign(slope) == np.sign(gain_hz_per_v) else 0

@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 from dataclasses import dataclass
+from typing import Optional
 from pathlib import Path
 
 import numpy as np
@@ -270,7 +271,10 @@ class ModelParameters:
     The detector and pump deliver a charge a cycle whose slope against the lag (feedback edge
     minus reference edge) runs linearly through slope_minus60_a at -60 ps, slope_null_a at the
     null lag and slope_plus60_a at +60 ps, and stays flat outside. The source and sink currents
-    are the two outer slopes. band_hz holds each code's frequency on a uniform grid of vctrl.
+    are the two outer slopes, at vmid, and source_share and sink_share scale them on the band
+    table's grid of vctrl. band_hz holds each code's frequency on that grid, fitted between
+    table_low_v and table_high_v. startup_s is the time from en to a running oscillator, and
+    header the comment line that opens the parameter file.
     """
 
     corner: str
@@ -291,6 +295,12 @@ class ModelParameters:
     grid_step_v: float
     band_hz: np.ndarray
     lock_code: int
+    startup_s: float = 0.0
+    table_low_v: Optional[float] = None
+    table_high_v: Optional[float] = None
+    source_share: Optional[np.ndarray] = None
+    sink_share: Optional[np.ndarray] = None
+    header: str = ""
 
     def __post_init__(self):
         self.band_hz = np.asarray(self.band_hz, dtype=float)
@@ -298,9 +308,25 @@ class ModelParameters:
             raise ValueError(f"band table must hold {CODES} codes of two points at least")
         if not np.all(np.isfinite(self.band_hz)) or np.any(self.band_hz <= 0):
             raise ValueError("band table holds a frequency that is not positive and finite")
+
+        # Without a fit, the table is taken as fitted over the compliance and the pump as flat
+        if self.table_low_v is None:
+            self.table_low_v = self.compliance_low_v
+        if self.table_high_v is None:
+            self.table_high_v = self.compliance_high_v
+        points = self.band_hz.shape[1]
+        for name in ("source_share", "sink_share"):
+            value = getattr(self, name)
+            value = np.ones(points) if value is None else np.asarray(value, dtype=float)
+            if value.shape != (points,) or not np.all(np.isfinite(value)) or np.any(value < 0):
+                raise ValueError(f"{name} must hold one share of at least 0 for each of the {points} grid points")
+            setattr(self, name, value)
+        if "\n" in self.header:
+            raise ValueError("header must be one line")
         numbers = [self.vdd, self.vmid, self.compliance_low_v, self.compliance_high_v, self.null_lag_s,
                    self.slope_null_a, self.slope_minus60_a, self.slope_plus60_a, self.reset_s, self.r_ohm,
-                   self.c1_f, self.c2_f, self.preset_s, self.grid_start_v, self.grid_step_v]
+                   self.c1_f, self.c2_f, self.preset_s, self.grid_start_v, self.grid_step_v, self.startup_s,
+                   self.table_low_v, self.table_high_v]
         if not all(math.isfinite(value) for value in numbers):
             raise ValueError("a model parameter is not finite")
         if int(self.lock_code) != self.lock_code or not 0 <= self.lock_code < CODES:
@@ -340,14 +366,20 @@ class ModelParameters:
     def lock_vctrl(self):
         return self.vctrl_for(self.lock_code, F_TARGET)
 
+    def pump_share(self, volts):
+        """Mean of the source and sink shares at volts, which scales the detector's slope there."""
+        grid = self.grid()
+        return float((np.interp(volts, grid, self.source_share) + np.interp(volts, grid, self.sink_share)) / 2)
+
     def linear(self):
         """Small-signal loop at the locking point of the lock code."""
+        vctrl = self.lock_vctrl()
         return LoopParameters(
-            slope_a=self.slope_null_a,
+            slope_a=self.slope_null_a * self.pump_share(vctrl),
             r_ohm=self.r_ohm,
             c1_f=self.c1_f,
             c2_f=self.c2_f,
-            kvco_hz_per_v=self.gain(self.lock_code, self.lock_vctrl()),
+            kvco_hz_per_v=self.gain(self.lock_code, vctrl),
         )
 
     def write(self, path):
@@ -366,14 +398,19 @@ class ModelParameters:
             "c1": self.c1_f,
             "c2": self.c2_f,
             "preset": self.preset_s,
+            "startup": self.startup_s,
             "grid_start": self.grid_start_v,
             "grid_step": self.grid_step_v,
+            "table_low": self.table_low_v,
+            "table_high": self.table_high_v,
         }
-        lines = [f"# loop model parameters, corner {self.corner}"]
+        lines = [f"# {self.header or 'loop model parameters'}", f"# corner {self.corner}"]
         lines += [f"{name} {value:.12e}" for name, value in scalars.items()]
         lines.append(f"grid_points {self.band_hz.shape[1]}")
         for code in range(CODES):
             lines += [f"band {code} {k} {hertz:.12e}" for k, hertz in enumerate(self.band_hz[code])]
+        lines += [f"pump {k} {source:.9f} {sink:.9f}"
+                  for k, (source, sink) in enumerate(zip(self.source_share, self.sink_share))]
         lines.append("end")
         Path(path).write_text("\n".join(lines) + "\n")
 
@@ -441,14 +478,16 @@ LOG_FAILURES = re.compile(r"\b(error|fatal|warning|assert)", re.I)
 
 
 def run_model(parameters, folder, code, vctrl_v, cycles, step_ps=0.0, step_cycle=0, lag_ps=0.0,
-              name="model", image=None, preset=False):
+              name="model", image=None, preset=False, modulation=None):
     """Run the model from a preset vctrl and return its edges.
 
     The loop filter starts with both nodes at vctrl_v and the divider is placed so that the first
     feedback edge lags the first nominal reference edge by lag_ps. From cycle step_cycle on, every
-    reference edge comes step_ps early. The run ends half a period after the last reference edge.
-    With preset set, the pump is held off and vctrl settles towards vmid. Any assertion, warning
-    or error in the log fails the run.
+    reference edge comes step_ps early. modulation, where given, is (amplitude in ps, period in
+    reference cycles, first cycle): from that cycle on, each reference edge also comes early by
+    the amplitude times the sine of its phase. The run ends half a period after the last reference
+    edge. With preset set, the pump is held off and vctrl settles towards vmid. Any assertion,
+    warning or error in the log fails the run.
     """
     if int(cycles) != cycles or cycles < 2:
         raise ValueError(f"cycles must be a whole number of at least 2, not {cycles!r}")
@@ -481,6 +520,12 @@ def run_model(parameters, folder, code, vctrl_v, cycles, step_ps=0.0, step_cycle
         "cycles": str(int(cycles)),
         "preset": "1" if preset else "0",
     }
+    if modulation is not None:
+        amplitude, period_cycles, first = modulation
+        if not (math.isfinite(amplitude) and math.isfinite(period_cycles) and period_cycles >= 2):
+            raise ValueError(f"modulation {modulation!r} needs a finite amplitude and a period of 2 cycles at least")
+        plusargs.update({"modulation_ps": f"{amplitude:.9f}", "modulation_cycles": f"{period_cycles:.9f}",
+                         "modulation_start": str(int(first))})
     command = ["vvp", "-n", str(Path(image).resolve())] + [f"+{key}={value}" for key, value in plusargs.items()]
     result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log_file.write_text(result.stdout)
@@ -529,3 +574,108 @@ def small_step(parameters, folder, step_ps=SMALL_STEP_PS, cycles=RESPONSE_CYCLES
         records.append(run.offsets_ps()[SETTLE_CYCLES:])
     stepped, unstepped = records
     return step_response(stepped - unstepped, 0.0, step_ps), float(unstepped[0])
+
+
+# Closed-loop response to a sinusoidal reference phase modulation
+MODULATION_PS = 3.0
+MODULATION_WINDOW = 512
+MODULATION_SETTLE = 240
+MODULATION_RATIOS = (0.7, 0.85, 1.0, 1.15, 1.3)
+
+
+def modulation_bins(bandwidth_hz, ratios=MODULATION_RATIOS, window=MODULATION_WINDOW):
+    """Whole numbers of modulation periods in the window nearest each ratio of the bandwidth, no two alike."""
+    bins = sorted({max(1, round(ratio * bandwidth_hz * window / F_REF)) for ratio in ratios})
+    if len(bins) < 2:
+        raise ValueError("the modulation frequencies must give at least two distinct bins")
+    if bins[-1] >= window // 2:
+        raise ValueError("a modulation frequency reaches half the reference frequency")
+    return bins
+
+
+def phase_transfer(modulated_offsets, plain_offsets, amplitude_ps, periods, window, first=0):
+    """Closed-loop transfer, output phase over reference phase, at one modulation bin.
+
+    Both offset records (feedback edge minus reference edge, ps) cover the window, whole periods
+    of the modulation, one sample a reference cycle, the first of them `first` cycles after the
+    modulation began. The reference edges came early by amplitude times the sine of the phase, so
+    the output edge moved by the difference of the two records minus that same amount.
+    """
+    modulated = np.asarray(modulated_offsets, dtype=float)
+    plain = np.asarray(plain_offsets, dtype=float)
+    if modulated.shape != (window,) or plain.shape != (window,):
+        raise ValueError(f"both records must hold the {window} cycles of the window")
+    if not (np.all(np.isfinite(modulated)) and np.all(np.isfinite(plain))):
+        raise ValueError("an offset record holds a non-finite value")
+    if not (math.isfinite(amplitude_ps) and amplitude_ps > 0):
+        raise ValueError("the modulation amplitude must be positive")
+    if int(periods) != periods or not 0 < periods < window / 2:
+        raise ValueError(f"{periods!r} periods in {window} cycles is not a whole bin below half the rate")
+    phase = 2 * math.pi * periods * (first + np.arange(window)) / window
+    reference = -amplitude_ps * np.sin(phase)
+    output = modulated - plain + reference
+    basis = np.exp(-1j * phase)
+    return complex(np.sum(output * basis) / np.sum(reference * basis))
+
+
+@dataclass
+class SineResponse:
+    frequency_hz: np.ndarray
+    transfer: np.ndarray
+
+    def bandwidth_hz(self):
+        """-3 dB frequency between the two points that straddle it, linear in dB against log frequency."""
+        level = 20 * np.log10(np.abs(self.transfer)) + 10 * math.log10(2)
+        below = np.flatnonzero(level < 0)
+        if below.size == 0 or below[0] == 0:
+            points = ", ".join(f"{f / 1e6:.3f} MHz {20 * math.log10(abs(h)):+.2f} dB"
+                               for f, h in zip(self.frequency_hz, self.transfer))
+            raise ValueError(f"the -3 dB point does not lie among the modulation frequencies: {points}")
+        k = below[0]
+        low, high = np.log(self.frequency_hz[k - 1]), np.log(self.frequency_hz[k])
+        share = level[k - 1] / (level[k - 1] - level[k])
+        return float(np.exp(low + share * (high - low)))
+
+
+def sine_response(parameters, folder, bandwidth_hz, amplitude_ps=MODULATION_PS, ratios=MODULATION_RATIOS,
+                  window=MODULATION_WINDOW, settle=MODULATION_SETTLE, log=print):
+    """Model's closed-loop transfer at modulation frequencies around bandwidth_hz.
+
+    The model runs from lock at the null once without modulation and once at each frequency,
+    each a whole number of periods in the window, which opens after `settle` cycles of modulation.
+    """
+    code = parameters.lock_code
+    vctrl = parameters.lock_vctrl()
+    image = compile_model(folder)
+    total = SETTLE_CYCLES + settle + window
+    lag = parameters.null_lag_s * 1e12
+    plain = run_model(parameters, folder, code, vctrl, total, lag_ps=lag, name="sine_none", image=image)
+    plain_offsets = plain.offsets_ps()[-window:]
+    frequencies, transfers = [], []
+    for periods in modulation_bins(bandwidth_hz, ratios, window):
+        hertz = periods * F_REF / window
+        run = run_model(parameters, folder, code, vctrl, total, lag_ps=lag, name=f"sine_{periods}", image=image,
+                        modulation=(amplitude_ps, window / periods, SETTLE_CYCLES))
+        transfer = phase_transfer(run.offsets_ps()[-window:], plain_offsets, amplitude_ps, periods, window, settle)
+        log(f"  {hertz / 1e6:7.3f} MHz: {20 * math.log10(abs(transfer)):+7.3f} dB, "
+            f"{math.degrees(np.angle(transfer)):+7.2f} deg", flush=True)
+        frequencies.append(hertz)
+        transfers.append(transfer)
+    return SineResponse(np.array(frequencies), np.array(transfers))
+
+
+def sampled_closed_loop_gain(p, f_hz):
+    gain = sampled_open_loop_gain(p, f_hz)
+    return gain / (1 + gain)
+
+
+def sampled_loop_bandwidth_hz(p):
+    """Lowest frequency at which the sampled linear loop's closed loop falls 3 dB below one."""
+    limit = 1 / math.sqrt(2)
+    grid = np.geomspace(1e4, p.f_ref / 2, 400)
+    magnitude = np.abs(sampled_closed_loop_gain(p, grid))
+    below = np.flatnonzero(magnitude < limit)
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("sampled closed loop has no -3 dB point below half the reference frequency")
+    k = below[0]
+    return _bisect_log(lambda f: abs(sampled_closed_loop_gain(p, f)) - limit, grid[k - 1], grid[k], count=60)

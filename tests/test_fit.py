@@ -202,3 +202,141 @@ def test_move_to_point_shifts_one_code():
     assert np.array_equal(parameters.band_hz[8], table[8])
     with pytest.raises(fit.FitError):
         fit.move_to_point(parameters, 7, 0.95, 4.1e9)
+
+
+# Pump currents against the output voltage
+def write_sweep(path, volts, current, header="v-sweep i(vout)"):
+    rows = "\n".join(f" {v:.6e} {i:.6e}" for v, i in zip(volts, current))
+    path.write_text(f" {header}\n{rows}\n")
+
+
+def pump_sweeps(source=200e-6, sink=210e-6, rest=1e-9):
+    """Sweeps as ngspice writes them: a source falling above 1.4 V and a sink falling below 0.3 V."""
+    volts = np.arange(0.0, 1.8001, 0.005)
+    source_a = source * np.clip((1.75 - volts) / 0.35, 0.0, 1.0)
+    sink_a = sink * np.clip(volts / 0.3, 0.0, 1.0)
+    return (volts, np.full(volts.size, rest)), (volts, rest + source_a), (volts, rest - sink_a)
+
+
+def test_pump_currents_from_the_three_sweeps():
+    off, source, sink = pump_sweeps()
+    currents = fit.pump_currents_from(off, source, sink, 0.9)
+    assert np.interp(0.9, currents.volts, currents.source_a) == pytest.approx(200e-6)
+    assert np.interp(0.9, currents.volts, currents.sink_a) == pytest.approx(210e-6)
+
+    # Shares against vmid, and the ends where each falls to 90%
+    grid = np.arange(0.0, 1.8025, 0.005)
+    source_share, sink_share = currents.shares(grid, 0.9)
+    assert np.interp(1.575, grid, source_share) == pytest.approx(0.5, abs=1e-6)
+    assert np.interp(0.15, grid, sink_share) == pytest.approx(0.5, abs=1e-6)
+    assert np.interp(0.9, grid, source_share) == pytest.approx(1.0)
+    low, high = currents.compliance(0.9)
+    assert low == pytest.approx(0.265, abs=0.006)
+    assert high == pytest.approx(1.435, abs=0.006)
+
+    # Source and sink stay apart, in either order
+    other = fit.pump_currents_from(*pump_sweeps(source=210e-6, sink=200e-6), 0.9)
+    assert np.interp(0.9, other.volts, other.source_a) == pytest.approx(210e-6)
+    assert np.interp(0.9, other.volts, other.sink_a) == pytest.approx(200e-6)
+
+
+def test_pump_currents_refuse_swapped_or_unequal_sweeps():
+    off, source, sink = pump_sweeps()
+    with pytest.raises(fit.FitError):
+        fit.pump_currents_from(off, sink, source, 0.9)
+    with pytest.raises(fit.FitError):
+        fit.pump_currents_from(off, (source[0][:-1], source[1][:-1]), sink, 0.9)
+
+
+def test_sweep_file_must_be_whole(tmp_path):
+    off, _, _ = pump_sweeps()
+    write_sweep(tmp_path / "good.txt", *off)
+    volts, current = fit.read_sweep(tmp_path / "good.txt")
+    assert volts.size == off[0].size and current[0] == pytest.approx(1e-9)
+    write_sweep(tmp_path / "header.txt", *off, header="v-sweep i(vother)")
+    (tmp_path / "garbled.txt").write_text((tmp_path / "good.txt").read_text().replace("e-09", "e-0x", 1))
+    write_sweep(tmp_path / "falling.txt", off[0][::-1], off[1])
+    for name in ("header.txt", "garbled.txt", "falling.txt", "missing.txt"):
+        with pytest.raises(fit.FitError):
+            fit.read_sweep(tmp_path / name)
+
+
+# Preset settling
+def test_exponential_fit_recovers_the_time_constant():
+    time = np.linspace(0.0, 8e-6, 1601)
+    for tau in (0.55e-6, 1.2e-6):
+        values = 0.9 + (0.35 - 0.9) * np.exp(-time / tau)
+        fitted, error = fit.exponential_fit(time, values, 0.9)
+        assert fitted == pytest.approx(tau, rel=1e-4)
+        assert error < 1e-6
+
+    # Two time constants fit between them, with the error reported
+    values = 0.9 - 0.55 * (0.5 * np.exp(-time / 0.2e-6) + 0.5 * np.exp(-time / 1.0e-6))
+    fitted, error = fit.exponential_fit(time, values, 0.9)
+    assert 0.2e-6 < fitted < 1.0e-6
+    assert error > 0.01
+
+
+def test_exponential_fit_refuses_a_trace_without_a_step():
+    time = np.linspace(0.0, 8e-6, 101)
+    with pytest.raises(fit.FitError):
+        fit.exponential_fit(time, np.full(time.size, 0.9), 0.9)
+    with pytest.raises(fit.FitError):
+        fit.exponential_fit(time, 0.35 + 0.1 * time / 8e-6, 0.9)
+
+
+# Start-up from en
+def start_signals(bias_tau=10e-9, clock_from=30e-9, vdd=1.8):
+    """en at 5 ns, a bias current settling with bias_tau, a tank growing from 10 ns, clocks from clock_from."""
+    time = np.arange(0.0, 175e-9, 5e-12)
+    enable = np.clip((time - 5e-9) / 100e-12, 0.0, 1.0) * vdd
+    after = np.clip(time - 5e-9, 0.0, None)
+    bias = 50e-6 * (1 - np.exp(-after / bias_tau))
+    envelope = 1.0 / (1 + np.exp(-(time - 25e-9) / 1.5e-9))
+    tank = envelope * np.sin(2 * np.pi * 3.7e9 * time)
+    square = np.where(np.sin(2 * np.pi * 3.7e9 * time) > 0, vdd, 0.0)
+    clock = np.where(time >= clock_from, square, vdd / 2)
+    clocks = {"ckfb": clock, "ckfbb": vdd - clock}
+    return time, enable, bias, tank, clocks
+
+
+def test_start_times_of_known_signals():
+    times = fit.start_times(*start_signals(), 1.8)
+
+    # The bias current is within 2% after tau ln 50, on 1 ns windows
+    assert times["bias"] == pytest.approx(10e-9 * math.log(50), abs=1.2e-9)
+    assert times["swing"] == pytest.approx(20e-9 + 1.5e-9 * math.log(9), abs=1.2e-9)
+    assert times["clocks"] == pytest.approx(25e-9, abs=0.3e-9)
+
+    # A slower bias is the latest part, a later clock moves only the clocks
+    slower = fit.start_times(*start_signals(bias_tau=20e-9), 1.8)
+    assert slower["bias"] == pytest.approx(2 * times["bias"], rel=0.05)
+    later = fit.start_times(*start_signals(clock_from=60e-9), 1.8)
+    assert later["clocks"] == pytest.approx(55e-9, abs=0.3e-9)
+    assert later["bias"] == times["bias"]
+
+
+def test_start_times_refuse_a_dead_tank_or_clock():
+    time, enable, bias, tank, clocks = start_signals()
+    with pytest.raises(fit.FitError):
+        fit.start_times(time, enable, bias, tank * 0.01, clocks, 1.8)
+    stopped = dict(clocks, ckfb=np.where(time < 100e-9, clocks["ckfb"], 0.0))
+    with pytest.raises(fit.FitError):
+        fit.start_times(time, enable, bias, tank, stopped, 1.8)
+
+
+def test_table_span_and_assembled_parameters():
+    oscillator = fit.oscillator_fit(OSCILLATOR_TEXT)
+    assert fit.table_span(oscillator) == (0.35, 1.39)
+    pump = fit.pump_fit(held_text())
+    currents = fit.pump_currents_from(*pump_sweeps(), 0.9)
+    corner = type("Corner", (), {"name": "test", "vdd": 1.8})()
+    part = fit.FilterFit(22e3, 15e-12, 0.2e-12, 0.04e-12, 0.0)
+    preset = fit.PresetFit(0.5e-6, 0.899, 0.02)
+    parameters = fit.assemble(corner, pump, oscillator, part, 10e-15, 150e-12, currents, preset, 80e-9, "test run")
+    assert parameters.vmid == 0.899
+    assert parameters.preset_s == 0.5e-6 and parameters.startup_s == 80e-9
+    assert parameters.c2_f == pytest.approx(0.2e-12 + 0.18e-12 + 10e-15 + 0.04e-12)
+    assert (parameters.table_low_v, parameters.table_high_v) == (0.35, 1.39)
+    assert parameters.pump_share(0.9) == pytest.approx(1.0)
+    assert parameters.pump_share(1.575) == pytest.approx(0.75, abs=1e-6)

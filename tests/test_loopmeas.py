@@ -3,7 +3,10 @@
 import numpy as np
 import pytest
 
-from sawyer.loopmeas import edge_offsets_ps, frequency_error_ppm, lock_error_ps, power_mw, settling_drift_ps
+from sawyer.loopmeas import (
+    correction_sign, correction_slope, count_errors, cycle_counts, edge_frequency, edge_offsets_ps, frequency_error_ppm, lock_error_ps,
+    power_mw, settled_offset_ps, settling_drift_ps,
+)
 from sawyer.waves import crossings, read_wrdata
 
 F_REF = 125e6
@@ -343,3 +346,186 @@ def test_power_rejects(window, convention):
     time, drawn = supply_trace(seed=11)
     with pytest.raises(ValueError):
         power_mw(time, -drawn, VDD, *window, source_current_convention=convention)
+
+
+# Settled offset
+def test_settled_offset_is_the_last_window_mean():
+    ref, fb = reference_and_feedback(48, 37 * PS)
+    fb[:32] += 60 * PS
+    fb[-8:] += 10 * PS
+    assert settled_offset_ps(ref, fb) == pytest.approx(42.0, abs=1e-6)
+    assert settled_offset_ps(fb, ref) == pytest.approx(-42.0, abs=1e-6)
+    assert settled_offset_ps(ref, fb, last=8) == pytest.approx(47.0, abs=1e-6)
+
+
+# Tank frequency and cycle counts
+def tank_edges(frequency, stop, seed, delay=3.3 * PS):
+    time = uneven_grid(stop, 2 * PS, 5 * PS, seed=seed)
+    difference = 0.8 * np.sin(2 * np.pi * frequency * (time - delay))
+    return crossings(time, difference, 0.0, "rise", hysteresis=0.05)
+
+
+@pytest.mark.parametrize("ppm", [400.0, -400.0])
+def test_edge_frequency_of_a_tank(ppm):
+    frequency = 4e9 * (1 + ppm * 1e-6)
+    edges = tank_edges(frequency, 6e-9, seed=12)
+    assert edge_frequency(edges, 3.5e-9, 6e-9) == pytest.approx(frequency, rel=5e-6)
+
+
+def test_edge_frequency_catches_factor_of_two():
+    edges = tank_edges(2e9, 6e-9, seed=13)
+    assert edge_frequency(edges, 3.5e-9, 6e-9) == pytest.approx(2e9, rel=5e-6)
+
+
+def test_edge_frequency_rejects():
+    edges = tank_edges(4e9, 6e-9, seed=14)
+    with pytest.raises(ValueError, match="1 edges"):
+        edge_frequency(edges, 3.5e-9, 3.6e-9)
+    with pytest.raises(ValueError, match="empty window"):
+        edge_frequency(edges, 6e-9, 3.5e-9)
+    with pytest.raises(ValueError):
+        edge_frequency(edges[::-1], 3.5e-9, 6e-9)
+    with pytest.raises(ValueError):
+        edge_frequency([1e-9, np.nan], 0.0, 6e-9)
+
+
+def divided(edges, ratio, first=5):
+    return edges[first::ratio] + 150 * PS
+
+
+def test_counts_of_a_divider_by_32():
+    edges = tank_edges(4e9, 85e-9, seed=15)
+    feedback = divided(edges, 32)
+    counts = cycle_counts(edges, feedback)
+    assert counts.size == feedback.size - 1 == 10
+    assert np.all(counts == 32)
+    assert count_errors(counts, 32) == 0
+
+
+def test_counts_catch_a_swallowed_cycle_and_a_wrong_ratio():
+    edges = tank_edges(4e9, 85e-9, seed=16)
+    feedback = divided(edges, 32)
+    swallowed = np.delete(edges, 100)
+    counts = cycle_counts(swallowed, feedback)
+    assert counts[2] == 31 and count_errors(counts, 32) == 1
+    assert count_errors(cycle_counts(edges, divided(edges, 16)), 32) == 20
+    assert count_errors(cycle_counts(edges, divided(edges, 64)), 32) == 5
+
+
+def test_counts_are_half_open():
+    counts = cycle_counts([1.0, 2.0, 3.0, 4.0, 5.0], [1.0, 3.0, 5.0])
+    assert list(counts) == [2, 2]
+
+
+def test_swapped_edge_trains_give_count_errors():
+    edges = tank_edges(4e9, 90e-9, seed=17)
+    feedback = divided(edges, 32)
+    assert count_errors(cycle_counts(feedback, edges), 32) == edges.size - 1
+
+
+@pytest.mark.parametrize(
+    "call",
+    [
+        lambda: cycle_counts([1.0, 2.0], [1.5]),
+        lambda: cycle_counts([], [1.0, 2.0]),
+        lambda: cycle_counts([2.0, 1.0], [1.0, 2.0]),
+        lambda: cycle_counts([1.0, np.inf], [1.0, 2.0]),
+        lambda: count_errors([], 32),
+        lambda: count_errors([32.0, 32.0], 32),
+        lambda: count_errors([32, 32], 0),
+        lambda: count_errors([[32, 32]], 32),
+    ],
+)
+def test_counts_reject(call):
+    with pytest.raises(ValueError):
+        call()
+
+
+# Sign of the correction
+@pytest.mark.parametrize(
+    "start, gain, move_sign, expected",
+    [
+        (30.0, -120e6, -1, 1),
+        (30.0, -120e6, 1, 0),
+        (-30.0, -120e6, -1, 1),
+        (-30.0, -120e6, 1, 0),
+        (30.0, 120e6, 1, 1),
+        (30.0, 120e6, -1, 0),
+    ],
+)
+def test_correction_sign(start, gain, move_sign, expected):
+    errors = start + np.array([10.0, 4.0, -2.0, -6.0, -6.0])
+    moves = move_sign * 1e-4 * errors
+    assert correction_sign(errors, moves, gain) == expected
+
+
+def test_correction_sign_across_the_null():
+    errors = np.array([30.8, 23.9, 17.4, 11.2, 5.6, 0.4, -4.4, -8.9, -12.9, -16.6])
+    moves = -2e-5 * errors
+    assert correction_sign(errors, moves, -120e6) == 1
+    assert correction_sign(errors, -moves, -120e6) == 0
+
+
+def test_correction_slope_and_a_null_off_zero():
+    errors = np.array([36.4, 38.8, 43.1, 48.1, 52.9, 57.3, 61.0, 64.0, 66.4, 68.1])
+    moves = -14e-6 * (errors - 20.0)
+    slope, intercept = correction_slope(errors, moves)
+    assert slope == pytest.approx(-14e-6, rel=1e-9)
+    assert -intercept / slope == pytest.approx(20.0, rel=1e-9)
+    assert correction_sign(errors, moves, -120e6) == 1
+    assert correction_sign(errors[::-1], moves[::-1], -120e6) == 1
+    assert correction_sign(errors, -moves, -120e6) == 0
+
+
+def test_correction_sign_undecided():
+    errors = np.array([3.0, -2.0, 1.0, -3.0])
+    assert correction_sign(errors, -1e-4 * errors, -120e6, least_spread_ps=5.0) == 0
+    assert correction_sign(np.full(5, 40.0), -1e-4 * np.arange(5), -120e6) == 0
+    assert correction_sign(10 * errors, np.zeros(4), -120e6) == 0
+
+
+def discrete_loop(pump_sign, cycles=10, start_ps=40.0):
+    # Step the charge on C1 and the oscillator's phase once a reference cycle. With the negative
+    # gain, a healthy pump pulls the control down while the feedback is late.
+    slope, c1, gain, period = 210e-6, 2e-12, -120e6, 8e-9
+    errors, moves, control = [], [], 0.0
+    error = start_ps * PS
+    for _ in range(cycles):
+        errors.append(error / PS)
+        move = -pump_sign * slope * error / c1
+        moves.append(move)
+        control += move
+        error -= gain * control / 4e9 * period
+    return np.array(errors), np.array(moves), gain
+
+
+def test_correction_sign_of_a_loop_and_its_reversed_pump():
+    errors, moves, gain = discrete_loop(pump_sign=1)
+    assert abs(errors[-1]) < abs(errors[0])
+    assert correction_sign(errors, moves, gain) == 1
+    errors, moves, gain = discrete_loop(pump_sign=-1)
+    assert abs(errors[-1]) > abs(errors[0])
+    assert correction_sign(errors, moves, gain) == 0
+
+
+@pytest.mark.parametrize(
+    "arguments",
+    [
+        ([], [], -120e6),
+        ([30.0, 20.0], [-1e-3, -1e-4], -120e6),
+        ([np.nan, 30.0, 20.0], [-1e-3, -1e-3, -1e-4], -120e6),
+        ([30.0, 30.0, 20.0], [np.nan, -1e-3, -1e-4], -120e6),
+        ([30.0, 30.0, 20.0], [-1e-3, -1e-4], -120e6),
+        ([30.0, 25.0, 20.0], [-1e-3, -1e-3, -1e-4], 0.0),
+        ([30.0, 25.0, 20.0], [-1e-3, -1e-3, -1e-4], np.nan),
+        ([[30.0, 25.0, 20.0]], [[-1e-3, -1e-3, -1e-4]], -120e6),
+    ],
+)
+def test_correction_sign_rejects(arguments):
+    with pytest.raises(ValueError):
+        correction_sign(*arguments)
+
+
+def test_correction_slope_rejects_equal_errors():
+    with pytest.raises(ValueError, match="same"):
+        correction_slope([40.0, 40.0, 40.0], [-1e-3, -2e-3, -3e-3])

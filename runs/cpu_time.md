@@ -1,14 +1,16 @@
-# CPU time of the whole transistor loop
+# CPU time of the loop bench
 
-Written by `make cpu-time` (benches/loop.py with LOOP_CPU_RECORD set): 50 ns of the whole
-transistor deck at tt, closed loop from the bench's own preset, one ngspice thread,
-with the stock ngspice build that CI runs.
+Written by `make cpu-time` (benches/loop.py with LOOP_CPU_RECORD set): the whole loop bench at tt, sub-benches included, one ngspice thread, with the stock ngspice build that CI runs.
 
-| Figure | Value |
+| Part | CPU |
 |---|---|
-| Simulated time | 50 ns (200 oscillator cycles) |
-| Accepted steps | 11322 |
-| Rejected steps | 2369 |
-| Accepted steps a cycle | 56.6 |
-| CPU time | 264.5 s |
-| CPU time for the bench's 500 ns, extrapolated | 44.1 min |
+| pump and oscillator benches, filter, reset and preset fits | 579 s |
+| settling run | 132 s |
+| model run | 2 s |
+| transistor run | 471 s |
+| bench itself, python | 1 s |
+| Whole bench | 1185 s (19.7 min) |
+
+The transistor run simulated 85.9 ns (344 oscillator cycles) in 19509 accepted steps, 56.7 a cycle, and 431.6 s of ngspice analysis.
+
+Other simulations shared the machine, whose load average over the last 15 minutes was 4.3 on 8 processors when the bench finished.

@@ -11,3 +11,7 @@ With the pump's own current in place of the slope, the sampled linear form of th
 ## Fix
 
 The fix lies in the detector and pump, whose steering is being made so that the slope stays within ±15% of the pump current from -60 to +60 ps. The model bench reads the new `slope_null_ua`, `slope_minus60_ua` and `slope_plus60_ua` figures as soon as the pump bench prints them. The model and its bench are unchanged by this miss, and the row stays listed as unmet until a run of the model bench meets it at every corner.
+
+## Status
+
+The pump bench now prints the three slope figures, and the model bench reads them instead of the fallback. In the model bench runs after the detector and pump were mended (`signoff sim signoff/pll.toml model --corner X --out build/model/X_final`, schematic netlists, model figures), the slope at the null read 220.1, 180.2 and 274.7 µA at tt, ss and ff, and the bandwidth 4.35, 3.54 and 4.54 MHz, with 63.0°, 65.3° and 61.1° of margin. Both rows are met at every corner.

@@ -8,4 +8,6 @@ The lag form treats the detector as a hold over a whole reference period. The pu
 
 ## Fix
 
-The bench checks the model against the sampled linear loop instead: bandwidth within 2% and step response within 2% rms of the step. The continuous form with the lag still gives the phase margin `pm_deg`, as in the plan, and lies a few degrees below the sampled form's margin, which the bench prints as `pm_sampled_deg` (65.5° against 70.2° at tt, 58.6° against 65.3° at ff in the bench runs of the model's page).
+The bench first checked the model against the sampled linear loop instead, with the bandwidth within 2% and the step response within 2% rms of the step, and took `bw_mhz` from the model's own step response.
+
+The bandwidth row now takes `bw_mhz` from the continuous form with the lag, as in the plan, and the bench checks it against the model's response to a 3 ps sinusoidal reference phase modulation. The window for that difference is -12 to +2%, because over the loops that the bandwidth and margin rows admit (lag form 2 to 6 MHz) the sampled loop's bandwidth lay 2.6 to 10.1% below the lag form's and never above it. The model must also follow the sampled linear loop at each modulation frequency within 2% in magnitude and 1° in phase, which leaves room for the charge that the model's pump delivers over its reset pulse and not at the reference edge. In the first model bench run at tt (`signoff sim signoff/pll.toml model --corner tt`, schematic netlists) the model read 4.00 MHz against 4.35 MHz from the equations (-8.0%) and matched the sampled loop within 0.34% and 0.10°.
