@@ -5,6 +5,8 @@ The loop bench (`benches/loop.py`) closes the loop twice at each corner, because
 - The settling run keeps the bias, detector, pump and loop filter on transistors, with their wiring from the `pll` level, and replaces the oscillator, both clock buffers and the first four divider stages with a behavioural oscillator that gives the divide-by-16 clock (`behav/settling.spice`). The last `tspc_div2` of `fbdiv` is on transistors and drives the detector's `ref` port, and the reference comes in on its `fb` port through 1 kΩ, as in `pll`. The run starts from the preset `vctrl` with the reference 200 ps early and runs 200 reference cycles.
 - The transistor run is the whole `pll` on transistors in divide-by-1 mode into 150 fF for ten reference cycles, started in lock with the feedback edge 40 ps later than the settling run's settled offset.
 
+Both runs start the detector's two flip-flops cleared, by `.ic` on their evaluate nodes (`ub`, `db`), which are dynamic and which only leakage would otherwise set at the operating point.
+
 The code is in `sawyer/waves.py` and `sawyer/loopmeas.py` and uses Python 3.11 with numpy alone. Every function takes times in seconds and returns the units in its name.
 
 ## The behavioural oscillator
@@ -17,12 +19,12 @@ The preset is the control voltage at which that tuning line gives 4.0 GHz, and t
 
 ## The transistor run
 
-Before the run, two short runs of the same deck with the reference held low keep the dividers in reset for the first 3 ns:
+Two short runs of the same deck, with the reference held low and the dividers in reset for the first 3 ns, set the run's start:
 
-1. The tank's frequency from 1 to 3 ns at the settling run's lock `vctrl` gives the offset of the transistor tank from the tuning line. The preset is moved along the tuning line, shifted by that offset, to 4.0 GHz.
-2. At the new preset, the first feedback edge after the release of `rstb` is found, and the tank's frequency is read again (`tank_error_ppm`).
+1. From the settling run's lock voltage, the tank's frequency and the mean `vctrl` from 1 to 3 ns give the offset of the transistor tank from the tuning line, and how far `vctrl` drops as the tank starts (note "Transistor run started off its lock"). The filter is preset to the voltage at which the tuning line, shifted by that offset, gives 4.0 GHz, and `vctrl` starts higher by the drop.
+2. At that preset, the first feedback edge after the release of `rstb` is found, and `vctrl` and the tank's frequency are read again (`tank_error_ppm`). `vctrl` is started once more, from the secant through both runs.
 
-The run then places the first reference edge at that feedback edge less the settled offset and less 40 ps, and ends a quarter period after the eleventh reference edge.
+The run then places the first reference edge at that feedback edge less the settled offset and less 40 ps, and ends a quarter period after the eleventh reference edge. The phase error of each cycle is its edge offset less the settled offset. The control's move over each cycle is the filter's charge, (C1 `v(xlf.zero)` + C2 `v(vctrl)`) / (C1 + C2) with the model's C1 and C2, sampled a quarter period before one reference edge and before the next. The first cycle is left out of the sign, because the first feedback edge after reset does not keep the divider's later timing.
 
 ## Reading the vectors
 
@@ -63,7 +65,8 @@ With a hysteresis `h`, a rising edge counts only once the trace has been below `
 | Clock frequency (Hz) | `edge_frequency(t_edges, t_start, t_stop)` | The number of whole periods between the first and last edge inside the window, over the time between them. |
 | Cycle counts | `cycle_counts(t_osc_edges, t_fb_edges)` | For each pair of successive feedback edges, the oscillator edges from the first (included) to the second (excluded). |
 | Count errors | `count_errors(counts, ratio)` | The number of counts that differ from `ratio`. |
-| Correction sign | `correction_sign(errors_ps, control_change_v, gain_hz_per_v, least_error_ps=5.0)` | 1 when the control moved with the sign of the mean phase error times the sign of the oscillator's gain, which is the way that shrinks the error, and 0 otherwise. A mean error under `least_error_ps` decides nothing and gives 0. |
+| Correction slope (V/ps, V) | `correction_slope(errors_ps, control_moves_v)` | Slope and intercept of the least-squares line through each cycle's control move against its phase error. |
+| Correction sign | `correction_sign(errors_ps, control_moves_v, gain_hz_per_v, least_spread_ps=5.0)` | 1 when that slope has the sign of the oscillator's gain, which is the way that shrinks the error, and 0 otherwise. The intercept takes up a null that lies off the errors' zero. Errors that spread by under `least_spread_ps` rms decide nothing and give 0. |
 | Power (mW) | `power_mw(time, supply_current, vdd, t_start, t_stop, source_current_convention="ngspice")` | The mean of the supply voltage times the current drawn, over the window from `t_start` to `t_stop`. |
 
 For the loop you pass the rising edges of `v(ref)` and `v(fb)`. The frequency error is taken on the feedback edges with `f_target` set to 125 MHz, because each feedback period holds 32 oscillator cycles. Its window therefore needs `last + 1` edges.
@@ -87,11 +90,14 @@ Every figure names the run it comes from in the bench's log.
 | `ripple_mv`, `spur_dbc` | settling | The 125 MHz amplitude of `vctrl` over the last 16 cycles (`tone_amplitude` of `sawyer/pfdcp_measure.py`), and its sideband at the oscillator bench's gain (`spur_dbc`) |
 | `step_error_pct` | settling and model | RMS difference, cycle by cycle, between the settling run's edge offsets and the model's from the same preset and step, as a share of the 200 ps step |
 | `count_errors` | transistor | Feedback periods that do not hold exactly 32 rising crossings of `tp - tn` |
-| `correction_sign` | transistor | Correction sign of the offsets less the settled offset, against the move of the filter's series capacitor (`xlf.zero`) from the first reference edge to the last, at the oscillator bench's gain |
+| `correction_sign` | transistor | Correction sign of the cycles' control moves against their phase errors, at the sign of the oscillator bench's gain |
 | `power_mw` | transistor | Supply power over the last 8 reference cycles |
-| `tank_error_ppm` | transistor | The tank's frequency error at the transistor run's preset, from its probe |
+| `tank_error_ppm` | transistor | The tank's frequency error at the transistor run's preset, from its second short run |
+| `preset_error_mv` | transistor | Mean `vctrl` from 1 to 3 ns less the preset |
 
-The bench also prints the band code, the presets and lock `vctrl` of both runs, the filter capacitor's move and the first and last phase error of the transistor run, which no row reads.
+The settling run's `vctrl` carries no ripple from the tank, because its varactors are a plain capacitor, so its `spur_dbc` reads about 30 dB below the pump bench's, whose varactors are driven like the tank (-89.1 against -56.5 dBc at tt, the pump bench's at 150 MHz/V). The row on the reference spur is judged on the pump bench.
+
+The bench also prints the band code, the presets and lock `vctrl` of both runs, the control's whole move and the second and last phase error of the transistor run, which no row reads. Its log gives every cycle's count, phase error and control move, the slope of move against error and the error at which the line crosses no move, which is an estimate of the transistor loop's own null against the settling run's.
 
 ## What raises
 
@@ -103,7 +109,7 @@ Every function raises `ValueError` rather than returning a partial figure:
 - a target frequency that is not positive
 - fewer than two edges inside the window of `edge_frequency`, or a window that is empty
 - fewer than two feedback edges or no oscillator edge for the counts, and counts that are not whole numbers
-- for the correction sign, no error, a value that is not finite or a gain of zero
+- for the correction slope and sign, fewer than three cycles, arrays of different lengths, a value that is not finite, a gain of zero, and for the slope errors that are all equal
 - for the power, an empty or reversed window, a window reaching outside the data, arrays of different lengths, a non-finite sample, or an unknown convention
 
 ## Tests
@@ -121,7 +127,8 @@ They build every signal in the test itself, on uneven time grids from fixed seed
 - a feedback train at 125 MHz × (1 ± 50 ppm), at half and at twice the frequency, and a frequency step just before the window
 - a supply current of 10 mA plus a 4 mA trapezoid, whose mean is known over whole periods, on its top, on its floor and between its ramps, with both current conventions and a stepped supply
 - a tank at 4.0 GHz ± 400 ppm and at 2.0 GHz, divided by 32, 16 and 64, with one cycle swallowed and with the two edge trains swapped
-- the correction sign for both signs of the error, the gain and the control's move, a control that did not move and an error too small to decide, and a small loop stepped cycle by cycle with its pump the right way round (1) and reversed (0)
+- the correction sign for both signs of the error, the gain and the control's move, errors that cross the null and errors whose null lies 20 ps off (read back from the intercept), in both orders, a control that did not move and errors too close together to decide, and a small loop stepped cycle by cycle with its pump the right way round (1) and reversed (0)
 - the settling run's circuit taken from the real `pll` and `fbdiv` levels, from a `pll` with its detector's inputs swapped, and from seven garbled levels, each of which must raise
+- the detector's initial conditions from the real `pfd` netlist, and from a netlist without the cell or without its evaluate nodes, which must raise
 - the behavioural oscillator in ngspice, held at three control voltages, one of them outside its table, whose divide-by-16 clock must come within 1 ppm of the known frequency, and its capacitance on `vctrl` charged by 1 µA
 - missing, empty and garbled files, non-monotonic time and too few edges, each of which must raise
