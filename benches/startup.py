@@ -6,6 +6,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sawyer.deck import (  # noqa: E402
@@ -13,7 +15,8 @@ from sawyer.deck import (  # noqa: E402
     run_bench, run_ngspice,
 )
 from sawyer.startup_measure import (  # noqa: E402
-    first_rise, full_swing_start, latest, noise_tones, printed_number, settling_time, tail_value, top_level, windows,
+    division_start, first_rise, full_swing_start, latest, noise_tones, printed_number, settling_time, tail_value,
+    top_level, windows,
 )
 from sawyer.vco_measure import frequency  # noqa: E402
 from sawyer.waves import read_wrdata  # noqa: E402
@@ -23,23 +26,28 @@ PLL_PORTS = "vdd vss en ref band0 band1 band2 band3 preset m1 m2 m3 load rstb cl
 OUTDIV_PORTS = "vdd vss ck ckb rstb load m1 m2 m3 o".split()
 OUTBUF_PORTS = "vdd vss a y".split()
 DRIVEN = ("en", "ref", "band0", "band1", "band2", "band3", "preset", "rstb")
-CODE = 0b1111
 SOURCE_OHMS = 1e3
+
+# Bank codes: fully on (the weakest start) and the sequencer's first code
+WEAKEST = 0b1111
+FIRST = 0b1000
+CODES = (WEAKEST, FIRST)
 
 # Output stage held in reset, so only its clock gates load the output clkbuf
 OUTPUT_STAGE = ("xoutdiv", "xoutbuf")
 CLOCK_EDGE = 100e-12
 
-# Power-up: supply ramp with en low and preset held
+# Preset: supply ramp with en low, then en at once at full supply, code 1000
 SUPPLY_RAMP = 100e-9
-POWER_UP_RUN = 8e-6
+POWER_UP_RUN = 5e-6
 PRESET_BAND = 10e-3
+TANK_QUIET = 10e-3
 
 # Start: en from the logic after the supply has settled
 EN_AT = 5e-9
 EN_EDGE = 100e-12
 START_RUN = 200e-9
-STEP = 20e-12
+STEP = 40e-12
 
 # Tank noise, sized by .noise at the enabled operating point and given as seeded tones across the band
 NOISE_SEED = 16
@@ -65,10 +73,29 @@ RAIL_SHARE = 0.10
 LEAST_SWING = 0.1
 CLOCKS = ("ckfb", "ckfbb", "ckout", "ckoutb")
 
+# Feedback divider output, released from reset with en
+DIVIDED = "f16"
+DIVIDER_RATIO = 16
+DIVIDER_CYCLES = 10
+
 
 def logic(name, high, supply):
     """A logic output through its output resistance, its high level following the supply."""
     return [f"v{name} {name}_drive 0 {supply if high else 0}", f"r{name} {name}_drive {name} {SOURCE_OHMS:g}"]
+
+
+def rising(name, at, vdd):
+    """A logic output that rises with a real edge at a given time."""
+    return [f"v{name} {name}_drive 0 pwl(0 0 {at:.4e} 0 {at + EN_EDGE:.4e} {vdd})",
+            f"r{name} {name}_drive {name} {SOURCE_OHMS:g}"]
+
+
+def figure_name(name, code):
+    """Figure name for a code: the plain name for 1111, the code before the unit otherwise."""
+    if code == WEAKEST:
+        return name
+    stem, unit = name.rsplit("_", 1)
+    return f"{stem}_{code:04b}_{unit}"
 
 
 def clock_load(corner):
@@ -114,7 +141,7 @@ def clock_load(corner):
     return {net: -printed_number(output, f"charge_{net}") / vdd for net in ("ck", "ckb")}
 
 
-def circuit_lines(corner, supply, load):
+def circuit_lines(corner, supply, load, code):
     lines = [
         "* includes",
         f".include {corner.header}",
@@ -123,13 +150,12 @@ def circuit_lines(corner, supply, load):
         "* supply",
         f"vdd vdd 0 {supply}",
         "",
-        "* logic: code 1111, preset held, dividers in reset, reference low",
+        f"* logic: code {code:04b}, preset held, reference low",
     ]
     for bit in range(4):
-        lines += logic(f"band{bit}", CODE >> bit & 1, supply)
+        lines += logic(f"band{bit}", code >> bit & 1, supply)
     lines += logic("preset", True, supply)
-    for name in ("rstb", "ref"):
-        lines += logic(name, False, supply)
+    lines += logic("ref", False, supply)
     lines += [
         "",
         "* pll top level without its output stage, an ammeter between bias and oscillator",
@@ -142,10 +168,15 @@ def circuit_lines(corner, supply, load):
     return lines
 
 
-def operating_point_lines(vdd):
+def operating_point_lines(vdd, code):
     # Guess the tank at one Vgs and vctrl at vmid, the same on both sides so nothing is kicked
     guess = " ".join(f"v({net})={vdd * 0.42:.3f}" for net in ("tp", "tn", "ct"))
-    return [f".nodeset {guess} v(vctrl)={vdd / 2:.3f} v(vmid)={vdd / 2:.3f}"]
+
+    # Guess each bank switch's nodes at 0 V when on and at vmid when off, without which code 1000 at ff
+    # finds no operating point
+    bank = " ".join(f"v(xvco.{node}{bit})={0 if code >> bit & 1 else vdd / 2:.3f}"
+                    for bit in range(4) for node in ("sp", "sn", "sm"))
+    return [f".nodeset {guess} v(vctrl)={vdd / 2:.3f} v(vmid)={vdd / 2:.3f}", f".nodeset {bank}"]
 
 
 def run_with_options(corner, name, build, strategies):
@@ -164,26 +195,29 @@ def run_with_options(corner, name, build, strategies):
             print(f"{name}: varactor model overflowed with options '{options}', repeated with the next", flush=True)
 
 
-def noise_density(corner, load):
+def noise_density(corner, load, code):
     """Differential noise current across the tank, referred to tp-tn, at its resonance with en high."""
-    output = run_with_options(corner, "noise", lambda options: noise_deck(corner, load, options), START_OPTIONS)
+    output = run_with_options(corner, f"noise_{code:04b}", lambda options: noise_deck(corner, load, code, options),
+                              START_OPTIONS)
     return printed_number(output, "density"), printed_number(output, "resonance")
 
 
-def noise_deck(corner, load, options):
+def noise_deck(corner, load, code, options):
     vdd = corner.vdd
     lines = [
-        f"Tank noise at the enabled operating point, code 1111, {corner.name} at {vdd} V",
+        f"Tank noise at the enabled operating point, code {code:04b}, {corner.name} at {vdd} V",
         "",
-        *circuit_lines(corner, vdd, load),
-        f"ven en_drive 0 {vdd}",
-        f"ren en_drive en {SOURCE_OHMS:g}",
+        *circuit_lines(corner, vdd, load, code),
+        *logic("en", True, vdd),
+        "",
+        "* divider held in reset, since its dynamic nodes out of reset leave the operating point undecided",
+        *logic("rstb", False, vdd),
         "",
         "* noise input across the tank",
         "iinput tp tn dc 0 ac 1",
         "",
         "* options",
-        *operating_point_lines(vdd),
+        *operating_point_lines(vdd, code),
         f".options sparse {options}",
         "",
         ".control",
@@ -204,15 +238,20 @@ def noise_deck(corner, load, options):
 
 def power_up_deck(corner, load, options):
     vdd = corner.vdd
-    vectors = "v(vdd) v(vctrl) v(vmid)"
+    ramp = f"pwl(0 0 {SUPPLY_RAMP:.4e} {vdd})"
+    vectors = "v(en) v(vctrl) v(vmid) v(tp) v(tn)"
     lines = [
-        f"Power-up with en low and preset held, {SUPPLY_RAMP * 1e9:.0f} ns supply ramp, {corner.name} at {vdd} V",
+        f"Preset settling from en at full supply after a {SUPPLY_RAMP * 1e9:.0f} ns ramp, code {FIRST:04b}, "
+        f"{corner.name} at {vdd} V",
         "",
-        *circuit_lines(corner, f"pwl(0 0 {SUPPLY_RAMP:.4e} {vdd})", load),
-        f"ren en 0 {SOURCE_OHMS:g}",
+        *circuit_lines(corner, ramp, load, FIRST),
+        *logic("rstb", False, vdd),
+        "",
+        "* enable from the logic as soon as the supply is up",
+        *rising("en", SUPPLY_RAMP, vdd),
         "",
         "* options",
-        f".options method=trap {options}",
+        f".options method=gear {options}",
         "",
         ".control",
         "set num_threads=1",
@@ -221,6 +260,7 @@ def power_up_deck(corner, load, options):
         f"save {vectors}",
         f"tran 1n {POWER_UP_RUN:.4e} 0 10n",
         f"wrdata power_up.txt {vectors}",
+        "rusage everything",
         "quit",
         ".endc",
         ".end",
@@ -228,27 +268,28 @@ def power_up_deck(corner, load, options):
     return "\n".join(lines) + "\n"
 
 
-def start_deck(corner, load, density, options):
+def start_deck(corner, load, code, density, options):
     vdd = corner.vdd
     hertz, amplitude, phase = noise_tones(density, *NOISE_BAND, NOISE_TONES, NOISE_SEED)
     tones = [f"inoise{k} tp tn sin(0 {a:.4e} {f:.6e} 0 0 {p:.3f})"
              for k, (f, a, p) in enumerate(zip(hertz, amplitude, phase))]
-    vectors = "v(en) v(tp) v(tn) i(vsense) i(vdd) " + " ".join(f"v({name})" for name in CLOCKS)
+    vectors = "v(en) v(tp) v(tn) i(vsense) i(vdd) " + " ".join(f"v({name})" for name in CLOCKS + (DIVIDED,))
     lines = [
-        f"Start from en with the supply settled, code 1111 with preset, tank noise only, {corner.name} at {vdd} V",
+        f"Start from en with the supply settled, code {code:04b} with preset, tank noise only, "
+        f"{corner.name} at {vdd} V",
         "",
-        *circuit_lines(corner, vdd, load),
+        *circuit_lines(corner, vdd, load, code),
         "",
-        "* enable from the logic",
-        f"ven en_drive 0 pwl(0 0 {EN_AT:.4e} 0 {EN_AT + EN_EDGE:.4e} {vdd})",
-        f"ren en_drive en {SOURCE_OHMS:g}",
+        "* enable and divider reset release from the logic",
+        *rising("en", EN_AT, vdd),
+        *rising("rstb", EN_AT, vdd),
         "",
         f"* tank noise, {density * 1e12:.2f} pA/sqrt(Hz) from {NOISE_BAND[0] / 1e9:g} to {NOISE_BAND[1] / 1e9:g} GHz, "
         f"{NOISE_TONES} tones, seed {NOISE_SEED}",
         *tones,
         "",
         "* options",
-        *operating_point_lines(vdd),
+        *operating_point_lines(vdd, code),
         f".options method=trap {options}",
         "",
         ".control",
@@ -258,7 +299,7 @@ def start_deck(corner, load, density, options):
         "option numdgt=12",
         f"save {vectors}",
         f"tran {STEP:.3e} {EN_AT + START_RUN:.5e} 0 {STEP:.3e}",
-        f"wrdata start.txt {vectors}",
+        f"wrdata start_{code:04b}.txt {vectors}",
         "rusage everything",
         "quit",
         ".endc",
@@ -275,14 +316,25 @@ def check_ports(corner):
 
 
 def power_up(corner, load):
-    """Time from the supply at full value to vctrl within 10 mV of its final value, and where it ends."""
-    run_with_options(corner, "power_up", lambda options: power_up_deck(corner, load, options), POWER_UP_OPTIONS)
+    """Time from en to vctrl within 10 mV of its final value, and where it ends."""
+    output = run_with_options(corner, "power_up", lambda options: power_up_deck(corner, load, options),
+                              POWER_UP_OPTIONS)
+    report_effort(output)
     wave = read_wrdata(corner.folder / "power_up.txt")
-    cut = windows(wave["time"], wave["v(vctrl)"], SUPPLY_RAMP, 10 * WINDOW)
-    middle = windows(wave["time"], wave["v(vmid)"], SUPPLY_RAMP, 10 * WINDOW)
+    times = wave["time"]
+    enable = first_rise(times, wave["v(en)"], corner.vdd / 2)
+
+    # Refuse a run in which the tank started, since its 10 ns step can't follow it
+    tank = np.abs(wave["v(tp)"] - wave["v(tn)"])[times >= enable].max()
+    if tank > TANK_QUIET:
+        raise BenchError(f"the tank started in the preset run ({tank * 1e3:.1f} mV across it)")
+
+    # Settle vctrl in 10 ns windows from en
+    cut = windows(times, wave["v(vctrl)"], enable, 10 * WINDOW)
+    middle = windows(times, wave["v(vmid)"], enable, 10 * WINDOW)
     share = PRESET_BAND / corner.vdd
     final = tail_value(cut.ends, cut.means, 10 * TAIL, DRIFT * share)
-    settled = settling_time(cut.starts, cut.ends, cut.means, final, PRESET_BAND / final, 10 * HOLD) - SUPPLY_RAMP
+    settled = settling_time(cut.starts, cut.ends, cut.means, final, PRESET_BAND / final, 10 * HOLD) - enable
     return {
         "preset_time_ns": settled * 1e9,
         "preset_vctrl_v": final,
@@ -290,14 +342,19 @@ def power_up(corner, load):
     }
 
 
-def start(corner, load, density):
-    vdd = corner.vdd
-    output = run_with_options(corner, "start", lambda options: start_deck(corner, load, density, options),
-                              START_OPTIONS)
+def report_effort(output):
     for line in output.splitlines():
         if "Total analysis time" in line or "Accepted timepoints" in line:
             print("  " + line.strip(), flush=True)
-    wave = read_wrdata(corner.folder / "start.txt")
+
+
+def start(corner, load, code, density):
+    """Start from en at one code, and the time from en until every part has settled."""
+    vdd = corner.vdd
+    output = run_with_options(corner, f"start_{code:04b}",
+                              lambda options: start_deck(corner, load, code, density, options), START_OPTIONS)
+    report_effort(output)
+    wave = read_wrdata(corner.folder / f"start_{code:04b}.txt")
     times = wave["time"]
     tank = wave["v(tp)"] - wave["v(tn)"]
 
@@ -309,36 +366,54 @@ def start(corner, load, density):
 
     # Values at the end of the run
     if swing.swings[-1] < LEAST_SWING:
-        raise BenchError(f"the oscillator did not start: {swing.swings[-1]:.3g} V differential peak at the end")
-    figures = {
+        raise BenchError(f"the oscillator did not start at code {code:04b}: {swing.swings[-1]:.3g} V differential "
+                         f"peak at the end")
+    final = {
         "ib_vco_ua": tail_value(bias.ends, bias.means, TAIL, DRIFT * BIAS_BAND) * 1e6,
         "swing_diff_vpk": tail_value(swing.ends, swing.swings, TAIL, DRIFT * SWING_BAND),
         "supply_ma": tail_value(supply.ends, supply.means, TAIL, SUPPLY_DRIFT) * 1e3,
+        "frequency_ghz": frequency(times, tank, times[-1] - TAIL, times[-1]) / 1e9,
     }
-    figures["frequency_ghz"] = frequency(times, tank, times[-1] - TAIL, times[-1]) / 1e9
-    print_figures(figures)
+    print_figures({figure_name(name, code): value for name, value in final.items()})
 
     # Settle the bias current and the tank swing
     settled = {
-        "bias": settling_time(bias.starts, bias.ends, bias.means, figures["ib_vco_ua"] / 1e6, BIAS_BAND, HOLD),
-        "swing": settling_time(swing.starts, swing.ends, swing.swings, figures["swing_diff_vpk"], SWING_BAND, HOLD),
+        "bias": settling_time(bias.starts, bias.ends, bias.means, final["ib_vco_ua"] / 1e6, BIAS_BAND, HOLD),
+        "swing": settling_time(swing.starts, swing.ends, swing.swings, final["swing_diff_vpk"], SWING_BAND, HOLD),
     }
     print_figures({
-        "bias_time_ns": (settled["bias"] - enable) * 1e9,
-        "swing_time_ns": (settled["swing"] - enable) * 1e9,
+        figure_name("bias_time_ns", code): (settled["bias"] - enable) * 1e9,
+        figure_name("swing_time_ns", code): (settled["swing"] - enable) * 1e9,
     })
 
-    # Clocks at full swing, the latest of the four outputs
+    # Clocks at full swing, the latest of the four buffer outputs
     clocks = {}
     for name in CLOCKS:
         try:
             clocks[name] = full_swing_start(times, wave[f"v({name})"], vdd, RAIL_SHARE)
         except ValueError as error:
-            raise BenchError(f"{name} does not run at full swing: {error}") from None
+            raise BenchError(f"{name} does not run at full swing at code {code:04b}: {error}") from None
     slowest, settled["clocks"] = latest(clocks)
+
+    # Divider output at full swing and dividing ckfb by exactly 16, to the end of the run
+    divided = wave[f"v({DIVIDED})"]
+    try:
+        settled["divider"] = max(
+            full_swing_start(times, divided, vdd, RAIL_SHARE, DIVIDER_CYCLES),
+            division_start(times, wave["v(ckfb)"], divided, vdd / 2, DIVIDER_RATIO, DIVIDER_CYCLES,
+                           RAIL_SHARE * vdd / 2),
+        )
+    except ValueError as error:
+        raise BenchError(f"{DIVIDED} does not divide ckfb by {DIVIDER_RATIO} at code {code:04b}: {error}") from None
+
     which, worst = latest(settled)
-    print(f"slowest clock {slowest}, slowest part of the start: {which}", flush=True)
-    print_figures({"clock_time_ns": (settled["clocks"] - enable) * 1e9, "time_ns": (worst - enable) * 1e9})
+    print(f"code {code:04b}: slowest clock {slowest}, slowest part: {which}", flush=True)
+    print_figures({
+        figure_name("clock_time_ns", code): (settled["clocks"] - enable) * 1e9,
+        figure_name("divider_time_ns", code): (settled["divider"] - enable) * 1e9,
+        f"time_{code:04b}_ns": (worst - enable) * 1e9,
+    })
+    return worst - enable
 
 
 def main():
@@ -355,19 +430,24 @@ def main():
     print(f"output divider clock load in reset: ck {load['ck'] * 1e15:.1f} fF, ckb {load['ckb'] * 1e15:.1f} fF",
           flush=True)
 
-    # Settle the preset after the supply ramp, en low
-    print(f"power-up at {corner.name}: {SUPPLY_RAMP * 1e9:.0f} ns supply ramp, en low, {POWER_UP_RUN * 1e6:.0f} us",
-          flush=True)
-    preset = power_up(corner, load)
-    print_figures(preset)
+    # Settle the preset from en at full supply
+    print(f"preset at {corner.name}: {SUPPLY_RAMP * 1e9:.0f} ns supply ramp, en at its top, code {FIRST:04b}, "
+          f"{POWER_UP_RUN * 1e6:.0f} us", flush=True)
+    print_figures(power_up(corner, load))
 
-    # Size the tank noise at the enabled operating point
-    density, resonance = noise_density(corner, load)
-    print(f"tank noise {density * 1e12:.2f} pA/sqrt(Hz) at {resonance / 1e9:.3f} GHz", flush=True)
+    # Start from en at each code, its tank noise sized at the enabled operating point
+    times = {}
+    for code in CODES:
+        density, resonance = noise_density(corner, load, code)
+        print(f"code {code:04b}: tank noise {density * 1e12:.2f} pA/sqrt(Hz) at {resonance / 1e9:.3f} GHz", flush=True)
+        print(f"start at {corner.name}, code {code:04b}: en at {EN_AT * 1e9:.0f} ns, "
+              f"run to {(EN_AT + START_RUN) * 1e9:.0f} ns", flush=True)
+        times[f"{code:04b}"] = start(corner, load, code, density)
 
-    # Start from en
-    print(f"start at {corner.name}: en at {EN_AT * 1e9:.0f} ns, run to {(EN_AT + START_RUN) * 1e9:.0f} ns", flush=True)
-    start(corner, load, density)
+    # Take the slower code as the start time
+    which, worst = latest(times)
+    print(f"slower start at code {which}", flush=True)
+    print_figures({"time_ns": worst * 1e9})
     spice = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench CPU {time.process_time() - began:.1f} s in python, {spice.ru_utime + spice.ru_stime:.1f} s in ngspice")
 

@@ -6,13 +6,14 @@ S {}
 E {}
 T {Constant-gm beta multiplier (MN1, MN2 with RS, PMOS mirror MP1, MP2) sets 10 uA in nbias. MN3 copies 6x of it into ib_vco (60 uA).} -900 -1000 0 0 0.3 0.3 {}
 T {The pump reference is vmid/R instead: amplifier MA1 to MA4 drives follower MF so that vmid stands across RC1 and RC2, two loop filter resistor units (44 kOhm), 20 uA at tt. It is mirrored twice to the ib_cp sink, so Icp times R stays flat.} -900 -840 0 0 0.3 0.3 {}
-T {MS1 to MS3 start the core from the zero-current state. en low pulls pbias high and nbias and the follower gate low, so every output sinks nothing. The vmid divider stays on.} -900 -680 0 0 0.3 0.3 {}
+T {MS1 to MS3 start the core from the zero-current state. en low pulls pbias high and nbias and the follower gate low, so every output sinks nothing. The vmid keeper and the vref divider stay on.} -900 -680 0 0 0.3 0.3 {}
 C {iopin.sym} -900 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -900 -160 0 0 {name=p2 lab=vss}
 C {ipin.sym} -900 -120 0 0 {name=p3 lab=en}
 C {iopin.sym} -900 -80 0 0 {name=p4 lab=ib_cp}
 C {iopin.sym} -900 -40 0 0 {name=p5 lab=ib_vco}
 C {opin.sym} -900 0 0 0 {name=p6 lab=vmid}
+T {While en is high, amplifier MB1 to MB5 and output pair MB6, MB7 hold vmid at vref with about 0.1 kOhm, so the pump's preset gate charges the loop filter within the start step. MB6 sources without limit, MB7 sinks 20 uA. RZ and CB compensate with the output stage.} -900 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MI1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
@@ -173,15 +174,80 @@ C {sky130_fd_pr/res_high_po.sym} 1040 1040 0 0 {name=RV1 W=0.5 L=90 mult=1 model
 C {lab_pin.sym} 1040 1010 0 0 {name=l108 lab=vdd}
 C {lab_pin.sym} 1040 1070 0 0 {name=l109 lab=vmid}
 C {lab_pin.sym} 1020 1040 0 0 {name=l110 lab=vss}
-T {vmid divider, 61 kOhm a side} 1080 1085 0 0 0.15 0.15 {}
+T {vmid keeper, 61 kOhm a side, holds vmid while en is low} 1080 1085 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 1040 0 0 {name=RV2 W=0.5 L=90 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1300 1010 0 0 {name=l111 lab=vmid}
 C {lab_pin.sym} 1300 1070 0 0 {name=l112 lab=vss}
 C {lab_pin.sym} 1280 1040 0 0 {name=l113 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=CV1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 1270 0 0 {name=l114 lab=vmid}
-C {lab_pin.sym} 0 1330 0 0 {name=l115 lab=vss}
-T {vmid decoupling, 2 x 1.8 pF} 40 1345 0 0 0.15 0.15 {}
+C {lab_pin.sym} 0 1270 0 0 {name=l114 lab=vdd}
+C {lab_pin.sym} 0 1330 0 0 {name=l115 lab=vref}
+T {1.8 pF to each rail, so vref follows a supply ramp at once} 40 1345 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1300 0 0 {name=CV2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 260 1270 0 0 {name=l116 lab=vmid}
+C {lab_pin.sym} 260 1270 0 0 {name=l116 lab=vref}
 C {lab_pin.sym} 260 1330 0 0 {name=l117 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 520 1300 0 0 {name=RV3 W=0.5 L=180 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 520 1270 0 0 {name=l200 lab=vdd}
+C {lab_pin.sym} 520 1330 0 0 {name=l201 lab=vref}
+C {lab_pin.sym} 500 1300 0 0 {name=l202 lab=vss}
+T {vref divider, 122 kOhm a side, 7 uA} 560 1345 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 780 1300 0 0 {name=RV4 W=0.5 L=180 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 780 1270 0 0 {name=l203 lab=vref}
+C {lab_pin.sym} 780 1330 0 0 {name=l204 lab=vss}
+C {lab_pin.sym} 760 1300 0 0 {name=l205 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1300 0 0 {name=MB5 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1270 0 0 {name=l206 lab=btail}
+C {lab_pin.sym} 1020 1300 0 0 {name=l207 lab=nbias}
+C {lab_pin.sym} 1060 1330 0 0 {name=l208 lab=vss}
+C {lab_pin.sym} 1060 1300 0 0 {name=l209 lab=vss}
+T {tail 10 uA} 1080 1345 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1300 0 0 {name=MB1 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 1270 0 0 {name=l210 lab=bfold}
+C {lab_pin.sym} 1280 1300 0 0 {name=l211 lab=vmid}
+C {lab_pin.sym} 1320 1330 0 0 {name=l212 lab=btail}
+C {lab_pin.sym} 1320 1300 0 0 {name=l213 lab=vss}
+T {input pair, vmid side} 1340 1345 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MB2 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 0 {name=l214 lab=bout}
+C {lab_pin.sym} -20 1560 0 0 {name=l215 lab=vref}
+C {lab_pin.sym} 20 1590 0 0 {name=l216 lab=btail}
+C {lab_pin.sym} 20 1560 0 0 {name=l217 lab=vss}
+T {vref side} 40 1605 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1560 0 0 {name=MB3 W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 280 1530 0 0 {name=l218 lab=vdd}
+C {lab_pin.sym} 240 1560 0 0 {name=l219 lab=bfold}
+C {lab_pin.sym} 280 1590 0 0 {name=l220 lab=bfold}
+C {lab_pin.sym} 280 1560 0 0 {name=l221 lab=vdd}
+T {mirror load} 300 1605 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1560 0 0 {name=MB4 W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 540 1530 0 0 {name=l222 lab=vdd}
+C {lab_pin.sym} 500 1560 0 0 {name=l223 lab=bfold}
+C {lab_pin.sym} 540 1590 0 0 {name=l224 lab=bout}
+C {lab_pin.sym} 540 1560 0 0 {name=l225 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 1560 0 0 {name=MB6 W=16 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 800 1530 0 0 {name=l226 lab=vdd}
+C {lab_pin.sym} 760 1560 0 0 {name=l227 lab=bout}
+C {lab_pin.sym} 800 1590 0 0 {name=l228 lab=vmid}
+C {lab_pin.sym} 800 1560 0 0 {name=l229 lab=vdd}
+T {4x the load, 20 uA at the load's Vsg} 820 1605 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1560 0 0 {name=MB7 W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1530 0 0 {name=l230 lab=vmid}
+C {lab_pin.sym} 1020 1560 0 0 {name=l231 lab=nbias}
+C {lab_pin.sym} 1060 1590 0 0 {name=l232 lab=vss}
+C {lab_pin.sym} 1060 1560 0 0 {name=l233 lab=vss}
+T {output sink 20 uA} 1080 1605 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1560 0 0 {name=MB8 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 1530 0 0 {name=l234 lab=vdd}
+C {lab_pin.sym} 1280 1560 0 0 {name=l235 lab=en}
+C {lab_pin.sym} 1320 1590 0 0 {name=l236 lab=bout}
+C {lab_pin.sym} 1320 1560 0 0 {name=l237 lab=vdd}
+T {off: MB6 gate to vdd} 1340 1605 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 520 1820 0 0 {name=RZ W=1 L=20 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 520 1790 0 0 {name=l243 lab=bout}
+C {lab_pin.sym} 520 1850 0 0 {name=l244 lab=zc}
+C {lab_pin.sym} 500 1820 0 0 {name=l245 lab=vss}
+T {6.6 kOhm, cancels the zero of CB} 560 1865 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1820 0 0 {name=CB model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 780 1790 0 0 {name=l246 lab=zc}
+C {lab_pin.sym} 780 1850 0 0 {name=l247 lab=vmid}
+T {0.5 pF Miller} 820 1865 0 0 0.15 0.15 {}

@@ -2,7 +2,10 @@ Design review
 =============
 
 The plan's design review found the failing cases 1 to 11 below by hand calculation, without
-simulating a circuit, and a second reading of the plan added cases 12 to 14. Each row gives the
+simulating a circuit, and a second reading of the plan added cases 12 to 14. Cases 15 to 22 come
+from the review of the first transistor loop (sawyer-clock design review, section Review of the
+first loop, findings 12 to 19), which read the netlists, the benches and the waveforms of a
+clean-clone CI run. Each row gives the
 case, the fix taken into the design, and the test or run here that covers it. The column
 *Covered* says whether that test exists and runs in CI today.
 
@@ -24,7 +27,7 @@ case, the fix taken into the design, and the test or run here that covers it. Th
        target. The bank step is at most 45 MHz and the last windows are 128 cycles long.
      - Model cold start at every corner with 4.0 GHz at 0.1, 0.5 and 0.9 of a step, row
        ``lock_time``; logic bench cases. The loop bench's own band choice uses the same rule.
-     - partly: loop bench only
+     - yes: model bench ``lock_time`` and logic bench
    * - 2
      - With varactor gates on the tank and wells on ``vctrl`` the C–V step falls at ``vctrl`` of
        0.2 to 0.5 V, below the pump's floor, and the oscillator hardly moves above ``vmid``.
@@ -43,7 +46,7 @@ case, the fix taken into the design, and the test or run here that covers it. Th
      - ``model`` rows ``phase_margin`` and ``loop_bandwidth`` at every corner. In the ``bias``
        cell's own runs (schematic) ``ib_cp`` moved from 16.0 to 25.8 µA between ss and ff while
        ``ib_cp`` times the filter resistance moved only from 0.419 to 0.476 V.
-     - no: model not built
+     - yes
    * - 4
      - C2 left out the varactors, so no crossover reached 55°.
      - phase_margin
@@ -62,15 +65,16 @@ case, the fix taken into the design, and the test or run here that covers it. Th
      - loss-of-lock detection
      - Free-running counts on ``f16`` and the reference, read in Gray code. The detector follows
        their accumulated difference.
-     - Logic bench with the model slipping at 200 and 4000 ppm
-     - no: logic not built
+     - Logic bench with the logic's reference slipping 200 ppm fast and 4000 ppm slow against the
+       model's, which the loop does not follow
+     - yes: row ``logic_bench``
    * - 7
      - Code 0000 is never counted, the too-slow test ignores the varactor's pull, and a 10-bit
        count wraps below 31 MHz.
      - calibration failure case
      - End codes are counted, ``cal_error`` allows for the pull, counts are 16 bits.
      - Logic bench at references just inside and outside the reachable range and at 28 MHz
-     - no: logic not built
+     - yes: rows ``logic_bench`` and ``logic_calibration_failure``
    * - 8
      - From ÷2 to ÷3 with a free-running ÷3 that is high at the switch, the output carries a
        125 ps runt.
@@ -112,7 +116,7 @@ case, the fix taken into the design, and the test or run here that covers it. Th
      - The sequencer holds the output stage in reset until the oscillator runs, then issues
        ``load`` with the stored mode at every start. Earlier writes are deferred.
      - Logic bench with a combined enable and mode write
-     - no: logic not built (pending ``logic_mode_at_start``)
+     - yes: row ``logic_bench``
    * - 13
      - The duty rows start at ``ck``, after ``clkbuf``, so a 46% buffer and a 2.5% loss read
        47.5% against a 50% source while the real output is 43.5%.
@@ -130,3 +134,89 @@ case, the fix taken into the design, and the test or run here that covers it. Th
        extraction. The duty rows stay pending until its extracted netlist is simulated.
      - pending ``layout``
      - no: layout not built
+   * - 15
+     - The detector and pump gave about twice Icp of charge a picosecond near the null (0.41 fC/ps
+       at tt against 0.21 beyond 60 ps), which puts the loop's bandwidth near 10 MHz at tt.
+     - loop_bandwidth, phase_margin, jitter
+     - The detector's reset waits for the pump's switch gates (``upb`` and ``dn``), so each pulse
+       ends a fixed delay after the reset; the output drivers are skewed so each steering pair
+       crosses where its switches conduct; the steering switches and cascodes were halved and the
+       dummy capacitor raised to 4 pF (note "Detector and pump: charge slope twice Icp near the
+       null"). The model takes the slope at the null.
+     - ``pfdcp`` prints the slope at the null and at ±60 ps; project rows ``pump_gain_linearity``
+       (ratio within 0.85 to 1.15, every corner) and ``pump_gain_error`` (within 15% of Icp, 10
+       mismatch samples). Its tests give a dead pump (clear error) and a slope of twice Icp at the
+       null (ratio about 1.96, outside the band). Under mismatch 5 of 30 samples put the ratio
+       up to 1.186 (note "Detector and pump: slope ratio above 1.15 in some mismatch samples"), which the nominal row does not
+       judge.
+     - yes
+   * - 16
+     - Slow and cold (ss, 1.71 V, -40 °C) the tank swung 0.39 V a side while both clock buffers
+       needed 0.6 to 0.7 V, so the loop never started.
+     - lock at the crossings, duty
+     - ``clkbuf`` lost its latching pairs (AC-coupled self-biased inverters, sine-fed devices at
+       least 1 µm² of gate), and the core current rose to about 3.5 mA at tt.
+     - ``vco`` prints the least tank swing over every code and level, the least swing at which
+       ``clkbuf`` clocks the dividers at 5.0 GHz, and their ratio: rows ``vco_clock_margin`` (every
+       corner) and ``vco_clock_margin_slow_cold`` (ss at -40 °C); row ``lock_slow_cold`` runs the
+       loop there.
+     - yes
+   * - 17
+     - The detector bench drove both inputs with identical ideal pulses and loaded ``vctrl`` with a
+       plain capacitor, so its null (+10 ps) did not match the loop's settled offset (-18 ps at
+       tt, -38 ps at ss).
+     - static_phase_error, reference_spur
+     - The pump bench drives the detector's ``ref`` port from a real ``tspc_div2`` and its ``fb``
+       port through the pll's input path, with the oscillator's varactors on ``vctrl``, and takes
+       the spur at three control levels. The detector's inputs are squared by two inverters each,
+       which brought the worst static phase error from 71.8 to 51.1 ps.
+     - ``pfdcp`` rows ``static_phase_error`` and ``reference_spur``; ``loop`` prints its settled
+       offset beside the pump bench's null and their difference (``offset_vs_bench_ps``), within
+       10 ps at every corner in the schematic runs of the loop bench.
+     - yes
+   * - 18
+     - The lock figures came from the last 16 cycles of one run, which a loop with a tenth of the
+       gain also passes, so settling could not be told from a weak loop.
+     - lock rows
+     - ``loop`` prints how far the mean offset moved between its last two 16-cycle windows, and
+       the model agreement row judges the whole step response. The loop runs in the two-run form
+       of the specification, since the whole transistor deck took about 44 CPU-minutes a corner.
+     - Project row ``loop_settled`` (at most 2 ps, every corner); row ``model_agreement``;
+       project rows ``loop_count`` and ``loop_correction_sign`` on the ten-cycle transistor run.
+     - yes
+   * - 19
+     - Every deck held the supply and ``en`` from time zero and kicked the tank, so the bias
+       start-up, the oscillator's start with the bank on and the preset were never simulated.
+     - lock_time
+     - A ``startup`` bench ramps the supply, then raises ``en`` with the bank at 1111 and at 1000
+       and times the bias, the tank swing, the clocks and ``f16`` on transistors. The preset took
+       2.7 to 4.6 µs, so ``bias`` gained a buffer that holds ``vmid`` at its divider while ``en``
+       is high (note "Bias: vmid buffered so the preset settles within the start step"). The model's cold start takes its
+       start-up time from its own bench's start run.
+     - Project rows ``startup_time`` and ``preset_settling`` (each at most 1.0 µs from ``en``, every
+       corner); row ``lock_time`` from the model's cold start under the logic. Slow and cold the
+       preset still takes 1930 ns (pending ``crossings``).
+     - yes
+   * - 20
+     - The divide-by-1 path through NAND2 and NAND3 is 9 points high at nominal ss, and a mismatch
+       shift on ``ck`` closes the pulse.
+     - duty_div1
+     - Not mended yet. A balanced, full-swing static divide-by-1 leg with the gating latch out of
+       the 4 GHz path belongs to the drawn output stage.
+     - Row ``duty_div1`` on the extracted netlist, 10 mismatch samples at every corner
+     - no: pending ``layout`` and ``pll:spec:duty_div1``
+   * - 21
+     - The buffer chain alone is off by 7 points at ss (``o`` 52.0%, ``y`` 58.9%).
+     - duty_div1
+     - ``clkbuf`` lost its latching pairs (case 16). Balancing ``outbuf`` at ss and 125 °C, or a
+       duty-cycle corrector, belongs to the drawn output stage.
+     - Row ``duty_div1`` on the extracted netlist
+     - no: pending ``layout`` and ``pll:spec:duty_div1``
+   * - 22
+     - The duty bench drove ``clkbuf`` with 0.7 V sines on 0.7 V at every corner, harder than the
+       tank (0.46 V a side at ss, 0.39 V slow and cold).
+     - every duty row
+     - Not mended yet. The duty bench is to take the least swing and the common mode that the
+       oscillator gives at its corner.
+     - ``outdiv`` bench
+     - no: pending ``pll:spec:duty_div1`` to ``duty_div3``

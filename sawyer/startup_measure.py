@@ -245,3 +245,26 @@ def latest(named):
             raise ValueError(f"time {name} is not finite")
     name = max(named, key=named.get)
     return name, named[name]
+
+
+
+def division_start(time, fast, slow, level, ratio, least_periods, hysteresis=0.0):
+    """First rising edge of the slow clock from which every one of its periods holds exactly ratio
+    rising edges of the fast clock, to the end of the trace.
+
+    The stretch must hold at least least_periods periods, so a divider that settles only at the end
+    of the run, or never, fails.
+    """
+    if int(ratio) != ratio or ratio < 1 or int(least_periods) != least_periods or least_periods < 1:
+        raise ValueError(f"ratio and least_periods must be whole and at least 1, not {ratio!r}, {least_periods!r}")
+    fast_edges = crossings(time, fast, level, "rise", hysteresis=hysteresis)
+    slow_edges = crossings(time, slow, level, "rise", hysteresis=hysteresis)
+    if slow_edges.size < least_periods + 1:
+        raise ValueError(f"{slow_edges.size} rising edges of the slow clock, at least {least_periods + 1} needed")
+    counts = np.diff(np.searchsorted(fast_edges, slow_edges))
+    wrong = np.flatnonzero(counts != ratio)
+    begin = 0 if wrong.size == 0 else wrong[-1] + 1
+    if counts.size - begin < least_periods:
+        raise ValueError(f"only {counts.size - begin} periods divide by {ratio} at the end, {least_periods} needed "
+                         f"(the last wrong one holds {counts[wrong[-1]]} edges)")
+    return float(slow_edges[begin])

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from sawyer.startup_measure import (
-    first_rise, full_swing_start, latest, noise_tones, printed_number, settling_time, tail_value, top_level, windows,
+    division_start, first_rise, full_swing_start, latest, noise_tones, printed_number, settling_time, tail_value,
+    top_level, windows,
 )
 
 VDD = 1.8
@@ -355,6 +356,70 @@ def test_full_swing_refuses_garbled_input():
         full_swing_start(time, values[:-1], VDD)
     with pytest.raises(ValueError):
         full_swing_start(time, values, -VDD)
+
+
+# divider ratio
+def square(time, period, delay=0.0):
+    return np.where(((time - delay) % period) < period / 2, VDD, 0.0)
+
+
+def test_division_start_of_a_clean_divider_is_its_first_edge():
+    time = np.arange(0.0, 200 * NS, 2e-12)
+    fast = square(time, 0.25 * NS)
+    # The slow clock first rises at its delay of 0.03 ns
+    assert division_start(time, fast, square(time, 4 * NS, 0.03 * NS), VDD / 2, 16, 10) == pytest.approx(
+        0.03 * NS, abs=3e-12)
+    assert division_start(time, fast, square(time, 2 * NS, 0.03 * NS), VDD / 2, 8, 10) == pytest.approx(
+        0.03 * NS, abs=3e-12)
+
+
+def test_division_start_tells_sixteen_from_eight():
+    time = np.arange(0.0, 200 * NS, 2e-12)
+    fast = square(time, 0.25 * NS)
+    with pytest.raises(ValueError):
+        division_start(time, fast, square(time, 2 * NS, 0.03 * NS), VDD / 2, 16, 10)
+    with pytest.raises(ValueError):
+        division_start(time, fast, square(time, 4 * NS, 0.03 * NS), VDD / 2, 8, 10)
+
+
+def test_division_start_follows_the_last_wrong_period():
+    time = np.arange(0.0, 200 * NS, 2e-12)
+    fast = square(time, 0.25 * NS)
+    # Divide by 8 until 100 ns, then by 16
+    slow = np.where(time < 100.01 * NS, square(time, 2 * NS, 0.03 * NS), square(time, 4 * NS, 0.03 * NS))
+    assert division_start(time, fast, slow, VDD / 2, 16, 10) == pytest.approx(100.03 * NS, abs=3e-12)
+
+    # One period swallows a fast edge at 150 ns
+    late = fast.copy()
+    late[(time > 150.0 * NS) & (time < 150.25 * NS)] = 0.0
+    start = division_start(time, late, square(time, 4 * NS, 0.03 * NS), VDD / 2, 16, 10)
+    assert start == pytest.approx(152.03 * NS, abs=3e-12)
+
+
+def test_division_start_with_the_clocks_swapped_fails():
+    time = np.arange(0.0, 200 * NS, 2e-12)
+    fast, slow = square(time, 0.25 * NS), square(time, 4 * NS, 0.03 * NS)
+    with pytest.raises(ValueError):
+        division_start(time, slow, fast, VDD / 2, 16, 10)
+
+
+def test_division_start_refuses_a_stopped_or_garbled_clock():
+    time = np.arange(0.0, 50 * NS, 2e-12)
+    fast, slow = square(time, 0.25 * NS), square(time, 4 * NS, 0.03 * NS)
+    with pytest.raises(ValueError):
+        division_start(time, fast, np.zeros_like(time), VDD / 2, 16, 3)
+    with pytest.raises(ValueError):
+        division_start(time, np.zeros_like(time), slow, VDD / 2, 16, 3)
+    with pytest.raises(ValueError):
+        division_start(time, fast, slow, VDD / 2, 16, 20)
+    with pytest.raises(ValueError):
+        division_start(time, fast, slow, VDD / 2, 16.5, 3)
+    bad = fast.copy()
+    bad[100] = np.nan
+    with pytest.raises(ValueError):
+        division_start(time, bad, slow, VDD / 2, 16, 3)
+    with pytest.raises(ValueError):
+        division_start(time, fast[:-1], slow, VDD / 2, 16, 3)
 
 
 # latest of several

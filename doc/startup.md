@@ -1,93 +1,126 @@
 # Start-up bench
 
-The start-up bench (`benches/startup.py`) simulates the first step of a cold start on transistors. The supply comes up with `en` low and `preset` high, and `en` then rises with the bank fully on (code 1111, the lowest frequency and the weakest start). The bench measures how long the bias, the tank and the clock buffers take to settle after `en`, and how long the preset takes to bring `vctrl` to `vmid` after the supply. The model's cold start takes its first step from these figures.
+The start-up bench (`benches/startup.py`) simulates the start step of a cold start on transistors. Once the supply is up, `en` rises with `preset` high. The bias cell and the oscillator start, the clock buffers come to full swing and the feedback divider starts to divide, while the pump's preset gate pulls `vctrl` to `vmid`. The bench measures how long each of these takes after `en`, at the bank's fully-on code (1111, the lowest frequency and the weakest start) and at the sequencer's first code (1000). The model's cold start takes its first step from the slower code's time (`time_ns`).
+
+The start step of the sequencer lasts 1.0 µs from `en` (sawyer-clock architecture, section Logic). The oscillator start and the preset settling run side by side within it, so each must end inside that 1.0 µs.
+
+## Circuit
 
 The circuit is the `pll` top level itself. The bench reads the body of `pll` from `spice/pll.spice`, so it has the same connections and estimated wiring, and makes three changes:
 
-- The output stage (`outdiv` and `outbuf`) is left out. During the start the dividers are held in reset, and the output stage only loads the output `clkbuf` with its clock gates. At each corner the bench measures the charge that `outdiv` draws in reset on a 100 ps rising edge of `ck` and of `ckb`, and puts that charge over the supply back as a capacitor on each net (about 36 fF on `ck` and 13 fF on `ckb` at tt).
+- The output stage (`outdiv` and `outbuf`) is left out. During the start it must be held in reset, where it only loads the output `clkbuf` with its clock gates. At each corner the bench measures the charge that `outdiv` draws in reset on a 100 ps rising edge of `ck` and of `ckb`, and puts that charge over the supply back as a capacitor on each net (about 36 fF on `ck` and 13 fF on `ckb` at tt).
 - A 0 V source (`vsense`) is placed between the bias cell's `ib_vco` sink and the oscillator, so the bench reads the oscillator's bias current.
-- Every logic input is driven through 1 kΩ, as from a logic output. Their high levels follow the supply.
+- Every logic input is driven through 1 kΩ, as from a logic output, with 100 ps edges. Their high levels follow the supply.
 
 | Input | Level during the start |
 |---|---|
-| `band3` to `band0` | 1111 |
+| `band3` to `band0` | 1111 in one start run, 1000 in the other and in the preset run |
 | `preset` | high, so the pump's transmission gate ties `vctrl` to `vmid` |
-| `rstb` | low, so `fbdiv` (and the output stage, which shares it in `pll`) is held in reset |
+| `rstb` | low, then rising with `en` in the start runs, so `fbdiv` divides by the band search's first window |
 | `ref` | low |
-| `en` | low, then a 100 ps edge at 5 ns in the start run |
+| `en` | low, then rising at 5 ns in the start runs, and at the top of the supply ramp in the preset run |
+
+Note that `pll` drives `fbdiv` and the output stage from one `rstb`. The bench releases `fbdiv` alone, because the output stage is left out, so it simulates a state that the top level as drawn can't reach.
 
 ## What starts the oscillator
 
-Nothing kicks the tank. The differential tank is balanced, so in a noiseless simulation it would stay at its operating point after `en` rises. The bench starts it with the tank's own noise. A `.noise` run at the operating point with `en` high and code 1111 gives the noise current across `tp` and `tn`, referred from `v(tp,tn)` to a current source between them, at the frequency where the output noise peaks (the tank's resonance). That density (14 to 22 pA/√Hz over the corners and crossings) is placed across the tank from 2.5 to 5.5 GHz as 48 sine current sources with seeded Gaussian in-phase and quadrature parts (`noise_tones`, seed 16), so that the sum has the measured density. The noise is present from time zero. Sine sources set no breakpoints, which keeps the run's time step set by the circuit.
+Nothing kicks the tank. The differential tank is balanced, so in a noiseless simulation it would stay at its operating point after `en` rises. The bench starts it with the tank's own noise. A `.noise` run at the operating point with `en` high, at the run's code, gives the noise current across `tp` and `tn`, referred from `v(tp,tn)` to a current source between them, at the frequency where the output noise peaks (the tank's resonance). That density is placed across the tank from 2.5 to 5.5 GHz as 48 sine current sources with seeded Gaussian in-phase and quadrature parts (`noise_tones`, seed 16), so that the sum has the measured density. The noise is present from time zero. Sine sources set no breakpoints, which keeps the run's time step set by the circuit.
 
 Because the tank grows from this noise, the time to the first swing depends on the noise level (logarithmically) and on the seed. At tt the swing grows from the noise floor (about 0.3 mV) with a time constant near 0.7 ns, so a tenfold error in the density would move the start by about 1.6 ns.
 
 ## Runs
 
-The bench makes four ngspice runs at each corner.
+The bench makes six ngspice runs at each corner.
 
 | Run | Deck | Gives |
 |---|---|---|
 | `clock_load` | `outdiv` in reset with `outbuf` and 150 fF, `ck` then `ckb` stepped from 0 V to the supply | the two capacitors that stand for the output divider |
-| `power_up` | the supply from 0 V to its corner value in 100 ns, `en` low, 8 µs, step at most 10 ns | `vctrl` and `vmid` after the supply |
-| `noise` | `.noise` at the operating point with `en` high | the tank's noise density |
-| `start` | the operating point at full supply with `en` low, then `en` rising at 5 ns, 200 ns after `en`, step at most 20 ps | the bias, the swing and the clocks |
+| `power_up` | the supply from 0 V in 100 ns with `en` low, then `en` rising at once, code 1000, 5 µs in gear with the step at most 10 ns | `vctrl` and `vmid` after `en` |
+| `noise_1111`, `noise_1000` | `.noise` at the operating point with `en` high | the tank's noise density at each code |
+| `start_1111`, `start_1000` | the operating point at full supply with `en` low, then `en` and `rstb` rising at 5 ns, 200 ns after `en`, step at most 40 ps | the bias, the swing, the clocks and the divider |
 
-The supply ramp and the start from `en` are two runs. With `preset` high, `vctrl` needs several microseconds after the supply to reach `vmid` (see the results), and a run at the time step of the oscillator can't cover that within the bench's CPU time. The start run therefore begins from the settled supply, which is the state in which the start step of the sequencer budget begins (sawyer-clock architecture, section Logic), with `preset` holding `vctrl` at `vmid`.
+The preset run raises `en` as soon as the supply is up, so the filter's 15 pF starts nearly empty. That is the worst case, since any wait before `en` lets the bias cell's keeper divider charge it. The tank is enabled in this run, but nothing kicks it and gear damps a mode far faster than the 10 ns step, so it stays still. The bench checks that the voltage across the tank stays under 10 mV after `en` and fails otherwise.
+
+The start runs begin from the operating point at full supply, with `vctrl` already at `vmid`. A run at the oscillator's time step can't cover the microsecond of the preset within the bench's CPU time, so the two halves of the start step are simulated apart.
 
 ## Figures
 
-Every window below is taken from `en` crossing half the supply. The final value of a quantity is its mean over the last 20 ns of the run. For the bias current, the swing and `vctrl`, the two halves of that stretch must agree within a tenth of the quantity's band, or the bench fails rather than print a figure that is still moving.
+Every time below is taken from `en` crossing half the supply. The final value of a quantity is its mean over the last 20 ns of the run (200 ns in the preset run). For the bias current, the swing and `vctrl`, the two halves of that stretch must agree within a tenth of the quantity's band, or the bench fails rather than print a figure that is still moving.
+
+Figures of the start runs carry the code 1000 before their unit (`swing_time_1000_ns`). Without it they are the code 1111 figures.
 
 | Figure | Definition |
 |---|---|
-| `bias_time_ns` | Time from `en` until the mean of `i(vsense)` over each 1 ns window stays within 2% of its final value to the end of the run (at least 20 ns) |
+| `bias_time_ns` | Time until the mean of `i(vsense)` over each 1 ns window stays within 2% of its final value to the end of the run (at least 20 ns) |
 | `swing_time_ns` | The same for half the peak-to-peak of `v(tp) - v(tn)` in each 1 ns window, within 10% |
-| `clock_time_ns` | Time from `en` to the start of the run of half cycles, lasting to the end, in which each of `ckfb`, `ckfbb`, `ckout` and `ckoutb` reaches within 10% of its rail between crossings of half the supply (the latest of the four, with at least 20 such cycles) |
-| `time_ns` | The largest of the three times above |
+| `clock_time_ns` | Time to the start of the run of half cycles, lasting to the end, in which each of `ckfb`, `ckfbb`, `ckout` and `ckoutb` reaches within 10% of its rail between crossings of half the supply (the latest of the four, with at least 20 such cycles) |
+| `divider_time_ns` | The same for `f16`, with at least 10 cycles. From then on `f16` must rise once every 16 rising edges of `ckfb`, or the bench fails |
+| `time_1111_ns`, `time_1000_ns` | The largest of the four times above at each code |
+| `time_ns` | The larger of the two codes' times |
 | `ib_vco_ua` | Final oscillator bias current |
 | `swing_diff_vpk` | Final differential swing, half peak-to-peak |
-| `supply_ma` | Mean supply current over the last 20 ns of the start run (output stage left out, dividers in reset). Only a drift above 10% across that stretch fails, because the pump's reference is still rising there |
-| `frequency_ghz` | Tank frequency over the last 20 ns, with `vctrl` at `vmid` and code 1111 |
-| `preset_time_ns` | Time from the supply reaching its full value until `vctrl` stays within 10 mV of its final value, with `en` low (10 ns windows, held for at least 200 ns) |
-| `preset_vctrl_v` | Final `vctrl` of the power-up run |
+| `supply_ma` | Mean supply current over the last 20 ns of the start run (output stage left out). Only a drift above 10% across that stretch fails, because the pump's reference is still rising there |
+| `frequency_ghz` | Tank frequency over the last 20 ns, with `vctrl` at `vmid` |
+| `preset_time_ns` | Time until `vctrl` stays within 10 mV of its final value (10 ns windows, held for at least 200 ns), in the preset run |
+| `preset_vctrl_v` | Final `vctrl` of the preset run |
 | `preset_vctrl_from_vmid_mv` | Final `vctrl` minus final `vmid` |
 
-A clock that does not reach full swing, or stops before the end of the run, stops the bench with the clock's name. The bias and swing figures are printed before the clocks are judged.
+A clock that does not reach full swing, or stops before the end of the run, stops the bench with the clock's name and code. The bias and swing figures of a code are printed before its clocks are judged.
 
 ## Results
 
-Figures from the schematic netlists, from the bench's last runs (`signoff sim signoff/pll.toml startup --corner X --samples 0 -j 1`, with `--at vdd=1.71 --at temp=-40` at ss and `--at vdd=1.71 --at temp=125` at ff for the two crossings). All five runs used the same cell netlists.
+Figures from the schematic netlists, from the bench's runs at the sign-off corners (`signoff sim signoff/pll.toml startup --corner X --samples 0 -j 1`). All three runs used the same cell netlists.
 
-| Figure | tt | ss | ff | ss, 1.71 V, −40 °C | ff, 1.71 V, 125 °C |
-|---|---|---|---|---|---|
-| `time_ns` | 79 | 107 | 35 | 101 | 99 |
-| `bias_time_ns` | 79 | 107 | 35 | 101 | 99 |
-| `swing_time_ns` | 44 | 70 | 26 | 75 | 51 |
-| `clock_time_ns` | 28.6 | 40.1 | 19.4 | 50.0 | 27.0 |
-| `ib_vco_ua` | 50.1 | 52.0 | 51.3 | 34.4 | 76.8 |
-| `swing_diff_vpk` | 1.10 | 1.02 | 1.20 | 0.81 | 1.30 |
-| `supply_ma` | 8.14 | 7.48 | 9.45 | 5.92 | 10.61 |
-| `frequency_ghz` | 3.701 | 3.543 | 3.836 | 3.594 | 3.774 |
-| `preset_time_ns` | 3550 | 4600 | 2670 | 4500 | 2860 |
-| `preset_vctrl_from_vmid_mv` | 0.0001 | −0.04 | 0.0004 | −0.24 | −0.0003 |
-| Tank noise, pA/√Hz | 17.7 | 20.2 | 16.0 | 13.7 | 22.2 |
-| ngspice CPU, s | 653 | 497 | 870 | 593 | 396 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `time_ns` | 81 | 115 | 47 |
+| `time_1111_ns` | 80 | 115 | 45 |
+| `time_1000_ns` | 81 | 115 | 47 |
+| `bias_time_ns`, code 1111 and 1000 | 80, 81 | 115, 115 | 45, 47 |
+| `swing_time_ns`, code 1111 and 1000 | 48, 47 | 76, 73 | 27, 26 |
+| `clock_time_ns`, code 1111 and 1000 | 29.3, 29.1 | 42.7, 41.0 | 19.8, 19.7 |
+| `divider_time_ns`, code 1111 and 1000 | 29.7, 29.5 | 42.0, 41.6 | 21.4, 21.7 |
+| `ib_vco_ua` | 50.1 | 52.0 | 51.3 |
+| `swing_diff_vpk`, code 1111 and 1000 | 1.11, 1.16 | 1.02, 1.10 | 1.20, 1.24 |
+| `supply_ma`, code 1111 and 1000 | 8.31, 8.45 | 7.66, 7.78 | 9.58, 9.73 |
+| `frequency_ghz`, code 1111 and 1000 | 3.711, 3.917 | 3.538, 3.769 | 3.846, 4.046 |
+| `preset_time_ns` | 700 | 930 | 400 |
+| `preset_vctrl_from_vmid_mv` | −0.0001 | −0.003 | −0.0000 |
+| Tank noise, code 1111 and 1000, pA/√Hz | 17.6, 17.5 | 20.2, 20.0 | 16.0, 15.9 |
+| ngspice CPU, s | 423 | 284 | 759 |
 
-The bias current is the slowest part of the start at every corner and at both crossings, and everything settles within 110 ns of `en`, well inside the 1.0 µs of the start step. At tt the bias cell passes a short pulse of current at the `en` edge, and its core then starts about 13 ns after `en`. The current rises from there with a time constant near 26 ns. The tank starts to grow about 12 ns after the bias core, the clock buffers run at full swing from 29 ns, and the swing is within 10% of its final value at 44 ns. The clocks toggle at the slow and cold crossing too, from 50 ns, with 0.81 V of differential swing.
+The bias current is the slowest part of the start at both codes and every corner, and the oscillator, its clocks and `f16` settle within 115 ns of `en`. The two codes start alike: code 1000 has the larger swing and the higher frequency, and its times differ from those of code 1111 by 3 ns or less. `f16` divides `ckfb` by exactly 16 within 2 ns of the time the clock buffers reach full swing.
 
-The preset is much slower than the start. With `en` low, `vctrl` reaches `vmid` within 10 mV only 2.7 to 4.6 µs after the supply is up, because the `vmid` divider charges the loop filter's 15 pF through the preset gate (see the note "Preset takes 3.5 µs after the supply to bring vctrl to vmid"). The start step holds its 1.0 µs only if `en` rises at least that long after the supply.
+The preset settles within 930 ns of `en` at ss and 400 ns at ff, with the filter empty when `en` rises. It is the longer half of the start step, and at ss it leaves 70 ns of the 1.0 µs. Before the bias cell drove `vmid` through a buffer, the same settling took 2.7 to 4.6 µs after the supply (note "Bias: vmid buffered so the preset settles within the start step").
 
-The pump's reference current `ib_cp` is not timed by the bench. In a scratch run at ff without the tank noise, the bias cell's `sense` node reached its final value about 250 ns after `en`, and the supply current of the start run at ff rises by about 3% over its last 40 ns for that reason. The pump is needed only at the lock step.
+The bench was also run once outside CI at the crossings of the corners (`--at vdd=1.71 --at temp=-40` at ss for slow and cold, `--at vdd=1.71 --at temp=125` at ff for fast and hot, and the headers of `tools/crossing_headers.py` for the two crossings of transistors against passives, run as the crossings record describes).
 
-The CPU times were measured on a machine shared with other design runs. A fixed 20 ns reference deck took 21.7 s, 33.5 s and 39.7 s of CPU at three times during the same session, so these figures are inflated by the load by an unknown factor. The bench has not been timed on an idle machine, and its CPU time in CI is not known.
+| Figure | slow and cold | fast and hot | slow, passives low | fast, passives high |
+|---|---|---|---|---|
+| `time_ns` | stopped, see below | 112 | 127 | 93 |
+| `bias_time_ns`, code 1111 and 1000 | | 112, 112 | 127, 127 | 93, 92 |
+| `swing_time_ns`, code 1111 and 1000 | | 57, 56 | 75, 74 | 24, 25 |
+| `clock_time_ns`, code 1111 and 1000 | | 28.1, 27.4 | 38.3, 39.0 | 22.7, 21.4 |
+| `divider_time_ns`, code 1111 and 1000 | | 51.0, 26.0 | 38.1, 42.5 | 23.9, 23.2 |
+| `ib_vco_ua` | 34.6 | 76.8 | 80.4 | 34.3 |
+| `frequency_ghz`, code 1111 and 1000 | | 3.783, 3.977 | 3.834, 4.020 | 3.547, 3.771 |
+| `preset_time_ns` | 1930 | 410 | 650 | 560 |
+| ngspice CPU, s | | 398 | 401 | 597 |
+
+Slow and cold, the preset took 1930 ns and misses the start step. The pump's preset gate limits it there (note "Preset gate in the pump limits the settling slow and cold"). The start run at code 1111 ran to its end, but the bench stopped on the oscillator's bias current, which fell by 0.23% of its 34.6 µA over the last 20 ns where the bench allows 0.2%. Read from the waveform, the current stayed within 2% of that value from about 130 ns after `en`. Code 1000 was not run there.
+
+Fast and hot, `f16` at code 1111 divided exactly only from 51 ns, 23 ns after the clock buffers reached full swing, while at code 1000 it did so from 26 ns. Before that its periods held 15 and 17 edges of `ckfb` in turn.
+
+Note that `f16` toggles from about 1 ns after `rstb` rises, at every corner, long before the tank swings (note "Start-up bench: feedback divider runs before its clock"). A count of `f16` is meaningful only once `divider_time_ns` has passed.
+
+The CPU times were measured on a machine shared with other design runs, and two runs of one deck differed by 20% (note "Start-up bench: two codes within the CPU time of one"). The bench has not been timed on an idle machine.
 
 ## Limits of the bench
 
-- The release of `preset` and of `rstb`, and the pump's first pulses, are not simulated. They belong to the band search and lock steps.
-- `en` rises only after the supply has settled. Counted from the supply, the start step is complete once `preset_time_ns` has passed since the supply and `time_ns` since `en`.
-- The output stage is represented by the charge that it draws in reset on a rising clock edge. Its loading while it divides is not part of the start.
-- No mismatch samples are run.
+- The release of `preset` and the pump's first pulses are not simulated. They belong to the band search and lock steps.
+- The output stage is represented by the charge that it draws in reset on a rising clock edge, although `pll` releases it with `fbdiv`.
+- The preset settling and the oscillator start are separate runs, each from `en`. In the preset run the tank does not oscillate, so the varactors load `vctrl` with their capacitance at rest.
+- No mismatch samples are run. The buffer's offset in the bias cell moves `vmid` under mismatch, which the bench does not see.
 - The noise sources are a fixed seed and a fixed band. The growth from noise is physical, but its exact timing is one sample of it.
 
 ## Running the bench
@@ -96,10 +129,10 @@ The CPU times were measured on a machine shared with other design runs. A fixed 
 signoff sim signoff/pll.toml startup --corner tt --samples 0 -j 1 --out build/startup/tt
 ```
 
-The bench prints each run as it starts, the measured clock load and noise density, and the figures. Its decks, logs and waveforms stay in the run folder. To run the measurement tests:
+The bench prints each run as it starts, the measured clock load and noise densities, the time and steps of each transient, and the figures. Its decks, logs and waveforms stay in the run folder. To run the measurement tests:
 
 ```
 python3 -m pytest -q tests/test_startup.py
 ```
 
-The tests build each signal with a known answer: a settling exponential at 2% and 10%, a growing sine whose envelope reaches 90%, clocks with runt half cycles on either rail, a stopped clock, a tone set whose power must match its density, and a small subcircuit whose output stage is left out and whose probe is cut in. Missing, repeated and garbled inputs must raise.
+The tests build each signal with a known answer: a settling exponential at 2% and 10%, a growing sine whose envelope reaches 90%, clocks with runt half cycles on either rail, a stopped clock, divided clocks at 16, 8 and 3 and the two clocks swapped, a tone set whose power must match its density, and a small subcircuit whose output stage is left out and whose probe is cut in. Missing, repeated and garbled inputs must raise.

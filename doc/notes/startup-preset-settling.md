@@ -12,8 +12,6 @@ The sequencer budget of the architecture (section Logic) gives the start step 1.
 
 ## Fix
 
-Not made here, because the bias cell and the pump belong to other blocks. Either of these would meet the start step:
-- the sequencer raises `en` (and starts its 1.0 µs) only after the supply has been up for at least 5 µs at every corner, which the logic's power-on wait can hold, or
-- `vmid` gets a low-impedance drive while `preset` is high, for example a source follower in the bias cell that charges the filter within a few hundred nanoseconds.
+`bias` now holds `vmid` at its divider through a buffer while `en` is high, which brings the preset within 10 mV of `vmid` 400 to 930 ns after `en` at tt, ss and ff (see the note "Bias: vmid buffered so the preset settles within the start step"). Slow and cold it still takes 1930 ns, limited by the pump's preset gate (note "Preset gate in the pump limits the settling slow and cold").
 
 The start itself is not slowed by this. From `en` with the supply settled, the bias, the tank and the clocks settle within 110 ns at every corner and at both crossings.
