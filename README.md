@@ -14,67 +14,80 @@ The oscillator's gain is negative (varactor gates on `vctrl`, wells on the tank)
 
 ## Status
 
-Every analog block exists as first-cut transistors, and the whole transistor loop locks at the typical corner. The SystemVerilog logic, the loop model, the noise budget and the drawn output stage are not built yet. Every row that is not met, and every part that is not built, stands in `signoff/pending`, which CI prints.
+Every analog block exists as transistors, and the loop locks at tt, ss, ff and slow and cold in the specification's two-run form. The SystemVerilog logic (`rtl/`, `doc/logic.md`) runs the start-up, the band search and the lock detection, and its benches close their loops around the real-number loop model (`model/`, `doc/model.md`), whose parameters the `model` bench fits from block simulations at each corner. The noise budget, the logic's flow through OpenROAD and the drawn output stage are not built yet. Every row that is not met, and every part that is not built, stands in `signoff/pending`, which CI prints.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, signs the design off. Until `signoff/pending` is empty the run ends in `SIGNOFF OPEN` at best, which means that everything that failed is on that list.
 
 ## How to run
 
-You need the tools of this machine's image (ngspice, xschem, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the project's sign-off command). The two commands below install the Python packages, netlist the cells, and run the main job and the tests:
+You need the tools of this machine's image (ngspice, xschem, Icarus Verilog, Yosys, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the project's sign-off command). The two commands below install the Python packages, netlist the cells, and run the main job and the tests:
 
 ```
-make loop        # the closed transistor loop at tt, through `signoff sim`
-make test        # the measurement code's tests (pytest)
+make loop        # the closed loop at tt, through `signoff sim`
+make test        # the measurement code's, model's and logic's tests (pytest)
 ```
 
-`make loop` prints the loop's figures and the verdict of each row that the loop bench feeds. Until the loop model exists, `signoff sim` reports the model agreement row as not measured and exits non-zero, so the target instead succeeds when the bench itself has finished and written its figures (`build/loop/spec/loop/tt/figures.txt`). Set `CORNER=ss` or `CORNER=ff` for another corner.
+`make loop` prints the loop's figures and the verdict of each row that the loop bench feeds. `signoff sim` exits non-zero while any row that the bench feeds is open, so the target succeeds when the bench itself has finished and written its figures (`build/loop/spec/loop/tt/figures.txt`). Set `CORNER=ss` or `CORNER=ff` for another corner.
 
 Other targets:
 
 | Target | What it does |
 |---|---|
 | `make netlist` | netlists every xschem cell into `build/xschem/` |
-| `make vco CORNER=ss` | one bench at one corner (also `pfdcp`, `outdiv`, `loop`) |
-| `make cpu-time` | times 50 ns of the whole transistor deck and rewrites `runs/cpu_time.md` |
+| `make vco CORNER=ss` | one bench at one corner (also `pfdcp`, `outdiv`, `model`, `startup`, `loop`) |
+| `make logic` | the logic's Icarus benches around the model, once |
+| `make model-params` | rewrites `model/params/{tt,ss,ff}.par` from the model bench at each corner |
+| `make cpu-time` | times the loop bench at tt, part by part, and rewrites `runs/cpu_time.md` |
 | `make signoff` | `signoff run signoff/pll.toml`, every bench at every corner, as CI does |
 
-CI (`.ci/run`) installs what it uses, netlists every cell, runs `make test`, prints `signoff/pending` and runs `signoff run signoff/pll.toml` whole.
+CI (`.ci/run`) installs what it uses, netlists every cell, runs `make test`, prints `signoff/pending` and runs `signoff run signoff/pll.toml` whole, planted faults included.
 
-## Closed loop on transistors
+## Closed loop
 
-The loop bench (`benches/loop.py`) first runs the oscillator with its two clock buffers and its bias to choose the band code whose frequency at `vmid` is nearest 4.0 GHz, then searches `vctrl` for 4.0 GHz at that code. It presets the loop filter to that voltage, finds the first feedback edge with the loop open, and then runs the whole transistor loop for 500 ns with the reference 200 ps early, in divide-by-1 mode into 150 fF. The lock error is the largest reference-to-feedback edge offset over the last 16 reference cycles, the frequency error is the feedback clock's mean frequency over those cycles, and the power is the supply's mean over them (`doc/measurements.md`).
+The whole transistor deck takes about 44 CPU-minutes a corner for a settled run with the stock ngspice that CI runs (56.6 accepted steps an oscillator cycle), more than the 30 minutes a corner that the specification allows. The loop bench (`benches/loop.py`) therefore uses the specification's two-run form, and each figure names its run (`doc/measurements.md`).
 
-`make cpu-time` measured 50 ns of the whole deck at tt with the stock ngspice build that CI runs: 57.6 accepted steps an oscillator cycle and 61.4 CPU seconds (`runs/cpu_time.md`), about 10 CPU-minutes for the bench's 500 ns. The stock build takes about four times as long as the faster build of a design session, and a clean-clone CI run of the earlier 1000 ns loop took over 30 CPU-minutes a corner (doc/notes/loop-cpu-time.md). At 500 ns the loop stays under the 30 minutes a corner that the plan allows for the whole transistor loop, so the loop runs on transistors at every corner and the two-run form is not used. In the clean-clone CI run below, the 500 ns closed-loop transients took 11.8, 10.0 and 16.0 CPU-minutes at tt, ss and ff. The corners run in parallel in `signoff run`. The 1000 ns runs had settled by 500 ns at every corner (5 to 16 ppm and 12 to 38 ps over the last 16 cycles).
+1. **Settling run.** The transistor bias, detector, pump and loop filter, with the detector driven as in `pll` (its `ref` port from a real `tspc_div2`, its `fb` port through the pll's input path), close the loop around a behavioural oscillator and divider fitted at that corner from the oscillator bench's tuning line, with the varactors' capacitance on `vctrl`. It starts from the preset `vctrl` with the reference 200 ps early and runs 200 reference cycles. It gives the lock error, the frequency error, the settling drift, the spur from its own `vctrl`, its settled offset against the pump bench's null, and the step response that the model is compared with.
+2. **Transistor run.** The whole transistor `pll`, in divide-by-1 mode into 150 fF, for ten reference cycles started near lock. It gives the count of oscillator cycles in every feedback period, the sign of the correction, and the power.
 
-The loop was first closed on the behavioural blocks of `behav/blocks.spice` and the blocks were swapped for transistors one group at a time. `runs/loop_swaps.md` records each step.
+The bench measures the pump and the oscillator itself first, since benches share no results. `runs/cpu_time.md` records its CPU time part by part (`make cpu-time`).
+
+The loop was first closed on the behavioural blocks of `behav/blocks.spice`, and the blocks were swapped for transistors one group at a time. `runs/loop_swaps.md` records each step.
+
+## Logic and model
+
+The logic (`rtl/`) divides the reference by two for its 62.5 MHz clock, holds the preset while it counts `f16` against the reference in Gray-read free-running counters, searches the bank in four binary decisions and a final comparison of the two codes around the crossing, releases the preset, and watches lock on the accumulated count difference. The `logic` bench runs its cases around the loop model at the committed fits of each corner (`model/params/`), and a reset test fails on any unknown output. `doc/logic.md` gives the sequence, the register map and the cases.
+
+The model (`model/pll_model.sv`) is what a chip team integrates for long runs. The `model` bench measures the pump, the oscillator, the filter, the start-up and the preset at its corner, writes the fitted parameters, prints the bandwidth and margin from the loop's equations with the sampling lag, checks them against the model's response to a small phase modulation, and runs the cold start under the logic at five reference placements for the lock time.
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet), in the whole `signoff run signoff/pll.toml` of a clean-clone run of `.ci/run` on this machine with the stock ngspice build (25 minutes on 8 cores, 88 CPU-minutes). It ended in SIGNOFF OPEN. "Met" means met at every corner that the row names.
+No clean-clone CI run has been made of the present cells, logic and model yet, so the figures below come from the bench runs made while designing (`signoff sim`, one bench at one corner, schematic netlists, stock ngspice), each named by its source. The last clean-clone CI run on record was of earlier cells and ended in SIGNOFF FAIL, because the output stage's locked limits file had not been copied and the pump bench's cell list lacked `tspc_div2`; both are mended.
 
-| Row | Limit | tt | ss | ff | Status |
+| Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lock on transistors, edge offset over the last 16 cycles (`lock_typical`, `lock_corners`) | at most 100 ps | 18.4 ps | 39.5 ps | 14.1 ps | met |
-| Frequency error over the last 16 cycles | at most 100 ppm | 5.1 ppm | 16.1 ppm | 9.0 ppm | met |
-| Power in lock, divide-by-1 into 150 fF | at most 36 mW (tt) | 17.1 mW | | | met |
-| Oscillator's lowest frequency (`vco_range_low`) | at most 3.90 GHz | 3.698 GHz | 3.533 GHz | 3.871 GHz | met |
-| Oscillator's highest frequency (`vco_range_high`) | at least 4.10 GHz | 4.347 GHz | 4.159 GHz | 4.528 GHz | met |
-| Least overlap of adjacent codes (`vco_band_overlap`) | at least 1 MHz | 54.4 MHz | 26.9 MHz | 75.8 MHz | met |
-| Gain at the locking point (`vco_gain_at_lock`, own row) | 80 to 150 MHz/V | 125.1 | 88.1 | 129.7 | met |
-| Reference spur (`reference_spur`, at 150 MHz/V) | at most -42 dBc | -75.0 dBc | -74.6 dBc | -77.2 dBc | met |
-| Static phase error, 10 mismatch samples a corner | at most 100 ps | | | | met, worst 27.9 ps (ss) |
-| Duty, divide-by-1, 2, 3, under mismatch | 50 ± 5, ± 3, ± 3 % | | | | pending: no output in 6 of 10 ss samples, divide-by-1 up to 60.4% at tt |
-| Runt pulses after a change into divide-by-3 (stretch) | 0 | 0 | 0 | 0 | met (stretch) |
-| Bandwidth, phase margin, jitter, lock time, model agreement | | | | | pending: no model yet |
-| Logic bench, reset, calibration failure, slack, routing | | | | | pending: no logic yet |
+| `loop_bandwidth` | 2 to 6 MHz | 4.35 | 3.54 | 4.54 | model, fitted by the model bench (`make model-params`) |
+| `phase_margin` | at least 55° | 63.0 | 65.3 | 61.1 | model, same runs |
+| `lock_time`, cold start under the logic | at most 15 µs | 10.39 | 10.85 | 10.43 | model, same runs |
+| `lock_corners`, settling run | at most 100 ps | 10.1 | 16.6 | 3.7 | schematic, loop bench |
+| `lock_slow_cold`, settling run | at most 100 ps | | 24.7 (−40 °C) | | schematic, loop bench |
+| `loop_settled` | at most 2 ps | 0.08 | 0.41 | 0.01 | schematic, loop bench |
+| `model_agreement` | at most 20% | 1.47 | 0.82 | 1.54 | schematic against model, loop bench |
+| `power`, transistor run | at most 36 mW | 21.3 | | | schematic, loop bench |
+| `pump_gain_linearity` | 0.85 to 1.15 | 1.064 | 1.066 | 1.067 | schematic, pfdcp bench |
+| `static_phase_error`, 10 samples | at most 100 ps | 30.0 | 51.1 | 16.3 | schematic, pfdcp bench |
+| `vco_clock_margin` | at least 1.5 | 30.9 | 10.1 | 48.7 | schematic, vco bench (3.67 slow and cold) |
+| `vco_tank_q` | at least 9 | 6.33 | 6.50 | 5.90 | schematic, vco bench; pending |
+| `startup_time`, `preset_settling` | at most 1000 ns | 81, 700 | 115, 930 | 47, 400 | schematic, startup bench |
+| `logic_bench`, `logic_calibration_failure`, `logic_reset` | 0, 1, 0 | 0, 1, 0 | | | model and RTL, logic bench |
+| Duty rows, jitter, flow rows | | | | | pending (`signoff/pending`) |
 
-The oscillator bench also reports the design review's figures. At code 1000 the gain peaks 0.02 V above `vmid` at tt, 0.21 V above at ss and 0.20 V below at ff. The capacitance on `vctrl` while oscillating is 0.18, 0.10 and 0.32 pF at tt, ss and ff, and the worst voltage across any pair device or bank switch at code 0000 is 1.44 V (ff). An on bank switch at code 1111 sees 1.92 V from gate to plate at ff, from the supply alone. The core draws 2.8 mA.
+CPU a corner with the stock ngspice, measured on a design machine busy with other runs: vco 4 to 6.5 minutes, pfdcp about 1 to 1.5 a run, outdiv about 1.3 a run, model 8.5 to 12.6, startup 5 to 12.6, loop 15.5 to 19.9 (`runs/cpu_time.md`), logic about 3 once.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
 ![Tuning curves of the 16 bank codes](doc/img/vco_tuning.png)
 
-The plots are written by `tools/plot_lock.py` and `tools/plot_tuning.py` from that run's loop data and oscillator logs.
+The plots are written by `tools/plot_lock.py` and `tools/plot_tuning.py` from an earlier run's loop data and oscillator logs, before the two-run form.
 
 ## Cells and benches
 
@@ -98,7 +111,10 @@ The plots are written by `tools/plot_lock.py` and `tools/plot_tuning.py` from th
 | vco | `benches/vco.py` | oscillator range and band overlap, gain at the locking point |
 | pfdcp | `benches/pfdcp.py` | reference spur, static phase error |
 | outdiv | `benches/outdiv.py` | duty in each mode, runt pulses after mode changes |
-| loop | `benches/loop.py` | lock at tt and at every corner, frequency error, power |
+| loop | `benches/loop.py` | lock, frequency error, settling, model agreement (settling run); count, sign, power (transistor run) |
+| model | `benches/model.py` | bandwidth, phase margin, lock time |
+| startup | `benches/startup.py` | start-up time, preset settling |
+| logic | `benches/logic.py` | logic bench, calibration failure, reset |
 
 The leaf cells are xschem schematics, netlisted with the kit's xschemrc. Several of them were first laid out by one-off placement scripts that are not kept, and every schematic is maintained by hand as the source. The levels above them, `fbdiv` and `pll`, are plain SPICE and carry the estimated wiring of every long net as plain capacitors. Every device is a kit device, and the coil's pi model is the one ideal element. Design failures met on the way are kept in `doc/notes/`, and the design review's findings with their tests in `doc/design_review.rst`.
 

@@ -1,8 +1,8 @@
 # sawyer-clock datasheet
 
-sawyer-clock multiplies a 125 MHz reference by 32 and locks an LC oscillator at 4.0 GHz. Its output stage divides that by 1, 2 or 3 and drives the ADC's clock input (150 fF) with 4.0, 2.0 or 1.333 GHz. This page describes the analog macro `pll` (`spice/pll.spice`) as it is built today. The logic that will sequence it (start-up, band search, lock detection and the register block) is not built yet, so the macro's control pins are listed here as the logic will drive them.
+sawyer-clock multiplies a 125 MHz reference by 32 and locks an LC oscillator at 4.0 GHz. Its output stage divides that by 1, 2 or 3 and drives the ADC's clock input (150 fF) with 4.0, 2.0 or 1.333 GHz. This page describes the analog macro `pll` (`spice/pll.spice`) and the logic (`rtl/sawyer_logic.sv`) that sequences it: start-up, band search, lock detection and the register block.
 
-Every figure on this page is from schematic netlists at the corners below, in the clean-clone CI run that the README's results table names. No layout has been drawn or extracted.
+Every circuit figure on this page is from schematic netlists at the corners below, in the clean-clone CI run that the README's results table names, and every bandwidth, margin and lock time is from the loop model fitted in that run. No layout has been drawn or extracted.
 
 ## Operating conditions
 
@@ -32,14 +32,15 @@ The architecture's `mode[1:0]` pins are taken here as the one-hot `m1`, `m2` and
 
 ## Start-up
 
-You start the macro as follows, and the logic will do the same:
+The logic starts the macro when you set `enable` in the control register:
 
-1. Assert `rstb` low and `preset` high, then raise `en`. The bias settles within about 0.2 µs and the oscillator starts.
-2. Choose the band code. The loop bench picks the code whose frequency at `vmid` lies nearest 4.0 GHz, as the band search will.
-3. Release `rstb`, then strobe `load` with the wanted mode while the oscillator runs. A mode strobed while the oscillator is stopped is not taken.
-4. Release `preset`. The loop pulls in from the preset control voltage.
+1. `en` rises with `preset` high and code 1000 on the bank. The bias, the tank and the clocks settle within 115 ns of `en`, and the preset brings `vctrl` within 10 mV of `vmid` within 930 ns (startup bench, schematic, worst of tt, ss and ff). The start step lasts 64 logic cycles (1.02 µs).
+2. The band search counts `f16` against the reference in four binary decisions and a final comparison of the two codes around the crossing, each window after a 0.1 µs settle, with `preset` held.
+3. `preset` is released and the loop pulls in. The output stage is held in reset until the oscillator runs, and `load` is issued with the stored mode at every start.
 
-From a preset at the control voltage for 4.0 GHz and a reference 200 ps early, the transistor loop settles to 14 to 40 ps of edge offset and under 17 ppm within 500 ns at every corner. Earlier 1000 ns runs settled further, to 12 to 33 ps and under 7 ppm.
+From `en` the model's cold start under the logic reaches 100 ppm of 4.0 GHz within 10.39, 10.85 and 10.43 µs at tt, ss and ff (model, worst of five reference placements, fits of the model bench runs that wrote `model/params`, row `lock_time`, at most 15 µs). `locked` asserts later, once the accumulated count difference has held within one count over four 1024-cycle windows (doc/logic.md).
+
+If no code can reach the reference, `cal_error` is set, the bank is held and `preset` stays on.
 
 ## Mode changes
 
@@ -60,4 +61,25 @@ The output duty cycle does not yet meet its limits. Divide-by-2 and divide-by-3 
 
 ## Register map
 
-The register block belongs to the logic, which is not built yet. The plan gives it four registers (control, bank override, status and selected code) on a port synchronous to the 62.5 MHz logic clock.
+The register port is synchronous to the 62.5 MHz logic clock that the logic outputs.
+
+| Address | Register | Access |
+|---|---|---|
+| 0 | control | read and write |
+| 1 | bank | read and write |
+| 2 | status | read, `lock_lost` write 1 to clear |
+| 3 | code | read |
+
+| Register | Bit | Field | Reset | Function |
+|---|---|---|---|---|
+| control | 0 | enable | 0 | starts the PLL; clearing it stops the oscillator and resets both dividers |
+| control | 1 | recalibrate | 0 | writing 1 searches again from the start step, and it reads 0 |
+| control | 3:2 | mode | 01 | 01 divide by 1, 10 divide by 2, 11 divide by 3, 00 no output |
+| control | 4 | override | 0 | drives the bank from the bank register and skips the search |
+| bank | 3:0 | override code | 1000 | code used while override is set |
+| status | 0 | locked | 0 | the loop holds lock |
+| status | 1 | lock_lost | 0 | sticky, set when the count difference moves by two |
+| status | 2 | cal_done | 0 | the band search has ended |
+| status | 3 | cal_error | 0 | no code can reach the reference |
+| status | 6:4 | state | 000 | sequencer state (doc/logic.md) |
+| code | 3:0 | selected code | 1000 | the code on `band` |

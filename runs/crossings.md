@@ -1,6 +1,6 @@
 # Crossing corners
 
-The sign-off corners pair slow transistors with hot and high passives, and fast transistors with cold and low passives. The runs below take each block's shortest bench once to the crossings that the specification's ranges also allow, on the schematic netlists of commit 36085b6, nominal and without mismatch. They are not part of CI.
+The sign-off corners pair slow transistors with hot and high passives, and fast transistors with cold and low passives. The runs below take each block's shortest bench once to the crossings that the specification's ranges also allow, on the schematic netlists, nominal and without mismatch. The oscillator, pump, start-up and loop figures below come from the runs made with the cells of commit bb53fd7 and its parents of the same day (the bias cell's vmid buffer was still changing under some of them, as each block's page says); the output stage's figures are older, from commit 36085b6, and are rerun with the drawn stage. They are not part of CI.
 
 | Crossing | Transistors | res and cap | vdd | Temperature |
 |---|---|---|---|---|
@@ -34,51 +34,37 @@ Schematic figures, one nominal run of each bench at each crossing. A figure in b
 
 | Figure | Row | slow and cold | fast and hot | slow, passives low | fast, passives high |
 |---|---|---|---|---|---|
-| `vco.fmin_ghz` | specification, at most 3.90 | 3.535 | 3.835 | 3.883 | 3.513 |
-| `vco.fmax_ghz` | specification, at least 4.10 | 4.208 | 4.449 | 4.467 | 4.204 |
-| `vco.overlap_mhz` | specification, at least 1 | 34.1 | 57.7 | 28.5 | 56.1 |
-| `vco.lock_gain_mhz_per_v` | project, 80 to 150 | 101.8 | 98.4 | **77.6** | **64.9** |
-| locking code and `vctrl` | | 0100, 0.759 V | 1011, 0.832 V | 1100, 0.917 V | 0010, 1.133 V |
-| `pfdcp.spur_dbc` | specification, at most -42 | -71.4 | -76.7 | -75.4 | -75.7 |
-| `pfdcp.phase_error_ps` | specification, at most 100 | 20.1 | 41.2 | 26.5 | 17.4 |
-| `outdiv.duty1_pct` | specification, 45 to 55 | 51.7 | **56.7** | **59.9** | 47.6 |
-| `outdiv.duty2_pct` | specification, 47 to 53 | 51.1 | 50.8 | 50.8 | 47.1 |
-| `outdiv.duty3_pct` | specification, 47 to 53 | **32.8** | 49.6 | 47.5 | 48.8 |
-| `outdiv.runt_pulses` | specification, stretch, 0 | 0 | 0 | 0 | 0 |
-| `loop.lock_error_ps` | specification, at most 100 | **no lock** | 25.1 | not run | not run |
-| `loop.frequency_error_ppm` | specification, at most 100 | **no lock** | 3.4 | not run | not run |
-| `loop.power_mw` | specification, typical corner only | none | 19.1 | not run | not run |
+| `vco.fmin_ghz` | specification, at most 3.90 | 3.596 | 3.772 | 3.836 | 3.548 |
+| `vco.fmax_ghz` | specification, at least 4.10 | 4.238 | 4.322 | 4.367 | 4.202 |
+| `vco.overlap_mhz` | specification, at least 1 | 50.2 | 67.9 | 44.7 | 65.5 |
+| `vco.lock_gain_mhz_per_v` | project, 80 to 150 | 123.6 | 113.3 | 88.9 | **153.9** |
+| `vco.bank_step_max_mhz` | project, at most 45 | 43.8 | 34.3 | 34.7 | 43.9 |
+| `vco.clock_margin` | project, at least 1.5 | 3.67 | 18.9 | 13.3 | 40.4 |
+| `vco.tank_q_code1111` | project, at least 9 | **6.84** | **5.69** | **6.18** | **6.31** |
+| `vco.fbdiv_ratio_5ghz` | project, 32 | 32.000 | 32.000 | 32.000 | 32.000 |
+| `pfdcp.slope_ratio` | project, 0.85 to 1.15 | 1.081 | 1.125 | 1.058 | 1.069 |
+| `pfdcp.gain_error_pct` | project, at most 15 | 5.2 | 9.0 | 7.7 | 8.5 |
+| `pfdcp.phase_error_ps` | specification, at most 100 | 32.4 | 26.8 | 45.2 | 3.8 |
+| `pfdcp.spur_dbc` | specification, at most -42 | -60.8 | -54.8 | -56.9 | -57.6 |
+| `startup.time_ns` | project, at most 1000 | **bench stopped** | 112 | 127 | 93 |
+| `startup.preset_time_ns` | project, at most 1000 | **1930** | 410 | 650 | 560 |
+| `loop.lock_error_ps` (settling run) | specification, at most 100 | 24.7 | not run | not run | not run |
+| `loop.settle_drift_ps` (settling run) | project, at most 2 | 0.34 | not run | not run | not run |
+| `loop.count_errors` (transistor run) | project, 0 | 0 | not run | not run | not run |
+| `outdiv.duty1_pct` (commit 36085b6) | specification, 45 to 55 | 51.7 | **56.7** | **59.9** | 47.6 |
+| `outdiv.duty3_pct` (commit 36085b6) | specification, 47 to 53 | **32.8** | 49.6 | 47.5 | 48.8 |
 
-The duty and static phase error rows are judged under mismatch, and the duty rows on the extracted output stage, so a nominal schematic figure inside its row does not meet that row here. A figure outside it is a miss all the same.
+The static phase error and duty rows are judged under mismatch, and the duty rows on the extracted output stage, so a nominal schematic figure inside its row does not meet that row here. A figure outside it is a miss all the same.
 
 ## Failures
 
-| Crossing | Bench | What failed | Likely cause | Note |
+| Crossing | Bench | What failed | Cause | Note |
 |---|---|---|---|---|
-| slow and cold | outdiv | divide-by-3 duty 32.8% | the half-cycle copy `r3c` never switches, because `r3` arrives after ck falls and the transmission gate cannot charge the copy's node past the next inverter's threshold in the 83 ps left | "Output stage at slow and cold: divide-by-3 loses its half-cycle copy" |
-| slow and cold | loop | no feedback edge in the open-loop probe, so no lock | the tank swings 0.39 V a side, and clkbuf needs 0.6 to 0.7 V a side when ss and cold, so neither clock buffer toggles | "Clock buffers at slow and cold: no clock from the tank" |
-| fast and hot | outdiv | divide-by-1 duty 56.7% | the divide-by-1 gating and the output buffer fall later than they rise when hot at 1.71 V, which also fails the ss corner (58.8%) | "Output stage fast and hot at low supply: divide-by-1 duty high" |
-| slow, passives low | outdiv | divide-by-1 duty 59.9% | the same skew as at the fast and hot crossing, with no part played by the passives | "Output stage at slow transistors with low passives: divide-by-1 duty high" |
-| slow, passives low | vco | locking gain 77.6 MHz/V | the bias current rises by half with the low resistor corner, and the larger swing and higher common mode flatten the varactor's slope | "Oscillator at slow transistors with low passives: locking gain low" |
-| fast, passives high | vco | locking gain 64.9 MHz/V | the chosen code locks 0.19 V above `vmid`, on the flat side of a varactor step that sits below `vmid` at ff and -40 °C | "Oscillator at fast transistors with high passives: locking gain low" |
+| every crossing | vco | loaded tank Q with the bank on 5.7 to 6.8 against 9 | the pair's output conductance and the bank's switches, beside a coil of Q 10.2 | "vco-tank-q", "vco-tank-q-switches" |
+| fast, passives high | vco | locking gain 153.9 MHz/V | 4.0 GHz falls on code 0011 near the varactor's steepest point, and the gain near `vmid` spans 80 to 161 MHz/V over the crossings with the constant-gm bias current | "vco-gain-fast-passives-high" |
+| slow and cold | startup | preset 1930 ns against the 1.0 µs start step | the pump's regular-threshold preset gate; a low-threshold gate gave 257 to 544 ns at all seven corners in a scratch copy, not taken yet | "Preset gate in the pump limits the settling slow and cold" |
+| slow and cold | startup | start run stopped on a 0.23% bias drift over its last 20 ns against 0.2% | the bias current settles slowly when cold; within 2% from about 130 ns | doc/startup.md |
+| slow and cold | outdiv | divide-by-3 duty 32.8% (older cells) | the half-cycle copy never switches | "Output stage at slow and cold: divide-by-3 loses its half-cycle copy" |
+| fast and hot, slow with low passives | outdiv | divide-by-1 duty 56.7% and 59.9% (older cells) | the divide-by-1 gating and the buffer fall later than they rise | "Output stage fast and hot at low supply: divide-by-1 duty high" |
 
-The notes are in `doc/notes/`. Every cause above comes from one short extra run of the failing deck with more nodes saved, or of the cell alone, which the note describes. No cell was changed.
-
-The divide-by-1 misses are not the crossings' own, because the same bench already gives 58.8% at the ss corner in the sign-off run of `signoff/pll.toml` that ran beside these runs. The clkbuf margin is thin at the ss corner too, where clkbuf needs 0.45 to 0.5 V a side and the oscillator bench reports 0.46 V a side at code 1000, though the loop locks there.
-
-## Other figures
-
-The oscillator bench printed `ctrl_cap_pf` as 0.0016 pF at the slow and cold crossing and -0.014 pF at fast, passives high, against 0.105 to 0.316 pF at the three corners. No row reads that figure, and a capacitance cannot be negative, so the step measurement does not hold at those crossings. This was not followed further.
-
-At fast, passives high the tank swings only 0.33 V a side (0.67 V differential peak). clkbuf alone still toggled from 0.30 V a side at that crossing, but the loop was not run there.
-
-## Not run
-
-The loop bench ran only at the first two crossings. At the fast and hot crossing its closed-loop run took 539 s of analysis, and at slow and cold it stopped in its open-loop probe. No mismatch sample, extracted layout, model or noise run was made at any crossing, and the feedback divider was not run at the crossings of transistors against passives, since the loop bench is its only bench.
-
-| Bench | ngspice time a run |
-|---|---|
-| vco | 73 to 97 s of CPU |
-| pfdcp | not printed by the bench, about 14 s of wall time |
-| outdiv | 8.6 to 9.4 s of CPU |
-| loop, fast and hot | 539 s of analysis in the closed-loop run |
+Mended since the first crossing runs: slow and cold the loop now locks (24.7 ps in the settling run, row `lock_slow_cold`), since `clkbuf` lost its latching pairs and the core current rose; the locking gain with ss transistors and low passives reads 88.9 MHz/V (was 77.6); the oscillator's capacitance on `vctrl` reads 0.16 to 0.34 pF at every crossing.
