@@ -214,13 +214,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1560 0 0 {name=CD model=cap_mim_m3_1 W=44 L=
 C {lab_pin.sym} 0 1530 0 0 {name=l135 lab=dummy}
 C {lab_pin.sym} 0 1590 0 0 {name=l136 lab=vss}
 T {4 pF holds the dummy while one pulse leads the other} 40 1605 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1560 0 0 {name=MT1 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 1560 0 0 {name=MT1 W=8 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 1530 0 0 {name=l137 lab=out}
 C {lab_pin.sym} 240 1560 0 0 {name=l138 lab=preset}
 C {lab_pin.sym} 280 1590 0 0 {name=l139 lab=vmid}
 C {lab_pin.sym} 280 1560 0 0 {name=l140 lab=vss}
-T {preset transmission gate} 300 1605 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 1560 0 0 {name=MT2 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {preset transmission gate, low threshold so it still passes vmid at 1.71 V and -40 C} 300 1605 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1560 0 0 {name=MT2 W=16 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 1530 0 0 {name=l141 lab=vmid}
 C {lab_pin.sym} 500 1560 0 0 {name=l142 lab=presetb}
 C {lab_pin.sym} 540 1590 0 0 {name=l143 lab=out}
