@@ -15,8 +15,8 @@ from sawyer.deck import (  # noqa: E402
     run_bench, run_ngspice,
 )
 from sawyer.startup_measure import (  # noqa: E402
-    division_start, first_rise, full_swing_start, latest, noise_tones, printed_number, settling_time, tail_value,
-    top_level, windows,
+    Unsettled, division_start, first_rise, full_swing_start, latest, noise_tones, printed_number, settled_run,
+    settling_time, tail_value, top_level, windows,
 )
 from sawyer.vco_measure import frequency  # noqa: E402
 from sawyer.waves import read_wrdata  # noqa: E402
@@ -43,10 +43,11 @@ POWER_UP_RUN = 5e-6
 PRESET_BAND = 10e-3
 TANK_QUIET = 10e-3
 
-# Start: en from the logic after the supply has settled
+# Start: en from the logic after the supply has settled. A start still moving at the end of its run
+# is run again for the next length, so the bias current's slow tail when cold is settled before it is read
 EN_AT = 5e-9
 EN_EDGE = 100e-12
-START_RUN = 200e-9
+START_RUNS = (200e-9, 450e-9, 900e-9)
 STEP = 40e-12
 
 # Tank noise, sized by .noise at the enabled operating point and given as seeded tones across the band
@@ -54,8 +55,9 @@ NOISE_SEED = 16
 NOISE_BAND = (2.5e9, 5.5e9)
 NOISE_TONES = 48
 
-# Operating point strategies, tried in turn while the varactor model overflows
-START_OPTIONS = ("gminsteps=0", "noopiter", "noopiter gminsteps=0")
+# Operating point strategies, tried in turn while the varactor model overflows. The last one, with
+# 50 fixed source steps, is the only one that passes the ff corner's noise run at code 1111
+START_OPTIONS = ("gminsteps=0", "noopiter", "noopiter gminsteps=0", "gminsteps=0 srcsteps=50")
 POWER_UP_OPTIONS = ("noopiter", "gminsteps=0")
 
 # Settling windows and bands
@@ -268,7 +270,13 @@ def power_up_deck(corner, load, options):
     return "\n".join(lines) + "\n"
 
 
-def start_deck(corner, load, code, density, options):
+def run_name(code, run):
+    """Name of a start run's deck: the first length bare, the longer ones with their length."""
+    name = f"start_{code:04b}"
+    return name if run == START_RUNS[0] else f"{name}_{run * 1e9:.0f}ns"
+
+
+def start_deck(corner, load, code, density, options, run):
     vdd = corner.vdd
     hertz, amplitude, phase = noise_tones(density, *NOISE_BAND, NOISE_TONES, NOISE_SEED)
     tones = [f"inoise{k} tp tn sin(0 {a:.4e} {f:.6e} 0 0 {p:.3f})"
@@ -298,8 +306,8 @@ def start_deck(corner, load, code, density, options):
         "set wr_vecnames",
         "option numdgt=12",
         f"save {vectors}",
-        f"tran {STEP:.3e} {EN_AT + START_RUN:.5e} 0 {STEP:.3e}",
-        f"wrdata start_{code:04b}.txt {vectors}",
+        f"tran {STEP:.3e} {EN_AT + run:.5e} 0 {STEP:.3e}",
+        f"wrdata {run_name(code, run)}.txt {vectors}",
         "rusage everything",
         "quit",
         ".endc",
@@ -348,13 +356,37 @@ def report_effort(output):
             print("  " + line.strip(), flush=True)
 
 
-def start(corner, load, code, density):
-    """Start from en at one code, and the time from en until every part has settled."""
-    vdd = corner.vdd
-    output = run_with_options(corner, f"start_{code:04b}",
-                              lambda options: start_deck(corner, load, code, density, options), START_OPTIONS)
-    report_effort(output)
-    wave = read_wrdata(corner.folder / f"start_{code:04b}.txt")
+def start(corner, load, code, density, runs):
+    """Start from en at one code, run for the first of the lengths at which every part settles."""
+    print(f"start at {corner.name}, code {code:04b}: en at {EN_AT * 1e9:.0f} ns, "
+          f"run to {(EN_AT + runs[0]) * 1e9:.0f} ns", flush=True)
+
+    def attempt(run):
+        name = run_name(code, run)
+        if run != runs[0]:
+            print(f"start at {corner.name}, code {code:04b}: run to {(EN_AT + run) * 1e9:.0f} ns", flush=True)
+        output = run_with_options(corner, name, lambda options: start_deck(corner, load, code, density, options, run),
+                                  START_OPTIONS)
+        report_effort(output)
+        return start_figures(read_wrdata(corner.folder / f"{name}.txt"), corner.vdd, code)
+
+    try:
+        run, (figures, worst, which, slowest) = settled_run(runs, attempt)
+    except Unsettled as error:
+        raise BenchError(f"start at code {code:04b} not settled {runs[-1] * 1e9:.0f} ns after en: {error}") from None
+
+    # Print only the settled run's figures
+    print(f"code {code:04b}: settled in the {run * 1e9:.0f} ns run, slowest clock {slowest}, slowest part: {which}",
+          flush=True)
+    print_figures(figures)
+    return worst, run
+
+
+def start_figures(wave, vdd, code):
+    """Figures of one start run, and the time from en until every part has settled.
+
+    Raises Unsettled where a part still moves at the end of the run.
+    """
     times = wave["time"]
     tank = wave["v(tp)"] - wave["v(tn)"]
 
@@ -366,31 +398,28 @@ def start(corner, load, code, density):
 
     # Values at the end of the run
     if swing.swings[-1] < LEAST_SWING:
-        raise BenchError(f"the oscillator did not start at code {code:04b}: {swing.swings[-1]:.3g} V differential "
-                         f"peak at the end")
+        raise Unsettled(f"the oscillator had not started at code {code:04b}: {swing.swings[-1]:.3g} V differential "
+                        f"peak at the end")
     final = {
         "ib_vco_ua": tail_value(bias.ends, bias.means, TAIL, DRIFT * BIAS_BAND) * 1e6,
         "swing_diff_vpk": tail_value(swing.ends, swing.swings, TAIL, DRIFT * SWING_BAND),
         "supply_ma": tail_value(supply.ends, supply.means, TAIL, SUPPLY_DRIFT) * 1e3,
         "frequency_ghz": frequency(times, tank, times[-1] - TAIL, times[-1]) / 1e9,
     }
-    print_figures({figure_name(name, code): value for name, value in final.items()})
 
     # Settle the bias current and the tank swing
     settled = {
         "bias": settling_time(bias.starts, bias.ends, bias.means, final["ib_vco_ua"] / 1e6, BIAS_BAND, HOLD),
         "swing": settling_time(swing.starts, swing.ends, swing.swings, final["swing_diff_vpk"], SWING_BAND, HOLD),
     }
-    print_figures({
-        figure_name("bias_time_ns", code): (settled["bias"] - enable) * 1e9,
-        figure_name("swing_time_ns", code): (settled["swing"] - enable) * 1e9,
-    })
 
     # Clocks at full swing, the latest of the four buffer outputs
     clocks = {}
     for name in CLOCKS:
         try:
             clocks[name] = full_swing_start(times, wave[f"v({name})"], vdd, RAIL_SHARE)
+        except Unsettled as error:
+            raise Unsettled(f"{name} not yet at full swing at code {code:04b}: {error}") from None
         except ValueError as error:
             raise BenchError(f"{name} does not run at full swing at code {code:04b}: {error}") from None
     slowest, settled["clocks"] = latest(clocks)
@@ -403,17 +432,18 @@ def start(corner, load, code, density):
             division_start(times, wave["v(ckfb)"], divided, vdd / 2, DIVIDER_RATIO, DIVIDER_CYCLES,
                            RAIL_SHARE * vdd / 2),
         )
+    except Unsettled as error:
+        raise Unsettled(f"{DIVIDED} not yet dividing ckfb by {DIVIDER_RATIO} at code {code:04b}: {error}") from None
     except ValueError as error:
         raise BenchError(f"{DIVIDED} does not divide ckfb by {DIVIDER_RATIO} at code {code:04b}: {error}") from None
 
     which, worst = latest(settled)
-    print(f"code {code:04b}: slowest clock {slowest}, slowest part: {which}", flush=True)
-    print_figures({
-        figure_name("clock_time_ns", code): (settled["clocks"] - enable) * 1e9,
-        figure_name("divider_time_ns", code): (settled["divider"] - enable) * 1e9,
-        f"time_{code:04b}_ns": (worst - enable) * 1e9,
-    })
-    return worst - enable
+    figures = {figure_name(name, code): value for name, value in final.items()}
+    for figure, part in (("bias_time_ns", "bias"), ("swing_time_ns", "swing"), ("clock_time_ns", "clocks"),
+                         ("divider_time_ns", "divider")):
+        figures[figure_name(figure, code)] = (settled[part] - enable) * 1e9
+    figures[f"time_{code:04b}_ns"] = (worst - enable) * 1e9
+    return figures, worst - enable, which, slowest
 
 
 def main():
@@ -435,14 +465,15 @@ def main():
           f"{POWER_UP_RUN * 1e6:.0f} us", flush=True)
     print_figures(power_up(corner, load))
 
-    # Start from en at each code, its tank noise sized at the enabled operating point
+    # Start from en at each code, its tank noise sized at the enabled operating point. The second code
+    # begins at the length that the first one needed, since the two codes settle alike
     times = {}
+    runs = START_RUNS
     for code in CODES:
         density, resonance = noise_density(corner, load, code)
         print(f"code {code:04b}: tank noise {density * 1e12:.2f} pA/sqrt(Hz) at {resonance / 1e9:.3f} GHz", flush=True)
-        print(f"start at {corner.name}, code {code:04b}: en at {EN_AT * 1e9:.0f} ns, "
-              f"run to {(EN_AT + START_RUN) * 1e9:.0f} ns", flush=True)
-        times[f"{code:04b}"] = start(corner, load, code, density)
+        times[f"{code:04b}"], run = start(corner, load, code, density, runs)
+        runs = runs[runs.index(run):]
 
     # Take the slower code as the start time
     which, worst = latest(times)

@@ -191,11 +191,14 @@ case, the fix taken into the design, and the test or run here that covers it. Th
      - A ``startup`` bench ramps the supply, then raises ``en`` with the bank at 1111 and at 1000
        and times the bias, the tank swing, the clocks and ``f16`` on transistors. The preset took
        2.7 to 4.6 µs, so ``bias`` gained a buffer that holds ``vmid`` at its divider while ``en``
-       is high (note "Bias: vmid buffered so the preset settles within the start step"). The model's cold start takes its
-       start-up time from its own bench's start run.
+       is high (note "Bias: vmid buffered so the preset settles within the start step"), and the
+       pump's preset gate took low-threshold devices, which slow and cold pass ``vmid`` where the
+       regular ones did not (note "Preset gate in the pump limits the settling slow and cold"). A
+       start still moving at the end of its run is run again for longer. The model's cold start
+       takes its start-up time from its own bench's start run.
      - Project rows ``startup_time`` and ``preset_settling`` (each at most 1.0 µs from ``en``, every
-       corner); row ``lock_time`` from the model's cold start under the logic. Slow and cold the
-       preset still takes 1930 ns (pending ``crossings``).
+       corner); row ``lock_time`` from the model's cold start under the logic. Slow and cold, run
+       once outside CI, the preset settles in 540 ns and the start in 123 ns (runs/crossings.md).
      - yes
    * - 20
      - The divide-by-1 path through NAND2 and NAND3 is 9 points high at nominal ss, and a mismatch

@@ -7,6 +7,10 @@ import numpy as np
 from sawyer.waves import check_trace, crossings
 
 
+class Unsettled(ValueError):
+    """A quantity still moving when its run ended, which a longer run may settle."""
+
+
 @dataclass
 class Windows:
     starts: np.ndarray
@@ -158,8 +162,8 @@ def tail_value(ends, values, tail, drift):
     half = inside.size // 2
     moved = inside[half:].mean() - inside[:half].mean()
     if abs(moved) > drift * abs(mean):
-        raise ValueError(f"still moving at the end of the run: {moved:+.4g} across the last {tail * 1e9:.1f} ns "
-                         f"on {mean:.4g}")
+        raise Unsettled(f"still moving at the end of the run: {moved:+.4g} across the last {tail * 1e9:.1f} ns "
+                        f"on {mean:.4g}")
     return mean
 
 
@@ -184,7 +188,7 @@ def settling_time(starts, ends, values, final, tolerance, hold):
     outside = np.flatnonzero(np.abs(values - final) > tolerance * abs(final))
     settled = starts[0] if outside.size == 0 else ends[outside[-1]]
     if ends[-1] - settled < hold:
-        raise ValueError(
+        raise Unsettled(
             f"within {tolerance:.0%} of {final:.4g} only for the last {(ends[-1] - settled) * 1e9:.1f} ns, "
             f"{hold * 1e9:.1f} ns needed")
     return float(settled)
@@ -226,8 +230,8 @@ def full_swing_start(time, values, vdd, share=0.1, least_cycles=20):
     bad = np.flatnonzero(~good)
     begin = 0 if bad.size == 0 else bad[-1] + 1
     if (edges.size - 1 - begin) < 2 * least_cycles:
-        raise ValueError(f"only {(edges.size - 1 - begin) // 2} full-swing cycles at the end, "
-                         f"{least_cycles} needed")
+        raise Unsettled(f"only {(edges.size - 1 - begin) // 2} full-swing cycles at the end, "
+                        f"{least_cycles} needed")
 
     # Refuse a clock that stopped before the end of the trace
     longest = np.diff(edges[begin:]).max()
@@ -247,6 +251,26 @@ def latest(named):
     return name, named[name]
 
 
+def settled_run(runs, attempt, log=print):
+    """First of the run lengths (s) whose attempt settles, with the attempt's result.
+
+    attempt(run) simulates and measures one run and raises Unsettled while something still moves at
+    its end. The next, longer run is then tried. Any other error, and Unsettled in the last run, stops
+    at once.
+    """
+    runs = tuple(runs)
+    if not runs or not all(np.isfinite(run) and run > 0 for run in runs):
+        raise ValueError(f"run lengths must be positive, not {runs!r}")
+    if any(later <= run for run, later in zip(runs, runs[1:])):
+        raise ValueError(f"run lengths must grow, not {runs!r}")
+    for run, later in zip(runs, runs[1:] + (None,)):
+        try:
+            return run, attempt(run)
+        except Unsettled as error:
+            if later is None:
+                raise
+            log(f"  not settled {run * 1e9:.0f} ns after en ({error}), run again for {later * 1e9:.0f} ns")
+
 
 def division_start(time, fast, slow, level, ratio, least_periods, hysteresis=0.0):
     """First rising edge of the slow clock from which every one of its periods holds exactly ratio
@@ -265,6 +289,6 @@ def division_start(time, fast, slow, level, ratio, least_periods, hysteresis=0.0
     wrong = np.flatnonzero(counts != ratio)
     begin = 0 if wrong.size == 0 else wrong[-1] + 1
     if counts.size - begin < least_periods:
-        raise ValueError(f"only {counts.size - begin} periods divide by {ratio} at the end, {least_periods} needed "
-                         f"(the last wrong one holds {counts[wrong[-1]]} edges)")
+        raise Unsettled(f"only {counts.size - begin} periods divide by {ratio} at the end, {least_periods} needed "
+                        f"(the last wrong one holds {counts[wrong[-1]]} edges)")
     return float(slow_edges[begin])

@@ -1,11 +1,14 @@
 """Start-up measurement tests"""
 
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from sawyer.startup_measure import (
-    division_start, first_rise, full_swing_start, latest, noise_tones, printed_number, settling_time, tail_value,
-    top_level, windows,
+    Unsettled, division_start, first_rise, full_swing_start, latest, noise_tones, printed_number, settled_run,
+    settling_time, tail_value, top_level, windows,
 )
 
 VDD = 1.8
@@ -435,3 +438,187 @@ def test_latest_refuses_empty_or_garbled():
         latest({})
     with pytest.raises(ValueError):
         latest({"bias": np.nan, "swing": 1e-9})
+
+
+# what a longer run can mend
+def test_unsettled_marks_a_value_still_moving_at_the_end():
+    ends = np.arange(1, 21) * NS
+    rising = 1.0 + 0.01 * np.arange(20)
+    with pytest.raises(Unsettled):
+        tail_value(ends, rising, 10.5 * NS, 0.02)
+    time, values = exponential(100 * NS, stop=300 * NS)
+    cut = windows(time, values, 0.0, NS)
+    with pytest.raises(Unsettled):
+        settling_time(cut.starts, cut.ends, cut.means, cut.means[-10:].mean(), 0.02, 50 * NS)
+
+
+def test_unsettled_marks_a_clock_or_divider_still_settling_at_the_end():
+    time = uneven_grid(100 * NS, 2e-12, 5e-12)
+    with pytest.raises(Unsettled):
+        full_swing_start(time, clock(time, 0.25 * NS, 0.5, 1.3, runts_until=97 * NS), VDD)
+    time = np.arange(0.0, 200 * NS, 2e-12)
+    fast = square(time, 0.25 * NS)
+    slow = np.where(time < 180.01 * NS, square(time, 2 * NS, 0.03 * NS), square(time, 4 * NS, 0.03 * NS))
+    with pytest.raises(Unsettled):
+        division_start(time, fast, slow, VDD / 2, 16, 10)
+
+
+def test_garbled_or_stopped_is_not_unsettled():
+    ends = np.arange(1, 11) * NS
+    garbled = np.ones(10)
+    garbled[-1] = np.nan
+    failures = []
+    for check in (
+        lambda: tail_value(ends, garbled, 5 * NS, 0.01),
+        lambda: tail_value(ends, np.ones(9), 5 * NS, 0.01),
+        lambda: settling_time(ends - NS, ends, garbled, 1.0, 0.02, NS),
+    ):
+        with pytest.raises(ValueError) as error:
+            check()
+        failures.append(error.value)
+    time = uneven_grid(100 * NS, 2e-12, 5e-12)
+    stopped = clock(time, 0.25 * NS, 0.0, VDD, runts_until=0.0)
+    stopped[time > 50 * NS] = VDD
+    with pytest.raises(ValueError) as error:
+        full_swing_start(time, stopped, VDD)
+    failures.append(error.value)
+    assert not any(isinstance(failure, Unsettled) for failure in failures)
+
+
+# run lengths
+def bias_run(tau, log):
+    """A run of a bias current settling with tau, cut at its length and measured as the bench does."""
+    def attempt(run):
+        log.append(run)
+        time = np.linspace(0.0, run, int(round(run / 20e-12)) + 1)
+        values = 34.6e-6 * (1 - np.exp(-time / tau))
+        cut = windows(time, values, 0.0, NS)
+        final = tail_value(cut.ends, cut.means, 20 * NS, 0.002)
+        return final, settling_time(cut.starts, cut.ends, cut.means, final, 0.02, 20 * NS)
+    return attempt
+
+
+RUNS = (200 * NS, 450 * NS, 900 * NS)
+
+
+def test_settled_run_takes_the_first_length_that_settles():
+    tried, said = [], []
+    run, (final, settled) = settled_run(RUNS, bias_run(50 * NS, tried), said.append)
+
+    # Still moving 200 ns after en, within 2% from tau ln 50 in the 450 ns run
+    assert tried == [200 * NS, 450 * NS]
+    assert run == 450 * NS
+    assert final == pytest.approx(34.6e-6, rel=5e-4)
+    assert settled == pytest.approx(50 * NS * np.log(50), abs=1.5 * NS)
+    assert len(said) == 1 and "200 ns" in said[0] and "450 ns" in said[0]
+
+    # Half the time constant settles in the first run at half the time
+    tried = []
+    run, (final, settled) = settled_run(RUNS, bias_run(25 * NS, tried), said.append)
+    assert tried == [200 * NS] and run == 200 * NS
+    assert settled == pytest.approx(25 * NS * np.log(50), abs=1.5 * NS)
+
+
+def test_settled_run_fails_when_the_last_length_is_still_moving():
+    tried, said = [], []
+    with pytest.raises(Unsettled):
+        settled_run(RUNS, bias_run(1000 * NS, tried), said.append)
+    assert tried == list(RUNS)
+    assert len(said) == 2
+
+
+def test_settled_run_stops_at_once_on_another_failure():
+    tried = []
+
+    def broken(run):
+        tried.append(run)
+        raise ValueError("clock stopped")
+
+    with pytest.raises(ValueError, match="clock stopped"):
+        settled_run(RUNS, broken, lambda line: None)
+    assert tried == [200 * NS]
+
+
+def test_settled_run_refuses_bad_lengths():
+    tried = []
+    for runs in ((), (200 * NS, 200 * NS), (450 * NS, 200 * NS), (-200 * NS,), (np.nan,), (200 * NS, np.inf)):
+        with pytest.raises(ValueError):
+            settled_run(runs, bias_run(50 * NS, tried), lambda line: None)
+    assert tried == []
+
+
+# one start run as the bench reads it
+def bench_module():
+    path = Path(__file__).resolve().parent.parent / "benches" / "startup.py"
+    spec = importlib.util.spec_from_file_location("startup_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def start_wave(bias_tau=20 * NS, clock_from=40 * NS, stop=205 * NS):
+    """en at 5 ns, a bias current settling with bias_tau, a tank growing from 25 ns, clocks from clock_from."""
+    time = np.arange(0.0, stop, 5e-12)
+    after = np.clip(time - 5 * NS, 0.0, None)
+    hertz = 3.7e9
+    envelope = 0.6 / (1 + np.exp(-(time - 25 * NS) / (1.5 * NS)))
+    phase = np.clip(time - clock_from, 0.0, None) * hertz
+    running = time >= clock_from
+    clock = np.where(running & (phase % 1 < 0.5), VDD, 0.0)
+
+    # f16 toggles every 8 cycles of ckfb, a tenth of a cycle after it
+    divided = np.where(running & (phase >= 0.1) & (np.floor(phase - 0.1) // 8 % 2 == 0), VDD, 0.0)
+    return {
+        "time": time,
+        "v(en)": np.clip((time - 5 * NS) / (100e-12), 0.0, 1.0) * VDD,
+        "v(tp)": 0.7 + envelope * np.sin(2 * np.pi * hertz * time),
+        "v(tn)": 0.7 - envelope * np.sin(2 * np.pi * hertz * time),
+        "i(vsense)": 34.6e-6 * (1 - np.exp(-after / bias_tau)),
+        "i(vdd)": np.full_like(time, -8e-3),
+        "v(ckfb)": clock, "v(ckfbb)": VDD - clock, "v(ckout)": clock, "v(ckoutb)": VDD - clock,
+        "v(f16)": divided,
+    }
+
+
+def test_start_figures_of_a_known_run():
+    bench = bench_module()
+    figures, worst, which, _ = bench.start_figures(start_wave(), VDD, bench.WEAKEST)
+    assert figures["ib_vco_ua"] == pytest.approx(34.6, rel=1e-3)
+    assert figures["swing_diff_vpk"] == pytest.approx(1.2, rel=0.01)
+    assert figures["supply_ma"] == pytest.approx(8.0)
+    assert figures["frequency_ghz"] == pytest.approx(3.7, rel=1e-3)
+    assert figures["bias_time_ns"] == pytest.approx(20 * np.log(50), abs=1.2)
+    assert figures["clock_time_ns"] == pytest.approx(35.0, abs=0.1)
+    assert figures["divider_time_ns"] == pytest.approx(35.0, abs=0.1)
+    assert which == "bias" and worst == pytest.approx(figures["time_1111_ns"] * NS)
+
+    # Code 1000 names its figures, and a later clock is the slowest part
+    figures, worst, which, _ = bench.start_figures(start_wave(clock_from=120 * NS), VDD, bench.FIRST)
+    assert figures["clock_time_1000_ns"] == pytest.approx(115.0, abs=0.1)
+    assert which in ("clocks", "divider") and worst == pytest.approx(115 * NS, abs=0.1 * NS)
+
+
+def test_start_figures_tell_a_slow_tail_from_a_broken_run():
+    bench = bench_module()
+
+    # A bias current with a 50 ns time constant still creeps 200 ns after en
+    with pytest.raises(Unsettled):
+        bench.start_figures(start_wave(bias_tau=50 * NS), VDD, bench.WEAKEST)
+    figures, _, _, _ = bench.start_figures(start_wave(bias_tau=50 * NS, stop=455 * NS), VDD, bench.WEAKEST)
+    assert figures["bias_time_ns"] == pytest.approx(50 * np.log(50), abs=1.5)
+
+    # A stopped clock or a missing vector fails at once
+    wave = start_wave()
+    wave["v(ckout)"] = np.where(wave["time"] < 150 * NS, wave["v(ckout)"], 0.0)
+    with pytest.raises(bench.BenchError):
+        bench.start_figures(wave, VDD, bench.WEAKEST)
+    wave = start_wave()
+    del wave["v(f16)"]
+    with pytest.raises(KeyError):
+        bench.start_figures(wave, VDD, bench.WEAKEST)
+
+
+def test_start_run_names():
+    bench = bench_module()
+    assert bench.run_name(bench.WEAKEST, bench.START_RUNS[0]) == "start_1111"
+    assert bench.run_name(bench.FIRST, 450 * NS) == "start_1000_450ns"

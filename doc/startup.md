@@ -30,7 +30,7 @@ Because the tank grows from this noise, the time to the first swing depends on t
 
 ## Runs
 
-The bench makes six ngspice runs at each corner.
+The bench makes six ngspice runs at each corner, and up to four more where a start needs a longer run.
 
 | Run | Deck | Gives |
 |---|---|---|
@@ -38,14 +38,19 @@ The bench makes six ngspice runs at each corner.
 | `power_up` | the supply from 0 V in 100 ns with `en` low, then `en` rising at once, code 1000, 5 µs in gear with the step at most 10 ns | `vctrl` and `vmid` after `en` |
 | `noise_1111`, `noise_1000` | `.noise` at the operating point with `en` high | the tank's noise density at each code |
 | `start_1111`, `start_1000` | the operating point at full supply with `en` low, then `en` and `rstb` rising at 5 ns, 200 ns after `en`, step at most 40 ps | the bias, the swing, the clocks and the divider |
+| `start_1111_450ns`, `start_1111_900ns` (and the same for 1000) | the same start run for 450 ns and then 900 ns after `en`, only where the shorter run had not settled | the same |
 
 The preset run raises `en` as soon as the supply is up, so the filter's 15 pF starts nearly empty. That is the worst case, since any wait before `en` lets the bias cell's keeper divider charge it. The tank is enabled in this run, but nothing kicks it and gear damps a mode far faster than the 10 ns step, so it stays still. The bench checks that the voltage across the tank stays under 10 mV after `en` and fails otherwise.
 
 The start runs begin from the operating point at full supply, with `vctrl` already at `vmid`. A run at the oscillator's time step can't cover the microsecond of the preset within the bench's CPU time, so the two halves of the start step are simulated apart.
 
+A start run in which something is still moving at its end is run again for 450 ns after `en`, and then for 900 ns. Only the last run's failure stops the bench, and figures are printed from the first run in which every part has settled. A run counts as unsettled when a final value drifts (see Figures), when a quantity has been within its band for less than 20 ns, when fewer than 20 full-swing clock cycles or 10 exact divider periods end the run, or when the tank has not started. Any other failure stops the bench at once, for example a clock that stops before the end or a waveform that can't be read. Code 1000 starts at the length that code 1111 needed, because the two codes settle alike. Slow and cold, the bias current overshoots by about 1% and needs the 450 ns run (note "Start-up bench: start run too short for the bias current slow and cold").
+
+Each noise and start run tries up to four ways into its operating point (`gminsteps=0`, `noopiter`, both, then `gminsteps=0 srcsteps=50`) and moves to the next only when the varactor model overflows (notes "Start-up bench: varactor overflow in the operating point" and "Start-up bench: noise runs at ff overflow the varactor under every option").
+
 ## Figures
 
-Every time below is taken from `en` crossing half the supply. The final value of a quantity is its mean over the last 20 ns of the run (200 ns in the preset run). For the bias current, the swing and `vctrl`, the two halves of that stretch must agree within a tenth of the quantity's band, or the bench fails rather than print a figure that is still moving.
+Every time below is taken from `en` crossing half the supply. The final value of a quantity is its mean over the last 20 ns of the run (200 ns in the preset run). For the bias current, the swing and `vctrl`, the two halves of that stretch must agree within a tenth of the quantity's band. A start run that misses this is run again for longer, and the preset run fails at once.
 
 Figures of the start runs carry the code 1000 before their unit (`swing_time_1000_ns`). Without it they are the code 1111 figures.
 
@@ -65,51 +70,52 @@ Figures of the start runs carry the code 1000 before their unit (`swing_time_100
 | `preset_vctrl_v` | Final `vctrl` of the preset run |
 | `preset_vctrl_from_vmid_mv` | Final `vctrl` minus final `vmid` |
 
-A clock that does not reach full swing, or stops before the end of the run, stops the bench with the clock's name and code. The bias and swing figures of a code are printed before its clocks are judged.
+A clock that stops before the end of the run stops the bench with the clock's name and code. A clock or `f16` still short of full swing or exact division at the end of the last run does the same. A code's figures are printed only once its run has settled as a whole.
 
 ## Results
 
-Figures from the schematic netlists, from the bench's runs at the sign-off corners (`signoff sim signoff/pll.toml startup --corner X --samples 0 -j 1`). All three runs used the same cell netlists.
+Figures from the schematic netlists with the cells of commit 3f8e322 (the pump's low-threshold preset gate), from the bench's runs at the sign-off corners (`signoff sim signoff/pll.toml startup --corner X --samples 0 -j 1`). The tt run was made before the bench gained its longer start runs and its fourth operating point option, and the ss run before the fourth option. Neither needed them, and every start at the three corners settled in its 200 ns run. At ff both noise runs needed the fourth option (note "Start-up bench: noise runs at ff overflow the varactor under every option").
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| `time_ns` | 81 | 115 | 47 |
-| `time_1111_ns` | 80 | 115 | 45 |
-| `time_1000_ns` | 81 | 115 | 47 |
-| `bias_time_ns`, code 1111 and 1000 | 80, 81 | 115, 115 | 45, 47 |
-| `swing_time_ns`, code 1111 and 1000 | 48, 47 | 76, 73 | 27, 26 |
+| `time_ns` | 82 | 115 | 47 |
+| `time_1111_ns` | 80 | 114 | 46 |
+| `time_1000_ns` | 82 | 115 | 47 |
+| `bias_time_ns`, code 1111 and 1000 | 80, 82 | 114, 115 | 46, 47 |
+| `swing_time_ns`, code 1111 and 1000 | 48, 47 | 75, 73 | 26, 26 |
 | `clock_time_ns`, code 1111 and 1000 | 29.3, 29.1 | 42.7, 41.0 | 19.8, 19.7 |
 | `divider_time_ns`, code 1111 and 1000 | 29.7, 29.5 | 42.0, 41.6 | 21.4, 21.7 |
-| `ib_vco_ua` | 50.1 | 52.0 | 51.3 |
+| `ib_vco_ua` | 50.1 | 51.9 | 51.3 |
 | `swing_diff_vpk`, code 1111 and 1000 | 1.11, 1.16 | 1.02, 1.10 | 1.20, 1.24 |
 | `supply_ma`, code 1111 and 1000 | 8.31, 8.45 | 7.66, 7.78 | 9.58, 9.73 |
-| `frequency_ghz`, code 1111 and 1000 | 3.711, 3.917 | 3.538, 3.769 | 3.846, 4.046 |
-| `preset_time_ns` | 700 | 930 | 400 |
-| `preset_vctrl_from_vmid_mv` | −0.0001 | −0.003 | −0.0000 |
+| `frequency_ghz`, code 1111 and 1000 | 3.711, 3.916 | 3.538, 3.769 | 3.845, 4.047 |
+| `preset_time_ns` | 310 | 360 | 260 |
+| `preset_vctrl_from_vmid_mv` | −0.0000 | −0.0004 | −0.0000 |
 | Tank noise, code 1111 and 1000, pA/√Hz | 17.6, 17.5 | 20.2, 20.0 | 16.0, 15.9 |
-| ngspice CPU, s | 423 | 284 | 759 |
+| ngspice CPU, s | 175 | 120 | 246 |
 
-The bias current is the slowest part of the start at both codes and every corner, and the oscillator, its clocks and `f16` settle within 115 ns of `en`. The two codes start alike: code 1000 has the larger swing and the higher frequency, and its times differ from those of code 1111 by 3 ns or less. `f16` divides `ckfb` by exactly 16 within 2 ns of the time the clock buffers reach full swing.
+The bias current is the slowest part of the start at both codes and every corner, and the oscillator, its clocks and `f16` settle within 115 ns of `en`. The two codes start alike: code 1000 has the larger swing and the higher frequency, and its times differ from those of code 1111 by 2 ns or less. `f16` divides `ckfb` by exactly 16 within 2 ns of the time the clock buffers reach full swing.
 
-The preset settles within 930 ns of `en` at ss and 400 ns at ff, with the filter empty when `en` rises. It is the longer half of the start step, and at ss it leaves 70 ns of the 1.0 µs. Before the bias cell drove `vmid` through a buffer, the same settling took 2.7 to 4.6 µs after the supply (note "Bias: vmid buffered so the preset settles within the start step").
+The preset settles within 360 ns of `en` at every corner, with the filter empty when `en` rises, and leaves at least 640 ns of the 1.0 µs. With the regular-threshold preset gate it took 700, 930 and 400 ns at tt, ss and ff (note "Preset gate in the pump limits the settling slow and cold"). Before the bias cell drove `vmid` through a buffer, the same settling took 2.7 to 4.6 µs after the supply (note "Bias: vmid buffered so the preset settles within the start step"). Against those earlier runs, the start figures moved by 2 ns or less.
 
-The bench was also run once outside CI at the crossings of the corners (`--at vdd=1.71 --at temp=-40` at ss for slow and cold, `--at vdd=1.71 --at temp=125` at ff for fast and hot, and the headers of `tools/crossing_headers.py` for the two crossings of transistors against passives, run as the crossings record describes).
+The bench was also run once outside CI at the crossings of the corners (`--at vdd=1.71 --at temp=-40` at ss for slow and cold, `--at vdd=1.71 --at temp=125` at ff for fast and hot, and the headers of `tools/crossing_headers.py` for the two crossings of transistors against passives, run as the crossings record describes), with the same cells and the bench's longer start runs.
 
 | Figure | slow and cold | fast and hot | slow, passives low | fast, passives high |
 |---|---|---|---|---|
-| `time_ns` | stopped, see below | 112 | 127 | 93 |
-| `bias_time_ns`, code 1111 and 1000 | | 112, 112 | 127, 127 | 93, 92 |
-| `swing_time_ns`, code 1111 and 1000 | | 57, 56 | 75, 74 | 24, 25 |
-| `clock_time_ns`, code 1111 and 1000 | | 28.1, 27.4 | 38.3, 39.0 | 22.7, 21.4 |
-| `divider_time_ns`, code 1111 and 1000 | | 51.0, 26.0 | 38.1, 42.5 | 23.9, 23.2 |
-| `ib_vco_ua` | 34.6 | 76.8 | 80.4 | 34.3 |
-| `frequency_ghz`, code 1111 and 1000 | | 3.783, 3.977 | 3.834, 4.020 | 3.547, 3.771 |
-| `preset_time_ns` | 1930 | 410 | 650 | 560 |
-| ngspice CPU, s | | 398 | 401 | 597 |
+| `time_ns` | 123 | 113 | 127 | 94 |
+| `bias_time_ns`, code 1111 and 1000 | 121, 123 | 113, 112 | 127, 126 | 94, 92 |
+| `swing_time_ns`, code 1111 and 1000 | 84, 83 | 57, 56 | 75, 74 | 24, 25 |
+| `clock_time_ns`, code 1111 and 1000 | 52.7, 52.1 | 28.1, 27.5 | 38.2, 38.8 | 22.7, 21.4 |
+| `divider_time_ns`, code 1111 and 1000 | 56.5, 56.0 | 42.7, 26.0 | 38.1, 42.5 | 22.7, 23.2 |
+| `ib_vco_ua` | 34.4 | 76.8 | 80.4 | 34.3 |
+| `frequency_ghz`, code 1111 and 1000 | 3.603, 3.832 | 3.784, 3.977 | 3.833, 4.020 | 3.547, 3.771 |
+| `preset_time_ns` | 540 | 200 | 260 | 150 |
+| Start run that settled, ns after `en` | 450 | 200 | 200 | 200 |
+| ngspice CPU, s | 447 | 157 | 155 | 214 |
 
-Slow and cold, the preset took 1930 ns and misses the start step. The pump's preset gate limits it there (note "Preset gate in the pump limits the settling slow and cold"). The start run at code 1111 ran to its end, but the bench stopped on the oscillator's bias current, which fell by 0.23% of its 34.6 µA over the last 20 ns where the bench allows 0.2%. Read from the waveform, the current stayed within 2% of that value from about 130 ns after `en`. Code 1000 was not run there.
+Slow and cold, the 200 ns start run at code 1111 ended while the bias current was still falling back from an overshoot of about 1% (0.25% across the last 20 ns), so the bench ran it again for 450 ns. Both codes settled there, and code 1000 began at 450 ns (note "Start-up bench: start run too short for the bias current slow and cold"). The preset settles within 540 ns at every crossing. Before the pump's gate had low-threshold devices it took 1930 ns slow and cold.
 
-Fast and hot, `f16` at code 1111 divided exactly only from 51 ns, 23 ns after the clock buffers reached full swing, while at code 1000 it did so from 26 ns. Before that its periods held 15 and 17 edges of `ckfb` in turn.
+Fast and hot, `f16` at code 1111 divided exactly only from 42.7 ns, 15 ns after the clock buffers reached full swing, while at code 1000 it did so from 26 ns. Before that its periods held 15, 15, 17 and 15 edges of `ckfb`.
 
 Note that `f16` toggles from about 1 ns after `rstb` rises, at every corner, long before the tank swings (note "Start-up bench: feedback divider runs before its clock"). A count of `f16` is meaningful only once `divider_time_ns` has passed.
 
@@ -135,4 +141,4 @@ The bench prints each run as it starts, the measured clock load and noise densit
 python3 -m pytest -q tests/test_startup.py
 ```
 
-The tests build each signal with a known answer: a settling exponential at 2% and 10%, a growing sine whose envelope reaches 90%, clocks with runt half cycles on either rail, a stopped clock, divided clocks at 16, 8 and 3 and the two clocks swapped, a tone set whose power must match its density, and a small subcircuit whose output stage is left out and whose probe is cut in. Missing, repeated and garbled inputs must raise.
+The tests build each signal with a known answer: a settling exponential at 2% and 10%, a growing sine whose envelope reaches 90%, clocks with runt half cycles on either rail, a stopped clock, divided clocks at 16, 8 and 3 and the two clocks swapped, a tone set whose power must match its density, and a small subcircuit whose output stage is left out and whose probe is cut in. Further tests run the choice of run length on a bias current with a known time constant (50 ns needs the 450 ns run and settles at 50 ns · ln 50, 25 ns settles in the first run, 1 µs fails after all three), check that a failure other than settling stops at once, and read a whole start run as the bench does, with known times, a slow tail that must run again, a stopped clock and a missing vector. Missing, repeated and garbled inputs must raise, and they must not be taken for a start that is still settling.

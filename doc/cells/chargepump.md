@@ -6,7 +6,7 @@ The charge pump is a current-steering design with cascoded sources of 200 µA. `
 
 These choices keep the charge per pulse proportional to the pulse width, so that the charge slope against phase error stays at Icp (doc/notes/pfd-charge-slope.md). The steering switches are 10 µm, small enough for the detector to drive quickly. The cascodes MS2 and MS3 are half the width of the first cut, with their reference units halved to keep the ratio, so `sd` and `kd` carry little capacitance and settle within a pulse. The dummy capacitor is 4 pF, because the dummy droops by Icp·lag/C while one pulse leads the other. Both amplifiers have 1 µm channels, which keeps the dummy close to `out` at both ends of the range (doc/notes/pump-dummy-offset.md). Note that the amplifiers can supply about ±200 µA only near mid-rail, so while one switch stays on for many cycles (during pull-in) the dummy drifts from `out`. It returns within a few cycles of lock.
 
-`preset` high ties `out` to `vmid` through a transmission gate and pulls both output cascode gates to their rails, so `up` and `dn` can not move `out`. The filter then settles towards `vmid` with a time constant near 0.2 µs, set by the `vmid` divider in `bias`.
+`preset` high ties `out` to `vmid` through a transmission gate and pulls both output cascode gates to their rails, so `up` and `dn` can not move `out`. `bias` drives `vmid` through a buffer while `en` is high, so the gate and the filter's series resistor are what remain between `vmid` and C1. The gate's devices (MT1, MT2) are low-threshold, because at 1.71 V and −40 °C a regular-threshold gate passes mid-supply with little more than its threshold across it, and its resistance then came near the filter's. From an empty filter, the start-up bench brings `vctrl` within 10 mV of `vmid` 260 to 360 ns after `en` at tt, ss and ff, and 150 to 540 ns at the crossings (note "Preset gate in the pump limits the settling slow and cold"). With `preset` low both devices are off, and the pump bench's nulls at ss and at the crossings stayed within 0.1 ps of their values with the regular-threshold gate.
 
 The regular `pfet_01v8` has a threshold near 1 V at these lengths, so the current sources, cascodes and amplifier PMOS are `pfet_01v8_lvt`. The steering switches are regular devices at 0.15 µm.
 
@@ -37,6 +37,7 @@ The regular `pfet_01v8` has a threshold near 1 V at these lengths, so the curren
 | MB1, MB2 / MB3, MB4 | pfet lvt 60/1 / nfet 80/1 | amplifier B, small systematic offset at the bottom |
 | MA5, MB5 | tails of 100 µA each | dummy buffer drive |
 | CD | cap_mim_m3_1 44 × 44 µm, about 4 pF | holds the dummy while one pulse leads the other |
+| MT1 / MT2 | nfet lvt 8/0.15, pfet lvt 16/0.35, two fingers each | preset gate, passes `vmid` slow and cold |
 
 ## Results
 

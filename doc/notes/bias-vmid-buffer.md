@@ -25,4 +25,4 @@ The start-up bench gives the built cell's figure (`startup.preset_time_ns`) at e
 
 The buffer holds `vmid` within 0.7 mV of `vref` at every corner and crossing, so the pump's Icp·R tracking is unchanged. It adds 30 µA while `en` is high, and the `vref` divider 7 µA at all times.
 
-What is left is the preset gate itself, which is in the pump (note "Preset gate in the pump limits the settling slow and cold").
+What was left was the preset gate itself, which is in the pump. It has low-threshold devices since commit 3f8e322 (note "Preset gate in the pump limits the settling slow and cold").

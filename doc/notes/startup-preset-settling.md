@@ -12,6 +12,6 @@ The sequencer budget of the architecture (section Logic) gives the start step 1.
 
 ## Fix
 
-`bias` now holds `vmid` at its divider through a buffer while `en` is high, which brings the preset within 10 mV of `vmid` 400 to 930 ns after `en` at tt, ss and ff (see the note "Bias: vmid buffered so the preset settles within the start step"). Slow and cold it still takes 1930 ns, limited by the pump's preset gate (note "Preset gate in the pump limits the settling slow and cold").
+`bias` now holds `vmid` at its divider through a buffer while `en` is high, which brings the preset within 10 mV of `vmid` 400 to 930 ns after `en` at tt, ss and ff (see the note "Bias: vmid buffered so the preset settles within the start step"). Slow and cold it took 1930 ns, limited by the pump's preset gate, until that gate was given low-threshold devices in commit 3f8e322. The start-up bench now gives 260 to 360 ns at tt, ss and ff and 540 ns slow and cold (note "Preset gate in the pump limits the settling slow and cold").
 
 The start itself is not slowed by this. From `en` with the supply settled, the bias, the tank and the clocks settle within 110 ns at every corner and at both crossings.
