@@ -51,14 +51,18 @@ vco pfdcp outdiv model startup: setup netlist
 logic: setup
 	signoff sim signoff/pll.toml logic --corner tt
 
-# Time the whole loop bench at tt, sub-benches included, and record each part's CPU time.
-# FARM_NGSPICE=0 selects the stock ngspice build, which CI runs. signoff sim may exit non-zero
-# while a row that the bench feeds is open, so the record itself is the test: it is removed
-# first and must be written again.
+# Time the whole loop bench at tt, sub-benches included, and rewrite the loop's part of
+# runs/cpu_time.md, which keeps its section of the other benches. FARM_NGSPICE=0 selects the
+# stock ngspice build, which CI runs. --at temp=27 keeps signoff sim from also running the
+# -40 °C row, whose run would write the record as well. signoff sim may exit non-zero while a
+# row that the bench feeds is open, so the record itself is the test: it must name this run's
+# folder and be newer than the run.
+CPU_TIME_RUN := build/cpu-time/spec/loop/tt_temp_27.0
+
 cpu-time: setup netlist
-	rm -f runs/cpu_time.md
-	-FARM_NGSPICE=0 LOOP_CPU_RECORD=$(CURDIR)/runs/cpu_time.md signoff sim signoff/pll.toml loop --corner tt --out build/cpu-time
-	@test -s runs/cpu_time.md || { echo "cpu-time: no record written"; exit 1; }
+	rm -rf build/cpu-time
+	-FARM_NGSPICE=0 LOOP_CPU_RECORD=$(CURDIR)/runs/cpu_time.md signoff sim signoff/pll.toml loop --corner tt --at temp=27 --out build/cpu-time
+	@grep -q "$(CPU_TIME_RUN)" runs/cpu_time.md && test runs/cpu_time.md -nt $(CPU_TIME_RUN)/command.log.cmd || { echo "cpu-time: no record written"; exit 1; }
 
 # Write the loop model's parameter file for each corner from the model bench at that corner.
 # signoff sim exits non-zero while a row of the model bench is open, so each run is judged by

@@ -2,7 +2,6 @@
 """Loop bench in two runs"""
 
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -12,8 +11,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sawyer.deck import (  # noqa: E402
-    ROOT, SPICE_LEVELS, BenchError, cell_library, corner_from_environment, missing_cells, run_bench, run_ngspice,
-    split_subcircuits,
+    ROOT, SPICE_LEVELS, BenchError, cell_library, children_cpu, corner_from_environment, missing_cells, run_bench,
+    run_ngspice, split_subcircuits,
 )
 from sawyer import loopmeas, waves  # noqa: E402
 from sawyer.fit import fit_model  # noqa: E402
@@ -30,6 +29,7 @@ EDGE = 50e-12
 CELLS = ["bias", "pfd", "chargepump", "loopfilter", "vco", "clkbuf", "etspc_div2", "tspc_div2", "outdiv", "outbuf"]
 BEHAVIOURAL = os.environ.get("LOOP_BEHAVIOURAL", "").split()
 CPU_RECORD = os.environ.get("LOOP_CPU_RECORD")
+KEPT_HEADING = "## Other benches"
 
 # Settling run: pll instances kept on transistors, the rest behavioural apart from the last divider stage
 SETTLING_OSCILLATOR = ROOT / "behav" / "settling.spice"
@@ -55,11 +55,6 @@ LEAST_SPREAD_PS = 5.0
 
 # Evaluate nodes of the detector's flip-flops, high while cleared
 DETECTOR_NODES = ("ub", "db")
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def printed_value(output, label):
@@ -482,16 +477,30 @@ def transistor_figures(corner, settled_offset, gain, capacitance, wave):
     return figures
 
 
+def kept_section(path):
+    """The section of an earlier record from its KEPT_HEADING on, which make cpu-time does not measure."""
+    path = Path(path)
+    text = path.read_text() if path.is_file() else ""
+    at = text.find("\n" + KEPT_HEADING)
+    return text[at + 1:] if at >= 0 else ""
+
+
 def record_cpu_time(corner, parts, timing):
-    """Write the CPU record of the whole bench at one corner."""
+    """Write the CPU record of the whole bench at one corner, keeping the record's section of the other benches."""
     cycles = timing["stop"] * F_TARGET
     total = sum(parts.values())
     rows = [f"| {name} | {seconds:.0f} s |" for name, seconds in parts.items()]
+    folder = os.path.relpath(corner.folder.resolve(), ROOT)
+    kept = kept_section(CPU_RECORD)
     text = "\n".join([
-        "# CPU time of the loop bench",
+        "# CPU time",
         "",
-        f"Written by `make cpu-time` (benches/loop.py with LOOP_CPU_RECORD set): the whole loop bench at "
-        f"{corner.name}, sub-benches included, one ngspice thread, with the stock ngspice build that CI runs.",
+        "## Loop bench",
+        "",
+        f"Written by `make cpu-time` (benches/loop.py with LOOP_CPU_RECORD set) from its run in `{folder}`: "
+        f"the whole loop bench at {corner.name}, {corner.vdd} V and {os.environ.get('SIGNOFF_TEMP', '?')} °C, "
+        "on the schematic, sub-benches in their fit form included, one ngspice thread, with the stock ngspice "
+        "build that CI runs.",
         "",
         "| Part | CPU |",
         "|---|---|",
@@ -506,6 +515,8 @@ def record_cpu_time(corner, parts, timing):
         f"{os.getloadavg()[2]:.1f} on {os.cpu_count()} processors when the bench finished.",
         "",
     ])
+    if kept:
+        text += "\n" + kept
     Path(CPU_RECORD).write_text(text)
     print(text, flush=True)
 
@@ -528,7 +539,7 @@ def main():
     fit = fit_model(corner, corner.folder / "fit", start=False)
     for note in fit.notes:
         print(f"  {note}", flush=True)
-    parts["pump and oscillator benches, filter, reset and preset fits"] = children_cpu() - mark
+    parts.update(fit.cpu)
     mark = children_cpu()
 
     # Settling run on the behavioural oscillator and dividers

@@ -13,7 +13,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sawyer.deck import BenchError, corner_from_environment, print_figures, run_bench, split_subcircuits  # noqa: E402
+from sawyer.deck import (  # noqa: E402
+    BenchError, CpuParts, corner_from_environment, print_figures, run_bench, split_subcircuits,
+)
 from sawyer.coldstart import lock_times  # noqa: E402
 from sawyer.fit import fit_model  # noqa: E402
 from sawyer.loopmodel import (  # noqa: E402
@@ -133,6 +135,7 @@ def main():
 
     # Fit the parameters from the blocks at this corner
     fit = fit_model(corner, corner.folder, header=header_line(corner))
+    cpu = CpuParts()
     for note in fit.notes:
         print(f"fallback: {note}")
     parameters = fit.parameters
@@ -154,14 +157,17 @@ def main():
     folder = corner.folder / "model"
     print(f"model: 3 ps reference phase modulation around {figures['bw_mhz']:.3f} MHz", flush=True)
     figures.update(sine_figures(parameters, linear, folder, figures["bw_mhz"] * 1e6))
+    cpu.close("model, phase modulation")
 
     # Settle the transistor loop's large step
     print(f"model: {LARGE_STEP_PS:g} ps step from the preset, {LARGE_STEP_CYCLES} cycles", flush=True)
     figures.update(large_step_figures(parameters, folder))
+    cpu.close("model, large step")
 
     # Start cold under the logic at each reference placement
     print("model: cold start under the logic, from en to lock", flush=True)
     starts = lock_times(parameter_file, corner.folder / "coldstart")
+    cpu.close("model, cold start under the logic")
     for name, misses in starts.misses.items():
         for line in misses:
             print(f"cold start {name}: {line}")
@@ -171,6 +177,8 @@ def main():
 
     figures.update(fit_figures(fit))
     print_figures(figures)
+    print("\n".join(f"model CPU, {name}: {seconds:.1f} s" for name, seconds in fit.cpu.items()))
+    print("\n".join(cpu.report("model")))
     spice = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench CPU {time.process_time() - began:.1f} s in python, "
           f"{spice.ru_utime + spice.ru_stime:.1f} s in its sub-benches, ngspice and the model")

@@ -10,7 +10,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sawyer.deck import (  # noqa: E402
-    BenchError, corner_from_environment, ports_of, print_figures, run_bench, run_ngspice, split_subcircuits,
+    BenchError, CpuParts, children_cpu, corner_from_environment, fit_only_form, mismatch_seed, ports_of,
+    print_figures, run_bench, run_ngspice, split_subcircuits,
 )
 from sawyer.pfdcp_measure import (  # noqa: E402
     charge_per_cycle, charge_slope, cycle_lags, farthest_from_one, find_null, gain_error_pct, mean_point,
@@ -383,8 +384,56 @@ def control_ripple(corner, label, level, lag, first_edge, varactors, instance):
     return tone_amplitude(wave["time"], wave["v(vctrl)"], REFERENCE_HZ, start, SPUR_CYCLES)
 
 
+def level_figures(levels, nulls, slopes, icp):
+    """Gain error, slope ratios and phase errors over every level."""
+    worst_slope, gain_error = gain_error_pct(slopes, icp)
+    print(f"largest gain error at {worst_slope}", flush=True)
+
+    # Slope at the null over the slopes 60 ps either side, farthest from 1 over the levels
+    ratios = {}
+    for side in ("minus60", "plus60"):
+        each = {label: slope_ratio(slopes[f"{label}_null"], slopes[f"{label}_{side}"]) for label in levels}
+        print(f"  slope at the null over the slope at {side}: "
+              + ", ".join(f"{label} {ratio:.4f}" for label, ratio in each.items()), flush=True)
+        ratios[side] = farthest_from_one(each)[1]
+    worst_side, ratio = farthest_from_one(ratios)
+    print(f"slope ratio farthest from 1 at {worst_side}", flush=True)
+
+    errors = {label: null * 1e12 for label, null in nulls.items()}
+    worst_name, worst = worst_magnitude(errors)
+    print(f"largest phase error at the {worst_name} level", flush=True)
+    figures = {
+        "gain_error_pct": gain_error,
+        "slope_ratio_minus60": ratios["minus60"],
+        "slope_ratio_plus60": ratios["plus60"],
+        "slope_ratio": ratio,
+        "phase_error_ps": abs(worst),
+    }
+    figures.update({f"phase_error_ps_{label}": errors[label] for label in levels})
+    return figures
+
+
+def spur_figures(corner, levels, lags, first_edge, varactors, instance, kvco):
+    """Ripple in lock with the real filter and varactors at each level, and its spur."""
+    ripples = {}
+    spurs = {}
+    for label, level in levels.items():
+        print(f"spur run at {label}", flush=True)
+        ripples[label] = control_ripple(corner, label, level, lags[label], first_edge, varactors, instance)
+        spurs[label] = spur_dbc(kvco, ripples[label], REFERENCE_HZ)
+        print(f"  vctrl at 125 MHz: {ripples[label] * 1e3:.4f} mV, {spurs[label]:.2f} dBc at "
+              f"{kvco / 1e6:g} MHz/V", flush=True)
+    worst_level, spur = worst_spur(spurs)
+    print(f"highest spur at the {worst_level} level", flush=True)
+    figures = {"ripple_mv": max(ripples.values()) * 1e3}
+    figures.update({f"spur_dbc_{label}": spurs[label] for label in levels})
+    figures["spur_dbc"] = spur
+    return figures
+
+
 def main():
     began = time.process_time()
+    cpu = CpuParts()
     corner = corner_from_environment()
     netlist_text = corner.netlist.read_text()
     cells = split_subcircuits(netlist_text)
@@ -401,18 +450,31 @@ def main():
     print(f"{count} varactors taken from the vco cell", flush=True)
     kvco = float(os.environ.get("PFDCP_KVCO_MHZ_PER_V", KVCO_MHZ_PER_V)) * 1e6
 
+    # Choose the form. A fit reads the vmid level alone, and the spur runs feed only rows that
+    # are judged on the nominal run.
+    fit_only = fit_only_form()
+    seed = mismatch_seed()
+    if fit_only:
+        print("fit form: held runs at vmid alone, no spur runs", flush=True)
+    elif seed:
+        print(f"mismatch sample {seed}: no spur runs", flush=True)
+
     # Pump current with the switches held on
     source, sink = pump_current(corner)
     icp = (source + sink) / 2
+    cpu.close("pump current")
     print(f"pump current at vdd/2: source {source * 1e6:.2f} uA, sink {sink * 1e6:.2f} uA", flush=True)
 
     # Time the divider's edges
     first_edge = feedback_edge(corner)
+    cpu.close("divider edge probe")
     print(f"divider edge at {first_edge * 1e9:.4f} ns", flush=True)
 
     # Null and slopes at each level
     vdd = corner.vdd
     levels = {"low": CONTROL_LOW, "mid": vdd / 2, "high": vdd - CONTROL_HEADROOM}
+    if fit_only:
+        levels = {"mid": levels["mid"]}
     nulls = {}
     corrections = {}
     slopes = {}
@@ -424,56 +486,28 @@ def main():
         print(f"  {label}: null at {nulls[label] * 1e12:.3f} ps, slopes (fC/ps) "
               + ", ".join(f"{where} {slope * 1e3:.4f}" for where, slope in found.items())
               + f", Icp {icp * 1e3:.4f}", flush=True)
-    worst_slope, gain_error = gain_error_pct(slopes, icp)
-    print(f"largest gain error at {worst_slope}", flush=True)
-
-    # Slope at the null over the slopes 60 ps either side, farthest from 1 over the levels
-    ratios = {}
-    for side in ("minus60", "plus60"):
-        each = {label: slope_ratio(slopes[f"{label}_null"], slopes[f"{label}_{side}"]) for label in levels}
-        print(f"  slope at the null over the slope at {side}: "
-              + ", ".join(f"{label} {ratio:.4f}" for label, ratio in each.items()), flush=True)
-        ratios[side] = farthest_from_one(each)[1]
-    worst_side, ratio = farthest_from_one(ratios)
-    print(f"slope ratio farthest from 1 at {worst_side}", flush=True)
-
-    # Ripple in lock with the real filter and varactors at each level
-    ripples = {}
-    spurs = {}
-    for label, level in levels.items():
-        print(f"spur run at {label}", flush=True)
-        lag = nulls[label] + corrections[label]
-        ripples[label] = control_ripple(corner, label, level, lag, first_edge, varactors, instance)
-        spurs[label] = spur_dbc(kvco, ripples[label], REFERENCE_HZ)
-        print(f"  vctrl at 125 MHz: {ripples[label] * 1e3:.4f} mV, {spurs[label]:.2f} dBc at "
-              f"{kvco / 1e6:g} MHz/V", flush=True)
-    worst_level, spur = worst_spur(spurs)
-    errors = {label: null * 1e12 for label, null in nulls.items()}
-    worst_name, worst = worst_magnitude(errors)
-    print(f"largest phase error at the {worst_name} level, highest spur at the {worst_level} level")
-
-    # Print the figures
+    cpu.close("held runs")
     figures = {
         "icp_ua": icp * 1e6,
         "slope_null_ua": slopes["mid_null"] * 1e6,
         "slope_minus60_ua": slopes["mid_minus60"] * 1e6,
         "slope_plus60_ua": slopes["mid_plus60"] * 1e6,
-        "gain_error_pct": gain_error,
-        "slope_ratio_minus60": ratios["minus60"],
-        "slope_ratio_plus60": ratios["plus60"],
-        "slope_ratio": ratio,
-        "phase_error_ps": abs(worst),
-        "phase_error_ps_low": errors["low"],
-        "phase_error_ps_mid": errors["mid"],
-        "phase_error_ps_high": errors["high"],
-        "ripple_mv": max(ripples.values()) * 1e3,
-        "spur_dbc_low": spurs["low"],
-        "spur_dbc_mid": spurs["mid"],
-        "spur_dbc_high": spurs["high"],
-        "spur_dbc": spur,
     }
+    if fit_only:
+        figures["phase_error_ps_mid"] = nulls["mid"] * 1e12
+    else:
+        figures.update(level_figures(levels, nulls, slopes, icp))
+
+    # Spur runs from each level's commanded null
+    if not (fit_only or seed):
+        lags = {label: nulls[label] + corrections[label] for label in levels}
+        figures.update(spur_figures(corner, levels, lags, first_edge, varactors, instance, kvco))
+        cpu.close("spur runs")
+
+    # Print the figures
     print_figures(figures)
-    print(f"bench CPU {time.process_time() - began:.1f} s in python, ngspice in its own logs")
+    print("\n".join(cpu.report("pfdcp")))
+    print(f"bench CPU {time.process_time() - began:.1f} s in python, {children_cpu():.1f} s in ngspice")
 
 
 if __name__ == "__main__":

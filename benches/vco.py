@@ -12,8 +12,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sawyer.deck import (  # noqa: E402
-    COIL, SPICE_LEVELS, BenchError, corner_from_environment, ports_of, print_figures, run_bench, run_ngspice,
-    split_subcircuits,
+    COIL, SPICE_LEVELS, BenchError, CpuParts, corner_from_environment, fit_only_form, ports_of, print_figures,
+    run_bench, run_ngspice, split_subcircuits,
 )
 from sawyer.vco_measure import (  # noqa: E402
     clock_margin, codes_by_distance, divides_cleanly, frequency, largest_step, least_overlap, least_passing,
@@ -454,8 +454,12 @@ def check_cells(netlist_text):
 
 def main():
     began = time.process_time()
+    cpu = CpuParts()
     corner = corner_from_environment()
+    fit_only = fit_only_form()
     check_cells(corner.netlist.read_text())
+    if fit_only:
+        print("fit form: no tank AC run, clkbuf swing search or fbdiv run", flush=True)
     print("bias: bias cell, its ib_cp drain tied to vdd")
     print("loads: two clkbuf cells, 10 fF of divider on the feedback ck, 30 fF on each output ck, "
           "the loop's wiring estimates")
@@ -467,6 +471,7 @@ def main():
     for code in range(16):
         count = len(steps) if code in PROFILE_CODES else SHORT_LEVELS
         results[code] = run_code(corner, steps, code, count)
+    cpu.close("code staircases")
 
     # Band edges, overlap and steps on the short levels
     ranges = []
@@ -556,11 +561,13 @@ def main():
         value for name, value in figures.items() if name.endswith("_max_v_code0000"))
 
     # Start-up gain and loaded Q with the bank fully on, vctrl at that code's own vmid
-    wave = results[AC_CODE]["wave"]
-    vmid = window_mean(wave["time"], wave["v(vmid)"], level_end(0), level_end(SHORT_LEVELS - 1))
-    tank = tank_at_startup(corner, vmid)
-    figures["startup_gain_code1111"] = tank["loop_gain"]
-    figures["tank_q_code1111"] = tank["q"]
+    if not fit_only:
+        wave = results[AC_CODE]["wave"]
+        vmid = window_mean(wave["time"], wave["v(vmid)"], level_end(0), level_end(SHORT_LEVELS - 1))
+        tank = tank_at_startup(corner, vmid)
+        cpu.close("tank AC run")
+        figures["startup_gain_code1111"] = tank["loop_gain"]
+        figures["tank_q_code1111"] = tank["q"]
 
     # Tank swing of every code on every level, and the drive of the least
     drives = []
@@ -577,17 +584,21 @@ def main():
     figures["tank_least_swing_v"] = drive["swing"]
 
     # Least swing at which the feedback clkbuf still drives its dividers
-    needed = search_swing(corner, drive)
-    if needed is None:
-        print(f"clkbuf does not drive the dividers at any swing up to {SEARCH_HIGH} V a side")
-        figures["clock_margin"] = 0.0
-    else:
-        _, margin = clock_margin([entry[0]["swing"] for entry in drives], needed)
-        figures["clkbuf_least_swing_v"] = needed
-        figures["clock_margin"] = margin
+    if not fit_only:
+        needed = search_swing(corner, drive)
+        if needed is None:
+            print(f"clkbuf does not drive the dividers at any swing up to {SEARCH_HIGH} V a side")
+            figures["clock_margin"] = 0.0
+        else:
+            _, margin = clock_margin([entry[0]["swing"] for entry in drives], needed)
+            figures["clkbuf_least_swing_v"] = needed
+            figures["clock_margin"] = margin
+        cpu.close("clkbuf swing search")
 
     # The whole feedback divider behind clkbuf, from the least tank swing
-    figures["fbdiv_ratio_5ghz"], figures["f16_ratio_5ghz"] = divider_speed(corner, drive)
+    if not fit_only:
+        figures["fbdiv_ratio_5ghz"], figures["f16_ratio_5ghz"] = divider_speed(corner, drive)
+        cpu.close("fbdiv at 5.0 GHz")
 
     # Locking point: the code nearest 4.0 GHz at vmid whose range holds 4.0 GHz, then its whole staircase
     nearest = codes_by_distance(middle, TARGET)[:LOCK_CANDIDATES]
@@ -595,6 +606,7 @@ def main():
     code = candidates[0] if candidates else nearest[0]
     if len(results[code]["points"]) < len(steps):
         results[code] = run_code(corner, steps, code, len(steps))
+        cpu.close("lock code staircase")
     volts, hertz = profile(results[code]["points"])
     if candidates:
         try:
@@ -614,6 +626,7 @@ def main():
 
     # Print the figures
     print_figures(figures)
+    print("\n".join(cpu.report("vco")))
     spice = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench CPU {time.process_time() - began:.1f} s in python, {spice.ru_utime + spice.ru_stime:.1f} s in ngspice")
 

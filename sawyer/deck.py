@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -132,6 +133,47 @@ def run_ngspice(deck_text, folder, name):
         tail = "\n".join((bad or result.stdout.splitlines())[-8:])
         raise BenchError(f"ngspice failed on {deck}:\n{tail}")
     return result.stdout
+
+
+FIT_ONLY = "--fit-only"
+
+
+def fit_only_form(arguments=None):
+    """True when a bench is run for a fit alone, which run_sub_bench asks for with --fit-only."""
+    arguments = sys.argv[1:] if arguments is None else list(arguments)
+    unknown = [word for word in arguments if word != FIT_ONLY]
+    if unknown:
+        raise BenchError("unknown bench arguments: " + " ".join(unknown))
+    return FIT_ONLY in arguments
+
+
+def mismatch_seed():
+    """The seed of a mismatch sample, or None for a nominal run, in which signoff leaves SIGNOFF_SEED empty."""
+    return os.environ.get("SIGNOFF_SEED", "").strip() or None
+
+
+def children_cpu():
+    """CPU seconds of every finished child process: ngspice, Icarus and sub-benches."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+class CpuParts:
+    """Child CPU time of a bench, part by part, in the order the parts first ran."""
+
+    def __init__(self):
+        self.mark = children_cpu()
+        self.parts = {}
+
+    def close(self, name):
+        """Charge the child CPU since the last mark to a part."""
+        now = children_cpu()
+        self.parts[name] = self.parts.get(name, 0.0) + now - self.mark
+        self.mark = now
+
+    def report(self, bench):
+        """Lines 'BENCH CPU, PART: N s', which no figure reader takes for a figure."""
+        return [f"{bench} CPU, {name}: {seconds:.1f} s" for name, seconds in self.parts.items()]
 
 
 def print_figures(figures):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sawyer.deck import COIL, SPICE_LEVELS, BenchError, run_ngspice
+from sawyer.deck import COIL, FIT_ONLY, SPICE_LEVELS, BenchError, CpuParts, run_ngspice
 from sawyer.loopmodel import CODES, ModelParameters, SLOPE_LAG
 from sawyer.startup_measure import (
     first_rise, full_swing_start, latest, noise_tones, printed_number, settling_time, tail_value, top_level, windows,
@@ -90,10 +90,11 @@ def figures_of(text):
 
 
 def run_sub_bench(name, corner, folder):
-    """Run benches/NAME.py in its own folder at this corner and return its output.
+    """Run benches/NAME.py in its fit form, in its own folder at this corner, and return its output.
 
-    Its output goes to a log and not to this bench's output, so its figures are not read as
-    this bench's.
+    The fit form leaves out the runs that feed only the bench's own rows, and prints every figure
+    that a fit reads exactly as the whole bench does. Its output goes to a log and not to this
+    bench's output, so its figures are not read as this bench's.
     """
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -103,7 +104,7 @@ def run_sub_bench(name, corner, folder):
     if not script.is_file():
         raise FitError(f"{script} does not exist")
     result = subprocess.run(
-        [sys.executable, str(script)], cwd=ROOT, env=environment,
+        [sys.executable, str(script), FIT_ONLY], cwd=ROOT, env=environment,
         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
     )
     (folder / "bench.log").write_text(result.stdout)
@@ -521,6 +522,9 @@ def pump_current_deck(corner):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=10",
+        # At tt 1056 of the 1083 points fail direct Newton and are found by gmin stepping, so noopiter
+        # skips the second direct attempt of up to 100 iterations at each
+        "option noopiter",
         "save i(vout)",
         f"dc vout 0 {vdd} {GRID_STEP}",
         "wrdata pump_off.txt i(vout)",
@@ -890,6 +894,7 @@ class Fit:
     preset: PresetFit = None
     start: dict = None
     noise_density: float = float("nan")
+    cpu: dict = field(default_factory=dict)
 
 
 def table_span(oscillator):
@@ -946,30 +951,38 @@ def fit_model(corner, folder, log=print, start=True, header=""):
     """
     folder = Path(folder)
     notes = []
+    cpu = CpuParts()
     log("detector and pump bench", flush=True)
     pump = pump_fit(run_sub_bench("pfdcp", corner, folder))
     notes += pump.notes
+    cpu.close("pump bench")
     log("oscillator bench", flush=True)
     oscillator = oscillator_fit(run_sub_bench("vco", corner, folder))
+    cpu.close("oscillator bench")
     log("pump currents against the output voltage", flush=True)
     currents = pump_currents(corner, folder / "filter")
+    cpu.close("pump current sweep")
     log("loop filter and pump admittance", flush=True)
     filter_part = filter_fit(corner, folder / "filter")
+    cpu.close("filter admittance")
     log("detector reset pulse", flush=True)
     reset = reset_pulse(corner, folder / "filter")
+    cpu.close("detector reset pulse")
     wiring = wiring_capacitance()
     log("preset settling", flush=True)
     preset = preset_fit(corner, folder / "filter", CONTROL_LOW, oscillator.ctrl_cap_f, wiring)
+    cpu.close("preset run")
     times, density = None, float("nan")
     if start:
         log("start-up from en with the bank fully on", flush=True)
         times, density, run = startup_time(corner, folder / "start", log=log)
         log(f"  start-up settled within a run of {run * 1e9:.0f} ns after en", flush=True)
+        cpu.close("start-up runs")
     else:
         notes.append("start-up not run, so the model's oscillator runs from en at once")
     parameters = assemble(corner, pump, oscillator, filter_part, wiring, reset, currents, preset,
                           max(times.values()) if times else 0.0, header)
-    return Fit(parameters, pump, oscillator, filter_part, wiring, notes, currents, preset, times, density)
+    return Fit(parameters, pump, oscillator, filter_part, wiring, notes, currents, preset, times, density, cpu.parts)
 
 
 def move_to_point(parameters, code, vctrl, frequency, limit=20e6):

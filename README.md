@@ -37,7 +37,7 @@ Other targets:
 | `make vco CORNER=ss` | one bench at one corner (also `pfdcp`, `outdiv`, `model`, `startup`, `loop`) |
 | `make logic` | the logic's Icarus benches around the model, once |
 | `make model-params` | rewrites `model/params/{tt,ss,ff}.par` from the model bench at each corner |
-| `make cpu-time` | times the loop bench at tt, part by part, and rewrites `runs/cpu_time.md` |
+| `make cpu-time` | times the loop bench at tt, part by part, and rewrites the loop's part of `runs/cpu_time.md` |
 | `make signoff` | `signoff run signoff/pll.toml`, every bench at every corner, as CI does |
 
 CI (`.ci/run`) installs what it uses, netlists every cell, runs `make test`, prints `signoff/pending` and runs `signoff run signoff/pll.toml` whole, planted faults included.
@@ -49,7 +49,7 @@ The whole transistor deck takes about 44 CPU-minutes a corner for a settled run 
 1. **Settling run.** The transistor bias, detector, pump and loop filter, with the detector driven as in `pll` (its `ref` port from a real `tspc_div2`, its `fb` port through the pll's input path), close the loop around a behavioural oscillator and divider fitted at that corner from the oscillator bench's tuning line, with the varactors' capacitance on `vctrl`. It starts from the preset `vctrl` with the reference 200 ps early and runs 200 reference cycles. It gives the lock error, the frequency error, the settling drift, the spur from its own `vctrl`, its settled offset against the pump bench's null, and the step response that the model is compared with.
 2. **Transistor run.** The whole transistor `pll`, in divide-by-1 mode into 150 fF, for ten reference cycles started near lock. It gives the count of oscillator cycles in every feedback period, the sign of the correction, and the power.
 
-The bench measures the pump and the oscillator itself first, since benches share no results. `runs/cpu_time.md` records its CPU time part by part (`make cpu-time`).
+The bench measures the pump and the oscillator itself first, since benches share no results, and runs their benches in the fit form that leaves out what no fit reads (`doc/model.md`). `runs/cpu_time.md` records its CPU time part by part (`make cpu-time`).
 
 The loop was first closed on the behavioural blocks of `behav/blocks.spice`, and the blocks were swapped for transistors one group at a time. `runs/loop_swaps.md` records each step.
 
@@ -81,7 +81,7 @@ No clean-clone CI run has been made of the present cells, logic and model yet, s
 | `logic_bench`, `logic_calibration_failure`, `logic_reset` | 0, 1, 0 | 0, 1, 0 | | | model and RTL, logic bench |
 | Duty rows, jitter, flow rows | | | | | pending (`signoff/pending`) |
 
-CPU a corner with the stock ngspice, measured on a design machine busy with other runs: vco 4 to 6.5 minutes, pfdcp about 1 to 1.5 a run, outdiv about 1.3 a run, model 8.5 to 12.6, startup 5 to 12.6, loop 15.5 to 19.9 (`runs/cpu_time.md`), logic about 3 once.
+CPU at tt with the stock ngspice on the schematic, measured on a lightly loaded design machine (`runs/cpu_time.md`): vco 2.9 minutes, pfdcp 0.6 for a nominal run and 0.3 for a mismatch sample, outdiv 0.5 a run, model 4.5, startup 2.8, loop 7.3, logic 1 once. Over every run of CI, planted faults included, that comes to about 114 CPU-minutes, against 130 before the pump and oscillator benches got their fit form and the pump's mismatch samples dropped their spur runs. On a design machine busy with other runs the same benches took up to three times as long.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 

@@ -92,7 +92,7 @@ The runner in `sawyer/loopmodel.py` fails on a non-zero exit, on any line of the
 
 ## The model bench
 
-`benches/model.py` is a command bench with every leaf cell. At its corner it runs the pump bench (`benches/pfdcp.py`) and the oscillator bench (`benches/vco.py`) in subfolders of its own run folder and reads their printed figures and tuning lines from their logs. It then sweeps the pump cell, fits the filter from an AC run, times the reset pulse, fits the preset and runs the start-up. `sawyer/fit.py` holds these fits. The bench writes the corner's parameter file, `pll_model.par`, into its run folder before it runs the model.
+`benches/model.py` is a command bench with every leaf cell. At its corner it runs the pump bench (`benches/pfdcp.py`) and the oscillator bench (`benches/vco.py`) in subfolders of its own run folder and reads their printed figures and tuning lines from their logs. It runs both in their fit form (`--fit-only`), which leaves out what no fit reads: the pump bench's held runs at the low and high control levels and its spur runs, and the oscillator bench's tank AC run, clkbuf swing search and 5.0 GHz divider run. Every figure and line that the fit reads is printed exactly as the whole bench prints it. It then sweeps the pump cell, fits the filter from an AC run, times the reset pulse, fits the preset and runs the start-up. `sawyer/fit.py` holds these fits. The bench writes the corner's parameter file, `pll_model.par`, into its run folder before it runs the model.
 
 The loop figures come from the loop's equations with the fitted parameters: the detector's slope at the null (scaled by the pump's share at the locking point), the filter, and the oscillator's gain at the locking point, in the continuous loop gain with the half-period sampling lag e^(-sT/2). `bw_mhz` is the closed loop's -3 dB frequency and `pm_deg` the phase margin.
 
@@ -151,6 +151,8 @@ Model figures from `signoff sim signoff/pll.toml model --corner X --samples 0 -j
 Both rows are met at every corner. The model's own bandwidth lies 7.3 to 8.0% below the equations', inside the bench's window. The start-up times agree with the start-up bench's own (79, 107 and 35 ns in its page), which ran the whole pll level on earlier netlists. The bias current is the slowest part of the start at every corner.
 
 The oscillator bench takes the largest share of the CPU time (4.7, 4.1 and 7.1 minutes at tt, ss and ff by its own log). By the times of the run's files at tt, the start-up run took about 2 minutes, the pump bench 1.3 and the pump's DC sweep 1.3, because the bias cell's vmid amplifier needs gmin stepping at each sweep point. The model's runs take under a minute. The bench is therefore above the 6 minutes a corner of the plan, and at ff above 10.
+
+The pump and oscillator benches have since run in their fit form, and the pump sweep skips the second direct Newton attempt at each point (doc/notes/ci-cpu-time.md). Run side by side with the earlier code at tt on a lightly loaded machine, the bench took 269 CPU-seconds against 325, with every printed line the same. The oscillator bench took 157 s of it, the start-up run 46 s and the pump sweep 27 s.
 
 ## Planted fault
 

@@ -1,16 +1,57 @@
-# CPU time of the loop bench
+# CPU time
 
-Written by `make cpu-time` (benches/loop.py with LOOP_CPU_RECORD set): the whole loop bench at tt, sub-benches included, one ngspice thread, with the stock ngspice build that CI runs.
+## Loop bench
+
+Written by `make cpu-time` (benches/loop.py with LOOP_CPU_RECORD set) from its run in `build/cpu-time/spec/loop/tt_temp_27.0`: the whole loop bench at tt, 1.8 V and 27.0 °C, on the schematic, sub-benches in their fit form included, one ngspice thread, with the stock ngspice build that CI runs.
 
 | Part | CPU |
 |---|---|
-| pump and oscillator benches, filter, reset and preset fits | 579 s |
-| settling run | 132 s |
-| model run | 2 s |
-| transistor run | 471 s |
+| pump bench | 8 s |
+| oscillator bench | 182 s |
+| pump current sweep | 27 s |
+| filter admittance | 1 s |
+| detector reset pulse | 4 s |
+| preset run | 1 s |
+| settling run | 51 s |
+| model run | 1 s |
+| transistor run | 162 s |
 | bench itself, python | 1 s |
-| Whole bench | 1185 s (19.7 min) |
+| Whole bench | 436 s (7.3 min) |
 
-The transistor run simulated 85.9 ns (344 oscillator cycles) in 19509 accepted steps, 56.7 a cycle, and 431.6 s of ngspice analysis.
+The transistor run simulated 85.9 ns (344 oscillator cycles) in 19514 accepted steps, 56.8 a cycle, and 144.3 s of ngspice analysis.
 
-Other simulations shared the machine, whose load average over the last 15 minutes was 4.3 on 8 processors when the bench finished.
+Other simulations shared the machine, whose load average over the last 15 minutes was 2.0 on 8 processors when the bench finished.
+
+## Other benches and the whole CI run
+
+This section is kept by hand, and `make cpu-time` leaves it as it is. Each bench was run at tt on the schematic with the stock ngspice, through the command given, on an 8-processor design machine at load averages of 1 to 3. "Before" is the code of the commit that the fit form and the sample form start from, and "after" is the present code. Runs named as side by side ran at the same time from the two trees, so the same load bore on both.
+
+| Bench | Command | Before | After | Parts after |
+|---|---|---|---|---|
+| loop | `make cpu-time`, and the same `signoff sim` on the earlier code, side by side | 490 s | 436 s | above |
+| model | `signoff sim signoff/pll.toml model --corner tt -j 1`, side by side | 325 s | 269 s | oscillator bench 157 s, start-up runs 46 s, pump sweep 27 s, phase modulation 17 s, pump bench 10 s, cold start 7 s, reset pulse 3.5 s, filter and preset 2 s |
+| vco | `signoff sim signoff/pll.toml vco --corner tt` | 171 s | 185 s | code staircases 145 s, locking code's staircase 24 s, fbdiv at 5.0 GHz 8.5 s, clkbuf swing search 7 s, tank AC run 0.7 s |
+| pfdcp, nominal | `signoff sim signoff/pll.toml pfdcp --corner tt --samples 2 -j 1` | 33 s | 35 s | held runs 18 s, spur runs 15 s, pump current 1 s, edge probe 1 s |
+| pfdcp, mismatch sample | the same, samples 1 and 2 | 32 s | 19 to 21 s | held runs 17 to 19 s, pump current 1 s, edge probe 1 s |
+| outdiv | `signoff sim signoff/pll.toml outdiv --corner tt --samples 2 -j 1`, nominal and two samples | 27 to 29 s | not changed | |
+| startup | `signoff sim signoff/pll.toml startup --corner tt -j 1` | 169 s | not changed | |
+| logic | `signoff sim signoff/pll.toml logic --corner tt -j 1` | 58 s | not changed | |
+| tests | `make test` | | 43 s | |
+
+The oscillator bench runs the same decks in both forms, and its figures were identical in both runs. Its 185 s came from a run beside other simulations, and 171 s stands for it in the estimate below.
+
+The estimate takes each bench's CPU at tt for every one of its runs in CI, planted faults and the rows with `at` keys included. The earlier records on a busy machine gave ff up to 1.5 times the CPU of tt in the oscillator bench and 1.25 times in the model bench, so the estimate is likely low by about a tenth.
+
+| Bench | Runs in CI | Before, min | After, min |
+|---|---|---|---|
+| loop | 4: tt, ss, ff, and ss at -40 °C | 32.7 | 29.1 |
+| model | 6: tt, ss, ff, and `loopfilter_c1_one_unit` at each | 32.5 | 26.9 |
+| vco | 7: tt, ss, ff, ss at 1.71 V and -40 °C, and `varactor_reversed` at each corner | 20.0 | 20.0 |
+| pfdcp | 33: 3 nominal runs and 30 mismatch samples | 18.2 | 11.8 |
+| outdiv | 33: 3 nominal runs and 30 mismatch samples | 15.4 | 15.4 |
+| startup | 3 | 8.5 | 8.5 |
+| logic | 2: the bench and `logic_search_keeps_code_above` | 1.9 | 1.9 |
+| tests | 1 | 0.7 | 0.7 |
+| Whole CI run | | 129.8 | 114.2 |
+
+The whole run therefore lies under the plan's 180 CPU-minutes on this machine at this load, and under an hour of wall time on two cores if both stay busy. The earlier estimate of about 280 CPU-minutes came from records made at load averages of 4 to 8, where the loop's transistor run took 431.6 s for the same 19514 accepted steps that took 144.3 s in the record above. CI has not been timed on a clean clone with this code.

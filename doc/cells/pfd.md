@@ -43,6 +43,8 @@ Each input passes two inverters before it reaches its flip-flop. The first (1 µ
 
 Icp is the mean of the source and sink currents with the switches held on by DC gate levels and `out` held at `vdd`/2. In the held runs a source holds `vctrl` at 0.35 V, `vdd`/2 and `vdd` - 0.41 V, the reference edges move from cycle to cycle, and the charge a cycle is the pump current integrated over one reference period. A first run finds the null from two lags. A second run takes the charge slope (charge lost per ps of added lag) over 10 ps at the null and at 60 ps either side of it, each slope from one cycle at the upper lag against the mean of the cycles at the lower lag before and after it. The spur runs put the loop filter, the `pll` wiring and the vco cell's own varactors on `vctrl`, start `vctrl` at each level and hold the lag at that level's null. The varactor wells are driven by 4.0 GHz sines of the tank's swing on its common mode through 20 Ω (the oscillator testbench's figures at code 1000, written in the bench). The spur is the 125 MHz amplitude of `vctrl` over the second reference cycle, turned into a sideband at 150 MHz/V. Every deck instances the same cells in the same order, so that a mismatch sample draws the same devices in each.
 
+A mismatch sample leaves out the spur runs, because `reference_spur` is judged on the nominal run alone. The bench tells a sample by `SIGNOFF_SEED`, which signoff sets to the sample's number and leaves empty in the nominal run. The model and loop benches run the bench with `--fit-only`, which holds runs at `vdd`/2 alone, runs no spur run and prints the figures at `vdd`/2 that their fit reads (`icp_ua`, the three slopes and `phase_error_ps_mid`).
+
 | Figure | Meaning |
 |---|---|
 | `icp_ua` | Icp, µA |

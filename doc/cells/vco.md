@@ -37,6 +37,8 @@ The coil is the pi model `coil` in models/coil.spice (2.0 nH differential, Q = 1
 
 The bench stops with an error before it simulates anything when a cell it needs is missing from the netlist or has other ports, or when spice/fbdiv.spice is missing. No ideal part takes the place of a missing cell (doc/notes/vco-bench-stand-ins.md).
 
+The model and loop benches run the bench with `--fit-only`. It then runs every code's staircase and the locking code's as usual, but no tank AC run, clkbuf swing search or 5.0 GHz divider run, whose figures no fit reads, so it does not print `startup_gain_code1111`, `tank_q_code1111`, `clock_margin`, `clkbuf_least_swing_v` or the divider ratios.
+
 The locking point follows the band search. The code whose frequency at vmid lies nearest 4.0 GHz is run over the whole staircase, and `lock_vctrl_v` is where that curve crosses 4.0 GHz. `lock_gain_mhz_per_v` is minus the slope there, so the falling curve of a healthy oscillator gives a positive figure. `bank_step_max_mhz` is the largest change of frequency at `vmid` between neighbouring codes, and `spare_above_mhz` and `spare_below_mhz` are how far the span reaches beyond 4.10 and below 3.90 GHz.
 
 `ctrl_cap_pf` is the charge that the pulse moves through `vctrl` at code 1000, divided by its height. The charge and the voltage are read once a cycle, as plain means over the last 1 ns of the level before the pulse, the pulse and the level after it, two levels after the large move to `vmid`, so the tank's swing has settled. The up and down edges are measured apart and the figure is their mean, which cancels a drift that is linear in time. The bench stops when either edge is not positive or the two disagree by more than 25% of their mean, which is what a drift that is not linear causes (doc/notes/vco-control-capacitance.md). The bench prints both edges, and at every corner and crossing below they agree within 2.5%, with figures from 0.16 to 0.34 pF.
