@@ -50,8 +50,11 @@ PROBE_AFTER_RELEASE = 3e-9
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_STEP = 5e-12
 POWER_CYCLES = 8
-DELIBERATE_OFFSET = 40e-12
+# Start far enough from lock that the errors after the first cycle spread by more than the
+# least spread that decides the correction's sign, at every corner and crossing
+DELIBERATE_OFFSET = 100e-12
 LEAST_SPREAD_PS = 5.0
+CONTROL_CYCLES = 4
 
 # Evaluate nodes of the detector's flip-flops, high while cleared
 DETECTOR_NODES = ("ub", "db")
@@ -447,15 +450,20 @@ def transistor_figures(corner, settled_offset, gain, capacitance, wave):
 
     # Weigh the control's move over each cycle by that cycle's error from the settled offset. The
     # first feedback edge after reset sits up to 20 ps off the divider's later timing, so the
-    # first cycle is left out. The move is the filter's charge over its capacitance, sampled a
+    # first cycle is left out. The move is the filter's charge over its capacitance, read a
     # quarter period before each reference edge, so the series resistor's lag does not split a
-    # pulse between cycles.
+    # pulse between cycles. The varactors put a ripple at twice the tank frequency on vctrl,
+    # so each reading is a mean over whole tank cycles rather than one sample.
     offsets = loopmeas.edge_offsets_ps(ref_edges, fb_edges, last=ref_edges.size)
     phase_errors = offsets - settled_offset
     c1, c2 = capacitance
-    samples = np.append(ref_edges[1:] - PERIOD / 4, time_points[-1])
-    control = (c1 * np.interp(samples, time_points, wave["v(xpll.xlf.zero)"])
-               + c2 * np.interp(samples, time_points, wave["v(xpll.vctrl)"])) / (c1 + c2)
+    tank = tank_edges(wave)
+    samples = np.append(ref_edges[1:] - PERIOD / 4, time_points[-1] - CONTROL_CYCLES / F_TARGET)
+    control = np.array([
+        (c1 * loopmeas.cycle_mean(time_points, wave["v(xpll.xlf.zero)"], tank, at, CONTROL_CYCLES)
+         + c2 * loopmeas.cycle_mean(time_points, wave["v(xpll.vctrl)"], tank, at, CONTROL_CYCLES)) / (c1 + c2)
+        for at in samples
+    ])
     moves = np.diff(control)
     sign = loopmeas.correction_sign(phase_errors[1:], moves, gain, LEAST_SPREAD_PS)
     slope, intercept = loopmeas.correction_slope(phase_errors[1:], moves)

@@ -132,6 +132,35 @@ def edge_frequency(t_edges, t_start, t_stop):
     return float((inside.size - 1) / (inside[-1] - inside[0]))
 
 
+def cycle_mean(time, values, t_edges, at, cycles=4):
+    """Mean of values over whole cycles of a clock, the window centred on the edge nearest at.
+
+    A ripple at the clock's frequency or its harmonics averages out exactly, where a single
+    sample would beat against it from one reading to the next.
+    """
+    edges = _edges("clock", t_edges)
+    cycles = _count(cycles, 1)
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1 or time.size < 2:
+        raise ValueError("time and values must be 1-D arrays of the same length, two points at least")
+    if not (np.all(np.isfinite(values)) and np.all(np.diff(time) > 0)):
+        raise ValueError("values must be finite and time must increase strictly")
+
+    # Whole cycles from half the window before the nearest edge
+    nearest = int(np.argmin(np.abs(edges - at)))
+    first = nearest - cycles // 2
+    if first < 0 or first + cycles >= edges.size:
+        raise ValueError(f"{cycles} whole cycles around {at:.4e} s are not inside the clock's edges")
+    start, stop = edges[first], edges[first + cycles]
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"window {start:.4e} to {stop:.4e} s lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    level = np.interp(grid, time, values)
+    return float(np.sum((level[1:] + level[:-1]) / 2 * np.diff(grid)) / (stop - start))
+
+
 def cycle_counts(t_osc_edges, t_fb_edges):
     osc = _edges("oscillator", t_osc_edges)
     fb = _edges("feedback", t_fb_edges)

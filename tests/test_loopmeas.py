@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from sawyer.loopmeas import (
-    correction_sign, correction_slope, count_errors, cycle_counts, edge_frequency, edge_offsets_ps, frequency_error_ppm, lock_error_ps,
+    correction_sign, cycle_mean, correction_slope, count_errors, cycle_counts, edge_frequency, edge_offsets_ps, frequency_error_ppm, lock_error_ps,
     power_mw, settled_offset_ps, settling_drift_ps,
 )
 from sawyer.waves import crossings, read_wrdata
@@ -529,3 +529,33 @@ def test_correction_sign_rejects(arguments):
 def test_correction_slope_rejects_equal_errors():
     with pytest.raises(ValueError, match="same"):
         correction_slope([40.0, 40.0, 40.0], [-1e-3, -2e-3, -3e-3])
+
+
+def test_cycle_mean_takes_out_the_ripple():
+    period = 250e-12
+    time = np.linspace(0.0, 20e-9, 80001)
+    edges = np.arange(1, 80) * period
+    ripple = 0.06 * np.sin(2 * np.pi * 2 / period * time + 0.7)
+    values = 0.9 + 1e6 * (time - 10e-9) + ripple
+    # a ramp's mean over a centred window is its value at the centre
+    assert cycle_mean(time, values, edges, 10e-9, cycles=4) == pytest.approx(0.9, abs=1e-6)
+    assert cycle_mean(time, values, edges, 5e-9, cycles=4) == pytest.approx(0.9 - 5e-3, abs=1e-6)
+    # a single sample of the same waveform is off by the ripple
+    assert abs(np.interp(10e-9 + period / 8, time, values) - 0.9) > 0.03
+
+
+def test_cycle_mean_needs_its_window():
+    time = np.linspace(0.0, 2e-9, 2001)
+    edges = np.arange(1, 8) * 250e-12
+    values = np.ones_like(time)
+    assert cycle_mean(time, values, edges, 1e-9, cycles=2) == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        cycle_mean(time, values, edges, 0.2e-9, cycles=4)
+    with pytest.raises(ValueError):
+        cycle_mean(time, values, edges[::-1], 1e-9)
+    with pytest.raises(ValueError):
+        cycle_mean(time, values[:-1], edges, 1e-9)
+    with pytest.raises(ValueError):
+        cycle_mean(time, np.full_like(time, np.nan), edges, 1e-9)
+    with pytest.raises(ValueError):
+        cycle_mean(time, values, edges, 1e-9, cycles=0)

@@ -65,10 +65,10 @@ No clean-clone CI run has been made of the present cells, logic and model yet, s
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| `loop_bandwidth` | 2 to 6 MHz | 4.35 | 3.54 | 4.54 | model, fitted by the model bench (`make model-params`) |
-| `phase_margin` | at least 55° | 63.0 | 65.3 | 61.1 | model, same runs |
+| `loop_bandwidth` | 2 to 6 MHz | 4.35 | 3.56 | 4.59 | model, fitted by the model bench (`make model-params`) |
+| `phase_margin` | at least 55° | 62.9 | 65.3 | 61.1 | model, same runs |
 | `lock_time`, cold start under the logic | at most 15 µs | 10.39 | 10.85 | 10.43 | model, same runs |
-| `lock_corners`, settling run | at most 100 ps | 10.1 | 16.6 | 3.7 | schematic, loop bench |
+| `lock_corners`, settling run | at most 100 ps | 10.2 | 16.6 | 3.7 | schematic, loop bench |
 | `lock_slow_cold`, settling run | at most 100 ps | | 24.7 (−40 °C) | | schematic, loop bench |
 | `loop_settled` | at most 2 ps | 0.08 | 0.41 | 0.01 | schematic, loop bench |
 | `model_agreement` | at most 20% | 1.47 | 0.82 | 1.54 | schematic against model, loop bench |
@@ -77,7 +77,7 @@ No clean-clone CI run has been made of the present cells, logic and model yet, s
 | `static_phase_error`, 10 samples | at most 100 ps | 30.0 | 51.1 | 16.3 | schematic, pfdcp bench |
 | `vco_clock_margin` | at least 1.5 | 30.9 | 10.1 | 48.7 | schematic, vco bench (3.67 slow and cold) |
 | `vco_tank_q` | at least 9 | 6.33 | 6.50 | 5.90 | schematic, vco bench; pending |
-| `startup_time`, `preset_settling` | at most 1000 ns | 81, 700 | 115, 930 | 47, 400 | schematic, startup bench |
+| `startup_time`, `preset_settling` | at most 1000 ns | 82, 310 | 115, 360 | 47, 260 | schematic, startup bench |
 | `logic_bench`, `logic_calibration_failure`, `logic_reset` | 0, 1, 0 | 0, 1, 0 | | | model and RTL, logic bench |
 | Duty rows, jitter, flow rows | | | | | pending (`signoff/pending`) |
 

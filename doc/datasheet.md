@@ -2,7 +2,7 @@
 
 sawyer-clock multiplies a 125 MHz reference by 32 and locks an LC oscillator at 4.0 GHz. Its output stage divides that by 1, 2 or 3 and drives the ADC's clock input (150 fF) with 4.0, 2.0 or 1.333 GHz. This page describes the analog macro `pll` (`spice/pll.spice`) and the logic (`rtl/sawyer_logic.sv`) that sequences it: start-up, band search, lock detection and the register block.
 
-Every circuit figure on this page is from schematic netlists at the corners below, in the clean-clone CI run that the README's results table names, and every bandwidth, margin and lock time is from the loop model fitted in that run. No layout has been drawn or extracted.
+Every circuit figure on this page is from schematic netlists at the corners below, and every bandwidth, margin and lock time is from the loop model that the model bench fits at each corner. No layout has been drawn or extracted.
 
 ## Operating conditions
 
@@ -34,7 +34,7 @@ The architecture's `mode[1:0]` pins are taken here as the one-hot `m1`, `m2` and
 
 The logic starts the macro when you set `enable` in the control register:
 
-1. `en` rises with `preset` high and code 1000 on the bank. The bias, the tank and the clocks settle within 115 ns of `en`, and the preset brings `vctrl` within 10 mV of `vmid` within 930 ns (startup bench, schematic, worst of tt, ss and ff). The start step lasts 64 logic cycles (1.02 µs).
+1. `en` rises with `preset` high and code 1000 on the bank. The bias, the tank and the clocks settle within 115 ns of `en`, and the preset brings `vctrl` within 10 mV of `vmid` within 360 ns (startup bench, schematic, worst of tt, ss and ff; 540 ns slow and cold). The start step lasts 64 logic cycles (1.02 µs).
 2. The band search counts `f16` against the reference in four binary decisions and a final comparison of the two codes around the crossing, each window after a 0.1 µs settle, with `preset` held.
 3. `preset` is released and the loop pulls in. The output stage is held in reset until the oscillator runs, and `load` is issued with the stored mode at every start.
 
@@ -48,16 +48,22 @@ A mode change is break before make. While `load` is high the outgoing divider fi
 
 ## Performance
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Oscillator range over the control window (GHz) | 3.698 to 4.347 | 3.533 to 4.159 | 3.871 to 4.528 |
-| Oscillator gain at 4.0 GHz (MHz/V) | -125 | -88 | -130 |
-| Edge offset in lock after 500 ns (ps) | 18.4 | 39.5 | 14.1 |
-| Reference spur at 150 MHz/V (dBc) | -75.0 | -74.6 | -77.2 |
-| Static phase error, worst of 10 mismatch samples (ps) | 19.6 | 27.9 | 18.6 |
-| Supply power in lock, divide-by-1 (mW) | 17.1 | | |
+Schematic figures from `signoff sim`, one bench at one corner, and model figures from the model bench's fits; the README's results table names the run of each and the clean-clone CI run that repeats them.
 
-The output duty cycle does not yet meet its limits. Divide-by-2 and divide-by-3 read 46.4 to 52.0%, and divide-by-1 reads 44.8 to 60.4% over the tt and ff mismatch samples, while 6 of 10 ss samples give no output. These rows stay open until the stage is drawn, extracted and corrected.
+| Figure | tt | ss | ff | Source |
+|---|---|---|---|---|
+| Loop bandwidth (MHz) | 4.35 | 3.56 | 4.59 | model |
+| Phase margin (degrees) | 62.9 | 65.3 | 61.1 | model |
+| Lock time from `en` under the logic (µs) | 10.39 | 10.85 | 10.43 | model |
+| Edge offset in lock, settling run (ps) | 10.2 | 16.6 | 3.7 | schematic |
+| Static phase error, worst of 10 mismatch samples (ps) | 30.0 | 51.1 | 16.3 | schematic |
+| Pump gain, slope at the null over the slope at ±60 ps | 1.064 | 1.066 | 1.067 | schematic |
+| Tank swing over what the feedback buffer needs at 5.0 GHz | 30.9 | 10.1 | 48.7 | schematic |
+| Start-up from `en` to full swing (ns) | 82 | 115 | 47 | schematic |
+| Preset settling from `en` (ns) | 310 | 360 | 260 | schematic |
+| Supply power in lock, divide-by-1 (mW) | 21.3 | | | schematic |
+
+The output duty cycle does not yet meet its limits on the schematic, and its rows are judged on the drawn output stage, which is not drawn yet. The loaded tank Q with the bank fully on reads 5.9 to 6.5 against the plan's 9.
 
 ## Register map
 

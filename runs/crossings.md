@@ -67,7 +67,7 @@ Schematic figures, one nominal run of each bench at each crossing. A figure in b
 | `loop.settle_drift_ps` (settling run) | project, at most 2 | 0.33 | 0.01 | 0.10 | 0.17 |
 | `loop.step_error_pct` (settling run against the model) | specification, at most 20 | 1.54 | 1.04 | 1.48 | 1.52 |
 | `loop.count_errors` (transistor run) | project, 0 | 0 | 0 | 0 | 0 |
-| `loop.correction_sign` (transistor run) | project, at least 1 | 1 | **0** | **0** | 1 |
+| `loop.correction_sign` (transistor run) | project, at least 1 | 1 | 1 | 1 | 1 |
 | `outdiv.duty1_pct` (commit 36085b6) | specification, 45 to 55 | 51.7 | **56.7** | **59.9** | 47.6 |
 | `outdiv.duty3_pct` (commit 36085b6) | specification, 47 to 53 | **32.8** | 49.6 | 47.5 | 48.8 |
 
@@ -85,15 +85,14 @@ The loop bench also measures the oscillator at each crossing before it closes th
 
 | Crossing | Bench | What failed | Cause | Note |
 |---|---|---|---|---|
-| every crossing | vco | loaded tank Q with the bank on 5.7 to 6.8 against 9 | the pair's output conductance and the bank's switches, beside a coil of Q 10.2 | "vco-tank-q", "vco-tank-q-switches" |
-| fast, passives high | vco | locking gain 153.9 MHz/V | 4.0 GHz falls on code 0011 near the varactor's steepest point, and the gain near `vmid` spans 80 to 161 MHz/V over the crossings with the constant-gm bias current | "vco-gain-fast-passives-high" |
-| fast and hot | loop | correction sign 0 in the transistor run | the bench samples `vctrl` at one instant, and its 124 mV of ripple at twice the tank frequency beats into the control moves. Averaged over 1 ns, the same run reads 1 | "Loop bench at the crossings: correction sign read as 0 at two crossings" |
-| slow, passives low | loop | correction sign 0 in the transistor run | the errors of cycles 2 to 11 spread by 3.0 ps rms, under the bench's 5 ps, and the bench decides nothing. The slope itself has the gain's sign | the same note |
+| every crossing | vco | loaded tank Q with the bank on 5.7 to 6.8 against 9 | the pair's output conductance and the bank's switches, beside a coil of Q 10.2 | "Oscillator: tank Q with the bank on stays under 9", "Oscillator: low-threshold bank switches give no tank Q" |
+| fast, passives high | vco | locking gain 153.9 MHz/V | 4.0 GHz falls on code 0011 near the varactor's steepest point, and the gain near `vmid` spans 80 to 161 MHz/V over the crossings with the constant-gm bias current | "Oscillator at fast transistors with high passives: locking gain over 150 MHz/V" |
 | slow and cold | outdiv | divide-by-3 duty 32.8% (older cells) | the half-cycle copy never switches | "Output stage at slow and cold: divide-by-3 loses its half-cycle copy" |
 | fast and hot, slow with low passives | outdiv | divide-by-1 duty 56.7% and 59.9% (older cells) | the divide-by-1 gating and the buffer fall later than they rise | "Output stage fast and hot at low supply: divide-by-1 duty high" |
 
 Mended since the first crossing runs:
 
+- The loop bench read `correction_sign` 0 fast and hot and with slow transistors and low passives, because it sampled `vctrl` at one instant through the varactors' ripple and because its transistor run started only 40 ps from lock. It now reads the filter's charge as a mean over four tank cycles and starts 100 ps from lock, and both crossings read 1 (note "Loop bench at the crossings: correction sign read as 0 at two crossings"). Their other loop figures above are from the first runs and came out the same in the reruns, which were made with `signoff sim` fast and hot and the direct recipe with slow transistors and low passives, into `build/sign/`.
 - Slow and cold, the preset now settles 540 ns after `en` (was 1930 ns), since the pump's preset gate has low-threshold devices (commit 3f8e322, note "Preset gate in the pump limits the settling slow and cold").
 - Slow and cold, the start-up bench no longer stops on the bias current's 0.23% drift at the end of its 200 ns start run. A start still moving at its end is run again for 450 ns and then 900 ns, and the start there takes 123 ns (note "Start-up bench: start run too short for the bias current slow and cold").
 - The loop now runs at every crossing, and it locks within 25 ps in the settling run and counts 32 tank cycles in every feedback period of the transistor run at each one.

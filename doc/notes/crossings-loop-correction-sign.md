@@ -19,4 +19,4 @@ With slow transistors and low passives, the feedback edge came 33.8 ps late at t
 
 ## Fix
 
-The bench would read the correction sign correctly if `vctrl` were averaged over a whole number of tank cycles at each sample, and if the transistor run started far enough from lock that its errors spread by more than 5 ps after the first cycle. Until then, both crossings stay in the failures of runs/crossings.md.
+The bench now reads the filter's charge (C1 on its zero node and C2 on `vctrl`) as a mean over four whole tank cycles around each reading, between tank edges, so the ripple at twice the tank frequency averages out. The transistor run now starts with the feedback edge 100 ps later than the settled offset instead of 40 ps, so its errors after the first cycle spread by far more than 5 ps. Rerun with these changes, both crossings read `correction_sign` 1, with control moves that shrink steadily with the error (fast and hot from −1.74 to −0.10 mV, slow with low passives from −1.13 to −0.39 mV), and tt still reads 1 with the same lock figures.
