@@ -61,27 +61,30 @@ The model (`model/pll_model.sv`) is what a chip team integrates for long runs. T
 
 ## Results
 
-No clean-clone CI run has been made of the present cells, logic and model yet, so the figures below come from the bench runs made while designing (`signoff sim`, one bench at one corner, schematic netlists, stock ngspice), each named by its source. The last clean-clone CI run on record was of earlier cells and ended in SIGNOFF FAIL, because the output stage's locked limits file had not been copied and the pump bench's cell list lacked `tspc_div2`; both are mended.
+The figures below come from one run of `.ci/run` on a clean clone of commit e1e6710 (`signoff run signoff/pll.toml`, schematic netlists, the stock ngspice, 8 processors). It passed its tests and ended in `SIGNOFF OPEN`: every row that failed stands in `signoff/pending`, and the three planted faults were caught. It took 25 minutes 57 seconds of wall time and about 123 CPU-minutes (user time of the whole run).
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| `loop_bandwidth` | 2 to 6 MHz | 4.35 | 3.56 | 4.59 | model, fitted by the model bench (`make model-params`) |
-| `phase_margin` | at least 55° | 62.9 | 65.3 | 61.1 | model, same runs |
-| `lock_time`, cold start under the logic | at most 15 µs | 10.39 | 10.85 | 10.43 | model, same runs |
-| `lock_corners`, settling run | at most 100 ps | 10.2 | 16.6 | 3.7 | schematic, loop bench |
+| `loop_bandwidth` | 2 to 6 MHz | 4.35 | 3.56 | 4.59 | model, fitted by the model bench |
+| `phase_margin` | at least 55° | 62.9 | 65.3 | 61.1 | model, model bench |
+| `lock_time`, cold start under the logic | at most 15 µs | 10.39 | 10.85 | 10.43 | model, model bench |
+| `lock_corners`, settling run | at most 100 ps | 10.2 | 17.0 | 3.5 | schematic, loop bench |
 | `lock_slow_cold`, settling run | at most 100 ps | | 24.7 (−40 °C) | | schematic, loop bench |
-| `loop_settled` | at most 2 ps | 0.08 | 0.41 | 0.01 | schematic, loop bench |
-| `model_agreement` | at most 20% | 1.47 | 0.82 | 1.54 | schematic against model, loop bench |
+| `loop_settled` | at most 2 ps | 0.09 | 0.07 | 0.01 | schematic, loop bench |
+| `model_agreement` | at most 20% | 1.48 | 0.83 | 1.54 | schematic against model, loop bench |
+| `loop_count`, `loop_correction_sign`, transistor run | 0, 1 | 0, 1 | 0, 1 | 0, 1 | schematic, loop bench |
 | `power`, transistor run | at most 36 mW | 21.3 | | | schematic, loop bench |
-| `pump_gain_linearity` | 0.85 to 1.15 | 1.064 | 1.066 | 1.067 | schematic, pfdcp bench |
-| `static_phase_error`, 10 samples | at most 100 ps | 30.0 | 51.1 | 16.3 | schematic, pfdcp bench |
+| `pump_gain_linearity` | 0.85 to 1.15 | 1.064 | 1.066 | 1.054 | schematic, pfdcp bench |
+| `pump_gain_error`, 10 samples | at most 15% | 10.4 | | | schematic, pfdcp bench |
+| `static_phase_error`, 10 samples | at most 100 ps | 32.2 | 52.3 | 21.5 | schematic, pfdcp bench |
+| `reference_spur` | at most −42 dBc | −56.6 | −58.8 | −56.3 | schematic, pfdcp bench |
 | `vco_clock_margin` | at least 1.5 | 30.9 | 10.1 | 48.7 | schematic, vco bench (3.67 slow and cold) |
 | `vco_tank_q` | at least 9 | 6.33 | 6.50 | 5.90 | schematic, vco bench; pending |
 | `startup_time`, `preset_settling` | at most 1000 ns | 82, 310 | 115, 360 | 47, 260 | schematic, startup bench |
 | `logic_bench`, `logic_calibration_failure`, `logic_reset` | 0, 1, 0 | 0, 1, 0 | | | model and RTL, logic bench |
 | Duty rows, jitter, flow rows | | | | | pending (`signoff/pending`) |
 
-CPU at tt with the stock ngspice on the schematic, measured on a lightly loaded design machine (`runs/cpu_time.md`): vco 2.9 minutes, pfdcp 0.6 for a nominal run and 0.3 for a mismatch sample, outdiv 0.5 a run, model 4.5, startup 2.8, loop 7.3, logic 1 once. Over every run of CI, planted faults included, that comes to about 114 CPU-minutes, against 130 before the pump and oscillator benches got their fit form and the pump's mismatch samples dropped their spur runs. On a design machine busy with other runs the same benches took up to three times as long.
+CPU of each bench in that run, from the benches' own counts (ngspice, Icarus and sub-benches): vco 3.1 to 3.4 minutes a corner, pfdcp 0.6 for a nominal run and 0.3 to 0.4 for a mismatch sample, model 4.4 to 5.4, startup 2.4 to 4.5, loop 6.4 to 9.0, logic 1.1 once. The outdiv bench prints no count; it took about 0.5 minutes a run at tt (`runs/cpu_time.md`). The planted faults rerun vco and model at each corner and the logic bench once, about a fifth of the whole. At that rate CI would take a little over an hour on a 2-core machine, an estimate that no run on such a machine has checked.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 

@@ -48,16 +48,17 @@ A mode change is break before make. While `load` is high the outgoing divider fi
 
 ## Performance
 
-Schematic figures from `signoff sim`, one bench at one corner, and model figures from the model bench's fits; the README's results table names the run of each and the clean-clone CI run that repeats them.
+The figures come from the clean-clone CI run that the README's results table names: schematic figures from the benches, and model figures from the model bench's fits in that run.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
 | Loop bandwidth (MHz) | 4.35 | 3.56 | 4.59 | model |
 | Phase margin (degrees) | 62.9 | 65.3 | 61.1 | model |
 | Lock time from `en` under the logic (µs) | 10.39 | 10.85 | 10.43 | model |
-| Edge offset in lock, settling run (ps) | 10.2 | 16.6 | 3.7 | schematic |
-| Static phase error, worst of 10 mismatch samples (ps) | 30.0 | 51.1 | 16.3 | schematic |
-| Pump gain, slope at the null over the slope at ±60 ps | 1.064 | 1.066 | 1.067 | schematic |
+| Edge offset in lock, settling run (ps) | 10.2 | 17.0 | 3.5 | schematic |
+| Static phase error, worst of 10 mismatch samples (ps) | 32.2 | 52.3 | 21.5 | schematic |
+| Pump gain, slope at the null over the slope at ±60 ps | 1.064 | 1.066 | 1.054 | schematic |
+| Reference spur (dBc) | −56.6 | −58.8 | −56.3 | schematic |
 | Tank swing over what the feedback buffer needs at 5.0 GHz | 30.9 | 10.1 | 48.7 | schematic |
 | Start-up from `en` to full swing (ns) | 82 | 115 | 47 | schematic |
 | Preset settling from `en` (ns) | 310 | 360 | 260 | schematic |

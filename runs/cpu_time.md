@@ -54,4 +54,15 @@ The estimate takes each bench's CPU at tt for every one of its runs in CI, plant
 | tests | 1 | 0.7 | 0.7 |
 | Whole CI run | | 129.8 | 114.2 |
 
-The whole run therefore lies under the plan's 180 CPU-minutes on this machine at this load, and under an hour of wall time on two cores if both stay busy. The earlier estimate of about 280 CPU-minutes came from records made at load averages of 4 to 8, where the loop's transistor run took 431.6 s for the same 19514 accepted steps that took 144.3 s in the record above. CI has not been timed on a clean clone with this code.
+The whole run therefore lies under the plan's 180 CPU-minutes on this machine at this load, and under an hour of wall time on two cores if both stay busy. The earlier estimate of about 280 CPU-minutes came from records made at load averages of 4 to 8, where the loop's transistor run took 431.6 s for the same 19514 accepted steps that took 144.3 s in the record above. A later run of `.ci/run` on a clean clone of commit e1e6710, on 8 processors and alone on the machine, took 25 minutes 57 seconds of wall time and 121.7 CPU-minutes of user time. The benches' own counts in that run:
+
+| Bench | CPU a run |
+|---|---|
+| loop | 385 to 539 s (tt 442, ss 385, ff 539, ss at -40 °C 416) |
+| model | 263 to 321 s |
+| vco | 183 to 203 s |
+| pfdcp | 35 to 39 s nominal, 20 to 26 s a mismatch sample |
+| startup | 145 to 271 s |
+| logic | 67 s |
+
+The outdiv bench prints no count of its own.
