@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Detector and pump bench"""
 
-import os
 import re
 import sys
 import time
@@ -13,9 +12,10 @@ from sawyer.deck import (  # noqa: E402
     BenchError, CpuParts, children_cpu, corner_from_environment, fit_only_form, mismatch_seed, ports_of,
     print_figures, run_bench, run_ngspice, split_subcircuits,
 )
+from sawyer.fit import band_table, oscillator_fit, run_sub_bench  # noqa: E402
 from sawyer.pfdcp_measure import (  # noqa: E402
-    charge_per_cycle, charge_slope, cycle_lags, farthest_from_one, find_null, gain_error_pct, mean_point,
-    slope_ratio, spur_dbc, tone_amplitude, worst_magnitude, worst_spur,
+    charge_per_cycle, charge_slope, cycle_lags, farthest_from_one, find_null, gain_at_level, gain_error_pct,
+    mean_point, slope_ratio, spur_dbc, tone_amplitude, worst_magnitude, worst_spur,
 )
 from sawyer.waves import crossings, read_wrdata  # noqa: E402
 
@@ -61,7 +61,6 @@ SPUR_SETTLE_CYCLES = 1
 SPUR_CYCLES = 1
 SPUR_STEP = 12.5e-12
 SPUR_RETRY_STEP = 6.25e-12
-KVCO_MHZ_PER_V = 150.0
 TANK_HZ = 4.0e9
 TANK_OHMS = 20.0
 # Tank swing a side and common mode at code 1000 on vmid, from the oscillator testbench on the
@@ -413,19 +412,31 @@ def level_figures(levels, nulls, slopes, icp):
     return figures
 
 
-def spur_figures(corner, levels, lags, first_edge, varactors, instance, kvco):
+def level_gains(corner, levels):
+    """Oscillator gain at each control level, on the code that would lock 4.0 GHz there."""
+    oscillator = oscillator_fit(run_sub_bench("vco", corner, corner.folder))
+    grid, curves = band_table(oscillator, corner.vdd)
+    gains = {}
+    for label, level in levels.items():
+        code, gains[label] = gain_at_level(grid, curves, level, TANK_HZ)
+        print(f"  gain at {label} ({level:.3f} V): {gains[label] / 1e6:.1f} MHz/V on code {code:04b}", flush=True)
+    return gains
+
+
+def spur_figures(corner, levels, lags, first_edge, varactors, instance, gains):
     """Ripple in lock with the real filter and varactors at each level, and its spur."""
     ripples = {}
     spurs = {}
     for label, level in levels.items():
         print(f"spur run at {label}", flush=True)
         ripples[label] = control_ripple(corner, label, level, lags[label], first_edge, varactors, instance)
-        spurs[label] = spur_dbc(kvco, ripples[label], REFERENCE_HZ)
+        spurs[label] = spur_dbc(gains[label], ripples[label], REFERENCE_HZ)
         print(f"  vctrl at 125 MHz: {ripples[label] * 1e3:.4f} mV, {spurs[label]:.2f} dBc at "
-              f"{kvco / 1e6:g} MHz/V", flush=True)
+              f"{abs(gains[label]) / 1e6:.1f} MHz/V", flush=True)
     worst_level, spur = worst_spur(spurs)
     print(f"highest spur at the {worst_level} level", flush=True)
     figures = {"ripple_mv": max(ripples.values()) * 1e3}
+    figures.update({f"gain_mhz_per_v_{label}": abs(gains[label]) / 1e6 for label in levels})
     figures.update({f"spur_dbc_{label}": spurs[label] for label in levels})
     figures["spur_dbc"] = spur
     return figures
@@ -448,7 +459,6 @@ def main():
         raise BenchError(f"no tank drive known for corner {corner.name}")
     varactors, instance, count = varactor_cell(netlist_text)
     print(f"{count} varactors taken from the vco cell", flush=True)
-    kvco = float(os.environ.get("PFDCP_KVCO_MHZ_PER_V", KVCO_MHZ_PER_V)) * 1e6
 
     # Choose the form. A fit reads the vmid level alone, and the spur runs feed only rows that
     # are judged on the nominal run.
@@ -499,9 +509,14 @@ def main():
         figures.update(level_figures(levels, nulls, slopes, icp))
 
     # Spur runs from each level's commanded null
+    # The spur scales with the oscillator's gain, which differs from level to level, so the
+    # oscillator bench's tuning lines give the gain of the code that would lock at each level
     if not (fit_only or seed):
+        print("oscillator bench, fit form, for the gain at each level", flush=True)
+        gains = level_gains(corner, levels)
+        cpu.close("oscillator gains")
         lags = {label: nulls[label] + corrections[label] for label in levels}
-        figures.update(spur_figures(corner, levels, lags, first_edge, varactors, instance, kvco))
+        figures.update(spur_figures(corner, levels, lags, first_edge, varactors, instance, gains))
         cpu.close("spur runs")
 
     # Print the figures

@@ -168,7 +168,8 @@ case, the fix taken into the design, and the test or run here that covers it. Th
      - static_phase_error, reference_spur
      - The pump bench drives the detector's ``ref`` port from a real ``tspc_div2`` and its ``fb``
        port through the pll's input path, with the oscillator's varactors on ``vctrl``, and takes
-       the spur at three control levels. The detector's inputs are squared by two inverters each,
+       the spur at three control levels, each at the oscillator's gain there from the oscillator
+       bench's tuning lines. The detector's inputs are squared by two inverters each,
        which brought the worst static phase error from 71.8 to 51.1 ps.
      - ``pfdcp`` rows ``static_phase_error`` and ``reference_spur``; ``loop`` prints its settled
        offset beside the pump bench's null and their difference (``offset_vs_bench_ps``), within

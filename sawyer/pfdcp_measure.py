@@ -246,3 +246,28 @@ def worst_magnitude(figures):
         if worst is None or abs(value) > abs(worst[1]):
             worst = (name, value)
     return worst
+
+
+def gain_at_level(grid, curves, level, target):
+    """Code whose tuning curve passes nearest target at this control level, and its slope there.
+
+    curves holds one frequency row per bank code on the control grid. The slope is the central
+    difference over one grid step either side of the level, in Hz/V.
+    """
+    grid = np.asarray(grid, dtype=float)
+    curves = np.asarray(curves, dtype=float)
+    if grid.ndim != 1 or grid.size < 3 or np.any(np.diff(grid) <= 0):
+        raise ValueError("control grid must hold three or more rising points")
+    if curves.ndim != 2 or curves.shape[1] != grid.size or curves.shape[0] < 1:
+        raise ValueError(f"tuning curves must be codes by {grid.size} grid points, not {curves.shape}")
+    if not (np.all(np.isfinite(curves)) and math.isfinite(level) and math.isfinite(target)):
+        raise ValueError("tuning curves, level and target must be finite")
+    step = float(np.max(np.diff(grid)))
+    if not grid[0] + step <= level <= grid[-1] - step:
+        raise ValueError(f"level {level} V lies outside the grid {grid[0]} to {grid[-1]} V less a step")
+
+    # Nearest code at the level, then its slope across the level
+    at_level = np.array([np.interp(level, grid, row) for row in curves])
+    code = int(np.argmin(np.abs(at_level - target)))
+    slope = (np.interp(level + step, grid, curves[code]) - np.interp(level - step, grid, curves[code])) / (2 * step)
+    return code, float(slope)

@@ -345,3 +345,39 @@ def test_null_search_points_in_either_order():
 def test_null_search_rejects_bad_input(first, second, icp):
     with pytest.raises(ValueError):
         find_null(first, second, icp)
+
+
+def test_gain_at_level_picks_the_nearest_code():
+    from sawyer.pfdcp_measure import gain_at_level
+    grid = np.linspace(0.0, 1.8, 361)
+    # two falling lines 40 MHz apart with unequal slopes
+    curves = np.array([4.05e9 - 100e6 * (grid - 0.9), 4.01e9 - 140e6 * (grid - 0.9)])
+    code, slope = gain_at_level(grid, curves, 0.9, 4.0e9)
+    assert code == 1 and slope == pytest.approx(-140e6, rel=1e-9)
+    code, slope = gain_at_level(grid, curves[::-1], 0.9, 4.0e9)
+    assert code == 0 and slope == pytest.approx(-140e6, rel=1e-9)
+    # at a higher level the first line has fallen to 4.0 GHz and the second below it
+    code, slope = gain_at_level(grid, curves, 1.4, 4.0e9)
+    assert code == 0 and slope == pytest.approx(-100e6, rel=1e-9)
+
+
+def test_gain_at_level_on_a_curved_line():
+    from sawyer.pfdcp_measure import gain_at_level
+    grid = np.linspace(0.0, 1.8, 361)
+    curves = np.array([4.0e9 - 50e6 * (grid - 0.5) ** 2])
+    assert gain_at_level(grid, curves, 0.7, 4.0e9)[1] == pytest.approx(-2 * 50e6 * 0.2, rel=1e-6)
+    assert gain_at_level(grid, curves, 0.3, 4.0e9)[1] == pytest.approx(2 * 50e6 * 0.2, rel=1e-6)
+
+
+def test_gain_at_level_rejects_bad_input():
+    from sawyer.pfdcp_measure import gain_at_level
+    grid = np.linspace(0.0, 1.8, 361)
+    curves = np.array([4.0e9 - 100e6 * grid])
+    with pytest.raises(ValueError):
+        gain_at_level(grid, curves, 1.9, 4.0e9)
+    with pytest.raises(ValueError):
+        gain_at_level(grid, curves[:, :-1], 0.9, 4.0e9)
+    with pytest.raises(ValueError):
+        gain_at_level(grid[::-1], curves, 0.9, 4.0e9)
+    with pytest.raises(ValueError):
+        gain_at_level(grid, np.full_like(curves, np.nan), 0.9, 4.0e9)

@@ -95,7 +95,7 @@ Every figure names the run it comes from in the bench's log.
 | `tank_error_ppm` | transistor | The tank's frequency error at the transistor run's preset, from its second short run |
 | `preset_error_mv` | transistor | Mean `vctrl` from 1 to 3 ns less the preset |
 
-The settling run's `vctrl` carries no ripple from the tank, because its varactors are a plain capacitor, so its `spur_dbc` reads about 30 dB below the pump bench's, whose varactors are driven like the tank (-89.1 against -56.5 dBc at tt, the pump bench's at 150 MHz/V). The row on the reference spur is judged on the pump bench.
+The settling run's `vctrl` carries no ripple from the tank, because its varactors are a plain capacitor, so its `spur_dbc` reads about 30 dB below the pump bench's, whose varactors are driven like the tank (-89.2 against -58.7 dBc at tt). The row on the reference spur is judged on the pump bench.
 
 The bench also prints the band code, the presets and lock `vctrl` of both runs, the control's whole move and the second and last phase error of the transistor run, which no row reads. Its log gives every cycle's count, phase error and control move, the slope of move against error and the error at which the line crosses no move, which is an estimate of the transistor loop's own null against the settling run's.
 

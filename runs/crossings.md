@@ -59,7 +59,7 @@ Schematic figures, one nominal run of each bench at each crossing. A figure in b
 | `pfdcp.slope_ratio` | project, 0.85 to 1.15 | 1.074 | 1.107 | 1.058 | 1.074 |
 | `pfdcp.gain_error_pct` | project, at most 15 | 5.0 | 8.9 | 6.5 | 8.5 |
 | `pfdcp.phase_error_ps` | specification, at most 100 | 32.4 | 26.8 | 45.1 | 3.8 |
-| `pfdcp.spur_dbc` | specification, at most -42 | -60.8 | -54.9 | -56.9 | -57.6 |
+| `pfdcp.spur_dbc` | specification, at most -42 | -62.2 | -57.4 | -61.7 | -58.5 |
 | `startup.time_ns` | project, at most 1000 | 123 | 113 | 127 | 94 |
 | `startup.preset_time_ns` | project, at most 1000 | 540 | 200 | 260 | 150 |
 | `loop.lock_error_ps` (settling run) | specification, at most 100 | 24.7 | 2.2 | 14.0 | 4.2 |
@@ -97,5 +97,7 @@ Mended since the first crossing runs:
 - Slow and cold, the start-up bench no longer stops on the bias current's 0.23% drift at the end of its 200 ns start run. A start still moving at its end is run again for 450 ns and then 900 ns, and the start there takes 123 ns (note "Start-up bench: start run too short for the bias current slow and cold").
 - The loop now runs at every crossing, and it locks within 25 ps in the settling run and counts 32 tank cycles in every feedback period of the transistor run at each one.
 - Slow and cold the loop locks (24.7 ps in the settling run, row `lock_slow_cold`), since `clkbuf` lost its latching pairs and the core current rose. The locking gain with ss transistors and low passives reads 88.9 MHz/V (was 77.6), and the oscillator's capacitance on `vctrl` reads 0.16 to 0.34 pF at every crossing.
+
+The spur figures come from later runs of the same cells, after the pump bench took the oscillator's gain at each control level from the oscillator bench's tuning lines instead of a fixed 150 MHz/V (note "Pump bench: spur taken at a fixed oscillator gain"), in `build/sign/` with the same commands. The gain at the lowest control level with fast transistors and high passives read 184.7 MHz/V there.
 
 Against the first crossing runs, made on the cells of commit bb53fd7, the pump's figures moved by at most 0.02 in slope ratio and 1.2 points in gain error, and its static phase errors and spurs by at most 0.1 ps and 0.1 dB.

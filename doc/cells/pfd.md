@@ -41,7 +41,7 @@ Each input passes two inverters before it reaches its flip-flop. The first (1 µ
 
 `signoff sim signoff/pll.toml pfdcp --corner tt` runs `benches/pfdcp.py` on the detector and pump together, driven as in `pll`. A `tspc_div2`, the last stage of the feedback divider, is clocked at 250 MHz through 1 kΩ with 50 ps edges and drives `ref`. The reference comes into `fb` through 1 kΩ with 50 ps edges. Each input carries the 5 fF of wiring of `pll`, and the outputs carry its 3 fF each. The lag is the feedback edge (`ref`) minus the reference edge (`fb`), both taken where they cross `vdd`/2 at the pins, so a positive lag means the feedback is late.
 
-Icp is the mean of the source and sink currents with the switches held on by DC gate levels and `out` held at `vdd`/2. In the held runs a source holds `vctrl` at 0.35 V, `vdd`/2 and `vdd` - 0.41 V, the reference edges move from cycle to cycle, and the charge a cycle is the pump current integrated over one reference period. A first run finds the null from two lags. A second run takes the charge slope (charge lost per ps of added lag) over 10 ps at the null and at 60 ps either side of it, each slope from one cycle at the upper lag against the mean of the cycles at the lower lag before and after it. The spur runs put the loop filter, the `pll` wiring and the vco cell's own varactors on `vctrl`, start `vctrl` at each level and hold the lag at that level's null. The varactor wells are driven by 4.0 GHz sines of the tank's swing on its common mode through 20 Ω (the oscillator testbench's figures at code 1000, written in the bench). The spur is the 125 MHz amplitude of `vctrl` over the second reference cycle, turned into a sideband at 150 MHz/V. Every deck instances the same cells in the same order, so that a mismatch sample draws the same devices in each.
+Icp is the mean of the source and sink currents with the switches held on by DC gate levels and `out` held at `vdd`/2. In the held runs a source holds `vctrl` at 0.35 V, `vdd`/2 and `vdd` - 0.41 V, the reference edges move from cycle to cycle, and the charge a cycle is the pump current integrated over one reference period. A first run finds the null from two lags. A second run takes the charge slope (charge lost per ps of added lag) over 10 ps at the null and at 60 ps either side of it, each slope from one cycle at the upper lag against the mean of the cycles at the lower lag before and after it. The spur runs put the loop filter, the `pll` wiring and the vco cell's own varactors on `vctrl`, start `vctrl` at each level and hold the lag at that level's null. The varactor wells are driven by 4.0 GHz sines of the tank's swing on its common mode through 20 Ω (the oscillator testbench's figures at code 1000, written in the bench). The spur is the 125 MHz amplitude of `vctrl` over the second reference cycle, turned into a sideband at the oscillator's gain at that level. The bench runs the oscillator bench in its fit form for the tuning lines of the 16 codes, takes at each level the code whose line passes nearest 4.0 GHz there, since that is the code the loop would lock on at that level, and reads that line's slope (`gain_at_level` in `sawyer/pfdcp_measure.py`). Every deck instances the same cells in the same order, so that a mismatch sample draws the same devices in each.
 
 A mismatch sample leaves out the spur runs, because `reference_spur` is judged on the nominal run alone. The bench tells a sample by `SIGNOFF_SEED`, which signoff sets to the sample's number and leaves empty in the nominal run. The model and loop benches run the bench with `--fit-only`, which holds runs at `vdd`/2 alone, runs no spur run and prints the figures at `vdd`/2 that their fit reads (`icp_ua`, the three slopes and `phase_error_ps_mid`).
 
@@ -54,6 +54,7 @@ A mismatch sample leaves out the spur runs, because `reference_spur` is judged o
 | `slope_ratio` | the one of those two farther from 1 |
 | `phase_error_ps_low`, `_mid`, `_high` | null lag at each level, ps |
 | `phase_error_ps` | largest magnitude of the three nulls |
+| `gain_mhz_per_v_low`, `_mid`, `_high` | oscillator gain magnitude at each level, MHz/V |
 | `spur_dbc_low`, `_mid`, `_high`, `spur_dbc` | spur at each level and the highest of them |
 | `ripple_mv` | largest 125 MHz amplitude of `vctrl` over the levels |
 
@@ -61,21 +62,21 @@ The bench also prints each level's three slopes in fC/ps. The slope, null, ratio
 
 ## Results
 
-Schematic figures of the detector and pump bench, `signoff sim signoff/pll.toml pfdcp --corner tt,ss,ff --samples 0 -j 2`, nominal runs. Slopes are in fC/ps at 0.35 V, `vdd`/2 and `vdd` - 0.41 V, each at 60 ps below the null, at the null and 60 ps above it.
+Schematic figures of the detector and pump bench, `signoff sim signoff/pll.toml pfdcp --corner tt --samples 0 -j 1` and the same at ss and ff, nominal runs, with the pump's low-threshold preset gate. Slopes are in fC/ps at 0.35 V, `vdd`/2 and `vdd` - 0.41 V, each at 60 ps below the null, at the null and 60 ps above it.
 
 | Corner | Icp (µA) | Slopes at 0.35 V | Slopes at `vdd`/2 | Slopes at the top | `gain_error_pct` | `slope_ratio` |
 |---|---|---|---|---|---|---|
-| tt | 207.4 | 0.2115, 0.2175, 0.2078 | 0.2085, 0.2201, 0.2069 | 0.1944, 0.2049, 0.2052 | 6.3 | 1.064 |
-| ss | 169.0 | 0.1710, 0.1776, 0.1701 | 0.1714, 0.1802, 0.1782 | 0.1589, 0.1695, 0.1745 | 6.6 | 1.066 |
-| ff | 259.5 | 0.2576, 0.2748, 0.2630 | 0.2634, 0.2770, 0.2651 | 0.2515, 0.2573, 0.2658 | 6.7 | 1.067 |
+| tt | 207.4 | 0.2115, 0.2175, 0.2078 | 0.2106, 0.2203, 0.2070 | 0.1944, 0.2042, 0.2043 | 6.3 | 1.064 |
+| ss | 169.0 | 0.1710, 0.1776, 0.1701 | 0.1718, 0.1813, 0.1788 | 0.1589, 0.1694, 0.1732 | 7.3 | 1.066 |
+| ff | 259.5 | 0.2612, 0.2754, 0.2631 | 0.2641, 0.2773, 0.2659 | 0.2496, 0.2564, 0.2658 | 6.8 | 1.054 |
 
-| Corner | Null at 0.35 V, `vdd`/2, top (ps) | Spur at 0.35 V, `vdd`/2, top (dBc) |
-|---|---|---|
-| tt | -4.4, -7.2, -19.7 | -71.1, -56.5, -73.6 |
-| ss | -10.5, -16.5, -37.0 | -65.6, -58.7, -70.4 |
-| ff | +2.7, +0.6, -8.6 | -66.5, -56.3, -70.4 |
+| Corner | Null at 0.35 V, `vdd`/2, top (ps) | Gain at 0.35 V, `vdd`/2, top (MHz/V) | Spur at 0.35 V, `vdd`/2, top (dBc) |
+|---|---|---|---|
+| tt | -4.4, -7.2, -19.7 | 104.3, 117.0, 101.9 | -74.3, -58.7, -77.0 |
+| ss | -10.5, -16.5, -37.0 | 67.3, 101.1, 112.2 | -72.5, -62.2, -72.9 |
+| ff | +2.7, +0.6, -8.6 | 132.8, 124.4, 77.8 | -67.6, -58.0, -76.2 |
 
-The same command with 10 mismatch samples a corner (`--corner ss,tt,ff -j 2`) gave these ranges:
+The same command with 10 mismatch samples a corner (`--corner ss,tt,ff -j 2`) gave these ranges, on the cells before the pump's low-threshold preset gate and with every spur taken at a fixed 150 MHz/V. A mismatch sample now runs no spur run.
 
 | Corner | Icp (µA) | `gain_error_pct` | `slope_ratio` | `phase_error_ps` | `spur_dbc` |
 |---|---|---|---|---|---|
@@ -85,14 +86,14 @@ The same command with 10 mismatch samples a corner (`--corner ss,tt,ff -j 2`) ga
 
 The worst static phase error is 51.1 ps (ss, sample 8), inside the plan's 65 ps. Five of the 30 samples put `slope_ratio` above 1.15 (tt samples 4, 9 and 10, ss sample 10 and ff sample 10, at most 1.186), while the nominal runs hold 1.064 to 1.067. In all five the worst ratio is the one 60 ps above the null at 0.35 V, and the null there lies 6 to 14 ps later than nominal. In the same samples the sink drew 2 to 7% less than the source at 0.35 V (the bench's pump current deck with `vctrl` held at 0.35 V), against less than 0.5% in the nominal runs. The cause was not traced further. The bench took 181 s of CPU for the three nominal runs together and 2953 s for all 33 runs with the mismatch samples, on a machine shared with other runs.
 
-Once, outside CI, the bench ran at the crossings (schematic, nominal). The first two are `signoff sim` runs with `--at vdd=1.71 --at temp=-40` at ss and `--at vdd=1.71 --at temp=125` at ff, the other two ran `benches/pfdcp.py` on the headers of `tools/crossing_headers.py` with the cells file of the nominal run. Every row the bench feeds holds there:
+Once, outside CI, the bench ran at the crossings (schematic, nominal, with the pump's low-threshold preset gate and the measured gain at each level). The first two are `signoff sim` runs with `--at vdd=1.71 --at temp=-40` at ss and `--at vdd=1.71 --at temp=125` at ff, the other two ran `benches/pfdcp.py` on the headers of `tools/crossing_headers.py` with the cells file of the nominal run. Every row the bench feeds holds there:
 
 | Crossing | Icp (µA) | `gain_error_pct` | `slope_ratio` | `phase_error_ps` | `spur_dbc` |
 |---|---|---|---|---|---|
-| slow and cold | 150.5 | 5.2 | 1.081 | 32.4 | -60.8 |
-| fast and hot at 1.71 V | 241.6 | 9.0 | 1.125 | 26.8 | -54.8 |
-| slow, passives low | 215.8 | 7.7 | 1.058 | 45.2 | -56.9 |
-| fast, passives high | 197.0 | 8.5 | 1.069 | 3.8 | -57.6 |
+| slow and cold | 150.5 | 5.0 | 1.074 | 32.4 | -62.2 |
+| fast and hot at 1.71 V | 241.6 | 8.9 | 1.107 | 26.8 | -57.4 |
+| slow, passives low | 215.8 | 6.5 | 1.058 | 45.1 | -61.7 |
+| fast, passives high | 197.0 | 8.5 | 1.074 | 3.8 | -58.5 |
 
 Switch gate pulses in the bench's held run at `vdd`/2, at a lag of about -7 ps, widths at `vdd`/2 (the held deck of the nominal run repeated with a 2 ps step and the gates saved, not part of CI):
 
