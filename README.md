@@ -61,7 +61,7 @@ The model (`model/pll_model.sv`) is what a chip team integrates for long runs. T
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit e1e6710 (`signoff run signoff/pll.toml`, schematic netlists, the stock ngspice, 8 processors). It passed its tests and ended in `SIGNOFF OPEN`: every row that failed stands in `signoff/pending`, and the three planted faults were caught. It took 25 minutes 57 seconds of wall time and about 123 CPU-minutes (user time of the whole run).
+The figures below come from one run of `.ci/run` on a clean clone of commit 6cc27d6 (`signoff run signoff/pll.toml`, schematic netlists, the stock ngspice, 8 processors). It passed its tests and ended in `SIGNOFF OPEN`: every row that failed stands in `signoff/pending`, and the three planted faults were caught. It took 27 minutes 54 seconds of wall time and about 131 CPU-minutes (user time of the whole run).
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -77,14 +77,14 @@ The figures below come from one run of `.ci/run` on a clean clone of commit e1e6
 | `pump_gain_linearity` | 0.85 to 1.15 | 1.064 | 1.066 | 1.054 | schematic, pfdcp bench |
 | `pump_gain_error`, 10 samples | at most 15% | 10.4 | | | schematic, pfdcp bench |
 | `static_phase_error`, 10 samples | at most 100 ps | 32.2 | 52.3 | 21.5 | schematic, pfdcp bench |
-| `reference_spur` | at most −42 dBc | −56.6 | −58.8 | −56.3 | schematic, pfdcp bench |
+| `reference_spur`, at the measured gain | at most −42 dBc | −58.7 | −62.2 | −58.0 | schematic, pfdcp bench |
 | `vco_clock_margin` | at least 1.5 | 30.9 | 10.1 | 48.7 | schematic, vco bench (3.67 slow and cold) |
 | `vco_tank_q` | at least 9 | 6.33 | 6.50 | 5.90 | schematic, vco bench; pending |
 | `startup_time`, `preset_settling` | at most 1000 ns | 82, 310 | 115, 360 | 47, 260 | schematic, startup bench |
 | `logic_bench`, `logic_calibration_failure`, `logic_reset` | 0, 1, 0 | 0, 1, 0 | | | model and RTL, logic bench |
 | Duty rows, jitter, flow rows | | | | | pending (`signoff/pending`) |
 
-CPU of each bench in that run, from the benches' own counts (ngspice, Icarus and sub-benches): vco 3.1 to 3.4 minutes a corner, pfdcp 0.6 for a nominal run and 0.3 to 0.4 for a mismatch sample, model 4.4 to 5.4, startup 2.4 to 4.5, loop 6.4 to 9.0, logic 1.1 once. The outdiv bench prints no count; it took about 0.5 minutes a run at tt (`runs/cpu_time.md`). The planted faults rerun vco and model at each corner and the logic bench once, about a fifth of the whole. At that rate CI would take a little over an hour on a 2-core machine, an estimate that no run on such a machine has checked.
+CPU of each bench in that run, from the benches' own counts (ngspice, Icarus and sub-benches): vco 3.0 to 3.3 minutes a corner, pfdcp 3.3 to 3.5 for a nominal run (whose oscillator gains take 2.7) and 0.3 to 0.4 for a mismatch sample, model 4.1 to 5.1, startup 2.3 to 4.5, loop 6.6 to 9.6, logic 1.0 once. The outdiv bench prints no count; it took about 0.5 minutes a run at tt (`runs/cpu_time.md`). The planted faults rerun vco and model at each corner and the logic bench once, about a fifth of the whole. At that rate CI would take a little over an hour on a 2-core machine, an estimate that no run on such a machine has checked.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 

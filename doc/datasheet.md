@@ -58,7 +58,7 @@ The figures come from the clean-clone CI run that the README's results table nam
 | Edge offset in lock, settling run (ps) | 10.2 | 17.0 | 3.5 | schematic |
 | Static phase error, worst of 10 mismatch samples (ps) | 32.2 | 52.3 | 21.5 | schematic |
 | Pump gain, slope at the null over the slope at ±60 ps | 1.064 | 1.066 | 1.054 | schematic |
-| Reference spur (dBc) | −56.6 | −58.8 | −56.3 | schematic |
+| Reference spur at the measured gain (dBc) | −58.7 | −62.2 | −58.0 | schematic |
 | Tank swing over what the feedback buffer needs at 5.0 GHz | 30.9 | 10.1 | 48.7 | schematic |
 | Start-up from `en` to full swing (ns) | 82 | 115 | 47 | schematic |
 | Preset settling from `en` (ns) | 310 | 360 | 260 | schematic |

@@ -54,7 +54,7 @@ The estimate takes each bench's CPU at tt for every one of its runs in CI, plant
 | tests | 1 | 0.7 | 0.7 |
 | Whole CI run | | 129.8 | 114.2 |
 
-The whole run therefore lies under the plan's 180 CPU-minutes on this machine at this load, and under an hour of wall time on two cores if both stay busy. The earlier estimate of about 280 CPU-minutes came from records made at load averages of 4 to 8, where the loop's transistor run took 431.6 s for the same 19514 accepted steps that took 144.3 s in the record above. A later run of `.ci/run` on a clean clone of commit e1e6710, on 8 processors and alone on the machine, took 25 minutes 57 seconds of wall time and 121.7 CPU-minutes of user time. The benches' own counts in that run:
+The whole run therefore lies under the plan's 180 CPU-minutes on this machine at this load, and under an hour of wall time on two cores if both stay busy. The earlier estimate of about 280 CPU-minutes came from records made at load averages of 4 to 8, where the loop's transistor run took 431.6 s for the same 19514 accepted steps that took 144.3 s in the record above. A later run of `.ci/run` on a clean clone of commit e1e6710, on 8 processors and alone on the machine, took 25 minutes 57 seconds of wall time and 121.7 CPU-minutes of user time. The benches' own counts in that run are below. After it, the pump bench's nominal runs took the oscillator's gain from the oscillator bench's fit form, about 160 CPU-seconds more each, and the next clean-clone run, of commit 6cc27d6, took 27 minutes 54 seconds and 130.5 CPU-minutes, with 197 to 208 s for each nominal pump run.
 
 | Bench | CPU a run |
 |---|---|
