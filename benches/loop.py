@@ -444,7 +444,8 @@ def transistor_figures(corner, settled_offset, gain, capacitance, wave):
         raise BenchError(f"transistor run holds {ref_edges.size} reference edges, {TRANSISTOR_CYCLES + 1} expected")
 
     # Count the tank's cycles in every whole feedback period
-    counts = loopmeas.cycle_counts(tank_edges(wave), fb_edges)
+    tank = tank_edges(wave)
+    counts = loopmeas.cycle_counts(tank, fb_edges)
     errors = loopmeas.count_errors(counts, N_DIV)
     print("  tank cycles a feedback period: " + " ".join(str(count) for count in counts), flush=True)
 
@@ -457,7 +458,6 @@ def transistor_figures(corner, settled_offset, gain, capacitance, wave):
     offsets = loopmeas.edge_offsets_ps(ref_edges, fb_edges, last=ref_edges.size)
     phase_errors = offsets - settled_offset
     c1, c2 = capacitance
-    tank = tank_edges(wave)
     samples = np.append(ref_edges[1:] - PERIOD / 4, time_points[-1] - CONTROL_CYCLES / F_TARGET)
     control = np.array([
         (c1 * loopmeas.cycle_mean(time_points, wave["v(xpll.xlf.zero)"], tank, at, CONTROL_CYCLES)

@@ -3,7 +3,6 @@
 
 import math
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -14,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sawyer.deck import (  # noqa: E402
-    BenchError, CpuParts, corner_from_environment, print_figures, run_bench, split_subcircuits,
+    BenchError, CpuParts, children_cpu, corner_from_environment, print_figures, run_bench, split_subcircuits,
 )
 from sawyer.coldstart import lock_times  # noqa: E402
 from sawyer.fit import fit_model  # noqa: E402
@@ -179,9 +178,8 @@ def main():
     print_figures(figures)
     print("\n".join(f"model CPU, {name}: {seconds:.1f} s" for name, seconds in fit.cpu.items()))
     print("\n".join(cpu.report("model")))
-    spice = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench CPU {time.process_time() - began:.1f} s in python, "
-          f"{spice.ru_utime + spice.ru_stime:.1f} s in its sub-benches, ngspice and the model")
+          f"{children_cpu():.1f} s in its sub-benches, ngspice and the model")
 
     # Judge the model against its equations
     low, high = BANDWIDTH_CHECK_PCT

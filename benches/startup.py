@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Start-up bench"""
 
-import resource
 import sys
 import time
 from pathlib import Path
@@ -11,8 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sawyer.deck import (  # noqa: E402
-    SPICE_LEVELS, BenchError, cell_library, corner_from_environment, missing_cells, ports_of, print_figures,
-    run_bench, run_ngspice,
+    SPICE_LEVELS, BenchError, cell_library, children_cpu, corner_from_environment, missing_cells, ports_of,
+    print_figures, run_bench, run_ngspice,
 )
 from sawyer.startup_measure import (  # noqa: E402
     Unsettled, division_start, first_rise, full_swing_start, latest, noise_tones, printed_number, settled_run,
@@ -479,8 +478,7 @@ def main():
     which, worst = latest(times)
     print(f"slower start at code {which}", flush=True)
     print_figures({"time_ns": worst * 1e9})
-    spice = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench CPU {time.process_time() - began:.1f} s in python, {spice.ru_utime + spice.ru_stime:.1f} s in ngspice")
+    print(f"bench CPU {time.process_time() - began:.1f} s in python, {children_cpu():.1f} s in ngspice")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 """Oscillator bench"""
 
 import re
-import resource
 import sys
 import time
 from pathlib import Path
@@ -12,8 +11,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sawyer.deck import (  # noqa: E402
-    COIL, SPICE_LEVELS, BenchError, CpuParts, corner_from_environment, fit_only_form, ports_of, print_figures,
-    run_bench, run_ngspice, split_subcircuits,
+    COIL, SPICE_LEVELS, BenchError, CpuParts, children_cpu, corner_from_environment, fit_only_form, ports_of,
+    print_figures, run_bench, run_ngspice, split_subcircuits,
 )
 from sawyer.vco_measure import (  # noqa: E402
     clock_margin, codes_by_distance, divides_cleanly, frequency, largest_step, least_overlap, least_passing,
@@ -627,8 +626,7 @@ def main():
     # Print the figures
     print_figures(figures)
     print("\n".join(cpu.report("vco")))
-    spice = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench CPU {time.process_time() - began:.1f} s in python, {spice.ru_utime + spice.ru_stime:.1f} s in ngspice")
+    print(f"bench CPU {time.process_time() - began:.1f} s in python, {children_cpu():.1f} s in ngspice")
 
 
 if __name__ == "__main__":
