@@ -1,38 +1,246 @@
 #!/usr/bin/env python3
-"""Output stage duty bench."""
+"""Output stage duty bench"""
 
+import argparse
+import hashlib
+import importlib.util
+import math
 import os
 import re
 import string
 import subprocess
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sawyer.duty import MeasurementError, duty_cycle, runt_pulses  # noqa: E402
+import numpy as np
 
-PERIOD = 0.25e-9
-EDGE = 50e-12
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sawyer.deck import (  # noqa: E402
+    COIL, BenchError, Corner, CpuParts, children_cpu, corner_from_environment, ports_of, print_figures,
+    run_bench, run_ngspice, split_subcircuits,
+)
+from sawyer.duty import MeasurementError, pulse_widths, runt_pulses, settled_duty  # noqa: E402
+from sawyer.vco_measure import frequency, tank_drive  # noqa: E402
+from sawyer.waves import read_wrdata  # noqa: E402
+
+# The oscillator's own deck lines, so that its short run is wired as in the oscillator bench
+SPEC = importlib.util.spec_from_file_location("vco_bench", ROOT / "benches" / "vco.py")
+vco = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(vco)
+
+CELL_PORTS = {
+    "vco": vco.VCO_PORTS,
+    "bias": vco.BIAS_PORTS,
+    "clkbuf": vco.CLKBUF_PORTS,
+    "outdiv": "vdd vss ck ckb rstb load m1 m2 m3 o".split(),
+    "outbuf": "vdd vss a y".split(),
+}
+TEMPLATE = ROOT / "benches" / "outdiv.sp"
+
+HERTZ = 4.0e9
+PERIOD = 1 / HERTZ
 NS = 1e-9
+EDGE = 50e-12
+STEP = 5e-12
 
-# Modes in the order they are loaded, each as (mode, bits set before load, load rise, load fall).
-# The load strobe lasts one logic cycle (16 ns at 62.5 MHz), and the second bit follows the
-# first by 300 ps, the skew allowed between register outputs.
-SCHEDULE = [
-    (2, 8.0, 9.0, 25.0),
-    (3, 32.0, 33.0, 49.0),
-    (1, 56.0, 57.0, 73.0),
-    (3, 78.0, 79.0, 95.0),
-]
+# Tank run: the bank fully on with vctrl at the top of the pump's window. That is the lowest
+# frequency of the whole range, where the tank's parallel resistance and so its swing are
+# least. The oscillator bench finds its least swing at code 1111 near the top of the window
+# at every corner. It reads its top level 2.5 ns after a 1 V step, before the swing has
+# settled, so its least figure falls on the highest fine level just below.
+TANK_CODE = 0b1111
+TANK_STOP = 10e-9
+TANK_WINDOW = 2e-9
+TANK_SETTLED = 0.01
+
+# Calibration run: the duty deck held in reset, long enough for clkbuf's coupling to settle
+CALIBRATION_STOP = 4e-9
+CALIBRATION_WINDOW = 2e-9
+
+# Duty run, in ns: each mode as (mode, bits change, load rise, load fall, window end).
+# The load strobe lasts one logic cycle (16 ns at 62.5 MHz), and the bit that rises follows
+# the bit that falls by 300 ps, the skew allowed between register outputs.
 RESET_RELEASE = 2.0
-STOP = 101.0
-DUTY_WINDOWS = {1: (5.0, 8.0), 2: (27.0, 32.0), 3: (51.0, 56.0)}
-# Each mode change with the faster of its two modes, which sets the shortest whole pulse.
-RUNT_WINDOWS = [(1, 8.0, 27.0), (2, 32.0, 51.0), (1, 56.0, 75.0), (1, 78.0, STOP)]
+FIRST_END = 8.0
+SCHEDULE = [
+    (2, 8.0, 9.0, 25.0, 32.0),
+    (3, 32.0, 33.0, 49.0, 59.0),
+    (1, 59.0, 60.0, 76.0, 80.0),
+    (3, 80.0, 81.0, 97.0, 103.0),
+]
+STOP = 103.0
 SKEW = 0.3
+LEAST_CYCLES = 8
+
+# Duty of each mode from the third output rise after it starts, and the runt windows, each
+# with the faster of its two modes, which sets the shortest whole pulse
+DUTY_WINDOWS = {1: (RESET_RELEASE, FIRST_END), 2: (25.0, 32.0), 3: (49.0, 59.0)}
+RUNT_WINDOWS = [(1, 8.0, 32.0), (2, 32.0, 59.0), (1, 59.0, 80.0), (1, 80.0, STOP - 0.2)]
+RUNT_SHARE = 0.4
+
+# Mode changes: every pair of modes, the load strobe at each divide-by-3 phase, the rising
+# bit 0 or 300 ps after the falling one. The falling bit moves 150 ps before load rises, so
+# with 300 ps of skew the rising bit arrives while load is already high.
+CHANGES = [(1, 2), (1, 3), (2, 1), (2, 3), (3, 1), (3, 2)]
+PHASES = (0, 1, 2)
+SKEWS = (0.0, 0.3)
+CHANGE_RESET = 1.0
+CHANGE_LOAD = 7.1
+CHANGE_BITS_AHEAD = 0.15
+CHANGE_STROBE = 16.0
+CHANGE_AFTER = 6.0
+CHANGE_PROCESSES = 3
 
 
+@dataclass
+class Drive:
+    swing: float
+    common_mode: float
+    second_ratio: float
+    second_phase_deg: float
+    tank_hertz: float
+    amplitude: float = 0.0
+    pin_swing: float = 0.0
+
+
+# corner and cells
+def check_cells(netlist_text):
+    cells = split_subcircuits(netlist_text)
+    absent = [name for name in CELL_PORTS if name not in cells]
+    if absent:
+        raise BenchError("the outdiv bench needs " + ", ".join(absent) + " in its netlist "
+                         "(the bench's cell list), to run the tank it takes its drive from")
+    for name, ports in CELL_PORTS.items():
+        if ports_of(netlist_text, name) != ports:
+            raise BenchError(f"{name} ports are {ports_of(netlist_text, name)}, expected {ports}")
+
+
+# source impedance
+def coil_parameters(path=COIL):
+    """The coil's .param values, in SI units."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.lower().startswith(".param"):
+            continue
+        for name, number, suffix in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)(meg|[fpnumkg])?", line[6:], re.I):
+            found[name.lower()] = float(number) * scale.get(suffix.lower(), 1.0)
+    needed = ("lhalf", "kmutual", "rhalf", "cox", "rsub")
+    missing = [name for name in needed if name not in found]
+    if missing:
+        raise BenchError(f"{path} gives no " + ", ".join(missing))
+    return found
+
+
+def half_tank(tank_hertz, coil=None):
+    """One side of the tank as seen from its buffer, from the coil model and the tank's frequency.
+
+    Each side is half the differential tank: one winding half with its mutual share, its own
+    series loss, its substrate branch, and twice the tank capacitance. The capacitance is what
+    resonates with the coil at the tank's measured frequency. The core is left out, because
+    its current-limited pair drives a fundamental current that a load does not change, and the
+    switch, varactor and pair losses are left out too, so the impedance errs high.
+    """
+    coil = coil or coil_parameters()
+    inductance = coil["lhalf"] * (1 + coil["kmutual"])
+    omega = 2 * math.pi * tank_hertz
+    winding = 1 / complex(coil["rhalf"], omega * inductance)
+    substrate = 1 / complex(coil["rsub"], -1 / (omega * coil["cox"]))
+    capacitance = -(winding + substrate).imag / omega
+    if not capacitance > 0:
+        raise BenchError(f"the coil does not resonate at {tank_hertz / 1e9:.3f} GHz with a positive capacitance")
+    return {"lside": inductance, "rside": coil["rhalf"], "csub": coil["cox"], "rsub": coil["rsub"],
+            "ctank": capacitance}
+
+
+def side_impedance(network, hertz):
+    """Impedance of one side's network at one frequency."""
+    omega = 2 * math.pi * hertz
+    admittance = (1 / complex(network["rside"], omega * network["lside"])
+                  + 1 / complex(network["rsub"], -1 / (omega * network["csub"]))
+                  + complex(0, omega * network["ctank"]))
+    return 1 / admittance
+
+
+# tank run
+def tank_deck(corner, per_cycle):
+    level = corner.vdd - vco.CONTROL_HEADROOM
+    step = 1 / (per_cycle * vco.HIGHEST_FREQUENCY)
+    return "\n".join([
+        f"Tank at {corner.name}, {corner.vdd} V: code {TANK_CODE:04b}, vctrl {level:.3f} V, both clkbuf cells as load",
+        "",
+        "* includes",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {COIL}",
+        "",
+        "* options",
+        ".options method=trap",
+        "",
+        "* supplies and logic",
+        "vosc vdd_osc 0 {vdd}",
+        "vsup vdd 0 {vdd}",
+        "ven en 0 {vdd}",
+        *vco.bank_lines(TANK_CODE),
+        "",
+        "* control at the top of the pump's window",
+        *vco.control_lines(f"{level:.5f}"),
+        "",
+        *vco.oscillator_lines(),
+        "",
+        "* start-up kick",
+        "ikick tp tn pulse(0 200u 20p 20p 20p 100p 1)",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(tp) v(tn)",
+        f"tran {step:.4e} {TANK_STOP:.4e} 0 {step:.4e}",
+        "wrdata tank.txt v(tp) v(tn)",
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def measure_tank(corner):
+    """Swing a side, common mode and second harmonic of the tank at its least swing.
+
+    A run that overflows the varactor model's cosh is repeated once at twice the steps,
+    as the oscillator bench does.
+    """
+    for per_cycle in (vco.STEPS_PER_CYCLE, 2 * vco.STEPS_PER_CYCLE):
+        try:
+            run_ngspice(tank_deck(corner, per_cycle), corner.folder, "outdiv_tank")
+            break
+        except BenchError as error:
+            if "out of range for cosh" not in str(error) or per_cycle != vco.STEPS_PER_CYCLE:
+                raise
+            print("tank: varactor model overflowed, repeated at twice the steps", flush=True)
+    wave = read_wrdata(corner.folder / "tank.txt")
+    time, plus, minus = wave["time"], wave["v(tp)"], wave["v(tn)"]
+
+    # Compare the last two windows to be sure that the swing has settled
+    drives = []
+    for stop in (TANK_STOP - TANK_WINDOW, TANK_STOP):
+        hertz = frequency(time, plus - minus, stop - TANK_WINDOW, stop)
+        drives.append((hertz, tank_drive(time, plus, minus, hertz, stop - TANK_WINDOW, stop)))
+    (_, before), (hertz, last) = drives
+    if abs(last["swing"] - before["swing"]) > TANK_SETTLED * last["swing"]:
+        raise BenchError(f"tank swing still moving: {before['swing']:.4f} V, then {last['swing']:.4f} V a side")
+    print(f"tank: code {TANK_CODE:04b} at {hertz / 1e9:.4f} GHz, {last['swing']:.4f} V a side, common mode "
+          f"{last['common_mode']:.4f} V, second harmonic {100 * last['second_ratio']:.2f}% at "
+          f"{last['second_phase_deg']:.0f} deg", flush=True)
+    return Drive(last["swing"], last["common_mode"], last["second_ratio"], last["second_phase_deg"], hertz)
+
+
+# stimulus
 def pwl(points, vdd):
     """Turn (time in ns, level 0 or 1) steps into PWL text with 50 ps edges."""
     level = points[0][1]
@@ -40,103 +248,303 @@ def pwl(points, vdd):
     for at, new in points[1:]:
         if new == level:
             continue
-        text.append("%gn %g" % (at, level * vdd))
-        text.append("%gn %g" % (at + EDGE / NS, new * vdd))
+        text.append("%.4fn %g" % (at, level * vdd))
+        text.append("%.4fn %g" % (at + EDGE / NS, new * vdd))
         level = new
     return " ".join(text)
 
 
-def control_waves(vdd):
-    """Build the rstb, load and mode sources from the schedule."""
-    mode = 1
-    bits = {k: [(0.0, 1 if k == mode else 0)] for k in (1, 2, 3)}
+def control_waves(vdd, first, changes, release):
+    """The rstb, load and mode sources for a first mode and a list of (mode, bits, rise, fall, rising bit)."""
+    bits = {k: [(0.0, 1 if k == first else 0)] for k in (1, 2, 3)}
     load = [(0.0, 0)]
-    for new, bits_at, rise, fall in SCHEDULE:
+    mode = first
+    for new, bits_at, rise, fall, rising_at in changes:
         bits[mode].append((bits_at, 0))
-        bits[new].append((bits_at + SKEW, 1))
+        bits[new].append((rising_at, 1))
         load += [(rise, 1), (fall, 0)]
         mode = new
+    for k in bits:
+        bits[k].sort()
     waves = {"m%d" % k: pwl(bits[k], vdd) for k in bits}
     waves["load"] = pwl(load, vdd)
-    waves["rstb"] = pwl([(0.0, 0), (RESET_RELEASE, 1)], vdd)
+    waves["rstb"] = pwl([(0.0, 0), (release, 1)], vdd)
     return waves
 
 
-def read_waveform(path):
-    """Read time and value columns written by wrdata."""
-    time, value = [], []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise MeasurementError("%s:%d: expected two columns" % (path, number))
-        time.append(float(fields[0]))
-        value.append(float(fields[1]))
-    return time, value
+def duty_schedule():
+    return [(mode, bits, rise, fall, bits + SKEW) for mode, bits, rise, fall, _ in SCHEDULE]
+
+
+def deck_text(corner, drive, network, waves, stop, waveform, power):
+    values = dict(waves, corner=corner.name, vdd=corner.vdd, header=corner.header.resolve(),
+                  netlist=corner.netlist.resolve(), waveform=waveform, step=f"{STEP / 1e-12:g}p",
+                  stop=f"{stop:g}n", power_from=f"{power[0]:g}n", power_to=f"{power[1]:g}n",
+                  common_mode=f"{drive.common_mode:.5f}", amplitude=f"{drive.amplitude:.5f}",
+                  second=f"{drive.second_ratio * drive.swing:.5f}", second_phase=f"{drive.second_phase_deg:.2f}",
+                  **{name: f"{value:.6e}" for name, value in network.items()})
+    return string.Template(TEMPLATE.read_text()).substitute(values)
+
+
+def calibrate(corner, drive, network):
+    """Source amplitude that gives the tank's swing at clkbuf's pins, from a short run in reset.
+
+    The source's impedance drops part of the swing, and the tank's swing was read at its
+    nodes, so the amplitude is scaled once by the ratio found here.
+    """
+    drive.amplitude = drive.swing
+    waves = control_waves(corner.vdd, 1, [], CALIBRATION_STOP / NS + 1)
+    stop = CALIBRATION_STOP / NS
+    text = deck_text(corner, drive, network, waves, stop, "calibration.txt", (stop - 2, stop))
+    run_ngspice(text, corner.folder, "outdiv_calibration")
+    wave = read_wrdata(corner.folder / "calibration.txt")
+    at_pins = tank_drive(wave["time"], wave["v(tp)"], wave["v(tn)"], HERTZ,
+                         CALIBRATION_STOP - CALIBRATION_WINDOW, CALIBRATION_STOP)["swing"]
+    drive.amplitude = drive.swing * drive.swing / at_pins
+    print(f"drive: {drive.swing:.4f} V a side from the source gave {at_pins:.4f} V at the pins, "
+          f"now {drive.amplitude:.4f} V", flush=True)
+
+
+def prepare_drive(corner, cpu):
+    drive = measure_tank(corner)
+    cpu.close("tank run")
+    network = half_tank(drive.tank_hertz)
+    impedance = side_impedance(network, HERTZ)
+    print(f"source: each side {network['lside'] * 1e9:.3f} nH with {network['rside']:.2f} Ohm, "
+          f"{network['ctank'] * 1e15:.1f} fF, substrate {network['csub'] * 1e15:.0f} fF and {network['rsub']:.0f} Ohm, "
+          f"{impedance.real:.1f} {impedance.imag:+.1f}j Ohm at {HERTZ / 1e9:.1f} GHz", flush=True)
+    calibrate(corner, drive, network)
+    cpu.close("calibration run")
+    return drive, network
+
+
+# duty run
+def measure_duty(wave, vdd, drive):
+    """Figures of the duty run, and the reasons for any that could not be measured."""
+    time, output = wave["time"], wave["v(y)"]
+    figures, failures = {}, []
+    window = (DUTY_WINDOWS[1][1] - 4) * NS, DUTY_WINDOWS[1][1] * NS
+    figures["pin_swing_v"] = tank_drive(time, wave["v(tp)"], wave["v(tn)"], HERTZ, *window)["swing"]
+    for mode, (start, stop) in DUTY_WINDOWS.items():
+        try:
+            duty, opened = settled_duty(time, output, vdd / 2, start * NS, stop * NS, mode * PERIOD,
+                                        least_cycles=LEAST_CYCLES)
+            figures[f"duty{mode}_pct"] = duty
+            print(f"divide by {mode}: window opens at {opened / NS:.3f} ns, closes at {stop:g} ns", flush=True)
+        except MeasurementError as error:
+            failures.append(f"divide by {mode} after {start:g} ns: {error}")
+    try:
+        runts = 0
+        for fastest, start, stop in RUNT_WINDOWS:
+            shortest = RUNT_SHARE * fastest * PERIOD / 2
+            runts += runt_pulses(time, output, vdd / 2, start * NS, stop * NS, shortest)
+        figures["runt_pulses"] = runts
+    except MeasurementError as error:
+        failures.append(f"runt pulses: {error}")
+    return figures, failures
+
+
+def duty_bench():
+    began = clock.process_time()
+    cpu = CpuParts()
+    corner = corner_from_environment()
+    check_cells(corner.netlist.read_text())
+    drive, network = prepare_drive(corner, cpu)
+
+    # Run the four mode changes
+    waveform = "outdiv_y.txt"
+    stale = corner.folder / waveform
+    if stale.exists():
+        stale.unlink()
+    waves = control_waves(corner.vdd, 1, duty_schedule(), RESET_RELEASE)
+    power = (DUTY_WINDOWS[1][1] - 3, DUTY_WINDOWS[1][1])
+    text = deck_text(corner, drive, network, waves, STOP, waveform, power)
+    print(f"outdiv bench: simulating {STOP:g} ns at {corner.vdd} V", flush=True)
+    output = run_ngspice(text, corner.folder, "outdiv")
+    cpu.close("duty run")
+    currents = {}
+    for name in ("div_current_ua", "out_current_ua", "clk_current_ua"):
+        found = re.search(r"^%s\s*=\s*(\S+)" % name, output, re.M)
+        if not found:
+            raise BenchError(f"{name} not in the duty run's log")
+        currents[name] = -1e6 * float(found.group(1))
+
+    # Measure at the load
+    figures = {"tank_swing_v": drive.swing, "tank_common_mode_v": drive.common_mode,
+               "tank_second_pct": 100 * drive.second_ratio, "source_amplitude_v": drive.amplitude}
+    measured, failures = measure_duty(read_wrdata(corner.folder / waveform), corner.vdd, drive)
+    figures.update(measured)
+    figures["div1_supply_ua"] = currents["div_current_ua"]
+    figures["outbuf_supply_ua"] = currents["out_current_ua"]
+    figures["clkbuf_supply_ua"] = currents["clk_current_ua"]
+    print_figures(figures)
+    print("\n".join(cpu.report("outdiv")))
+    print(f"bench CPU {clock.process_time() - began:.1f} s in python, {children_cpu():.1f} s in ngspice")
+    if failures:
+        raise BenchError("; ".join(failures))
+
+
+# mode changes
+def change_case(first, second, phase, skew):
+    """Stimulus and times, in ns, of one mode change."""
+    rise = CHANGE_LOAD + phase * PERIOD / NS
+    bits = rise - CHANGE_BITS_AHEAD
+    fall = rise + CHANGE_STROBE
+    return {"first": first, "second": second, "phase": phase, "skew": skew, "rise": rise, "fall": fall,
+            "stop": fall + CHANGE_AFTER, "changes": [(second, bits, rise, fall, bits + skew)],
+            "name": f"m{first}{second}_p{phase}_s{int(round(skew * 1000))}"}
+
+
+def judge_change(case, wave, vdd):
+    """Runt count, gap and the two modes' periods of one mode change."""
+    time, output = wave["time"], wave["v(y)"]
+    result = {"runts": None, "gap_ns": None, "first_high_ns": None, "old": "", "new": "", "failures": []}
+    faster = min(case["first"], case["second"])
+    shortest = RUNT_SHARE * faster * PERIOD / 2
+
+    # Old mode before the strobe, new mode after it, each from its third rise
+    for key, mode, start, stop, least in (("old", case["first"], CHANGE_RESET, case["rise"] - 0.3, 2),
+                                          ("new", case["second"], case["fall"], case["stop"] - 0.2, 3)):
+        try:
+            duty, _ = settled_duty(time, output, vdd / 2, start * NS, stop * NS, mode * PERIOD, least_cycles=least)
+            result[key] = f"{duty:.1f}"
+        except MeasurementError as error:
+            result[key] = "fails"
+            result["failures"].append(f"divide by {mode} {key}: {error}")
+
+    # Runts and the low gap between the last old pulse and the first new one
+    try:
+        start, stop = (CHANGE_RESET + 1.0) * NS, (case["stop"] - 0.2) * NS
+        result["runts"] = runt_pulses(time, output, vdd / 2, start, stop, shortest)
+        widths = pulse_widths(time, output, vdd / 2, start, stop)
+        lows = [width for width, level in widths if level < 0]
+        if lows:
+            result["gap_ns"] = max(lows) / NS
+            gap_at = next(index for index, (width, level) in enumerate(widths) if level < 0 and width == max(lows))
+            if gap_at + 1 < len(widths):
+                result["first_high_ns"] = widths[gap_at + 1][0] / NS
+    except MeasurementError as error:
+        result["failures"].append(f"runts: {error}")
+    if result["runts"]:
+        result["failures"].append(f"{result['runts']} runt pulses under {shortest / 1e-12:.0f} ps")
+    return result
+
+
+def run_change(corner, drive, network, case):
+    waves = control_waves(corner.vdd, case["first"], case["changes"], CHANGE_RESET)
+    waveform = f"{case['name']}.txt"
+    text = deck_text(corner, drive, network, waves, case["stop"], waveform, (case["rise"] - 2, case["rise"]))
+    try:
+        run_ngspice(text, corner.folder, case["name"])
+        result = judge_change(case, read_wrdata(corner.folder / waveform), corner.vdd)
+    except (BenchError, ValueError) as error:
+        result = {"runts": None, "gap_ns": None, "first_high_ns": None, "old": "", "new": "",
+                  "failures": [f"simulation: {str(error).splitlines()[0]}"]}
+    verdict = "pass" if not result["failures"] else "FAIL"
+    print(f"{case['name']}: {verdict} {'; '.join(result['failures'])}", flush=True)
+    return dict(case, **result)
+
+
+def signoff_run(folder):
+    """Header, start-up file and corner of the signoff sim run that a mode-change run starts from."""
+    headers = sorted(Path(folder).glob("duty/spec/outdiv/*/header.spice"))
+    if len(headers) != 1:
+        raise BenchError(f"expected one signoff sim outdiv run under {folder}/duty, found {len(headers)}")
+    header = headers[0]
+    text = header.read_text()
+    vdd = re.search(r"^\.param vdd=(\S+)", text, re.M)
+    temp = re.search(r"^\.temp (\S+)", text, re.M)
+    init = Path(folder) / "duty" / "spice" / ".spiceinit"
+    if not (vdd and temp and init.is_file()):
+        raise BenchError(f"{header} gives no supply or temperature, or {init} is missing")
+    return header, float(vdd.group(1)), float(temp.group(1)), init.parent
+
+
+def mode_changes(folder, record, corner_name):
+    """Run every mode change at one corner and write its section of the record."""
+    folder = Path(folder).resolve()
+    header, vdd, temp, init = signoff_run(folder)
+    os.environ["SPICE_USERINIT_DIR"] = str(init)
+    netlist = folder / "cells.spice"
+    cells = ["bias", "vco", "clkbuf", "outdiv", "outbuf"]
+    netlist.write_text("\n".join((ROOT / "build" / "xschem" / f"{cell}.spice").read_text() for cell in cells))
+    check_cells(netlist.read_text())
+    corner = Corner(name=corner_name, vdd=vdd, header=header, netlist=netlist, folder=folder / "changes")
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    cpu = CpuParts()
+    drive, network = prepare_drive(corner, cpu)
+
+    # Run the cases, three ngspice processes at a time
+    cases = [change_case(a, b, phase, skew) for a, b in CHANGES for phase in PHASES for skew in SKEWS]
+    print(f"mode changes: {len(cases)} runs at {corner_name}, {vdd} V, {temp:g} C", flush=True)
+    with ThreadPoolExecutor(max_workers=CHANGE_PROCESSES) as pool:
+        results = list(pool.map(lambda case: run_change(corner, drive, network, case), cases))
+    cpu.close("mode changes")
+    seconds = sum(cpu.parts.values())
+    write_record(Path(record), corner, temp, drive, results, seconds)
+    failed = [result["name"] for result in results if result["failures"]]
+    print(f"mode changes at {corner_name}: {len(results) - len(failed)} of {len(results)} pass, "
+          f"{seconds:.0f} s of ngspice CPU", flush=True)
+    return 1 if failed else 0
+
+
+def write_record(record, corner, temp, drive, results, seconds):
+    """Replace this corner's section of the record and keep the others."""
+    source = ROOT / "cells" / "outdiv.spice"
+    digest = hashlib.sha256(source.read_bytes()).hexdigest()[:12] if source.is_file() else "absent"
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    lines = [
+        f"## {corner.name}",
+        "",
+        f"Run in `{corner.folder.relative_to(ROOT)}` at {corner.name}, {corner.vdd:g} V and {temp:g} °C, on the "
+        f"schematic netlists of `build/xschem` (`cells/outdiv.spice` with SHA-256 {digest}, work tree on commit "
+        f"{commit.stdout.strip() or 'unknown'}). The tank gave {drive.swing:.4f} V a side on {drive.common_mode:.4f} V "
+        f"at code {TANK_CODE:04b}, driven at {drive.amplitude:.4f} V from the source. The runs took "
+        f"{seconds:.0f} s of ngspice CPU.",
+        "",
+        "| Change | Phase | Skew, ps | Old duty, % | New duty, % | Runts | Gap, ns | First high, ns | Result |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for result in results:
+        text = lambda value: "" if value is None else f"{value:.3f}" if isinstance(value, float) else str(value)
+        verdict = "pass" if not result["failures"] else "fails: " + "; ".join(result["failures"])
+        lines.append(f"| {result['first']} to {result['second']} | {result['phase']} | "
+                     f"{result['skew'] * 1000:.0f} | {result['old']} | {result['new']} | {text(result['runts'])} | "
+                     f"{text(result['gap_ns'])} | {text(result['first_high_ns'])} | {verdict} |")
+    section = "\n".join(lines) + "\n"
+
+    # Keep the other corners' sections
+    title = [
+        "# Mode changes",
+        "",
+        "Written by `make mode-changes CORNER=...` (`benches/outdiv.py --mode-changes`), one section a corner. "
+        "Each run resets the stage into the first mode, moves the mode bits 150 ps before `load` rises, the rising "
+        "bit 0 or 300 ps after the falling one, and holds `load` for 16 ns. The strobe is placed at each of the "
+        "three divide-by-3 phases, a clock cycle apart. A runt is a whole pulse shorter than 40% of the faster "
+        "mode's half period, the gap is the longest low pulse, and the first high is the pulse after it. The old "
+        "and new duties are read from the third rise of each mode, over at least two and three whole cycles.",
+        "",
+    ]
+    sections = {}
+    if record.is_file():
+        for block in re.split(r"(?m)^(?=## )", record.read_text()):
+            if block.startswith("## "):
+                sections[block.split()[1]] = block.rstrip("\n") + "\n"
+    sections[corner.name] = section
+    order = sorted(sections, key=lambda name: (["tt", "ss", "ff"] + [name]).index(name))
+    record.write_text("\n".join(title) + "\n" + "\n".join(sections[name] for name in order))
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        sys.exit("outdiv bench: environment incomplete (%s)" % error)
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # fill the deck
-    deck = folder / "outdiv.sp"
-    waveform = (folder / "outdiv_y.txt").resolve()
-    log = folder / "outdiv.log"
-    for stale in (waveform, log):
-        if stale.exists():
-            stale.unlink()
-    template = string.Template((Path(__file__).parent / "outdiv.sp").read_text())
-    values = dict(control_waves(vdd), header=Path(header).resolve(), netlist=Path(netlist).resolve(), waveform=waveform,
-                  step="5p", stop="%gn" % STOP,
-                  power_from="%gn" % DUTY_WINDOWS[1][0], power_to="%gn" % DUTY_WINDOWS[1][1])
-    deck.write_text(template.substitute(values))
-
-    # simulate
-    print("outdiv bench: simulating %g ns at %g V" % (STOP, vdd), flush=True)
-    started = clock.process_time()
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", str(deck.resolve())], stdout=output, stderr=subprocess.STDOUT, cwd=folder)
-    spent = clock.process_time() + sum(os.times()[2:4]) - started
-    text = log.read_text()
-    if result.returncode != 0 or not waveform.exists():
-        sys.exit("outdiv bench: ngspice failed (exit %d), see %s" % (result.returncode, log))
-    currents = {}
-    for name in ("div_current_ua", "out_current_ua", "clk_current_ua"):
-        found = re.search(r"^%s\s*=\s*(\S+)" % name, text, re.M)
-        if not found:
-            sys.exit("outdiv bench: %s not in %s" % (name, log))
-        currents[name] = -1e6 * float(found.group(1))
-    print("outdiv bench: ngspice done in %.1f s of CPU" % spent, flush=True)
-
-    # measure at the load
-    try:
-        time, value = read_waveform(waveform)
-        figures = {}
-        for mode, (start, stop) in DUTY_WINDOWS.items():
-            figures["duty%d_pct" % mode] = duty_cycle(time, value, vdd / 2, start * NS, stop * NS, mode * PERIOD)
-        runts = 0
-        for fastest, start, stop in RUNT_WINDOWS:
-            shortest = 0.4 * fastest * PERIOD / 2
-            runts += runt_pulses(time, value, vdd / 2, start * NS, stop * NS, shortest)
-        figures["runt_pulses"] = runts
-    except (MeasurementError, OSError, ValueError) as error:
-        sys.exit("outdiv bench: %s" % error)
-
-    # report
-    for name, number in figures.items():
-        print("%s = %.3f" % (name, number) if isinstance(number, float) else "%s = %d" % (name, number))
-    print("div1_supply_ua = %.1f" % currents["div_current_ua"])
-    print("outbuf_supply_ua = %.1f" % currents["out_current_ua"])
-    print("clkbuf_supply_ua = %.1f" % currents["clk_current_ua"])
+    parser = argparse.ArgumentParser(description="Output stage duty bench")
+    parser.add_argument("--mode-changes", metavar="FOLDER", help="run the mode changes from a signoff sim run")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--record", default=str(ROOT / "runs" / "mode_changes.md"))
+    arguments = parser.parse_args()
+    if arguments.mode_changes:
+        sys.exit(mode_changes(arguments.mode_changes, arguments.record, arguments.corner))
+    duty_bench()
 
 
 if __name__ == "__main__":
-    main()
+    run_bench(main, "outdiv")

@@ -1,4 +1,4 @@
-* Output stage duty and mode changes, tank sines at 4.0 GHz into clkbuf, outdiv, outbuf and 150 fF
+* Output stage at ${corner}, ${vdd} V: the tank's least swing at 4.0 GHz through its source impedance into clkbuf, outdiv, outbuf and 150 fF
 
 * includes
 .include ${header}
@@ -7,9 +7,10 @@
 * options
 .options method=trap
 
-* parameters
+* parameters: swing and second harmonic at the source, common mode, and the half tank of each side
 .param f0=4e9
-.param cm=0.7 amp=0.7 second=0.04
+.param cm=${common_mode} amp=${amplitude} second=${second} phase2=${second_phase}
+.param lside=${lside} rside=${rside} csub=${csub} rsub=${rsub} ctank=${ctank}
 
 * supplies, one a block for the current figures
 Vclk vdd_clk 0 {vdd}
@@ -17,17 +18,23 @@ Vdiv vdd_div 0 {vdd}
 Vout vdd_out 0 {vdd}
 Vss vss 0 0
 
-* tank sines, each side through 75 ohm and 30 fF of wiring
-* Start both sides at their common mode. A start at the peak leaves clkbuf's AC coupling
+* tank sines, each side through half the tank
+* Both sides start at their common mode. A start at the peak leaves clkbuf's AC coupling
 * charged to the wrong level, and its clock then runs off duty for about 4 ns.
 Vtp tp_sine 0 SIN({cm} {amp} {f0} 0 0 0)
-Vtp2 tp_src tp_sine SIN(0 {second} {2*f0} 0 0 270)
-Rtp tp_src tp 75
-Ctp tp 0 30f
+Vtp2 tp_src tp_sine SIN(0 {second} {2*f0} 0 0 {phase2})
+Ltp tp_src tp_l {lside}
+Rtp tp_l tp {rside}
+Ctp tp_src tp {ctank}
+Ctps tp_src tp_s {csub}
+Rtps tp_s tp {rsub}
 Vtn tn_sine 0 SIN({cm} {amp} {f0} 0 0 180)
-Vtn2 tn_src tn_sine SIN(0 {second} {2*f0} 0 0 270)
-Rtn tn_src tn 75
-Ctn tn 0 30f
+Vtn2 tn_src tn_sine SIN(0 {second} {2*f0} 0 0 {phase2})
+Ltn tn_src tn_l {lside}
+Rtn tn_l tn {rside}
+Ctn tn_src tn {ctank}
+Ctns tn_src tn_s {csub}
+Rtns tn_s tn {rsub}
 
 * control through 1 kohm with 50 ps edges
 Vrstb rstb_src 0 PWL(${rstb})
@@ -41,12 +48,12 @@ Rm1 m1_src m1 1k
 Rm2 m2_src m2 1k
 Rm3 m3_src m3 1k
 
-* device under test, with wiring estimates on the clock and output nets
+* device under test, with the pll's wiring on the clock nets and at the load
+* outdiv's o port lies against outbuf's input, and its wire is in outdiv's own drawn netlist.
 Xbuf vdd_clk vss tp tn ck ckb clkbuf
 Cck ck 0 10f
 Cckb ckb 0 10f
 Xdiv vdd_div vss ck ckb rstb load m1 m2 m3 o outdiv
-Co o 0 5f
 Xout vdd_out vss o y outbuf
 Cwire y 0 10f
 Cload y 0 150f
@@ -54,13 +61,16 @@ Cload y 0 150f
 * control
 .control
 set num_threads=1
-save v(y) i(Vdiv) i(Vout) i(Vclk)
+save v(y) v(tp) v(tn) i(Vdiv) i(Vout) i(Vclk)
 tran ${step} ${stop}
 meas tran div_current_ua avg i(Vdiv) from=${power_from} to=${power_to}
 meas tran out_current_ua avg i(Vout) from=${power_from} to=${power_to}
 meas tran clk_current_ua avg i(Vclk) from=${power_from} to=${power_to}
 print div_current_ua out_current_ua clk_current_ua
 set wr_singlescale
-wrdata ${waveform} v(y)
+set wr_vecnames
+set numdgt=12
+wrdata ${waveform} v(y) v(tp) v(tn)
+quit
 .endc
 .end

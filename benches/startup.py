@@ -121,7 +121,6 @@ def clock_load(corner):
         "* device under test and its own load",
         "xoutdiv vdd 0 ck ckb rstb load m1 m2 m3 odiv outdiv",
         "xoutbuf vdd 0 odiv clk_out outbuf",
-        "cwodiv odiv 0 10f",
         "cload clk_out 0 150f",
         "",
         "* options",

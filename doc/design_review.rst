@@ -4,7 +4,7 @@ Design review
 The plan's design review found the failing cases 1 to 11 below by hand calculation, without
 simulating a circuit, and a second reading of the plan added cases 12 to 14. Cases 15 to 22 come
 from the review of the first transistor loop (sawyer-clock design review, section Review of the
-first loop, findings 12 to 19), which read the netlists, the benches and the waveforms of a
+first loop, findings 12 to 19), and cases 23 to 25 from the further points of its findings 17 to 19, which read the netlists, the benches and the waveforms of a
 clean-clone CI run. Each row gives the
 case, the fix taken into the design, and the test or run here that covers it. The column
 *Covered* says whether that test exists and runs in CI today.
@@ -205,22 +205,59 @@ case, the fix taken into the design, and the test or run here that covers it. Th
      - The divide-by-1 path through NAND2 and NAND3 is 9 points high at nominal ss, and a mismatch
        shift on ``ck`` closes the pulse.
      - duty_div1
-     - Not mended yet. A balanced, full-swing static divide-by-1 leg with the gating latch out of
-       the 4 GHz path belongs to the drawn output stage.
+     - The NAND path is gone. Two equal tri-state legs drive ``o``, each with two devices in series
+       on either side: one takes ``ckb`` and its enable comes from a clocked NOR that moves only
+       while ``ck`` is low, the other takes the merged divider outputs. No latch is in the 4 GHz
+       path, and every node of the leg and of ``outbuf`` reaches its rails at ss and 125 °C (notes
+       "Output stage: divide-by-1 through the NAND path and a heavy output bus" and "outbuf: four
+       stages too slow for divide-by-1 at ss").
      - Row ``duty_div1`` on the extracted netlist, 10 mismatch samples at every corner
-     - no: pending ``layout`` and ``pll:spec:duty_div1``
+     - no: pending ``pll:spec:duty_div1``; met at tt and ff on the schematic, not yet
+       measured on the extracted netlist
    * - 21
      - The buffer chain alone is off by 7 points at ss (``o`` 52.0%, ``y`` 58.9%).
      - duty_div1
-     - ``clkbuf`` lost its latching pairs (case 16). Balancing ``outbuf`` at ss and 125 °C, or a
-       duty-cycle corrector, belongs to the drawn output stage.
-     - Row ``duty_div1`` on the extracted netlist
-     - no: pending ``layout`` and ``pll:spec:duty_div1``
+     - ``outbuf`` has six stages with a fan-out of about 1.9 and PMOS about three times their
+       NMOS, balanced at ss and 125 °C. No duty-cycle corrector was added, so the plan's
+       architecture is unchanged.
+     - Row ``duty_div1``; row ``outstage_duty_div3`` (``signoff/outdiv.toml``) on the drawn stage
+       and buffer alone
+     - no: pending ``pll:spec:duty_div1`` and ``outdiv:spec:outstage_duty_div3``
    * - 22
      - The duty bench drove ``clkbuf`` with 0.7 V sines on 0.7 V at every corner, harder than the
        tank (0.46 V a side at ss, 0.39 V slow and cold).
      - every duty row
-     - Not mended yet. The duty bench is to take the least swing and the common mode that the
-       oscillator gives at its corner.
-     - ``outdiv`` bench
-     - no: pending ``pll:spec:duty_div1`` to ``duty_div3``
+     - The ``outdiv`` bench runs the oscillator itself at code 1111 with ``vctrl`` at the top of the
+       pump's window, where the oscillator bench finds the least swing, and drives ``clkbuf`` with
+       that swing, common mode and second harmonic at 4.0 GHz through half the tank's impedance
+       from the coil model (note "Output-stage bench: drive from the tank").
+     - ``outdiv`` bench, which prints ``tank_swing_v`` and ``tank_common_mode_v``
+     - yes
+   * - 23
+     - The divide-by-2 window opened before the divider had settled (a 469 ps cycle ten clocks
+       after ``load`` fell).
+     - duty_div2
+     - ``hold`` is now ``load`` retimed by a clocked-CMOS flip-flop and latch, so a mode starts two
+       to three clocks after ``load`` falls. Each duty window opens on the third output edge of its
+       mode, and the bench fails if fewer than eight whole cycles follow.
+     - ``outdiv`` and ``outstage`` benches; duty tests (a 469 ps first cycle, too few cycles)
+     - yes
+   * - 24
+     - ``ck`` and ``ckb`` were loaded unequally (37 against 13 µm of gate), and ``ckb`` was high
+       only 42% slow and cold, which starved the divide-by-3 copy.
+     - duty_div1, duty_div3
+     - The new stage puts about 35 µm of gate on ``ck`` and 26 µm on ``ckb`` against drivers of
+       35 and 24 µm, and the divide-by-1 leg takes ``ckb``. The crossings run of the output stage
+       below shows slow and cold.
+     - Row ``duty_div1`` to ``duty_div3``; runs/crossings.md, output stage
+     - no: pending ``crossings``; the output stage's crossings run waits for a drawn stage
+       that works on its extracted netlist
+   * - 25
+     - The duty code had no hysteresis at its crossing, and the duty bench read its waveform with
+       its own reader.
+     - every duty row
+     - Edges are taken with a band of 10% of the trace's swing about the threshold, and the bench
+       reads its waveform with the shared reader.
+     - tests/test_duty.py (ringing inside the band, both orders of unequal high and low times,
+       a factor-of-2 period, swapped edges, garbled input)
+     - yes

@@ -1,75 +1,136 @@
-"""Duty cycle and runt pulses of a sampled clock waveform."""
+"""Duty cycle and runt pulses"""
 
-import math
+import numpy as np
+
+from sawyer import waves
+
+# Width of the hysteresis band, as a share of the trace's swing
+BAND = 0.10
 
 
 class MeasurementError(ValueError):
     pass
 
 
-def crossings(time, value, level):
-    """Return (time, +1 rising or -1 falling) for every crossing of level, linearly interpolated."""
+def band_of(value, band=BAND):
+    """Half-width in volts of a band `band` of the trace's swing wide."""
+    value = np.asarray(value, dtype=float)
+    if value.size == 0 or not np.all(np.isfinite(value)):
+        raise MeasurementError("waveform is empty or holds a non-finite point")
+    return 0.5 * band * float(value.max() - value.min())
+
+
+def crossings(time, value, level, hysteresis=None):
+    """Every edge as (time, +1 rising or -1 falling), in time order.
+
+    An edge counts once the trace has left the band of `hysteresis` volts either side of
+    `level` on the far side, and its time is the last crossing of `level` before that, so
+    ringing at the level gives one edge. Without `hysteresis` the band is BAND of the swing.
+    """
     if len(time) != len(value):
         raise MeasurementError("time and value differ in length")
     if len(time) < 2:
         raise MeasurementError("waveform has fewer than two points")
-    for t, v in zip(time, value):
-        if not (math.isfinite(t) and math.isfinite(v)):
-            raise MeasurementError("waveform holds a non-finite point")
-    found = []
-    above = value[0] > level
-    for i in range(1, len(time)):
-        if time[i] <= time[i - 1]:
-            raise MeasurementError("time does not increase at point %d" % i)
-        now_above = value[i] > level
-        if now_above != above:
-            fraction = (level - value[i - 1]) / (value[i] - value[i - 1])
-            found.append((time[i - 1] + fraction * (time[i] - time[i - 1]), 1 if now_above else -1))
-            above = now_above
+    try:
+        time, value = waves.check_trace(time, value)
+        if hysteresis is None:
+            hysteresis = band_of(value)
+        rises = waves.crossings(time, value, level, "rise", hysteresis)
+        falls = waves.crossings(time, value, level, "fall", hysteresis)
+    except MeasurementError:
+        raise
+    except ValueError as error:
+        raise MeasurementError(str(error)) from None
+
+    # Merge both directions and check that they alternate
+    found = sorted([(float(t), 1) for t in rises] + [(float(t), -1) for t in falls])
+    for (_, first), (at, second) in zip(found, found[1:]):
+        if first == second:
+            raise MeasurementError("two edges of one direction in a row at %.4g s" % at)
     return found
 
 
-def duty_cycle(time, value, level, start, stop, period, tolerance=0.05):
-    """Return the high fraction in percent over whole cycles between start and stop.
+def _covered(time, start, stop):
+    if not stop > start:
+        raise MeasurementError("empty window")
+    if len(time) == 0 or time[0] > start or time[-1] < stop:
+        raise MeasurementError("waveform does not cover the window %.4g to %.4g s" % (start, stop))
 
-    Cycles run from one rising crossing to the next. Every cycle must lie within
-    tolerance of the expected period, so a wrong division ratio raises.
-    """
-    if not stop > start or not period > 0:
-        raise MeasurementError("empty window or period")
-    found = crossings(time, value, level)
-    if time[0] > start or time[-1] < stop:
-        raise MeasurementError("waveform does not cover the window")
-    edges = [(t, s) for t, s in found if start <= t <= stop]
-    while edges and edges[0][1] < 0:
-        edges.pop(0)
-    while edges and edges[-1][1] > 0 and len(edges) % 2 == 0:
-        edges.pop()
+
+def _duty_of(edges, period, tolerance):
+    """High share in percent over the whole cycles of an edge list that starts on a rise."""
     rises = [t for t, s in edges if s > 0]
     falls = [t for t, s in edges if s < 0]
-    if len(rises) < 3:
-        raise MeasurementError("fewer than two whole cycles in the window")
     high = 0.0
-    for i in range(len(rises) - 1):
-        cycle = rises[i + 1] - rises[i]
+    for first, second in zip(rises, rises[1:]):
+        cycle = second - first
         if abs(cycle - period) > tolerance * period:
-            raise MeasurementError("cycle of %.4g s at %.4g s, expected %.4g s" % (cycle, rises[i], period))
-        inside = [t for t in falls if rises[i] < t < rises[i + 1]]
+            raise MeasurementError("cycle of %.4g s at %.4g s, expected %.4g s" % (cycle, first, period))
+        inside = [t for t in falls if first < t < second]
         if len(inside) != 1:
-            raise MeasurementError("%d falling crossings in the cycle at %.4g s" % (len(inside), rises[i]))
-        high += inside[0] - rises[i]
+            raise MeasurementError("%d falling edges in the cycle at %.4g s" % (len(inside), first))
+        high += inside[0] - first
     return 100.0 * high / (rises[-1] - rises[0])
 
 
-def runt_pulses(time, value, level, start, stop, shortest, least_pulses=2):
-    """Count whole high or low pulses between start and stop that are shorter than shortest."""
-    if not stop > start or not shortest > 0:
-        raise MeasurementError("empty window or width")
-    found = crossings(time, value, level)
-    if time[0] > start or time[-1] < stop:
-        raise MeasurementError("waveform does not cover the window")
-    edges = [t for t, s in found if start <= t <= stop]
-    widths = [b - a for a, b in zip(edges, edges[1:])]
+def duty_cycle(time, value, level, start, stop, period, tolerance=0.05, hysteresis=None):
+    """High share in percent over the whole cycles, rise to rise, between start and stop.
+
+    Every cycle must lie within `tolerance` of `period`, so a wrong division ratio raises.
+    """
+    if not period > 0:
+        raise MeasurementError("period must be positive")
+    found = crossings(time, value, level, hysteresis)
+    _covered(time, start, stop)
+    edges = [(t, s) for t, s in found if start <= t <= stop]
+    while edges and edges[0][1] < 0:
+        edges.pop(0)
+    if sum(1 for _, s in edges if s > 0) < 3:
+        raise MeasurementError("fewer than two whole cycles between %.4g and %.4g s" % (start, stop))
+    return _duty_of(edges, period, tolerance)
+
+
+def settled_duty(time, value, level, mode_start, stop, period, skip=2, least_cycles=8, tolerance=0.05,
+                 hysteresis=None):
+    """Duty from the third rising edge after a mode starts, and the time of that edge.
+
+    The first `skip` rising edges after `mode_start` are left out because a divider that has
+    just started can still run a short cycle there. At least `least_cycles` whole cycles must
+    follow before `stop`.
+    """
+    if not period > 0 or skip < 0 or least_cycles < 1:
+        raise MeasurementError("bad period, skip or cycle count")
+    found = crossings(time, value, level, hysteresis)
+    _covered(time, mode_start, stop)
+    rises = [t for t, s in found if mode_start <= t <= stop and s > 0]
+    if len(rises) <= skip:
+        raise MeasurementError("%d rising edges from %.4g to %.4g s, the window opens on edge %d"
+                               % (len(rises), mode_start, stop, skip + 1))
+    first = rises[skip]
+    cycles = len(rises) - skip - 1
+    if cycles < least_cycles:
+        raise MeasurementError("%d whole cycles from the edge at %.4g s to %.4g s, need %d"
+                               % (cycles, first, stop, least_cycles))
+    edges = [(t, s) for t, s in found if first <= t <= rises[-1]]
+    return _duty_of(edges, period, tolerance), first
+
+
+def pulse_widths(time, value, level, start, stop, hysteresis=None):
+    """Width and level (+1 high, -1 low) of every whole pulse between start and stop."""
+    found = crossings(time, value, level, hysteresis)
+    _covered(time, start, stop)
+    edges = [(t, s) for t, s in found if start <= t <= stop]
+    return [(b - a, s) for (a, s), (b, _) in zip(edges, edges[1:])]
+
+
+def runt_pulses(time, value, level, start, stop, shortest, least_pulses=2, hysteresis=None):
+    """Count the whole high or low pulses between start and stop that are shorter than shortest.
+
+    A glitch that stays inside the hysteresis band is not a pulse and is not counted.
+    """
+    if not shortest > 0:
+        raise MeasurementError("width must be positive")
+    widths = pulse_widths(time, value, level, start, stop, hysteresis)
     if len(widths) < least_pulses:
         raise MeasurementError("only %d whole pulses in the window" % len(widths))
-    return sum(1 for w in widths if w < shortest)
+    return sum(1 for width, _ in widths if width < shortest)

@@ -36,7 +36,6 @@ cwckfb ckfb vss 10f
 cwckfbb ckfbb vss 10f
 cwckout ckout vss 10f
 cwckoutb ckoutb vss 10f
-cwodiv odiv vss 10f
 cwfb fb vss 5f
 cwref ref vss 5f
 cwvmid vmid vss 10f

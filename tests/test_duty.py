@@ -1,110 +1,221 @@
-"""Tests of the duty and runt measurements on waveforms with known answers."""
+"""Duty and runt measurements on known signals"""
 
 import math
 
+import numpy as np
 import pytest
 
-from sawyer.duty import MeasurementError, crossings, duty_cycle, runt_pulses
+from sawyer.duty import MeasurementError, crossings, duty_cycle, pulse_widths, runt_pulses, settled_duty
+from sawyer.waves import read_wrdata
 
 PERIOD = 1e-9
 EDGE = 20e-12
+HIGH = 1.8
+LEVEL = 0.9
 
 
-def square(duty, period=PERIOD, cycles=12, delay=0.13e-9, step=2e-12, high=1.8):
-    """Trapezoidal clock with the given high fraction at mid-rail."""
-    time, value = [], []
-    t = 0.0
-    while t <= cycles * period + delay:
-        phase = ((t - delay) % period) / period
-        on = duty * period + EDGE / 2
-        x = phase * period
-        if x < EDGE:
-            v = x / EDGE
-        elif x < on - EDGE / 2:
-            v = 1.0
-        elif x < on + EDGE / 2:
-            v = 1.0 - (x - (on - EDGE / 2)) / EDGE
-        else:
-            v = 0.0
-        time.append(t)
-        value.append(high * v)
-        t += step
+def clock(edges, stop, step=2e-12, start=0.0, edge=EDGE, wobble=0.0):
+    """Trapezoid clock through a list of (time, +1 or -1) edges, each `edge` long and centred on its time.
+
+    A `wobble` in volts adds a 10 ps cosine along every ramp, mirrored on falling edges, which
+    crosses the mid level several times when it is steeper than the ramp.
+    """
+    time = np.arange(start, stop, step)
+    value = np.zeros_like(time)
+    level = 0.0
+    for at, sign in edges:
+        target = HIGH if sign > 0 else 0.0
+        offset = time - at
+        shape = np.clip(offset / edge + 0.5, 0.0, 1.0)
+        shape = shape + wobble / HIGH * np.cos(2 * np.pi * offset / 10e-12) * (np.abs(offset) < edge / 2)
+        value = np.where(offset >= -edge / 2, level + (target - level) * shape, value)
+        level = target
     return time, value
 
 
+def square(duty, period=PERIOD, cycles=12, delay=0.13e-9, step=2e-12, edge=EDGE, wobble=0.0):
+    """Clock with a known high share, its first rise at `delay`."""
+    edges = []
+    for k in range(cycles):
+        edges += [(delay + k * period, 1), (delay + (k + duty) * period, -1)]
+    return clock(edges, cycles * period + delay, step, edge=edge, wobble=wobble)
+
+
+# duty on clean clocks
 def test_thirty_percent_reads_thirty():
+    print("checking a 30% clock")
     time, value = square(0.30)
-    assert duty_cycle(time, value, 0.9, 1e-9, 11e-9, PERIOD) == pytest.approx(30.0, abs=0.2)
+    assert duty_cycle(time, value, LEVEL, 1e-9, 11e-9, PERIOD) == pytest.approx(30.0, abs=0.1)
 
 
-def test_inverted_wave_reads_seventy():
+def test_inverted_clock_reads_seventy():
+    print("checking the same clock inverted, which must not read 30%")
     time, value = square(0.30)
-    inverted = [1.8 - v for v in value]
-    assert duty_cycle(time, inverted, 0.9, 1e-9, 11e-9, PERIOD) == pytest.approx(70.0, abs=0.2)
+    assert duty_cycle(time, HIGH - value, LEVEL, 1e-9, 11e-9, PERIOD) == pytest.approx(70.0, abs=0.1)
 
 
-def test_unequal_duties_in_both_orders():
+def test_unequal_high_and_low_in_both_orders():
+    print("checking 47% and 53% clocks")
     for duty in (0.47, 0.53):
         time, value = square(duty)
-        assert duty_cycle(time, value, 0.9, 1e-9, 11e-9, PERIOD) == pytest.approx(100 * duty, abs=0.2)
+        assert duty_cycle(time, value, LEVEL, 1e-9, 11e-9, PERIOD) == pytest.approx(100 * duty, abs=0.1)
 
 
-def test_half_the_period_fails():
+def test_uneven_time_grid():
+    print("checking a 48% clock on an uneven grid")
+    time, value = square(0.48, step=1e-12)
+    keep = np.sort(np.random.default_rng(7).choice(time.size, time.size // 3, replace=False))
+    assert duty_cycle(time[keep], value[keep], LEVEL, 1e-9, 11e-9, PERIOD) == pytest.approx(48.0, abs=0.2)
+
+
+def test_factor_of_two_in_period_fails():
+    print("checking that half and twice the period raise")
     time, value = square(0.5, period=PERIOD / 2, cycles=24)
     with pytest.raises(MeasurementError):
-        duty_cycle(time, value, 0.9, 1e-9, 11e-9, PERIOD)
-
-
-def test_twice_the_period_fails():
+        duty_cycle(time, value, LEVEL, 1e-9, 11e-9, PERIOD)
     time, value = square(0.5, period=2 * PERIOD, cycles=6)
     with pytest.raises(MeasurementError):
-        duty_cycle(time, value, 0.9, 1e-9, 11e-9, PERIOD)
+        duty_cycle(time, value, LEVEL, 1e-9, 11e-9, PERIOD)
 
 
-def test_crossing_directions():
-    time, value = square(0.3)
-    found = crossings(time, value, 0.9)
-    assert found[0][1] == 1 and found[1][1] == -1
-    assert found[1][0] - found[0][0] == pytest.approx(0.3e-9, abs=1e-12)
+def test_swapped_edges_fail():
+    print("checking that a cycle with its fall before its rise raises")
+    edges = []
+    for k in range(12):
+        edges += [(0.13e-9 + k * PERIOD, 1), (0.13e-9 + (k + 0.3) * PERIOD, -1)]
+    edges[10], edges[11] = (edges[11][0], 1), (edges[10][0], -1)
+    edges[12] = (edges[12][0] + 0.4e-9, 1)
+    time, value = clock(edges, 12.2e-9)
+    with pytest.raises(MeasurementError):
+        duty_cycle(time, value, LEVEL, 1e-9, 11e-9, PERIOD)
 
 
+# hysteresis
+def test_ringing_at_the_crossing_does_not_change_the_duty():
+    print("checking 200 ps edges with 50 mV of ringing, inside the 90 mV band")
+    time, value = square(0.30, edge=200e-12, step=1e-12)
+    clean = duty_cycle(time, value, LEVEL, 1e-9, 11e-9, PERIOD)
+    assert clean == pytest.approx(30.0, abs=0.1)
+    time, rung = square(0.30, edge=200e-12, wobble=0.05, step=1e-12)
+    with pytest.raises(MeasurementError):
+        duty_cycle(time, rung, LEVEL, 1e-9, 11e-9, PERIOD, hysteresis=0.0)
+    assert duty_cycle(time, rung, LEVEL, 1e-9, 11e-9, PERIOD) == pytest.approx(clean, abs=0.05)
+
+
+def test_ringing_gives_one_edge_each_way():
+    print("checking that a rung edge is reported once, within 10 ps of its centre")
+    time, rung = square(0.5, cycles=2, edge=200e-12, wobble=0.05, step=1e-12)
+    found = crossings(time, rung, LEVEL)
+    assert [sign for _, sign in found] == [1, -1, 1, -1]
+    assert found[0][0] == pytest.approx(0.13e-9, abs=10e-12)
+    assert len(crossings(time, rung, LEVEL, hysteresis=0.0)) > 4
+
+
+def test_ringing_is_not_a_runt():
+    print("checking that ringing inside the band counts no runt")
+    time, rung = square(0.5, cycles=8, edge=200e-12, wobble=0.05, step=1e-12)
+    assert runt_pulses(time, rung, LEVEL, 1e-9, 7e-9, 0.4 * PERIOD / 2) == 0
+
+
+def test_band_follows_the_swing():
+    print("checking that the band is 10% of the trace's swing")
+    time, value = square(0.5, cycles=4)
+    small = 0.4 * value / HIGH + 0.7
+    found = crossings(time, small, 0.9)
+    assert len(found) == 8
+    assert found[1][0] - found[0][0] == pytest.approx(0.5e-9, abs=2e-12)
+
+
+# settled window
+def test_settled_duty_skips_the_first_two_cycles():
+    print("checking a divide-by-2 start with a 469 ps first cycle and a 40% pulse")
+    period = 0.5e-9
+    start = 2.0e-9
+    edges = [(start + 0.1e-9, 1), (start + 0.3e-9, -1), (start + 0.569e-9, 1), (start + 0.819e-9, -1)]
+    first = start + 1.069e-9
+    for k in range(12):
+        edges += [(first + k * period, 1), (first + (k + 0.48) * period, -1)]
+    time, value = clock(edges, first + 12.2 * period)
+    stop = first + 12.1 * period
+    with pytest.raises(MeasurementError):
+        duty_cycle(time, value, LEVEL, start, stop, period)
+    duty, opened = settled_duty(time, value, LEVEL, start, stop, period)
+    assert duty == pytest.approx(48.0, abs=0.1)
+    assert opened == pytest.approx(first, abs=1e-12)
+
+
+def test_settled_duty_fails_with_too_few_cycles():
+    print("checking that a mode with too few cycles left raises and says so")
+    time, value = square(0.5, cycles=9)
+    with pytest.raises(MeasurementError, match="need 8"):
+        settled_duty(time, value, LEVEL, 0.0, 9.1e-9, PERIOD)
+    assert settled_duty(time, value, LEVEL, 0.0, 9.1e-9, PERIOD, least_cycles=6)[0] == pytest.approx(50.0, abs=0.1)
+
+
+def test_settled_duty_fails_without_output():
+    print("checking a stuck output")
+    time = np.arange(0, 10e-9, 10e-12)
+    with pytest.raises(MeasurementError):
+        settled_duty(time, np.zeros_like(time), LEVEL, 1e-9, 9e-9, PERIOD)
+
+
+# runt pulses
 def test_runt_is_counted():
+    print("checking a 60 ps high glitch in a low phase")
     time, value = square(0.5, cycles=8)
-    for i, t in enumerate(time):
-        if 4.78e-9 <= t <= 4.86e-9:
-            value[i] = 1.8
-    assert runt_pulses(time, value, 0.9, 1e-9, 7e-9, 0.4 * PERIOD / 2) == 2
+    value = np.where((time >= 4.78e-9) & (time <= 4.86e-9), HIGH, value)
+    assert runt_pulses(time, value, LEVEL, 1e-9, 7e-9, 0.4 * PERIOD / 2) == 2
+    widths = pulse_widths(time, value, LEVEL, 1e-9, 7e-9)
+    assert sorted(w for w, _ in widths)[0] == pytest.approx(0.08e-9, abs=5e-12)
 
 
 def test_clean_clock_has_no_runt():
     time, value = square(0.5, cycles=8)
-    assert runt_pulses(time, value, 0.9, 1e-9, 7e-9, 0.4 * PERIOD / 2) == 0
+    assert runt_pulses(time, value, LEVEL, 1e-9, 7e-9, 0.4 * PERIOD / 2) == 0
 
 
+# inputs that must fail
 def test_stuck_output_raises():
-    time = [i * 1e-11 for i in range(1000)]
-    value = [0.0] * 1000
+    time = np.arange(1000) * 1e-11
+    value = np.zeros(1000)
     with pytest.raises(MeasurementError):
-        runt_pulses(time, value, 0.9, 1e-9, 9e-9, 0.2e-9)
+        runt_pulses(time, value, LEVEL, 1e-9, 9e-9, 0.2e-9)
     with pytest.raises(MeasurementError):
-        duty_cycle(time, value, 0.9, 1e-9, 9e-9, PERIOD)
+        duty_cycle(time, value, LEVEL, 1e-9, 9e-9, PERIOD)
 
 
 def test_garbled_input_raises():
+    print("checking unequal lengths, reversed time, a NaN and an empty trace")
     time, value = square(0.5)
     with pytest.raises(MeasurementError):
-        duty_cycle(time, value[:-1], 0.9, 1e-9, 11e-9, PERIOD)
+        duty_cycle(time, value[:-1], LEVEL, 1e-9, 11e-9, PERIOD)
     with pytest.raises(MeasurementError):
-        duty_cycle(time[::-1], value, 0.9, 1e-9, 11e-9, PERIOD)
-    garbled = list(value)
+        duty_cycle(time[::-1], value, LEVEL, 1e-9, 11e-9, PERIOD)
+    garbled = value.copy()
     garbled[100] = math.nan
     with pytest.raises(MeasurementError):
-        duty_cycle(time, garbled, 0.9, 1e-9, 11e-9, PERIOD)
+        duty_cycle(time, garbled, LEVEL, 1e-9, 11e-9, PERIOD)
     with pytest.raises(MeasurementError):
-        duty_cycle([], [], 0.9, 1e-9, 11e-9, PERIOD)
+        duty_cycle([], [], LEVEL, 1e-9, 11e-9, PERIOD)
 
 
 def test_window_beyond_waveform_raises():
     time, value = square(0.5, cycles=4)
     with pytest.raises(MeasurementError):
-        duty_cycle(time, value, 0.9, 1e-9, 11e-9, PERIOD)
+        duty_cycle(time, value, LEVEL, 1e-9, 11e-9, PERIOD)
+    with pytest.raises(MeasurementError):
+        settled_duty(time, value, LEVEL, 1e-9, 11e-9, PERIOD, least_cycles=1)
+
+
+def test_missing_and_garbled_files_raise(tmp_path):
+    print("checking a missing file, a file without wr_singlescale and a truncated row")
+    with pytest.raises(ValueError):
+        read_wrdata(tmp_path / "absent.txt")
+    doubled = tmp_path / "doubled.txt"
+    doubled.write_text("time v(y) time v(ck)\n0 0 0 0\n1e-12 0.1 1e-12 0.2\n")
+    with pytest.raises(ValueError):
+        read_wrdata(doubled)
+    cut = tmp_path / "cut.txt"
+    cut.write_text("time v(y) v(tp)\n0 0 0.5\n1e-12 0.1\n")
+    with pytest.raises(ValueError):
+        read_wrdata(cut)

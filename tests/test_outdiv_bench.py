@@ -1,0 +1,122 @@
+"""Output stage bench helpers"""
+
+import importlib.util
+import math
+
+import numpy as np
+import pytest
+
+from sawyer.deck import ROOT, BenchError
+
+SPEC = importlib.util.spec_from_file_location("outdiv_bench", ROOT / "benches" / "outdiv.py")
+outdiv = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(outdiv)
+
+PERIOD = outdiv.PERIOD
+NS = 1e-9
+
+
+def clock_from(edges, stop, step=2e-12, edge=20e-12, high=1.8):
+    """Trapezoid trace through a list of (time, +1 or -1) edges."""
+    time = np.arange(0.0, stop, step)
+    value = np.zeros_like(time)
+    level = 0.0
+    for at, sign in edges:
+        target = high if sign > 0 else 0.0
+        ramp = np.clip((time - at) / edge + 0.5, 0.0, 1.0)
+        value = np.where(time >= at - edge / 2, level + (target - level) * ramp, value)
+        level = target
+    return {"time": time, "v(y)": value}
+
+
+def divided(mode, start, stop):
+    """Edges of a clean divide-by-`mode` output from `start` to `stop`, in seconds."""
+    edges, at = [], start
+    while at + mode * PERIOD <= stop:
+        edges += [(at, 1), (at + mode * PERIOD / 2, -1)]
+        at += mode * PERIOD
+    return edges
+
+
+# source impedance
+def test_half_tank_resonates_at_the_tank_frequency():
+    print("checking that one side is real at the tank's frequency and capacitive at 4.0 GHz")
+    network = outdiv.half_tank(3.7e9)
+    at_tank = outdiv.side_impedance(network, 3.7e9)
+    assert abs(at_tank.imag) < 1e-6 * abs(at_tank)
+    inductance = network["lside"]
+    assert inductance == pytest.approx(1.0e-9, rel=1e-3)
+    assert 1 / (2 * math.pi * math.sqrt(inductance * network["ctank"])) == pytest.approx(3.7e9, rel=0.02)
+    assert outdiv.side_impedance(network, 4.0e9).imag < 0
+
+
+def test_coil_without_its_parameters_fails(tmp_path):
+    coil = tmp_path / "coil.spice"
+    coil.write_text(".subckt coil tp tn ct\n.param lhalf=0.6667n kmutual=0.5\n.ends coil\n")
+    with pytest.raises(BenchError):
+        outdiv.coil_parameters(coil)
+
+
+def test_missing_oscillator_cells_fail():
+    print("checking that a netlist without vco and bias stops the bench")
+    text = "".join(f".subckt {name} {' '.join(ports)}\n.ends\n" for name, ports in outdiv.CELL_PORTS.items()
+                   if name not in ("vco", "bias"))
+    with pytest.raises(BenchError, match="vco, bias"):
+        outdiv.check_cells(text)
+    swapped = text.replace("ck ckb rstb", "ckb ck rstb")
+    swapped += "".join(f".subckt {name} {' '.join(outdiv.CELL_PORTS[name])}\n.ends\n" for name in ("vco", "bias"))
+    with pytest.raises(BenchError, match="outdiv ports"):
+        outdiv.check_cells(swapped)
+
+
+# stimulus
+def test_change_cases_step_by_one_clock_and_skew_the_bits():
+    cases = [outdiv.change_case(3, 1, phase, 0.3) for phase in outdiv.PHASES]
+    rises = [case["rise"] for case in cases]
+    assert np.diff(rises) == pytest.approx([PERIOD / NS] * 2)
+    (mode, bits, rise, fall, rising) = cases[0]["changes"][0]
+    assert mode == 1 and rise - bits == pytest.approx(0.15) and rising - bits == pytest.approx(0.3)
+    assert fall - rise == pytest.approx(16.0)
+    waves = outdiv.control_waves(1.8, 3, cases[0]["changes"], 1.0)
+    assert waves["m3"].split()[:2] == ["0", "1.8"]
+    assert waves["m1"].split()[:2] == ["0", "0"]
+
+
+def test_every_change_and_phase_is_run():
+    cases = {(a, b, p, s) for a, b in outdiv.CHANGES for p in outdiv.PHASES for s in outdiv.SKEWS}
+    assert len(cases) == 36
+    assert {(a, b) for a, b, _, _ in cases} == {(a, b) for a in (1, 2, 3) for b in (1, 2, 3) if a != b}
+
+
+# judging a mode change
+def test_clean_change_passes_and_gives_its_gap():
+    print("checking a clean change from divide-by-3 to divide-by-1")
+    case = outdiv.change_case(3, 1, 0, 0.0)
+    old = divided(3, 2.0 * NS, case["rise"] * NS)
+    restart = (case["fall"] + 0.5) * NS
+    new = divided(1, restart, case["stop"] * NS)
+    result = outdiv.judge_change(case, clock_from(old + new, case["stop"] * NS), 1.8)
+    assert result["failures"] == []
+    assert result["runts"] == 0
+    assert result["gap_ns"] == pytest.approx((restart - old[-1][0]) / NS, abs=0.01)
+    assert result["first_high_ns"] == pytest.approx(PERIOD / 2 / NS, abs=0.01)
+
+
+def test_runt_after_a_change_fails():
+    print("checking a 30 ps pulse in the gap, under 40% of the divide-by-1 half period")
+    case = outdiv.change_case(3, 1, 0, 0.0)
+    old = divided(3, 2.0 * NS, case["rise"] * NS)
+    glitch = [(case["rise"] * NS + 1e-9, 1), (case["rise"] * NS + 1.03e-9, -1)]
+    new = divided(1, (case["fall"] + 0.5) * NS, case["stop"] * NS)
+    result = outdiv.judge_change(case, clock_from(old + glitch + new, case["stop"] * NS), 1.8)
+    assert result["runts"] == 1
+    assert result["failures"]
+
+
+def test_new_mode_at_the_wrong_ratio_fails():
+    print("checking a change into divide-by-2 that divides by 3")
+    case = outdiv.change_case(1, 2, 0, 0.0)
+    old = divided(1, 2.0 * NS, case["rise"] * NS)
+    new = divided(3, (case["fall"] + 0.5) * NS, case["stop"] * NS)
+    result = outdiv.judge_change(case, clock_from(old + new, case["stop"] * NS), 1.8)
+    assert result["new"] == "fails"

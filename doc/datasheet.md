@@ -44,7 +44,9 @@ If no code can reach the reference, `cal_error` is set, the bank is held and `pr
 
 ## Mode changes
 
-A mode change is break before make. While `load` is high the outgoing divider finishes its pulse and parks low. One clock after `load` falls, only the new divider runs, from a known state. The output is low for the length of the strobe and carries no runt pulse in the four changes that the duty bench runs (÷1 to ÷2, ÷2 to ÷3, ÷3 to ÷1, ÷1 to ÷3).
+A mode change is break before make. While `load` is high the outgoing divider finishes its pulse and parks low, and the divide-by-1 output stops only while `ck` is low. One to two clocks after `load` falls, only the new path runs, from a known state. The output is low for the length of the strobe. On the schematic, the six changes between the three modes, each made at the three divide-by-3 phases and with the mode bits skewed by 0 and by 300 ps, gave no runt pulse at tt and ss (`make mode-changes`, runs/mode_changes.md). After a change into divide-by-1 the first high pulse is 82 to 86 ps at tt, against the 125 ps half cycle.
+
+You must hold the output stage in reset (`rstb` low) until the oscillator runs, with the stored mode on `m1` to `m3`, because `load` is retimed by the oscillator's own clock. The logic's start-up sequencer does this.
 
 ## Performance
 
@@ -64,7 +66,7 @@ The figures come from the clean-clone CI run that the README's results table nam
 | Preset settling from `en` (ns) | 310 | 360 | 260 | schematic |
 | Supply power in lock, divide-by-1 (mW) | 21.3 | | | schematic |
 
-The output duty cycle does not yet meet its limits on the schematic, and its rows are judged on the drawn output stage, which is not drawn yet. The loaded tank Q with the bank fully on reads 5.9 to 6.5 against the plan's 9.
+The output stage is drawn (`outdiv` 83.3 by 34.2 µm, 2853 µm², and `outbuf` 13.8 by 22.4 µm, 310 µm², from LVS in `signoff run signoff/outdiv.toml`), and its duty rows are judged on its extracted netlist. On the schematic, the duty met its limits at tt and ff under mismatch and at nominal ss, and divide-by-1 at ss under mismatch read up to 57.1% against 55%. On the extracted netlist the dividers do not yet work at 4.0 GHz, because the drawn wiring on their dynamic nodes is too heavy, so the duty rows stay open. The loaded tank Q with the bank fully on reads 5.9 to 6.5 against the plan's 9.
 
 ## Register map
 

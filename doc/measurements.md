@@ -132,3 +132,48 @@ They build every signal in the test itself, on uneven time grids from fixed seed
 - the detector's initial conditions from the real `pfd` netlist, and from a netlist without the cell or without its evaluate nodes, which must raise
 - the behavioural oscillator in ngspice, held at three control voltages, one of them outside its table, whose divide-by-16 clock must come within 1 ppm of the known frequency, and its capacitance on `vctrl` charged by 1 µA
 - missing, empty and garbled files, non-monotonic time and too few edges, each of which must raise
+
+# Output stage duty
+
+The outdiv bench (`benches/outdiv.py`) drives `clkbuf`, `outdiv` and `outbuf` into 150 fF from the tank's least swing at its own corner, and the outstage bench (`benches/outstage.py`) drives the drawn `outdiv` and `outbuf` alone from square clocks. The duty code is in `sawyer/duty.py` and reads the single-scale files of `sawyer/waves.py`.
+
+## The outdiv bench's drive
+
+The bench first runs the oscillator for 10 ns with `vco`, `bias`, the coil and both `clkbuf` cells wired as in the oscillator bench, at code 1111 with `vctrl` at the top of the pump's window (`vdd` - 0.41 V). That is the lowest frequency of the range and the least swing. The swing a side, the common mode and the second harmonic are read over the last 2 ns, and the run fails if the swing moved by more than 1% since the 2 ns before.
+
+Each tank side then becomes a sine source at exactly 4.0 GHz behind half the tank: one winding half of the coil model with its mutual share and series loss, its substrate branch, and the capacitance that resonates with it at the measured frequency. The core is left out, because its current-limited pair drives a fundamental current that a load does not change. A 4 ns run in reset scales the source so that the pins swing by the tank's swing, and the bench prints both.
+
+| Figure | Definition |
+|---|---|
+| `tank_swing_v` | Fundamental of half of `tp - tn` in the tank run |
+| `tank_common_mode_v` | Mean of `(tp + tn) / 2` in the tank run |
+| `tank_second_pct` | Second harmonic of the common mode, as a share of the swing |
+| `source_amplitude_v` | Amplitude of each source after the scaling |
+| `pin_swing_v` | Swing a side at `clkbuf`'s pins from 4 to 8 ns of the duty run |
+
+## Duty
+
+`settled_duty(time, value, level, mode_start, stop, period)` returns the high share in percent over the whole cycles from the third rising edge after `mode_start` to the last rising edge before `stop`, and the time of that third edge. The first two cycles after a mode starts are left out, because a divider that has just started can run a short cycle there. At least `least_cycles` whole cycles (8 in both benches) must follow, and every cycle must lie within 5% of `period`, so a wrong ratio raises. `duty_cycle` does the same over a fixed window.
+
+Edges are taken at `vdd`/2 with a hysteresis band 10% of the trace's swing wide. An edge counts once the trace has left the band on the far side, and it is placed at the last crossing of the level before that, so ringing at the level gives one edge. A glitch that stays inside the band is neither an edge nor a pulse.
+
+| Figure | Bench | Definition |
+|---|---|---|
+| `duty1_pct`, `duty2_pct`, `duty3_pct` | outdiv, outstage | Settled duty of each mode at the 150 fF load |
+| `runt_pulses` | outdiv | Whole pulses, high or low, shorter than 40% of the faster mode's half period, over the four mode changes |
+
+## Mode changes
+
+`make mode-changes CORNER=tt` runs the six changes between the modes, with `load` placed at each of the three divide-by-3 phases and the rising mode bit 0 or 300 ps after the falling one, and writes that corner's section of `runs/mode_changes.md`. The falling bit moves 150 ps before `load` rises, and `load` lasts 16 ns. Each case judges the old mode over at least two cycles before the strobe, the new mode over at least three after it, the runt pulses, and the longest low pulse (the gap).
+
+## What raises
+
+The duty functions raise `MeasurementError` for a trace of unequal lengths, a non-finite sample, a time that does not increase, a window outside the trace, fewer cycles than needed, a cycle off its period, and a cycle with other than one falling edge. The outdiv bench prints every figure that it measured and then exits non-zero if any mode could not be measured. The outstage bench exits non-zero when divide-by-3 cannot be measured, and names any other mode that could not.
+
+## Tests
+
+```
+python3 -m pytest tests/test_duty.py tests/test_outdiv_bench.py
+```
+
+They check known clocks (30%, 47% and 53%, inverted, on an uneven grid), 50 mV of ringing at every edge of 200 ps ramps, which must not move the duty, a period off by a factor of 2 either way, swapped edges, a 469 ps first cycle that the settled window must skip, a mode with too few cycles, runts against ringing, stuck, garbled and missing inputs, the half tank's resonance, the cell checks, the 36 change cases, and a change with a runt or at the wrong ratio.

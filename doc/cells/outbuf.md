@@ -1,6 +1,6 @@
 # outbuf
 
-outbuf is a four-stage tapered inverter chain from the output stage (`a`, driven by outdiv's `o`) into the ADC's 150 fF clock load. It does not invert. The input stage is large enough for outdiv's NAND3 to drive with sharp edges, each stage drives about twice its own input, and every PMOS is 2.15 to 2.3 times its NMOS so that the rising and falling delays from `a` to `y` match.
+outbuf is a six-stage tapered inverter chain from the output stage (`a`, driven by outdiv's `o`) into the ADC's 150 fF clock load. It does not invert. Each stage drives about 1.9 times its own input, so that every node reaches its rails within the 125 ps half cycle of divide-by-1 at ss and 125 °C, and every PMOS is about three times its NMOS, which puts each stage's threshold near the middle of the supply and matches its rising and falling delays at ss. The first stage is small, because `o` is the bus that both output legs of outdiv drive.
 
 ## Ports
 
@@ -13,23 +13,40 @@ outbuf is a four-stage tapered inverter chain from the output stage (`a`, driven
 
 ## Sizes
 
-| Stage | NMOS W (µm) | PMOS W (µm) | Fingers |
+| Stage | NMOS W (µm) | PMOS W (µm) | Fingers (N, P) |
 |---|---|---|---|
-| 1 | 1.5 | 3.4 | 1 |
-| 2 | 4.0 | 9.2 | 2 |
-| 3 | 8.0 | 18.4 | 4 |
-| 4 | 20.0 | 43.0 | 5 |
+| 1 | 1.0 | 3.0 | 1, 1 |
+| 2 | 1.9 | 5.6 | 1, 1 |
+| 3 | 3.5 | 10.5 | 1, 2 |
+| 4 | 7.2 | 21 | 2, 2 |
+| 5 | 12 | 36 | 4, 4 |
+| 6 | 20 | 63 | 5, 5 |
 
-No NMOS of length 0.15 µm has a total width between 5 and 7 µm, because the kit's model bin there fails its parameter check (a negative Pclm) and stops the simulation.
+No NMOS of length 0.15 µm has a total width between 5 and 7 µm, because the kit's model bin there fails its parameter check (a negative Pclm) and stops the simulation, so stage 4 has 7.2 µm.
 
 ## Simulated here
 
-The chain was run alone from its schematic sizes, driven at 4.0 GHz by a kit inverter (N 1.5, P 3.0 µm) from a pulse with 30 ps edges through 100 Ω, into 160 fF. The delays are taken at vdd/2 from `a` to `y`.
+The four-stage chain of the first loop lost up to 11 points of divide-by-1 duty once outdiv's legs drove it, and did not reach its rails at ss (note "outbuf: four stages too slow for divide-by-1 at ss"). In scratch runs of the `outdiv` bench's deck at nominal corners, with the present outdiv, the six-stage chain moved the divide-by-1 duty between `o` and `y` by +0.6 points at tt, +0.8 at ss and +0.5 at ff. A change of 0.5 µm in the first stage's PMOS moved it by 3 to 6 points, so the chain is still sensitive to its first stages at 4 GHz. The figures that count are those of the `outdiv` and `outstage` benches on the extracted netlist in the README's results table. In the `outdiv` bench at tt in divide-by-1 mode outbuf draws about 3.6 mA (schematic).
 
-| Corner | Rising delay (ps) | Falling delay (ps) | Duty at `y` minus duty at `a` (points) | Swing at `y` (V) |
-|---|---|---|---|---|
-| tt | 145.4 | 147.4 | +0.8 | -0.05 to 1.87 |
-| ss | 177.6 | 177.5 | 0.0 | -0.04 to 1.74 |
-| ff | 113.4 | 115.0 | +0.6 | -0.04 to 1.98 |
+## Layout
 
-The earlier chain (1.0/2.2, 2.4/5.4, 4.5/10.2 and 15/35.1 µm) lost 5 points of duty at ss and reached only 1.58 V at `y`. In `benches/outdiv.py` at tt in ÷1 mode outbuf draws 2.50 mA, and 2.68 mA at ff. These are schematic figures and the stand-alone runs are not part of CI.
+The layout is drawn by `layout/outbuf.tcl` in the same way as outdiv (see the Layout section of the outdiv page), as one band: the NMOS row over the substrate tap and vss rail, a channel of met2 tracks, and the PMOS row in an n-well under the n-tap and vdd rail. Each stage's PMOS and NMOS share a column, with their drains on one x and their gates on one stub, and the stages run left to right from `a` to `y`. The fingers are drawn by the kit's generator with the schematic's nf, and each line of the table in the script gives one device's total W and nf. You build the cell with `make layout`, which writes `build/layout/outbuf.gds`.
+
+| Port | Layer | Place |
+|---|---|---|
+| vdd | met1 | top rail, left end |
+| vss | met1 | bottom rail, left end |
+| a | met2 | channel, left end |
+| y | met2 | channel, right end |
+
+These are figures of the drawn cell from `signoff run signoff/outdiv.toml --only drc,lvs,pex,lef` (run folder `build/signoff/outdiv`).
+
+| Item | outbuf |
+|---|---|
+| Cell size | 13.76 by 22.42 µm |
+| Area (LVS figure outbuf.area_um2) | 310.2 µm² |
+| Wiring capacitance (pex figure outbuf.wiring_fF, default "c" parasitics) | 87.0 fF |
+| DRC, kit's KLayout deck and Magic's full rules | no errors |
+| LVS | match |
+
+Antenna rules were not run, and the chain has not yet been simulated on its extracted netlist.

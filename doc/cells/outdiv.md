@@ -1,12 +1,14 @@
 # outdiv
 
-outdiv divides the buffered oscillator clock by 1, 2 or 3 and drives outbuf. The ÷1 path gates ck with a latch that only moves while ck is low. The ÷2 path is a TSPC toggle and the ÷3 path a two-flip-flop TSPC counter whose output div3a is high one cycle in three. The next-state logic (the enables and the ÷3 NOR) is merged into the first stage of each TSPC flip-flop, in the extended-TSPC manner of ÷2/3 prescalers. In each first stage the clocked PMOS is the device next to the precharged node `x`, so an input that changes while ck is high cannot share the charge of the stack's inner nodes into `x`.
+outdiv divides the buffered oscillator clock by 1, 2 or 3 and drives outbuf through its output `o`. Two equal tri-state inverters (legs) drive `o`. The divide-by-1 leg takes `ckb`, so `o` follows `ck`. The divider leg takes the divide-by-2 and divide-by-3 outputs merged by a NAND2 and an inverter, which works because each divider parks high when it is not selected. Each leg has two devices in series on either side, the enable at the rail and the data next to `o`, so both legs rise and fall alike and their balance tracks across corners. A small NMOS parks `o` low while neither leg is enabled.
 
-A TSPC output rises more slowly than it falls, so neither divider drives the output directly. Each is retimed by a master-slave flip-flop on ck, whose rising and falling outputs both follow the rising edge of ck. The ÷2 flip-flop (transmission gates and inverters) gives `r2b`, low while the divided clock is high, one gate and one inverter after ck. The ÷3 flip-flop has a clocked inverter on `div3a` as its master, so the TSPC output sees only gates and its data reaches the master without passing an inverter first. It gives `r3`, high one cycle in three, one gate and two inverters after ck, and a transmission gate open while ck is low copies `r3` half a cycle later (`r3c`) through the same gate and two inverters. The NOR of `r3` and `r3c` is low 1.5 cycles in 3. `o` is a NAND3 of the three active-low path outputs (`pass_b`, `r2b` and the ÷3 NOR). Each path has its own trim stage ahead of the NAND3 (the pass NAND, the `r2b` inverter and the ÷3 NOR), sized so that its rising and falling delays to `y` match.
+The divide-by-2 path is a TSPC toggle and the divide-by-3 path a two-flip-flop TSPC counter whose output `div3a` is high one cycle in three. The next-state logic (the enables and the divide-by-3 NOR) is merged into the first stage of each TSPC flip-flop, in the extended-TSPC manner of divide-by-2/3 prescalers. A TSPC output rises more slowly than it falls, so each divider is retimed by a master-slave flip-flop on `ck`, whose output edges both follow the rising edge of `ck`. The divide-by-3 copy `r3c` is `r3` passed half a cycle later by a transmission gate open while `ck` is low, through the same gate and inverters as `r3`, and the NOR of the two is low 1.5 cycles in 3. `o` is high exactly while that NOR is low.
 
-A mode change is taken on `load`. Two static flip-flops on ck retime it into `hold`. While `hold` is high every enable is low, so each running path finishes its current pulse and parks with its output low, and the three mode latches follow `m1` to `m3`. One clock after `load` falls, `hold` falls and only the selected path is enabled. It starts from its parked state, so its first pulse has full width. The output therefore goes break before make, with a low gap as long as the `load` pulse.
+## Mode changes and start-up
 
-The dividers park where their TSPC output node is low, and the retiming flip-flops follow them to a parked low output. A TSPC output that must stay high across a clock edge dips while the precharged node discharges, and a parked-high output would put that dip on `o` every cycle.
+A mode change is taken on `load`. `load` and `rstb` are retimed on the rising edge of `ck` by a clocked-CMOS flip-flop into `hold`. While `hold` is high, the dividers' enables are low, so each divider finishes its pulse and parks with `o` low, and the three mode latches follow `m1` to `m3`. The divide-by-1 enable `e1` is a clocked NOR of `hold` and the mode that moves only while `ck` is low, which is when its leg drives `o` low, so the divide-by-1 output neither starts nor ends with a short pulse. One to two clocks after `load` falls, `hold` falls and only the selected path runs. The output therefore goes break before make, with a low gap as long as the `load` pulse.
+
+`rstb` low forces `hold` high with or without a clock, pulls `e1`, the dividers and their retiming nodes low, and keeps the mode latches open, so the mode is taken as a level during reset. You must hold the stage in reset until the oscillator runs and release `rstb` then, or issue `load` with the stored mode at every start, because `load` is retimed by the clock. The logic's start-up sequencer does the former.
 
 ## Ports
 
@@ -23,45 +25,81 @@ The dividers park where their TSPC output node is low, and the retiming flip-flo
 | m3 | in | divide by 3 when set |
 | o | out | divided clock into outbuf |
 
-## Starting up
-
-`rstb` low sets `hold` directly, pulls every divider output low and keeps the mode latches open, so the mode is taken as a level during reset even with the clock stopped. After `rstb` rises the output starts one to two clocks after the clock runs.
-
-A mode written with `load` while the clock is not running is never taken, because `load` is retimed by the clock. You must hold the stage in reset until the oscillator runs, with the stored mode on `m1` to `m3`, and release `rstb` then (or issue `load` with the stored mode at every start). Once the clock runs the mode is also taken as a level for as long as `load` is high, and the output stays low for that time.
-
 ## Sizes
 
-| Part | Size (W in µm, L 0.15 µm) | Reason |
+Every device has L 0.15 µm.
+
+| Part | Size (W in µm) | Reason |
 |---|---|---|
+| Output legs | P 12 in two fingers, N 3.5, two in series on either side | edges at `o` fast enough for divide-by-1 at ss, equal legs |
+| Divider merge | NAND2 P 3.5, N 2; inverter P 4, N 1.5 | drives the divider leg's 15.5 µm of gate |
+| Park | NOR2 P 2, N 0.5; pull-down N 1 | holds `o` low in hold and between modes only |
+| Divide-by-1 enable | clocked NOR P 3 in a stack of three, N 1; inverter P 2, N 1 | settles within the low phase of `ck` at ss |
 | TSPC first stage | P 2.0 each in the stack, N 0.6 | three PMOS in series for the NOR stages |
-| TSPC second stage | P 1.0, N 1.5 | discharge of the precharged node |
-| TSPC third stage | P 3.0, N 1.0 | drives the buffer inverter and the counter feedback only |
-| Retiming flip-flops | gates N 1.0, P 2.0, inverters N 1.0, P 2.0 | settle within half a cycle at tt and ff |
-| ÷3 master, clocked inverter | N 0.75, P 1.5 in each stack | light on `div3a`, whose counter loop fails with more load at ss |
-| `r3` and `r3c` output inverters | N 1.0, P 2.0 | the same on both, so the copy's delay matches |
-| `r2b` inverter | N 2.0, P 2.5 | trims the ÷2 duty at `y` |
-| ÷3 NOR | N 2.0, P 3.5 | trims the ÷3 duty at `y` |
-| Pass NAND2 | N 3.0, P 3.0 | ck through matched gating, trims the ÷1 duty |
-| Output NAND3 | N 4.5, P 4.0 | drives outbuf's first stage |
-| `en1` NOR, gate latch | NOR N 1.0, P 3.0, gate N 1.2, P 2.4, inverter N 1.0, P 2.0 | `gate` settles within one low phase of ck |
-| Control flip-flops | gates N 1.0, P 2.0, NAND N 1.0, P 1.5 | static, so the mode holds with the clock stopped |
-| Keepers | 0.42 by L 2.0 | weak enough for the gates to overwrite at ff and -40 °C |
+| TSPC second stage | P 1.5, N 2.25 | precharge and discharge of `y` through the drawn wiring |
+| TSPC third stage | P 3.0, N 1.5 | drives the retiming and the counter feedback; a wider PMOS loads `y` and made divide by 3 count four |
+| Retiming flip-flops | gates N 1.0, P 2.0, inverters N 1.0, P 2.0 | settle within half a cycle at ss |
+| Divide-by-3 master, clocked inverter | N 0.75, P 1.5 in each stack | light on `div3a` |
+| `r3` and `r3c` inverters | N 1.0, P 2.0 | the same on both, so the copy's delay matches |
+| Divide-by-3 NOR | P 3.5 in series, N 1.15 | equal rise and fall into the merge NAND |
+| Load retiming, hold | clocked inverters P 2, N 1; NAND2 P 1, N 1 | only needs to settle within a clock |
+| Mode latches | transmission gates N 0.5, P 1; inverters N 0.5, P 1 | static, so the mode holds with the clock stopped |
+
+`ck` carries about 35 µm of gate and `ckb` about 26 µm, against clkbuf drivers of 35 and 24 µm.
 
 ## Simulated here
 
-The figures below are schematic figures from `benches/outdiv.py` (clkbuf, outdiv and outbuf from their schematics, tank sines at 4.0 GHz through 75 Ω, 10 fF on ck and ckb, 5 fF on `o`, 160 fF on `y`) in the whole sign-off run that the README's results table names, with the `.spiceinit` that signoff gives every bench. The load strobe lasts 16 ns, one logic cycle, and the bench changes mode 1 to 2, 2 to 3, 3 to 1 and 1 to 3.
+The figures that count are those of the `outdiv` and `outstage` benches on the extracted netlist in the README's results table. The `outdiv` bench measures the least tank swing and its common mode with a short run of the oscillator itself, drives clkbuf with that swing at 4.0 GHz through half the tank's impedance, and loads outbuf with 160 fF (doc/measurements.md). In its schematic runs at the three corners with 10 mismatch samples each, made before the stage was drawn and before the TSPC second and third stages were widened for the drawn wiring (from P 1.0, N 1.5 and N 1.0), the duty read:
 
-| Run | duty1_pct | duty2_pct | duty3_pct | runt_pulses |
+| Run (schematic, `outdiv` bench) | duty1_pct | duty2_pct | duty3_pct | runt_pulses |
 |---|---|---|---|---|
-| tt | 53.64 | 49.26 | 48.92 | 0 |
-| ss | 58.85 | 50.73 | 47.47 | 0 |
-| ff | 47.72 | 47.12 | 48.82 | 0 |
-| tt, 10 mismatch samples | 46.43 to 60.43 | 48.30 to 50.05 | 47.86 to 49.86 | 0 |
-| ss, 10 mismatch samples | 49.63 to 74.36, and 6 samples with fewer than two output cycles | 49.51 to 51.99 | 47.70 to 49.65 | 0 |
-| ff, 10 mismatch samples | 44.80 to 50.54 | 46.42 to 47.63 | 48.04 to 49.38 | 0 |
+| tt | 48.02 | 49.16 | 49.57 | 0 |
+| ss | 51.96 | 49.03 | 49.74 | 0 |
+| ff | 47.60 | 50.68 | 51.29 | 0 |
+| tt, 10 mismatch samples | 46.34 to 49.92 | 48.05 to 49.90 | 48.84 to 50.00 | 0 |
+| ss, 10 mismatch samples | 47.77 to 57.12 (2 above 55) | 47.66 to 50.07 | 48.50 to 51.41 | 0 |
+| ff, 10 mismatch samples | 46.62 to 48.69 | 50.03 to 51.10 | 50.79 to 51.64 | 0 |
 
-Earlier scratch runs without signoff's `.spiceinit` (which sets `ngbehavior=hsa`) read the ss ÷1 duty as 49.50%, so figures from decks run by hand must use the same start-up file.
+Divide-by-1 under mismatch at ss is the weak case (a standard deviation of 3.1 points there, against 1.2 at tt and 0.7 at ff), because the edges at ss take about half of the 125 ps half cycle (note "Output stage: divide-by-1 at ss under mismatch"). `make mode-changes` ran the six mode changes at each divide-by-3 phase with the mode bits skewed by 0 and by 300 ps at tt and ss on the schematic, with no runt pulse (runs/mode_changes.md). After a change into divide-by-1 the first high pulse is 82 to 86 ps at tt against the 125 ps half cycle, short but above the runt limit of 50 ps, because `e1b` reaches the leg's PMOS one gate after `e1`. At tt in divide-by-1 mode outdiv draws about 0.34 mA, outbuf 3.6 mA and clkbuf 2.5 mA (schematic).
 
-The ÷1 duty is outside the specification's 50 ± 5% at ss and in several mismatch samples, and ÷2 reads below 47% in most ff samples, so the duty rows are not met. At tt in ÷1 mode outdiv draws 0.35 mA, outbuf 2.50 mA and clkbuf 1.74 mA. A bench run takes 12 to 15 s of CPU.
+On the extracted netlist the stage does not yet work at 4.0 GHz. The TSPC dividers miscount and the divide-by-1 enable turns on late, because the channel tracks of the drawn rows put 5 to 35 fF of wiring on dynamic and control nets that carry 3 to 6 fF in the schematic (note "TSPC wiring in the drawn output stage"). The duty rows therefore stay in `signoff/pending`.
 
-At ss the stage divides in every mode at 4.0 GHz. At 5.0 GHz at ss (steady-state scratch runs of each mode) no mode gave an output, so the speed target of the plan is not met. The ÷1 duty moved by more than 10 points when the pass NAND's PMOS was changed from 3.0 to 4.5 µm in a scratch run, which was not explained, so the pass NAND was left at 3.0 µm. Not yet simulated: the six mode changes at each ÷3 phase, more mismatch samples, and an extracted layout. None of the duty rows can be met until the stage is drawn and extracted.
+## Layout
+
+The layout is drawn by `layout/outdiv.tcl`, a Magic script that places the kit's own device generators (`sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`, with their contacts and no guard ring) and wires them itself. The row and wiring procedures it shares with outbuf are in `layout/rows.tcl`. You build both cells with `make layout`, which writes `build/layout/outdiv.gds` and `build/layout/outbuf.gds`, and you check them with `signoff run signoff/outdiv.toml --only drc,lvs,pex`.
+
+![outdiv and outbuf layouts](../img/outstage_layout.png)
+
+The cell is folded into two bands on one vdd rail and one n-well. Each band has an NMOS row over a substrate tap and vss rail, a PMOS row beside the shared n-tap and vdd rail, and a channel of horizontal met2 tracks between the two rows. Every source, drain and gate of a device has its own met1 stub at its own x. A stub on a rail net runs straight to the rail, and every other stub runs into the channel and lands on its net's track with one via. A net used in both bands rises from one channel to the other on met3. Where a PMOS and an NMOS device share their gate net, they share a column, as in an inverter.
+
+The devices stand in a table in the script, in the order that signals flow. The lower band holds reset, the run request and its retiming, hold, the ÷1 enable, the three mode latches, the ÷2 enable, the ÷2 counter and its retiming. The upper band holds the ÷3 enable, the ÷3 counter and its retiming, the half-cycle copy and the ÷3 NOR, the divider merge, the leg enables, the park device and the output legs, which end next to the port `o` at the right edge. Inside each TSPC flip-flop the three stages stand side by side, first stage, precharged stage and output stage, and each PMOS shares its column with the NMOS of the same gate wherever their contacts allow. The devices that read a flip-flop's own output (XM63 and XM65, XM76 and XM78) stand at the right end of the first stage, next to the stages that follow, so the output track spans only the precharged stage between them. The ÷3 counter places its second flip-flop (div3b) first and its first flip-flop (div3a) after it, with the div3a inverter in front, so `div3b` reaches the first flip-flop over one column and `div3a` runs straight on to its retiming. Each transmission gate and clocked stage of the retiming stands next to the inverters it drives. Each line gives the device name, type, total W, number of fingers, gate, source and drain, so you change a size by editing one line. LVS against `build/xschem/outdiv.spice` reports any line that no longer agrees with `cells/outdiv.spice`.
+
+| Port | Layer | Place |
+|---|---|---|
+| vdd | met1 | middle rail, left end |
+| vss | met1 | bottom rail, left end (the top rail is joined to it on met2 at both ends) |
+| ck, ckb | met2 | lower channel, left end |
+| rstb, load, m1, m2, m3 | met2 | lower channel, left end of each track |
+| o | met2 | upper channel, right end |
+
+### Matched wiring
+
+The clock pair `ck` and `ckb` is drawn as one group. In each band both tracks are met2, of the same length and the same x span, two tracks apart so that the empty track between them lowers their coupling. Each rises between the bands on a met3 riser of the same length with one via2 at each end. The two nets do not have the same number of gate stubs and via1s, because `ck` drives 20 gates in the schematic and `ckb` drives 10.
+
+The inverters that drive `r3` (XM121 and XM122) and `r3c` (XM128 and XM129) are drawn as mirror copies about the ÷3 NOR, whose two columns (XM131 and XM132 on `r3`, XM130 and XM133 on `r3c`) are also mirror images. Both nets lie on the same met2 track. From its inverter to its NOR gates each net has a 2.32 µm track segment, two via1s and the same met1 stub lengths. `r3` also continues left past the `r3c_s` inverter (XM126 and XM127) to the transmission gate of the half-cycle copy (XM123 and XM124), which the schematic requires, so its whole wire is longer than that of `r3c`. The `r3c_s` inverter stands next to that transmission gate rather than beside the NOR, which keeps the dynamic node `r3c_s` and the NOR output `div3_b` short and leaves `r3cn`, a static node, as the long wire.
+
+### Results
+
+These are figures of the drawn cell from `signoff run signoff/outdiv.toml -j 3` (run folder `build/signoff/outdiv`) on the layout of this page.
+
+| Item | outdiv |
+|---|---|
+| Cell size | 83.28 by 34.21 µm |
+| Area (LVS figure outdiv.area_um2) | 2853.2 µm² |
+| Wiring capacitance (pex figure outdiv.wiring_fF, default "c" parasitics) | 554.0 fF |
+| DRC, kit's KLayout deck and Magic's full rules | no errors |
+| LVS | match |
+
+Summed over the capacitors of the netlist that `signoff extract signoff/outdiv.toml outdiv` writes, the wiring on `ck` is 45.3 fF, on `ckb` 39.1 fF, of which 8.8 fF lies between the two, and on `o` 14.6 fF. The dynamic nodes of the counters carry 2 to 6.5 fF each, except `div2` (9.0 fF) and `div3a` (13.2 fF). Antenna rules were not run.
+
+The outstage testbench does not yet measure a duty on the extracted netlist. In all 10 tt samples of that run, the ÷3 output starts late or skips cycles in its window, and the ÷2 output rises at most once in its window. Scratch runs of tt sample 1 showed the precharged node of each TSPC output stage (`div2_y`, `div3a_y`) recharged only partway during the 125 ps low phase, which then makes `div3a` fall over two cycles. The retimed ÷2 output `r2b` also crosses from the right end of the lower band to the merge in the upper band over 25 µm of track. The run folder holds only tt samples, so the ss and ff corners were not simulated.
