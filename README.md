@@ -63,7 +63,7 @@ The model (`model/pll_model.sv`) is what a chip team integrates for long runs. T
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 6cc27d6 (`signoff run signoff/pll.toml`, schematic netlists, the stock ngspice, 8 processors). It passed its tests and ended in `SIGNOFF OPEN`: every row that failed stands in `signoff/pending`, and the three planted faults were caught. It took 27 minutes 54 seconds of wall time and about 131 CPU-minutes (user time of the whole run).
+The figures below come from one run of `.ci/run` on a clean clone of commit 8a7a016 (the stock ngspice, 8 processors), which ran `signoff run` on `signoff/outdiv.toml` and on `signoff/pll.toml`. It passed its tests, and both runs ended in `SIGNOFF OPEN`: every row that failed stands in `signoff/pending`, and the three planted faults of the loop were caught. It took 30 minutes of wall time. The cells are simulated from their schematics, except `outdiv` and `outbuf`, which both configurations simulate from their extracted layout.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -74,8 +74,8 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 6cc2
 | `lock_slow_cold`, settling run | at most 100 ps | | 24.7 (−40 °C) | | schematic, loop bench |
 | `loop_settled` | at most 2 ps | 0.09 | 0.07 | 0.01 | schematic, loop bench |
 | `model_agreement` | at most 20% | 1.48 | 0.83 | 1.54 | schematic against model, loop bench |
-| `loop_count`, `loop_correction_sign`, transistor run | 0, 1 | 0, 1 | 0, 1 | 0, 1 | schematic, loop bench |
-| `power`, transistor run | at most 36 mW | 21.3 | | | schematic, loop bench |
+| `loop_count`, `loop_correction_sign`, transistor run | 0, 1 | 0, 1 | 0, 1 | 0, 1 | schematic with the extracted output stage, loop bench |
+| `power`, transistor run | at most 36 mW | 25.5 | | | schematic with the extracted output stage, loop bench |
 | `pump_gain_linearity` | 0.85 to 1.15 | 1.064 | 1.066 | 1.054 | schematic, pfdcp bench |
 | `pump_gain_error`, 10 samples | at most 15% | 10.4 | | | schematic, pfdcp bench |
 | `static_phase_error`, 10 samples | at most 100 ps | 32.2 | 52.3 | 21.5 | schematic, pfdcp bench |
@@ -84,9 +84,14 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 6cc2
 | `vco_tank_q` | at least 9 | 6.33 | 6.50 | 5.90 | schematic, vco bench; pending |
 | `startup_time`, `preset_settling` | at most 1000 ns | 82, 310 | 115, 360 | 47, 260 | schematic, startup bench |
 | `logic_bench`, `logic_calibration_failure`, `logic_reset` | 0, 1, 0 | 0, 1, 0 | | | model and RTL, logic bench |
-| Duty rows, jitter, flow rows | | | | | pending (`signoff/pending`) |
+| DRC and LVS of `outdiv` and `outbuf` | no error, match | pass | | | extracted layout, `signoff/outdiv.toml` |
+| Area, LVS figure | | outdiv 2853.2 µm², outbuf 310.2 µm², 3163.4 µm² in all | | | extracted layout |
+| `outstage_duty_div3`, `duty_div1` to `duty_div3` | 47 to 53%, 45 to 55% | not measured | | | extracted layout; pending |
+| Jitter, flow rows | | | | | pending (`signoff/pending`) |
 
-CPU of each bench in that run, from the benches' own counts (ngspice, Icarus and sub-benches): vco 3.0 to 3.3 minutes a corner, pfdcp 3.3 to 3.5 for a nominal run (whose oscillator gains take 2.7) and 0.3 to 0.4 for a mismatch sample, model 4.1 to 5.1, startup 2.3 to 4.5, loop 6.6 to 9.6, logic 1.0 once. The outdiv bench prints no count; it took about 0.5 minutes a run at tt (`runs/cpu_time.md`). The planted faults rerun vco and model at each corner and the logic bench once, about a fifth of the whole. At that rate CI would take a little over an hour on a 2-core machine, an estimate that no run on such a machine has checked.
+On the extracted output stage the benches measured no duty: the dividers miscount at 4.0 GHz because the drawn wiring on their dynamic nodes is too heavy (note "TSPC wiring in the drawn output stage"). The schematic figures of the reworked stage are in `doc/cells/outdiv.md`.
+
+CPU of each bench in that run, from the benches' own counts (ngspice, Icarus and sub-benches): vco 3.0 to 3.4 minutes a corner, pfdcp 3.4 to 4.1 for a nominal run, model 4.6 to 5.6, startup 2.5 to 5.1, loop 6.7 to 9.7, outdiv 0.8 to 1.1 a run (its tank run included), logic 1.1 once. The total CPU time of the run was not recorded. The last run whose total was recorded (commit 6cc27d6) took about 131 CPU-minutes, and the outdiv bench's 33 runs and the outstage bench's 33 runs now add about 17 CPU-minutes to it, so CI would take about 75 minutes on a 2-core machine, an estimate that no run on such a machine has checked.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 

@@ -65,4 +65,4 @@ The whole run therefore lies under the plan's 180 CPU-minutes on this machine at
 | startup | 145 to 271 s |
 | logic | 67 s |
 
-The outdiv bench prints no count of its own.
+The outdiv bench now runs the oscillator itself before the output stage, and the output stage is simulated from its extracted netlist. In the clean-clone run of commit 8a7a016 (30 minutes of wall time on 8 processors, total CPU not recorded) its nominal runs took 54, 49 and 66 s of ngspice CPU at tt, ss and ff (a tank run of about 6 s, a calibration run of 2 s and the duty run), about 0.4 minutes a run more than before over its 33 runs. `signoff/outdiv.toml` adds the outstage bench, 10 to 13 s a run over 33 runs. The other benches' counts in that run lay within a tenth of the table above, except pfdcp (204 to 244 s nominal) and startup (151 to 305 s).

@@ -33,3 +33,5 @@ The riser span on each track now reaches 0.29 µm to each side of the riser, whi
 ## Still open
 
 In `signoff run signoff/outdiv.toml -j 3` the outstage testbench measured no duty in any of its 10 tt samples. In the ÷3 window, which opens at 4 ns, the output either rises only once or twice or reaches its third rising edge, where the measurement starts, only between 9.6 and 13.1 ns. In the ÷2 window the output rises at most once. The ÷2 retimed output `r2b` runs 25 µm from the right end of the lower band to the merge. Moving the ÷2 counter and its retiming under the merge shortened `r2b` to under 2 µm. With every TSPC width raised 1.5 times in that order the ÷2 output toggled at the right rate, but the ÷3 counter divided by four, and with the widths kept here both counters miscounted, so that order was not kept. The run folder holds only tt samples, so the ss and ff corners were not simulated.
+
+A scratch run of the `outdiv` bench at ff on the extracted netlist (nominal, divide-by-3 window) counted correctly but read 31.3% in divide by 3, because the half-cycle copy never rose. `r3` reached its rising edge 135 ps after `r3_s`, through two inverters (2 and 1 µm) on 7 to 9 fF of wiring each, so it rose late in the next low phase of `ck`. The copy's transmission gate then had 50 ps to charge `r3c_s`, which reached 0.86 V, and `r3c` stayed low. The retiming inverters and the copy need their wiring shortened or their drive raised together with the dividers.
