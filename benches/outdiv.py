@@ -21,8 +21,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sawyer.deck import (  # noqa: E402
-    COIL, BenchError, Corner, CpuParts, children_cpu, corner_from_environment, ports_of, print_figures,
-    run_bench, run_ngspice, split_subcircuits,
+    COIL, BenchError, Corner, CpuParts, check_cell_ports, children_cpu, corner_from_environment, print_figures,
+    run_bench, run_ngspice,
 )
 from sawyer.duty import MeasurementError, pulse_widths, runt_pulses, settled_duty  # noqa: E402
 from sawyer.vco_measure import frequency, tank_drive  # noqa: E402
@@ -110,14 +110,8 @@ class Drive:
 
 # corner and cells
 def check_cells(netlist_text):
-    cells = split_subcircuits(netlist_text)
-    absent = [name for name in CELL_PORTS if name not in cells]
-    if absent:
-        raise BenchError("the outdiv bench needs " + ", ".join(absent) + " in its netlist "
-                         "(the bench's cell list), to run the tank it takes its drive from")
-    for name, ports in CELL_PORTS.items():
-        if ports_of(netlist_text, name) != ports:
-            raise BenchError(f"{name} ports are {ports_of(netlist_text, name)}, expected {ports}")
+    check_cell_ports(netlist_text, CELL_PORTS, lambda absent: f"the outdiv bench needs {absent} in its netlist "
+                                                            "(the bench's cell list), to run the tank it takes its drive from")
 
 
 # source impedance

@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sawyer.deck import (  # noqa: E402
-    BenchError, CpuParts, children_cpu, corner_from_environment, ports_of, print_figures, run_bench, run_ngspice,
-    split_subcircuits,
+    BenchError, CpuParts, check_cell_ports, children_cpu, corner_from_environment, print_figures, run_bench,
+    run_ngspice,
 )
 from sawyer.duty import MeasurementError, settled_duty  # noqa: E402
 from sawyer.waves import read_wrdata  # noqa: E402
@@ -43,13 +43,7 @@ LEAST_CYCLES = 8
 
 
 def check_cells(netlist_text):
-    cells = split_subcircuits(netlist_text)
-    absent = [name for name in CELL_PORTS if name not in cells]
-    if absent:
-        raise BenchError("the outstage bench needs " + ", ".join(absent) + " in its netlist")
-    for name, ports in CELL_PORTS.items():
-        if ports_of(netlist_text, name) != ports:
-            raise BenchError(f"{name} ports are {ports_of(netlist_text, name)}, expected {ports}")
+    check_cell_ports(netlist_text, CELL_PORTS, lambda absent: f"the outstage bench needs {absent} in its netlist")
 
 
 def control(vdd):

@@ -11,8 +11,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sawyer.deck import (  # noqa: E402
-    COIL, SPICE_LEVELS, BenchError, CpuParts, children_cpu, corner_from_environment, fit_only_form, ports_of,
-    print_figures, run_bench, run_ngspice, split_subcircuits,
+    COIL, SPICE_LEVELS, BenchError, CpuParts, check_cell_ports, children_cpu, corner_from_environment, fit_only_form,
+    print_figures, run_bench, run_ngspice,
 )
 from sawyer.vco_measure import (  # noqa: E402
     clock_margin, codes_by_distance, divides_cleanly, frequency, largest_step, least_overlap, least_passing,
@@ -439,14 +439,8 @@ def tank_at_startup(corner, vmid):
 
 def check_cells(netlist_text):
     """Every cell the bench needs, with its ports, and the feedback divider's SPICE level."""
-    cells = split_subcircuits(netlist_text)
-    absent = [name for name in CELL_PORTS if name not in cells]
-    if absent:
-        raise BenchError("the oscillator bench needs " + ", ".join(absent) + " in the netlist; "
-                         "it puts no ideal part in their place")
-    for name, ports in CELL_PORTS.items():
-        if ports_of(netlist_text, name) != ports:
-            raise BenchError(f"{name} ports are {ports_of(netlist_text, name)}, expected {ports}")
+    check_cell_ports(netlist_text, CELL_PORTS, lambda absent: f"the oscillator bench needs {absent} in the netlist; "
+                                                            "it puts no ideal part in their place")
     if not FBDIV.is_file():
         raise BenchError(f"{FBDIV} does not exist")
 

@@ -77,6 +77,20 @@ def ports_of(text, name):
     raise BenchError(f"no .subckt {name}")
 
 
+def check_cell_ports(netlist_text, cell_ports, absent_message):
+    """Every cell of cell_ports in the netlist, each with its ports in that order.
+
+    absent_message(names) gives the error for the cells that are missing.
+    """
+    cells = split_subcircuits(netlist_text)
+    absent = [name for name in cell_ports if name not in cells]
+    if absent:
+        raise BenchError(absent_message(", ".join(absent)))
+    for name, ports in cell_ports.items():
+        if ports_of(netlist_text, name) != ports:
+            raise BenchError(f"{name} ports are {ports_of(netlist_text, name)}, expected {ports}")
+
+
 def behavioural_blocks():
     return split_subcircuits(BEHAVIOURAL.read_text())
 
