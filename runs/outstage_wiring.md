@@ -4,7 +4,7 @@ Written by `make outstage-wiring CORNER=...` (`benches/outstage.py --wiring-swee
 
 ## ss
 
-Run in `build/outstage-wiring/ss/sweep` at ss, 1.71 V and 125 °C, on the schematic netlists of `build/xschem`. The tank gave 0.5052 V a side on 0.5609 V at code 1111. The runs took 155 s of ngspice CPU.
+Run in `build/outstage-wiring/ss/sweep` at ss, 1.71 V and 125 °C, on the schematic netlists of `build/xschem`. The tank gave 0.5052 V a side on 0.5609 V at code 1111. The runs took 149 s of ngspice CPU.
 
 | Wiring | Divide by 3, % | Divide by 2, % | Divide by 1, % | Result |
 |---|---|---|---|---|
