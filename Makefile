@@ -45,13 +45,13 @@ test: setup netlist
 # The loop at one corner. signoff sim exits non-zero when a row that the bench feeds is open,
 # so the target succeeds when the bench itself finished, which it marks by writing its figures
 # into its run folder.
-loop: setup netlist layout
+loop: setup netlist
 	rm -rf build/loop
 	-signoff sim signoff/pll.toml loop --corner $(CORNER) --out build/loop
 	@test -s build/loop/spec/loop/$(CORNER)/figures.txt || { echo "loop bench did not finish at $(CORNER)"; exit 1; }
 	@echo "loop bench finished at $(CORNER): build/loop/spec/loop/$(CORNER)"
 
-vco pfdcp outdiv model startup: setup netlist layout
+vco pfdcp outdiv model startup: setup netlist
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 # The logic's benches simulate RTL, so they run once, at tt
@@ -66,7 +66,7 @@ logic: setup
 # folder and be newer than the run.
 CPU_TIME_RUN := build/cpu-time/spec/loop/tt_temp_27.0
 
-cpu-time: setup netlist layout
+cpu-time: setup netlist
 	rm -rf build/cpu-time
 	-FARM_NGSPICE=0 LOOP_CPU_RECORD=$(CURDIR)/runs/cpu_time.md signoff sim signoff/pll.toml loop --corner tt --at temp=27 --out build/cpu-time
 	@grep -q "$(CPU_TIME_RUN)" runs/cpu_time.md && test runs/cpu_time.md -nt $(CPU_TIME_RUN)/command.log.cmd || { echo "cpu-time: no record written"; exit 1; }
@@ -74,7 +74,7 @@ cpu-time: setup netlist layout
 # Write the loop model's parameter file for each corner from the model bench at that corner.
 # signoff sim exits non-zero while a row of the model bench is open, so each run is judged by
 # the bench's own last line instead.
-model-params: setup netlist layout
+model-params: setup netlist
 	@for corner in tt ss ff; do \
 	  rm -rf build/model-params/$$corner; \
 	  signoff sim signoff/pll.toml model --corner $$corner --samples 0 -j 1 --out build/model-params/$$corner; \
@@ -83,7 +83,7 @@ model-params: setup netlist layout
 	  cp $$run/pll_model.par model/params/$$corner.par; \
 	done
 
-signoff: setup netlist layout
+signoff: setup netlist
 	signoff run signoff/outdiv.toml
 	signoff run signoff/pll.toml
 
@@ -94,28 +94,19 @@ signoff: setup netlist layout
 MODE_CHANGES := build/mode-changes/$(CORNER)
 
 .PHONY: mode-changes
-mode-changes: setup netlist layout
+mode-changes: setup netlist
 	rm -rf $(MODE_CHANGES)
 	-signoff sim signoff/pll.toml outdiv --corner $(CORNER) --samples 0 -j 1 --out $(MODE_CHANGES)/duty
 	python3 benches/outdiv.py --mode-changes $(MODE_CHANGES) --corner $(CORNER) --record runs/mode_changes.md
 
-# Output stage layout, drawn by Magic from the kit's device generators. Magic exits 0 after an
-# error in its script, so the GDS is removed first and the log is read for the script's size line.
-MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PYTHON_EXE ?= python3
-LAYOUT_CELLS := outdiv outbuf
+# Wiring sweep of the output stage's schematic at one corner, 0 to 8 fF on every listed inner node
+# and a 5.0 GHz run of the dividers, into that corner's section of runs/outstage_wiring.md. The
+# signoff sim run writes the corner's header and start-up file, and may exit non-zero while a row
+# that it feeds is open or a mode does not divide, so the record is written by the sweep itself.
+WIRING_SWEEP := build/outstage-wiring/$(CORNER)
 
-.PHONY: layout layout-png
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
-
-build/layout/%.gds: layout/%.tcl layout/rows.tcl
-	@mkdir -p build/layout
-	@rm -f $@
-	@echo "layout $*"
-	@magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1; \
-	  grep -q "^$*: " build/layout/$*.log && test -s $@ || { cat build/layout/$*.log; exit 1; }
-	@grep "^$*: " build/layout/$*.log
-
-# Picture of both cells for the cell pages
-layout-png: layout
-	$(PYTHON_EXE) layout/plot.py
+.PHONY: outstage-wiring
+outstage-wiring: setup netlist
+	rm -rf $(WIRING_SWEEP)
+	-signoff sim signoff/outdiv.toml outstage --corner $(CORNER) --schematic --samples 0 -j 1 --out $(WIRING_SWEEP)/base
+	python3 benches/outstage.py --wiring-sweep $(WIRING_SWEEP) --corner $(CORNER) --record runs/outstage_wiring.md

@@ -18,6 +18,7 @@ from sawyer import loopmeas, waves  # noqa: E402
 from sawyer.fit import fit_model  # noqa: E402
 from sawyer.loopmodel import model_offsets_ps, step_error_pct  # noqa: E402
 from sawyer.pfdcp_measure import integral, spur_dbc, tone_amplitude  # noqa: E402
+from sawyer.wiring import estimate_lines  # noqa: E402
 
 F_REF = 125e6
 PERIOD = 1 / F_REF
@@ -320,7 +321,10 @@ def transistor_deck(corner, code, start, first_reference, stop, wrdata, vectors)
         ".include loop_cells.spice",
         "",
         "* options",
-        ".options method=trap reltol=1e-4",
+        "* The output stage's spine inverters, biased at their thresholds by clkbuf at DC, defeat the",
+        "* default gmin steps at ff and -40 C. A gmin of 1e-10 S lets source stepping find the operating",
+        "* point and leaks under 0.2 nA at 1.9 V.",
+        ".options method=trap reltol=1e-4 gmin=1e-10",
         "",
         "* supplies and logic, dividers released once the tank runs",
         f"vdd vdd 0 {vdd}",
@@ -344,6 +348,10 @@ def transistor_deck(corner, code, start, first_reference, stop, wrdata, vectors)
         "* device under test and the ADC's clock load",
         "xpll vdd 0 en ref band0 band1 band2 band3 preset m1 m2 m3 load rstb clk_out fb f16 pll",
         "cload clk_out 0 150f",
+        "",
+        "* estimated wiring of a schematic output stage, none for an extracted one",
+        estimate_lines((corner.folder / "loop_cells.spice").read_text(), "xpll.xoutdiv.", "xpll.xoutbuf.", "xpll.ckout",
+                       "xpll.ckoutb", "xpll.odiv"),
         "",
         "* the tank pulls charge from vctrl as it starts, so vctrl may begin off its series capacitor",
         f".ic v(xpll.vctrl)={start['vctrl']:.5f} v(xpll.xlf.zero)={start['zero']:.5f} v(xpll.tp)=0.75 v(xpll.tn)=0.65",

@@ -24,9 +24,10 @@ from sawyer.deck import (  # noqa: E402
     COIL, BenchError, Corner, CpuParts, check_cell_ports, children_cpu, corner_from_environment, print_figures,
     run_bench, run_ngspice,
 )
-from sawyer.duty import MeasurementError, pulse_widths, runt_pulses, settled_duty  # noqa: E402
+from sawyer.duty import MeasurementError, edge_delays, pulse_widths, runt_pulses, settled_duty  # noqa: E402
 from sawyer.vco_measure import frequency, tank_drive  # noqa: E402
 from sawyer.waves import read_wrdata  # noqa: E402
+from sawyer.wiring import CLOCK_FF, NODE_FF, estimate_lines, stage_views  # noqa: E402
 
 # The oscillator's own deck lines, so that its short run is wired as in the oscillator bench
 SPEC = importlib.util.spec_from_file_location("vco_bench", ROOT / "benches" / "vco.py")
@@ -270,12 +271,21 @@ def duty_schedule():
     return [(mode, bits, rise, fall, bits + SKEW) for mode, bits, rise, fall, _ in SCHEDULE]
 
 
-def deck_text(corner, drive, network, waves, stop, waveform, power):
+def stage_wiring(corner, node=NODE_FF, clock=CLOCK_FF):
+    """Estimated wiring lines when the netlist holds the stage's schematic, none when it is extracted."""
+    return estimate_lines(corner.netlist.read_text(), "xdiv.", "xout.", "ck", "ckb", "o", vss="vss", node=node,
+                          clock=clock)
+
+
+def deck_text(corner, drive, network, waves, stop, waveform, power, wiring=None, hertz=HERTZ):
+    if wiring is None:
+        wiring = stage_wiring(corner)
     values = dict(waves, corner=corner.name, vdd=corner.vdd, header=corner.header.resolve(),
                   netlist=corner.netlist.resolve(), waveform=waveform, step=f"{STEP / 1e-12:g}p",
                   stop=f"{stop:g}n", power_from=f"{power[0]:g}n", power_to=f"{power[1]:g}n",
                   common_mode=f"{drive.common_mode:.5f}", amplitude=f"{drive.amplitude:.5f}",
                   second=f"{drive.second_ratio * drive.swing:.5f}", second_phase=f"{drive.second_phase_deg:.2f}",
+                  wiring=wiring, hertz=f"{hertz:.6e}", gigahertz=f"{hertz / 1e9:g}",
                   **{name: f"{value:.6e}" for name, value in network.items()})
     return string.Template(TEMPLATE.read_text()).substitute(values)
 
@@ -319,14 +329,25 @@ def measure_duty(wave, vdd, drive):
     figures, failures = {}, []
     window = (DUTY_WINDOWS[1][1] - 4) * NS, DUTY_WINDOWS[1][1] * NS
     figures["pin_swing_v"] = tank_drive(time, wave["v(tp)"], wave["v(tn)"], HERTZ, *window)["swing"]
+    settled = {}
     for mode, (start, stop) in DUTY_WINDOWS.items():
         try:
             duty, opened = settled_duty(time, output, vdd / 2, start * NS, stop * NS, mode * PERIOD,
                                         least_cycles=LEAST_CYCLES)
             figures[f"duty{mode}_pct"] = duty
+            settled[mode] = opened
             print(f"divide by {mode}: window opens at {opened / NS:.3f} ns, closes at {stop:g} ns", flush=True)
         except MeasurementError as error:
             failures.append(f"divide by {mode} after {start:g} ns: {error}")
+    # The copy's delay over the settled divide-by-3 window, which opens with the duty's
+    if 3 in settled:
+        try:
+            rising, falling = edge_delays(time, wave["v(xdiv.r3_s)"], wave["v(xdiv.r3c_s)"], vdd / 2, settled[3],
+                                          DUTY_WINDOWS[3][1] * NS)
+            figures["r3c_delay_rise_ps"] = rising / 1e-12
+            figures["r3c_delay_fall_ps"] = falling / 1e-12
+        except MeasurementError as error:
+            failures.append(f"r3_s to r3c_s delay: {error}")
     try:
         runts = 0
         for fastest, start, stop in RUNT_WINDOWS:
@@ -343,6 +364,9 @@ def duty_bench():
     cpu = CpuParts()
     corner = corner_from_environment()
     check_cells(corner.netlist.read_text())
+    view = stage_views(corner.netlist.read_text())
+    print(f"outdiv bench: outdiv and outbuf from their {view}"
+          + (", with the wiring estimate" if view == "schematic" else ""), flush=True)
     drive, network = prepare_drive(corner, cpu)
 
     # Run the four mode changes
@@ -439,16 +463,15 @@ def run_change(corner, drive, network, case):
     return dict(case, **result)
 
 
-def signoff_run(folder):
-    """Header, start-up file and corner of the signoff sim run that a mode-change run starts from."""
-    headers = sorted(Path(folder).glob("duty/spec/outdiv/*/header.spice"))
-    if len(headers) != 1:
-        raise BenchError(f"expected one signoff sim outdiv run under {folder}/duty, found {len(headers)}")
-    header = headers[0]
+def signoff_run(folder, corner_name, run="duty", bench="outdiv"):
+    """Header, supply, temperature and start-up folder of the signoff sim run that a make target starts from."""
+    header = Path(folder) / run / "spec" / bench / corner_name / "header.spice"
+    if not header.is_file():
+        raise BenchError(f"no signoff sim {bench} run at {corner_name} under {folder}/{run}")
     text = header.read_text()
     vdd = re.search(r"^\.param vdd=(\S+)", text, re.M)
     temp = re.search(r"^\.temp (\S+)", text, re.M)
-    init = Path(folder) / "duty" / "spice" / ".spiceinit"
+    init = Path(folder) / run / "spice" / ".spiceinit"
     if not (vdd and temp and init.is_file()):
         raise BenchError(f"{header} gives no supply or temperature, or {init} is missing")
     return header, float(vdd.group(1)), float(temp.group(1)), init.parent
@@ -457,7 +480,7 @@ def signoff_run(folder):
 def mode_changes(folder, record, corner_name):
     """Run every mode change at one corner and write its section of the record."""
     folder = Path(folder).resolve()
-    header, vdd, temp, init = signoff_run(folder)
+    header, vdd, temp, init = signoff_run(folder, corner_name)
     os.environ["SPICE_USERINIT_DIR"] = str(init)
     netlist = folder / "cells.spice"
     cells = ["bias", "vco", "clkbuf", "outdiv", "outbuf"]
@@ -484,14 +507,14 @@ def mode_changes(folder, record, corner_name):
 
 def write_record(record, corner, temp, drive, results, seconds):
     """Replace this corner's section of the record and keep the others."""
-    source = ROOT / "cells" / "outdiv.spice"
+    source = ROOT / "cells" / "outdiv.sch"
     digest = hashlib.sha256(source.read_bytes()).hexdigest()[:12] if source.is_file() else "absent"
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     lines = [
         f"## {corner.name}",
         "",
         f"Run in `{corner.folder.relative_to(ROOT)}` at {corner.name}, {corner.vdd:g} V and {temp:g} °C, on the "
-        f"schematic netlists of `build/xschem` (`cells/outdiv.spice` with SHA-256 {digest}, work tree on commit "
+        f"schematic netlists of `build/xschem` (`cells/outdiv.sch` with SHA-256 {digest}, work tree on commit "
         f"{commit.stdout.strip() or 'unknown'}). The tank gave {drive.swing:.4f} V a side on {drive.common_mode:.4f} V "
         f"at code {TANK_CODE:04b}, driven at {drive.amplitude:.4f} V from the source. The runs took "
         f"{seconds:.0f} s of ngspice CPU.",
@@ -519,12 +542,17 @@ def write_record(record, corner, temp, drive, results, seconds):
         "and new duties are read from the third rise of each mode, over at least two and three whole cycles.",
         "",
     ]
+    replace_section(record, title, corner.name, section)
+
+
+def replace_section(record, title, corner_name, section):
+    """Write a record of one section a corner, with this corner's section new and the others kept."""
     sections = {}
     if record.is_file():
         for block in re.split(r"(?m)^(?=## )", record.read_text()):
             if block.startswith("## "):
                 sections[block.split()[1]] = block.rstrip("\n") + "\n"
-    sections[corner.name] = section
+    sections[corner_name] = section
     order = sorted(sections, key=lambda name: (["tt", "ss", "ff"] + [name]).index(name))
     record.write_text("\n".join(title) + "\n" + "\n".join(sections[name] for name in order))
 

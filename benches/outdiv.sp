@@ -1,4 +1,4 @@
-* Output stage at ${corner}, ${vdd} V: the tank's least swing at 4.0 GHz through its source impedance into clkbuf, outdiv, outbuf and 150 fF
+* Output stage at ${corner}, ${vdd} V: the tank's least swing at ${gigahertz} GHz through its source impedance into clkbuf, outdiv, outbuf and 150 fF
 
 * includes
 .include ${header}
@@ -8,7 +8,7 @@
 .options method=trap
 
 * parameters: swing and second harmonic at the source, common mode, and the half tank of each side
-.param f0=4e9
+.param f0=${hertz}
 .param cm=${common_mode} amp=${amplitude} second=${second} phase2=${second_phase}
 .param lside=${lside} rside=${rside} csub=${csub} rsub=${rsub} ctank=${ctank}
 
@@ -58,10 +58,13 @@ Xout vdd_out vss o y outbuf
 Cwire y 0 10f
 Cload y 0 150f
 
+* estimated wiring of a schematic stage, empty for an extracted one
+${wiring}
+
 * control
 .control
 set num_threads=1
-save v(y) v(tp) v(tn) i(Vdiv) i(Vout) i(Vclk)
+save v(y) v(tp) v(tn) v(xdiv.r3_s) v(xdiv.r3c_s) i(Vdiv) i(Vout) i(Vclk)
 tran ${step} ${stop}
 meas tran div_current_ua avg i(Vdiv) from=${power_from} to=${power_to}
 meas tran out_current_ua avg i(Vout) from=${power_from} to=${power_to}
@@ -70,7 +73,7 @@ print div_current_ua out_current_ua clk_current_ua
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata ${waveform} v(y) v(tp) v(tn)
+wrdata ${waveform} v(y) v(tp) v(tn) v(xdiv.r3_s) v(xdiv.r3c_s)
 quit
 .endc
 .end

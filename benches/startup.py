@@ -19,6 +19,7 @@ from sawyer.startup_measure import (  # noqa: E402
 )
 from sawyer.vco_measure import frequency  # noqa: E402
 from sawyer.waves import read_wrdata  # noqa: E402
+from sawyer.wiring import estimate_lines  # noqa: E402
 
 CELLS = ["bias", "pfd", "chargepump", "loopfilter", "vco", "clkbuf", "etspc_div2", "tspc_div2", "outdiv", "outbuf"]
 PLL_PORTS = "vdd vss en ref band0 band1 band2 band3 preset m1 m2 m3 load rstb clk_out fb f16".split()
@@ -122,6 +123,9 @@ def clock_load(corner):
         "xoutdiv vdd 0 ck ckb rstb load m1 m2 m3 odiv outdiv",
         "xoutbuf vdd 0 odiv clk_out outbuf",
         "cload clk_out 0 150f",
+        "",
+        "* estimated wiring of a schematic output stage, none for an extracted one",
+        estimate_lines((corner.folder / "startup_cells.spice").read_text(), "xoutdiv.", "xoutbuf.", "ck", "ckb", "odiv"),
         "",
         "* options",
         ".options method=trap",

@@ -5,7 +5,8 @@ The plan's design review found the failing cases 1 to 11 below by hand calculati
 simulating a circuit, and a second reading of the plan added cases 12 to 14. Cases 15 to 22 come
 from the review of the first transistor loop (sawyer-clock design review, section Review of the
 first loop, findings 12 to 19), and cases 23 to 25 from the further points of its findings 17 to 19, which read the netlists, the benches and the waveforms of a
-clean-clone CI run. Each row gives the
+clean-clone CI run. Cases 26 to 29 come from the review of the self-calibrating loop and the drawn
+output stage (findings 20, 21, 23 and 24). Each row gives the
 case, the fix taken into the design, and the test or run here that covers it. The column
 *Covered* says whether that test exists and runs in CI today.
 
@@ -210,10 +211,12 @@ case, the fix taken into the design, and the test or run here that covers it. Th
        while ``ck`` is low, the other takes the merged divider outputs. No latch is in the 4 GHz
        path, and every node of the leg and of ``outbuf`` reaches its rails at ss and 125 °C (notes
        "Output stage: divide-by-1 through the NAND path and a heavy output bus" and "outbuf: four
-       stages too slow for divide-by-1 at ss").
-     - Row ``duty_div1`` on the extracted netlist, 10 mismatch samples at every corner
-     - no: pending ``pll:spec:duty_div1``; met at tt and ff on the schematic, not yet
-       measured on the extracted netlist
+       stages too slow for divide-by-1 at ss"). The re-styled stage of case 26 replaces the legs
+       with a NAND of ``cks`` and the enable into an output NAND, and the enable still moves only
+       while the clock is low.
+     - Row ``duty_div1``, 10 mismatch samples at every corner
+     - no: pending ``pll:spec:duty_div1``; on the schematic with the wiring estimate one ss
+       sample reads 44.1%
    * - 21
      - The buffer chain alone is off by 7 points at ss (``o`` 52.0%, ``y`` 58.9%).
      - duty_div1
@@ -222,7 +225,7 @@ case, the fix taken into the design, and the test or run here that covers it. Th
        architecture is unchanged.
      - Row ``duty_div1``; row ``outstage_duty_div3`` (``signoff/outdiv.toml``) on the drawn stage
        and buffer alone
-     - no: pending ``pll:spec:duty_div1`` and ``outdiv:spec:outstage_duty_div3``
+     - no: pending ``pll:spec:duty_div1``; the corrector of the plan comes next
    * - 22
      - The duty bench drove ``clkbuf`` with 0.7 V sines on 0.7 V at every corner, harder than the
        tank (0.46 V a side at ss, 0.39 V slow and cold).
@@ -246,12 +249,11 @@ case, the fix taken into the design, and the test or run here that covers it. Th
      - ``ck`` and ``ckb`` were loaded unequally (37 against 13 µm of gate), and ``ckb`` was high
        only 42% slow and cold, which starved the divide-by-3 copy.
      - duty_div1, duty_div3
-     - The new stage puts about 35 µm of gate on ``ck`` and 26 µm on ``ckb`` against drivers of
-       35 and 24 µm, and the divide-by-1 leg takes ``ckb``. The crossings run of the output stage
-       below shows slow and cold.
-     - Row ``duty_div1`` to ``duty_div3``; runs/crossings.md, output stage
-     - no: pending ``crossings``; the output stage's crossings run waits for a drawn stage
-       that works on its extracted netlist
+     - ``ck`` and ``ckb`` now each drive one 14 µm inverter, the first of the stage's own spine
+       drivers, and the two spines carry equal loads by construction and by dummy inverters.
+     - Rows ``duty_div1_slow_cold`` to ``duty_div3_fast_hot`` and the ``outstage`` rows at the
+       same crossings
+     - yes: met on the schematic with the wiring estimate
    * - 25
      - The duty code had no hysteresis at its crossing, and the duty bench read its waveform with
        its own reader.
@@ -261,3 +263,60 @@ case, the fix taken into the design, and the test or run here that covers it. Th
      - tests/test_duty.py (ringing inside the band, both orders of unequal high and low times,
        a factor-of-2 period, swapped edges, garbled input)
      - yes
+   * - 26
+     - The output stage had no margin for its wiring. At ss the schematic ``outdiv`` divided by 2
+       in divide-by-3 with 2 fF on each inner node and gave no output with 4 fF, and the drawn
+       cell put 3 to 29 fF on those nodes and 45 fF on ``ck``.
+     - every duty row, divider speed
+     - Every schematic run of the stage carries ``spice/outstage_wiring.spice`` (5 fF on each inner
+       dynamic, latch and control node and on the stage's nets into ``outbuf``, 50 fF on ``ck``,
+       ``ckb`` and the stage's own clock spine). The stage was re-styled for it: its own
+       four-inverter spine drivers behind ``ck`` and ``ckb``, local clock inverters for the
+       counters and for the retimers, NAND first stages in every TSPC flip-flop, a wide precharge
+       and third-stage pull-up with a narrow third-stage NMOS, transmission-gate retimers sized for
+       5 fF, and an ``outbuf`` of fan-out 1.6 (notes "Output stage: clkbuf cannot drive the clock
+       spine's wiring", "Output stage: TSPC counters and retimers under 5 fF of wiring" and
+       "Output stage: outbuf shrinks the pulse at ss under its wiring").
+     - ``outdiv`` and ``outstage`` benches on the schematic with the estimate at every corner and
+       both crossings; ``make outstage-wiring`` sweeps 0 to 8 fF a node at ss and clocks the
+       dividers at 5.0 GHz (runs/outstage_wiring.md)
+     - yes for the rows, which CI runs on the schematic with the estimate; the sweep runs outside
+       CI. The 5.0 GHz count fails (pending ``divider_speed``), and the re-styled stage's power
+       puts ``power`` on the pending list
+   * - 27
+     - The divide-by-3 copy was taken from ``r3`` through a gate open while ``ck`` is low, so
+       the retimer's delay and the gate's charging had to fit in half a cycle (32.8% slow and
+       cold, 31.3% drawn at ff).
+     - duty_div3, outstage_duty_div3
+     - The copy is a flip-flop on the opposite phase: a latch open while the clock is high reads
+       the retimer's master output ``r3_mb``, and a latch open while it is low passes it on the
+       falling edge through the same two inverters as ``r3``, so both inputs of the NOR leave a
+       clock edge through identical paths.
+     - ``outdiv`` bench prints the ``r3`` to ``r3c`` delay of rising and falling edges
+       (``r3c_delay_rise_ps``, ``r3c_delay_fall_ps``), tested in tests/test_edge_delay.py;
+       divide-by-3 rows at ss, ff and both crossings
+     - yes: rows ``duty_div3``, ``duty_div3_slow_cold`` and ``duty_div3_fast_hot`` on the schematic
+   * - 28
+     - The layout scripts shared a row placer and channel router, whose wiring loaded the
+       dynamic nodes, and the stage had left xschem for hand-written SPICE.
+     - every duty row
+     - ``outdiv`` and ``outbuf`` are xschem schematics again, with the reason for each size beside
+       its device. The router and the drawing built on it are gone. The stage is drawn again
+       by a hand-placed script for each cell once the corrector's trim stage is in ``outbuf``.
+     - ``outstage`` prints the largest wiring that its run carries on the listed inner nodes and
+       on the clock nets (rows ``outstage_wiring_nodes`` and ``outstage_wiring_clock``, 5 and
+       50 fF)
+     - no: pending ``layout``; on the schematic the rows read the estimate itself
+   * - 29
+     - The one row on the drawn stage drove ideal 35 ps clock pulses, judged only divide-by-3,
+       and no row ran slow and cold or fast and hot.
+     - every duty row
+     - ``outstage`` drives the stage through the schematic ``clkbuf`` from tank-like sines with
+       the least swing and common mode that its own oscillator run finds at the corner, as
+       ``outdiv`` does, and prints the duty of all three modes. Rows ``outstage_duty_div1`` and
+       ``outstage_duty_div2`` join the locked divide-by-3 row, and rows at slow and cold and at
+       fast and hot hold every mode in both configurations.
+     - ``outstage`` rows in ``signoff/outdiv.toml``; ``duty_div1_slow_cold`` to
+       ``duty_div3_fast_hot`` in ``signoff/pll.toml``
+     - yes: the rows run in CI on the schematic; the ``outstage`` rows wait for a drawing of the
+       stage (pending)

@@ -134,3 +134,30 @@ def runt_pulses(time, value, level, start, stop, shortest, least_pulses=2, hyste
     if len(widths) < least_pulses:
         raise MeasurementError("only %d whole pulses in the window" % len(widths))
     return sum(1 for width, _ in widths if width < shortest)
+
+
+def edge_delays(time, lead, follow, level, start, stop, least_edges=2, hysteresis=None):
+    """Mean delay from each edge of `lead` to the next edge of `follow` in the same direction.
+
+    Returns (rising, falling) in seconds over the lead edges between start and stop that have a
+    later lead edge of their direction. A lead edge without exactly one following edge of its
+    direction before that next lead edge raises, so a follower that skips a cycle cannot pass.
+    """
+    every_lead = crossings(time, lead, level, hysteresis)
+    follow_edges = crossings(time, follow, level, hysteresis)
+    _covered(time, start, stop)
+    delays = {1: [], -1: []}
+    for sign in (1, -1):
+        all_times = [t for t, s in every_lead if s == sign]
+        times = [t for t in all_times[:-1] if start <= t <= stop]
+        if len(times) < least_edges:
+            raise MeasurementError("%d %s edges of the leading trace from %.4g to %.4g s"
+                                   % (len(times), "rising" if sign > 0 else "falling", start, stop))
+        later = [t for t, s in follow_edges if s == sign]
+        for at in times:
+            after = all_times[all_times.index(at) + 1]
+            found = [t for t in later if at < t < after]
+            if len(found) != 1:
+                raise MeasurementError("%d following edges after the leading edge at %.4g s" % (len(found), at))
+            delays[sign].append(found[0] - at)
+    return float(np.mean(delays[1])), float(np.mean(delays[-1]))

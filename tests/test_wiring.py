@@ -1,0 +1,119 @@
+"""Output stage wiring: estimate lines and the extracted wiring figures"""
+
+import pytest
+
+from sawyer.deck import BenchError
+from sawyer.wiring import estimate_lines, estimate_nodes, is_extracted, largest_wiring, net_wiring, value_of
+
+SCHEMATIC = """
+.subckt outdiv vdd vss ck ckb rstb load m1 m2 m3 o
+XM1 div2_x ck vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
+.ends
+.subckt outbuf vdd vss a y
+XM1 b1 a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
+.ends
+"""
+
+
+def extracted(div2_x="2f", div3a_y="3f", ck_ckb="8e-15", ck="30e-15", ckb="20e-15"):
+    return f"""
+.subckt outdiv vdd vss ck ckb rstb load m1 m2 m3 o
+XM1 div2_x ck vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
+Cw0 ck ckb {ck_ckb}
+Cw1 ck vss {ck}
+Cw2 ckb vss {ckb}
+Cw3 div2_x vss {div2_x}
+Cw4 div3a_y div2_x 1f
+Cw5 div3a_y vss {div3a_y}
+.ends
+.subckt outbuf vdd vss a y
+XM1 b1 a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
+Cw0 b1 vss 1f
+.ends
+"""
+
+
+def test_estimate_fills_paths_and_values():
+    text = estimate_lines(SCHEMATIC, "xdiv.", "xout.", "ck", "ckb", "o", node=3, clock=40)
+    assert "cw_ck ck 0 40f" in text
+    assert "cw_div2_x xdiv.div2_x 0 3f" in text
+    assert "cw_b1 xout.b1 0 3f" in text
+    assert "cw_o o 0 3f" in text
+    assert "${" not in text
+
+
+def test_estimate_is_empty_for_an_extracted_stage():
+    assert estimate_lines(extracted(), "xdiv.", "xout.", "ck", "ckb", "o") == ""
+
+
+def test_stage_from_two_views_fails():
+    mixed = extracted().split(".subckt outbuf")[0] + ".subckt outbuf" + SCHEMATIC.split(".subckt outbuf")[1]
+    with pytest.raises(BenchError):
+        estimate_lines(mixed, "xdiv.", "xout.", "ck", "ckb", "o")
+
+
+def test_missing_cell_fails():
+    with pytest.raises(BenchError):
+        estimate_lines(SCHEMATIC.split(".subckt outbuf")[0], "xdiv.", "xout.", "ck", "ckb", "o")
+
+
+def test_template_with_an_unknown_name_fails(tmp_path):
+    template = tmp_path / "wiring.spice"
+    template.write_text("cw_x ${div}x ${vss} ${nodes}f\n")
+    with pytest.raises(BenchError):
+        estimate_lines(SCHEMATIC, "xdiv.", "xout.", "ck", "ckb", "o", path=template)
+
+
+def test_values_and_units():
+    assert value_of("8.8e-15") == pytest.approx(8.8e-15)
+    assert value_of("3.2f") == pytest.approx(3.2e-15)
+    assert value_of("1p") == pytest.approx(1e-12)
+    for garbled in ("fF", "3.2x", "", "1e-15e"):
+        with pytest.raises(BenchError):
+            value_of(garbled)
+
+
+def test_couplings_count_on_both_nets():
+    wiring = net_wiring(extracted().split(".subckt outbuf")[0])
+    assert wiring["ck"] == pytest.approx(38.0)
+    assert wiring["ckb"] == pytest.approx(28.0)
+    assert wiring["div2_x"] == pytest.approx(3.0)
+    assert wiring["div3a_y"] == pytest.approx(4.0)
+
+
+def test_short_capacitor_line_fails():
+    with pytest.raises(BenchError):
+        net_wiring("Cw0 ck 1f\n")
+
+
+def test_largest_picks_the_worst_in_both_orders():
+    first = largest_wiring(extracted(div2_x="9f", div3a_y="3f"))
+    assert first["node_net"] == "outdiv.div2_x" and first["node_ff"] == pytest.approx(10.0)
+    second = largest_wiring(extracted(div2_x="2f", div3a_y="9f"))
+    assert second["node_net"] == "outdiv.div3a_y" and second["node_ff"] == pytest.approx(10.0)
+    assert largest_wiring(extracted(ck="30e-15", ckb="20e-15"))["clock_net"] == "outdiv.ck"
+    assert largest_wiring(extracted(ck="20e-15", ckb="30e-15"))["clock_net"] == "outdiv.ckb"
+
+
+def test_schematic_reports_the_estimate():
+    figures = largest_wiring(SCHEMATIC)
+    assert (figures["node_ff"], figures["clock_ff"]) == (5.0, 50.0)
+
+
+def test_every_listed_node_is_named_once():
+    nodes = estimate_nodes()
+    assert len(nodes) == len(set(nodes))
+    assert ("outdiv", "r3_s", "node") in nodes and ("outdiv", "r3c_s", "node") in nodes
+    assert ("outdiv", "ck", "clock") in nodes and ("outdiv", "ckb", "clock") in nodes
+
+
+def test_unreadable_estimate_line_fails(tmp_path):
+    template = tmp_path / "wiring.spice"
+    template.write_text("cw_x ${div} ${vss} ${node}f\n")
+    with pytest.raises(BenchError):
+        estimate_nodes(template)
+
+
+def test_is_extracted():
+    assert is_extracted("Cw0 a b 1f\n")
+    assert not is_extracted("XC1 a b sky130_fd_pr__cap_mim_m3_1 W=8 L=8\n")

@@ -14,7 +14,7 @@ The oscillator's gain is negative (varactor gates on `vctrl`, wells on the tank)
 
 ## Status
 
-Every analog block exists as transistors, and the loop locks at tt, ss, ff and slow and cold in the specification's two-run form. The SystemVerilog logic (`rtl/`, `doc/logic.md`) runs the start-up, the band search and the lock detection, and its benches close their loops around the real-number loop model (`model/`, `doc/model.md`), whose parameters the `model` bench fits from block simulations at each corner. The output stage (`outdiv` and `outbuf`) is drawn in Magic by its own scripts (`layout/`), passes DRC and LVS in `signoff/outdiv.toml`, and its extracted netlist is what the duty bench and the loop simulate. The noise budget and the logic's flow through OpenROAD are not built yet. Every row that is not met, and every part that is not built, stands in `signoff/pending`, which CI prints.
+Every analog block exists as transistors, and the loop locks at tt, ss, ff and slow and cold in the specification's two-run form. The SystemVerilog logic (`rtl/`, `doc/logic.md`) runs the start-up, the band search and the lock detection, and its benches close their loops around the real-number loop model (`model/`, `doc/model.md`), whose parameters the `model` bench fits from block simulations at each corner. The output stage (`outdiv` and `outbuf`) was re-styled to work with the wiring that a drawing puts on it: every schematic run carries the estimate of `spice/outstage_wiring.spice`, and with it every mode counts and divide by 2 and 3 meet their duty at every corner under mismatch and at both crossings. The re-styled stage is not drawn yet, it draws far more power than the plan allows, and divide by 1 still spreads under mismatch at ss. The noise budget and the logic's flow through OpenROAD are not built yet. Every row that is not met, and every part that is not built, stands in `signoff/pending`, which CI prints.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, signs the design off. Until `signoff/pending` is empty the run ends in `SIGNOFF OPEN` at best, which means that everything that failed is on that list.
 
@@ -34,15 +34,15 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make netlist` | netlists every xschem cell into `build/xschem/`, beside the cells written as SPICE |
-| `make layout` | draws `outdiv` and `outbuf` into `build/layout/` (`make layout-png` writes `doc/img/outstage_layout.png`) |
 | `make mode-changes CORNER=ss` | the 36 mode changes of the output stage, recorded in `runs/mode_changes.md` |
+| `make outstage-wiring CORNER=ss` | the output stage's duty against its estimated wiring, 0 to 8 fF a node, and its dividers at 5.0 GHz, recorded in `runs/outstage_wiring.md` |
 | `make vco CORNER=ss` | one bench at one corner (also `pfdcp`, `outdiv`, `model`, `startup`, `loop`) |
 | `make logic` | the logic's Icarus benches around the model, once |
 | `make model-params` | rewrites `model/params/{tt,ss,ff}.par` from the model bench at each corner |
 | `make cpu-time` | times the loop bench at tt, part by part, and rewrites the loop's part of `runs/cpu_time.md` |
 | `make signoff` | `signoff run` on `signoff/outdiv.toml` and `signoff/pll.toml`, every bench at every corner, as CI does |
 
-CI (`.ci/run`) installs what it uses, netlists every cell, draws the output stage, runs `make test`, prints `signoff/pending` and runs `signoff run` whole on `signoff/outdiv.toml` (the drawn output stage: DRC, LVS, extraction and its `outstage` bench) and on `signoff/pll.toml` (the loop), planted faults included.
+CI (`.ci/run`) installs what it uses, netlists every cell, runs `make test`, prints `signoff/pending` and runs `signoff run` whole on `signoff/outdiv.toml` (the output stage and its `outstage` bench) and on `signoff/pll.toml` (the loop), planted faults included.
 
 ## Closed loop
 
@@ -89,7 +89,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 8a7a
 | `outstage_duty_div3`, `duty_div1` to `duty_div3` | 47 to 53%, 45 to 55% | not measured | | | extracted layout; pending |
 | Jitter, flow rows | | | | | pending (`signoff/pending`) |
 
-On the extracted output stage the benches measured no duty: the dividers miscount at 4.0 GHz because the drawn wiring on their dynamic nodes is too heavy (note "TSPC wiring in the drawn output stage"). The schematic figures of the reworked stage are in `doc/cells/outdiv.md`.
+The output-stage rows of this table (DRC, LVS, area, and the duty not measured) and the power of 25.5 mW belong to the earlier drawn stage, which miscounted with its wiring. The stage was re-styled since, and its figures, from `signoff sim` runs of the schematic with the wiring estimate outside CI, are in `doc/cells/outdiv.md`: divide by 2 and 3 hold 48.1 to 50.8% at every corner under mismatch and at both crossings, and a `signoff sim` run of the loop bench at tt read 51.2 mW of power with it, over the 36 allowed.
 
 CPU of each bench in that run, from the benches' own counts (ngspice, Icarus and sub-benches): vco 3.0 to 3.4 minutes a corner, pfdcp 3.4 to 4.1 for a nominal run, model 4.6 to 5.6, startup 2.5 to 5.1, loop 6.7 to 9.7, outdiv 0.8 to 1.1 a run (its tank run included), logic 1.1 once. The total CPU time of the run was not recorded. The last run whose total was recorded (commit 6cc27d6) took about 131 CPU-minutes, and the outdiv bench's 33 runs and the outstage bench's 33 runs now add about 17 CPU-minutes to it, so CI would take about 75 minutes on a 2-core machine, an estimate that no run on such a machine has checked.
 
@@ -99,9 +99,6 @@ CPU of each bench in that run, from the benches' own counts (ngspice, Icarus and
 
 The plots are written by `tools/plot_lock.py` and `tools/plot_tuning.py` from an earlier run's loop data and oscillator logs, before the two-run form.
 
-![Drawn output stage: outdiv and outbuf](doc/img/outstage_layout.png)
-
-The layout plot is written by `layout/plot.py` from the GDS that `make layout` builds.
 
 ## Cells and benches
 
@@ -116,8 +113,8 @@ The layout plot is written by `layout/plot.py` from the GDS that `make layout` b
 | etspc_div2 | `cells/etspc_div2.sch` | `doc/cells/etspc_div2.md` |
 | tspc_div2 | `cells/tspc_div2.sch` | `doc/cells/tspc_div2.md` |
 | fbdiv | `spice/fbdiv.spice` | `doc/cells/fbdiv.md` |
-| outdiv | `cells/outdiv.spice`, drawn by `layout/outdiv.tcl` | `doc/cells/outdiv.md` |
-| outbuf | `cells/outbuf.spice`, drawn by `layout/outbuf.tcl` | `doc/cells/outbuf.md` |
+| outdiv | `cells/outdiv.sch`, wiring estimate in `spice/outstage_wiring.spice` | `doc/cells/outdiv.md` |
+| outbuf | `cells/outbuf.sch` | `doc/cells/outbuf.md` |
 | pll | `spice/pll.spice` | this page |
 
 | Bench | Command | Rows |
@@ -125,12 +122,12 @@ The layout plot is written by `layout/plot.py` from the GDS that `make layout` b
 | vco | `benches/vco.py` | oscillator range and band overlap, gain at the locking point |
 | pfdcp | `benches/pfdcp.py` | reference spur, static phase error |
 | outdiv | `benches/outdiv.py` | duty in each mode from the oscillator's own least swing, runt pulses after mode changes |
-| outstage | `benches/outstage.py` (in `signoff/outdiv.toml`) | divide-by-3 duty of the drawn stage and buffer alone |
+| outstage | `benches/outstage.py` (in `signoff/outdiv.toml`) | duty of every mode of the stage and buffer alone behind clkbuf, and the wiring that the run carries |
 | loop | `benches/loop.py` | lock, frequency error, settling, model agreement (settling run); count, sign, power (transistor run) |
 | model | `benches/model.py` | bandwidth, phase margin, lock time |
 | startup | `benches/startup.py` | start-up time, preset settling |
 | logic | `benches/logic.py` | logic bench, calibration failure, reset |
 
-Most leaf cells are xschem schematics, netlisted with the kit's xschemrc, and `outdiv` and `outbuf` are SPICE subcircuits written by hand. Several of them were first laid out by one-off placement scripts that are not kept, and every schematic is maintained by hand as the source. The levels above them, `fbdiv` and `pll`, are plain SPICE and carry the estimated wiring of every long net as plain capacitors. Every device is a kit device, and the coil's pi model is the one ideal element. Design failures met on the way are kept in `doc/notes/`, and the design review's findings with their tests in `doc/design_review.rst`.
+Every leaf cell is an xschem schematic, netlisted with the kit's xschemrc. Several of them were first laid out by one-off placement scripts that are not kept, and every schematic is maintained by hand as the source. The levels above them, `fbdiv` and `pll`, are plain SPICE and carry the estimated wiring of every long net as plain capacitors. Every device is a kit device, and the coil's pi model is the one ideal element. Design failures met on the way are kept in `doc/notes/`, and the design review's findings with their tests in `doc/design_review.rst`.
 
 The reference paper for the divider style is "An Ultra-Low-Voltage LC-VCO with a Frequency Extension Circuit for Future 0.5-V Clock Generation" (W. Deng, K. Okada, A. Matsuzawa), Section II.A.
