@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {Output clock driver: six inverters from o into the ADC's 150 fF clock load, non-inverting. Fan-out about 1.6 a stage, so every node reaches its rails within the 125 ps half cycle at ss with 5 fF of wiring. The first stage has P/N 2.5, which puts its threshold near mid-supply for the slow edges at a; the later stages have P/N 3, which balances the chain at ss.} -900 -900 0 0 0.25 0.25 {}
-T {Output clock driver: six inverters from o into the ADC's 150 fF clock load, non-inverting. Fan-out about 1.6 a stage, so every node reaches its rails within the 125 ps half cycle at ss with 5 fF of wiring. The first stage has P/N 2.5, which puts its threshold near mid-supply for the slow edges at a; the later stages have P/N 3, which balances the chain at ss.} 160 -110 0 0 0.25 0.25 {}
+T {Output clock driver: four inverters from o into the ADC's 150 fF clock load, non-inverting. Fan-out about 1.9 a stage and then about 3 into the load. With only two inner nodes a short divide-by-1 pulse loses little at ss and 125 C, where every edge takes most of the 125 ps half cycle. The first stage has P/N 2.5, which puts its threshold near mid-supply for the slow edges at a; the later stages have P/N 3, which balances the chain at ss.} -900 -900 0 0 0.25 0.25 {}
+T {Output clock driver: four inverters from o into the ADC's 150 fF clock load, non-inverting. Fan-out about 1.9 a stage and then about 3 into the load. With only two inner nodes a short divide-by-1 pulse loses little at ss and 125 C, where every edge takes most of the 125 ps half cycle. The first stage has P/N 2.5, which puts its threshold near mid-supply for the slow edges at a; the later stages have P/N 3, which balances the chain at ss.} 160 -110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M1 W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {Threshold near mid-supply: P/N 2.5 for the slow edges at o} 240 45 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=vdd}
@@ -17,13 +17,13 @@ C {lab_pin.sym} 640 -30 0 1 {name=l5 lab=b1}
 C {lab_pin.sym} 600 0 0 0 {name=l6 lab=a}
 C {lab_pin.sym} 640 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 640 0 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=M3 W=13.5 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-T {Fan-out about 1.7, P/N 3 balances the chain at ss} 1080 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=M3 W=12 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {Fan-out about 1.9, P/N 3 balances the chain at ss} 1080 45 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1060 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 lab=b1}
 C {lab_pin.sym} 1060 30 0 1 {name=l11 lab=b2}
 C {lab_pin.sym} 1060 0 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 0 0 0 {name=M4 W=4.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 0 0 0 {name=M4 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 -30 0 1 {name=l13 lab=b2}
 C {lab_pin.sym} 1440 0 0 0 {name=l14 lab=b1}
 C {lab_pin.sym} 1480 30 0 1 {name=l15 lab=vss}
@@ -39,36 +39,16 @@ C {lab_pin.sym} 2280 0 0 0 {name=l22 lab=b2}
 C {lab_pin.sym} 2320 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 2320 0 0 1 {name=l24 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 200 260 0 0 {name=M7 W=36 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+T {Drives 150 fF and 10 fF of wiring at y in about 50 ps at ss} 240 305 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 230 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 180 260 0 0 {name=l26 lab=b3}
-C {lab_pin.sym} 220 290 0 1 {name=l27 lab=b4}
+C {lab_pin.sym} 220 290 0 1 {name=l27 lab=y}
 C {lab_pin.sym} 220 260 0 1 {name=l28 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 620 260 0 0 {name=M8 W=12 L=0.15 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 230 0 1 {name=l29 lab=b4}
+C {lab_pin.sym} 640 230 0 1 {name=l29 lab=y}
 C {lab_pin.sym} 600 260 0 0 {name=l30 lab=b3}
 C {lab_pin.sym} 640 290 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 640 260 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 260 0 0 {name=M9 W=54 L=0.15 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 230 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 1020 260 0 0 {name=l34 lab=b4}
-C {lab_pin.sym} 1060 290 0 1 {name=l35 lab=b5}
-C {lab_pin.sym} 1060 260 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 260 0 0 {name=M10 W=18 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 230 0 1 {name=l37 lab=b5}
-C {lab_pin.sym} 1440 260 0 0 {name=l38 lab=b4}
-C {lab_pin.sym} 1480 290 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 1480 260 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 260 0 0 {name=M11 W=81 L=0.15 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
-T {Drives 150 fF and 10 fF of wiring at y} 1920 305 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1900 230 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 1860 260 0 0 {name=l42 lab=b5}
-C {lab_pin.sym} 1900 290 0 1 {name=l43 lab=y}
-C {lab_pin.sym} 1900 260 0 1 {name=l44 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 260 0 0 {name=M12 W=27 L=0.15 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 230 0 1 {name=l45 lab=y}
-C {lab_pin.sym} 2280 260 0 0 {name=l46 lab=b5}
-C {lab_pin.sym} 2320 290 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 2320 260 0 1 {name=l48 lab=vss}
 C {iopin.sym} -900 -1300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -900 -1270 0 0 {name=p2 lab=vss}
 C {ipin.sym} -900 -1240 0 0 {name=p3 lab=a}

@@ -274,12 +274,15 @@ case, the fix taken into the design, and the test or run here that covers it. Th
        four-inverter spine drivers behind ``ck`` and ``ckb``, local clock inverters for the
        counters and for the retimers, NAND first stages in every TSPC flip-flop, a wide precharge
        and third-stage pull-up with a narrow third-stage NMOS, transmission-gate retimers sized for
-       5 fF, and an ``outbuf`` of fan-out 1.6 (notes "Output stage: clkbuf cannot drive the clock
-       spine's wiring", "Output stage: TSPC counters and retimers under 5 fF of wiring" and
-       "Output stage: outbuf shrinks the pulse at ss under its wiring").
+       5 fF, a divide-by-3 precharge wide enough for the first count after a mode change, and a
+       four-stage ``outbuf`` (notes "Output stage: clkbuf cannot drive the clock spine's wiring",
+       "Output stage: TSPC counters and retimers under 5 fF of wiring", "Output stage: outbuf
+       shrinks the pulse at ss under its wiring" and "Output stage: first divide-by-3 pulse lost
+       after a mode change at ss").
      - ``outdiv`` and ``outstage`` benches on the schematic with the estimate at every corner and
-       both crossings; ``make outstage-wiring`` sweeps 0 to 8 fF a node at ss and clocks the
-       dividers at 5.0 GHz (runs/outstage_wiring.md)
+       both crossings; a bench stops when the estimate leaves out a wired net of either cell or
+       names a missing one (tests/test_wiring.py); ``make outstage-wiring`` sweeps 0 to 8 fF a
+       node at ss and clocks the dividers at 5.0 GHz (runs/outstage_wiring.md)
      - yes for the rows, which CI runs on the schematic with the estimate; the sweep runs outside
        CI. The 5.0 GHz count fails (pending ``divider_speed``), and the re-styled stage's power
        puts ``power`` on the pending list

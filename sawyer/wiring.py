@@ -55,10 +55,47 @@ def estimate_nodes(path=ESTIMATE):
     return nodes
 
 
+def wired_nets(cell_text):
+    """Inner nets of a schematic cell that need wiring: each net that drives a gate or joins PMOS to NMOS."""
+    lines = cell_text.replace("\n+", " ").splitlines()
+    ports = set(lines[0].split()[2:]) if lines and lines[0].lower().startswith(".subckt") else set()
+    gates, kinds = set(), defaultdict(set)
+    for line in lines:
+        words = line.split()
+        if not words or not re.match(r"xm\w*$", words[0], re.I) or len(words) < 6:
+            continue
+        drain, gate, source = words[1:4]
+        kind = "p" if "pfet" in words[5].lower() else "n"
+        gates.add(gate)
+        for net in (drain, source):
+            kinds[net].add(kind)
+    joined = {net for net, found in kinds.items() if len(found) == 2}
+    return (gates | joined) - ports - {"vdd", "vss"}
+
+
+def check_estimate(netlist_text, path=ESTIMATE):
+    """Fail unless the estimate names exactly the wired nets of each schematic cell, the spine as clocks."""
+    cells = split_subcircuits(netlist_text)
+    listed = defaultdict(set)
+    for cell, net, kind in estimate_nodes(path):
+        listed[cell].add(net)
+    problems = []
+    for cell in STAGE_CELLS:
+        wired = wired_nets(cells[cell])
+        named = listed[cell] - ({"ck", "ckb", "o"} if cell == "outdiv" else set())
+        if wired - named:
+            problems.append(f"{cell} nets with no estimate: {', '.join(sorted(wired - named))}")
+        if named - wired:
+            problems.append(f"estimate names nets that {cell} lacks: {', '.join(sorted(named - wired))}")
+    if problems:
+        raise BenchError(f"{path}: " + "; ".join(problems))
+
+
 def estimate_lines(netlist_text, div, buf, ck, ckb, o, vss="0", node=NODE_FF, clock=CLOCK_FF, path=ESTIMATE):
     """The estimate for a schematic stage, with instance paths such as 'xdiv.', or '' for an extracted one."""
     if stage_views(netlist_text) == "extracted":
         return ""
+    check_estimate(netlist_text, path)
     values = dict(div=div, buf=buf, ck=ck, ckb=ckb, o=o, vss=vss, node=f"{node:g}", clock=f"{clock:g}")
     try:
         return string.Template(Path(path).read_text()).substitute(values)

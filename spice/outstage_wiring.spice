@@ -78,5 +78,3 @@ cw_o ${o} ${vss} ${node}f
 cw_b1 ${buf}b1 ${vss} ${node}f
 cw_b2 ${buf}b2 ${vss} ${node}f
 cw_b3 ${buf}b3 ${vss} ${node}f
-cw_b4 ${buf}b4 ${vss} ${node}f
-cw_b5 ${buf}b5 ${vss} ${node}f

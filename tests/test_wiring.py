@@ -1,16 +1,22 @@
 """Output stage wiring: estimate lines and the extracted wiring figures"""
 
+from pathlib import Path
+
 import pytest
 
 from sawyer.deck import BenchError
-from sawyer.wiring import estimate_lines, estimate_nodes, is_extracted, largest_wiring, net_wiring, value_of
+from sawyer.wiring import check_estimate, estimate_lines, estimate_nodes, is_extracted, largest_wiring, net_wiring, value_of, wired_nets
+
+ROOT = Path(__file__).resolve().parent.parent
 
 SCHEMATIC = """
 .subckt outdiv vdd vss ck ckb rstb load m1 m2 m3 o
 XM1 div2_x ck vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
+XM2 div2_x ck vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 .ends
 .subckt outbuf vdd vss a y
 XM1 b1 a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
+XM2 b1 a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 .ends
 """
 
@@ -33,8 +39,23 @@ Cw0 b1 vss 1f
 """
 
 
-def test_estimate_fills_paths_and_values():
-    text = estimate_lines(SCHEMATIC, "xdiv.", "xout.", "ck", "ckb", "o", node=3, clock=40)
+TEMPLATE = """cw_ck ${ck} ${vss} ${clock}f
+cw_ckb ${ckb} ${vss} ${clock}f
+cw_div2_x ${div}div2_x ${vss} ${node}f
+cw_o ${o} ${vss} ${node}f
+cw_b1 ${buf}b1 ${vss} ${node}f
+"""
+
+
+@pytest.fixture
+def template(tmp_path):
+    path = tmp_path / "wiring.spice"
+    path.write_text(TEMPLATE)
+    return path
+
+
+def test_estimate_fills_paths_and_values(template):
+    text = estimate_lines(SCHEMATIC, "xdiv.", "xout.", "ck", "ckb", "o", node=3, clock=40, path=template)
     assert "cw_ck ck 0 40f" in text
     assert "cw_div2_x xdiv.div2_x 0 3f" in text
     assert "cw_b1 xout.b1 0 3f" in text
@@ -55,6 +76,37 @@ def test_stage_from_two_views_fails():
 def test_missing_cell_fails():
     with pytest.raises(BenchError):
         estimate_lines(SCHEMATIC.split(".subckt outbuf")[0], "xdiv.", "xout.", "ck", "ckb", "o")
+
+
+def test_wired_nets_are_gates_and_joined_nets():
+    cell = """.subckt inv2 vdd vss a y
+XM1 m a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
+XM2 m a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+XM3 y m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
+XM4 y m s vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+XM5 s k vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+.ends
+"""
+    assert wired_nets(cell) == {"m", "k"}
+
+
+def test_the_stage_as_committed_is_covered():
+    stage = "".join((ROOT / "build" / "xschem" / f"{name}.spice").read_text() for name in ("outdiv", "outbuf"))
+    check_estimate(stage)
+
+
+def test_a_net_left_out_of_the_estimate_fails(template):
+    inverter = ("XM3 div3a_x div2_x vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1\n"
+                "XM4 div3a_x div2_x vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1\n")
+    grown = SCHEMATIC.replace("XM1 div2_x ck", inverter + "XM1 div2_x ck")
+    with pytest.raises(BenchError, match="div3a_x"):
+        estimate_lines(grown, "xdiv.", "xout.", "ck", "ckb", "o", path=template)
+
+
+def test_an_estimate_on_a_missing_net_fails(template):
+    template.write_text(TEMPLATE + "cw_b2 ${buf}b2 ${vss} ${node}f\n")
+    with pytest.raises(BenchError, match="b2"):
+        estimate_lines(SCHEMATIC, "xdiv.", "xout.", "ck", "ckb", "o", path=template)
 
 
 def test_template_with_an_unknown_name_fails(tmp_path):

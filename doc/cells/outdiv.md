@@ -8,7 +8,7 @@ The divide-by-2 path is a TSPC toggle and the divide-by-3 path a two-flip-flop T
 
 A mode change is taken on `load`. `load` and `rstb` are retimed on `kr` by a clocked-CMOS flip-flop into `hold`. While `hold` is high, the dividers' enables are low, so each divider finishes its pulse and parks with its output high and `o` low, and the three mode latches follow `m1` to `m3`. The divide-by-1 enable `e1` comes from a clocked inverter that moves only while `cks` is low, when the divide-by-1 output is low anyway, so that output neither starts nor ends with a short pulse. One to two clocks after `load` falls, `hold` falls and only the selected path runs. The output therefore goes break before make, with a low gap as long as the `load` pulse.
 
-`rstb` low forces `hold` high with or without a clock, pulls the counters and the retiming latches to their parked levels, and keeps the mode latches open, so the mode is taken as a level during reset. You must hold the stage in reset until the oscillator runs and release `rstb` then, or issue `load` with the stored mode at every start, because `load` is retimed by the clock. The logic's start-up sequencer does the former.
+`rstb` low forces `hold` high with or without a clock, pulls the counters and the retiming latches to their parked levels, and keeps the mode latches open, so the mode is taken as a level during reset. It also stops the spine: small devices hold `ck_1` low and `ckb_1` high, so the stage has one defined state at DC, where clkbuf's self-biased outputs sit at their thresholds (note "Loop: no operating point at ff with the re-styled output stage"). You must hold the stage in reset until the oscillator runs and release `rstb` then, or issue `load` with the stored mode at every start, because `load` is retimed by the clock. The logic's start-up sequencer does the former.
 
 ## Ports
 
@@ -35,34 +35,35 @@ The schematic is `cells/outdiv.sch`, with the reason for each size beside its de
 | Phase aligner | 20/7.5, cross-coupled at the third stage | about a third of the drive, pulls `ck_3` and `ckb_3` together without latching |
 | Local clocks | `ck2` 20/7.5, `ck3` 28/9.5, `kr` and `krb` 20/7.5 | each drives its group's clock gates and 5 fF within 30 ps at ss |
 | TSPC first stage | P 5 to 7 in parallel, clock device 6 to 8, N 3 to 4 in series | charges the stage node and its 5 fF in the low half cycle at ss |
-| TSPC second stage | precharge P 5, N 7.5 and 7.5 | discharges before the third stage moves, so the output does not dip |
+| TSPC second stage | precharge P 5 (divide by 2) and 7 (divide by 3), N 7.5 and 7.5 | charges fully in the low half cycle at ss, also on the first count after a mode change, and discharges before the third stage moves, so the output does not dip |
 | TSPC third stage | P 14, N 4.5 and 4.5 | full-swing output into 5 fF and the next gates, weak NMOS against the dip |
 | Retimers and copy | inverters 12/4.5, master gates 12/4.5, slave gates 10/3 | settle within half a cycle of `kr` at ss; the copy equals the retimer |
 | Divider merge | NAND 5.08/2.34, NOR 20.32/3.99 series P | equal rise and fall delays at `o` in divide by 2 and 3 |
 | Divide-by-1 path and output | NAND 16/7.5, output NAND 16/9 | drives outbuf's first stage and 5 fF at `o` |
 | Load balance | 19.3/7.2 on `ckbs`, 47.4/17.6 on `ckb_3` | gives the two phases equal loads |
+| Reset pull on the spine | N 2 on `ck_1`, P 5 on `ckb_1` | win over the first spine inverters at DC, off after reset |
 | Mode latches, load retimer, enables | 0.5 to 4 | static, settle within a clock |
 
 ## Simulated here
 
-Every schematic run of the stage carries the wiring estimate of `spice/outstage_wiring.spice`: 5 fF on each of the 59 inner nets that drive a gate or join PMOS to NMOS, on `o` and on outbuf's stage outputs, and 50 fF on `ck`, `ckb`, `cks` and `ckbs`. The `outdiv` bench drives clkbuf with the tank's least swing and common mode through the tank's impedance and loads outbuf with 160 fF (doc/measurements.md).
+Every schematic run of the stage carries the wiring estimate of `spice/outstage_wiring.spice`: 5 fF on each of the 59 inner nets that drive a gate or join PMOS to NMOS, on `o` and on outbuf's stage outputs, and 50 fF on `ck`, `ckb`, `cks` and `ckbs`. A bench stops with an error when the estimate leaves out such a net of either cell or names a net that the cell lacks. The `outdiv` bench drives clkbuf with the tank's least swing and common mode through the tank's impedance and loads outbuf with 160 fF (doc/measurements.md).
 
-These figures come from `signoff sim signoff/pll.toml outdiv` (schematic with the estimate, nominal and 10 mismatch samples at each corner, and the two crossing rows), run outside CI on the committed cell:
+These figures come from `signoff sim signoff/pll.toml outdiv --schematic` (schematic with the estimate, nominal and 10 mismatch samples at each corner, and the two crossing rows), run outside CI on the committed cell:
 
 | Run | duty1_pct | duty2_pct | duty3_pct | `r3_s` to `r3c_s`, ps (rise, fall) |
 |---|---|---|---|---|
-| tt | 51.79 | 49.81 | 50.19 | 127.5, 126.3 |
-| ss | 49.04 | 49.96 | 50.59 | 124.7, 122.8 |
-| ff | 47.99 | 48.57 | 49.29 | 127.0, 124.7 |
-| slow and cold (ss, 1.71 V, −40 °C) | 53.98 | 50.28 | 51.52 | 129.0, 133.5 |
-| fast and hot (ff, 1.71 V, 125 °C) | 54.28 | 50.62 | 50.99 | 129.5, 128.3 |
-| tt, 10 mismatch samples | 50.32 to 52.52 | 49.08 to 50.26 | 49.58 to 50.56 | |
-| ss, 10 mismatch samples | 44.11 to 52.29 | 48.95 to 50.63 | 49.64 to 50.79 | |
-| ff, 10 mismatch samples | 47.10 to 48.39 | 48.09 to 48.89 | 48.90 to 49.54 | |
+| tt | 51.43 | 49.93 | 50.31 | 127.7, 126.3 |
+| ss | 48.70 | 50.63 | 51.48 | 124.0, 122.9 |
+| ff | 48.27 | 48.79 | 49.47 | 127.2, 124.7 |
+| slow and cold (ss, 1.71 V, −40 °C) | 49.36 | 49.28 | 51.66 | 128.1, 129.2 |
+| fast and hot (ff, 1.71 V, 125 °C) | 55.03 | 51.08 | 51.35 | 129.9, 128.6 |
+| tt, 10 mismatch samples | 51.02 to 52.98 | 49.36 to 50.59 | 50.06 to 50.93 | |
+| ss, 10 mismatch samples | 45.30 to 53.42 | 49.90 to 51.52 | 50.86 to 52.49 | |
+| ff, 10 mismatch samples | 48.09 to 49.02 | 48.40 to 49.24 | 49.30 to 49.86 | |
 
-Divide by 2 and 3 hold their rows everywhere. Divide by 1 spreads under mismatch at ss (one sample at 44.1%), which the plan's duty-cycle corrector is for. `make outstage-wiring` sweeps the estimate at ss (runs/outstage_wiring.md): every mode counts and meets its duty from no wiring up to 5 fF a node, and divide by 3 fails from 6 fF. At 5.0 GHz at ss no mode gives an output (note "Output stage: no count at 5.0 GHz at ss").
+No run gave a runt pulse. Divide by 2 and 3 hold their rows everywhere, divide by 3 with 0.5 points to spare in the highest ss sample. Divide by 1 misses fast and hot by a hair (55.03% against 55) and spreads under mismatch at ss down to 45.3%, which the plan's duty-cycle corrector is for. The `outstage` bench, which holds the same stage behind clkbuf, gave the same figures within 0.3 points and counted in every mode in all 30 mismatch samples. `make outstage-wiring` sweeps the estimate at ss (runs/outstage_wiring.md): every mode counts and meets its duty from no wiring up to 7 fF a node, and divide by 3 stops at 8 fF. At 5.0 GHz at ss no mode gives an output (note "Output stage: no count at 5.0 GHz at ss").
 
-The stage draws much more than the plan's 3 mW: 13.9 mA at tt in divide-by-1 mode in the `outdiv` bench (12.5 mA at ss, 15.1 mA at ff), most of it in the spine drivers and the local clock inverters that switch about 1.9 pF at 4 GHz. The loop's power row is on `signoff/pending` for that reason.
+The stage draws much more than the plan's 3 mW: 14.1 mA at tt in divide-by-1 mode in the `outdiv` bench (12.7 mA at ss, 15.2 mA at ff), most of it in the spine drivers and the local clock inverters. The loop's power row is on `signoff/pending` for that reason, with the attempts in the note "Output stage: power in divide by 1".
 
 ## Layout
 
