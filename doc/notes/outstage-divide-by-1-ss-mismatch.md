@@ -9,3 +9,5 @@ Three attempts are recorded here, all schematic runs of the `outdiv` bench at ss
 3. The first three stages of attempt 2 at twice the width, for less mismatch. The spread fell to a standard deviation of 2.3 points, but the mean moved up by about 4 points, and the samples read 53.3 to 60.6% (6 above 55%). Attempt 2 was kept.
 
 What is left is to make the edges faster at ss (low-threshold devices in the first stages, or fewer stages at 4 GHz) or to add a duty-cycle corrector around `outbuf`, which is an architecture change and needs its own review.
+
+Since then outbuf has become four stages, for power (notes "Output stage: outbuf shrinks the pulse at ss under its wiring" and "Output stage: power in divide by 1").
