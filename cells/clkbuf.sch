@@ -6,7 +6,7 @@ S {}
 E {}
 T {Turns the tank's two sine outputs into complementary CMOS clocks, ck high while inp is above inn. Each side is a chain of four inverters, each AC coupled through a MIM capacitor and biased at its own threshold by a res_high_po from its output back to its gate, so no stage needs a bias pin and every crossing sits at the middle of its swing at every corner.} -600 -700 0 0 0.25 0.25 {}
 T {No stage is cross-coupled, so nothing latches: a small input moves every node a little instead of having to overturn a held state. The first three stages are low-threshold devices, because at ss, 1.71 V and -40 C a regular inverter at its own threshold carries a tenth of its tt current and gives almost no gain. The chain's gain falls with frequency, so the tank's second-harmonic common mode reaches the limiting stages several times weaker than the fundamental and hardly moves the crossings.} -600 -600 0 0 0.25 0.25 {}
-T {inp drives the ck side and inn the ckb side, four inversions each. The ck driver is larger because the output divider puts about 38 um of gate on ck and 14 um on ckb.} -600 -500 0 0 0.25 0.25 {}
+T {inp drives the ck side and inn the ckb side, four inversions each. Both drivers are equal, because the output stage puts the same spine inverter and wiring on ck and ckb.} -600 -500 0 0 0.25 0.25 {}
 C {iopin.sym} -600 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -270 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -240 0 0 {name=p3 lab=inp}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 300 870 0 1 {name=l81 lab=gad}
 C {lab_pin.sym} 300 930 0 1 {name=l82 lab=ck}
 C {lab_pin.sym} 280 900 0 0 {name=l83 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=M13 W=25 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-T {ck driver 10/25, 2 fingers, about 38 um of divider gate and 10 fF of wiring, P/N 2.5 for a threshold near vdd/2} 640 945 0 0 0.15 0.15 {}
+T {ck driver 10/25, 2 fingers, the output stage's first spine inverter and 50 fF of wiring, P/N 2.5 for a threshold near vdd/2} 640 945 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 930 0 1 {name=l84 lab=ck}
 C {lab_pin.sym} 620 870 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 580 900 0 0 {name=l86 lab=gad}
@@ -149,13 +149,13 @@ C {sky130_fd_pr/res_high_po.sym} 1900 900 0 0 {name=R8 W=0.35 L=10 model=res_hig
 C {lab_pin.sym} 1900 870 0 1 {name=l94 lab=gbd}
 C {lab_pin.sym} 1900 930 0 1 {name=l95 lab=ckb}
 C {lab_pin.sym} 1880 900 0 0 {name=l96 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 900 0 0 {name=M15 W=17 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-T {ckb driver 7/17 for about 14 um of gate, N still 1.05 um2} 2240 945 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 900 0 0 {name=M15 W=25 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {ckb driver equal to the ck driver: the output stage loads ck and ckb alike} 2240 945 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2220 930 0 1 {name=l97 lab=ckb}
 C {lab_pin.sym} 2220 870 0 1 {name=l98 lab=vdd}
 C {lab_pin.sym} 2180 900 0 0 {name=l99 lab=gbd}
 C {lab_pin.sym} 2220 900 0 1 {name=l100 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 900 0 0 {name=M16 W=7 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 900 0 0 {name=M16 W=10 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 870 0 1 {name=l101 lab=ckb}
 C {lab_pin.sym} 2520 930 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 2480 900 0 0 {name=l103 lab=gbd}

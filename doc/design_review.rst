@@ -215,8 +215,8 @@ case, the fix taken into the design, and the test or run here that covers it. Th
        with a NAND of ``cks`` and the enable into an output NAND, and the enable still moves only
        while the clock is low.
      - Row ``duty_div1``, 10 mismatch samples at every corner
-     - yes: row ``duty_div1`` runs in CI on the schematic with the wiring estimate, lowest ss
-       sample 45.3%; divide by 1 fast and hot reads 55.03% (pending ``duty_div1_fast_hot``)
+     - yes: row ``duty_div1`` runs in CI on the schematic with the wiring estimate, 46.5 to
+       54.6% over the ss samples
    * - 21
      - The buffer chain alone is off by 7 points at ss (``o`` 52.0%, ``y`` 58.9%).
      - duty_div1
@@ -226,7 +226,7 @@ case, the fix taken into the design, and the test or run here that covers it. Th
      - Row ``duty_div1``; rows ``outstage_duty_div1`` to ``outstage_duty_div3``
        (``signoff/outdiv.toml``) on the stage and buffer behind ``clkbuf``
      - yes for ``duty_div1`` on the schematic; the ``outstage`` rows wait for a drawing, and
-       divide by 1 fast and hot is pending for the corrector of the plan, which comes next
+       the corrector of the plan comes next for the spread under mismatch
    * - 22
      - The duty bench drove ``clkbuf`` with 0.7 V sines on 0.7 V at every corner, harder than the
        tank (0.46 V a side at ss, 0.39 V slow and cold).

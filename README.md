@@ -14,7 +14,7 @@ The oscillator's gain is negative (varactor gates on `vctrl`, wells on the tank)
 
 ## Status
 
-Every analog block exists as transistors, and the loop locks at tt, ss, ff and slow and cold in the specification's two-run form. The SystemVerilog logic (`rtl/`, `doc/logic.md`) runs the start-up, the band search and the lock detection, and its benches close their loops around the real-number loop model (`model/`, `doc/model.md`), whose parameters the `model` bench fits from block simulations at each corner. The output stage (`outdiv` and `outbuf`) was re-styled to work with the wiring that a drawing puts on it: every schematic run carries the estimate of `spice/outstage_wiring.spice`, and with it every mode counts and divide by 2 and 3 meet their duty at every corner under mismatch and at both crossings. Divide by 1 meets its row under mismatch with little to spare at ss and misses fast and hot by 0.03 points. The re-styled stage is not drawn yet, and it draws far more power than the plan allows. The noise budget and the logic's flow through OpenROAD are not built yet. Every row that is not met, and every part that is not built, stands in `signoff/pending`, which CI prints.
+Every analog block exists as transistors, and the loop locks at tt, ss, ff and slow and cold in the specification's two-run form. The SystemVerilog logic (`rtl/`, `doc/logic.md`) runs the start-up, the band search and the lock detection, and its benches close their loops around the real-number loop model (`model/`, `doc/model.md`), whose parameters the `model` bench fits from block simulations at each corner. The output stage (`outdiv` and `outbuf`) was re-styled to work with the wiring that a drawing puts on it: every schematic run carries the estimate of `spice/outstage_wiring.spice`, and with it every mode counts and divide by 2 and 3 meet their duty at every corner under mismatch and at both crossings. Divide by 1 meets its rows too, with under a point to spare at ss under mismatch. The re-styled stage is not drawn yet, and it draws far more power than the plan allows. The noise budget and the logic's flow through OpenROAD are not built yet. Every row that is not met, and every part that is not built, stands in `signoff/pending`, which CI prints.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, signs the design off. Until `signoff/pending` is empty the run ends in `SIGNOFF OPEN` at best, which means that everything that failed is on that list.
 
@@ -89,7 +89,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 8a7a
 | `outstage_duty_div3`, `duty_div1` to `duty_div3` | 47 to 53%, 45 to 55% | not measured | | | extracted layout; pending |
 | Jitter, flow rows | | | | | pending (`signoff/pending`) |
 
-The output-stage rows of this table (DRC, LVS, area, and the duty not measured) and the power of 25.5 mW belong to the earlier drawn stage, which miscounted with its wiring. The stage was re-styled since, and its figures, from `signoff sim` runs of the schematic with the wiring estimate outside CI, are in `doc/cells/outdiv.md`: divide by 2 and 3 hold 48.4 to 51.5% and 49.3 to 52.5% at every corner under mismatch and at both crossings, and a `signoff sim` run of the loop bench at tt read 46.96 mW of power with it, over the 36 allowed.
+The output-stage rows of this table (DRC, LVS, area, and the duty not measured) and the power of 25.5 mW belong to the earlier drawn stage, which miscounted with its wiring. The stage was re-styled since, and its figures, from `signoff sim` runs of the schematic with the wiring estimate outside CI, are in `doc/cells/outdiv.md`: divide by 2 and 3 hold 48.5 to 51.7% and 49.3 to 52.5% at every corner under mismatch and at both crossings, and a `signoff sim` run of the loop bench at tt read 47.33 mW of power with it, over the 36 allowed.
 
 CPU of each bench in that run, from the benches' own counts (ngspice, Icarus and sub-benches): vco 3.0 to 3.4 minutes a corner, pfdcp 3.4 to 4.1 for a nominal run, model 4.6 to 5.6, startup 2.5 to 5.1, loop 6.7 to 9.7, outdiv 0.8 to 1.1 a run (its tank run included), logic 1.1 once. The total CPU time of the run was not recorded. The last run whose total was recorded (commit 6cc27d6) took about 131 CPU-minutes, and the outdiv bench's 33 runs and the outstage bench's 33 runs now add about 17 CPU-minutes to it, so CI would take about 75 minutes on a 2-core machine, an estimate that no run on such a machine has checked.
 

@@ -44,7 +44,7 @@ If no code can reach the reference, `cal_error` is set, the bank is held and `pr
 
 ## Mode changes
 
-A mode change is break before make. While `load` is high the outgoing divider finishes its pulse and parks low, and the divide-by-1 output stops only while `ck` is low. One to two clocks after `load` falls, only the new path runs, from a known state. The output is low for the length of the strobe. On the schematic, the six changes between the three modes, each made at the three divide-by-3 phases and with the mode bits skewed by 0 and by 300 ps, gave no runt pulse at tt and ss (`make mode-changes`, runs/mode_changes.md). After a change into divide-by-1 the first high pulse is 58 ps at tt and 104 ps at ss, against the 125 ps half cycle.
+A mode change is break before make. While `load` is high the outgoing divider finishes its pulse and parks low, and the divide-by-1 output stops only while `ck` is low. One to two clocks after `load` falls, only the new path runs, from a known state. The output is low for the length of the strobe. On the schematic, the six changes between the three modes, each made at the three divide-by-3 phases and with the mode bits skewed by 0 and by 300 ps, gave no runt pulse at tt and ss (`make mode-changes`, runs/mode_changes.md). After a change into divide-by-1 the first high pulse is 53 ps at tt and 104 ps at ss, against the 125 ps half cycle, which is only 3 ps above what the bench counts as a runt at tt.
 
 You must hold the output stage in reset (`rstb` low) until the oscillator runs, with the stored mode on `m1` to `m3`, because `load` is retimed by the oscillator's own clock. The logic's start-up sequencer does this.
 
@@ -64,9 +64,9 @@ The figures come from the clean-clone CI run that the README's results table nam
 | Tank swing over what the feedback buffer needs at 5.0 GHz | 30.9 | 10.1 | 48.7 | schematic |
 | Start-up from `en` to full swing (ns) | 82 | 115 | 47 | schematic |
 | Preset settling from `en` (ns) | 310 | 360 | 260 | schematic |
-| Supply power in lock, divide-by-1 (mW) | 46.96, over the 36 allowed | 40.47 | 54.00 | schematic, output stage with its wiring estimate, `signoff sim` of the loop bench outside CI |
+| Supply power in lock, divide-by-1 (mW) | 47.33, over the 36 allowed | | | schematic, output stage with its wiring estimate, `signoff sim` of the loop bench outside CI |
 
-The output stage is simulated from its schematic with an estimate of its wiring (5 fF on every inner node, 50 fF on each clock net). With it, every mode counts, and divide by 2 and 3 read 48.4 to 51.5% and 49.3 to 52.5% over tt, ss and ff with 10 mismatch samples each and at both crossings (`signoff sim` of the outdiv bench outside CI). Divide by 1 reads 45.3 to 53.4% at ss under mismatch against 45 to 55%, and 55.03% fast and hot. The stage is not drawn yet, and it draws 14.1 mA (outdiv) and 2.5 mA (outbuf) at tt in divide by 1, which puts the supply power over its limit. The loaded tank Q with the bank fully on reads 5.9 to 6.5 against the plan's 9.
+The output stage is simulated from its schematic with an estimate of its wiring (5 fF on every inner node, 50 fF on each clock net). With it, every mode counts, and divide by 2 and 3 read 48.5 to 51.7% and 49.3 to 52.5% over tt, ss and ff with 10 mismatch samples each and at both crossings (`signoff sim` of the outdiv bench outside CI). Divide by 1 reads 46.5 to 54.6% at ss under mismatch against 45 to 55%, and 53.42% fast and hot. The stage is not drawn yet, and it draws 14.1 mA (outdiv) and 2.5 mA (outbuf) at tt in divide by 1, which puts the supply power over its limit. The loaded tank Q with the bank fully on reads 5.9 to 6.5 against the plan's 9.
 
 ## Register map
 

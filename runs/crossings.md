@@ -70,9 +70,9 @@ Schematic figures, one nominal run of each bench at each crossing. A figure in b
 | `loop.correction_sign` (transistor run) | project, at least 1 | 1 | 1 | 1 | 1 |
 | `outdiv.duty1_pct` (commit 36085b6) | specification, 45 to 55 | 51.7 | **56.7** | **59.9** | 47.6 |
 | `outdiv.duty3_pct` (commit 36085b6) | specification, 47 to 53 | **32.8** | 49.6 | 47.5 | 48.8 |
-| `outdiv.duty1_pct` (re-styled stage, commit 7fd03f3) | specification, 45 to 55 | 49.4 | **55.03** | 47.6 | 48.6 |
-| `outdiv.duty2_pct` (re-styled stage, commit 7fd03f3) | specification, 47 to 53 | 49.3 | 51.1 | 50.6 | 48.8 |
-| `outdiv.duty3_pct` (re-styled stage, commit 7fd03f3) | specification, 47 to 53 | 51.7 | 51.3 | 51.5 | 49.4 |
+| `outdiv.duty1_pct` (re-styled stage, equal clkbuf drivers) | specification, 45 to 55 | 48.3 | 53.4 | 48.1 | 48.4 |
+| `outdiv.duty2_pct` (re-styled stage, equal clkbuf drivers) | specification, 47 to 53 | 49.4 | 51.0 | 50.8 | 48.9 |
+| `outdiv.duty3_pct` (re-styled stage, equal clkbuf drivers) | specification, 47 to 53 | 51.2 | 50.7 | 51.5 | 49.4 |
 
 The static phase error and duty rows are judged under mismatch, and the duty rows on the extracted output stage, so a nominal schematic figure inside its row does not meet that row here. A figure outside it is a miss all the same.
 
@@ -92,7 +92,6 @@ The loop bench also measures the oscillator at each crossing before it closes th
 | fast, passives high | vco | locking gain 153.9 MHz/V | 4.0 GHz falls on code 0011 near the varactor's steepest point, and the gain near `vmid` spans 80 to 161 MHz/V over the crossings with the constant-gm bias current | "Oscillator at fast transistors with high passives: locking gain over 150 MHz/V" |
 | slow and cold | outdiv | divide-by-3 duty 32.8% (older cells) | the half-cycle copy never switches | "Output stage at slow and cold: divide-by-3 loses its half-cycle copy" |
 | fast and hot, slow with low passives | outdiv | divide-by-1 duty 56.7% and 59.9% (older cells) | the divide-by-1 gating and the buffer fall later than they rise | "Output stage fast and hot at low supply: divide-by-1 duty high" |
-| fast and hot | outdiv | divide-by-1 duty 55.03% (re-styled stage, with its wiring estimate) | the single-ended divide-by-1 path's skew moves with the transistor corner, 6.3 points between ss and ff at 1.71 V and 125 °C | rows `duty_div1_fast_hot` and `outstage_fast_hot_div1` on `signoff/pending`, for the duty-cycle corrector |
 
 Mended since the first crossing runs:
 

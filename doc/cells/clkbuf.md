@@ -31,8 +31,8 @@ Two instances are used, one into `fbdiv` and one into the output divider. They a
 | M5 to M12 | as M1 to M4 | second and third stages, still fed by sine-like nodes at small inputs |
 | C7, C8 | cap_mim_m3_1, 10 × 10 µm | coupling into the drivers, several times their gate |
 | R7, R8 | res_high_po, 0.35 × 10 µm | bias of the drivers at their own thresholds |
-| M13, M14 | pfet_01v8 25, nfet_01v8 10, L 0.15, two fingers | `ck`, about 38 µm of output divider gate and 10 fF of wiring, P/N 2.5 for a threshold near `vdd`/2 |
-| M15, M16 | pfet_01v8 17, nfet_01v8 7, L 0.15, two fingers | `ckb`, about 14 µm of gate |
+| M13, M14 | pfet_01v8 25, nfet_01v8 10, L 0.15, two fingers | `ck`, the output stage's first spine inverter and 50 fF of wiring, P/N 2.5 for a threshold near `vdd`/2 |
+| M15, M16 | as M13, M14 | `ckb`, the same load as `ck` (note "Start-up at ss: ckoutb short of full swing with the re-styled output stage") |
 
 ## Simulated here
 
@@ -46,7 +46,7 @@ The oscillator bench (`benches/vco.py`) finds at its corner the least swing a si
 
 The chain has a small-signal gain of about 50 at 5.0 GHz at tt, which is why it clocks the divider from under 20 mV a side there (doc/notes/vco-clock-margin.md). Slow and cold, where its low-threshold inverters carry the least current, it needs 107 mV.
 
-The figures below come from scratch runs of the schematic netlist (build/xschem/clkbuf.spice) with sines through 75 Ω and 20 fF, 4.0 GHz, a second harmonic of 9% of the swing at 90°, common mode 0.56 V, 40 cycles. The output load is 60 fF on `ck` and 25 fF on `ckb` (about the output divider's gate) with 10 fF of wiring on each, and the feedback load is `etspc_div2` followed by `tspc_div2`. Duty is read at `vdd`/2 over the last 20 cycles.
+The figures below predate the re-styled output stage and its equal drivers. They come from scratch runs of the schematic netlist (build/xschem/clkbuf.spice) with sines through 75 Ω and 20 fF, 4.0 GHz, a second harmonic of 9% of the swing at 90°, common mode 0.56 V, 40 cycles. The output load is 60 fF on `ck` and 25 fF on `ckb` (about the output divider's gate) with 10 fF of wiring on each, and the feedback load is `etspc_div2` followed by `tspc_div2`. Duty is read at `vdd`/2 over the last 20 cycles.
 
 | Case | tt | ss | ff | slow and cold |
 |---|---|---|---|---|

@@ -52,18 +52,18 @@ These figures come from `signoff sim signoff/pll.toml outdiv --schematic` (schem
 
 | Run | duty1_pct | duty2_pct | duty3_pct | `r3_s` to `r3c_s`, ps (rise, fall) |
 |---|---|---|---|---|
-| tt | 51.43 | 49.93 | 50.31 | 127.7, 126.3 |
-| ss | 48.70 | 50.63 | 51.48 | 124.0, 122.9 |
-| ff | 48.27 | 48.79 | 49.47 | 127.2, 124.7 |
-| slow and cold (ss, 1.71 V, −40 °C) | 49.36 | 49.28 | 51.66 | 128.1, 129.2 |
-| fast and hot (ff, 1.71 V, 125 °C) | 55.03 | 51.08 | 51.35 | 129.9, 128.6 |
-| tt, 10 mismatch samples | 51.02 to 52.98 | 49.36 to 50.59 | 50.06 to 50.93 | |
-| ss, 10 mismatch samples | 45.30 to 53.42 | 49.90 to 51.52 | 50.86 to 52.49 | |
-| ff, 10 mismatch samples | 48.09 to 49.02 | 48.40 to 49.24 | 49.30 to 49.86 | |
+| tt | 50.88 | 49.99 | 50.09 | 126.0, 125.2 |
+| ss | 49.28 | 50.79 | 51.45 | 123.8, 123.3 |
+| ff | 48.12 | 48.92 | 49.42 | 126.4, 124.9 |
+| slow and cold (ss, 1.71 V, −40 °C) | 48.33 | 49.44 | 51.25 | 124.7, 126.7 |
+| fast and hot (ff, 1.71 V, 125 °C) | 53.42 | 50.99 | 50.69 | 125.4, 124.4 |
+| tt, 10 mismatch samples | 50.44 to 52.45 | 49.42 to 50.65 | 49.87 to 50.72 | |
+| ss, 10 mismatch samples | 46.51 to 54.61 | 50.03 to 51.74 | 51.01 to 52.48 | |
+| ff, 10 mismatch samples | 47.94 to 48.89 | 48.53 to 49.37 | 49.27 to 49.83 | |
 
-No run gave a runt pulse. Divide by 2 and 3 hold their rows everywhere, divide by 3 with 0.5 points to spare in the highest ss sample. Divide by 1 misses fast and hot by a hair (55.03% against 55) and spreads under mismatch at ss down to 45.3%, which the plan's duty-cycle corrector is for. The `outstage` bench, which holds the same stage behind clkbuf, gave the same figures within 0.3 points and counted in every mode in all 30 mismatch samples. `make outstage-wiring` sweeps the estimate at ss (runs/outstage_wiring.md): every mode counts and meets its duty from no wiring up to 7 fF a node, and divide by 3 stops at 8 fF. At 5.0 GHz at ss no mode gives an output (note "Output stage: no count at 5.0 GHz at ss").
+No run gave a runt pulse, and every mode meets its rows everywhere, divide by 3 with 0.5 points to spare in the highest ss sample. Divide by 1 spreads under mismatch at ss (46.5 to 54.6%), which the plan's duty-cycle corrector is for. The `outstage` bench, which holds the same stage behind clkbuf, gave the same figures within 0.6 points and counted in every mode in all 30 mismatch samples. `make outstage-wiring` sweeps the estimate at ss (runs/outstage_wiring.md): every mode counts and meets its duty from no wiring up to 7 fF a node, and divide by 3 stops at 8 fF. At 5.0 GHz at ss no mode gives an output (note "Output stage: no count at 5.0 GHz at ss").
 
-The stage draws much more than the plan's 3 mW: 14.1 mA at tt in divide-by-1 mode in the `outdiv` bench (12.7 mA at ss, 15.2 mA at ff), most of it in the spine drivers and the local clock inverters. The loop's power row is on `signoff/pending` for that reason, with the attempts in the note "Output stage: power in divide by 1".
+The stage draws much more than the plan's 3 mW: 14.1 mA at tt in divide-by-1 mode in the `outdiv` bench (12.8 mA at ss, 15.2 mA at ff), most of it in the spine drivers and the local clock inverters. The loop's power row is on `signoff/pending` for that reason, with the attempts in the note "Output stage: power in divide by 1".
 
 ## Layout
 

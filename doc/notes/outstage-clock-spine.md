@@ -5,3 +5,5 @@ With the wiring estimate in place (50 fF on `ck` and `ckb`, 5 fF on every inner 
 Cause: `clkbuf` was sized for 38 µm of gate and 10 fF of wiring, and its AC-coupled, self-biased driver loses swing quickly with more load at 4 GHz.
 
 Fix: `outdiv` drives its own spine. Each of `ck` and `ckb` passes four inverters of fan-out about 2.5 (10/4, 20/7.5, 56/20 and 80/30 µm) into `cks` and `ckbs`, which carry the spine's 50 fF and every clock load of the stage, and weak cross-coupled inverters (20/7.5 µm) at the third stage pull the two phases together. `clkbuf` only drives a 14 µm inverter per side and is unchanged. The estimate keeps 50 fF on `ck` and `ckb` as well as on `cks` and `ckbs`.
+
+Later clkbuf's `ckb` driver was made equal to its `ck` driver (note "Start-up at ss: ckoutb short of full swing with the re-styled output stage").

@@ -12,3 +12,5 @@ Attempts, each run on the `outdiv` bench's deck in scratch runs (nominal devices
 Cause: the divide-by-3 counter and its retimer have no timing margin left at ss and slow and cold with 5 fF on every node (the retimer's master passes its data about 20 ps before its clock closes it), and the spine and local clocks that give them their edges are what the current pays for. The four 50 fF clock nets alone take about 1.4 mA at 4 GHz.
 
 Result: the loop's power is still over its limit and stays on `signoff/pending` with its best figure. Meeting it needs a leaner divide-by-3 path, for instance counters whose outputs settle in well under a cycle at ss, so that the spine and local clocks can shrink.
+
+With the four-stage outbuf the loop's transistor run read 46.96 mW at tt, and 47.33 mW once clkbuf's `ckb` driver was made equal to its `ck` driver (`signoff sim` of the loop bench, schematic with the estimate).
