@@ -63,35 +63,35 @@ The model (`model/pll_model.sv`) is what a chip team integrates for long runs. T
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 8a7a016 (the stock ngspice, 8 processors), which ran `signoff run` on `signoff/outdiv.toml` and on `signoff/pll.toml`. It passed its tests, and both runs ended in `SIGNOFF OPEN`: every row that failed stands in `signoff/pending`, and the three planted faults of the loop were caught. It took 30 minutes of wall time. The cells are simulated from their schematics, except `outdiv` and `outbuf`, which both configurations simulate from their extracted layout.
+The figures below come from one run of `.ci/run` on a clean clone of commit e28369f (the stock ngspice, 8 processors), which ran `signoff run` on `signoff/outdiv.toml` and on `signoff/pll.toml`. It passed its tests, and both runs ended in `SIGNOFF OPEN`: every row that failed stands in `signoff/pending`, and the three planted faults of the loop were caught. It took 28 minutes of wall time. Every cell is simulated from its schematic, and the output stage carries its wiring estimate.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| `loop_bandwidth` | 2 to 6 MHz | 4.35 | 3.56 | 4.59 | model, fitted by the model bench |
-| `phase_margin` | at least 55° | 62.9 | 65.3 | 61.1 | model, model bench |
-| `lock_time`, cold start under the logic | at most 15 µs | 10.39 | 10.85 | 10.43 | model, model bench |
-| `lock_corners`, settling run | at most 100 ps | 10.2 | 17.0 | 3.5 | schematic, loop bench |
-| `lock_slow_cold`, settling run | at most 100 ps | | 24.7 (−40 °C) | | schematic, loop bench |
-| `loop_settled` | at most 2 ps | 0.09 | 0.07 | 0.01 | schematic, loop bench |
-| `model_agreement` | at most 20% | 1.48 | 0.83 | 1.54 | schematic against model, loop bench |
-| `loop_count`, `loop_correction_sign`, transistor run | 0, 1 | 0, 1 | 0, 1 | 0, 1 | schematic with the extracted output stage, loop bench |
-| `power`, transistor run | at most 36 mW | 25.5 | | | schematic with the extracted output stage, loop bench |
+| `loop_bandwidth` | 2 to 6 MHz | 4.30 | 3.56 | 4.61 | model, fitted by the model bench |
+| `phase_margin` | at least 55° | 63.0 | 65.3 | 61.0 | model, model bench |
+| `lock_time`, cold start under the logic | at most 15 µs | 10.39 | 10.85 | 10.42 | model, model bench |
+| `lock_corners`, settling run | at most 100 ps | 10.2 | 16.8 | 4.0 | schematic, loop bench |
+| `lock_slow_cold`, settling run | at most 100 ps | | 24.5 (−40 °C) | | schematic, loop bench |
+| `loop_settled` | at most 2 ps | 0.32 | 0.30 | 0.06 | schematic, loop bench |
+| `model_agreement` | at most 20% | 1.47 | 0.82 | 1.55 | schematic against model, loop bench |
+| `loop_count`, `loop_correction_sign`, transistor run | 0, 1 | 0, 1 | 0, 1 | 0, 1 | schematic, loop bench |
+| `power`, transistor run | at most 36 mW | **47.3** | | | schematic, loop bench; pending |
 | `pump_gain_linearity` | 0.85 to 1.15 | 1.064 | 1.066 | 1.054 | schematic, pfdcp bench |
 | `pump_gain_error`, 10 samples | at most 15% | 10.4 | | | schematic, pfdcp bench |
 | `static_phase_error`, 10 samples | at most 100 ps | 32.2 | 52.3 | 21.5 | schematic, pfdcp bench |
 | `reference_spur`, at the measured gain | at most −42 dBc | −58.7 | −62.2 | −58.0 | schematic, pfdcp bench |
 | `vco_clock_margin` | at least 1.5 | 30.9 | 10.1 | 48.7 | schematic, vco bench (3.67 slow and cold) |
-| `vco_tank_q` | at least 9 | 6.33 | 6.50 | 5.90 | schematic, vco bench; pending |
-| `startup_time`, `preset_settling` | at most 1000 ns | 82, 310 | 115, 360 | 47, 260 | schematic, startup bench |
+| `vco_tank_q` | at least 9 | **6.33** | **6.50** | **5.91** | schematic, vco bench; pending |
+| `startup_time`, `preset_settling` | at most 1000 ns | 82, 310 | 115, 360 | 48, 260 | schematic, startup bench |
 | `logic_bench`, `logic_calibration_failure`, `logic_reset` | 0, 1, 0 | 0, 1, 0 | | | model and RTL, logic bench |
-| DRC and LVS of `outdiv` and `outbuf` | no error, match | pass | | | extracted layout, `signoff/outdiv.toml` |
-| Area, LVS figure | | outdiv 2853.2 µm², outbuf 310.2 µm², 3163.4 µm² in all | | | extracted layout |
-| `outstage_duty_div3`, `duty_div1` to `duty_div3` | 47 to 53%, 45 to 55% | not measured | | | extracted layout; pending |
+| `duty_div1`, 10 samples | 45 to 55% | 50.4 to 52.4 | 46.5 to 54.6 | 47.9 to 48.9 | schematic, outdiv bench |
+| `duty_div2`, 10 samples | 47 to 53% | 49.4 to 50.7 | 50.0 to 51.7 | 48.5 to 49.4 | schematic, outdiv bench |
+| `duty_div3`, 10 samples | 47 to 53% | 49.9 to 50.7 | 51.0 to 52.5 | 49.3 to 49.8 | schematic, outdiv bench |
+| `duty_div1` to `duty_div3`, slow and cold; fast and hot | as above | | 48.3, 49.4, 51.2 | 53.4, 51.0, 50.7 | schematic, outdiv bench |
+| `outstage` rows, DRC, LVS, area | | | | | the stage is not drawn; pending |
 | Jitter, flow rows | | | | | pending (`signoff/pending`) |
 
-The output-stage rows of this table (DRC, LVS, area, and the duty not measured) and the power of 25.5 mW belong to the earlier drawn stage, which miscounted with its wiring. The stage was re-styled since, and its figures, from `signoff sim` runs of the schematic with the wiring estimate outside CI, are in `doc/cells/outdiv.md`: divide by 2 and 3 hold 48.5 to 51.7% and 49.3 to 52.5% at every corner under mismatch and at both crossings, and a `signoff sim` run of the loop bench at tt read 47.33 mW of power with it, over the 36 allowed.
-
-CPU of each bench in that run, from the benches' own counts (ngspice, Icarus and sub-benches): vco 3.0 to 3.4 minutes a corner, pfdcp 3.4 to 4.1 for a nominal run, model 4.6 to 5.6, startup 2.5 to 5.1, loop 6.7 to 9.7, outdiv 0.8 to 1.1 a run (its tank run included), logic 1.1 once. The total CPU time of the run was not recorded. The last run whose total was recorded (commit 6cc27d6) took about 131 CPU-minutes, and the outdiv bench's 33 runs and the outstage bench's 33 runs now add about 17 CPU-minutes to it, so CI would take about 75 minutes on a 2-core machine, an estimate that no run on such a machine has checked.
+The benches' own CPU counts in that run add up to about 142 CPU-minutes, planted faults included: vco 2.5 to 3.2 minutes a run, pfdcp 3.4 for a nominal run, model 3.8 to 4.8, startup 2.5 to 4.3, loop 7.0 to 10.1 a corner, outdiv 0.7 to 0.9 a run and outstage 0.3 to 0.4 a run (their tank runs included), logic about 1 once. On a 2-core machine that is about 75 minutes, an estimate that no run on such a machine has checked.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 

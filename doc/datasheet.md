@@ -54,19 +54,19 @@ The figures come from the clean-clone CI run that the README's results table nam
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Loop bandwidth (MHz) | 4.35 | 3.56 | 4.59 | model |
-| Phase margin (degrees) | 62.9 | 65.3 | 61.1 | model |
-| Lock time from `en` under the logic (µs) | 10.39 | 10.85 | 10.43 | model |
-| Edge offset in lock, settling run (ps) | 10.2 | 17.0 | 3.5 | schematic |
+| Loop bandwidth (MHz) | 4.30 | 3.56 | 4.61 | model |
+| Phase margin (degrees) | 63.0 | 65.3 | 61.0 | model |
+| Lock time from `en` under the logic (µs) | 10.39 | 10.85 | 10.42 | model |
+| Edge offset in lock, settling run (ps) | 10.2 | 16.8 | 4.0 | schematic |
 | Static phase error, worst of 10 mismatch samples (ps) | 32.2 | 52.3 | 21.5 | schematic |
 | Pump gain, slope at the null over the slope at ±60 ps | 1.064 | 1.066 | 1.054 | schematic |
 | Reference spur at the measured gain (dBc) | −58.7 | −62.2 | −58.0 | schematic |
 | Tank swing over what the feedback buffer needs at 5.0 GHz | 30.9 | 10.1 | 48.7 | schematic |
-| Start-up from `en` to full swing (ns) | 82 | 115 | 47 | schematic |
+| Start-up from `en` to full swing (ns) | 82 | 115 | 48 | schematic |
 | Preset settling from `en` (ns) | 310 | 360 | 260 | schematic |
-| Supply power in lock, divide-by-1 (mW) | 47.33, over the 36 allowed | | | schematic, output stage with its wiring estimate, `signoff sim` of the loop bench outside CI |
+| Supply power in lock, divide-by-1 (mW) | 47.3, over the 36 allowed | 40.9 | 54.4 | schematic, output stage with its wiring estimate |
 
-The output stage is simulated from its schematic with an estimate of its wiring (5 fF on every inner node, 50 fF on each clock net). With it, every mode counts, and divide by 2 and 3 read 48.5 to 51.7% and 49.3 to 52.5% over tt, ss and ff with 10 mismatch samples each and at both crossings (`signoff sim` of the outdiv bench outside CI). Divide by 1 reads 46.5 to 54.6% at ss under mismatch against 45 to 55%, and 53.42% fast and hot. The stage is not drawn yet, and it draws 14.1 mA (outdiv) and 2.5 mA (outbuf) at tt in divide by 1, which puts the supply power over its limit. The loaded tank Q with the bank fully on reads 5.9 to 6.5 against the plan's 9.
+The output stage is simulated from its schematic with an estimate of its wiring (5 fF on every inner node, 50 fF on each clock net). With it, every mode counts, and divide by 2 and 3 read 48.5 to 51.7% and 49.3 to 52.5% over tt, ss and ff with 10 mismatch samples each and at both crossings (outdiv bench). Divide by 1 reads 46.5 to 54.6% at ss under mismatch against 45 to 55%, and 53.42% fast and hot. The stage is not drawn yet, and it draws 14.1 mA (outdiv) and 2.5 mA (outbuf) at tt in divide by 1, which puts the supply power over its limit. The loaded tank Q with the bank fully on reads 5.9 to 6.5 against the plan's 9.
 
 ## Register map
 
