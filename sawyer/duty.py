@@ -154,8 +154,9 @@ def edge_delays(time, lead, follow, level, start, stop, least_edges=2, hysteresi
             raise MeasurementError("%d %s edges of the leading trace from %.4g to %.4g s"
                                    % (len(times), "rising" if sign > 0 else "falling", start, stop))
         later = [t for t, s in follow_edges if s == sign]
-        for at in times:
-            after = all_times[all_times.index(at) + 1]
+        for at, after in zip(all_times, all_times[1:]):
+            if not start <= at <= stop:
+                continue
             found = [t for t in later if at < t < after]
             if len(found) != 1:
                 raise MeasurementError("%d following edges after the leading edge at %.4g s" % (len(found), at))

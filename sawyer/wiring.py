@@ -14,6 +14,9 @@ NODE_FF = 5.0
 CLOCK_FF = 50.0
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
 
+# outdiv's ports that the estimate loads by their own names: the clocks in and the bus to outbuf
+PORT_NETS = ("ck", "ckb", "o")
+
 
 def is_extracted(cell_text):
     """True when a cell holds plain capacitors, which only the extraction writes."""
@@ -37,15 +40,14 @@ def estimate_nodes(path=ESTIMATE):
 
     The clock ports and the output bus are outdiv's nets ck, ckb and o.
     """
-    ports = {"ck": "ck", "ckb": "ckb", "o": "o"}
     nodes = []
     for line in Path(path).read_text().splitlines():
         found = re.match(r"cw_\w+\s+\$\{(\w+)\}(\w*)\s+\S+\s+\$\{(node|clock)\}f\s*$", line)
         if not found:
             continue
         holder, net, kind = found.groups()
-        if holder in ports and not net:
-            nodes.append(("outdiv", ports[holder], kind))
+        if holder in PORT_NETS and not net:
+            nodes.append(("outdiv", holder, kind))
         elif holder in ("div", "buf") and net:
             nodes.append(("outdiv" if holder == "div" else "outbuf", net, kind))
         else:
@@ -82,7 +84,7 @@ def check_estimate(netlist_text, path=ESTIMATE):
     problems = []
     for cell in STAGE_CELLS:
         wired = wired_nets(cells[cell])
-        named = listed[cell] - ({"ck", "ckb", "o"} if cell == "outdiv" else set())
+        named = listed[cell] - (set(PORT_NETS) if cell == "outdiv" else set())
         if wired - named:
             problems.append(f"{cell} nets with no estimate: {', '.join(sorted(wired - named))}")
         if named - wired:
