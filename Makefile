@@ -99,6 +99,52 @@ mode-changes: setup netlist
 	-signoff sim signoff/pll.toml outdiv --corner $(CORNER) --samples 0 -j 1 --out $(MODE_CHANGES)/duty
 	python3 benches/outdiv.py --mode-changes $(MODE_CHANGES) --corner $(CORNER) --record runs/mode_changes.md
 
+# The output stage's start on the whole pll at one corner, held in reset from en until the
+# sequencer's rstb 256 ns later, into that corner's section of runs/output_stage_start.md. The
+# signoff sim run of the startup bench writes the corner's header and start-up file, and may exit
+# non-zero while a row that it feeds is open, so the record is written by the start run itself.
+STAGE_START := build/stage-start/$(CORNER)
+
+.PHONY: stage-start
+stage-start: setup netlist
+	rm -rf $(STAGE_START)
+	-signoff sim signoff/pll.toml startup --corner $(CORNER) --samples 0 -j 1 --out $(STAGE_START)/base
+	python3 benches/startup.py --stage-start $(STAGE_START) --corner $(CORNER) --record runs/output_stage_start.md
+
+# Settling of the duty-cycle corrector at one corner, after reset in each mode and after each of the
+# six mode changes, into that corner's section of runs/dcc_settling.md. The signoff sim run writes
+# the corner's header and start-up file and may exit non-zero while a row that it feeds is open.
+# The corner's own temperature as --at keeps signoff sim from also running the crossing rows.
+SETTLING := build/settling/$(CORNER)
+CORNER_TEMP_tt := 27
+CORNER_TEMP_ss := 125
+CORNER_TEMP_ff := -40
+
+.PHONY: settling
+settling: setup netlist
+	rm -rf $(SETTLING)
+	-signoff sim signoff/pll.toml outdiv --corner $(CORNER) --at temp=$(CORNER_TEMP_$(CORNER)) --samples 0 -j 1 --out $(SETTLING)/duty
+	python3 benches/outdiv.py --settling $(SETTLING) --corner $(CORNER) --record runs/dcc_settling.md
+
+# Duty of every mode against a held trim at one corner, into runs/dcc_range.md
+TRIM_RANGE := build/dcc-range/$(CORNER)
+
+.PHONY: dcc-range
+dcc-range: setup netlist
+	rm -rf $(TRIM_RANGE)
+	-signoff sim signoff/pll.toml outdiv --corner $(CORNER) --at temp=$(CORNER_TEMP_$(CORNER)) --samples 0 -j 1 --out $(TRIM_RANGE)/duty
+	python3 benches/outdiv.py --trim-range $(TRIM_RANGE) --corner $(CORNER)
+
+# Duty of every mode over 30 mismatch samples at one corner, into runs/duty_spread.md. signoff sim
+# exits non-zero while a row that the bench feeds is open, so the record is written from the runs.
+DUTY_SPREAD := build/duty-spread/$(CORNER)
+
+.PHONY: duty-spread
+duty-spread: setup netlist
+	rm -rf $(DUTY_SPREAD)
+	-signoff sim signoff/pll.toml outdiv --corner $(CORNER) --at temp=$(CORNER_TEMP_$(CORNER)) --samples 30 -j 4 --out $(DUTY_SPREAD)
+	python3 benches/outdiv.py --spread $(DUTY_SPREAD) --corner $(CORNER)
+
 # Wiring sweep of the output stage's schematic at one corner, 0 to 8 fF on every listed inner node
 # and a 5.0 GHz run of the dividers, into that corner's section of runs/outstage_wiring.md. The
 # signoff sim run writes the corner's header and start-up file, and may exit non-zero while a row

@@ -27,7 +27,7 @@ F_TARGET = F_REF * N_DIV
 PHASE_STEP = 200e-12
 LAST_CYCLES = 16
 EDGE = 50e-12
-CELLS = ["bias", "pfd", "chargepump", "loopfilter", "vco", "clkbuf", "etspc_div2", "tspc_div2", "outdiv", "outbuf"]
+CELLS = ["bias", "pfd", "chargepump", "loopfilter", "vco", "clkbuf", "etspc_div2", "tspc_div2", "outdiv", "outbuf", "dcc"]
 BEHAVIOURAL = os.environ.get("LOOP_BEHAVIOURAL", "").split()
 CPU_RECORD = os.environ.get("LOOP_CPU_RECORD")
 KEPT_HEADING = "## Other benches"
@@ -356,6 +356,9 @@ def transistor_deck(corner, code, start, first_reference, stop, wrdata, vectors)
         f".ic v(xpll.vctrl)={start['vctrl']:.5f} v(xpll.xlf.zero)={start['zero']:.5f} v(xpll.tp)=0.75 v(xpll.tn)=0.65",
         "" if "pfd" in BEHAVIOURAL else f".ic {detector_reset(corner.folder / 'loop_cells.spice', 'xpll.', vdd)}",
         "",
+        "* corrector's trim at the middle of its range, where rstb leaves it, since its integrator has no DC level",
+        f".ic v(xpll.trim)={vdd / 2:.4f}",
+        "",
         "* control",
         ".control",
         "set num_threads=1",
@@ -428,7 +431,7 @@ def transistor_run(corner, fit, lock_vctrl, settled_offset):
     reference = first - lag
     stop = reference + TRANSISTOR_CYCLES * PERIOD + PERIOD / 4
     print(f"  feedback {lag * 1e12:.1f} ps after the reference, {TRANSISTOR_CYCLES} reference cycles", flush=True)
-    vectors = "v(ref) v(fb) v(xpll.tp) v(xpll.tn) i(vdd) v(xpll.vctrl) v(xpll.xlf.zero)"
+    vectors = "v(ref) v(fb) v(xpll.tp) v(xpll.tn) i(vdd) v(xpll.vctrl) v(xpll.xlf.zero) v(clk_out)"
     deck = transistor_deck(corner, code, start, reference, stop, "transistor.txt", vectors)
     output = run_ngspice(deck, corner.folder, "transistor")
     timing = {
@@ -441,6 +444,29 @@ def transistor_run(corner, fit, lock_vctrl, settled_offset):
     held = integral(wave["time"], wave["v(xpll.vctrl)"], *TANK_WINDOW) / (TANK_WINDOW[1] - TANK_WINDOW[0])
     print(f"  control at {held:.4f} V before release", flush=True)
     return vctrl, held, tank_error, wave, timing
+
+
+def output_edge_counts(wave, vdd, fb_edges, start, stop):
+    """Full-swing rising edges of clk_out in each feedback period from start to stop.
+
+    The periods are bounded by feedback edges, not reference edges. Both fb and clk_out come from
+    the tank, so an output edge close to a boundary stays on its side, while the loop's phase drift
+    against the reference could carry it across.
+    """
+    boundaries = fb_edges[(fb_edges > start - PERIOD / 2) & (fb_edges < stop + PERIOD / 2)]
+    periods = round((stop - start) / PERIOD)
+    if boundaries.size != periods + 1:
+        raise BenchError(f"the power window holds {boundaries.size - 1} feedback periods, {periods} expected")
+    counts = loopmeas.full_swing_counts(wave["time"], wave["v(clk_out)"], vdd, boundaries)
+    print("  clk_out full-swing rising edges a feedback period: " + " ".join(str(count) for count in counts),
+          flush=True)
+
+    # Refuse the power of a stopped or stuttering output
+    for period, count in enumerate(counts, start=1):
+        if count != N_DIV:
+            raise BenchError(f"clk_out gave {count} full-swing rising edges in feedback period {period} of "
+                             f"{counts.size} in the power window, where {N_DIV} are expected, so no power is given")
+    return counts
 
 
 def transistor_figures(corner, settled_offset, gain, capacitance, wave):
@@ -479,14 +505,18 @@ def transistor_figures(corner, settled_offset, gain, capacitance, wave):
     print(f"  move against error {slope * 1e6:+.2f} uV/ps at {gain / 1e6:.1f} MHz/V, no move at "
           f"{-intercept / slope:+.1f} ps from the settled offset", flush=True)
 
-    # Power over the last reference cycles
-    power = loopmeas.power_mw(time_points, wave["i(vdd)"], corner.vdd, ref_edges[-1 - POWER_CYCLES], ref_edges[-1])
+    # Power over the last reference cycles, once clk_out runs through all of them
+    start, stop = ref_edges[-1 - POWER_CYCLES], ref_edges[-1]
+    output_edges = output_edge_counts(wave, corner.vdd, fb_edges, start, stop)
+    power = loopmeas.power_mw(time_points, wave["i(vdd)"], corner.vdd, start, stop)
     figures = {
         "count_errors": f"{errors}",
         "correction_sign": f"{sign}",
         "phase_error_start_ps": f"{phase_errors[1]:.2f}",
         "phase_error_end_ps": f"{phase_errors[-1]:.2f}",
         "control_change_mv": f"{(control[-1] - control[0]) * 1e3:.3f}",
+        "clk_out_edges_min": f"{output_edges.min()}",
+        "clk_out_edges_max": f"{output_edges.max()}",
         "power_mw": f"{power:.3f}",
     }
     return figures

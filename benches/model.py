@@ -22,7 +22,7 @@ from sawyer.loopmodel import (  # noqa: E402
     sampled_closed_loop_gain, sampled_phase_margin_deg, sine_response,
 )
 
-CELLS = ["bias", "pfd", "chargepump", "loopfilter", "vco", "clkbuf", "etspc_div2", "tspc_div2", "outdiv", "outbuf"]
+CELLS = ["bias", "pfd", "chargepump", "loopfilter", "vco", "clkbuf", "etspc_div2", "tspc_div2", "outdiv", "outbuf", "dcc"]
 
 # The sampled loop's bandwidth lies 2.6 to 10.1% below the half-period lag form's over the loops
 # that the bandwidth and margin rows admit, never above it

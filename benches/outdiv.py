@@ -22,9 +22,11 @@ sys.path.insert(0, str(ROOT))
 
 from sawyer.deck import (  # noqa: E402
     COIL, BenchError, Corner, CpuParts, check_cell_ports, children_cpu, corner_from_environment, print_figures,
-    run_bench, run_ngspice,
+    run_bench, run_ngspice, mismatch_seed,
 )
-from sawyer.duty import MeasurementError, edge_delays, pulse_widths, runt_pulses, settled_duty  # noqa: E402
+from sawyer.duty import (  # noqa: E402
+    MeasurementError, drift, edge_delays, pulse_widths, runt_pulses, secant_step, settled_duty,
+)
 from sawyer.vco_measure import frequency, tank_drive  # noqa: E402
 from sawyer.waves import read_wrdata  # noqa: E402
 from sawyer.wiring import CLOCK_FF, NODE_FF, estimate_lines, stage_views  # noqa: E402
@@ -38,8 +40,9 @@ CELL_PORTS = {
     "vco": vco.VCO_PORTS,
     "bias": vco.BIAS_PORTS,
     "clkbuf": vco.CLKBUF_PORTS,
-    "outdiv": "vdd vss ck ckb rstb load m1 m2 m3 o".split(),
-    "outbuf": "vdd vss a y".split(),
+    "outdiv": "vdd vss ck ckb rstb load m1 m2 m3 o active".split(),
+    "outbuf": "vdd vss a trim y".split(),
+    "dcc": "vdd vss rstb active y trim".split(),
 }
 TEMPLATE = ROOT / "benches" / "outdiv.sp"
 
@@ -63,11 +66,25 @@ TANK_SETTLED = 0.01
 CALIBRATION_STOP = 4e-9
 CALIBRATION_WINDOW = 2e-9
 
-# Duty run, in ns: each mode as (mode, bits change, load rise, load fall, window end).
-# The load strobe lasts one logic cycle (16 ns at 62.5 MHz), and the bit that rises follows
+# Corrector at rest, in ns. Each mode runs from reset with trim placed by .ic and dcc held out of
+# its own reset, so trim stays where it was put until the corrector's run rises, 7 to 14 ns after
+# the stage starts (ff to ss), and the window opens once the low-pass has recovered. The mode has
+# run for 16 ns by then, so the window takes every whole cycle. The drift of trim over the
+# window gives the next trial by a secant step, and the last run gives the duty. The first step
+# uses the drift's slope against trim at tt, about -40, -13 and -9 per us in divide by 1, 2 and 3.
+REST_STOP = 26.0
+REST_WINDOW = (18.5, REST_STOP - 0.01)
+REST_FIRST_STEP = 0.15
+REST_LEAST_STEP = 0.05
+REST_SLOPE = {1: -40.0, 2: -13.0, 3: -9.0}
+REST_RUNS = 6
+REST_SETTLED = 30.0
+REST_MARGIN = 0.1
+
+# Mode changes for the runt count, nominal run only, in ns: each mode as (mode, bits change,
+# load rise, load fall, window end). The load strobe lasts one logic cycle (16 ns at 62.5 MHz), and the bit that rises follows
 # the bit that falls by 300 ps, the skew allowed between register outputs.
 RESET_RELEASE = 2.0
-FIRST_END = 8.0
 SCHEDULE = [
     (2, 8.0, 9.0, 25.0, 32.0),
     (3, 32.0, 33.0, 49.0, 59.0),
@@ -78,9 +95,7 @@ STOP = 103.0
 SKEW = 0.3
 LEAST_CYCLES = 8
 
-# Duty of each mode from the third output rise after it starts, and the runt windows, each
-# with the faster of its two modes, which sets the shortest whole pulse
-DUTY_WINDOWS = {1: (RESET_RELEASE, FIRST_END), 2: (25.0, 32.0), 3: (49.0, 59.0)}
+# Runt windows, each with the faster of its two modes, which sets the shortest whole pulse
 RUNT_WINDOWS = [(1, 8.0, 32.0), (2, 32.0, 59.0), (1, 59.0, 80.0), (1, 80.0, STOP - 0.2)]
 RUNT_SHARE = 0.4
 
@@ -96,6 +111,19 @@ CHANGE_BITS_AHEAD = 0.15
 CHANGE_STROBE = 16.0
 CHANGE_AFTER = 6.0
 CHANGE_PROCESSES = 3
+
+# Trim range: duty against trim held by a source, in ns and V
+RANGE_STOP = 12.0
+RANGE_WINDOW = (4.0, RANGE_STOP - 0.01)
+RANGE_LEVELS = (0.2, 0.5, 0.8, 1.1, 1.4, 1.7)
+
+# Corrector settling, in ns: each mode from reset with trim at its middle, and each of the six
+# changes from the old mode's rest, judged in 20 ns windows of the duty from the new mode's start
+SETTLE_RUN = {1: 500.0, 2: 1000.0, 3: 1500.0}
+SETTLE_WINDOW = 20.0
+SETTLE_BAND = 0.5
+SETTLE_LIMIT = 2000.0
+SETTLE_PROCESSES = 2
 
 
 @dataclass
@@ -277,7 +305,7 @@ def stage_wiring(corner, node=NODE_FF, clock=CLOCK_FF):
                           clock=clock)
 
 
-def deck_text(corner, drive, network, waves, stop, waveform, power, wiring=None, hertz=HERTZ):
+def deck_text(corner, drive, network, waves, stop, waveform, power, wiring=None, hertz=HERTZ, trim=None):
     if wiring is None:
         wiring = stage_wiring(corner)
     values = dict(waves, corner=corner.name, vdd=corner.vdd, header=corner.header.resolve(),
@@ -286,6 +314,8 @@ def deck_text(corner, drive, network, waves, stop, waveform, power, wiring=None,
                   common_mode=f"{drive.common_mode:.5f}", amplitude=f"{drive.amplitude:.5f}",
                   second=f"{drive.second_ratio * drive.swing:.5f}", second_phase=f"{drive.second_phase_deg:.2f}",
                   wiring=wiring, hertz=f"{hertz:.6e}", gigahertz=f"{hertz / 1e9:g}",
+                  dcc_rstb="rstb" if trim is None else "vdd_out",
+                  initial="" if trim is None else f".ic v(trim)={trim:.5f}",
                   **{name: f"{value:.6e}" for name, value in network.items()})
     return string.Template(TEMPLATE.read_text()).substitute(values)
 
@@ -322,41 +352,101 @@ def prepare_drive(corner, cpu):
     return drive, network
 
 
-# duty run
-def measure_duty(wave, vdd, drive):
-    """Figures of the duty run, and the reasons for any that could not be measured."""
-    time, output = wave["time"], wave["v(y)"]
+# corrector at rest
+def rest_run(corner, drive, network, mode, trim, name, wiring=None):
+    """One run of a mode from reset with trim placed at `trim`; its waveform and log."""
+    waveform = f"{name}.txt"
+    stale = corner.folder / waveform
+    if stale.exists():
+        stale.unlink()
+    waves = control_waves(corner.vdd, mode, [], RESET_RELEASE)
+    power = (REST_STOP - 3, REST_STOP)
+    text = deck_text(corner, drive, network, waves, REST_STOP, waveform, power, wiring=wiring, trim=trim)
+    output = run_ngspice(text, corner.folder, name)
+    return read_wrdata(corner.folder / waveform), output
+
+
+def find_rest(corner, drive, network, mode, prefix, wiring=None):
+    """Trim where the corrector rests in one mode, by secant steps on its drift, and the last run there."""
+    low, high = REST_MARGIN, corner.vdd - REST_MARGIN
+    trials = []
+    level = corner.vdd / 2
+    for index in range(REST_RUNS):
+        wave, output = rest_run(corner, drive, network, mode, level, f"{prefix}{mode}_{index}", wiring)
+        slope = drift(wave["time"], wave["v(trim)"], REST_WINDOW[0] * NS, REST_WINDOW[1] * NS) * 1e-3
+        print(f"divide by {mode}: trim from {level:.4f} V drifts {slope:+.1f} mV/us", flush=True)
+        trials.append((level, slope))
+        if abs(slope) <= REST_SETTLED:
+            break
+        if len(trials) == 1:
+            # Step by the loop's drift slope at tt, in mV/us for each mV of trim, kept between the least
+            # and the first step so that the two drifts differ by more than the runs' own scatter
+            step = min(REST_FIRST_STEP, max(REST_LEAST_STEP, abs(slope / REST_SLOPE[mode]) * 1e-3))
+            level += step if slope > 0 else -step
+        else:
+            (first, first_drift), (second, second_drift) = trials[-2:]
+            level = secant_step(first, first_drift, second, second_drift, low, high)
+    level, slope = trials[-1]
+    return {"trim": level, "drift": slope, "runs": len(trials), "wave": wave, "output": output}
+
+
+def measure_rest(rests, vdd):
+    """Figures of the three modes at rest, and the reasons for any that could not be measured."""
     figures, failures = {}, []
-    window = (DUTY_WINDOWS[1][1] - 4) * NS, DUTY_WINDOWS[1][1] * NS
-    figures["pin_swing_v"] = tank_drive(time, wave["v(tp)"], wave["v(tn)"], HERTZ, *window)["swing"]
-    settled = {}
-    for mode, (start, stop) in DUTY_WINDOWS.items():
+    start, stop = REST_WINDOW[0] * NS, REST_WINDOW[1] * NS
+    for mode, rest in sorted(rests.items()):
+        wave = rest["wave"]
+        figures[f"trim{mode}_v"] = rest["trim"]
+        figures[f"trim_drift{mode}_mv_us"] = rest["drift"]
         try:
-            duty, opened = settled_duty(time, output, vdd / 2, start * NS, stop * NS, mode * PERIOD,
+            duty, opened = settled_duty(wave["time"], wave["v(y)"], vdd / 2, start, stop, mode * PERIOD, skip=0,
                                         least_cycles=LEAST_CYCLES)
             figures[f"duty{mode}_pct"] = duty
-            settled[mode] = opened
-            print(f"divide by {mode}: window opens at {opened / NS:.3f} ns, closes at {stop:g} ns", flush=True)
+            print(f"divide by {mode}: trim {rest['trim']:.4f} V after {rest['runs']} runs, duty {duty:.2f}% "
+                  f"from {opened / NS:.3f} ns", flush=True)
         except MeasurementError as error:
-            failures.append(f"divide by {mode} after {start:g} ns: {error}")
-    # The copy's delay over the settled divide-by-3 window, which opens with the duty's
-    if 3 in settled:
-        try:
-            rising, falling = edge_delays(time, wave["v(xdiv.r3_s)"], wave["v(xdiv.r3c_s)"], vdd / 2, settled[3],
-                                          DUTY_WINDOWS[3][1] * NS)
-            figures["r3c_delay_rise_ps"] = rising / 1e-12
-            figures["r3c_delay_fall_ps"] = falling / 1e-12
-        except MeasurementError as error:
-            failures.append(f"r3_s to r3c_s delay: {error}")
-    try:
-        runts = 0
-        for fastest, start, stop in RUNT_WINDOWS:
-            shortest = RUNT_SHARE * fastest * PERIOD / 2
-            runts += runt_pulses(time, output, vdd / 2, start * NS, stop * NS, shortest)
-        figures["runt_pulses"] = runts
-    except MeasurementError as error:
-        failures.append(f"runt pulses: {error}")
+            failures.append(f"divide by {mode} at rest: {error}")
+            continue
+        # Copy's delay over the settled divide-by-3 window
+        if mode == 3:
+            try:
+                rising, falling = edge_delays(wave["time"], wave["v(xdiv.r3_s)"], wave["v(xdiv.r3c_s)"], vdd / 2,
+                                              opened, stop)
+                figures["r3c_delay_rise_ps"] = rising / 1e-12
+                figures["r3c_delay_fall_ps"] = falling / 1e-12
+            except MeasurementError as error:
+                failures.append(f"r3_s to r3c_s delay: {error}")
+    figures["trim_drift_mv_us"] = max(abs(rest["drift"]) for rest in rests.values())
     return figures, failures
+
+
+def rest_modes(corner, drive, network, cpu, prefix="rest", wiring=None):
+    rests = {}
+    for mode in (1, 2, 3):
+        rests[mode] = find_rest(corner, drive, network, mode, prefix, wiring)
+        cpu.close(f"divide-by-{mode} rest runs")
+    return rests
+
+
+def supply_currents(output):
+    """Mean supply currents of clkbuf, outdiv and outbuf with dcc over a run's power window, in uA."""
+    currents = {}
+    for name in ("div_current_ua", "out_current_ua", "clk_current_ua"):
+        found = re.search(r"^%s\s*=\s*(\S+)" % name, output, re.M)
+        if not found:
+            raise BenchError(f"{name} not in the run's log")
+        currents[name] = -1e6 * float(found.group(1))
+    return currents
+
+
+# runts over mode changes
+def measure_runts(wave, vdd):
+    time, output = wave["time"], wave["v(y)"]
+    runts = 0
+    for fastest, start, stop in RUNT_WINDOWS:
+        shortest = RUNT_SHARE * fastest * PERIOD / 2
+        runts += runt_pulses(time, output, vdd / 2, start * NS, stop * NS, shortest)
+    return runts
 
 
 def duty_bench():
@@ -366,35 +456,42 @@ def duty_bench():
     check_cells(corner.netlist.read_text())
     view = stage_views(corner.netlist.read_text())
     print(f"outdiv bench: outdiv and outbuf from their {view}"
-          + (", with the wiring estimate" if view == "schematic" else ""), flush=True)
+          + (", with the wiring estimate" if view == "schematic" else "") + ", dcc from its schematic", flush=True)
     drive, network = prepare_drive(corner, cpu)
 
-    # Run the four mode changes
-    waveform = "outdiv_y.txt"
-    stale = corner.folder / waveform
-    if stale.exists():
-        stale.unlink()
-    waves = control_waves(corner.vdd, 1, duty_schedule(), RESET_RELEASE)
-    power = (DUTY_WINDOWS[1][1] - 3, DUTY_WINDOWS[1][1])
-    text = deck_text(corner, drive, network, waves, STOP, waveform, power)
-    print(f"outdiv bench: simulating {STOP:g} ns at {corner.vdd} V", flush=True)
-    output = run_ngspice(text, corner.folder, "outdiv")
-    cpu.close("duty run")
-    currents = {}
-    for name in ("div_current_ua", "out_current_ua", "clk_current_ua"):
-        found = re.search(r"^%s\s*=\s*(\S+)" % name, output, re.M)
-        if not found:
-            raise BenchError(f"{name} not in the duty run's log")
-        currents[name] = -1e6 * float(found.group(1))
-
-    # Measure at the load
+    # Find each mode's rest and measure there
+    print(f"outdiv bench: corrector at rest in each mode, {REST_STOP:g} ns runs at {corner.vdd} V", flush=True)
+    rests = rest_modes(corner, drive, network, cpu)
     figures = {"tank_swing_v": drive.swing, "tank_common_mode_v": drive.common_mode,
                "tank_second_pct": 100 * drive.second_ratio, "source_amplitude_v": drive.amplitude}
-    measured, failures = measure_duty(read_wrdata(corner.folder / waveform), corner.vdd, drive)
+    measured, failures = measure_rest(rests, corner.vdd)
     figures.update(measured)
+    first = rests[1]["wave"]
+    figures["pin_swing_v"] = tank_drive(first["time"], first["v(tp)"], first["v(tn)"], HERTZ,
+                                        (REST_WINDOW[1] - 4) * NS, REST_WINDOW[1] * NS)["swing"]
+    currents = supply_currents(rests[1]["output"])
     figures["div1_supply_ua"] = currents["div_current_ua"]
     figures["outbuf_supply_ua"] = currents["out_current_ua"]
     figures["clkbuf_supply_ua"] = currents["clk_current_ua"]
+
+    # Count runts over four mode changes, in the nominal run only
+    if mismatch_seed() is None:
+        waveform = "outdiv_y.txt"
+        stale = corner.folder / waveform
+        if stale.exists():
+            stale.unlink()
+        waves = control_waves(corner.vdd, 1, duty_schedule(), RESET_RELEASE)
+        text = deck_text(corner, drive, network, waves, STOP, waveform, (STOP - 3, STOP))
+        print(f"outdiv bench: simulating {STOP:g} ns of mode changes", flush=True)
+        run_ngspice(text, corner.folder, "outdiv")
+        cpu.close("mode change run")
+        try:
+            figures["runt_pulses"] = measure_runts(read_wrdata(corner.folder / waveform), corner.vdd)
+        except MeasurementError as error:
+            failures.append(f"runt pulses: {error}")
+    else:
+        print("outdiv bench: mismatch sample, no mode change run", flush=True)
+
     print_figures(figures)
     print("\n".join(cpu.report("outdiv")))
     print(f"bench CPU {clock.process_time() - began:.1f} s in python, {children_cpu():.1f} s in ngspice")
@@ -467,6 +564,11 @@ def signoff_run(folder, corner_name, run="duty", bench="outdiv"):
     """Header, supply, temperature and start-up folder of the signoff sim run that a make target starts from."""
     header = Path(folder) / run / "spec" / bench / corner_name / "header.spice"
     if not header.is_file():
+        # A run made with the corner's own temperature as --at carries it in its folder name
+        found = [path for path in (Path(folder) / run / "spec" / bench).glob(f"{corner_name}_temp_*/header.spice")
+                 if re.fullmatch(rf"{corner_name}_temp_[-0-9.]+", path.parent.name)]
+        header = found[0] if len(found) == 1 else header
+    if not header.is_file():
         raise BenchError(f"no signoff sim {bench} run at {corner_name} under {folder}/{run}")
     text = header.read_text()
     vdd = re.search(r"^\.param vdd=(\S+)", text, re.M)
@@ -483,7 +585,7 @@ def mode_changes(folder, record, corner_name):
     header, vdd, temp, init = signoff_run(folder, corner_name)
     os.environ["SPICE_USERINIT_DIR"] = str(init)
     netlist = folder / "cells.spice"
-    cells = ["bias", "vco", "clkbuf", "outdiv", "outbuf"]
+    cells = ["bias", "vco", "clkbuf", "outdiv", "outbuf", "dcc"]
     netlist.write_text("\n".join((ROOT / "build" / "xschem" / f"{cell}.spice").read_text() for cell in cells))
     check_cells(netlist.read_text())
     corner = Corner(name=corner_name, vdd=vdd, header=header, netlist=netlist, folder=folder / "changes")
@@ -503,6 +605,263 @@ def mode_changes(folder, record, corner_name):
     print(f"mode changes at {corner_name}: {len(results) - len(failed)} of {len(results)} pass, "
           f"{seconds:.0f} s of ngspice CPU", flush=True)
     return 1 if failed else 0
+
+
+# trim range
+def range_case(corner, drive, network, mode, level):
+    """Duty of one mode with trim held at `level` by a source in place of dcc; None where it can't be read."""
+    name = f"range_m{mode}_{level * 1000:.0f}mv"
+    waves = control_waves(corner.vdd, mode, [], RESET_RELEASE)
+    text = deck_text(corner, drive, network, waves, RANGE_STOP, f"{name}.txt", (RANGE_STOP - 3, RANGE_STOP))
+    held = re.sub(r"^Xdcc .*$", f"Vtrim trim 0 {level:.4f}", text, flags=re.M)
+    if held == text:
+        raise BenchError("the duty deck has no dcc instance to replace")
+    run_ngspice(held, corner.folder, name)
+    wave = read_wrdata(corner.folder / f"{name}.txt")
+    try:
+        duty, _ = settled_duty(wave["time"], wave["v(y)"], corner.vdd / 2, RANGE_WINDOW[0] * NS,
+                               RANGE_WINDOW[1] * NS, mode * PERIOD, least_cycles=LEAST_CYCLES)
+        return duty
+    except MeasurementError:
+        return None
+
+
+def trim_range(folder, record, corner_name):
+    """Duty of each mode against a held trim, at one corner."""
+    folder = Path(folder).resolve()
+    header, vdd, temp, init = signoff_run(folder, corner_name)
+    os.environ["SPICE_USERINIT_DIR"] = str(init)
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join((ROOT / "build" / "xschem" / f"{cell}.spice").read_text()
+                                 for cell in ("bias", "vco", "clkbuf", "outdiv", "outbuf", "dcc")))
+    check_cells(netlist.read_text())
+    corner = Corner(name=corner_name, vdd=vdd, header=header, netlist=netlist, folder=folder / "range")
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    cpu = CpuParts()
+    drive, network = prepare_drive(corner, cpu)
+    cases = [(mode, level) for mode in (1, 2, 3) for level in RANGE_LEVELS]
+    with ThreadPoolExecutor(max_workers=CHANGE_PROCESSES) as pool:
+        duties = list(pool.map(lambda case: range_case(corner, drive, network, *case), cases))
+    cpu.close("range runs")
+    found = dict(zip(cases, duties))
+    for mode in (1, 2, 3):
+        print(f"divide by {mode}: " + ", ".join(
+            f"{level:.1f} V {'no count' if found[mode, level] is None else format(found[mode, level], '.2f')}"
+            for level in RANGE_LEVELS), flush=True)
+    lines = [
+        f"## {corner.name}",
+        "",
+        f"Run in `{corner.folder.relative_to(ROOT)}` at {corner.name}, {vdd:g} V and {temp:g} °C, on the schematic "
+        f"netlists of `build/xschem`, in {sum(cpu.parts.values()):.0f} s of ngspice CPU.",
+        "",
+        "| Mode | " + " | ".join(f"{level:.1f} V" for level in RANGE_LEVELS) + " |",
+        "|---|" + "---|" * len(RANGE_LEVELS),
+    ]
+    for mode in (1, 2, 3):
+        lines.append(f"| divide by {mode} | " + " | ".join(
+            "no count" if found[mode, level] is None else f"{found[mode, level]:.2f}" for level in RANGE_LEVELS) + " |")
+    title = [
+        "# Trim range",
+        "",
+        "Written by `make dcc-range CORNER=...` (`benches/outdiv.py --trim-range`), one section a corner. Each run "
+        "drives the schematic stage through `clkbuf` from the tank's least swing, as the `outdiv` bench does, with "
+        "`trim` held by a source in place of `dcc`, and reads the duty at the load in percent from the third rise "
+        f"after {RANGE_WINDOW[0]:g} ns. 'No count' means no whole cycles of the mode's period, where the output "
+        "stops high or low.",
+        "",
+    ]
+    replace_section(Path(record), title, corner.name, "\n".join(lines) + "\n")
+    return 0
+
+
+# duty spread
+def printed_figures(log):
+    """The 'name = number' lines that a bench run printed, from its log."""
+    figures = {}
+    for line in Path(log).read_text().splitlines():
+        found = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if found:
+            figures[found.group(1)] = float(found.group(2))
+    return figures
+
+
+def spread(folder, record, corner_name):
+    """Duty of every mode over the mismatch samples of a signoff sim run, into one section of a record."""
+    runs = sorted((Path(folder) / "spec" / "outdiv").glob(f"{corner_name}*_sample_*/command.log"),
+                  key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
+    runs = [path for path in runs if re.fullmatch(rf"{corner_name}(_temp_[-0-9.]+)?_sample_\d+", path.parent.name)]
+    if not runs:
+        raise BenchError(f"no mismatch samples of the outdiv bench at {corner_name} under {folder}")
+    rows, failed = [], []
+    for path in runs:
+        figures = printed_figures(path)
+        sample = int(path.parent.name.rsplit("_", 1)[1])
+        if not all(f"duty{mode}_pct" in figures for mode in (1, 2, 3)):
+            failed.append(sample)
+            continue
+        rows.append((sample, [figures[f"duty{mode}_pct"] for mode in (1, 2, 3)], figures.get("trim_drift_mv_us")))
+    lines = [f"## {corner_name}", "",
+             f"Run in `{Path(folder).resolve().relative_to(ROOT)}`, {len(runs)} mismatch samples of the `outdiv` bench "
+             f"on the schematic, {len(failed)} of which gave no duty" + (f" (samples {', '.join(map(str, failed))})"
+                                                                         if failed else "") + ".", "",
+             "| Mode | Least, % | Mean, % | Most, % | Sigma, points |", "|---|---|---|---|---|"]
+    for index, mode in enumerate((1, 2, 3)):
+        values = np.array([duties[index] for _, duties, _ in rows])
+        if values.size:
+            lines.append(f"| divide by {mode} | {values.min():.2f} | {values.mean():.2f} | {values.max():.2f} | "
+                         f"{values.std(ddof=1) if values.size > 1 else 0.0:.2f} |")
+    title = ["# Duty spread", "",
+             "Written by `make duty-spread CORNER=...` (`benches/outdiv.py --spread`), one section a corner, from the "
+             "duty figures that each mismatch sample of a `signoff sim` run of the `outdiv` bench printed, with the "
+             "corrector started at rest.", ""]
+    replace_section(Path(record), title, corner_name, "\n".join(lines) + "\n")
+    print("\n".join(lines), flush=True)
+    return 1 if failed else 0
+
+
+# corrector settling
+def settling_time(starts, duties, band=SETTLE_BAND):
+    """Start of the first window from which every window's duty stays within `band` of the last one's."""
+    if len(starts) != len(duties) or len(duties) < 2:
+        raise MeasurementError("settling needs two or more windows, each with a start and a duty")
+    if not all(np.isfinite(value) for value in list(starts) + list(duties)):
+        raise MeasurementError("settling given a window with no duty")
+    if any(later <= earlier for earlier, later in zip(starts, starts[1:])):
+        raise MeasurementError("window starts are not in time order")
+    final = duties[-1]
+    settled = len(duties) - 1
+    while settled > 0 and abs(duties[settled - 1] - final) <= band:
+        settled -= 1
+    return starts[settled], final
+
+
+def window_duties(wave, vdd, mode, start, stop):
+    """Duty in consecutive windows from `start`, in ns; None for a window that can't be read."""
+    starts, duties = [], []
+    at = start
+    while at + SETTLE_WINDOW <= stop + 1e-9:
+        try:
+            duty = duty_cycle_of(wave, vdd, mode, at, at + SETTLE_WINDOW)
+        except MeasurementError:
+            duty = None
+        starts.append(at)
+        duties.append(duty)
+        at += SETTLE_WINDOW
+    return starts, duties
+
+
+def duty_cycle_of(wave, vdd, mode, start, stop):
+    duty, _ = settled_duty(wave["time"], wave["v(y)"], vdd / 2, start * NS, stop * NS, mode * PERIOD, skip=0,
+                           least_cycles=8)
+    return duty
+
+
+def settle_case(corner, drive, network, case, rests):
+    """Run one settling case and judge it."""
+    if case["old"] is None:
+        waves = control_waves(corner.vdd, case["new"], [], CHANGE_RESET)
+        begin, trim = CHANGE_RESET, None
+    else:
+        change = change_case(case["old"], case["new"], 0, SKEW)
+        waves = control_waves(corner.vdd, case["old"], change["changes"], CHANGE_RESET)
+        begin, trim = change["fall"], rests[case["old"]]
+    stop = begin + SETTLE_RUN[case["new"]]
+    waveform = f"{case['name']}.txt"
+    text = deck_text(corner, drive, network, waves, stop, waveform, (stop - 3, stop), trim=trim)
+    result = dict(case, begin=begin, stop=stop, failures=[], settle_ns=None, final=None, unread=0)
+    try:
+        run_ngspice(text, corner.folder, case["name"])
+        wave = read_wrdata(corner.folder / waveform)
+        starts, duties = window_duties(wave, corner.vdd, case["new"], begin + 1.0, stop - 0.01)
+        result["unread"] = sum(1 for duty in duties if duty is None)
+        last_gap = max((index for index, duty in enumerate(duties) if duty is None), default=-1)
+        kept = [(at, duty) for at, duty in zip(starts, duties)][last_gap + 1:]
+        if len(kept) < 2:
+            raise MeasurementError("fewer than two readable windows at the end of the run")
+        settled_at, final = settling_time([at for at, _ in kept], [duty for _, duty in kept])
+        result["settle_ns"] = settled_at - begin
+        result["final"] = final
+        result["trim_start"] = float(wave["v(trim)"][0])
+        result["trim_end"] = float(wave["v(trim)"][-1])
+        if settled_at >= kept[-2][0] - 1e-9:
+            result["failures"].append("not settled within the run")
+        elif result["settle_ns"] > SETTLE_LIMIT:
+            result["failures"].append(f"settles in {result['settle_ns']:.0f} ns, over {SETTLE_LIMIT:.0f}")
+    except (BenchError, MeasurementError, ValueError) as error:
+        result["failures"].append(str(error).splitlines()[0])
+    verdict = "pass" if not result["failures"] else "FAIL " + "; ".join(result["failures"])
+    print(f"{case['name']}: {verdict}", flush=True)
+    return result
+
+
+def settling(folder, record, corner_name):
+    """Settle the corrector after reset in each mode and after each mode change, at one corner."""
+    folder = Path(folder).resolve()
+    header, vdd, temp, init = signoff_run(folder, corner_name)
+    os.environ["SPICE_USERINIT_DIR"] = str(init)
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join((ROOT / "build" / "xschem" / f"{cell}.spice").read_text()
+                                 for cell in ("bias", "vco", "clkbuf", "outdiv", "outbuf", "dcc")))
+    check_cells(netlist.read_text())
+    corner = Corner(name=corner_name, vdd=vdd, header=header, netlist=netlist, folder=folder / "settling")
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    cpu = CpuParts()
+    drive, network = prepare_drive(corner, cpu)
+    rests = {mode: rest["trim"] for mode, rest in rest_modes(corner, drive, network, cpu).items()}
+
+    # Run each case, a few ngspice processes at a time
+    cases = [{"old": None, "new": mode, "name": f"reset_m{mode}"} for mode in (1, 2, 3)]
+    cases += [{"old": old, "new": new, "name": f"change_m{old}{new}"} for old, new in CHANGES]
+    cases.sort(key=lambda case: -SETTLE_RUN[case["new"]])
+    print(f"settling: {len(cases)} runs at {corner_name}, {vdd} V, {temp:g} C", flush=True)
+    with ThreadPoolExecutor(max_workers=SETTLE_PROCESSES) as pool:
+        results = list(pool.map(lambda case: settle_case(corner, drive, network, case, rests), cases))
+    cpu.close("settling runs")
+    seconds = sum(cpu.parts.values())
+    write_settling(Path(record), corner, temp, drive, rests, results, seconds)
+    failed = [result["name"] for result in results if result["failures"]]
+    print(f"settling at {corner_name}: {len(results) - len(failed)} of {len(results)} settle within "
+          f"{SETTLE_LIMIT / 1000:g} us, {seconds:.0f} s of ngspice CPU", flush=True)
+    return 1 if failed else 0
+
+
+def write_settling(record, corner, temp, drive, rests, results, seconds):
+    order = {name: index for index, name in enumerate(
+        ["reset_m1", "reset_m2", "reset_m3"] + [f"change_m{old}{new}" for old, new in CHANGES])}
+    lines = [
+        f"## {corner.name}",
+        "",
+        f"Run in `{corner.folder.relative_to(ROOT)}` at {corner.name}, {corner.vdd:g} V and {temp:g} °C, on the "
+        f"schematic netlists of `build/xschem`. The tank gave {drive.swing:.4f} V a side on {drive.common_mode:.4f} V. "
+        f"The rest searches put trim at " + ", ".join(f"{rests[mode]:.4f} V in divide by {mode}" for mode in (1, 2, 3))
+        + f". The runs took {seconds:.0f} s of ngspice CPU.",
+        "",
+        "| Start | New mode | Trim at start, V | Trim at end, V | Unread windows | Final duty, % | Settled after, ns | Result |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for result in sorted(results, key=lambda result: order[result["name"]]):
+        start = "reset, trim at its middle" if result["old"] is None else f"divide by {result['old']} at rest"
+        number = lambda key, form: "" if result.get(key) is None else format(result[key], form)
+        verdict = "pass" if not result["failures"] else "fails: " + "; ".join(result["failures"])
+        lines.append(f"| {start} | {result['new']} | {number('trim_start', '.4f')} | {number('trim_end', '.4f')} | "
+                     f"{result['unread']} | {number('final', '.2f')} | {number('settle_ns', '.0f')} | {verdict} |")
+    title = [
+        "# Corrector settling",
+        "",
+        "Written by `make settling CORNER=...` (`benches/outdiv.py --settling`), one section a corner. Each run "
+        "drives the schematic stage through `clkbuf` from the tank's least swing, as the `outdiv` bench does, with "
+        "`dcc` in place. A reset case holds the stage and `dcc` in reset for 1 ns with the new mode selected, so "
+        "trim starts at its middle. A change case starts in the old mode with trim at that mode's rest, found by "
+        "the bench's secant search, and changes mode with the `load` strobe at the first divide-by-3 phase and "
+        "300 ps of skew between the mode bits. The phase and skew move only the first pulses, which "
+        "`runs/mode_changes.md` judges, so the six changes are run once each here, not at all 36 combinations. "
+        "The duty is read in 20 ns windows from 1 ns after the new mode starts (`rstb` rising or `load` falling). "
+        "A window with no whole cycles of the mode's period counts as unread, and the settling time is the start "
+        "of the first window after the last unread one from which every window stays within 0.5 points of the "
+        "last.",
+        "",
+    ]
+    replace_section(record, title, corner.name, "\n".join(lines) + "\n")
 
 
 def write_record(record, corner, temp, drive, results, seconds):
@@ -560,9 +919,20 @@ def replace_section(record, title, corner_name, section):
 def main():
     parser = argparse.ArgumentParser(description="Output stage duty bench")
     parser.add_argument("--mode-changes", metavar="FOLDER", help="run the mode changes from a signoff sim run")
+    parser.add_argument("--settling", metavar="FOLDER", help="settle the corrector from a signoff sim run")
+    parser.add_argument("--trim-range", metavar="FOLDER", help="duty against a held trim from a signoff sim run")
+    parser.add_argument("--spread", metavar="FOLDER", help="duty spread over the samples of a signoff sim run")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--record", default=str(ROOT / "runs" / "mode_changes.md"))
     arguments = parser.parse_args()
+    if arguments.spread:
+        sys.exit(spread(arguments.spread, ROOT / "runs" / "duty_spread.md", arguments.corner))
+    if arguments.trim_range:
+        sys.exit(trim_range(arguments.trim_range, ROOT / "runs" / "dcc_range.md", arguments.corner))
+    if arguments.settling:
+        record = arguments.record if arguments.record != str(ROOT / "runs" / "mode_changes.md") else \
+            str(ROOT / "runs" / "dcc_settling.md")
+        sys.exit(settling(arguments.settling, record, arguments.corner))
     if arguments.mode_changes:
         sys.exit(mode_changes(arguments.mode_changes, arguments.record, arguments.corner))
     duty_bench()

@@ -1,4 +1,4 @@
-* Output stage at ${corner}, ${vdd} V: the tank's least swing at ${gigahertz} GHz through its source impedance into clkbuf, outdiv, outbuf and 150 fF
+* Output stage at ${corner}, ${vdd} V: the tank's least swing at ${gigahertz} GHz through its source impedance into clkbuf, outdiv, outbuf with dcc and 150 fF
 
 * includes
 .include ${header}
@@ -53,18 +53,24 @@ Rm3 m3_src m3 1k
 Xbuf vdd_clk vss tp tn ck ckb clkbuf
 Cck ck 0 10f
 Cckb ckb 0 10f
-Xdiv vdd_div vss ck ckb rstb load m1 m2 m3 o outdiv
-Xout vdd_out vss o y outbuf
+Xdiv vdd_div vss ck ckb rstb load m1 m2 m3 o active outdiv
+Xout vdd_out vss o trim y outbuf
+Xdcc vdd_out vss ${dcc_rstb} active y trim dcc
+Ctrim trim 0 5f
+Cactive active 0 5f
 Cwire y 0 10f
 Cload y 0 150f
 
 * estimated wiring of a schematic stage, empty for an extracted one
 ${wiring}
 
+* corrector's starting trim, empty where it starts in reset
+${initial}
+
 * control
 .control
 set num_threads=1
-save v(y) v(tp) v(tn) v(xdiv.r3_s) v(xdiv.r3c_s) i(Vdiv) i(Vout) i(Vclk)
+save v(y) v(tp) v(tn) v(trim) v(xdiv.r3_s) v(xdiv.r3c_s) i(Vdiv) i(Vout) i(Vclk)
 tran ${step} ${stop}
 meas tran div_current_ua avg i(Vdiv) from=${power_from} to=${power_to}
 meas tran out_current_ua avg i(Vout) from=${power_from} to=${power_to}
@@ -73,7 +79,7 @@ print div_current_ua out_current_ua clk_current_ua
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata ${waveform} v(y) v(tp) v(tn) v(xdiv.r3_s) v(xdiv.r3c_s)
+wrdata ${waveform} v(y) v(tp) v(tn) v(trim) v(xdiv.r3_s) v(xdiv.r3c_s)
 quit
 .endc
 .end

@@ -24,7 +24,7 @@ SPEC = importlib.util.spec_from_file_location("outdiv_bench", ROOT / "benches" /
 outdiv = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(outdiv)
 
-STAGE_PORTS = {name: outdiv.CELL_PORTS[name] for name in ("outdiv", "outbuf")}
+STAGE_PORTS = {name: outdiv.CELL_PORTS[name] for name in ("outdiv", "outbuf", "dcc")}
 DRIVER_CELLS = ("vco", "bias", "clkbuf")
 PERIOD = outdiv.PERIOD
 NS = 1e-9
@@ -48,7 +48,7 @@ FAST_WINDOWS = {3: (4.0, 14.0), 2: (16.15, 24.0)}
 def stage_corner(corner):
     """The corner with a netlist of the stage under test and the schematic oscillator and clkbuf that drive it.
 
-    The configuration of the drawn stage lists outdiv and outbuf alone, so the driving cells
+    The configuration of the drawn stage lists outdiv, outbuf and dcc alone, so the driving cells
     come from their netlisted schematics in build/xschem.
     """
     text = corner.netlist.read_text()
@@ -108,13 +108,14 @@ def main_bench():
           + (", with the wiring estimate" if view == "schematic" else ""), flush=True)
     drive, network = outdiv.prepare_drive(corner, cpu)
 
-    # Simulate the three modes
-    print(f"outstage bench: simulating {STOP:g} ns at {corner.vdd} V", flush=True)
-    duties, missing = run_modes(corner, drive, network, "outstage")
-    cpu.close("duty run")
+    # Find each mode's rest and measure there
+    print(f"outstage bench: corrector at rest in each mode, {outdiv.REST_STOP:g} ns runs at {corner.vdd} V",
+          flush=True)
+    rests = outdiv.rest_modes(corner, drive, network, cpu, prefix="outstage")
+    measured, failures = outdiv.measure_rest(rests, corner.vdd)
 
     # Figures: duty of every mode, and the wiring that the run carried
-    figures = {f"duty{mode}_pct": duty for mode, duty in sorted(duties.items(), reverse=True)}
+    figures = {name: value for name, value in measured.items() if not name.startswith("r3c_")}
     wiring = largest_wiring(corner.netlist.read_text())
     figures["wiring_node_max_ff"] = wiring["node_ff"]
     figures["wiring_clock_max_ff"] = wiring["clock_ff"]
@@ -123,8 +124,8 @@ def main_bench():
     print_figures(figures)
     print("\n".join(cpu.report("outstage")))
     print(f"bench CPU {clock.process_time() - began:.1f} s in python, {children_cpu():.1f} s in ngspice")
-    if missing:
-        raise BenchError("; ".join(missing.values()))
+    if failures:
+        raise BenchError("; ".join(failures))
 
 
 def sweep_corner(folder, corner_name):
@@ -133,7 +134,7 @@ def sweep_corner(folder, corner_name):
     os.environ["SPICE_USERINIT_DIR"] = str(init)
     netlist = Path(folder) / "stage.spice"
     netlist.write_text("\n".join((ROOT / "build" / "xschem" / f"{cell}.spice").read_text()
-                                 for cell in ("outdiv", "outbuf")))
+                                 for cell in ("outdiv", "outbuf", "dcc")))
     sweep = Path(folder) / "sweep"
     sweep.mkdir(parents=True, exist_ok=True)
     corner = stage_corner(Corner(name=corner_name, vdd=vdd, header=header, netlist=netlist, folder=sweep))

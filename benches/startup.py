@@ -1,30 +1,35 @@
 #!/usr/bin/env python3
 """Start-up bench"""
 
+import argparse
+import importlib.util
+import os
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 from sawyer.deck import (  # noqa: E402
-    SPICE_LEVELS, BenchError, cell_library, children_cpu, corner_from_environment, missing_cells, ports_of,
-    print_figures, run_bench, run_ngspice,
+    SPICE_LEVELS, BenchError, Corner, CpuParts, cell_library, children_cpu, corner_from_environment, missing_cells,
+    ports_of, print_figures, run_bench, run_ngspice,
 )
 from sawyer.startup_measure import (  # noqa: E402
-    Unsettled, division_start, first_rise, full_swing_start, latest, noise_tones, printed_number, settled_run,
-    settling_time, tail_value, top_level, windows,
+    Unsettled, division_start, duty_settling, first_rise, full_swing_edges, full_swing_start, latest, noise_tones,
+    printed_number, settled_run, settling_time, tail_value, top_level, window_duties, windows,
 )
 from sawyer.vco_measure import frequency  # noqa: E402
 from sawyer.waves import read_wrdata  # noqa: E402
-from sawyer.wiring import estimate_lines  # noqa: E402
+from sawyer.wiring import estimate_lines, stage_views  # noqa: E402
 
-CELLS = ["bias", "pfd", "chargepump", "loopfilter", "vco", "clkbuf", "etspc_div2", "tspc_div2", "outdiv", "outbuf"]
+CELLS = ["bias", "pfd", "chargepump", "loopfilter", "vco", "clkbuf", "etspc_div2", "tspc_div2", "outdiv", "outbuf", "dcc"]
 PLL_PORTS = "vdd vss en ref band0 band1 band2 band3 preset m1 m2 m3 load rstb clk_out fb f16".split()
-OUTDIV_PORTS = "vdd vss ck ckb rstb load m1 m2 m3 o".split()
-OUTBUF_PORTS = "vdd vss a y".split()
+OUTDIV_PORTS = "vdd vss ck ckb rstb load m1 m2 m3 o active".split()
+OUTBUF_PORTS = "vdd vss a trim y".split()
+DCC_PORTS = "vdd vss rstb active y trim".split()
 DRIVEN = ("en", "ref", "band0", "band1", "band2", "band3", "preset", "rstb")
 SOURCE_OHMS = 1e3
 
@@ -34,7 +39,7 @@ FIRST = 0b1000
 CODES = (WEAKEST, FIRST)
 
 # Output stage held in reset, so only its clock gates load the output clkbuf
-OUTPUT_STAGE = ("xoutdiv", "xoutbuf")
+OUTPUT_STAGE = ("xoutdiv", "xoutbuf", "xdcc")
 CLOCK_EDGE = 100e-12
 
 # Preset: supply ramp with en low, then en at once at full supply, code 1000
@@ -80,6 +85,20 @@ DIVIDED = "f16"
 DIVIDER_RATIO = 16
 DIVIDER_CYCLES = 10
 
+# Output stage start: the sequencer raises rstb 16 logic cycles of 16 ns after en, in divide-by-1
+RESET_CYCLES = 16
+LOGIC_CYCLE = 16e-9
+RELEASE = EN_AT + RESET_CYCLES * LOGIC_CYCLE
+STAGE_RUN = 400e-9
+STAGE_STEP = 5e-12
+STAGE_LOAD = "150f"
+STAGE_VECTORS = ("tp", "tn", "clk_out", "trim", "rstb")
+DUTY_WINDOW = 20e-9
+DUTY_BAND = 0.5
+
+# The last window always agrees with itself, so the duty counts as settled only over three windows
+DUTY_HOLD = 3
+
 
 def logic(name, high, supply):
     """A logic output through its output resistance, its high level following the supply."""
@@ -120,8 +139,9 @@ def clock_load(corner):
         f"vckb ckb 0 pwl(0 0 3n 0 {3e-9 + CLOCK_EDGE:.4e} {vdd})",
         "",
         "* device under test and its own load",
-        "xoutdiv vdd 0 ck ckb rstb load m1 m2 m3 odiv outdiv",
-        "xoutbuf vdd 0 odiv clk_out outbuf",
+        "xoutdiv vdd 0 ck ckb rstb load m1 m2 m3 odiv active outdiv",
+        "xoutbuf vdd 0 odiv trim clk_out outbuf",
+        "xdcc vdd 0 rstb active clk_out trim dcc",
         "cload clk_out 0 150f",
         "",
         "* estimated wiring of a schematic output stage, none for an extracted one",
@@ -145,7 +165,9 @@ def clock_load(corner):
     return {net: -printed_number(output, f"charge_{net}") / vdd for net in ("ck", "ckb")}
 
 
-def circuit_lines(corner, supply, load, code):
+def circuit_lines(corner, supply, load, code, stage=False):
+    """Supply, logic and pll lines, with the output stage held in reset and modelled by its clock load,
+    or with the whole stage, its 150 fF load and its wiring estimate when stage is set."""
     lines = [
         "* includes",
         f".include {corner.header}",
@@ -160,6 +182,8 @@ def circuit_lines(corner, supply, load, code):
         lines += logic(f"band{bit}", code >> bit & 1, supply)
     lines += logic("preset", True, supply)
     lines += logic("ref", False, supply)
+    if stage:
+        return lines + stage_lines(corner, supply)
     lines += [
         "",
         "* pll top level without its output stage, an ammeter between bias and oscillator",
@@ -170,6 +194,25 @@ def circuit_lines(corner, supply, load, code):
         f"cdivckb ckoutb 0 {load['ckb']:.4e}",
     ]
     return lines
+
+
+def stage_lines(corner, supply):
+    return [
+        "",
+        "* divide-by-1 selected, load low",
+        *logic("m1", True, supply),
+        *[line for name in ("m2", "m3", "load") for line in logic(name, False, supply)],
+        "",
+        "* pll top level with its output stage, an ammeter between bias and oscillator",
+        *top_level(SPICE_LEVELS[1].read_text(), "pll", PLL_PORTS, (), DRIVEN, ("xvco", "ib_vco")),
+        "",
+        "* the ADC's clock load",
+        f"cload clk_out 0 {STAGE_LOAD}",
+        "",
+        "* estimated wiring of a schematic output stage, none for an extracted one",
+        estimate_lines((corner.folder / "startup_cells.spice").read_text(), "xoutdiv.", "xoutbuf.", "ckout", "ckoutb",
+                       "odiv"),
+    ]
 
 
 def operating_point_lines(vdd, code):
@@ -199,19 +242,20 @@ def run_with_options(corner, name, build, strategies):
             print(f"{name}: varactor model overflowed with options '{options}', repeated with the next", flush=True)
 
 
-def noise_density(corner, load, code):
+def noise_density(corner, load, code, stage=False):
     """Differential noise current across the tank, referred to tp-tn, at its resonance with en high."""
-    output = run_with_options(corner, f"noise_{code:04b}", lambda options: noise_deck(corner, load, code, options),
-                              START_OPTIONS)
+    output = run_with_options(corner, f"noise_{code:04b}",
+                              lambda options: noise_deck(corner, load, code, options, stage), START_OPTIONS)
     return printed_number(output, "density"), printed_number(output, "resonance")
 
 
-def noise_deck(corner, load, code, options):
+def noise_deck(corner, load, code, options, stage=False):
     vdd = corner.vdd
     lines = [
-        f"Tank noise at the enabled operating point, code {code:04b}, {corner.name} at {vdd} V",
+        f"Tank noise at the enabled operating point, code {code:04b}, {corner.name} at {vdd} V"
+        + (", output stage in place" if stage else ""),
         "",
-        *circuit_lines(corner, vdd, load, code),
+        *circuit_lines(corner, vdd, load, code, stage),
         *logic("en", True, vdd),
         "",
         "* divider held in reset, since its dynamic nodes out of reset leave the operating point undecided",
@@ -278,11 +322,18 @@ def run_name(code, run):
     return name if run == START_RUNS[0] else f"{name}_{run * 1e9:.0f}ns"
 
 
+def tank_noise(density):
+    hertz, amplitude, phase = noise_tones(density, *NOISE_BAND, NOISE_TONES, NOISE_SEED)
+    return [
+        f"* tank noise, {density * 1e12:.2f} pA/sqrt(Hz) from {NOISE_BAND[0] / 1e9:g} to {NOISE_BAND[1] / 1e9:g} GHz, "
+        f"{NOISE_TONES} tones, seed {NOISE_SEED}",
+        *[f"inoise{k} tp tn sin(0 {a:.4e} {f:.6e} 0 0 {p:.3f})"
+          for k, (f, a, p) in enumerate(zip(hertz, amplitude, phase))],
+    ]
+
+
 def start_deck(corner, load, code, density, options, run):
     vdd = corner.vdd
-    hertz, amplitude, phase = noise_tones(density, *NOISE_BAND, NOISE_TONES, NOISE_SEED)
-    tones = [f"inoise{k} tp tn sin(0 {a:.4e} {f:.6e} 0 0 {p:.3f})"
-             for k, (f, a, p) in enumerate(zip(hertz, amplitude, phase))]
     vectors = "v(en) v(tp) v(tn) i(vsense) i(vdd) " + " ".join(f"v({name})" for name in CLOCKS + (DIVIDED,))
     lines = [
         f"Start from en with the supply settled, code {code:04b} with preset, tank noise only, "
@@ -294,9 +345,7 @@ def start_deck(corner, load, code, density, options, run):
         *rising("en", EN_AT, vdd),
         *rising("rstb", EN_AT, vdd),
         "",
-        f"* tank noise, {density * 1e12:.2f} pA/sqrt(Hz) from {NOISE_BAND[0] / 1e9:g} to {NOISE_BAND[1] / 1e9:g} GHz, "
-        f"{NOISE_TONES} tones, seed {NOISE_SEED}",
-        *tones,
+        *tank_noise(density),
         "",
         "* options",
         *operating_point_lines(vdd, code),
@@ -320,7 +369,7 @@ def start_deck(corner, load, code, density, options, run):
 
 def check_ports(corner):
     text = corner.netlist.read_text()
-    for name, ports in (("outdiv", OUTDIV_PORTS), ("outbuf", OUTBUF_PORTS)):
+    for name, ports in (("outdiv", OUTDIV_PORTS), ("outbuf", OUTBUF_PORTS), ("dcc", DCC_PORTS)):
         if ports_of(text, name) != ports:
             raise BenchError(f"{name} ports are {ports_of(text, name)}, expected {ports}")
 
@@ -448,7 +497,7 @@ def start_figures(wave, vdd, code):
     return figures, worst - enable, which, slowest
 
 
-def main():
+def start_bench():
     began = time.process_time()
     corner = corner_from_environment()
     absent = missing_cells(corner, CELLS)
@@ -482,6 +531,223 @@ def main():
     print(f"slower start at code {which}", flush=True)
     print_figures({"time_ns": worst * 1e9})
     print(f"bench CPU {time.process_time() - began:.1f} s in python, {children_cpu():.1f} s in ngspice")
+
+
+# output stage start
+def duty_bench():
+    """The duty bench's module, for its signoff run reader and its record writer."""
+    spec = importlib.util.spec_from_file_location("outdiv_bench", ROOT / "benches" / "outdiv.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def stage_start_deck(corner, code, density, options):
+    vdd = corner.vdd
+    vectors = " ".join(f"v({name})" for name in STAGE_VECTORS)
+    lines = [
+        f"Output stage start from en, code {code:04b} with preset, divide-by-1, rstb {RESET_CYCLES} logic cycles "
+        f"after en, {corner.name} at {vdd} V",
+        "",
+        *circuit_lines(corner, vdd, None, code, stage=True),
+        "",
+        "* enable, and the output stage released as the sequencer does",
+        *rising("en", EN_AT, vdd),
+        *rising("rstb", RELEASE, vdd),
+        "",
+        *tank_noise(density),
+        "",
+        "* options",
+        *operating_point_lines(vdd, code),
+        f".options method=trap {options}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"save {vectors}",
+        f"tran {STAGE_STEP:.3e} {RELEASE + STAGE_RUN:.5e} 0 {STAGE_STEP:.3e}",
+        f"wrdata stage_start.txt {vectors}",
+        "rusage everything",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def stage_figures(wave, vdd):
+    """Figures of the output stage's start, with the reason in place of any that could not be read."""
+    times = wave["time"]
+    tank = wave["v(tp)"] - wave["v(tn)"]
+    output = wave["v(clk_out)"]
+    trim = wave["v(trim)"]
+
+    # Read the tank at release, and its frequency after it, which sets the divide-by-1 period
+    figures = {"swing": windows(times, tank, RELEASE - WINDOW, WINDOW).swings[0]}
+    try:
+        figures["hertz"] = frequency(times, tank, RELEASE, times[-1])
+    except ValueError as error:
+        figures["hertz"] = f"not measured: {error}"
+
+    # Count the output's edges before release and find the first one after it
+    edges = full_swing_edges(times, output, vdd, RAIL_SHARE)
+    figures["early_edges"] = sum(1 for at, _ in edges if at < RELEASE)
+    first = [at for at, sign in edges if sign > 0 and at >= RELEASE]
+    figures["first_rise"] = first[0] - RELEASE if first else "no full-swing rising edge after rstb"
+
+    # Read trim at release and at the end
+    figures["trim_release"] = float(np.interp(RELEASE, times, trim))
+    figures["trim_end"] = float(trim[-1])
+
+    # Read the duty in windows from release and the time it settles
+    if isinstance(figures["hertz"], str):
+        count = int(np.floor((times[-1] - RELEASE) / DUTY_WINDOW + 1e-6))
+        figures["windows"] = [(RELEASE + index * DUTY_WINDOW, None, "no tank frequency") for index in range(count)]
+    else:
+        figures["windows"] = window_duties(times, output, vdd / 2, RELEASE, DUTY_WINDOW, 1 / figures["hertz"])
+    try:
+        figures["settled"] = duty_settling([duty for _, duty, _ in figures["windows"]], DUTY_WINDOW, DUTY_BAND,
+                                           DUTY_HOLD)
+    except Unsettled as error:
+        figures["settled"] = f"not settled within the run: {error}"
+    return figures
+
+
+def stage_failures(figures):
+    failures = []
+    if figures["early_edges"]:
+        failures.append(f"clk_out gave {figures['early_edges']} full-swing edges before rstb")
+    for name in ("first_rise", "settled"):
+        if isinstance(figures[name], str):
+            failures.append(figures[name])
+    return failures
+
+
+def stage_start(folder, record, corner_name):
+    """Run the whole pll with its output stage from en through rstb and write the corner's section of the record."""
+    outdiv = duty_bench()
+    folder = Path(folder).resolve()
+    header, vdd, temp, init = outdiv.signoff_run(folder, corner_name, run="base", bench="startup")
+    os.environ["SPICE_USERINIT_DIR"] = str(init)
+    netlist = header.parent / "cells.spice"
+    if not netlist.is_file():
+        raise BenchError(f"the signoff sim run wrote no {netlist}")
+    corner = Corner(name=corner_name, vdd=vdd, header=header, netlist=netlist, folder=folder / "start")
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    absent = missing_cells(corner, CELLS)
+    if absent:
+        raise BenchError("cells missing from the netlist: " + ", ".join(absent))
+    check_ports(corner)
+    (corner.folder / "startup_cells.spice").write_text(cell_library(corner))
+    view = stage_views(netlist.read_text())
+    cpu = CpuParts()
+
+    # Size the tank noise with the stage in place
+    density, resonance = noise_density(corner, None, FIRST, stage=True)
+    print(f"code {FIRST:04b}: tank noise {density * 1e12:.2f} pA/sqrt(Hz) at {resonance / 1e9:.3f} GHz", flush=True)
+    cpu.close("noise run")
+
+    # Run from en through the stage's release
+    stop = RELEASE + STAGE_RUN
+    print(f"output stage start at {corner_name}, {vdd} V, {temp:g} C: en at {EN_AT * 1e9:g} ns, rstb at "
+          f"{RELEASE * 1e9:g} ns, run to {stop * 1e9:g} ns", flush=True)
+    stale = corner.folder / "stage_start.txt"
+    if stale.exists():
+        stale.unlink()
+    output = run_with_options(corner, "stage_start", lambda options: stage_start_deck(corner, FIRST, density, options),
+                              START_OPTIONS)
+    report_effort(output)
+    cpu.close("start run")
+
+    figures = stage_figures(read_wrdata(corner.folder / "stage_start.txt"), vdd)
+    seconds = sum(cpu.parts.values())
+    write_stage_record(outdiv, Path(record), corner, temp, view, density, figures, seconds)
+    failures = stage_failures(figures)
+    for failure in failures:
+        print(f"output stage start at {corner_name}: {failure}", flush=True)
+    print(f"output stage start at {corner_name}: {'FAIL' if failures else 'pass'}, {seconds:.0f} s of ngspice CPU, "
+          f"record in {record}", flush=True)
+    return 1 if failures else 0
+
+
+def number(value, unit, scale=1.0, digits=3):
+    """A figure with its unit, or the reason it was not measured."""
+    return value if isinstance(value, str) else f"{value * scale:.{digits}f} {unit}"
+
+
+def write_stage_record(outdiv, record, corner, temp, view, density, figures, seconds):
+    """Replace this corner's section of the record and keep the others."""
+    run = corner.folder.relative_to(ROOT)
+    base = (corner.folder.parent / "base").relative_to(ROOT)
+    lines = [
+        f"## {corner.name}",
+        "",
+        f"Run in `{run}` at {corner.name}, {corner.vdd:g} V and {temp:g} °C, with the header and start-up file of "
+        f"the signoff sim startup run in `{base}` and the {view} netlists of that run. The tank noise was sized "
+        f"at {density * 1e12:.2f} pA/sqrt(Hz). `en` rises at {EN_AT * 1e9:g} ns and `rstb` at {RELEASE * 1e9:g} ns, "
+        f"and the run ends at {(RELEASE + STAGE_RUN) * 1e9:g} ns. It took {seconds:.0f} s of ngspice CPU. This "
+        f"section is written by `make stage-start CORNER={corner.name}`.",
+        "",
+        "| Figure | Value |",
+        "|---|---|",
+        f"| Tank differential peak over the 1 ns before `rstb` | {number(figures['swing'], 'V')} |",
+        f"| Tank frequency after `rstb` | {number(figures['hertz'], 'GHz', 1e-9, 4)} |",
+        f"| Full-swing edges of `clk_out` before `rstb` | {figures['early_edges']} |",
+        f"| First rising edge of `clk_out` after `rstb` | {number(figures['first_rise'], 'ns', 1e9)} |",
+        f"| `trim` at `rstb` (half the supply is {corner.vdd / 2:g} V) | "
+        f"{number(figures['trim_release'], 'V', 1, 4)} |",
+        f"| `trim` at the end of the run | {number(figures['trim_end'], 'V', 1, 4)} |",
+        "",
+        "| Window after `rstb`, ns | Duty, % |",
+        "|---|---|",
+    ]
+    for opens, duty, reason in figures["windows"]:
+        start = (opens - RELEASE) * 1e9
+        value = f"{duty:.2f}" if duty is not None else f"not measured: {reason}"
+        lines.append(f"| {start:.0f} to {start + DUTY_WINDOW * 1e9:.0f} | {value} |")
+    lines.append("")
+    settled = figures["settled"]
+    if isinstance(settled, str):
+        lines.append(f"The duty is {settled}.")
+    else:
+        last = figures["windows"][-1][1]
+        lines.append(f"The duty settles {settled * 1e9:.0f} ns after `rstb`, from where every window lies within "
+                     f"{DUTY_BAND:g} points of the last window's {last:.2f}%.")
+    section = "\n".join(lines) + "\n"
+
+    # Keep the other corners' sections
+    title = [
+        "# Output stage start-up",
+        "",
+        "The sequencer holds the output stage in reset while the oscillator starts, and raises `rstb` "
+        f"{RESET_CYCLES} logic cycles ({RESET_CYCLES * LOGIC_CYCLE * 1e9:g} ns) after `en`. Each section comes from "
+        "one transistor run of the whole pll with its output stage (`outdiv`, `outbuf` and `dcc`), 150 fF on `clk_out` "
+        "and the output stage's wiring estimate where the stage is a schematic. The bank is at code 1000 with "
+        "`preset` high, the reference is low and divide-by-1 is selected. The tank is started by its own noise, as "
+        "in the start-up bench, and every logic input is driven through 1 kΩ.",
+        "",
+        "A full-swing edge runs from within 10% of one rail to within 10% of the other. The duty of `clk_out` is "
+        f"read in {DUTY_WINDOW * 1e9:g} ns windows from `rstb`, the first from the third rising edge after `rstb`, as "
+        "the duty bench reads a mode that has just started, and the others over their whole cycles. Every cycle "
+        "must lie within 5% of the tank's period, so a window that holds a wrong cycle is not measured. The duty "
+        f"has settled from the start of the stretch of windows, running to the end of the run, that lie within "
+        f"{DUTY_BAND:g} points of the last window, and the stretch must last at least {DUTY_HOLD} windows.",
+        "",
+    ]
+    outdiv.replace_section(record, title, corner.name, section)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Start-up bench")
+    parser.add_argument("--stage-start", metavar="FOLDER", help="run the output stage's start from a signoff sim run")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--record", default=str(ROOT / "runs" / "output_stage_start.md"))
+    arguments = parser.parse_args()
+    if arguments.stage_start:
+        sys.exit(stage_start(arguments.stage_start, arguments.record, arguments.corner))
+    start_bench()
 
 
 if __name__ == "__main__":

@@ -4,15 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {Output clock driver: four inverters from o into the ADC's 150 fF clock load, non-inverting. Fan-out about 1.9 a stage and then about 3 into the load. With only two inner nodes a short divide-by-1 pulse loses little at ss and 125 C, where every edge takes most of the 125 ps half cycle. The first stage has P/N 2.5, which puts its threshold near mid-supply for the slow edges at a; the later stages have P/N 3, which balances the chain at ss.} -900 -900 0 0 0.25 0.25 {}
-T {Output clock driver: four inverters from o into the ADC's 150 fF clock load, non-inverting. Fan-out about 1.9 a stage and then about 3 into the load. With only two inner nodes a short divide-by-1 pulse loses little at ss and 125 C, where every edge takes most of the 125 ps half cycle. The first stage has P/N 2.5, which puts its threshold near mid-supply for the slow edges at a; the later stages have P/N 3, which balances the chain at ss.} 160 -110 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M1 W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {Threshold near mid-supply: P/N 2.5 for the slow edges at o} 240 45 0 0 0.15 0.15 {}
+T {Output clock driver: four inverters from o into the ADC's 150 fF clock load, non-inverting. Fan-out about 1.9 a stage and then about 3 into the load. The first stage carries the duty trim: a PMOS leg and an NMOS leg in parallel with its inverter, each a device driven by a in series with a device whose gate is trim. Raising trim strengthens the pull-down and weakens the pull-up, so b1 falls earlier and rises later and the duty of y rises. Over trim 0.2 to 1.7 V the divide-by-1 duty moves from about 39 to 66% at tt. The later stages have P/N 3, which balances the chain at ss.} -900 -900 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M1 W=4.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {Main pull-up, P/N 2.5 with the trim legs at mid-range} 240 45 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=a}
 C {lab_pin.sym} 220 30 0 1 {name=l3 lab=b1}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 620 0 0 0 {name=M2 W=2.4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 0 0 0 {name=M2 W=1.8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 -30 0 1 {name=l5 lab=b1}
 C {lab_pin.sym} 600 0 0 0 {name=l6 lab=a}
 C {lab_pin.sym} 640 30 0 1 {name=l7 lab=vss}
@@ -52,4 +51,30 @@ C {lab_pin.sym} 640 260 0 1 {name=l32 lab=vss}
 C {iopin.sym} -900 -1300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -900 -1270 0 0 {name=p2 lab=vss}
 C {ipin.sym} -900 -1240 0 0 {name=p3 lab=a}
-C {opin.sym} -900 -1210 0 0 {name=p4 lab=y}
+C {ipin.sym} -900 -1210 0 0 {name=p5 lab=trim}
+C {opin.sym} -900 -1180 0 0 {name=p4 lab=y}
+T {Trim legs} 160 410 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 520 0 0 {name=M9 W=5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {Pull-up leg, on while trim is low} 240 565 0 0 0.15 0.15 {}
+C {lab_pin.sym} 220 490 0 1 {name=l501 lab=tp_x}
+C {lab_pin.sym} 180 520 0 0 {name=l502 lab=a}
+C {lab_pin.sym} 220 550 0 1 {name=l503 lab=b1}
+C {lab_pin.sym} 220 520 0 1 {name=l504 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 620 520 0 0 {name=M10 W=5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {Shares one diffusion with M9} 660 565 0 0 0.15 0.15 {}
+C {lab_pin.sym} 640 490 0 1 {name=l505 lab=vdd}
+C {lab_pin.sym} 600 520 0 0 {name=l506 lab=trim}
+C {lab_pin.sym} 640 550 0 1 {name=l507 lab=tp_x}
+C {lab_pin.sym} 640 520 0 1 {name=l508 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 520 0 0 {name=M11 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Pull-down leg, on while trim is high} 1080 565 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1060 490 0 1 {name=l509 lab=b1}
+C {lab_pin.sym} 1020 520 0 0 {name=l510 lab=a}
+C {lab_pin.sym} 1060 550 0 1 {name=l511 lab=tn_x}
+C {lab_pin.sym} 1060 520 0 1 {name=l512 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 520 0 0 {name=M12 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Sized with M11 for about plus and minus 8 points at tt} 1500 565 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1480 490 0 1 {name=l513 lab=tn_x}
+C {lab_pin.sym} 1440 520 0 0 {name=l514 lab=trim}
+C {lab_pin.sym} 1480 550 0 1 {name=l515 lab=vss}
+C {lab_pin.sym} 1480 520 0 1 {name=l516 lab=vss}

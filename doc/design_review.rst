@@ -6,7 +6,9 @@ simulating a circuit, and a second reading of the plan added cases 12 to 14. Cas
 from the review of the first transistor loop (sawyer-clock design review, section Review of the
 first loop, findings 12 to 19), and cases 23 to 25 from the further points of its findings 17 to 19, which read the netlists, the benches and the waveforms of a
 clean-clone CI run. Cases 26 to 29 come from the review of the self-calibrating loop and the drawn
-output stage (findings 20, 21, 23 and 24). Each row gives the
+output stage (findings 20, 21, 23 and 24), and cases 30 and 31 from the same review (findings 22
+and 28). The corrector that case 30 adds changed the plan, and a reviewer who saw only the
+requirements and the changed plan found cases 32 and 33 (findings 34 and 37). Each row gives the
 case, the fix taken into the design, and the test or run here that covers it. The column
 *Covered* says whether that test exists and runs in CI today.
 
@@ -324,3 +326,58 @@ case, the fix taken into the design, and the test or run here that covers it. Th
        ``duty_div3_fast_hot`` in ``signoff/pll.toml``
      - yes: the rows run in CI on the schematic; the ``outstage`` rows wait for a drawing of the
        stage (pending)
+   * - 30
+     - Divide-by-1 and divide-by-2 duty were set by uncorrected single-ended skew: divide by 1
+       spread 3.1 points (one sigma) under mismatch at ss, so the worst of ten samples could pass
+       5 points, and divide by 2 sat 0.04 points inside its row at nominal ss. Three sizing
+       attempts did not hold the row.
+     - duty_div1, duty_div2
+     - The corrector ``dcc`` averages ``y`` at the load and integrates it against half the supply
+       into ``trim``, which drives trim legs in ``outbuf``'s first stage, in every mode. The
+       mean of ``y`` is held at half the supply, so the skew of the eleven stages drops out,
+       except for the difference between the mean and the duty at half the supply that unequal
+       edges at ``y`` give in divide by 1.
+     - Rows ``duty_div1`` to ``duty_div3`` with 10 samples at every corner and at both crossings,
+       the corrector started at rest; ``make dcc-range`` records the duty against a held trim
+       (runs/dcc_range.md)
+     - yes: the rows run in CI on the schematic; the range target runs outside CI and has not
+       been run on the present cell (pending ``dcc_range``)
+   * - 31
+     - The transistor loop's power counted the output stage and buffer, but nothing saved or
+       checked ``clk_out``, so a stopped output stage would still print a power figure.
+     - power
+     - The loop bench saves ``clk_out`` and prints power only after counting exactly 32
+       full-swing rising edges (from below 10% to above 90% of the supply) in every feedback
+       period of its power window.
+     - Loop bench at every corner, ``clk_out_edges_min`` and ``clk_out_edges_max``; counting
+       tested in tests/test_loopmeas.py
+     - yes: loop bench; the power row itself is pending (``power``)
+   * - 32
+     - The duty rows can't wait for the corrector to settle: three modes each settled for 2 µs
+       would cost 32 to 56 CPU-minutes a run against the whole CI run's 180.
+     - CI time, every duty row
+     - Each duty run starts ``dcc`` at rest. Each mode runs from reset with ``trim`` placed by
+       ``.ic`` and ``dcc`` out of its own reset; the drift of ``trim`` over the run's last 9 ns
+       gives the next trial by a secant step, and the run whose drift is under 30 mV/µs, or the
+       sixth, gives the duty. The settling itself is a make target.
+     - Rows ``dcc_rest_drift`` and ``outstage_rest_drift`` (remaining drift at most 100 mV/µs,
+       10 samples, every corner); drift and secant step tested in tests/test_rest.py; ``make
+       settling`` at tt, ss and ff (runs/dcc_settling.md)
+     - yes for the rows; the settling target runs outside CI and is not yet recorded on the
+       present cell (pending ``dcc_settling``)
+   * - 33
+     - The corrector winds up while the output is stopped: with no mode selected or in the
+       break-before-make gap, ``o`` is parked low, ``trim`` would reach its rail within about
+       0.15 µs, and divide by 3 settles three times slower than divide by 1.
+     - settling after a mode change
+     - ``outdiv`` gives ``active``, high while a mode drives ``o``. While it is low the OTA's output
+       leaves ``trim`` and is parked on its mirror's diode node, and it joins ``trim`` again about
+       10 ns after ``active`` rises, once the low-pass has recovered. No switch lies in the
+       averaging path (note "Corrector: a switch in the averaging path offsets the mean by 2 to 3
+       points"). The OTA's own output swing bounds ``trim``. The integrating capacitor is set
+       for divide by 3 at the slowest corner.
+     - ``make settling`` after reset in each mode and after each of the six mode changes at tt,
+       ss and ff (runs/dcc_settling.md); ``make mode-changes`` at tt and ss with the corrector in
+       place (runs/mode_changes.md)
+     - no: make targets outside CI, not yet recorded on the present cell (pending
+       ``dcc_settling`` and ``mode_changes_with_dcc``)

@@ -162,3 +162,32 @@ def edge_delays(time, lead, follow, level, start, stop, least_edges=2, hysteresi
                 raise MeasurementError("%d following edges after the leading edge at %.4g s" % (len(found), at))
             delays[sign].append(found[0] - at)
     return float(np.mean(delays[1])), float(np.mean(delays[-1]))
+
+
+# corrector at rest
+def drift(time, value, start, stop, least_points=10):
+    """Slope in V/s of a least-squares line through a slow trace over a window."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape:
+        raise MeasurementError("time and value differ in length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("waveform holds a non-finite point")
+    _covered(time, start, stop)
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < least_points:
+        raise MeasurementError(f"{int(inside.sum())} points in the window, fewer than {least_points}")
+    return float(np.polyfit(time[inside] - start, value[inside], 1)[0])
+
+
+def secant_step(first, first_drift, second, second_drift, low, high):
+    """Next trial level where a linear fit through two (level, drift) pairs has no drift, kept in [low, high]."""
+    for number in (first, first_drift, second, second_drift, low, high):
+        if not np.isfinite(number):
+            raise MeasurementError("secant step given a non-finite number")
+    if not low < high:
+        raise MeasurementError("secant step given an empty range")
+    if first == second or first_drift == second_drift:
+        raise MeasurementError("secant step needs two levels with different drifts")
+    level = second - second_drift * (second - first) / (second_drift - first_drift)
+    return float(min(max(level, low), high))

@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from sawyer.waves import check_trace, crossings
+
 CONVENTIONS = ("ngspice", "drawn")
 
 
@@ -182,6 +184,36 @@ def count_errors(counts, ratio):
     if int(ratio) != ratio or ratio < 1:
         raise ValueError(f"ratio must be a whole number of at least 1, not {ratio!r}")
     return int(np.count_nonzero(counts != ratio))
+
+
+def full_swing_counts(time, values, vdd, t_boundaries, low=0.1, high=0.9):
+    """Rising edges that go from under low * vdd to over high * vdd, counted from each boundary
+    (included) to the next (excluded).
+
+    A pulse that misses either threshold is no edge. Each edge is counted at its last crossing of
+    the midpoint between the thresholds.
+    """
+    time, values = check_trace(time, values)
+    if not (np.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"vdd must be positive, not {vdd!r}")
+    if not (0 < low < high < 1):
+        raise ValueError(f"thresholds must satisfy 0 < low < high < 1, not low {low!r} and high {high!r}")
+    boundaries = _edges("boundary", t_boundaries)
+    if boundaries.size < 2:
+        raise ValueError(f"{boundaries.size} boundaries, two needed for a count")
+    if boundaries[0] < time[0] or boundaries[-1] > time[-1]:
+        raise ValueError(
+            f"periods from {boundaries[0]:.6e} to {boundaries[-1]:.6e} s lie outside the trace "
+            f"({time[0]:.6e} to {time[-1]:.6e} s)"
+        )
+
+    # Find the full-swing rises as a band crossing
+    level = (low + high) / 2 * vdd
+    band = (high - low) / 2 * vdd
+    rises = crossings(time, values, level, "rise", hysteresis=band)
+
+    # Count them in each period
+    return np.diff(np.searchsorted(rises, boundaries, side="left"))
 
 
 def _cycles(errors_ps, control_moves_v):

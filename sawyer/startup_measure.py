@@ -1,9 +1,11 @@
 """Start-up measurements"""
 
 from dataclasses import dataclass
+from numbers import Real
 
 import numpy as np
 
+from sawyer.duty import MeasurementError, duty_cycle, settled_duty
 from sawyer.waves import check_trace, crossings
 
 
@@ -292,3 +294,82 @@ def division_start(time, fast, slow, level, ratio, least_periods, hysteresis=0.0
         raise Unsettled(f"only {counts.size - begin} periods divide by {ratio} at the end, {least_periods} needed "
                         f"(the last wrong one holds {counts[wrong[-1]]} edges)")
     return float(slow_edges[begin])
+
+
+# output stage release
+def full_swing_edges(time, values, vdd, share=0.1):
+    """Edges that run from within share of vdd of one rail to within share of the other, as (time, +1 or -1).
+
+    Each edge is timed at its last crossing of vdd/2 before it reaches the far band, so a pulse that
+    stops short of either rail is no edge.
+    """
+    if not (np.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"vdd must be positive, not {vdd!r}")
+    if not 0 < share < 0.5:
+        raise ValueError(f"share must lie between 0 and 0.5, not {share!r}")
+    band = (0.5 - share) * vdd
+    rises = crossings(time, values, vdd / 2, "rise", hysteresis=band)
+    falls = crossings(time, values, vdd / 2, "fall", hysteresis=band)
+    return sorted([(float(at), 1) for at in rises] + [(float(at), -1) for at in falls])
+
+
+def window_duties(time, values, level, start, width, period, skip=2):
+    """Duty in percent of each whole window from start to the end of the trace, or why it could not be read.
+
+    Returns (window start, duty or None, reason) for each window. The first window counts from the
+    rising edge after the first `skip`, since a divider just out of reset can run a short cycle there.
+    Every other window is read over its whole cycles, each within 5% of period.
+    """
+    time, values = check_trace(time, values)
+    if not (np.isfinite(width) and width > 0 and np.isfinite(period) and period > 0):
+        raise ValueError(f"window and period must be positive, not {width!r} and {period!r}")
+    if not time[0] <= start < time[-1]:
+        raise ValueError(f"start {start:.4e} s lies outside the trace")
+
+    # Allow the last window to end a rounding error past the trace
+    count = int(np.floor((time[-1] - start) / width + 1e-6))
+    if count < 1:
+        raise ValueError("trace is shorter than one window after start")
+
+    found = []
+    for index in range(count):
+        opens = start + index * width
+        closes = min(opens + width, time[-1])
+        try:
+            if index == 0:
+                duty, _ = settled_duty(time, values, level, opens, closes, period, skip=skip)
+            else:
+                duty = duty_cycle(time, values, level, opens, closes, period)
+            found.append((opens, duty, ""))
+        except MeasurementError as error:
+            found.append((opens, None, str(error)))
+    return found
+
+
+def duty_settling(duties, width, band, least_windows=3):
+    """Time from the first window to the stretch of windows, running to the end, within band points of the last.
+
+    An unread window (None) ends any stretch before it. The last window always agrees with itself,
+    so a stretch shorter than least_windows raises Unsettled, as does an unread last window.
+    """
+    duties = list(duties)
+    if not duties:
+        raise ValueError("no window duties given")
+    for duty in duties:
+        if duty is not None and not (isinstance(duty, Real) and np.isfinite(duty)):
+            raise ValueError(f"window duty {duty!r} is not a finite number")
+    if not (np.isfinite(width) and width > 0 and np.isfinite(band) and band > 0):
+        raise ValueError(f"window and band must be positive, not {width!r} and {band!r}")
+    if int(least_windows) != least_windows or least_windows < 1:
+        raise ValueError(f"least_windows must be a whole number of at least 1, not {least_windows!r}")
+
+    last = duties[-1]
+    if last is None:
+        raise Unsettled("the last window's duty could not be read")
+    begin = len(duties)
+    while begin > 0 and duties[begin - 1] is not None and abs(duties[begin - 1] - last) <= band:
+        begin -= 1
+    if len(duties) - begin < least_windows:
+        raise Unsettled(f"only the last {len(duties) - begin} windows lie within {band:g} points of {last:.2f}%, "
+                        f"{least_windows} needed")
+    return begin * width

@@ -25,6 +25,7 @@ cw_krb ${div}krb ${vss} ${node}f
 cw_sb ${div}sb ${vss} ${node}f
 cw_hold ${div}hold ${vss} ${node}f
 cw_run ${div}run ${vss} ${node}f
+cw_idle ${div}idle ${vss} ${node}f
 cw_x1 ${div}x1 ${vss} ${node}f
 cw_x1b ${div}x1b ${vss} ${node}f
 cw_x1f ${div}x1f ${vss} ${node}f

@@ -20,8 +20,9 @@ xfbdiv vdd vss ckfb rstb fb f16 fbdiv
 
 * output path
 xbufout vdd vss tp tn ckout ckoutb clkbuf
-xoutdiv vdd vss ckout ckoutb rstb load m1 m2 m3 odiv outdiv
-xoutbuf vdd vss odiv clk_out outbuf
+xoutdiv vdd vss ckout ckoutb rstb load m1 m2 m3 odiv active outdiv
+xoutbuf vdd vss odiv trim clk_out outbuf
+xdcc vdd vss rstb active clk_out trim dcc
 
 * estimated wiring
 cwtp tp vss 20f
@@ -39,5 +40,7 @@ cwckoutb ckoutb vss 10f
 cwfb fb vss 5f
 cwref ref vss 5f
 cwvmid vmid vss 10f
+cwtrim trim vss 5f
+cwactive active vss 5f
 
 .ends

@@ -145,3 +145,48 @@ def test_detector_without_evaluate_nodes_fails(tmp_path, text):
     netlist.write_text(text)
     with pytest.raises(BenchError):
         loop.detector_reset(netlist, "", 1.8)
+
+
+# Output edges before the power
+def output_wave(swallowed=None, stopped=False):
+    # Build 4 GHz clk_out over ten feedback periods, with fb 100 ps after each reference edge
+    time = np.arange(0.0, 84e-9, 4e-12)
+    fb = 2.1e-9 + loop.PERIOD * np.arange(11)
+    rises = 1.0e-9 + np.arange(0.0, 83e-9, 250e-12)
+    tops = np.full(rises.size, 1.8)
+    if swallowed is not None:
+        first = fb.size - 1 - loop.POWER_CYCLES
+        tops[int((fb[first + swallowed - 1] + 3e-9 - 1.0e-9) // 250e-12)] = 0.0
+    if stopped:
+        tops[:] = 0.0
+    corners = np.stack([rises, rises + 20e-12, rises + 125e-12, rises + 145e-12], axis=1).ravel()
+    levels = np.stack([np.zeros_like(tops), tops, tops, np.zeros_like(tops)], axis=1).ravel()
+    wave = {"time": time, "v(clk_out)": np.interp(time, corners, levels)}
+    reference = fb - 100e-12
+    return wave, fb, reference[-1 - loop.POWER_CYCLES], reference[-1]
+
+
+def test_output_edges_of_a_running_clock():
+    print("clk_out at 4 GHz through the power window")
+    wave, fb, start, stop = output_wave()
+    counts = loop.output_edge_counts(wave, 1.8, fb, start, stop)
+    assert list(counts) == [32] * loop.POWER_CYCLES
+
+
+@pytest.mark.parametrize("swallowed, stopped, message", [
+    (3, False, "31 full-swing rising edges in feedback period 3 of 8"),
+    (8, False, "31 full-swing rising edges in feedback period 8 of 8"),
+    (None, True, "0 full-swing rising edges in feedback period 1 of 8"),
+])
+def test_output_edges_refuse_the_power(swallowed, stopped, message):
+    print(f"clk_out with a swallowed pulse in period {swallowed}, stopped {stopped}")
+    wave, fb, start, stop = output_wave(swallowed, stopped)
+    with pytest.raises(BenchError, match=message):
+        loop.output_edge_counts(wave, 1.8, fb, start, stop)
+
+
+def test_output_edges_need_every_feedback_period():
+    print("a feedback edge missing from the power window")
+    wave, fb, start, stop = output_wave()
+    with pytest.raises(BenchError, match="7 feedback periods, 8 expected"):
+        loop.output_edge_counts(wave, 1.8, np.delete(fb, 6), start, stop)

@@ -5,7 +5,7 @@ import pytest
 
 from sawyer.loopmeas import (
     correction_sign, cycle_mean, correction_slope, count_errors, cycle_counts, edge_frequency, edge_offsets_ps, frequency_error_ppm, lock_error_ps,
-    power_mw, settled_offset_ps, settling_drift_ps,
+    full_swing_counts, power_mw, settled_offset_ps, settling_drift_ps,
 )
 from sawyer.waves import crossings, read_wrdata
 
@@ -439,6 +439,140 @@ def test_swapped_edge_trains_give_count_errors():
 def test_counts_reject(call):
     with pytest.raises(ValueError):
         call()
+
+
+# Full-swing edges of the output clock
+T_OUT = 250 * PS
+FIRST_RISE = 1.0e-9
+FEEDBACK = 2.1e-9 + T_REF * np.arange(9)
+
+
+def output_clock(time, tops=None, lows=None, ramp=20 * PS):
+    # Build a 4 GHz trapezoid clock, each pulse with its own top and the low before it
+    pulses = int((time[-1] - FIRST_RISE) / T_OUT) + 1
+    tops = np.full(pulses, VDD) if tops is None else tops
+    lows = np.zeros(pulses + 1) if lows is None else lows
+    corners, levels = [], []
+    for pulse in range(pulses):
+        start = FIRST_RISE + pulse * T_OUT
+        corners += [start, start + ramp, start + T_OUT / 2, start + T_OUT / 2 + ramp]
+        levels += [lows[pulse], tops[pulse], tops[pulse], lows[pulse + 1]]
+    return np.interp(time, corners, levels)
+
+
+def pulse_at(at):
+    return int((at - FIRST_RISE) // T_OUT)
+
+
+def output_grid(seed):
+    return uneven_grid(FEEDBACK[-1] + 1e-9, 2 * PS, 5 * PS, seed=seed)
+
+
+def test_full_swing_counts_of_a_square_clock():
+    print("square 4 GHz clock, 8 feedback periods")
+    time = output_grid(seed=30)
+    counts = full_swing_counts(time, output_clock(time), VDD, FEEDBACK)
+    assert counts.size == 8
+    assert list(counts) == [32] * 8
+
+
+def test_full_swing_counts_of_a_sine_clock():
+    print("sine 4 GHz clock, 8 feedback periods")
+    time = output_grid(seed=31)
+    values = VDD / 2 * (1 + 0.96 * np.sin(2 * np.pi * (time - FIRST_RISE) / T_OUT))
+    assert list(full_swing_counts(time, values, VDD, FEEDBACK)) == [32] * 8
+
+
+def test_full_swing_counts_catch_a_swallowed_pulse():
+    print("one pulse swallowed in the third period")
+    time = output_grid(seed=32)
+    tops = np.full(pulse_at(time[-1]) + 1, VDD)
+    tops[pulse_at(FEEDBACK[2] + 3e-9)] = 0.0
+    counts = full_swing_counts(time, output_clock(time, tops=tops), VDD, FEEDBACK)
+    assert list(counts) == [32, 32, 31, 32, 32, 32, 32, 32]
+
+
+def test_full_swing_counts_catch_an_extra_pulse():
+    print("clock at 33/32 of 4 GHz")
+    time = output_grid(seed=33)
+    fast = FIRST_RISE + np.arange(0, time[-1], T_OUT * 32 / 33)
+    values = np.interp(time, np.sort(np.concatenate([fast, fast + 10 * PS, fast + 120 * PS, fast + 130 * PS])),
+                       np.tile([0.0, VDD, VDD, 0.0], fast.size))
+    assert list(full_swing_counts(time, values, VDD, FEEDBACK)) == [33] * 8
+
+
+@pytest.mark.parametrize(
+    "top, low, expected",
+    [
+        (0.92 * VDD, 0.0, 32),
+        (0.88 * VDD, 0.0, 31),
+        (VDD, 0.08 * VDD, 32),
+        (VDD, 0.12 * VDD, 31),
+    ],
+)
+def test_full_swing_needs_both_thresholds(top, low, expected):
+    print(f"one pulse to {top / VDD:.2f} vdd from {low / VDD:.2f} vdd")
+    time = output_grid(seed=34)
+    pulse = pulse_at(FEEDBACK[4] + 5e-9)
+    tops = np.full(pulse_at(time[-1]) + 1, VDD)
+    lows = np.zeros(tops.size + 1)
+    tops[pulse] = top
+    lows[pulse] = low
+    counts = full_swing_counts(time, output_clock(time, tops=tops, lows=lows), VDD, FEEDBACK)
+    assert counts[4] == expected
+    assert np.all(np.delete(counts, 4) == 32)
+
+
+def test_half_swing_sine_cycle_does_not_count():
+    print("sine clock with one half-swing cycle")
+    time = output_grid(seed=35)
+    phase = (time - FIRST_RISE) / T_OUT
+    pulse = pulse_at(FEEDBACK[4] + 4e-9)
+    amplitude = np.where((phase > pulse - 0.75) & (phase < pulse + 0.25), 0.6, 0.96)
+    values = VDD / 2 * (1 + amplitude * np.sin(2 * np.pi * phase))
+    assert list(full_swing_counts(time, values, VDD, FEEDBACK)) == [32] * 4 + [31] + [32] * 3
+
+
+def test_full_swing_counts_of_a_stopped_output():
+    print("output flat low, flat high, and stopping after five periods")
+    time = output_grid(seed=36)
+    assert list(full_swing_counts(time, np.zeros_like(time), VDD, FEEDBACK)) == [0] * 8
+    assert list(full_swing_counts(time, np.full_like(time, VDD), VDD, FEEDBACK)) == [0] * 8
+    tops = np.full(pulse_at(time[-1]) + 1, VDD)
+    tops[pulse_at(FEEDBACK[5]) + 1:] = 0.0
+    counts = full_swing_counts(time, output_clock(time, tops=tops), VDD, FEEDBACK)
+    assert list(counts) == [32] * 5 + [0] * 3
+
+
+def test_full_swing_counts_are_half_open():
+    time = np.arange(8.0)
+    values = np.array([0.0, 0.0, VDD, VDD, 0.0, VDD, VDD, VDD])
+    assert list(full_swing_counts(time, values, VDD, [0.0, 1.5, 7.0])) == [0, 2]
+    assert list(full_swing_counts(time, values, VDD, [0.0, 1.4999, 4.5, 4.5001, 7.0])) == [0, 1, 1, 0]
+
+
+@pytest.mark.parametrize(
+    "call",
+    [
+        lambda time, values: full_swing_counts(time, np.where(time > 30e-9, np.nan, values), VDD, FEEDBACK),
+        lambda time, values: full_swing_counts(time, values[:-1], VDD, FEEDBACK),
+        lambda time, values: full_swing_counts([], [], VDD, FEEDBACK),
+        lambda time, values: full_swing_counts(time[::-1], values, VDD, FEEDBACK),
+        lambda time, values: full_swing_counts(time, values, VDD, FEEDBACK + 2e-9),
+        lambda time, values: full_swing_counts(time, values, VDD, FEEDBACK - 2.2e-9),
+        lambda time, values: full_swing_counts(time, values, VDD, FEEDBACK[::-1]),
+        lambda time, values: full_swing_counts(time, values, VDD, FEEDBACK[:1]),
+        lambda time, values: full_swing_counts(time, values, VDD, [FEEDBACK[0], np.nan]),
+        lambda time, values: full_swing_counts(time, values, 0.0, FEEDBACK),
+        lambda time, values: full_swing_counts(time, values, np.nan, FEEDBACK),
+        lambda time, values: full_swing_counts(time, values, VDD, FEEDBACK, low=0.9, high=0.1),
+        lambda time, values: full_swing_counts(time, values, VDD, FEEDBACK, low=0.0, high=0.9),
+    ],
+)
+def test_full_swing_counts_reject(call):
+    time = output_grid(seed=37)
+    with pytest.raises(ValueError):
+        call(time, output_clock(time))
 
 
 # Sign of the correction

@@ -7,14 +7,15 @@ sawyer-clock is the sampling-clock IP of an ADC test chip. It is an integer-N ch
                   ▲                  ▲            loopfilter    │ tp/tn ─────────── outside every cell
                   │ fb 125 MHz       │ preset, vmid             ├──► clkbuf ─► fbdiv: etspc_div2 + 4 × tspc_div2 ─► fb, f16
                   │                  │                          └──► clkbuf ─► outdiv (÷1/2/3) ─► outbuf ─► clk_out, 150 fF
-              bias (constant-gm beta multiplier, vmid/R leg for the pump)
+                  │                  │                                     active │             trim ▲         │
+              bias (constant-gm beta multiplier, vmid/R leg for the pump)         └────── dcc ───────┴─ mean ──┘
 ```
 
 The oscillator's gain is negative (varactor gates on `vctrl`, wells on the tank), so the top level feeds the divided clock to the detector's `ref` input and the reference to its `fb` input.
 
 ## Status
 
-Every analog block exists as transistors, and the loop locks at tt, ss, ff and slow and cold in the specification's two-run form. The SystemVerilog logic (`rtl/`, `doc/logic.md`) runs the start-up, the band search and the lock detection, and its benches close their loops around the real-number loop model (`model/`, `doc/model.md`), whose parameters the `model` bench fits from block simulations at each corner. The output stage (`outdiv` and `outbuf`) was re-styled to work with the wiring that a drawing puts on it: every schematic run carries the estimate of `spice/outstage_wiring.spice`, and with it every mode counts and divide by 2 and 3 meet their duty at every corner under mismatch and at both crossings. Divide by 1 meets its rows too, with under a point to spare at ss under mismatch. The re-styled stage is not drawn yet, and it draws far more power than the plan allows. The noise budget and the logic's flow through OpenROAD are not built yet. Every row that is not met, and every part that is not built, stands in `signoff/pending`, which CI prints.
+Every analog block exists as transistors, and the loop locks at tt, ss, ff and slow and cold in the specification's two-run form. The SystemVerilog logic (`rtl/`, `doc/logic.md`) runs the start-up, the band search and the lock detection, and its benches close their loops around the real-number loop model (`model/`, `doc/model.md`), whose parameters the `model` bench fits from block simulations at each corner. The output stage (`outdiv` and `outbuf`) was re-styled to work with the wiring that a drawing puts on it: every schematic run carries the estimate of `spice/outstage_wiring.spice`, and with it every mode counts and divide by 2 and 3 meet their duty at every corner under mismatch and at both crossings. Divide by 1 meets its rows too, with under a point to spare at ss under mismatch. A duty-cycle corrector (`dcc`) holds the mean of the output at half the supply in every mode through a trim on `outbuf`'s first stage, and the duty benches start it at rest. The re-styled stage and its corrector are not drawn yet, and the stage draws far more power than the plan allows. The noise budget and the logic's flow through OpenROAD are not built yet. Every row that is not met, and every part that is not built, stands in `signoff/pending`, which CI prints.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, signs the design off. Until `signoff/pending` is empty the run ends in `SIGNOFF OPEN` at best, which means that everything that failed is on that list.
 
@@ -35,6 +36,10 @@ Other targets:
 |---|---|
 | `make netlist` | netlists every xschem cell into `build/xschem/`, beside the cells written as SPICE |
 | `make mode-changes CORNER=ss` | the 36 mode changes of the output stage, recorded in `runs/mode_changes.md` |
+| `make settling CORNER=ss` | the corrector's settling after reset in each mode and after each of the six mode changes, recorded in `runs/dcc_settling.md` |
+| `make dcc-range CORNER=ss` | the duty of every mode against a held trim, recorded in `runs/dcc_range.md` |
+| `make duty-spread CORNER=ss` | the duty of every mode over 30 mismatch samples, recorded in `runs/duty_spread.md` |
+| `make stage-start CORNER=tt` | the whole loop from `en` with the output stage released 256 ns later, as the logic does, recorded in `runs/output_stage_start.md` |
 | `make outstage-wiring CORNER=ss` | the output stage's duty against its estimated wiring, 0 to 8 fF a node, and its dividers at 5.0 GHz, recorded in `runs/outstage_wiring.md` |
 | `make vco CORNER=ss` | one bench at one corner (also `pfdcp`, `outdiv`, `model`, `startup`, `loop`) |
 | `make logic` | the logic's Icarus benches around the model, once |
@@ -49,7 +54,7 @@ CI (`.ci/run`) installs what it uses, netlists every cell, runs `make test`, pri
 The whole transistor deck takes about 44 CPU-minutes a corner for a settled run with the stock ngspice that CI runs (56.6 accepted steps an oscillator cycle), more than the 30 minutes a corner that the specification allows. The loop bench (`benches/loop.py`) therefore uses the specification's two-run form, and each figure names its run (`doc/measurements.md`).
 
 1. **Settling run.** The transistor bias, detector, pump and loop filter, with the detector driven as in `pll` (its `ref` port from a real `tspc_div2`, its `fb` port through the pll's input path), close the loop around a behavioural oscillator and divider fitted at that corner from the oscillator bench's tuning line, with the varactors' capacitance on `vctrl`. It starts from the preset `vctrl` with the reference 200 ps early and runs 200 reference cycles. It gives the lock error, the frequency error, the settling drift, the spur from its own `vctrl`, its settled offset against the pump bench's null, and the step response that the model is compared with.
-2. **Transistor run.** The whole transistor `pll`, in divide-by-1 mode into 150 fF, for ten reference cycles started near lock. It gives the count of oscillator cycles in every feedback period, the sign of the correction, and the power.
+2. **Transistor run.** The whole transistor `pll`, in divide-by-1 mode into 150 fF, for ten reference cycles started near lock. It gives the count of oscillator cycles in every feedback period, the sign of the correction, and the power. The power is printed only once `clk_out` has given 32 full-swing rising edges in every feedback period of its window.
 
 The bench measures the pump and the oscillator itself first, since benches share no results, and runs their benches in the fit form that leaves out what no fit reads (`doc/model.md`). `runs/cpu_time.md` records its CPU time part by part (`make cpu-time`).
 
@@ -115,14 +120,15 @@ The plots are written by `tools/plot_lock.py` and `tools/plot_tuning.py` from an
 | fbdiv | `spice/fbdiv.spice` | `doc/cells/fbdiv.md` |
 | outdiv | `cells/outdiv.sch`, wiring estimate in `spice/outstage_wiring.spice` | `doc/cells/outdiv.md` |
 | outbuf | `cells/outbuf.sch` | `doc/cells/outbuf.md` |
+| dcc | `cells/dcc.sch` | `doc/cells/dcc.md` |
 | pll | `spice/pll.spice` | this page |
 
 | Bench | Command | Rows |
 |---|---|---|
 | vco | `benches/vco.py` | oscillator range and band overlap, gain at the locking point |
 | pfdcp | `benches/pfdcp.py` | reference spur, static phase error |
-| outdiv | `benches/outdiv.py` | duty in each mode from the oscillator's own least swing, runt pulses after mode changes |
-| outstage | `benches/outstage.py` (in `signoff/outdiv.toml`) | duty of every mode of the stage and buffer alone behind clkbuf, and the wiring that the run carries |
+| outdiv | `benches/outdiv.py` | duty in each mode from the oscillator's own least swing with the corrector at rest, its remaining drift, runt pulses after mode changes |
+| outstage | `benches/outstage.py` (in `signoff/outdiv.toml`) | duty of every mode of the stage, buffer and corrector alone behind clkbuf with the corrector at rest, and the wiring that the run carries |
 | loop | `benches/loop.py` | lock, frequency error, settling, model agreement (settling run); count, sign, power (transistor run) |
 | model | `benches/model.py` | bandwidth, phase margin, lock time |
 | startup | `benches/startup.py` | start-up time, preset settling |

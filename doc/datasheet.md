@@ -64,7 +64,9 @@ The figures come from the clean-clone CI run that the README's results table nam
 | Tank swing over what the feedback buffer needs at 5.0 GHz | 30.9 | 10.1 | 48.7 | schematic |
 | Start-up from `en` to full swing (ns) | 82 | 115 | 48 | schematic |
 | Preset settling from `en` (ns) | 310 | 360 | 260 | schematic |
-| Supply power in lock, divide-by-1 (mW) | 47.3, over the 36 allowed | 40.9 | 54.4 | schematic, output stage with its wiring estimate |
+| Supply power in lock, divide-by-1 (mW) | 47.3, over the 36 allowed | 40.9 | 54.4 | schematic, loop bench's transistor run, output stage with its wiring estimate |
+
+The supply power is the mean over the last 8 reference cycles of the loop bench's transistor run on the schematic, in the clean-clone CI run of commit e28369f. The loop bench prints the power only after it has counted exactly 32 full-swing rising edges of `clk_out` (from below 10% to above 90% of vdd) in every feedback period of that window, and otherwise it fails. That count was added after the CI run, whose power figures were printed without it.
 
 The output stage is simulated from its schematic with an estimate of its wiring (5 fF on every inner node, 50 fF on each clock net). With it, every mode counts, and divide by 2 and 3 read 48.5 to 51.7% and 49.3 to 52.5% over tt, ss and ff with 10 mismatch samples each and at both crossings (outdiv bench). Divide by 1 reads 46.5 to 54.6% at ss under mismatch against 45 to 55%, and 53.42% fast and hot. The stage is not drawn yet, and it draws 14.1 mA (outdiv) and 2.5 mA (outbuf) at tt in divide by 1, which puts the supply power over its limit. The loaded tank Q with the bank fully on reads 5.9 to 6.5 against the plan's 9.
 

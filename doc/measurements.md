@@ -65,6 +65,7 @@ With a hysteresis `h`, a rising edge counts only once the trace has been below `
 | Clock frequency (Hz) | `edge_frequency(t_edges, t_start, t_stop)` | The number of whole periods between the first and last edge inside the window, over the time between them. |
 | Cycle counts | `cycle_counts(t_osc_edges, t_fb_edges)` | For each pair of successive feedback edges, the oscillator edges from the first (included) to the second (excluded). |
 | Count errors | `count_errors(counts, ratio)` | The number of counts that differ from `ratio`. |
+| Full-swing counts | `full_swing_counts(time, values, vdd, t_boundaries, low=0.1, high=0.9)` | For each pair of successive boundaries, the rising edges from the first (included) to the second (excluded) that go from below `low * vdd` to above `high * vdd`. |
 | Correction slope (V/ps, V) | `correction_slope(errors_ps, control_moves_v)` | Slope and intercept of the least-squares line through each cycle's control move against its phase error. |
 | Correction sign | `correction_sign(errors_ps, control_moves_v, gain_hz_per_v, least_spread_ps=5.0)` | 1 when that slope has the sign of the oscillator's gain, which is the way that shrinks the error, and 0 otherwise. The intercept takes up a null that lies off the errors' zero. Errors that spread by under `least_spread_ps` rms decide nothing and give 0. |
 | Power (mW) | `power_mw(time, supply_current, vdd, t_start, t_stop, source_current_convention="ngspice")` | The mean of the supply voltage times the current drawn, over the window from `t_start` to `t_stop`. |
@@ -72,6 +73,8 @@ With a hysteresis `h`, a rising edge counts only once the trace has been below `
 For the loop you pass the rising edges of `v(ref)` and `v(fb)`. The frequency error is taken on the feedback edges with `f_target` set to 125 MHz, because each feedback period holds 32 oscillator cycles. Its window therefore needs `last + 1` edges.
 
 The pairing uses the mean reference period over the window. A reference edge whose nearest feedback edge lies half a period or more away raises, so a missing feedback edge or a run that ends before the last feedback edge arrives is reported instead of being paired with the wrong cycle. In lock the offset is far below half a period. End the run at least one feedback delay after the last reference edge.
+
+A full-swing edge is a `crossings` rise at the midpoint between the two thresholds, with a hysteresis of half their distance. A pulse that misses either threshold is therefore not an edge, and an edge is placed at its last crossing of the midpoint. The loop bench takes the boundaries from the feedback edges nearest the ends of the power window and every feedback edge between them. Both `fb` and `clk_out` come from the tank, so an output edge close to a boundary stays on its side, which a reference edge would not guarantee.
 
 The power is integrated by the trapezoidal rule on the simulator's own time points, with the window ends interpolated linearly. `vdd` can be a number or an array on the same time grid. With the `"ngspice"` convention, `i(vdd)` is the current into the source's positive terminal, which is negative while the source delivers power, and the function changes its sign so that a delivering supply gives a positive result. With `"drawn"`, the current is taken as positive while the load draws it.
 
@@ -91,6 +94,7 @@ Every figure names the run it comes from in the bench's log.
 | `step_error_pct` | settling and model | RMS difference, cycle by cycle, between the settling run's edge offsets and the model's from the same preset and step, as a share of the 200 ps step |
 | `count_errors` | transistor | Feedback periods that do not hold exactly 32 rising crossings of `tp - tn` |
 | `correction_sign` | transistor | Correction sign of the cycles' control moves against their phase errors, at the sign of the oscillator bench's gain |
+| `clk_out_edges_min`, `clk_out_edges_max` | transistor | Least and most full-swing rising edges of `clk_out` in a feedback period of the power window. Both must be 32, or the bench fails, names the period and its count, and prints no power. |
 | `power_mw` | transistor | Supply power over the last 8 reference cycles |
 | `tank_error_ppm` | transistor | The tank's frequency error at the transistor run's preset, from its second short run |
 | `preset_error_mv` | transistor | Mean `vctrl` from 1 to 3 ns less the preset |
@@ -110,6 +114,7 @@ Every function raises `ValueError` rather than returning a partial figure:
 - fewer than two edges inside the window of `edge_frequency`, or a window that is empty
 - fewer than two feedback edges or no oscillator edge for the counts, and counts that are not whole numbers
 - for the correction slope and sign, fewer than three cycles, arrays of different lengths, a value that is not finite, a gain of zero, and for the slope errors that are all equal
+- for the full-swing counts, a trace that is not finite, of unequal lengths or not rising in time, fewer than two boundaries or boundaries outside the trace, a supply that is not positive, and thresholds outside 0 < `low` < `high` < 1
 - for the power, an empty or reversed window, a window reaching outside the data, arrays of different lengths, a non-finite sample, or an unknown convention
 
 ## Tests
@@ -127,6 +132,8 @@ They build every signal in the test itself, on uneven time grids from fixed seed
 - a feedback train at 125 MHz × (1 ± 50 ppm), at half and at twice the frequency, and a frequency step just before the window
 - a supply current of 10 mA plus a 4 mA trapezoid, whose mean is known over whole periods, on its top, on its floor and between its ramps, with both current conventions and a stepped supply
 - a tank at 4.0 GHz ± 400 ppm and at 2.0 GHz, divided by 32, 16 and 64, with one cycle swallowed and with the two edge trains swapped
+- a 4 GHz trapezoid and a sine clock over 8 feedback periods (32 edges in each), a clock at 33/32 of that, one pulse swallowed, one pulse to 88% and to 92% of vdd and one from 12% and from 8%, a sine cycle at 60% of the swing, a flat output low and high, an output that stops after five periods, and the half-open periods on a hand-made trace
+- the bench's check of `clk_out` in the power window, which must pass 32 edges in each period and fail with the period and the count for a swallowed pulse, a stopped output or a missing feedback edge
 - the correction sign for both signs of the error, the gain and the control's move, errors that cross the null and errors whose null lies 20 ps off (read back from the intercept), in both orders, a control that did not move and errors too close together to decide, and a small loop stepped cycle by cycle with its pump the right way round (1) and reversed (0)
 - the settling run's circuit taken from the real `pll` and `fbdiv` levels, from a `pll` with its detector's inputs swapped, and from seven garbled levels, each of which must raise
 - the detector's initial conditions from the real `pfd` netlist, and from a netlist without the cell or without its evaluate nodes, which must raise
@@ -135,7 +142,7 @@ They build every signal in the test itself, on uneven time grids from fixed seed
 
 # Output stage duty
 
-The outdiv bench (`benches/outdiv.py`) drives `clkbuf`, `outdiv` and `outbuf` into 150 fF from the tank's least swing at its own corner, and the outstage bench (`benches/outstage.py`) drives the drawn `outdiv` and `outbuf` alone from square clocks. The duty code is in `sawyer/duty.py` and reads the single-scale files of `sawyer/waves.py`.
+The outdiv bench (`benches/outdiv.py`) drives `clkbuf`, `outdiv`, `outbuf` and `dcc` into 150 fF from the tank's least swing at its own corner, and the outstage bench (`benches/outstage.py`) drives the same stage in the configuration of the drawn cells, through the schematic `clkbuf`. The duty code is in `sawyer/duty.py` and reads the single-scale files of `sawyer/waves.py`.
 
 ## The outdiv bench's drive
 
@@ -149,7 +156,19 @@ Each tank side then becomes a sine source at exactly 4.0 GHz behind half the tan
 | `tank_common_mode_v` | Mean of `(tp + tn) / 2` in the tank run |
 | `tank_second_pct` | Second harmonic of the common mode, as a share of the swing |
 | `source_amplitude_v` | Amplitude of each source after the scaling |
-| `pin_swing_v` | Swing a side at `clkbuf`'s pins from 4 to 8 ns of the duty run |
+| `pin_swing_v` | Swing a side at `clkbuf`'s pins over the last 4 ns of the divide-by-1 run at rest |
+
+## Corrector at rest
+
+Each mode runs for 26 ns from reset (released at 2 ns) with the mode selected, `trim` placed by `.ic` and `dcc` held out of its own reset, so `trim` stays where it was put until the corrector's `run` rises, 7 to 14 ns after the stage starts (ff to ss). `drift(time, value, start, stop)` gives the slope of a least-squares line through `trim` from 18.5 to 26 ns, once the low-pass has recovered from the reset. The first run starts at `vdd`/2, the second moves by the drift over the loop's slope at tt (0.05 to 0.15 V), and every later run by `secant_step(first, first_drift, second, second_drift, low, high)`, the zero of the line through the last two (level, drift) pairs, kept 0.1 V inside the rails. The search stops at a drift under 30 mV/µs or after six runs, and the duty comes from that last run, over every whole cycle of the same window, since the mode has run for 16 ns by then.
+
+| Figure | Bench | Definition |
+|---|---|---|
+| `trim1_v`, `trim2_v`, `trim3_v` | outdiv, outstage | `trim` at the start of the run that gives each mode's duty |
+| `trim_drift1_mv_us` to `trim_drift3_mv_us` | outdiv, outstage | Drift of `trim` over that run's window, signed |
+| `trim_drift_mv_us` | outdiv, outstage | Largest drift of the three, which the project rows hold under 100 mV/µs |
+
+`drift` raises for unequal lengths, a non-finite sample, a window outside the trace and fewer than 10 points in it. `secant_step` raises for a non-finite input, an empty range, and two levels or two drifts that are equal.
 
 ## Duty
 
@@ -160,7 +179,7 @@ Edges are taken at `vdd`/2 with a hysteresis band 10% of the trace's swing wide.
 | Figure | Bench | Definition |
 |---|---|---|
 | `duty1_pct`, `duty2_pct`, `duty3_pct` | outdiv, outstage | Settled duty of each mode at the 150 fF load |
-| `runt_pulses` | outdiv | Whole pulses, high or low, shorter than 40% of the faster mode's half period, over the four mode changes |
+| `runt_pulses` | outdiv | Whole pulses, high or low, shorter than 40% of the faster mode's half period, over four mode changes in a 103 ns run of the nominal run only, with the corrector started from reset |
 
 ## Mode changes
 
@@ -168,12 +187,12 @@ Edges are taken at `vdd`/2 with a hysteresis band 10% of the trace's swing wide.
 
 ## What raises
 
-The duty functions raise `MeasurementError` for a trace of unequal lengths, a non-finite sample, a time that does not increase, a window outside the trace, fewer cycles than needed, a cycle off its period, and a cycle with other than one falling edge. The outdiv bench prints every figure that it measured and then exits non-zero if any mode could not be measured. The outstage bench exits non-zero when divide-by-3 cannot be measured, and names any other mode that could not.
+The duty functions raise `MeasurementError` for a trace of unequal lengths, a non-finite sample, a time that does not increase, a window outside the trace, fewer cycles than needed, a cycle off its period, and a cycle with other than one falling edge. Both benches print every figure that they measured and then exit non-zero if any mode could not be measured.
 
 ## Tests
 
 ```
-python3 -m pytest tests/test_duty.py tests/test_outdiv_bench.py
+python3 -m pytest tests/test_duty.py tests/test_outdiv_bench.py tests/test_rest.py
 ```
 
-They check known clocks (30%, 47% and 53%, inverted, on an uneven grid), 50 mV of ringing at every edge of 200 ps ramps, which must not move the duty, a period off by a factor of 2 either way, swapped edges, a 469 ps first cycle that the settled window must skip, a mode with too few cycles, runts against ringing, stuck, garbled and missing inputs, the half tank's resonance, the cell checks, the 36 change cases, and a change with a runt or at the wrong ratio.
+They check known clocks (30%, 47% and 53%, inverted, on an uneven grid), 50 mV of ringing at every edge of 200 ps ramps, which must not move the duty, a period off by a factor of 2 either way, swapped edges, a 469 ps first cycle that the settled window must skip, a mode with too few cycles, runts against ringing, stuck, garbled and missing inputs, the half tank's resonance, the cell checks, the 36 change cases, and a change with a runt or at the wrong ratio. The corrector's tests check the drift of known ramps with and without ripple, in both signs and only inside the window, the secant step's zero with the pairs in both orders and its clamp at both ends, the settling time of window duties from above and below and with a late excursion, and garbled input for each.

@@ -10,6 +10,8 @@ A mode change is taken on `load`. `load` and `rstb` are retimed on `kr` by a clo
 
 `rstb` low forces `hold` high with or without a clock, pulls the counters and the retiming latches to their parked levels, and keeps the mode latches open, so the mode is taken as a level during reset. It also stops the spine: small devices hold `ck_1` low and `ckb_1` high, so the stage has one defined state at DC, where clkbuf's self-biased outputs sit at their thresholds (note "Loop: no operating point at ff with the re-styled output stage"). You must hold the stage in reset until the oscillator runs and release `rstb` then, or issue `load` with the stored mode at every start, because `load` is retimed by the clock. The logic's start-up sequencer does the former.
 
+`active` is a static NOR of `e1`, `en2` and `en3` and an inverter, out of every clock path. It is low in reset, during the break-before-make gap of a mode change and with no mode selected, so the corrector holds its trim while `o` is parked low.
+
 ## Ports
 
 | Port | Direction | Function |
@@ -24,6 +26,7 @@ A mode change is taken on `load`. `load` and `rstb` are retimed on `kr` by a clo
 | m2 | in | divide by 2 when set |
 | m3 | in | divide by 3 when set |
 | o | out | divided clock into outbuf |
+| active | out | high while the divide-by-1 leg or a divider drives `o`, for the corrector |
 
 ## Sizes
 

@@ -1,0 +1,38 @@
+# dcc
+
+dcc is the output stage's duty-cycle corrector. A `res_high_po` and MIM low-pass (about 18 kΩ and 70 fF with the OTA's gate, a pole near 120 MHz at tt) takes the mean of `y` at the 150 fF load, and a five-transistor OTA compares it with half the supply from a matched pair of `res_high_po`. The OTA integrates the difference into a 0.4 pF MIM, whose voltage is `trim`, the gate voltage of the trim legs in outbuf's first stage (doc/cells/outbuf.md). When `y` is high for more than half the cycle its mean rises above half the supply, `trim` falls, and the duty of `y` falls. The loop is first order. Its crossover is about 10 MHz in divide by 1 at ss and lower in the other modes and corners, far under the low-pass pole.
+
+At rest the corrector holds the mean of `y` at half the supply. Its residual error comes from the OTA's offset, about 2 mV (one sigma, 0.1 points), its finite gain, and in divide by 1 from the unequal rise and fall times of `y`, which make the duty at half the supply differ from the mean by up to a point or two.
+
+## Hold and reset
+
+While `active` from outdiv is low (reset, the break-before-make gap of a mode change, no mode selected) the output of `y` is parked low. The corrector then leaves `trim` on its capacitor and parks the OTA's output on the mirror's diode node through two small transmission gates, so nothing winds up. The low-pass droops towards 0 V meanwhile, so the OTA joins `trim` again only when `run` rises, 6.5, 9.2 and 13.5 ns after `active` at ff, tt and ss (a `res_high_po` and MIM delay into two inverters and a NAND), once the low-pass has recovered. While `rstb` is low, `trim` is tied to half the supply, the middle of its range. No switch lies in the averaging path, because a switch that `y` drives pumps its channel charge into the filter at 4 GHz (note "Corrector: a switch in the averaging path offsets the mean by 2 to 3 points").
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd | supply | 1.8 V |
+| vss | supply | ground |
+| rstb | in | reset, active low: trim to half the supply |
+| active | in | from outdiv: high while a mode drives the output |
+| y | in | the output clock at the load |
+| trim | out | trim voltage into outbuf |
+
+## Sizes
+
+The schematic is `cells/dcc.sch`, with the reason for each size beside its device.
+
+| Part | Devices |
+|---|---|
+| Low-pass | `res_high_po` 0.35 by 20 µm, MIM 5 by 5 µm |
+| Half supply | two `res_high_po` 0.35 by 60 µm (about 16 µA), MIM 10 by 10 µm |
+| OTA | NMOS input pair 2/1 µm, PMOS mirror 1/1 µm, NMOS tail 1/2 µm, equal to the bias diode |
+| Bias | PMOS 0.42/8 µm with its gate on vss over a diode-connected NMOS 1/2 µm, 1.0 to 2.1 µA from ss and cold to ff |
+| Integrator | MIM 14 by 14 µm, about 0.4 pF |
+| Run delay | `res_high_po` 0.35 by 60 µm, MIM 10 by 10 µm, minimum inverters and NAND |
+| Hold and reset gates | 0.5 µm transmission gates at the OTA's output, 1 and 2 µm to half the supply |
+
+## Simulated here
+
+The duty benches (`outdiv` and `outstage`) start the corrector at its rest in each mode. Each mode runs from reset with `trim` placed by `.ic` and dcc held out of its own reset. The drift of `trim` between 18.5 and 26 ns gives the next trial by a secant step, and the run whose drift is under 30 mV/µs, or the sixth, gives the duty. The bench prints the largest remaining drift, which the project rows `dcc_rest_drift` and `outstage_rest_drift` hold under 100 mV/µs. The settling after reset and after each mode change is the make target `settling`, and the duty against a held trim the make target `dcc-range`. Neither has been recorded on the present cell yet (`signoff/pending`). The cell is not drawn yet.
