@@ -77,7 +77,9 @@ REST_WINDOW = (18.5, REST_STOP - 0.01)
 REST_FIRST_STEP = 0.15
 REST_LEAST_STEP = 0.05
 REST_SLOPE = {1: -40.0, 2: -13.0, 3: -9.0}
-REST_RUNS = 6
+REST_RUNS = 10
+REST_BRACKET_MARGIN = 0.1
+REST_SATURATED = 0.2
 REST_SETTLED = 30.0
 REST_MARGIN = 0.1
 
@@ -378,14 +380,29 @@ def find_rest(corner, drive, network, mode, prefix, wiring=None):
         trials.append((level, slope))
         if abs(slope) <= REST_SETTLED:
             break
+        rising = [trial for trial in trials if trial[1] > 0]
+        falling = [trial for trial in trials if trial[1] < 0]
         if len(trials) == 1:
             # Step by the loop's drift slope at tt, in mV/us for each mV of trim, kept between the least
             # and the first step so that the two drifts differ by more than the runs' own scatter
             step = min(REST_FIRST_STEP, max(REST_LEAST_STEP, abs(slope / REST_SLOPE[mode]) * 1e-3))
             level += step if slope > 0 else -step
+        elif rising and falling:
+            # Stay inside the bracket: the OTA saturates, so a secant through two saturated drifts can
+            # land anywhere, and a step that lands near an end of the bracket is halved instead
+            below, above = max(rising), min(falling)
+            level = secant_step(below[0], below[1], above[0], above[1], low, high)
+            near, far = sorted((below[0], above[0]))
+            margin = REST_BRACKET_MARGIN * (far - near)
+            if not near + margin <= level <= far - margin:
+                level = (near + far) / 2
         else:
+            # Double the step while both drifts sit at the OTA's limit, where a secant says nothing
             (first, first_drift), (second, second_drift) = trials[-2:]
-            level = secant_step(first, first_drift, second, second_drift, low, high)
+            if abs(second_drift - first_drift) < REST_SATURATED * max(abs(first_drift), abs(second_drift)):
+                level = min(high, max(low, second + 2 * (second - first)))
+            else:
+                level = secant_step(first, first_drift, second, second_drift, low, high)
     level, slope = trials[-1]
     return {"trim": level, "drift": slope, "runs": len(trials), "wave": wave, "output": output}
 

@@ -358,8 +358,8 @@ case, the fix taken into the design, and the test or run here that covers it. Th
      - CI time, every duty row
      - Each duty run starts ``dcc`` at rest. Each mode runs from reset with ``trim`` placed by
        ``.ic`` and ``dcc`` out of its own reset; the drift of ``trim`` over the run's last 9 ns
-       gives the next trial by a secant step, and the run whose drift is under 30 mV/µs, or the
-       sixth, gives the duty. The settling itself is a make target.
+       gives the next trial by a secant step, kept inside the bracket once drifts of both signs are
+       found, and the run whose drift is under 30 mV/µs, or the tenth, gives the duty. The settling itself is a make target.
      - Rows ``dcc_rest_drift`` and ``outstage_rest_drift`` (remaining drift at most 100 mV/µs,
        10 samples, every corner); drift and secant step tested in tests/test_rest.py; ``make
        settling`` at tt, ss and ff (runs/dcc_settling.md)

@@ -156,3 +156,31 @@ def test_printed_figures_reads_bench_lines(tmp_path):
     log = tmp_path / "command.log"
     log.write_text("divide by 1: trim 0.8 V\nduty1_pct = 50.5\nduty2_pct = 49.25\nnot a figure = x\n")
     assert outdiv.printed_figures(log) == {"duty1_pct": 50.5, "duty2_pct": 49.25}
+
+
+def saturating_search(monkeypatch, rest_at, width):
+    """find_rest against a stand-in run whose trim drifts as a saturated OTA drives it."""
+    tried = []
+
+    def fake_run(corner, drive, network, mode, level, name, wiring=None):
+        tried.append(level)
+        time = np.linspace(0, outdiv.REST_STOP * 1e-9, 2601)
+        rate = -1.9e6 * np.tanh((level - rest_at) / width)
+        return {"time": time, "v(trim)": level + rate * time}, ""
+
+    monkeypatch.setattr(outdiv, "rest_run", fake_run)
+    corner = type("Corner", (), {"vdd": 1.71})()
+    return outdiv.find_rest(corner, None, None, 1, "test"), tried
+
+
+def test_rest_search_settles_on_a_saturated_drift(monkeypatch):
+    rest, tried = saturating_search(monkeypatch, 0.62, 0.02)
+    assert abs(rest["drift"]) <= outdiv.REST_SETTLED
+    assert rest["trim"] == pytest.approx(0.62, abs=0.002)
+    assert len(tried) <= outdiv.REST_RUNS
+
+
+def test_rest_search_on_a_gentle_drift(monkeypatch):
+    rest, tried = saturating_search(monkeypatch, 1.02, 0.5)
+    assert abs(rest["drift"]) <= outdiv.REST_SETTLED
+    assert len(tried) <= 4

@@ -160,7 +160,7 @@ Each tank side then becomes a sine source at exactly 4.0 GHz behind half the tan
 
 ## Corrector at rest
 
-Each mode runs for 26 ns from reset (released at 2 ns) with the mode selected, `trim` placed by `.ic` and `dcc` held out of its own reset, so `trim` stays where it was put until the corrector's `run` rises, 7 to 14 ns after the stage starts (ff to ss). `drift(time, value, start, stop)` gives the slope of a least-squares line through `trim` from 18.5 to 26 ns, once the low-pass has recovered from the reset. The first run starts at `vdd`/2, the second moves by the drift over the loop's slope at tt (0.05 to 0.15 V), and every later run by `secant_step(first, first_drift, second, second_drift, low, high)`, the zero of the line through the last two (level, drift) pairs, kept 0.1 V inside the rails. The search stops at a drift under 30 mV/µs or after six runs, and the duty comes from that last run, over every whole cycle of the same window, since the mode has run for 16 ns by then.
+Each mode runs for 26 ns from reset (released at 2 ns) with the mode selected, `trim` placed by `.ic` and `dcc` held out of its own reset, so `trim` stays where it was put until the corrector's `run` rises, 7 to 14 ns after the stage starts (ff to ss). `drift(time, value, start, stop)` gives the slope of a least-squares line through `trim` from 18.5 to 26 ns, once the low-pass has recovered from the reset. The first run starts at `vdd`/2, the second moves by the drift over the loop's slope at tt (0.05 to 0.15 V), and every later run by `secant_step(first, first_drift, second, second_drift, low, high)`, the zero of the line through two (level, drift) pairs, kept 0.1 V inside the rails. Once runs of both signs exist, the pairs are the closest on either side, and a step that lands within a tenth of the bracket's width of either end halves the bracket instead, because the OTA saturates and a secant through two saturated drifts can land anywhere. Before that, while two drifts differ by under a fifth, the step doubles. The search stops at a drift under 30 mV/µs or after ten runs, and the duty comes from that last run, over every whole cycle of the same window, since the mode has run for 16 ns by then.
 
 | Figure | Bench | Definition |
 |---|---|---|

@@ -35,4 +35,4 @@ The schematic is `cells/dcc.sch`, with the reason for each size beside its devic
 
 ## Simulated here
 
-The duty benches (`outdiv` and `outstage`) start the corrector at its rest in each mode. Each mode runs from reset with `trim` placed by `.ic` and dcc held out of its own reset. The drift of `trim` between 18.5 and 26 ns gives the next trial by a secant step, and the run whose drift is under 30 mV/µs, or the sixth, gives the duty. The bench prints the largest remaining drift, which the project rows `dcc_rest_drift` and `outstage_rest_drift` hold under 100 mV/µs. The settling after reset and after each mode change is the make target `settling`, and the duty against a held trim the make target `dcc-range`. Neither has been recorded on the present cell yet (`signoff/pending`). The cell is not drawn yet.
+The duty benches (`outdiv` and `outstage`) start the corrector at its rest in each mode. Each mode runs from reset with `trim` placed by `.ic` and dcc held out of its own reset. The drift of `trim` between 18.5 and 26 ns gives the next trial by a secant step, kept inside the bracket once drifts of both signs are found, and the run whose drift is under 30 mV/µs, or the tenth, gives the duty. The bench prints the largest remaining drift, which the project rows `dcc_rest_drift` and `outstage_rest_drift` hold under 100 mV/µs. The settling after reset and after each mode change is the make target `settling`, and the duty against a held trim the make target `dcc-range`. Neither has been recorded on the present cell yet (`signoff/pending`). The cell is not drawn yet.
