@@ -596,17 +596,24 @@ def signoff_run(folder, corner_name, run="duty", bench="outdiv"):
     return header, float(vdd.group(1)), float(temp.group(1)), init.parent
 
 
-def mode_changes(folder, record, corner_name):
-    """Run every mode change at one corner and write its section of the record."""
-    folder = Path(folder).resolve()
+def target_corner(folder, corner_name, part):
+    """The corner of a make target's signoff sim run, on the schematic netlists, with its runs in folder/part."""
     header, vdd, temp, init = signoff_run(folder, corner_name)
     os.environ["SPICE_USERINIT_DIR"] = str(init)
     netlist = folder / "cells.spice"
     cells = ["bias", "vco", "clkbuf", "outdiv", "outbuf", "dcc"]
     netlist.write_text("\n".join((ROOT / "build" / "xschem" / f"{cell}.spice").read_text() for cell in cells))
     check_cells(netlist.read_text())
-    corner = Corner(name=corner_name, vdd=vdd, header=header, netlist=netlist, folder=folder / "changes")
+    corner = Corner(name=corner_name, vdd=vdd, header=header, netlist=netlist, folder=folder / part)
     corner.folder.mkdir(parents=True, exist_ok=True)
+    return corner, temp
+
+
+def mode_changes(folder, record, corner_name):
+    """Run every mode change at one corner and write its section of the record."""
+    folder = Path(folder).resolve()
+    corner, temp = target_corner(folder, corner_name, "changes")
+    vdd = corner.vdd
     cpu = CpuParts()
     drive, network = prepare_drive(corner, cpu)
 
@@ -646,14 +653,8 @@ def range_case(corner, drive, network, mode, level):
 def trim_range(folder, record, corner_name):
     """Duty of each mode against a held trim, at one corner."""
     folder = Path(folder).resolve()
-    header, vdd, temp, init = signoff_run(folder, corner_name)
-    os.environ["SPICE_USERINIT_DIR"] = str(init)
-    netlist = folder / "cells.spice"
-    netlist.write_text("\n".join((ROOT / "build" / "xschem" / f"{cell}.spice").read_text()
-                                 for cell in ("bias", "vco", "clkbuf", "outdiv", "outbuf", "dcc")))
-    check_cells(netlist.read_text())
-    corner = Corner(name=corner_name, vdd=vdd, header=header, netlist=netlist, folder=folder / "range")
-    corner.folder.mkdir(parents=True, exist_ok=True)
+    corner, temp = target_corner(folder, corner_name, "range")
+    vdd = corner.vdd
     cpu = CpuParts()
     drive, network = prepare_drive(corner, cpu)
     cases = [(mode, level) for mode in (1, 2, 3) for level in RANGE_LEVELS]
@@ -814,14 +815,8 @@ def settle_case(corner, drive, network, case, rests):
 def settling(folder, record, corner_name):
     """Settle the corrector after reset in each mode and after each mode change, at one corner."""
     folder = Path(folder).resolve()
-    header, vdd, temp, init = signoff_run(folder, corner_name)
-    os.environ["SPICE_USERINIT_DIR"] = str(init)
-    netlist = folder / "cells.spice"
-    netlist.write_text("\n".join((ROOT / "build" / "xschem" / f"{cell}.spice").read_text()
-                                 for cell in ("bias", "vco", "clkbuf", "outdiv", "outbuf", "dcc")))
-    check_cells(netlist.read_text())
-    corner = Corner(name=corner_name, vdd=vdd, header=header, netlist=netlist, folder=folder / "settling")
-    corner.folder.mkdir(parents=True, exist_ok=True)
+    corner, temp = target_corner(folder, corner_name, "settling")
+    vdd = corner.vdd
     cpu = CpuParts()
     drive, network = prepare_drive(corner, cpu)
     rests = {mode: rest["trim"] for mode, rest in rest_modes(corner, drive, network, cpu).items()}
