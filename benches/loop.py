@@ -449,15 +449,25 @@ def transistor_run(corner, fit, lock_vctrl, settled_offset):
 def output_edge_counts(wave, vdd, fb_edges, start, stop):
     """Full-swing rising edges of clk_out in each feedback period from start to stop.
 
-    The periods are bounded by feedback edges, not reference edges. Both fb and clk_out come from
-    the tank, so an output edge close to a boundary stays on its side, while the loop's phase drift
-    against the reference could carry it across.
+    The periods are bounded by feedback edges, not reference edges, since the loop's phase drift
+    against the reference could carry an output edge across a reference edge. Both fb and clk_out
+    come from the tank, but a clk_out rise can still lie within picoseconds of a feedback edge,
+    and the corrector's trim moves it as it settles: at ss and -40 °C in divide by 1 it crossed
+    from 7 ps before to 1 ps after one. So every boundary is moved by one shift, under one tank
+    cycle, to half a cycle from the mean phase of the output's rises.
     """
     boundaries = fb_edges[(fb_edges > start - PERIOD / 2) & (fb_edges < stop + PERIOD / 2)]
     periods = round((stop - start) / PERIOD)
     if boundaries.size != periods + 1:
         raise BenchError(f"the power window holds {boundaries.size - 1} feedback periods, {periods} expected")
-    counts = loopmeas.full_swing_counts(wave["time"], wave["v(clk_out)"], vdd, boundaries)
+    time, values = wave["time"], wave["v(clk_out)"]
+    rises = loopmeas.full_swing_rises(time, values, vdd)
+    if not np.any((rises >= boundaries[0]) & (rises < boundaries[-1])):
+        raise BenchError("clk_out gave no full-swing rising edge in the power window, so no power is given")
+    moved = loopmeas.midway_boundaries(boundaries, rises, PERIOD / N_DIV)
+    print(f"  clk_out counted between feedback edges moved {(moved[0] - boundaries[0]) * 1e12:.1f} ps later",
+          flush=True)
+    counts = loopmeas.full_swing_counts(time, values, vdd, moved)
     print("  clk_out full-swing rising edges a feedback period: " + " ".join(str(count) for count in counts),
           flush=True)
 

@@ -193,11 +193,8 @@ def full_swing_counts(time, values, vdd, t_boundaries, low=0.1, high=0.9):
     A pulse that misses either threshold is no edge. Each edge is counted at its last crossing of
     the midpoint between the thresholds.
     """
-    time, values = check_trace(time, values)
-    if not (np.isfinite(vdd) and vdd > 0):
-        raise ValueError(f"vdd must be positive, not {vdd!r}")
-    if not (0 < low < high < 1):
-        raise ValueError(f"thresholds must satisfy 0 < low < high < 1, not low {low!r} and high {high!r}")
+    rises = full_swing_rises(time, values, vdd, low, high)
+    time = np.asarray(time, dtype=float)
     boundaries = _edges("boundary", t_boundaries)
     if boundaries.size < 2:
         raise ValueError(f"{boundaries.size} boundaries, two needed for a count")
@@ -207,13 +204,45 @@ def full_swing_counts(time, values, vdd, t_boundaries, low=0.1, high=0.9):
             f"({time[0]:.6e} to {time[-1]:.6e} s)"
         )
 
-    # Find the full-swing rises as a band crossing
-    level = (low + high) / 2 * vdd
-    band = (high - low) / 2 * vdd
-    rises = crossings(time, values, level, "rise", hysteresis=band)
-
-    # Count them in each period
+    # Count the full-swing rises in each period
     return np.diff(np.searchsorted(rises, boundaries, side="left"))
+
+
+def full_swing_rises(time, values, vdd, low=0.1, high=0.9):
+    """Times of the rises that go from under low * vdd to over high * vdd, each at its last
+    crossing of the midpoint between the thresholds."""
+    time, values = check_trace(time, values)
+    if not (np.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"vdd must be positive, not {vdd!r}")
+    if not (0 < low < high < 1):
+        raise ValueError(f"thresholds must satisfy 0 < low < high < 1, not low {low!r} and high {high!r}")
+    return crossings(time, values, (low + high) / 2 * vdd, "rise", hysteresis=(high - low) / 2 * vdd)
+
+
+def midway_boundaries(t_boundaries, t_rises, cycle):
+    """The boundaries moved later by one shift, under one cycle, that puts them half a cycle from
+    the mean phase of the rises.
+
+    The rises' phase is each rise's delay after the boundary before it, taken modulo the cycle and
+    averaged on the circle, so phases either side of a boundary average to the boundary and not
+    to half a cycle from it. A count between the moved boundaries does not depend on which side
+    of a boundary an edge close to it falls, as long as the rises drift by under half a cycle.
+    """
+    boundaries = _edges("boundary", t_boundaries)
+    rises = _edges("rise", t_rises)
+    if not (np.isfinite(cycle) and cycle > 0):
+        raise ValueError(f"cycle must be positive, not {cycle!r}")
+    if boundaries.size < 2:
+        raise ValueError(f"{boundaries.size} boundaries, two needed")
+    inside = rises[(rises >= boundaries[0]) & (rises < boundaries[-1])]
+    if inside.size == 0:
+        raise ValueError("no rise lies between the first and last boundary")
+
+    # Mean phase of the rises after their boundaries, on the circle
+    before = boundaries[np.searchsorted(boundaries, inside, side="right") - 1]
+    angle = 2 * np.pi * (inside - before) / cycle
+    phase = np.arctan2(np.mean(np.sin(angle)), np.mean(np.cos(angle))) * cycle / (2 * np.pi)
+    return boundaries + np.mod(phase + cycle / 2, cycle)
 
 
 def _cycles(errors_ps, control_moves_v):

@@ -5,7 +5,7 @@ import pytest
 
 from sawyer.loopmeas import (
     correction_sign, cycle_mean, correction_slope, count_errors, cycle_counts, edge_frequency, edge_offsets_ps, frequency_error_ppm, lock_error_ps,
-    full_swing_counts, power_mw, settled_offset_ps, settling_drift_ps,
+    full_swing_counts, full_swing_rises, midway_boundaries, power_mw, settled_offset_ps, settling_drift_ps,
 )
 from sawyer.waves import crossings, read_wrdata
 
@@ -573,6 +573,83 @@ def test_full_swing_counts_reject(call):
     time = output_grid(seed=37)
     with pytest.raises(ValueError):
         call(time, output_clock(time))
+
+
+
+# Boundaries moved half a cycle from the output's rises
+def clock_from_rises(time, rises, ramp=20 * PS):
+    # A trapezoid clock with its midpoint rises at the given times and half-cycle pulses
+    corners, levels = [], []
+    for rise in rises:
+        start = rise - ramp / 2
+        corners += [start, start + ramp, start + T_OUT / 2, start + T_OUT / 2 + ramp]
+        levels += [0.0, VDD, VDD, 0.0]
+    return np.interp(time, corners, levels)
+
+
+@pytest.mark.parametrize(
+    "phase_ps, shift_ps",
+    [
+        (-7.0, 118.0),
+        (100.0, 225.0),
+        (160.0, 35.0),
+    ],
+)
+def test_midway_boundaries_of_a_steady_clock(phase_ps, shift_ps):
+    print(f"rises {phase_ps} ps after each boundary's grid, shift {shift_ps} ps expected")
+    rises = FEEDBACK[0] + phase_ps * PS + T_OUT * np.arange(-4, 8 * 32 + 4)
+    moved = midway_boundaries(FEEDBACK, rises, T_OUT)
+    assert np.allclose(moved - FEEDBACK, shift_ps * PS, atol=0.01 * PS)
+
+
+def test_midway_boundaries_average_on_the_circle():
+    print("rises 3 ps either side of the boundaries' grid: the mean phase is the grid, not half a cycle off")
+    offsets = np.where(np.arange(8 * 32) % 2 == 0, 3.0, -3.0) * PS
+    rises = FEEDBACK[0] + T_OUT * np.arange(8 * 32) + offsets
+    moved = midway_boundaries(FEEDBACK, rises, T_OUT)
+    assert np.allclose(moved - FEEDBACK, T_OUT / 2, atol=0.01 * PS)
+
+
+def test_midway_boundaries_count_a_clock_drifting_across_a_boundary():
+    print("rises drift from 7 ps before to 5 ps after the feedback edges over the window")
+    time = output_grid(seed=38)
+    count = int((FEEDBACK[-1] - FEEDBACK[0]) / T_OUT) + 8
+    rises = FEEDBACK[0] - 4 * T_OUT + T_OUT * np.arange(count) + np.linspace(-7.0, 5.0, count) * PS
+    values = clock_from_rises(time, rises)
+    assert list(full_swing_rises(time, values, VDD)[:3] - rises[:3]) == pytest.approx([0.0] * 3, abs=0.5 * PS)
+    fixed = full_swing_counts(time, values, VDD, FEEDBACK)
+    assert sorted(fixed) != [32] * 8
+    moved = midway_boundaries(FEEDBACK, full_swing_rises(time, values, VDD), T_OUT)
+    assert list(full_swing_counts(time, values, VDD, moved)) == [32] * 8
+
+
+def test_midway_boundaries_keep_a_swallowed_pulse():
+    print("one pulse swallowed in the third period still counts 31 between moved boundaries")
+    time = output_grid(seed=39)
+    tops = np.full(pulse_at(time[-1]) + 1, VDD)
+    tops[pulse_at(FEEDBACK[2] + 3e-9)] = 0.0
+    values = output_clock(time, tops=tops)
+    moved = midway_boundaries(FEEDBACK, full_swing_rises(time, values, VDD), T_OUT)
+    assert list(full_swing_counts(time, values, VDD, moved)) == [32, 32, 31, 32, 32, 32, 32, 32]
+
+
+@pytest.mark.parametrize(
+    "call",
+    [
+        lambda rises: midway_boundaries(FEEDBACK, [], T_OUT),
+        lambda rises: midway_boundaries(FEEDBACK, [FEEDBACK[0] - 1e-9], T_OUT),
+        lambda rises: midway_boundaries(FEEDBACK, [FEEDBACK[-1]], T_OUT),
+        lambda rises: midway_boundaries(FEEDBACK, rises[::-1], T_OUT),
+        lambda rises: midway_boundaries(FEEDBACK, np.append(rises, np.nan), T_OUT),
+        lambda rises: midway_boundaries(FEEDBACK[:1], rises, T_OUT),
+        lambda rises: midway_boundaries(FEEDBACK[::-1], rises, T_OUT),
+        lambda rises: midway_boundaries(FEEDBACK, rises, 0.0),
+        lambda rises: midway_boundaries(FEEDBACK, rises, np.nan),
+    ],
+)
+def test_midway_boundaries_reject(call):
+    with pytest.raises(ValueError):
+        call(FEEDBACK[0] + T_OUT * np.arange(8 * 32))
 
 
 # Sign of the correction
