@@ -27,6 +27,7 @@ from sawyer.deck import (  # noqa: E402
 from sawyer.duty import (  # noqa: E402
     MeasurementError, drift, edge_delays, pulse_widths, runt_pulses, secant_step, settled_duty,
 )
+from sawyer.startup_measure import Unsettled, duty_settling, window_duties  # noqa: E402
 from sawyer.vco_measure import frequency, tank_drive  # noqa: E402
 from sawyer.waves import read_wrdata  # noqa: E402
 from sawyer.wiring import CLOCK_FF, NODE_FF, estimate_lines, stage_views  # noqa: E402
@@ -124,6 +125,9 @@ RANGE_LEVELS = (0.2, 0.5, 0.8, 1.1, 1.4, 1.7)
 SETTLE_RUN = {1: 500.0, 2: 1000.0, 3: 1500.0}
 SETTLE_WINDOW = 20.0
 SETTLE_BAND = 0.5
+# Windows start 1 ns after the new mode starts; a settled stretch holds at least three windows
+SETTLE_FROM = 1.0
+SETTLE_HOLD = 3
 SETTLE_LIMIT = 2000.0
 SETTLE_PROCESSES = 2
 
@@ -738,42 +742,6 @@ def spread(folder, record, corner_name):
 
 
 # corrector settling
-def settling_time(starts, duties, band=SETTLE_BAND):
-    """Start of the first window from which every window's duty stays within `band` of the last one's."""
-    if len(starts) != len(duties) or len(duties) < 2:
-        raise MeasurementError("settling needs two or more windows, each with a start and a duty")
-    if not all(np.isfinite(value) for value in list(starts) + list(duties)):
-        raise MeasurementError("settling given a window with no duty")
-    if any(later <= earlier for earlier, later in zip(starts, starts[1:])):
-        raise MeasurementError("window starts are not in time order")
-    final = duties[-1]
-    settled = len(duties) - 1
-    while settled > 0 and abs(duties[settled - 1] - final) <= band:
-        settled -= 1
-    return starts[settled], final
-
-
-def window_duties(wave, vdd, mode, start, stop):
-    """Duty in consecutive windows from `start`, in ns; None for a window that can't be read."""
-    starts, duties = [], []
-    at = start
-    while at + SETTLE_WINDOW <= stop + 1e-9:
-        try:
-            duty = duty_cycle_of(wave, vdd, mode, at, at + SETTLE_WINDOW)
-        except MeasurementError:
-            duty = None
-        starts.append(at)
-        duties.append(duty)
-        at += SETTLE_WINDOW
-    return starts, duties
-
-
-def duty_cycle_of(wave, vdd, mode, start, stop):
-    duty, _ = settled_duty(wave["time"], wave["v(y)"], vdd / 2, start * NS, stop * NS, mode * PERIOD, skip=0,
-                           least_cycles=8)
-    return duty
-
-
 def settle_case(corner, drive, network, case, rests):
     """Run one settling case and judge it."""
     if case["old"] is None:
@@ -790,21 +758,20 @@ def settle_case(corner, drive, network, case, rests):
     try:
         run_ngspice(text, corner.folder, case["name"])
         wave = read_wrdata(corner.folder / waveform)
-        starts, duties = window_duties(wave, corner.vdd, case["new"], begin + 1.0, stop - 0.01)
+        found = window_duties(wave["time"], wave["v(y)"], corner.vdd / 2, (begin + SETTLE_FROM) * NS,
+                              SETTLE_WINDOW * NS, case["new"] * PERIOD)
+        duties = [duty for _, duty, _ in found]
         result["unread"] = sum(1 for duty in duties if duty is None)
-        last_gap = max((index for index, duty in enumerate(duties) if duty is None), default=-1)
-        kept = [(at, duty) for at, duty in zip(starts, duties)][last_gap + 1:]
-        if len(kept) < 2:
-            raise MeasurementError("fewer than two readable windows at the end of the run")
-        settled_at, final = settling_time([at for at, _ in kept], [duty for _, duty in kept])
-        result["settle_ns"] = settled_at - begin
-        result["final"] = final
+        result["final"] = duties[-1]
         result["trim_start"] = float(wave["v(trim)"][0])
         result["trim_end"] = float(wave["v(trim)"][-1])
-        if settled_at >= kept[-2][0] - 1e-9:
-            result["failures"].append("not settled within the run")
-        elif result["settle_ns"] > SETTLE_LIMIT:
-            result["failures"].append(f"settles in {result['settle_ns']:.0f} ns, over {SETTLE_LIMIT:.0f}")
+        try:
+            result["settle_ns"] = SETTLE_FROM + duty_settling(duties, SETTLE_WINDOW, SETTLE_BAND, SETTLE_HOLD)
+        except Unsettled as error:
+            result["failures"].append(f"not settled within the run: {error}")
+        else:
+            if result["settle_ns"] > SETTLE_LIMIT:
+                result["failures"].append(f"settles in {result['settle_ns']:.0f} ns, over {SETTLE_LIMIT:.0f}")
     except (BenchError, MeasurementError, ValueError) as error:
         result["failures"].append(str(error).splitlines()[0])
     verdict = "pass" if not result["failures"] else "FAIL " + "; ".join(result["failures"])
@@ -867,10 +834,10 @@ def write_settling(record, corner, temp, drive, rests, results, seconds):
         "the bench's secant search, and changes mode with the `load` strobe at the first divide-by-3 phase and "
         "300 ps of skew between the mode bits. The phase and skew move only the first pulses, which "
         "`runs/mode_changes.md` judges, so the six changes are run once each here, not at all 36 combinations. "
-        "The duty is read in 20 ns windows from 1 ns after the new mode starts (`rstb` rising or `load` falling). "
-        "A window with no whole cycles of the mode's period counts as unread, and the settling time is the start "
-        "of the first window after the last unread one from which every window stays within 0.5 points of the "
-        "last.",
+        "The duty is read in 20 ns windows from 1 ns after the new mode starts (`rstb` rising or `load` falling), "
+        "the first from its third rise. A window with a cycle more than 5% off the mode's period counts as unread, "
+        "and the settling time is the start of the first window after the last unread one from which every window "
+        "stays within 0.5 points of the last, in a stretch of at least three windows.",
         "",
     ]
     replace_section(record, title, corner.name, "\n".join(lines) + "\n")

@@ -333,17 +333,23 @@ def tank_noise(density):
 
 
 def start_deck(corner, load, code, density, options, run):
-    vdd = corner.vdd
     vectors = "v(en) v(tp) v(tn) i(vsense) i(vdd) " + " ".join(f"v({name})" for name in CLOCKS + (DIVIDED,))
+    title = f"Start from en with the supply settled, code {code:04b} with preset, tank noise only, {corner.name} at {corner.vdd} V"
+    return from_en_deck(corner, title, circuit_lines(corner, corner.vdd, load, code), EN_AT, code, density, options,
+                        vectors, STEP, EN_AT + run, run_name(code, run))
+
+
+def from_en_deck(corner, title, circuit, release, code, density, options, vectors, step, stop, name):
+    """A run from en with tank noise, rstb rising at release, writing the vectors to name.txt."""
+    vdd = corner.vdd
     lines = [
-        f"Start from en with the supply settled, code {code:04b} with preset, tank noise only, "
-        f"{corner.name} at {vdd} V",
+        title,
         "",
-        *circuit_lines(corner, vdd, load, code),
+        *circuit,
         "",
-        "* enable and divider reset release from the logic",
+        "* enable, and the dividers or the output stage released as the logic does",
         *rising("en", EN_AT, vdd),
-        *rising("rstb", EN_AT, vdd),
+        *rising("rstb", release, vdd),
         "",
         *tank_noise(density),
         "",
@@ -357,8 +363,8 @@ def start_deck(corner, load, code, density, options, run):
         "set wr_vecnames",
         "option numdgt=12",
         f"save {vectors}",
-        f"tran {STEP:.3e} {EN_AT + run:.5e} 0 {STEP:.3e}",
-        f"wrdata {run_name(code, run)}.txt {vectors}",
+        f"tran {step:.3e} {stop:.5e} 0 {step:.3e}",
+        f"wrdata {name}.txt {vectors}",
         "rusage everything",
         "quit",
         ".endc",
@@ -543,38 +549,11 @@ def duty_bench():
 
 
 def stage_start_deck(corner, code, density, options):
-    vdd = corner.vdd
-    vectors = " ".join(f"v({name})" for name in STAGE_VECTORS)
-    lines = [
-        f"Output stage start from en, code {code:04b} with preset, divide-by-1, rstb {RESET_CYCLES} logic cycles "
-        f"after en, {corner.name} at {vdd} V",
-        "",
-        *circuit_lines(corner, vdd, None, code, stage=True),
-        "",
-        "* enable, and the output stage released as the sequencer does",
-        *rising("en", EN_AT, vdd),
-        *rising("rstb", RELEASE, vdd),
-        "",
-        *tank_noise(density),
-        "",
-        "* options",
-        *operating_point_lines(vdd, code),
-        f".options method=trap {options}",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        f"save {vectors}",
-        f"tran {STAGE_STEP:.3e} {RELEASE + STAGE_RUN:.5e} 0 {STAGE_STEP:.3e}",
-        f"wrdata stage_start.txt {vectors}",
-        "rusage everything",
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    title = (f"Output stage start from en, code {code:04b} with preset, divide-by-1, rstb {RESET_CYCLES} logic cycles "
+             f"after en, {corner.name} at {corner.vdd} V")
+    return from_en_deck(corner, title, circuit_lines(corner, corner.vdd, None, code, stage=True), RELEASE, code,
+                        density, options, " ".join(f"v({name})" for name in STAGE_VECTORS), STAGE_STEP,
+                        RELEASE + STAGE_RUN, "stage_start")
 
 
 def stage_figures(wave, vdd):

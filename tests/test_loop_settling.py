@@ -6,6 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from sawyer import loopmeas
+
 from sawyer.deck import ROOT, BenchError, run_ngspice
 from sawyer.waves import crossings, read_wrdata
 
@@ -148,11 +150,13 @@ def test_detector_without_evaluate_nodes_fails(tmp_path, text):
 
 
 # Output edges before the power
-def output_wave(swallowed=None, stopped=False):
-    # Build 4 GHz clk_out over ten feedback periods, with fb 100 ps after each reference edge
+def output_wave(swallowed=None, stopped=False, drift=0.0):
+    # Build 4 GHz clk_out over ten feedback periods, with fb 100 ps after each reference edge and
+    # the output's rises moved later by up to drift over the run
     time = np.arange(0.0, 84e-9, 4e-12)
     fb = 2.1e-9 + loop.PERIOD * np.arange(11)
     rises = 1.0e-9 + np.arange(0.0, 83e-9, 250e-12)
+    rises = rises + drift * rises / rises[-1]
     tops = np.full(rises.size, 1.8)
     if swallowed is not None:
         first = fb.size - 1 - loop.POWER_CYCLES
@@ -176,13 +180,25 @@ def test_output_edges_of_a_running_clock():
 @pytest.mark.parametrize("swallowed, stopped, message", [
     (3, False, "31 full-swing rising edges in feedback period 3 of 8"),
     (8, False, "31 full-swing rising edges in feedback period 8 of 8"),
-    (None, True, "0 full-swing rising edges in feedback period 1 of 8"),
+    (None, True, "no full-swing rising edge in the power window"),
 ])
 def test_output_edges_refuse_the_power(swallowed, stopped, message):
     print(f"clk_out with a swallowed pulse in period {swallowed}, stopped {stopped}")
     wave, fb, start, stop = output_wave(swallowed, stopped)
     with pytest.raises(BenchError, match=message):
         loop.output_edge_counts(wave, 1.8, fb, start, stop)
+
+
+def test_output_edges_drifting_across_the_feedback_edges():
+    print("clk_out rises 10 ps before the feedback edges at the start, drifting to 20 ps after them")
+    wave, fb, start, stop = output_wave(drift=30e-12)
+    # The rises cross vdd/2 at 10 ps into their ramps, 90 ps before fb; move fb 80 ps earlier
+    fb, start, stop = fb - 80e-12, start - 80e-12, stop - 80e-12
+    window = fb[(fb > start - loop.PERIOD / 2) & (fb < stop + loop.PERIOD / 2)]
+    fixed = loopmeas.full_swing_counts(wave["time"], wave["v(clk_out)"], 1.8, window)
+    assert list(fixed) != [32] * loop.POWER_CYCLES
+    counts = loop.output_edge_counts(wave, 1.8, fb, start, stop)
+    assert list(counts) == [32] * loop.POWER_CYCLES
 
 
 def test_output_edges_need_every_feedback_period():

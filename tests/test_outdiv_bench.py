@@ -123,35 +123,6 @@ def test_new_mode_at_the_wrong_ratio_fails():
     assert result["new"] == "fails"
 
 
-def test_settling_time_from_windows():
-    starts = [0.0, 20.0, 40.0, 60.0, 80.0, 100.0]
-    duties = [55.0, 52.0, 50.9, 50.3, 50.1, 50.0]
-    assert outdiv.settling_time(starts, duties) == (60.0, 50.0)
-    assert outdiv.settling_time(starts, duties, band=1.0) == (40.0, 50.0)
-
-
-def test_settling_time_both_directions():
-    starts = [0.0, 20.0, 40.0, 60.0]
-    assert outdiv.settling_time(starts, [45.0, 49.0, 49.8, 50.0])[0] == 40.0
-    assert outdiv.settling_time(starts, [55.0, 51.0, 50.2, 50.0])[0] == 40.0
-
-
-def test_settling_time_counts_a_late_excursion():
-    starts = [0.0, 20.0, 40.0, 60.0, 80.0]
-    assert outdiv.settling_time(starts, [50.0, 50.1, 52.0, 50.1, 50.0])[0] == 60.0
-
-
-def test_settling_time_fails_on_bad_windows():
-    with pytest.raises(MeasurementError):
-        outdiv.settling_time([0.0], [50.0])
-    with pytest.raises(MeasurementError):
-        outdiv.settling_time([0.0, 20.0], [50.0])
-    with pytest.raises(MeasurementError):
-        outdiv.settling_time([0.0, 20.0, 40.0], [50.0, float("nan"), 50.0])
-    with pytest.raises(MeasurementError):
-        outdiv.settling_time([20.0, 0.0], [50.0, 50.0])
-
-
 def test_printed_figures_reads_bench_lines(tmp_path):
     log = tmp_path / "command.log"
     log.write_text("divide by 1: trim 0.8 V\nduty1_pct = 50.5\nduty2_pct = 49.25\nnot a figure = x\n")
