@@ -348,9 +348,12 @@ case, the fix taken into the design, and the test or run here that covers it. Th
      - power
      - The loop bench saves ``clk_out`` and prints power only after counting exactly 32
        full-swing rising edges (from below 10% to above 90% of the supply) in every feedback
-       period of its power window.
-     - Loop bench at every corner, ``clk_out_edges_min`` and ``clk_out_edges_max``; counting
-       tested in tests/test_loopmeas.py
+       period of its power window. The periods' bounds are the feedback edges moved half a tank
+       cycle from the output's mean rise phase, since at ss and -40 °C the settling trim carried
+       an output rise across a feedback edge and one period counted 31.
+     - Loop bench at every corner and at ss and -40 °C, ``clk_out_edges_min`` and
+       ``clk_out_edges_max``; counting and the moved bounds tested in tests/test_loopmeas.py and
+       tests/test_loop_settling.py
      - yes: loop bench; the power row itself is pending (``power``)
    * - 32
      - The duty rows can't wait for the corrector to settle: three modes each settled for 2 µs
