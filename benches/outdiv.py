@@ -873,11 +873,14 @@ def write_record(record, corner, temp, drive, results, seconds):
         "# Mode changes",
         "",
         "Written by `make mode-changes CORNER=...` (`benches/outdiv.py --mode-changes`), one section a corner. "
-        "Each run resets the stage into the first mode, moves the mode bits 150 ps before `load` rises, the rising "
+        "Each run resets the stage and `dcc` into the first mode, so trim starts at its middle, moves the mode "
+        "bits 150 ps before `load` rises, the rising "
         "bit 0 or 300 ps after the falling one, and holds `load` for 16 ns. The strobe is placed at each of the "
         "three divide-by-3 phases, a clock cycle apart. A runt is a whole pulse shorter than 40% of the faster "
         "mode's half period, the gap is the longest low pulse, and the first high is the pulse after it. The old "
-        "and new duties are read from the third rise of each mode, over at least two and three whole cycles.",
+        "and new duties are read from the third rise of each mode, over at least two and three whole cycles. "
+        "The runs end 16 ns after the change, long before `dcc` settles, so these duties are those of a trim near "
+        "its middle and not the corrected ones, which `runs/dcc_settling.md` gives.",
         "",
     ]
     replace_section(record, title, corner.name, section)
