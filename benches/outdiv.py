@@ -116,7 +116,8 @@ CHANGE_AFTER = 6.0
 CHANGE_PROCESSES = 3
 
 # Trim range: duty against trim held by a source, in ns and V
-RANGE_STOP = 12.0
+# long enough for eight whole divide-by-3 cycles after the two skipped rises, slow corners included
+RANGE_STOP = 15.0
 RANGE_WINDOW = (4.0, RANGE_STOP - 0.01)
 RANGE_LEVELS = (0.2, 0.5, 0.8, 1.1, 1.4, 1.7)
 
