@@ -27,7 +27,7 @@ from sawyer.deck import (  # noqa: E402
 from sawyer.duty import (  # noqa: E402
     MeasurementError, drift, edge_delays, pulse_widths, runt_pulses, secant_step, settled_duty,
 )
-from sawyer.startup_measure import Unsettled, duty_settling, window_duties  # noqa: E402
+from sawyer.startup_measure import Unsettled, duty_settling, printed_number, window_duties  # noqa: E402
 from sawyer.vco_measure import frequency, tank_drive  # noqa: E402
 from sawyer.waves import read_wrdata  # noqa: E402
 from sawyer.wiring import CLOCK_FF, NODE_FF, estimate_lines, stage_views  # noqa: E402
@@ -120,6 +120,8 @@ CHANGE_PROCESSES = 3
 RANGE_STOP = 15.0
 RANGE_WINDOW = (4.0, RANGE_STOP - 0.01)
 RANGE_LEVELS = (0.2, 0.5, 0.8, 1.1, 1.4, 1.7)
+# Trim limit runs: dcc alone with y held at a rail, long enough for the OTA to slew trim to its end
+LIMIT_RUN = 3000.0
 
 # Corrector settling, in ns: each mode from reset with trim at its middle, and each of the six
 # changes from the old mode's rest, judged in 20 ns windows of the duty from the new mode's start
@@ -655,6 +657,44 @@ def range_case(corner, drive, network, mode, level):
         return None
 
 
+def limit_deck(corner, rail):
+    """dcc alone with y held at one rail for LIMIT_RUN ns, out of reset and active, trim from half the supply."""
+    vdd = corner.vdd
+    return "\n".join([
+        f"trim limit with y held at {rail * vdd:g} V, {corner.name} at {vdd} V",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f"vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        f"vrstb rstb 0 {vdd}",
+        f"vactive active 0 {vdd}",
+        f"vy y 0 {rail * vdd:g}",
+        "xdcc vdd vss rstb active y trim dcc",
+        f".ic v(trim)={vdd / 2:.4f}",
+        ".control",
+        "set num_threads=1",
+        f"tran 2n {LIMIT_RUN:g}n",
+        f"meas tran trim_early find v(trim) at={LIMIT_RUN - 500:g}n",
+        f"meas tran trim_end find v(trim) at={LIMIT_RUN:g}n",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def trim_limits(corner):
+    """Where dcc leaves trim with y held low and held high, in V, and how far it moved over the last 0.5 us."""
+    limits = {}
+    for rail, name in ((0, "low"), (1, "high")):
+        output = run_ngspice(limit_deck(corner, rail), corner.folder, f"limit_y_{name}")
+        try:
+            early, end = printed_number(output, "trim_early"), printed_number(output, "trim_end")
+        except ValueError as error:
+            raise BenchError(f"the trim limit run with y {name}: {error}") from None
+        limits[name] = (end, end - early)
+    return limits
+
+
 def trim_range(folder, record, corner_name):
     """Duty of each mode against a held trim, at one corner."""
     folder = Path(folder).resolve()
@@ -665,8 +705,10 @@ def trim_range(folder, record, corner_name):
     cases = [(mode, level) for mode in (1, 2, 3) for level in RANGE_LEVELS]
     with ThreadPoolExecutor(max_workers=CHANGE_PROCESSES) as pool:
         duties = list(pool.map(lambda case: range_case(corner, drive, network, *case), cases))
+    limits = trim_limits(corner)
     cpu.close("range runs")
     found = dict(zip(cases, duties))
+    print(f"trim with y held low {limits['low'][0]:.4f} V, held high {limits['high'][0]:.4f} V", flush=True)
     for mode in (1, 2, 3):
         print(f"divide by {mode}: " + ", ".join(
             f"{level:.1f} V {'no count' if found[mode, level] is None else format(found[mode, level], '.2f')}"
@@ -683,6 +725,11 @@ def trim_range(folder, record, corner_name):
     for mode in (1, 2, 3):
         lines.append(f"| divide by {mode} | " + " | ".join(
             "no count" if found[mode, level] is None else f"{found[mode, level]:.2f}" for level in RANGE_LEVELS) + " |")
+    lines += [
+        "",
+        f"With `y` held low, `dcc` takes trim to {limits['low'][0]:.4f} V (moving {limits['low'][1] * 1e3:+.2f} mV over "
+        f"the last 0.5 µs), and with `y` held high to {limits['high'][0]:.4f} V ({limits['high'][1] * 1e3:+.2f} mV).",
+    ]
     title = [
         "# Trim range",
         "",
@@ -690,7 +737,9 @@ def trim_range(folder, record, corner_name):
         "drives the schematic stage through `clkbuf` from the tank's least swing, as the `outdiv` bench does, with "
         "`trim` held by a source in place of `dcc`, and reads the duty at the load in percent from the third rise "
         f"after {RANGE_WINDOW[0]:g} ns. 'No count' means no whole cycles of the mode's period, where the output "
-        "stops high or low.",
+        "stops high or low. The limits of trim come from `dcc` alone, out of reset and active, with `y` held at "
+        f"one rail for {LIMIT_RUN / 1000:g} µs from trim at half the supply: the OTA's own output swing is what "
+        "bounds trim.",
         "",
     ]
     replace_section(Path(record), title, corner.name, "\n".join(lines) + "\n")

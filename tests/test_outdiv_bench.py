@@ -155,3 +155,37 @@ def test_rest_search_on_a_gentle_drift(monkeypatch):
     rest, tried = saturating_search(monkeypatch, 1.02, 0.5)
     assert abs(rest["drift"]) <= outdiv.REST_SETTLED
     assert len(tried) <= 4
+
+
+# trim limits
+def limit_corner(tmp_path):
+    return outdiv.Corner(name="tt", vdd=1.8, header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
+                         folder=tmp_path)
+
+
+def test_limit_deck_holds_y_at_each_rail(tmp_path):
+    corner = limit_corner(tmp_path)
+    low, high = outdiv.limit_deck(corner, 0), outdiv.limit_deck(corner, 1)
+    assert "vy y 0 0\n" in low and "vy y 0 1.8\n" in high
+    for deck in (low, high):
+        assert "xdcc vdd vss rstb active y trim dcc" in deck
+        assert "vrstb rstb 0 1.8" in deck and "vactive active 0 1.8" in deck
+        assert ".ic v(trim)=0.9000" in deck
+
+
+def test_trim_limits_read_each_run(tmp_path, monkeypatch):
+    print("y low ends at 1.75 V, rising 50 mV over the last 0.5 us; y high ends at 0.25 V, still")
+    printed = {"limit_y_low": "trim_early = 1.70\ntrim_end = 1.75\n",
+               "limit_y_high": "trim_end = 0.25\ntrim_early = 0.25\n"}
+    monkeypatch.setattr(outdiv, "run_ngspice", lambda deck, folder, name: printed[name])
+    limits = outdiv.trim_limits(limit_corner(tmp_path))
+    assert limits["low"] == pytest.approx((1.75, 0.05))
+    assert limits["high"] == pytest.approx((0.25, 0.0))
+
+
+@pytest.mark.parametrize("output", ["", "trim_end = 1.75\n", "trim_early = 1.7\ntrim_end = nan\n",
+                                    "trim_early = 1.7\ntrim_end = 1.75\ntrim_end = 1.75\n"])
+def test_trim_limits_refuse_a_run_without_its_figures(tmp_path, monkeypatch, output):
+    monkeypatch.setattr(outdiv, "run_ngspice", lambda deck, folder, name: output)
+    with pytest.raises(BenchError):
+        outdiv.trim_limits(limit_corner(tmp_path))

@@ -11,7 +11,7 @@ The first stage carries the duty trim of the corrector (doc/cells/dcc.md). Two l
 | vdd | supply | 1.8 V |
 | vss | supply | ground |
 | a | in | clock from outdiv |
-| trim | in | duty trim from dcc, about 0.2 to 1.7 V |
+| trim | in | duty trim from dcc, from about 0.2 V to the supply |
 | y | out | clock into the 150 fF load |
 
 ## Sizes
