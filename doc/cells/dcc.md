@@ -1,6 +1,6 @@
 # dcc
 
-dcc is the output stage's duty-cycle corrector. A `res_high_po` and MIM low-pass (about 18 kΩ and 70 fF with the OTA's gate, a pole near 120 MHz at tt) takes the mean of `y` at the 150 fF load, and a five-transistor OTA compares it with half the supply from a matched pair of `res_high_po`. The OTA integrates the difference into a 0.4 pF MIM, whose voltage is `trim`, the gate voltage of the trim legs in outbuf's first stage (doc/cells/outbuf.md). When `y` is high for more than half the cycle its mean rises above half the supply, `trim` falls, and the duty of `y` falls. The loop is first order. Its crossover is about 10 MHz in divide by 1 at ss and lower in the other modes and corners, far under the low-pass pole. Nothing clamps `trim` but the OTA's own output swing. With `y` held at a rail, trim ends at 0.17 to 0.29 V at the bottom and within 5 mV of the supply at the top (scratch runs at tt and the four crossings; `make dcc-range` prints each corner's pair in runs/dcc_range.md). The trim legs' pull is nearly flat above 1.4 V, so the top needs no clamp below the supply, and from the supply the OTA's 1 to 2 µA slews `trim` back at 2.5 to 5 V/µs. An NMOS diode to half the supply would clamp near 1.35 to 1.65 V from ff and hot to ss and cold, and the regular PMOS, whose threshold is near 1 V, can't clamp from half the supply at all, so neither was added.
+dcc is the output stage's duty-cycle corrector. A `res_high_po` and MIM low-pass (about 18 kΩ and 70 fF with the OTA's gate, a pole near 120 MHz at tt) takes the mean of `y` at the 150 fF load, and a five-transistor OTA compares it with half the supply from a matched pair of `res_high_po`. The OTA integrates the difference into a 0.4 pF MIM, whose voltage is `trim`, the gate voltage of the trim legs in outbuf's first stage (doc/cells/outbuf.md). When `y` is high for more than half the cycle its mean rises above half the supply, `trim` falls, and the duty of `y` falls. The loop is first order. Its crossover is about 10 MHz in divide by 1 at ss and lower in the other modes and corners, far under the low-pass pole. Nothing clamps `trim` but the OTA's own output swing. With `y` held at a rail, trim ends at 0.17 to 0.29 V at the bottom and within 5 mV of the supply at the top (scratch runs at tt and the four crossings; `make dcc-range` prints each corner's pair in runs/dcc_range.md). The trim legs' pull is nearly flat above 1.4 V, so the top needs no clamp below the supply, and from the supply the OTA's 1 to 2 µA slews `trim` back at 2.5 to 5 V/µs. An NMOS diode to half the supply would clamp at half the supply and a threshold with body effect, estimated at 1.35 to 1.65 V from ff and hot to ss and cold, and the regular PMOS, whose threshold is near 1 V, can't clamp from half the supply at all, so neither was added.
 
 At rest the corrector holds the mean of `y` at half the supply. Its residual error comes from the OTA's offset, about 2 mV (one sigma, 0.1 points), its finite gain, and in divide by 1 from the unequal rise and fall times of `y`, which make the duty at half the supply differ from the mean by up to a point or two.
 
