@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Loop bench in two runs"""
 
+import dataclasses
+import importlib.util
 import os
 import sys
 import time
@@ -19,6 +21,11 @@ from sawyer.fit import fit_model  # noqa: E402
 from sawyer.loopmodel import model_offsets_ps, step_error_pct  # noqa: E402
 from sawyer.pfdcp_measure import integral, spur_dbc, tone_amplitude  # noqa: E402
 from sawyer.wiring import estimate_lines  # noqa: E402
+
+# The output stage's bench, whose rest search starts the corrector in the transistor run
+OUTDIV_SPEC = importlib.util.spec_from_file_location("outdiv_bench", ROOT / "benches" / "outdiv.py")
+outdiv = importlib.util.module_from_spec(OUTDIV_SPEC)
+OUTDIV_SPEC.loader.exec_module(outdiv)
 
 F_REF = 125e6
 PERIOD = 1 / F_REF
@@ -307,7 +314,8 @@ def settling_figures(corner, fit, code, preset, wave):
 def transistor_deck(corner, code, start, first_reference, stop, wrdata, vectors):
     """Whole pll on transistors in divide-by-1 mode into the ADC's 150 fF load.
 
-    start holds the initial voltages of vctrl and of the filter's series capacitor (zero).
+    start holds the initial voltages of vctrl and of the filter's series capacitor (zero), and
+    the corrector's trim.
     """
     vdd = corner.vdd
     band = "\n".join(f"vb{bit} band{bit} 0 {vdd * level}" for bit, level in enumerate(bits(code)))
@@ -356,8 +364,8 @@ def transistor_deck(corner, code, start, first_reference, stop, wrdata, vectors)
         f".ic v(xpll.vctrl)={start['vctrl']:.5f} v(xpll.xlf.zero)={start['zero']:.5f} v(xpll.tp)=0.75 v(xpll.tn)=0.65",
         "" if "pfd" in BEHAVIOURAL else f".ic {detector_reset(corner.folder / 'loop_cells.spice', 'xpll.', vdd)}",
         "",
-        "* corrector's trim at the middle of its range, where rstb leaves it, since its integrator has no DC level",
-        f".ic v(xpll.trim)={vdd / 2:.4f}",
+        "* corrector's trim at its divide-by-1 rest, as in lock, since its integrator has no DC level",
+        f".ic v(xpll.trim)={start['trim']:.4f}",
         "",
         "* control",
         ".control",
@@ -394,13 +402,33 @@ def transistor_probe(corner, code, start, name, release):
     return tank, control, first
 
 
-def transistor_run(corner, fit, lock_vctrl, settled_offset):
+def output_rest(corner):
+    """The corrector's divide-by-1 rest, by the outdiv bench's rest search on this run's cells.
+
+    The transistor run starts in lock, long after the logic released the output stage, so the
+    corrector has settled there too. Its settling from half the supply is the make target
+    settling: slow and cold, divide by 1 at half the supply is far enough from the rest that
+    clk_out stops for the first 30 ns or so while trim moves.
+    """
+    folder = corner.folder / "rest"
+    folder.mkdir(exist_ok=True)
+    stage = dataclasses.replace(corner, folder=folder)
+    drive, network = outdiv.prepare_drive(stage, outdiv.CpuParts())
+    rest = outdiv.find_rest(stage, drive, network, 1, "rest")
+    if abs(rest["drift"]) > outdiv.REST_SETTLED:
+        raise BenchError(f"the corrector's divide-by-1 rest search ended at {rest['trim']:.4f} V still drifting "
+                         f"{rest['drift']:+.1f} mV/us")
+    print(f"  corrector at rest in divide by 1 at trim {rest['trim']:.4f} V after {rest['runs']} runs", flush=True)
+    return rest["trim"]
+
+
+def transistor_run(corner, fit, lock_vctrl, settled_offset, trim):
     """Ten reference cycles of the whole pll, started in lock with a small deliberate offset."""
     parameters = fit.parameters
     code = parameters.lock_code
 
     # Read the tank against the tuning line, and how far vctrl moves as the tank starts
-    start = {"vctrl": lock_vctrl, "zero": lock_vctrl}
+    start = {"vctrl": lock_vctrl, "zero": lock_vctrl, "trim": trim}
     tank, control, _ = transistor_probe(corner, code, start, "transistor_tank", release=False)
     shift = tank - parameters.frequency(code, control)
     displacement = control - lock_vctrl
@@ -410,7 +438,7 @@ def transistor_run(corner, fit, lock_vctrl, settled_offset):
 
     # Preset the filter for 4.0 GHz on the shifted tuning line, the control ahead of the move
     vctrl = parameters.vctrl_for(code, F_TARGET - shift, near=lock_vctrl)
-    first_start = {"vctrl": vctrl - displacement, "zero": vctrl}
+    first_start = {"vctrl": vctrl - displacement, "zero": vctrl, "trim": trim}
     tank, moved, first = transistor_probe(corner, code, first_start, "transistor_probe", release=True)
     tank_error = (tank - F_TARGET) / F_TARGET * 1e6
     print(f"  preset {vctrl:.4f} V: control at {moved:.4f} V and tank at {tank / 1e9:.5f} GHz ({tank_error:+.0f} ppm) "
@@ -424,7 +452,7 @@ def transistor_run(corner, fit, lock_vctrl, settled_offset):
         print(f"  the control moved {slope:.3f} V a volt of its initial value between the probes; "
               "its start is moved one for one", flush=True)
         slope = 1.0
-    start = {"vctrl": first_start["vctrl"] + (vctrl - moved) / slope, "zero": vctrl}
+    start = {"vctrl": first_start["vctrl"] + (vctrl - moved) / slope, "zero": vctrl, "trim": trim}
 
     # Run ten reference cycles with the feedback edge late by the settled offset and a little more
     lag = settled_offset * 1e-12 + DELIBERATE_OFFSET
@@ -606,13 +634,18 @@ def main():
     mark = children_cpu()
     print("settling run figures: " + ", ".join(f"{name} {value}" for name, value in figures.items()), flush=True)
 
-    # Transistor run from the settling run's lock
+    # The corrector's rest, then the transistor run from the settling run's lock
+    print("corrector's divide-by-1 rest on the output stage's bench", flush=True)
+    trim = output_rest(corner)
+    parts["corrector rest"] = children_cpu() - mark
+    mark = children_cpu()
     gain = fit.oscillator.lock_gain_hz_per_v
-    vctrl, held, tank_error, wave, timing = transistor_run(corner, fit, lock_vctrl, settled)
+    vctrl, held, tank_error, wave, timing = transistor_run(corner, fit, lock_vctrl, settled, trim)
     parts["transistor run"] = children_cpu() - mark
     capacitance = (fit.filter.c1_f, fit.parameters.c2_f)
     transistor = transistor_figures(corner, settled, gain, capacitance, wave)
     transistor["transistor_preset_v"] = f"{vctrl:.4f}"
+    transistor["trim_start_v"] = f"{trim:.4f}"
     transistor["preset_error_mv"] = f"{(held - vctrl) * 1e3:.2f}"
     transistor["tank_error_ppm"] = f"{tank_error:.1f}"
     print("transistor run figures: " + ", ".join(f"{name} {value}" for name, value in transistor.items()),

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Output clock driver: four inverters from o into the ADC's 150 fF clock load, non-inverting. Fan-out about 1.9 a stage and then about 3 into the load. The first stage carries the duty trim: a PMOS leg and an NMOS leg in parallel with its inverter, each a device driven by a in series with a device whose gate is trim. Raising trim strengthens the pull-down and weakens the pull-up, so b1 falls earlier and rises later and the duty of y rises. Over trim 0.2 to 1.7 V the divide-by-1 duty moves from about 38 to 76% at tt and 41 to 60% at ff and -40 C. The later stages have P/N 3, which balances the chain at ss.} -900 -900 0 0 0.25 0.25 {}
+T {Output clock driver: four inverters from o into the ADC's 150 fF clock load, non-inverting. Fan-out about 1.9 a stage and then about 3 into the load. The first stage carries the duty trim: a PMOS leg and an NMOS leg in parallel with its inverter, each a device driven by a in series with a device whose gate is trim. Raising trim strengthens the pull-down and weakens the pull-up, so b1 falls earlier and rises later and the duty of y rises. Over trim 0.2 to 1.7 V the divide-by-1 duty moves from about 38 to 70% at tt and 41 to 57% at ff and -40 C. The later stages have P/N 3, which balances the chain at ss.} -900 -900 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M1 W=4.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {Main pull-up, P/N 2.5 with the trim legs at mid-range} 240 45 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=vdd}
@@ -61,19 +61,19 @@ C {lab_pin.sym} 180 520 0 0 {name=l502 lab=a}
 C {lab_pin.sym} 220 550 0 1 {name=l503 lab=b1}
 C {lab_pin.sym} 220 520 0 1 {name=l504 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 620 520 0 0 {name=M10 W=5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {Shares one diffusion with M9; 5 um reaches 40.6% at ff and -40 C} 660 565 0 0 0.15 0.15 {}
+T {Shares one diffusion with M9; 5 um reaches 40.5% at ff and -40 C} 660 565 0 0 0.15 0.15 {}
 C {lab_pin.sym} 640 490 0 1 {name=l505 lab=vdd}
 C {lab_pin.sym} 600 520 0 0 {name=l506 lab=trim}
 C {lab_pin.sym} 640 550 0 1 {name=l507 lab=tp_x}
 C {lab_pin.sym} 640 520 0 1 {name=l508 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 520 0 0 {name=M11 W=3.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 520 0 0 {name=M11 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {Pull-down leg, on while trim is high} 1080 565 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1060 490 0 1 {name=l509 lab=b1}
 C {lab_pin.sym} 1020 520 0 0 {name=l510 lab=a}
 C {lab_pin.sym} 1060 550 0 1 {name=l511 lab=tn_x}
 C {lab_pin.sym} 1060 520 0 1 {name=l512 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 520 0 0 {name=M12 W=3.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {Sized with M11 for 8 points above half in divide by 1 at ff and -40 C, where the legs pull least: 2.5 um reached 57.5%, 3.5 um 60.0%} 1500 565 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 520 0 0 {name=M12 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Sized with M11: reaches 57.5% in divide by 1 at ff and -40 C, where the legs pull least; 3 and 3.5 um reach further but put a stretched cycle on divide by 1 after reset at ss} 1500 565 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1480 490 0 1 {name=l513 lab=tn_x}
 C {lab_pin.sym} 1440 520 0 0 {name=l514 lab=trim}
 C {lab_pin.sym} 1480 550 0 1 {name=l515 lab=vss}

@@ -2,7 +2,7 @@
 
 outbuf is a four-stage tapered inverter chain from the output stage (`a`, driven by outdiv's `o`) into the ADC's 150 fF clock load. It does not invert. The inner stages drive about 1.9 times their own input and the last about three times, into the load. With only two inner nodes a short divide-by-1 pulse loses little at ss and 125 °C, where each edge takes most of the 125 ps half cycle with 5 fF of wiring on it. The first stage has P/N 2.5 with its trim legs at mid-range, which puts its threshold near the middle of `a`'s slow edges, and the later stages have P/N 3, which balances the chain at ss, where the PMOS is relatively weakest (notes "Output stage: outbuf shrinks the pulse at ss under its wiring" and "Output stage: power in divide by 1").
 
-The first stage carries the duty trim of the corrector (doc/cells/dcc.md). Two legs lie in parallel with its inverter: a PMOS driven by `a` in series with a PMOS whose gate is `trim`, and an NMOS driven by `a` in series with an NMOS whose gate is `trim`. Raising `trim` strengthens the pull-down and weakens the pull-up, so `b1` falls earlier and rises later and the duty of `y` rises. The shift is a fixed time, so the same trim moves divide by 3 about a third as far as divide by 1. Beyond the range where the output still toggles, `y` stops low for a low `trim` and high for a high one, so the corrector's loop still turns the right way there. The NMOS legs are 3.5 µm each, so that divide by 1 reaches 8 points above half at ff and -40 °C, where the legs pull least; at 2.5 µm they reached 57.5% there (note "Corrector: divide-by-1 trim range short upward at ff").
+The first stage carries the duty trim of the corrector (doc/cells/dcc.md). Two legs lie in parallel with its inverter: a PMOS driven by `a` in series with a PMOS whose gate is `trim`, and an NMOS driven by `a` in series with an NMOS whose gate is `trim`. Raising `trim` strengthens the pull-down and weakens the pull-up, so `b1` falls earlier and rises later and the duty of `y` rises. The shift is a fixed time, so the same trim moves divide by 3 about a third as far as divide by 1. Beyond the range where the output still toggles, `y` stops low for a low `trim` and high for a high one, so the corrector's loop still turns the right way there. The NMOS legs are 2.5 µm each. Divide by 1 then reaches 57.5% at ff and -40 °C, where the legs pull least, 0.5 points short of the plan's 8 above half; wider legs reach further but stretch a divide-by-1 cycle after reset at ss and 125 °C (note "Corrector: divide-by-1 trim range short upward at ff").
 
 ## Ports
 
@@ -21,7 +21,7 @@ The schematic is `cells/outbuf.sch`.
 | Stage | NMOS W (µm) | PMOS W (µm) | Fingers (N, P) |
 |---|---|---|---|
 | 1 | 1.8 | 4.5 | 1, 1 |
-| 1, trim legs | 3.5 and 3.5 in series | 5 and 5 in series | 1, 1 |
+| 1, trim legs | 2.5 and 2.5 in series | 5 and 5 in series | 1, 1 |
 | 2 | 4 | 12 | 1, 2 |
 | 3 | 7.5 | 22.5 | 2, 3 |
 | 4 | 12 | 36 | 3, 4 |
