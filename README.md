@@ -54,7 +54,7 @@ CI (`.ci/run`) installs what it uses, netlists every cell, runs `make test`, pri
 The whole transistor deck takes about 44 CPU-minutes a corner for a settled run with the stock ngspice that CI runs (56.6 accepted steps an oscillator cycle), more than the 30 minutes a corner that the specification allows. The loop bench (`benches/loop.py`) therefore uses the specification's two-run form, and each figure names its run (`doc/measurements.md`).
 
 1. **Settling run.** The transistor bias, detector, pump and loop filter, with the detector driven as in `pll` (its `ref` port from a real `tspc_div2`, its `fb` port through the pll's input path), close the loop around a behavioural oscillator and divider fitted at that corner from the oscillator bench's tuning line, with the varactors' capacitance on `vctrl`. It starts from the preset `vctrl` with the reference 200 ps early and runs 200 reference cycles. It gives the lock error, the frequency error, the settling drift, the spur from its own `vctrl`, its settled offset against the pump bench's null, and the step response that the model is compared with.
-2. **Transistor run.** The whole transistor `pll`, in divide-by-1 mode into 150 fF, for ten reference cycles started near lock. It gives the count of oscillator cycles in every feedback period, the sign of the correction, and the power. The power is printed only once `clk_out` has given 32 full-swing rising edges in every feedback period of its window.
+2. **Transistor run.** The whole transistor `pll`, in divide-by-1 mode into 150 fF, for ten reference cycles started near lock, with the corrector's `trim` at its divide-by-1 rest from the `outdiv` bench's own rest search. It gives the count of oscillator cycles in every feedback period, the sign of the correction, and the power. The power is printed only once `clk_out` has given 32 full-swing rising edges in every feedback period of its window, each period's bounds moved half a tank cycle from the output's rises.
 
 The bench measures the pump and the oscillator itself first, since benches share no results, and runs their benches in the fit form that leaves out what no fit reads (`doc/model.md`). `runs/cpu_time.md` records its CPU time part by part (`make cpu-time`).
 

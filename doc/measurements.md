@@ -19,6 +19,8 @@ The preset is the control voltage at which that tuning line gives 4.0 GHz, and t
 
 ## The transistor run
 
+The corrector's `trim` starts at its divide-by-1 rest, since the run starts in lock, long after the logic released the output stage. The bench finds that rest with the `outdiv` bench's rest search (section "Corrector at rest") on the run's own cells and prints it as `trim_start_v`. A search that ends still drifting by more than 30 mV/µs fails the bench (note "Loop: clk_out stopped for 30 ns slow and cold with trim at half the supply").
+
 Two short runs of the same deck, with the reference held low and the dividers in reset for the first 3 ns, set the run's start:
 
 1. From the settling run's lock voltage, the tank's frequency and the mean `vctrl` from 1 to 3 ns give the offset of the transistor tank from the tuning line, and how far `vctrl` drops as the tank starts (note "Transistor run started off its lock"). The filter is preset to the voltage at which the tuning line, shifted by that offset, gives 4.0 GHz, and `vctrl` starts higher by the drop.
@@ -94,7 +96,7 @@ Every figure names the run it comes from in the bench's log.
 | `step_error_pct` | settling and model | RMS difference, cycle by cycle, between the settling run's edge offsets and the model's from the same preset and step, as a share of the 200 ps step |
 | `count_errors` | transistor | Feedback periods that do not hold exactly 32 rising crossings of `tp - tn` |
 | `correction_sign` | transistor | Correction sign of the cycles' control moves against their phase errors, at the sign of the oscillator bench's gain |
-| `clk_out_edges_min`, `clk_out_edges_max` | transistor | Least and most full-swing rising edges of `clk_out` in a feedback period of the power window. Both must be 32, or the bench fails, names the period and its count, and prints no power. |
+| `clk_out_edges_min`, `clk_out_edges_max` | transistor | Least and most full-swing rising edges of `clk_out` in a feedback period of the power window. Each period's bounds are its feedback edges moved by one shift, under one tank cycle, to half a cycle from the mean phase of the output's rises (`midway_boundaries` in `sawyer/loopmeas.py`), so a rise near a feedback edge can't drift across it (note "Loop: clk_out counted 31 edges in one feedback period slow and cold"). Both must be 32, or the bench fails, names the period and its count, and prints no power. |
 | `power_mw` | transistor | Supply power over the last 8 reference cycles |
 | `tank_error_ppm` | transistor | The tank's frequency error at the transistor run's preset, from its second short run |
 | `preset_error_mv` | transistor | Mean `vctrl` from 1 to 3 ns less the preset |
