@@ -4,7 +4,7 @@ Written by `make mode-changes CORNER=...` (`benches/outdiv.py --mode-changes`), 
 
 ## tt
 
-Run in `build/mode-changes/tt/changes` at tt, 1.8 V and 27 °C, on the schematic netlists of `build/xschem` (`cells/outdiv.sch` with SHA-256 22387de4810e, work tree on commit 7bc80ff). The tank gave 0.5455 V a side on 0.5603 V at code 1111, driven at 0.5830 V from the source. The runs took 469 s of ngspice CPU.
+Run in `build/mode-changes/tt/changes` at tt, 1.8 V and 27 °C, on the schematic netlists of `build/xschem` (`cells/outdiv.sch` with SHA-256 22387de4810e, work tree on commit 6b97c3c). The tank gave 0.5455 V a side on 0.5603 V at code 1111, driven at 0.5830 V from the source. The runs took 652 s of ngspice CPU.
 
 | Change | Phase | Skew, ps | Old duty, % | New duty, % | Runts | Gap, ns | First high, ns | Result |
 |---|---|---|---|---|---|---|---|---|
@@ -47,43 +47,43 @@ Run in `build/mode-changes/tt/changes` at tt, 1.8 V and 27 °C, on the schematic
 
 ## ss
 
-Run in `build/mode-changes/ss/changes` at ss, 1.71 V and 125 °C, on the schematic netlists of `build/xschem` (`cells/outdiv.sch` with SHA-256 7bc73a80ee2c, work tree on commit 0579374). The tank gave 0.5052 V a side on 0.5609 V at code 1111, driven at 0.5291 V from the source. The runs took 376 s of ngspice CPU.
+Run in `build/mode-changes/ss/changes` at ss, 1.71 V and 125 °C, on the schematic netlists of `build/xschem` (`cells/outdiv.sch` with SHA-256 22387de4810e, work tree on commit 6b97c3c). The tank gave 0.5052 V a side on 0.5609 V at code 1111, driven at 0.5291 V from the source. The runs took 502 s of ngspice CPU.
 
 | Change | Phase | Skew, ps | Old duty, % | New duty, % | Runts | Gap, ns | First high, ns | Result |
 |---|---|---|---|---|---|---|---|---|
-| 1 to 2 | 0 | 0 | 52.1 | 50.8 | 0 | 16.323 | 0.249 | pass |
-| 1 to 2 | 0 | 300 | 52.1 | 50.8 | 0 | 16.323 | 0.249 | pass |
-| 1 to 2 | 1 | 0 | 51.8 | 50.8 | 0 | 16.323 | 0.249 | pass |
-| 1 to 2 | 1 | 300 | 51.8 | 50.8 | 0 | 16.323 | 0.249 | pass |
-| 1 to 2 | 2 | 0 | 51.6 | 50.8 | 0 | 16.323 | 0.249 | pass |
-| 1 to 2 | 2 | 300 | 51.6 | 50.8 | 0 | 16.323 | 0.249 | pass |
-| 1 to 3 | 0 | 0 | 52.1 | 51.5 | 0 | 16.619 | 0.384 | pass |
-| 1 to 3 | 0 | 300 | 52.1 | 51.5 | 0 | 16.619 | 0.384 | pass |
-| 1 to 3 | 1 | 0 | 51.8 | 51.5 | 0 | 16.619 | 0.384 | pass |
-| 1 to 3 | 1 | 300 | 51.8 | 51.5 | 0 | 16.619 | 0.384 | pass |
-| 1 to 3 | 2 | 0 | 51.6 | 51.5 | 0 | 16.619 | 0.384 | pass |
-| 1 to 3 | 2 | 300 | 51.6 | 51.5 | 0 | 16.619 | 0.384 | pass |
-| 2 to 1 | 0 | 0 | 50.8 | 48.6 | 0 | 16.317 | 0.104 | pass |
-| 2 to 1 | 0 | 300 | 50.8 | 48.6 | 0 | 16.317 | 0.104 | pass |
-| 2 to 1 | 1 | 0 | 50.8 | 48.6 | 0 | 16.067 | 0.104 | pass |
-| 2 to 1 | 1 | 300 | 50.8 | 48.6 | 0 | 16.067 | 0.104 | pass |
-| 2 to 1 | 2 | 0 | 50.8 | 48.6 | 0 | 16.317 | 0.104 | pass |
-| 2 to 1 | 2 | 300 | 50.8 | 48.6 | 0 | 16.317 | 0.104 | pass |
-| 2 to 3 | 0 | 0 | 50.8 | 51.5 | 0 | 16.548 | 0.384 | pass |
-| 2 to 3 | 0 | 300 | 50.8 | 51.5 | 0 | 16.548 | 0.384 | pass |
-| 2 to 3 | 1 | 0 | 50.8 | 51.5 | 0 | 16.298 | 0.384 | pass |
-| 2 to 3 | 1 | 300 | 50.8 | 51.5 | 0 | 16.298 | 0.384 | pass |
-| 2 to 3 | 2 | 0 | 50.8 | 51.5 | 0 | 16.548 | 0.384 | pass |
-| 2 to 3 | 2 | 300 | 50.8 | 51.5 | 0 | 16.548 | 0.384 | pass |
-| 3 to 1 | 0 | 0 | 51.5 | 48.6 | 0 | 15.634 | 0.104 | pass |
-| 3 to 1 | 0 | 300 | 51.5 | 48.6 | 0 | 15.634 | 0.104 | pass |
-| 3 to 1 | 1 | 0 | 51.5 | 48.6 | 0 | 15.884 | 0.104 | pass |
-| 3 to 1 | 1 | 300 | 51.5 | 48.6 | 0 | 15.884 | 0.104 | pass |
-| 3 to 1 | 2 | 0 | 51.4 | 48.6 | 0 | 16.134 | 0.104 | pass |
-| 3 to 1 | 2 | 300 | 51.4 | 48.6 | 0 | 16.134 | 0.104 | pass |
-| 3 to 2 | 0 | 0 | 51.5 | 50.8 | 0 | 15.568 | 0.249 | pass |
-| 3 to 2 | 0 | 300 | 51.5 | 50.8 | 0 | 15.568 | 0.249 | pass |
-| 3 to 2 | 1 | 0 | 51.5 | 50.8 | 0 | 15.818 | 0.249 | pass |
-| 3 to 2 | 1 | 300 | 51.5 | 50.8 | 0 | 15.818 | 0.249 | pass |
-| 3 to 2 | 2 | 0 | 51.4 | 50.8 | 0 | 16.068 | 0.249 | pass |
-| 3 to 2 | 2 | 300 | 51.4 | 50.8 | 0 | 16.068 | 0.249 | pass |
+| 1 to 2 | 0 | 0 | 53.9 | 50.8 | 0 | 16.338 | 0.246 | pass |
+| 1 to 2 | 0 | 300 | 53.9 | 50.8 | 0 | 16.338 | 0.246 | pass |
+| 1 to 2 | 1 | 0 | 53.4 | 50.8 | 0 | 16.338 | 0.246 | pass |
+| 1 to 2 | 1 | 300 | 53.4 | 50.8 | 0 | 16.338 | 0.246 | pass |
+| 1 to 2 | 2 | 0 | 52.9 | 50.8 | 0 | 16.338 | 0.246 | pass |
+| 1 to 2 | 2 | 300 | 52.9 | 50.8 | 0 | 16.338 | 0.246 | pass |
+| 1 to 3 | 0 | 0 | 53.9 | 51.5 | 0 | 16.634 | 0.383 | pass |
+| 1 to 3 | 0 | 300 | 53.9 | 51.5 | 0 | 16.634 | 0.383 | pass |
+| 1 to 3 | 1 | 0 | 53.4 | 51.5 | 0 | 16.634 | 0.383 | pass |
+| 1 to 3 | 1 | 300 | 53.4 | 51.5 | 0 | 16.634 | 0.383 | pass |
+| 1 to 3 | 2 | 0 | 52.9 | 51.5 | 0 | 16.634 | 0.383 | pass |
+| 1 to 3 | 2 | 300 | 52.9 | 51.5 | 0 | 16.634 | 0.383 | pass |
+| 2 to 1 | 0 | 0 | 50.8 | 47.0 | 0 | 16.056 | 0.100 | pass |
+| 2 to 1 | 0 | 300 | 50.8 | 47.0 | 0 | 16.056 | 0.100 | pass |
+| 2 to 1 | 1 | 0 | 50.8 | 47.0 | 0 | 16.305 | 0.100 | pass |
+| 2 to 1 | 1 | 300 | 50.8 | 47.0 | 0 | 16.305 | 0.100 | pass |
+| 2 to 1 | 2 | 0 | 50.8 | 47.0 | 0 | 16.056 | 0.100 | pass |
+| 2 to 1 | 2 | 300 | 50.8 | 47.0 | 0 | 16.056 | 0.100 | pass |
+| 2 to 3 | 0 | 0 | 50.8 | 51.5 | 0 | 16.050 | 0.383 | pass |
+| 2 to 3 | 0 | 300 | 50.8 | 51.5 | 0 | 16.050 | 0.383 | pass |
+| 2 to 3 | 1 | 0 | 50.8 | 51.5 | 0 | 16.299 | 0.383 | pass |
+| 2 to 3 | 1 | 300 | 50.8 | 51.5 | 0 | 16.299 | 0.383 | pass |
+| 2 to 3 | 2 | 0 | 50.8 | 51.5 | 0 | 16.050 | 0.383 | pass |
+| 2 to 3 | 2 | 300 | 50.8 | 51.5 | 0 | 16.050 | 0.383 | pass |
+| 3 to 1 | 0 | 0 | 51.4 | 47.0 | 0 | 15.871 | 0.100 | pass |
+| 3 to 1 | 0 | 300 | 51.4 | 47.0 | 0 | 15.871 | 0.100 | pass |
+| 3 to 1 | 1 | 0 | 51.4 | 47.0 | 0 | 16.121 | 0.100 | pass |
+| 3 to 1 | 1 | 300 | 51.4 | 47.0 | 0 | 16.121 | 0.100 | pass |
+| 3 to 1 | 2 | 0 | 51.4 | 47.0 | 0 | 15.621 | 0.100 | pass |
+| 3 to 1 | 2 | 300 | 51.4 | 47.0 | 0 | 15.621 | 0.100 | pass |
+| 3 to 2 | 0 | 0 | 51.4 | 50.8 | 0 | 15.569 | 0.246 | pass |
+| 3 to 2 | 0 | 300 | 51.4 | 50.8 | 0 | 15.569 | 0.246 | pass |
+| 3 to 2 | 1 | 0 | 51.4 | 50.8 | 0 | 15.819 | 0.246 | pass |
+| 3 to 2 | 1 | 300 | 51.4 | 50.8 | 0 | 15.819 | 0.246 | pass |
+| 3 to 2 | 2 | 0 | 51.4 | 50.8 | 0 | 15.319 | 0.246 | pass |
+| 3 to 2 | 2 | 300 | 51.4 | 50.8 | 0 | 15.319 | 0.246 | pass |
