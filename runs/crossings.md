@@ -73,6 +73,12 @@ Schematic figures, one nominal run of each bench at each crossing. A figure in b
 | `outdiv.duty1_pct` (re-styled stage, equal clkbuf drivers) | specification, 45 to 55 | 48.3 | 53.4 | 48.1 | 48.4 |
 | `outdiv.duty2_pct` (re-styled stage, equal clkbuf drivers) | specification, 47 to 53 | 49.4 | 51.0 | 50.8 | 48.9 |
 | `outdiv.duty3_pct` (re-styled stage, equal clkbuf drivers) | specification, 47 to 53 | 51.2 | 50.7 | 51.5 | 49.4 |
+| `outdiv.duty1_pct` (with `dcc` at rest, commit 42edaa4) | specification, 45 to 55 | row in CI | row in CI | 50.58 | 50.81 |
+| `outdiv.duty2_pct` (with `dcc` at rest, commit 42edaa4) | specification, 47 to 53 | row in CI | row in CI | 49.92 | 50.20 |
+| `outdiv.duty3_pct` (with `dcc` at rest, commit 42edaa4) | specification, 47 to 53 | row in CI | row in CI | 49.38 | 49.92 |
+| `outdiv.trim_drift_mv_us` (with `dcc` at rest, commit 42edaa4) | project, at most 100 | row in CI | row in CI | 10.8 | 6.3 |
+
+The rows with `dcc` at rest come from direct runs of `benches/outdiv.py`, one nominal run at each crossing of passives against transistors. They used the headers of `tools/crossing_headers.py`, and the cells file and `.spiceinit` of a tt `signoff sim` run of the `outdiv` bench, as above. The rest searches took 3 runs in each mode, and 4 in divide by 3 with slow transistors and low passives. Trim rested at 0.882, 0.813 and 0.672 V there, and at 0.930, 0.969 and 0.922 V with fast transistors and high passives. The slow and cold and fast and hot duty rows run in CI with the corrector.
 
 The static phase error and duty rows are judged under mismatch, and the duty rows on the extracted output stage, so a nominal schematic figure inside its row does not meet that row here. A figure outside it is a miss all the same.
 
