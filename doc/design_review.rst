@@ -340,8 +340,9 @@ case, the fix taken into the design, and the test or run here that covers it. Th
      - Rows ``duty_div1`` to ``duty_div3`` with 10 samples at every corner and at both crossings,
        the corrector started at rest; ``make dcc-range`` records the duty against a held trim
        (runs/dcc_range.md)
-     - yes: the rows run in CI on the schematic; the range target runs outside CI and has not
-       been run on the present cell (pending ``dcc_range``)
+     - yes: the rows run in CI on the schematic. The range target runs outside CI: divide by 1
+       reaches 40.5 to 57.5% at ff and -40 °C, 0.5 points short upward of the plan's 8 after three
+       attempts (pending ``dcc_range``)
    * - 31
      - The transistor loop's power counted the output stage and buffer, but nothing saved or
        checked ``clk_out``, so a stopped output stage would still print a power figure.
@@ -366,8 +367,8 @@ case, the fix taken into the design, and the test or run here that covers it. Th
      - Rows ``dcc_rest_drift`` and ``outstage_rest_drift`` (remaining drift at most 100 mV/µs,
        10 samples, every corner); drift and secant step tested in tests/test_rest.py; ``make
        settling`` at tt, ss and ff (runs/dcc_settling.md)
-     - yes for the rows; the settling target runs outside CI and is not yet recorded on the
-       present cell (pending ``dcc_settling``)
+     - yes for the rows; the settling target runs outside CI, recorded at tt, ss and ff on the
+       present cell: every mode settles within 141, 341 and 81 ns at tt, ss and ff
    * - 33
      - The corrector winds up while the output is stopped: with no mode selected or in the
        break-before-make gap, ``o`` is parked low, ``trim`` would reach its rail within about
@@ -382,5 +383,5 @@ case, the fix taken into the design, and the test or run here that covers it. Th
      - ``make settling`` after reset in each mode and after each of the six mode changes at tt,
        ss and ff (runs/dcc_settling.md); ``make mode-changes`` at tt and ss with the corrector in
        place (runs/mode_changes.md)
-     - no: make targets outside CI, not yet recorded on the present cell (pending
-       ``dcc_settling`` and ``mode_changes_with_dcc``)
+     - no: make targets outside CI, recorded on the present cell: every settling case passes
+       (at most 341 ns, divide by 1 to 3 at ss), and all 36 mode changes pass at tt and at ss

@@ -44,7 +44,17 @@ If no code can reach the reference, `cal_error` is set, the bank is held and `pr
 
 ## Mode changes
 
-A mode change is break before make. While `load` is high the outgoing divider finishes its pulse and parks low, and the divide-by-1 output stops only while `ck` is low. One to two clocks after `load` falls, only the new path runs, from a known state. The output is low for the length of the strobe. On the schematic, the six changes between the three modes, each made at the three divide-by-3 phases and with the mode bits skewed by 0 and by 300 ps, gave no runt pulse at tt and ss (`make mode-changes`, runs/mode_changes.md). After a change into divide-by-1 the first high pulse is 53 ps at tt and 104 ps at ss, against the 125 ps half cycle, which is only 3 ps above what the bench counts as a runt at tt.
+A mode change is break before make. While `load` is high the outgoing divider finishes its pulse and parks low, and the divide-by-1 output stops only while `ck` is low. One to two clocks after `load` falls, only the new path runs, from a known state. The output is low for the length of the strobe. On the schematic, the six changes between the three modes, each made at the three divide-by-3 phases and with the mode bits skewed by 0 and by 300 ps, gave no runt pulse at tt and ss with the corrector in place (`make mode-changes`, runs/mode_changes.md). After a change into divide-by-1 the first high pulse is 126 ps at tt and 100 ps at ss, against the 125 ps half cycle.
+
+## Duty-cycle corrector
+
+The corrector `dcc` holds the mean of `clk_out` at half the supply in every mode by trimming the first stage of the output buffer. While `rstb` is low, `trim` sits at half the supply. During a mode change's break-before-make gap it holds its value. Figures from the schematic with the wiring estimate:
+
+- After `rstb` rises or after any mode change, every mode settles within 0.5 points of its final duty within 141 ns at tt, 341 ns at ss and 81 ns at ff, divide by 3 the slowest (`make settling`, runs/dcc_settling.md).
+- From `en` under the logic's sequencer, `clk_out` stays still until `rstb`, and divide by 1 then settles to 50.78% within 80 ns at tt and to 50.59% within 60 ns at ss (`make stage-start`, runs/output_stage_start.md).
+- With `trim` held, divide by 1 moves over 38.1 to 69.5% at tt and 40.5 to 57.5% at ff and -40 °C (`make dcc-range`, runs/dcc_range.md). That is 0.5 points short upward of the plan's 8 points at ff, and it is listed as unmet.
+
+Slow and cold, divide by 1 rests near 0.6 V of trim, far from half the supply. A loop bench run at ss and -40 °C that started from half the supply read 62% duty after release, falling to 55.6% over 80 ns. In that run two early cycles reached only 1.29 and 1.35 V (schematic, commit 7780811). Use `clk_out` once the loop reports lock, by which time the corrector has long settled.
 
 You must hold the output stage in reset (`rstb` low) until the oscillator runs, with the stored mode on `m1` to `m3`, because `load` is retimed by the oscillator's own clock. The logic's start-up sequencer does this.
 
