@@ -450,14 +450,8 @@ FEEDBACK = 2.1e-9 + T_REF * np.arange(9)
 def output_clock(time, tops=None, lows=None, ramp=20 * PS):
     # Build a 4 GHz trapezoid clock, each pulse with its own top and the low before it
     pulses = int((time[-1] - FIRST_RISE) / T_OUT) + 1
-    tops = np.full(pulses, VDD) if tops is None else tops
-    lows = np.zeros(pulses + 1) if lows is None else lows
-    corners, levels = [], []
-    for pulse in range(pulses):
-        start = FIRST_RISE + pulse * T_OUT
-        corners += [start, start + ramp, start + T_OUT / 2, start + T_OUT / 2 + ramp]
-        levels += [lows[pulse], tops[pulse], tops[pulse], lows[pulse + 1]]
-    return np.interp(time, corners, levels)
+    rises = FIRST_RISE + ramp / 2 + T_OUT * np.arange(pulses)
+    return clock_from_rises(time, rises, tops, lows, ramp)
 
 
 def pulse_at(at):
@@ -484,12 +478,14 @@ def test_full_swing_counts_of_a_sine_clock():
 
 
 def test_full_swing_counts_catch_a_swallowed_pulse():
-    print("one pulse swallowed in the third period")
+    print("one pulse swallowed in the third period, counted between fixed and between moved boundaries")
     time = output_grid(seed=32)
     tops = np.full(pulse_at(time[-1]) + 1, VDD)
     tops[pulse_at(FEEDBACK[2] + 3e-9)] = 0.0
-    counts = full_swing_counts(time, output_clock(time, tops=tops), VDD, FEEDBACK)
-    assert list(counts) == [32, 32, 31, 32, 32, 32, 32, 32]
+    values = output_clock(time, tops=tops)
+    moved = midway_boundaries(FEEDBACK, full_swing_rises(time, values, VDD), T_OUT)
+    for boundaries in (FEEDBACK, moved):
+        assert list(full_swing_counts(time, values, VDD, boundaries)) == [32, 32, 31, 32, 32, 32, 32, 32]
 
 
 def test_full_swing_counts_catch_an_extra_pulse():
@@ -577,13 +573,16 @@ def test_full_swing_counts_reject(call):
 
 
 # Boundaries moved half a cycle from the output's rises
-def clock_from_rises(time, rises, ramp=20 * PS):
-    # A trapezoid clock with its midpoint rises at the given times and half-cycle pulses
+def clock_from_rises(time, rises, tops=None, lows=None, ramp=20 * PS):
+    # A trapezoid clock with its ramps centred on the given rises and half-cycle pulses, each pulse
+    # with its own top and the low before it
+    tops = np.full(len(rises), VDD) if tops is None else tops
+    lows = np.zeros(len(rises) + 1) if lows is None else lows
     corners, levels = [], []
-    for rise in rises:
+    for pulse, rise in enumerate(rises):
         start = rise - ramp / 2
         corners += [start, start + ramp, start + T_OUT / 2, start + T_OUT / 2 + ramp]
-        levels += [0.0, VDD, VDD, 0.0]
+        levels += [lows[pulse], tops[pulse], tops[pulse], lows[pulse + 1]]
     return np.interp(time, corners, levels)
 
 
@@ -621,16 +620,6 @@ def test_midway_boundaries_count_a_clock_drifting_across_a_boundary():
     assert sorted(fixed) != [32] * 8
     moved = midway_boundaries(FEEDBACK, full_swing_rises(time, values, VDD), T_OUT)
     assert list(full_swing_counts(time, values, VDD, moved)) == [32] * 8
-
-
-def test_midway_boundaries_keep_a_swallowed_pulse():
-    print("one pulse swallowed in the third period still counts 31 between moved boundaries")
-    time = output_grid(seed=39)
-    tops = np.full(pulse_at(time[-1]) + 1, VDD)
-    tops[pulse_at(FEEDBACK[2] + 3e-9)] = 0.0
-    values = output_clock(time, tops=tops)
-    moved = midway_boundaries(FEEDBACK, full_swing_rises(time, values, VDD), T_OUT)
-    assert list(full_swing_counts(time, values, VDD, moved)) == [32, 32, 31, 32, 32, 32, 32, 32]
 
 
 @pytest.mark.parametrize(
