@@ -68,7 +68,7 @@ The model (`model/pll_model.sv`) is what a chip team integrates for long runs. T
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit e28369f (the stock ngspice, 8 processors), which ran `signoff run` on `signoff/outdiv.toml` and on `signoff/pll.toml`. It passed its tests, and both runs ended in `SIGNOFF OPEN`: every row that failed stands in `signoff/pending`, and the three planted faults of the loop were caught. It took 28 minutes of wall time. Every cell is simulated from its schematic, and the output stage carries its wiring estimate.
+The figures below come from one run of `.ci/run` on a clean clone of commit c023df1 (the stock ngspice, 8 processors), which ran `signoff run` on `signoff/outdiv.toml` and on `signoff/pll.toml`. It passed its tests, and both runs ended in `SIGNOFF OPEN`: every row that failed stands in `signoff/pending`, and the three planted faults of the loop were caught. It took 56 minutes of wall time, with a `make settling` run of two ngspice processes sharing the machine for its first half hour. Every cell is simulated from its schematic, the output stage carries its wiring estimate, and the duty rows start the corrector at rest.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -80,7 +80,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit e283
 | `loop_settled` | at most 2 ps | 0.32 | 0.30 | 0.06 | schematic, loop bench |
 | `model_agreement` | at most 20% | 1.47 | 0.82 | 1.55 | schematic against model, loop bench |
 | `loop_count`, `loop_correction_sign`, transistor run | 0, 1 | 0, 1 | 0, 1 | 0, 1 | schematic, loop bench |
-| `power`, transistor run | at most 36 mW | **47.3** | | | schematic, loop bench; pending |
+| `power`, transistor run | at most 36 mW | **47.4** | | | schematic, loop bench; pending |
 | `pump_gain_linearity` | 0.85 to 1.15 | 1.064 | 1.066 | 1.054 | schematic, pfdcp bench |
 | `pump_gain_error`, 10 samples | at most 15% | 10.4 | | | schematic, pfdcp bench |
 | `static_phase_error`, 10 samples | at most 100 ps | 32.2 | 52.3 | 21.5 | schematic, pfdcp bench |
@@ -89,14 +89,15 @@ The figures below come from one run of `.ci/run` on a clean clone of commit e283
 | `vco_tank_q` | at least 9 | **6.33** | **6.50** | **5.91** | schematic, vco bench; pending |
 | `startup_time`, `preset_settling` | at most 1000 ns | 82, 310 | 115, 360 | 48, 260 | schematic, startup bench |
 | `logic_bench`, `logic_calibration_failure`, `logic_reset` | 0, 1, 0 | 0, 1, 0 | | | model and RTL, logic bench |
-| `duty_div1`, 10 samples | 45 to 55% | 50.4 to 52.4 | 46.5 to 54.6 | 47.9 to 48.9 | schematic, outdiv bench |
-| `duty_div2`, 10 samples | 47 to 53% | 49.4 to 50.7 | 50.0 to 51.7 | 48.5 to 49.4 | schematic, outdiv bench |
-| `duty_div3`, 10 samples | 47 to 53% | 49.9 to 50.7 | 51.0 to 52.5 | 49.3 to 49.8 | schematic, outdiv bench |
-| `duty_div1` to `duty_div3`, slow and cold; fast and hot | as above | | 48.3, 49.4, 51.2 | 53.4, 51.0, 50.7 | schematic, outdiv bench |
+| `duty_div1`, 10 samples | 45 to 55% | 50.5 to 51.8 | 50.3 to 51.7 | 50.4 to 51.7 | schematic, outdiv bench |
+| `duty_div2`, 10 samples | 47 to 53% | 49.6 to 51.0 | 49.8 to 51.2 | 49.5 to 50.8 | schematic, outdiv bench |
+| `duty_div3`, 10 samples | 47 to 53% | 49.3 to 50.6 | 49.6 to 50.9 | 49.0 to 50.3 | schematic, outdiv bench |
+| `dcc_rest_drift`, 10 samples | at most 100 mV/µs | 29.1 | 29.9 | 19.6 | schematic, outdiv bench |
+| `duty_div1` to `duty_div3`, slow and cold; fast and hot | as above | | 51.2, 50.4, 50.0 | 50.6, 49.9, 49.5 | schematic, outdiv bench |
 | `outstage` rows, DRC, LVS, area | | | | | the stage is not drawn; pending |
 | Jitter, flow rows | | | | | pending (`signoff/pending`) |
 
-The benches' own CPU counts in that run add up to about 142 CPU-minutes, planted faults included: vco 2.5 to 3.2 minutes a run, pfdcp 3.4 for a nominal run, model 3.8 to 4.8, startup 2.5 to 4.3, loop 7.0 to 10.1 a corner, outdiv 0.7 to 0.9 a run and outstage 0.3 to 0.4 a run (their tank runs included), logic about 1 once. On a 2-core machine that is about 75 minutes, an estimate that no run on such a machine has checked.
+The whole run took 308 CPU-minutes of user time (`/usr/bin/time` around `.ci/run`). Of that, the duty benches with their rest searches took 181: `outdiv` 87 over its 35 runs (180 to 210 s a nominal run, 139 s a sample on average) and `outstage` 94 over its 35. The loop bench took 42 minutes over its four corners, pfdcp 22, vco 13 and startup 11. On a 2-core machine that is about 2.6 hours, past the two hours that CI must keep to; `ci_two_cores` in `signoff/pending` holds it open (runs/cpu_time.md).
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 

@@ -44,7 +44,7 @@ If no code can reach the reference, `cal_error` is set, the bank is held and `pr
 
 ## Mode changes
 
-A mode change is break before make. While `load` is high the outgoing divider finishes its pulse and parks low, and the divide-by-1 output stops only while `ck` is low. One to two clocks after `load` falls, only the new path runs, from a known state. The output is low for the length of the strobe. On the schematic, the six changes between the three modes, each made at the three divide-by-3 phases and with the mode bits skewed by 0 and by 300 ps, gave no runt pulse at tt and ss with the corrector in place (`make mode-changes`, runs/mode_changes.md). After a change into divide-by-1 the first high pulse is 126 ps at tt and 100 ps at ss, against the 125 ps half cycle.
+A mode change is break before make. While `load` is high the outgoing divider finishes its pulse and parks low, and the divide-by-1 output stops only while `ck` is low. One to two clocks after `load` falls, only the new path runs, from a known state. The output is low for the length of the strobe. On the schematic, the six changes between the three modes, each made at the three divide-by-3 phases and with the mode bits skewed by 0 and by 300 ps, gave no runt pulse at tt and ss with the corrector in place (`make mode-changes`, runs/mode_changes.md). After a change into divide-by-1 the first high pulse is 126 ps at tt and 100 ps at ss, against the 125 ps half cycle. The outdiv bench's own 103 ns mode-change run counted one runt fast and hot (ff, 1.71 V, 125 °C), where no row judges it, and none at tt, ss and ff.
 
 ## Duty-cycle corrector
 
@@ -74,11 +74,11 @@ The figures come from the clean-clone CI run that the README's results table nam
 | Tank swing over what the feedback buffer needs at 5.0 GHz | 30.9 | 10.1 | 48.7 | schematic |
 | Start-up from `en` to full swing (ns) | 82 | 115 | 48 | schematic |
 | Preset settling from `en` (ns) | 310 | 360 | 260 | schematic |
-| Supply power in lock, divide-by-1 (mW) | 47.3, over the 36 allowed | 40.9 | 54.4 | schematic, loop bench's transistor run, output stage with its wiring estimate |
+| Supply power in lock, divide-by-1 (mW) | 47.4, over the 36 allowed | 40.9 | 54.6 | schematic, loop bench's transistor run, output stage with its wiring estimate |
 
-The supply power is the mean over the last 8 reference cycles of the loop bench's transistor run on the schematic, in the clean-clone CI run of commit e28369f. The loop bench prints the power only after it has counted exactly 32 full-swing rising edges of `clk_out` (from below 10% to above 90% of vdd) in every feedback period of that window, and otherwise it fails. That count was added after the CI run, whose power figures were printed without it.
+The supply power is the mean over the last 8 reference cycles of the loop bench's transistor run on the schematic, in the clean-clone CI run of commit c023df1, with the corrector's trim started at its divide-by-1 rest. The loop bench prints the power only after it has counted exactly 32 full-swing rising edges of `clk_out` (from below 10% to above 90% of vdd) in every feedback period of that window, and otherwise it fails. That count was added after the CI run, whose power figures were printed without it.
 
-The output stage is simulated from its schematic with an estimate of its wiring (5 fF on every inner node, 50 fF on each clock net). With it, every mode counts, and divide by 2 and 3 read 48.5 to 51.7% and 49.3 to 52.5% over tt, ss and ff with 10 mismatch samples each and at both crossings (outdiv bench). Divide by 1 reads 46.5 to 54.6% at ss under mismatch against 45 to 55%, and 53.42% fast and hot. The stage is not drawn yet, and it draws 14.1 mA (outdiv) and 2.5 mA (outbuf) at tt in divide by 1, which puts the supply power over its limit. The loaded tank Q with the bank fully on reads 5.9 to 6.5 against the plan's 9.
+The output stage is simulated from its schematic with an estimate of its wiring (5 fF on every inner node, 50 fF on each clock net), with the corrector at rest. With it, every mode counts, and over tt, ss and ff with 10 mismatch samples each divide by 1, 2 and 3 read 50.3 to 51.8%, 49.5 to 51.2% and 49.0 to 50.9% (outdiv bench). Slow and cold they read 51.2, 50.4 and 50.0%, and fast and hot 50.6, 49.9 and 49.5%. The stage is not drawn yet, and it draws 14.2 mA (outdiv) and 2.5 mA (outbuf with `dcc`) at tt in divide by 1 (outdiv bench, same run), which puts the supply power over its limit. The loaded tank Q with the bank fully on reads 5.9 to 6.5 against the plan's 9.
 
 ## Register map
 

@@ -66,3 +66,18 @@ The whole run therefore lies under the plan's 180 CPU-minutes on this machine at
 | logic | 67 s |
 
 The outdiv bench now runs the oscillator itself before the output stage, and the output stage is simulated from its extracted netlist. In the clean-clone run of commit 8a7a016 (30 minutes of wall time on 8 processors, total CPU not recorded) its nominal runs took 54, 49 and 66 s of ngspice CPU at tt, ss and ff (a tank run of about 6 s, a calibration run of 2 s and the duty run), about 0.4 minutes a run more than before over its 33 runs. `signoff/outdiv.toml` adds the outstage bench, 10 to 13 s a run over 33 runs. The other benches' counts in that run lay within a tenth of the table above, except pfdcp (204 to 244 s nominal) and startup (151 to 305 s).
+
+### Clean-clone run of commit c023df1, with the corrector
+
+`.ci/run` on a clean clone of commit c023df1, on 8 processors, under `/usr/bin/time -v`, took 56 minutes 15 seconds of wall time and 308.5 CPU-minutes of user time (4.0 of system time), exit status 0. A `make settling CORNER=ff` run with two ngspice processes shared the machine for its first half hour, so the counts below are likely high by some tenths. The benches' own ngspice counts in that run:
+
+| Bench | Runs | CPU |
+|---|---|---|
+| outstage (`signoff/outdiv.toml`) | 35: 3 nominal, 30 samples, 2 crossings | 94.5 min |
+| outdiv (`signoff/pll.toml`) | 35: 3 nominal, 30 samples, 2 crossings | 86.6 min; 180 to 210 s a nominal run, 139 s a sample on average |
+| loop | 4: tt, ss, ff, ss at -40 °C, the corrector's rest search included | 42.1 min |
+| pfdcp | 33 | 22.0 min |
+| vco | 4 | 13.1 min |
+| startup | 3 | 10.9 min |
+
+The two duty benches take 181 of the 308 CPU-minutes. Before the corrector they took about 30, and each run now searches the corrector's rest in every mode with runs of 26 ns, 2 to 7 of them a mode. On two cores the whole run would take about 2.6 hours, past the two hours that CI must keep to. It is held open in `signoff/pending` (`ci_two_cores`). What to cut is the rest runs' length, whose window waits for the slowest corner's `run` delay at every corner, and the number of runs a search takes.
