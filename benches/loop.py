@@ -407,8 +407,8 @@ def output_rest(corner):
 
     The transistor run starts in lock, long after the logic released the output stage, so the
     corrector has settled there too. Its settling from half the supply is the make target
-    settling: slow and cold, divide by 1 at half the supply is far enough from the rest that
-    clk_out stops for the first 30 ns or so while trim moves.
+    settling. Slow and cold, divide by 1 rests near 0.6 V, far from half the supply, where it
+    reads about 62% at first.
     """
     folder = corner.folder / "rest"
     folder.mkdir(exist_ok=True)

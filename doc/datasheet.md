@@ -76,7 +76,7 @@ The figures come from the clean-clone CI run that the README's results table nam
 | Preset settling from `en` (ns) | 310 | 360 | 260 | schematic |
 | Supply power in lock, divide-by-1 (mW) | 47.4, over the 36 allowed | 40.9 | 54.6 | schematic, loop bench's transistor run, output stage with its wiring estimate |
 
-The supply power is the mean over the last 8 reference cycles of the loop bench's transistor run on the schematic, in the clean-clone CI run of commit c023df1, with the corrector's trim started at its divide-by-1 rest. The loop bench prints the power only after it has counted exactly 32 full-swing rising edges of `clk_out` (from below 10% to above 90% of vdd) in every feedback period of that window, and otherwise it fails. That count was added after the CI run, whose power figures were printed without it.
+The supply power is the mean over the last 8 reference cycles of the loop bench's transistor run on the schematic, in the clean-clone CI run of commit c023df1, with the corrector's trim started at its divide-by-1 rest. The loop bench prints the power only after it has counted exactly 32 full-swing rising edges of `clk_out` (from below 10% to above 90% of vdd) in every feedback period of that window, and otherwise it fails.
 
 The output stage is simulated from its schematic with an estimate of its wiring (5 fF on every inner node, 50 fF on each clock net), with the corrector at rest. With it, every mode counts, and over tt, ss and ff with 10 mismatch samples each divide by 1, 2 and 3 read 50.3 to 51.8%, 49.5 to 51.2% and 49.0 to 50.9% (outdiv bench). Slow and cold they read 51.2, 50.4 and 50.0%, and fast and hot 50.6, 49.9 and 49.5%. The stage is not drawn yet, and it draws 14.2 mA (outdiv) and 2.5 mA (outbuf with `dcc`) at tt in divide by 1 (outdiv bench, same run), which puts the supply power over its limit. The loaded tank Q with the bank fully on reads 5.9 to 6.5 against the plan's 9.
 

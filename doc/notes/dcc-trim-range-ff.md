@@ -1,6 +1,6 @@
 # Corrector: divide-by-1 trim range short upward at ff
 
-The plan's corrector moves the divide-by-1 duty about 8 points either side of half over its trim range. With NMOS trim legs of 2.5 µm in series with 2.5 µm in `outbuf`'s first stage, holding `trim` at 1.7 V in divide by 1 gives 57.48% at ff, 1.89 V and -40 °C (`make dcc-range CORNER=ff`, schematic, commit 7780811 and again on the present cell). That is 0.5 points short upward. The same legs give 38.1 to 69.5% at tt and 40.5% downward at ff.
+The plan's corrector moves the divide-by-1 duty about 8 points either side of half over its trim range. With NMOS trim legs of 2.5 µm in series with 2.5 µm in `outbuf`'s first stage, holding `trim` at 1.7 V in divide by 1 gives 57.48% at ff, 1.89 V and -40 °C (`make dcc-range CORNER=ff`, schematic, commit 59b75e1 and again on the present cell). That is 0.5 points short upward. The same legs give 38.1 to 69.5% at tt and 40.5% downward at ff.
 
 Cause: at ff the main inverter of the first stage is strong against its trim legs, so the legs move its edges least. The upward side is set by the NMOS legs, which are on while `trim` is high.
 
