@@ -30,7 +30,7 @@ from sawyer.duty import (  # noqa: E402
 from sawyer.startup_measure import Unsettled, duty_settling, printed_number, window_duties  # noqa: E402
 from sawyer.vco_measure import frequency, tank_drive  # noqa: E402
 from sawyer.waves import read_wrdata  # noqa: E402
-from sawyer.wiring import CLOCK_FF, NODE_FF, estimate_lines, stage_views  # noqa: E402
+from sawyer.wiring import estimate_lines, stage_views  # noqa: E402
 
 # The oscillator's own deck lines, so that its short run is wired as in the oscillator bench
 SPEC = importlib.util.spec_from_file_location("vco_bench", ROOT / "benches" / "vco.py")
@@ -308,10 +308,9 @@ def duty_schedule():
     return [(mode, bits, rise, fall, bits + SKEW) for mode, bits, rise, fall, _ in SCHEDULE]
 
 
-def stage_wiring(corner, node=NODE_FF, clock=CLOCK_FF):
+def stage_wiring(corner, scale=1.0):
     """Estimated wiring lines when the netlist holds the stage's schematic, none when it is extracted."""
-    return estimate_lines(corner.netlist.read_text(), "xdiv.", "xout.", "ck", "ckb", "o", vss="vss", node=node,
-                          clock=clock)
+    return estimate_lines(corner.netlist.read_text(), "xdiv.", "xout.", "ck", "ckb", "o", vss="vss", scale=scale)
 
 
 def deck_text(corner, drive, network, waves, stop, waveform, power, wiring=None, hertz=HERTZ, trim=None):

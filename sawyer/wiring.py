@@ -10,12 +10,13 @@ from sawyer.deck import BenchError, split_subcircuits
 ROOT = Path(__file__).resolve().parent.parent
 ESTIMATE = ROOT / "spice" / "outstage_wiring.spice"
 STAGE_CELLS = ("outdiv", "outbuf")
-NODE_FF = 5.0
-CLOCK_FF = 50.0
+CLASSES = ("group", "between", "trunk")
+CLASS_LIMIT_FF = {"group": 1.5, "between": 4.0, "trunk": 20.0}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
 
 # outdiv's ports that the estimate loads by their own names: the clocks in and the bus to outbuf
 PORT_NETS = ("ck", "ckb", "o")
+LINE = re.compile(r"cw_\w+\s+\$\{(\w+)\}(\w*)\s+\$\{vss\}\s+\{\$\{scale\}\*([0-9.]+)f\}\s+;\s+(\w+),\s+([0-9.]+) um\s*$")
 
 
 def is_extracted(cell_text):
@@ -36,20 +37,29 @@ def stage_views(netlist_text):
 
 
 def estimate_nodes(path=ESTIMATE):
-    """Nets that the estimate loads, as (cell, net, kind): kind 'node' or 'clock'.
+    """Nets that the estimate loads, as (cell, net, class, fF), class 'group', 'between' or 'trunk'.
 
     The clock ports and the output bus are outdiv's nets ck, ckb and o.
     """
     nodes = []
     for line in Path(path).read_text().splitlines():
-        found = re.match(r"cw_\w+\s+\$\{(\w+)\}(\w*)\s+\S+\s+\$\{(node|clock)\}f\s*$", line)
-        if not found:
+        if not line.startswith("cw_"):
+            if line.strip() and not line.startswith("*"):
+                raise BenchError(f"{path}: unreadable line {line!r}")
             continue
-        holder, net, kind = found.groups()
+        found = LINE.match(line)
+        if not found:
+            raise BenchError(f"{path}: unreadable line {line!r}")
+        holder, net, femtofarads, kind, _ = found.groups()
+        if kind not in CLASSES:
+            raise BenchError(f"{path}: unknown class {kind!r} in {line!r}")
+        value = float(femtofarads)
+        if value > CLASS_LIMIT_FF[kind]:
+            raise BenchError(f"{path}: {value:g} fF is over the {kind} class's {CLASS_LIMIT_FF[kind]:g} fF in {line!r}")
         if holder in PORT_NETS and not net:
-            nodes.append(("outdiv", holder, kind))
+            nodes.append(("outdiv", holder, kind, value))
         elif holder in ("div", "buf") and net:
-            nodes.append(("outdiv" if holder == "div" else "outbuf", net, kind))
+            nodes.append(("outdiv" if holder == "div" else "outbuf", net, kind, value))
         else:
             raise BenchError(f"{path}: unreadable line {line!r}")
     if not nodes:
@@ -76,10 +86,10 @@ def wired_nets(cell_text):
 
 
 def check_estimate(netlist_text, path=ESTIMATE):
-    """Fail unless the estimate names exactly the wired nets of each schematic cell, the spine as clocks."""
+    """Fail unless the estimate names exactly the wired nets of each schematic cell."""
     cells = split_subcircuits(netlist_text)
     listed = defaultdict(set)
-    for cell, net, kind in estimate_nodes(path):
+    for cell, net, _, _ in estimate_nodes(path):
         listed[cell].add(net)
     problems = []
     for cell in STAGE_CELLS:
@@ -93,12 +103,14 @@ def check_estimate(netlist_text, path=ESTIMATE):
         raise BenchError(f"{path}: " + "; ".join(problems))
 
 
-def estimate_lines(netlist_text, div, buf, ck, ckb, o, vss="0", node=NODE_FF, clock=CLOCK_FF, path=ESTIMATE):
-    """The estimate for a schematic stage, with instance paths such as 'xdiv.', or '' for an extracted one."""
+def estimate_lines(netlist_text, div, buf, ck, ckb, o, vss="0", scale=1.0, path=ESTIMATE):
+    """The estimate times scale for a schematic stage, with instance paths such as 'xdiv.', or '' for an extracted one."""
     if stage_views(netlist_text) == "extracted":
         return ""
+    if not scale > 0:
+        raise BenchError(f"wiring scale {scale!r} is not positive")
     check_estimate(netlist_text, path)
-    values = dict(div=div, buf=buf, ck=ck, ckb=ckb, o=o, vss=vss, node=f"{node:g}", clock=f"{clock:g}")
+    values = dict(div=div, buf=buf, ck=ck, ckb=ckb, o=o, vss=vss, scale=f"{scale:g}")
     try:
         return string.Template(Path(path).read_text()).substitute(values)
     except (KeyError, ValueError) as error:
@@ -131,22 +143,21 @@ def net_wiring(cell_text):
     return dict(total)
 
 
-def largest_wiring(netlist_text, path=ESTIMATE):
-    """Largest wiring in fF on the listed inner nodes and on the listed clock nets, as simulated.
+def largest_wiring(netlist_text, path=ESTIMATE, scale=1.0):
+    """Largest wiring in fF of each class of the estimate's nets, as (cell.net, fF), as simulated.
 
-    An extracted stage gives its own capacitors. A schematic stage gives the estimate's values.
+    An extracted stage gives its own capacitors on the listed nets. A schematic stage gives the
+    estimate's values times scale.
     """
-    if stage_views(netlist_text) == "schematic":
-        return {"node_net": "estimate", "node_ff": NODE_FF, "clock_net": "estimate", "clock_ff": CLOCK_FF}
-    cells = split_subcircuits(netlist_text)
-    wiring = {name: net_wiring(cells[name]) for name in STAGE_CELLS}
-    listed = [(cell, net, kind, wiring[cell].get(net.lower(), 0.0)) for cell, net, kind in estimate_nodes(path)]
+    extracted = stage_views(netlist_text) == "extracted"
+    if extracted:
+        cells = split_subcircuits(netlist_text)
+        wiring = {name: net_wiring(cells[name]) for name in STAGE_CELLS}
     worst = {}
-    for kind in ("node", "clock"):
-        found = [item for item in listed if item[2] == kind]
+    for kind in CLASSES:
+        found = [(f"{cell}.{net}", wiring[cell].get(net.lower(), 0.0) if extracted else value * scale)
+                 for cell, net, listed, value in estimate_nodes(path) if listed == kind]
         if not found:
             raise BenchError(f"{path} lists no {kind} net")
-        cell, net, _, value = max(found, key=lambda item: item[3])
-        worst[kind] = (f"{cell}.{net}", value)
-    return {"node_net": worst["node"][0], "node_ff": worst["node"][1], "clock_net": worst["clock"][0],
-            "clock_ff": worst["clock"][1]}
+        worst[kind] = max(found, key=lambda item: item[1])
+    return worst

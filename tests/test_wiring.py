@@ -39,11 +39,12 @@ Cw0 b1 vss 1f
 """
 
 
-TEMPLATE = """cw_ck ${ck} ${vss} ${clock}f
-cw_ckb ${ckb} ${vss} ${clock}f
-cw_div2_x ${div}div2_x ${vss} ${node}f
-cw_o ${o} ${vss} ${node}f
-cw_b1 ${buf}b1 ${vss} ${node}f
+TEMPLATE = """* estimate
+cw_ck ${ck} ${vss} {${scale}*12.0f} ; trunk, 130 um
+cw_ckb ${ckb} ${vss} {${scale}*11.0f} ; trunk, 120 um
+cw_div2_x ${div}div2_x ${vss} {${scale}*1.5f} ; group, 16 um
+cw_o ${o} ${vss} {${scale}*3.0f} ; between, 33 um
+cw_b1 ${buf}b1 ${vss} {${scale}*2.0f} ; between, 22 um
 """
 
 
@@ -55,12 +56,18 @@ def template(tmp_path):
 
 
 def test_estimate_fills_paths_and_values(template):
-    text = estimate_lines(SCHEMATIC, "xdiv.", "xout.", "ck", "ckb", "o", node=3, clock=40, path=template)
-    assert "cw_ck ck 0 40f" in text
-    assert "cw_div2_x xdiv.div2_x 0 3f" in text
-    assert "cw_b1 xout.b1 0 3f" in text
-    assert "cw_o o 0 3f" in text
+    text = estimate_lines(SCHEMATIC, "xdiv.", "xout.", "ck", "ckb", "o", scale=1.5, path=template)
+    assert "cw_ck ck 0 {1.5*12.0f}" in text
+    assert "cw_div2_x xdiv.div2_x 0 {1.5*1.5f}" in text
+    assert "cw_b1 xout.b1 0 {1.5*2.0f}" in text
+    assert "cw_o o 0 {1.5*3.0f}" in text
     assert "${" not in text
+
+
+def test_estimate_needs_a_positive_scale(template):
+    for scale in (0, -1.0):
+        with pytest.raises(BenchError):
+            estimate_lines(SCHEMATIC, "xdiv.", "xout.", "ck", "ckb", "o", scale=scale, path=template)
 
 
 def test_estimate_is_empty_for_an_extracted_stage():
@@ -104,14 +111,14 @@ def test_a_net_left_out_of_the_estimate_fails(template):
 
 
 def test_an_estimate_on_a_missing_net_fails(template):
-    template.write_text(TEMPLATE + "cw_b2 ${buf}b2 ${vss} ${node}f\n")
+    template.write_text(TEMPLATE + "cw_b2 ${buf}b2 ${vss} {${scale}*1.0f} ; between, 11 um\n")
     with pytest.raises(BenchError, match="b2"):
         estimate_lines(SCHEMATIC, "xdiv.", "xout.", "ck", "ckb", "o", path=template)
 
 
 def test_template_with_an_unknown_name_fails(tmp_path):
     template = tmp_path / "wiring.spice"
-    template.write_text("cw_x ${div}x ${vss} ${nodes}f\n")
+    template.write_text("cw_x ${div}x ${vss} {${scales}*1.0f} ; group, 11 um\n")
     with pytest.raises(BenchError):
         estimate_lines(SCHEMATIC, "xdiv.", "xout.", "ck", "ckb", "o", path=template)
 
@@ -138,32 +145,70 @@ def test_short_capacitor_line_fails():
         net_wiring("Cw0 ck 1f\n")
 
 
-def test_largest_picks_the_worst_in_both_orders():
-    first = largest_wiring(extracted(div2_x="9f", div3a_y="3f"))
-    assert first["node_net"] == "outdiv.div2_x" and first["node_ff"] == pytest.approx(10.0)
-    second = largest_wiring(extracted(div2_x="2f", div3a_y="9f"))
-    assert second["node_net"] == "outdiv.div3a_y" and second["node_ff"] == pytest.approx(10.0)
-    assert largest_wiring(extracted(ck="30e-15", ckb="20e-15"))["clock_net"] == "outdiv.ck"
-    assert largest_wiring(extracted(ck="20e-15", ckb="30e-15"))["clock_net"] == "outdiv.ckb"
+WORST = """cw_ck ${ck} ${vss} {${scale}*12.0f} ; trunk, 130 um
+cw_ckb ${ckb} ${vss} {${scale}*11.0f} ; trunk, 120 um
+cw_div2_x ${div}div2_x ${vss} {${scale}*1.5f} ; group, 16 um
+cw_div3a_y ${div}div3a_y ${vss} {${scale}*1.2f} ; group, 13 um
+cw_o ${o} ${vss} {${scale}*3.0f} ; between, 33 um
+cw_b1 ${buf}b1 ${vss} {${scale}*2.0f} ; between, 22 um
+"""
 
 
-def test_schematic_reports_the_estimate():
-    figures = largest_wiring(SCHEMATIC)
-    assert (figures["node_ff"], figures["clock_ff"]) == (5.0, 50.0)
+def test_largest_picks_the_worst_in_both_orders(tmp_path):
+    path = tmp_path / "wiring.spice"
+    path.write_text(WORST)
+    first = largest_wiring(extracted(div2_x="9f", div3a_y="3f"), path)
+    assert first["group"] == ("outdiv.div2_x", pytest.approx(10.0))
+    second = largest_wiring(extracted(div2_x="2f", div3a_y="9f"), path)
+    assert second["group"] == ("outdiv.div3a_y", pytest.approx(10.0))
+    assert largest_wiring(extracted(ck="30e-15", ckb="20e-15"), path)["trunk"][0] == "outdiv.ck"
+    assert largest_wiring(extracted(ck="20e-15", ckb="30e-15"), path)["trunk"][0] == "outdiv.ckb"
+    assert largest_wiring(extracted(), path)["between"] == ("outbuf.b1", pytest.approx(1.0))
+
+
+def test_schematic_reports_the_estimate_times_its_scale(tmp_path):
+    path = tmp_path / "wiring.spice"
+    path.write_text(WORST)
+    figures = largest_wiring(SCHEMATIC, path)
+    assert figures == {"group": ("outdiv.div2_x", 1.5), "between": ("outdiv.o", 3.0), "trunk": ("outdiv.ck", 12.0)}
+    assert largest_wiring(SCHEMATIC, path, scale=1.5)["trunk"] == ("outdiv.ck", pytest.approx(18.0))
+
+
+def test_a_class_with_no_net_fails(tmp_path):
+    path = tmp_path / "wiring.spice"
+    path.write_text("\n".join(line for line in WORST.splitlines() if "; between" not in line) + "\n")
+    with pytest.raises(BenchError, match="between"):
+        largest_wiring(SCHEMATIC, path)
 
 
 def test_every_listed_node_is_named_once():
-    nodes = estimate_nodes()
+    nodes = [(cell, net) for cell, net, _, _ in estimate_nodes()]
     assert len(nodes) == len(set(nodes))
-    assert ("outdiv", "r3_s", "node") in nodes and ("outdiv", "r3c_s", "node") in nodes
-    assert ("outdiv", "ck", "clock") in nodes and ("outdiv", "ckb", "clock") in nodes
+    assert ("outdiv", "r3_s") in nodes and ("outdiv", "r3c_s") in nodes
+    listed = {(cell, net): kind for cell, net, kind, _ in estimate_nodes()}
+    assert listed["outdiv", "cks"] == "trunk" and listed["outdiv", "ckbs"] == "trunk"
 
 
 def test_unreadable_estimate_line_fails(tmp_path):
     template = tmp_path / "wiring.spice"
-    template.write_text("cw_x ${div} ${vss} ${node}f\n")
-    with pytest.raises(BenchError):
-        estimate_nodes(template)
+    for garbled in ("cw_x ${div} ${vss} {${scale}*1.0f} ; group, 11 um\n",
+                    "cw_x ${div}x ${vss} 1.0f $ group, 11 um\n",
+                    "cw_x ${div}x ${vss} {${scale}*1.0f}\n",
+                    "cx_x ${div}x ${vss} {${scale}*1.0f} ; group, 11 um\n"):
+        template.write_text(garbled)
+        with pytest.raises(BenchError):
+            estimate_nodes(template)
+
+
+def test_an_unknown_class_or_a_figure_over_its_class_fails(tmp_path):
+    template = tmp_path / "wiring.spice"
+    for wrong in ("cw_x ${div}x ${vss} {${scale}*1.0f} $ spine, 11 um\n",
+                  "cw_x ${div}x ${vss} {${scale}*1.6f} ; group, 18 um\n",
+                  "cw_x ${div}x ${vss} {${scale}*4.5f} ; between, 50 um\n",
+                  "cw_x ${div}x ${vss} {${scale}*21.0f} ; trunk, 233 um\n"):
+        template.write_text(wrong)
+        with pytest.raises(BenchError):
+            estimate_nodes(template)
 
 
 def test_is_extracted():
