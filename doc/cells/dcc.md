@@ -33,6 +33,10 @@ The schematic is `cells/dcc.sch`, with the reason for each size beside its devic
 | Run delay | `res_high_po` 0.35 by 60 µm, MIM 10 by 10 µm, minimum inverters and NAND |
 | Hold and reset gates | 0.5 µm transmission gates at the OTA's output, 1 and 2 µm to half the supply |
 
+## Floorplan
+
+The cell is about 30 by 26 µm, and its four MIM capacitors set its size: the integrator (14 by 14 µm) and the half-supply and run-delay capacitors (10 by 10 µm each) in a row along the top, the low-pass capacitor (5 by 5 µm) beside outbuf's last stage. The MIM layer lies above the devices and the poly resistors, so the three 60 µm resistors, each folded in four lengths, and the OTA, bias and gates sit underneath. `mean` runs 10 µm from the low-pass to the OTA, `trim` about 20 µm from the integrator to outbuf's first stage, and `y` is taken at the load. None of these nets switches at the clock rate except `y`, which belongs to the load, so the cell carries no wiring estimate of its own.
+
 ## Simulated here
 
 The duty benches (`outdiv` and `outstage`) start the corrector at its rest in each mode. Each mode runs from reset with `trim` placed by `.ic` and dcc held out of its own reset. The drift of `trim` between 18.5 and 26 ns gives the next trial by a secant step, kept inside the bracket once drifts of both signs are found, and the run whose drift is under 30 mV/µs, or the tenth, gives the duty. The bench prints the largest remaining drift, which the project rows `dcc_rest_drift` and `outstage_rest_drift` hold under 100 mV/µs. The settling after reset and after each mode change is the make target `settling`, and the duty against a held trim the make target `dcc-range`. All figures below are from the schematic with the wiring estimate, nominal unless said otherwise.

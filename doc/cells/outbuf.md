@@ -28,6 +28,10 @@ The schematic is `cells/outbuf.sch`.
 
 No NMOS finger is between 5 and 7 µm wide, because the kit's model bin there fails its parameter check.
 
+## Floorplan
+
+The cell is about 32 by 8 µm, one group for each stage in a row from `a` at the left to `y` at the right edge, which faces the 150 fF load. The first group, about 5 by 8 µm, holds the first stage and its two trim legs, with `trim` entering from dcc above it. The later groups are about 5, 8 and 12 µm wide, their fingers side by side. Each stage output runs into the next group's gates: `b1` about 10 µm (0.9 fF), `b2` 15 µm (1.4 fF) and `b3` 20 µm (1.8 fF) in `spice/outstage_wiring.spice`. `a` is outdiv's `o`, counted there (20 µm, 1.8 fF).
+
 ## Simulated here
 
-The figures that count are those of the `outdiv` and `outstage` benches, whose runs carry the wiring estimate on outbuf's three inner nodes (doc/cells/outdiv.md). In scratch runs of the `outdiv` bench's deck (schematic with the estimate, nominal devices), outbuf draws 2.50 mA at tt in divide-by-1 mode, against 5.06 mA for the six-stage chain it replaced. The cell is not drawn yet.
+The figures that count are those of the `outdiv` bench, whose runs carry the wiring estimate on outbuf's three inner nodes (doc/cells/outdiv.md). In the `outdiv` bench at tt in divide by 1 (`signoff sim` on commit fad832c, schematic with the estimate), outbuf and dcc together draw 2.46 mA, against 5.06 mA for the six-stage chain that the four stages replaced. The cell is not drawn yet.

@@ -1,14 +1,18 @@
 # outdiv
 
-outdiv divides the buffered oscillator clock by 1, 2 or 3 and drives outbuf through its output `o`. The clock enters on `ck` and `ckb` from clkbuf and passes the stage's own spine drivers, four inverters a side, into `cks` and `ckbs`, the two nets that run through every group of the stage. Local inverters on the spine give the counters their clocks (`ck2`, `ck3`) and the retimers their pair (`kr`, `krb`), so that the heavy counter clocks never load the phases that set the output edges.
+outdiv divides the buffered oscillator clock by 1, 2 or 3 and drives outbuf through its output `o`. The clock pair from clkbuf (`ck`, `ckb`) enters two trunk NANDs, whose outputs `cks` and `ckbs` run up the cell's clock column. Each group takes its own clocks from the trunks through a small NAND and an inverter, gated by the group's enable, so only the selected path is clocked. In divide by 1 only the trunks, the divide-by-1 leg and the load retimer's clocks switch.
 
-The divide-by-2 path is a TSPC toggle and the divide-by-3 path a two-flip-flop TSPC counter (`div3a` low one cycle in three). Each first stage is a NAND with its PMOS in parallel under the clock device and its NMOS in series, so no stage has three PMOS in series. Each divider is retimed on `kr` by an inverter, a transmission-gate master open while `kr` is low and a slave open while it is high, so both edges of `r2_s` and `r3_s` follow the rising edge of `kr`. The divide-by-3 copy `r3c_s` is a flip-flop on the opposite phase: a latch open while `kr` is high reads the retimer's master output `r3_mb`, and a latch open while `kr` is low passes it on the falling edge. The copy's devices equal the retimer's, so `r3_s` and `r3c_s` leave a clock edge through identical paths, whatever the retimer's delay. `div3 = NAND(r3_s, r3c_s)` is high for one and a half cycles in three. The merge `NOR(div3, r2n)` and the divide-by-1 path `NAND(cks, e1)` meet in the output NAND that drives `o`.
+The divide-by-2 path is a TSPC toggle and the divide-by-3 path a two-flip-flop TSPC counter (`div3a` low one cycle in three). Each first stage is a NAND with its PMOS in parallel under the clock device and its NMOS in series. Each counter is buffered by an inverter and retimed on its group's `kr` by a transmission-gate master open while `kr` is low and a slave open while it is high, so both edges of `r2_s` and `r3_s` follow the rise of `kr`. The divide-by-3 copy `r3c_s` is a flip-flop on the opposite phase: a latch open while `kr3` is high reads the retimer's master output `r3_mb`, and a latch open while `kr3` is low passes it on the falling edge. The copy's devices equal the retimer's, so `r3_s` and `r3c_s` leave a clock edge through identical paths. `div3 = NAND(r3_s, r3c_s)` is high for one and a half cycles in three. The merge `NOR(div3, r2n)` and the divide-by-1 leg `NAND(ckbs, e1)` meet in the output NAND that drives `o`.
 
-## Mode changes and start-up
+## Clock gating
 
-A mode change is taken on `load`. `load` and `rstb` are retimed on `kr` by a clocked-CMOS flip-flop into `hold`. While `hold` is high, the dividers' enables are low, so each divider finishes its pulse and parks with its output high and `o` low, and the three mode latches follow `m1` to `m3`. The divide-by-1 enable `e1` comes from a clocked inverter that moves only while `cks` is low, when the divide-by-1 output is low anyway, so that output neither starts nor ends with a short pulse. One to two clocks after `load` falls, `hold` falls and only the selected path runs. The output therefore goes break before make, with a low gap as long as the `load` pulse.
+A group's clocks (`ck2`, `kr2`, `krb2` for divide by 2, and `ck3`, `kr3`, `krb3` for divide by 3) run while its enable `g2` or `g3` is high: while `hold` is high, or while the group's mode latch is set, and never in stop. A counter's clock therefore runs through the whole break-before-make gap of a mode change before its enable releases, and the old counter parks with its clock still running. A stopped counter clock sits low. A weak PMOS (`g2`, `g3` on its gate) then holds the parked counter output high, and a weak NMOS holds each retimer master low, which is the parked state. The retimer clocks pass the same gate and the same enable as their counter's clock, so the retimer's master keeps its timing against the counter whichever mode runs. The load retimer has its own pair, `krl` and `krbl`, from the same kind of gate held on, and it launches `hold` and so the enables.
 
-`rstb` low forces `hold` high with or without a clock, pulls the counters and the retiming latches to their parked levels, and keeps the mode latches open, so the mode is taken as a level during reset. It also stops the spine: small devices hold `ck_1` low and `ckb_1` high, so the stage has one defined state at DC, where clkbuf's self-biased outputs sit at their thresholds (note "Loop: no operating point at ff with the re-styled output stage"). You must hold the stage in reset until the oscillator runs and release `rstb` then, or issue `load` with the stored mode at every start, because `load` is retimed by the clock. The logic's start-up sequencer does the former.
+## Mode changes and reset
+
+A mode change is taken on `load`. `load` and reset are retimed on `krl` by a clocked-CMOS flip-flop into `hold`. While `hold` is high the dividers' enables are low, so each divider finishes its pulse and parks with its output high and `o` low, and the three mode latches follow `m1` to `m3`. The divide-by-1 enable `e1` comes from a clocked inverter that moves only while `ckbs` is low, when the divide-by-1 leg's output is low anyway, so that output neither starts nor ends with a short pulse. One to two clocks after `load` falls, `hold` falls and only the selected path runs. The output therefore goes break before make, with a low gap as long as the `load` pulse.
+
+A reset that arrives with the clock running takes the same path. `rstb` low raises `hold` through the retimer, the running mode parks `o` low within about eight clock cycles, and only then does `stop` rise, 4 ns after `rstb` falls at tt (a `res_high_po` of 0.35 by 50 µm and an 8 by 8 µm MIM into an inverter and a NOR). `stop` holds both trunk NANDs high, and so every clock, and forces `hold` high, so the stage has one defined state at DC, where clkbuf's self-biased outputs sit at their thresholds. `stop` falls with `rstb` at once, the clocks start while `hold` is still high, and the selected divider is released one to two clocks later. `y` is therefore low through every reset in every mode, with no short pulse on either side. In the `pll` the stage's reset is `stage_rstb`, which the logic holds low until the band search ends.
 
 `active` is a static NOR of `e1`, `en2` and `en3` and an inverter, out of every clock path. It is low in reset, during the break-before-make gap of a mode change and with no mode selected, so the corrector holds its trim while `o` is parked low.
 
@@ -20,7 +24,7 @@ A mode change is taken on `load`. `load` and `rstb` are retimed on `kr` by a clo
 | vss | supply | ground |
 | ck | in | clock from clkbuf |
 | ckb | in | complement of ck |
-| rstb | in | reset, active low |
+| rstb | in | reset, active low (`stage_rstb` in the `pll`) |
 | load | in | mode strobe, active high, at least four clock cycles long |
 | m1 | in | divide by 1 when set |
 | m2 | in | divide by 2 when set |
@@ -28,46 +32,42 @@ A mode change is taken on `load`. `load` and `rstb` are retimed on `kr` by a clo
 | o | out | divided clock into outbuf |
 | active | out | high while the divide-by-1 leg or a divider drives `o`, for the corrector |
 
+## Floorplan
+
+The cell is about 40 by 30 µm, with five groups around a central clock column. The pins `ck` and `ckb` enter at the bottom of the column, next to the output clkbuf, and `o` leaves at the right edge, next to outbuf. Each net's figure in `spice/outstage_wiring.spice` is its length here at 0.09 fF/µm.
+
+| Group | Lower left (x, y), µm | Size, µm | Contents |
+|---|---|---|---|
+| Clock column | 17, 0 | 6 by 30 | trunk NANDs at the bottom, and each group's gated clock drivers at the height of that group |
+| Control | 0, 0 | 17 by 12 | reset inverter, stop delay (the resistor folded under the MIM), load retimer, mode latches, enables and group gates, `active` |
+| Divide by 3 | 0, 12 | 17 by 18 | two TSPC flip-flops, retimer, copy and `div3` |
+| Divide by 2 | 23, 14 | 17 by 16 | TSPC toggle, retimer, `r2n` |
+| Output | 23, 0 | 17 by 14 | `e1` clocked inverter, divide-by-1 NAND, merge NOR and output NAND at the right edge |
+
+The trunks `cks` and `ckbs` run side by side up the column from the trunk NANDs, about 26 µm, with a short stub into each group gate and a branch into the output group, about 45 µm of wire each. They switch in opposite directions, so the coupling between them counts twice, and the estimate gives each 90 µm, 8.1 fF. The gated clocks run from the column into their groups, 25 to 35 µm (2.3 to 3.2 fF), and the load retimer's pair 15 µm. The other nets between groups are the enables and gates from the control group (15 to 40 µm), `r2n` and `div3` into the output group (15 and 40 µm), `e1n` and `e1` (30 µm) and `o` (20 µm). Every net inside a group is counted as 16 µm, 1.5 fF, the most that a group of this size needs.
+
 ## Sizes
 
-The schematic is `cells/outdiv.sch`, with the reason for each size beside its device. Every device has L 0.15 µm.
+The schematic is `cells/outdiv.sch`, with the reason for each size beside its device. Every device has L 0.15 µm. The cell is sized to count and hold its duty at ss and slow and cold with 1.5 times the estimate, and not for more. No NMOS with more than one finger has a total width between 5 and 7 µm, because the kit's model bin there fails its parameter check at ff.
 
 | Part | Size (W in µm, P/N) | Reason |
 |---|---|---|
-| Spine drivers | 10/4, 20/7.5, 56/20, 80/30 a side | fan-out about 2.5, clkbuf sees one small inverter and the spine's 50 fF is driven here |
-| Phase aligner | 20/7.5, cross-coupled at the third stage | about a third of the drive, pulls `ck_3` and `ckb_3` together without latching |
-| Local clocks | `ck2` 20/7.5, `ck3` 28/9.5, `kr` and `krb` 20/7.5 | each drives its group's clock gates and 5 fF within 30 ps at ss |
-| TSPC first stage | P 5 to 7 in parallel, clock device 6 to 8, N 3 to 4 in series | charges the stage node and its 5 fF in the low half cycle at ss |
-| TSPC second stage | precharge P 5 (divide by 2) and 7 (divide by 3), N 7.5 and 7.5 | charges fully in the low half cycle at ss, also on the first count after a mode change, and discharges before the third stage moves, so the output does not dip |
-| TSPC third stage | P 14, N 4.5 and 4.5 | full-swing output into 5 fF and the next gates, weak NMOS against the dip |
-| Retimers and copy | inverters 12/4.5, master gates 12/4.5, slave gates 10/3 | settle within half a cycle of `kr` at ss; the copy equals the retimer |
-| Divider merge | NAND 5.08/2.34, NOR 20.32/3.99 series P | equal rise and fall delays at `o` in divide by 2 and 3 |
-| Divide-by-1 path and output | NAND 16/7.5, output NAND 16/9 | drives outbuf's first stage and 5 fF at `o` |
-| Load balance | 19.3/7.2 on `ckbs`, 47.4/17.6 on `ckb_3` | gives the two phases equal loads |
-| Reset pull on the spine | N 2 on `ck_1`, P 5 on `ckb_1` | win over the first spine inverters at DC, off after reset |
-| Mode latches, load retimer, enables | 0.5 to 4 | static, settle within a clock |
+| Trunk NANDs | `cks` 16/12.8, `ckbs` 11/9 | drive 12 fF of trunk (1.5 times) and the group gates at ss; `cks` carries four gates, `ckbs` two and the divide-by-1 leg |
+| Group gates | NAND 5/4 and inverter 8/3.2 (`ck2`), 8/6.4 and 13/5.2 (`ck3`), 3/2.4 and 5/2 (`kr2`, `krb2`), 5/4 and 8/3.2 (`kr3`, `krb3`), 1.8/1.4 and 2.5/1 (`krl`, `krbl`) | each inverter drives its group's clock devices and wire within about 40 ps at ss |
+| TSPC first stage | P 3 in parallel, clock P 3.5, N 1.7 in series (2.3 for the NAND3); the second divide-by-3 flip-flop P 4 and 4.5 in series, N 1.7 | full swing in the clock's low half at ss, the second flip-flop late in it |
+| TSPC second stage | precharge P 3.5, N 4.2 and 4.2 | the precharge completes in the low half, and the evaluation runs before the third stage moves |
+| TSPC third stage | P 8, N 2.5 and 2.5 | strong pull-up for the slow edge, weak series NMOS so the output does not dip |
+| Counter buffers | 3.5/1.7 (`div3a_b`), 6/2.4 (`div2_b`, `div3b_b`), 4/1.5 (`r2n`) | keep the transmission gate off the dynamic output |
+| Retimers and copy | inverters 6/2.4, master gates 5/2, slave gates 4.5/1.5 | the master settles before `kr` rises at ss, and the copy's path fits in half a cycle |
+| Merge | `div3` NAND 3.6/1.7, NOR 12/2.4 series P | equal edges at `o` in divide by 2 and 3 |
+| Divide-by-1 leg and output | NAND 6/5, output NAND 9/6 | drive outbuf's first stage and 2.7 fF of wire (1.5 times) with equal edges |
+| Keepers and pull-downs | 0.5 | act only while a group's clock is stopped |
+| Mode latches, load retimer, enables | 0.5 to 2 | static or clocked once per mode change |
 
 ## Simulated here
 
-Every schematic run of the stage carries the wiring estimate of `spice/outstage_wiring.spice`: 5 fF on each of the 59 inner nets that drive a gate or join PMOS to NMOS, on `o` and on outbuf's stage outputs, and 50 fF on `ck`, `ckb`, `cks` and `ckbs`. A bench stops with an error when the estimate leaves out such a net of either cell or names a net that the cell lacks. The `outdiv` bench drives clkbuf with the tank's least swing and common mode through the tank's impedance and loads outbuf with 160 fF (doc/measurements.md).
-
-These figures come from `signoff sim signoff/pll.toml outdiv --schematic` (schematic with the estimate, nominal and 10 mismatch samples at each corner, and the two crossing rows), run outside CI on the committed cell:
-
-| Run | duty1_pct | duty2_pct | duty3_pct | `r3_s` to `r3c_s`, ps (rise, fall) |
-|---|---|---|---|---|
-| tt | 50.88 | 49.99 | 50.09 | 126.0, 125.2 |
-| ss | 49.28 | 50.79 | 51.45 | 123.8, 123.3 |
-| ff | 48.12 | 48.92 | 49.42 | 126.4, 124.9 |
-| slow and cold (ss, 1.71 V, −40 °C) | 48.33 | 49.44 | 51.25 | 124.7, 126.7 |
-| fast and hot (ff, 1.71 V, 125 °C) | 53.42 | 50.99 | 50.69 | 125.4, 124.4 |
-| tt, 10 mismatch samples | 50.44 to 52.45 | 49.42 to 50.65 | 49.87 to 50.72 | |
-| ss, 10 mismatch samples | 46.51 to 54.61 | 50.03 to 51.74 | 51.01 to 52.48 | |
-| ff, 10 mismatch samples | 47.94 to 48.89 | 48.53 to 49.37 | 49.27 to 49.83 | |
-
-No run gave a runt pulse, and every mode meets its rows everywhere, divide by 3 with 0.5 points to spare in the highest ss sample. Divide by 1 spreads under mismatch at ss (46.5 to 54.6%), which the plan's duty-cycle corrector is for. The `outstage` bench, which holds the same stage behind clkbuf, gave the same figures within 0.6 points and counted in every mode in all 30 mismatch samples. `make outstage-wiring` sweeps the estimate at ss (runs/outstage_wiring.md): every mode counts and meets its duty from no wiring up to 7 fF a node, and divide by 3 stops at 8 fF. At 5.0 GHz at ss no mode gives an output (note "Output stage: no count at 5.0 GHz at ss").
-
-The stage draws much more than the plan's 3 mW: 14.1 mA at tt in divide-by-1 mode in the `outdiv` bench (12.8 mA at ss, 15.2 mA at ff), most of it in the spine drivers and the local clock inverters. The loop's power row is on `signoff/pending` for that reason, with the attempts in the note "Output stage: power in divide by 1".
+RESULTS
 
 ## Layout
 
-The stage is not drawn. The earlier drawing, placed in rows by a shared channel router, belonged to the previous circuit and was removed with it. Each cell is to be drawn by its own short Magic script that places the kit's devices by hand in the groups above, once the duty-cycle corrector's trim stage is in outbuf.
+The stage is not drawn yet. The floorplan above is the first version of its layout script.
