@@ -26,11 +26,11 @@ from sawyer.waves import read_wrdata  # noqa: E402
 from sawyer.wiring import estimate_lines, stage_views  # noqa: E402
 
 CELLS = ["bias", "pfd", "chargepump", "loopfilter", "vco", "clkbuf", "etspc_div2", "tspc_div2", "outdiv", "outbuf", "dcc"]
-PLL_PORTS = "vdd vss en ref band0 band1 band2 band3 preset m1 m2 m3 load rstb clk_out fb f16".split()
+PLL_PORTS = "vdd vss en ref band0 band1 band2 band3 preset m1 m2 m3 load rstb stage_rstb clk_out fb f16".split()
 OUTDIV_PORTS = "vdd vss ck ckb rstb load m1 m2 m3 o active".split()
 OUTBUF_PORTS = "vdd vss a trim y".split()
 DCC_PORTS = "vdd vss rstb active y trim".split()
-DRIVEN = ("en", "ref", "band0", "band1", "band2", "band3", "preset", "rstb")
+DRIVEN = ("en", "ref", "band0", "band1", "band2", "band3", "preset", "rstb", "stage_rstb")
 SOURCE_OHMS = 1e3
 
 # Bank codes: fully on (the weakest start) and the sequencer's first code
@@ -251,6 +251,7 @@ def noise_density(corner, load, code, stage=False):
 
 def noise_deck(corner, load, code, options, stage=False):
     vdd = corner.vdd
+    resets = ("rstb", "stage_rstb") if stage else ("rstb",)
     lines = [
         f"Tank noise at the enabled operating point, code {code:04b}, {corner.name} at {vdd} V"
         + (", output stage in place" if stage else ""),
@@ -258,8 +259,8 @@ def noise_deck(corner, load, code, options, stage=False):
         *circuit_lines(corner, vdd, load, code, stage),
         *logic("en", True, vdd),
         "",
-        "* divider held in reset, since its dynamic nodes out of reset leave the operating point undecided",
-        *logic("rstb", False, vdd),
+        "* dividers held in reset, since their dynamic nodes out of reset leave the operating point undecided",
+        *[line for name in resets for line in logic(name, False, vdd)],
         "",
         "* noise input across the tank",
         "iinput tp tn dc 0 ac 1",
@@ -335,12 +336,12 @@ def tank_noise(density):
 def start_deck(corner, load, code, density, options, run):
     vectors = "v(en) v(tp) v(tn) i(vsense) i(vdd) " + " ".join(f"v({name})" for name in CLOCKS + (DIVIDED,))
     title = f"Start from en with the supply settled, code {code:04b} with preset, tank noise only, {corner.name} at {corner.vdd} V"
-    return from_en_deck(corner, title, circuit_lines(corner, corner.vdd, load, code), EN_AT, code, density, options,
-                        vectors, STEP, EN_AT + run, run_name(code, run))
+    return from_en_deck(corner, title, circuit_lines(corner, corner.vdd, load, code), {"rstb": EN_AT}, code, density,
+                        options, vectors, STEP, EN_AT + run, run_name(code, run))
 
 
-def from_en_deck(corner, title, circuit, release, code, density, options, vectors, step, stop, name):
-    """A run from en with tank noise, rstb rising at release, writing the vectors to name.txt."""
+def from_en_deck(corner, title, circuit, releases, code, density, options, vectors, step, stop, name):
+    """A run from en with tank noise, each reset in releases rising at its time, writing the vectors to name.txt."""
     vdd = corner.vdd
     lines = [
         title,
@@ -349,7 +350,7 @@ def from_en_deck(corner, title, circuit, release, code, density, options, vector
         "",
         "* enable, and the dividers or the output stage released as the logic does",
         *rising("en", EN_AT, vdd),
-        *rising("rstb", release, vdd),
+        *[line for reset, at in releases.items() for line in rising(reset, at, vdd)],
         "",
         *tank_noise(density),
         "",
@@ -551,8 +552,9 @@ def duty_bench():
 def stage_start_deck(corner, code, density, options):
     title = (f"Output stage start from en, code {code:04b} with preset, divide-by-1, rstb {RESET_CYCLES} logic cycles "
              f"after en, {corner.name} at {corner.vdd} V")
-    return from_en_deck(corner, title, circuit_lines(corner, corner.vdd, None, code, stage=True), RELEASE, code,
-                        density, options, " ".join(f"v({name})" for name in STAGE_VECTORS), STAGE_STEP,
+    vectors = " ".join(f"v({name})" for name in STAGE_VECTORS)
+    return from_en_deck(corner, title, circuit_lines(corner, corner.vdd, None, code, stage=True),
+                        {"rstb": RELEASE, "stage_rstb": RELEASE}, code, density, options, vectors, STAGE_STEP,
                         RELEASE + STAGE_RUN, "stage_start")
 
 

@@ -51,7 +51,7 @@ START_SWING_BAND = 0.10
 START_RAIL_SHARE = 0.10
 START_LEAST_SWING = 0.1
 START_CLOCKS = ("ckfb", "ckfbb", "ckout", "ckoutb")
-PLL_PORTS = "vdd vss en ref band0 band1 band2 band3 preset m1 m2 m3 load rstb clk_out fb f16".split()
+PLL_PORTS = "vdd vss en ref band0 band1 band2 band3 preset m1 m2 m3 load rstb stage_rstb clk_out fb f16".split()
 START_LEFT_OUT = ("xpfd", "xfbdiv", "xoutdiv", "xoutbuf")
 START_DRIVEN = ("en", "band0", "band1", "band2", "band3", "preset", "up", "upb", "dn", "dnb")
 

@@ -1,6 +1,6 @@
 * sawyer-clock PLL top level
 
-.subckt pll vdd vss en ref band0 band1 band2 band3 preset m1 m2 m3 load rstb clk_out fb f16
+.subckt pll vdd vss en ref band0 band1 band2 band3 preset m1 m2 m3 load rstb stage_rstb clk_out fb f16
 
 * bias and vmid
 xbias vdd vss en ib_cp ib_vco vmid bias
@@ -14,15 +14,15 @@ xlf vctrl vss loopfilter
 xvco vdd vss en vctrl vmid band0 band1 band2 band3 ib_vco tp tn ct vco
 xcoil tp tn ct coil
 
-* feedback path
+* feedback path, released by rstb so that f16 counts during the band search
 xbuffb vdd vss tp tn ckfb ckfbb clkbuf
 xfbdiv vdd vss ckfb rstb fb f16 fbdiv
 
-* output path
+* output path, held in reset by stage_rstb until the search ends
 xbufout vdd vss tp tn ckout ckoutb clkbuf
-xoutdiv vdd vss ckout ckoutb rstb load m1 m2 m3 odiv active outdiv
+xoutdiv vdd vss ckout ckoutb stage_rstb load m1 m2 m3 odiv active outdiv
 xoutbuf vdd vss odiv trim clk_out outbuf
-xdcc vdd vss rstb active clk_out trim dcc
+xdcc vdd vss stage_rstb active clk_out trim dcc
 
 * estimated wiring
 cwtp tp vss 20f
