@@ -99,10 +99,11 @@ mode-changes: setup netlist
 	-signoff sim signoff/pll.toml outdiv --corner $(CORNER) --samples 0 -j 1 --out $(MODE_CHANGES)/duty
 	python3 benches/outdiv.py --mode-changes $(MODE_CHANGES) --corner $(CORNER) --record runs/mode_changes.md
 
-# The output stage's start on the whole pll at one corner, held in reset from en until the
-# sequencer's rstb 256 ns later, into that corner's section of runs/output_stage_start.md. The
-# signoff sim run of the startup bench writes the corner's header and start-up file, and may exit
-# non-zero while a row that it feeds is open, so the record is written by the start run itself.
+# The output stage's start on the whole pll at one corner, with fbdiv released by rstb 256 ns after
+# en and the stage held by stage_rstb until 1024 ns, a stand-in for the end of the band search, into
+# that corner's section of runs/output_stage_start.md. The signoff sim run of the startup bench
+# writes the corner's header and start-up file, and may exit non-zero while a row that it feeds is
+# open, so the record is written by the start run itself.
 STAGE_START := build/stage-start/$(CORNER)
 
 .PHONY: stage-start

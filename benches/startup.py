@@ -22,7 +22,7 @@ from sawyer.startup_measure import (  # noqa: E402
     printed_number, settled_run, settling_time, tail_value, top_level, window_duties, windows,
 )
 from sawyer.vco_measure import frequency  # noqa: E402
-from sawyer.waves import read_wrdata  # noqa: E402
+from sawyer.waves import crossings, read_wrdata  # noqa: E402
 from sawyer.wiring import estimate_lines, stage_views  # noqa: E402
 
 CELLS = ["bias", "pfd", "chargepump", "loopfilter", "vco", "clkbuf", "etspc_div2", "tspc_div2", "outdiv", "outbuf", "dcc"]
@@ -85,14 +85,24 @@ DIVIDED = "f16"
 DIVIDER_RATIO = 16
 DIVIDER_CYCLES = 10
 
-# Output stage start: the sequencer raises rstb 16 logic cycles of 16 ns after en, in divide-by-1
+# Output stage start in divide-by-1. The sequencer raises rstb 16 logic cycles of 16 ns after en, and
+# stage_rstb with the preset's release once the band search has ended, about 9 us after en. A transistor
+# run that long is out of reach, so stage_rstb rises at the end of the 64-cycle start step, where the
+# sequencer releases it when the bank override skips the search
 RESET_CYCLES = 16
+STAGE_CYCLES = 64
 LOGIC_CYCLE = 16e-9
 RELEASE = EN_AT + RESET_CYCLES * LOGIC_CYCLE
+STAGE_RELEASE = EN_AT + STAGE_CYCLES * LOGIC_CYCLE
 STAGE_RUN = 400e-9
 STAGE_STEP = 5e-12
 STAGE_LOAD = "150f"
-STAGE_VECTORS = ("tp", "tn", "clk_out", "trim", "rstb")
+STAGE_VECTORS = ("tp", "tn", "clk_out", "trim", "f16", "rstb", "stage_rstb")
+
+# f16 is counted against the tank from shortly after rstb until stage_rstb, and must agree within a count
+COUNT_FROM = RELEASE + 20e-9
+COUNT_SLACK = 1
+TANK_HYSTERESIS = 0.05
 DUTY_WINDOW = 20e-9
 DUTY_BAND = 0.5
 
@@ -550,12 +560,12 @@ def duty_bench():
 
 
 def stage_start_deck(corner, code, density, options):
-    title = (f"Output stage start from en, code {code:04b} with preset, divide-by-1, rstb {RESET_CYCLES} logic cycles "
-             f"after en, {corner.name} at {corner.vdd} V")
+    title = (f"Output stage start from en, code {code:04b} with preset, divide-by-1, rstb {RESET_CYCLES} and "
+             f"stage_rstb {STAGE_CYCLES} logic cycles after en, {corner.name} at {corner.vdd} V")
     vectors = " ".join(f"v({name})" for name in STAGE_VECTORS)
     return from_en_deck(corner, title, circuit_lines(corner, corner.vdd, None, code, stage=True),
-                        {"rstb": RELEASE, "stage_rstb": RELEASE}, code, density, options, vectors, STAGE_STEP,
-                        RELEASE + STAGE_RUN, "stage_start")
+                        {"rstb": RELEASE, "stage_rstb": STAGE_RELEASE}, code, density, options, vectors, STAGE_STEP,
+                        STAGE_RELEASE + STAGE_RUN, "stage_start")
 
 
 def stage_figures(wave, vdd):
@@ -565,29 +575,39 @@ def stage_figures(wave, vdd):
     output = wave["v(clk_out)"]
     trim = wave["v(trim)"]
 
-    # Read the tank at release, and its frequency after it, which sets the divide-by-1 period
-    figures = {"swing": windows(times, tank, RELEASE - WINDOW, WINDOW).swings[0]}
+    # Read the tank at the stage's release, and its frequency after it, which sets the divide-by-1 period
+    figures = {"swing": windows(times, tank, STAGE_RELEASE - WINDOW, WINDOW).swings[0]}
     try:
-        figures["hertz"] = frequency(times, tank, RELEASE, times[-1])
+        figures["hertz"] = frequency(times, tank, STAGE_RELEASE, times[-1])
     except ValueError as error:
         figures["hertz"] = f"not measured: {error}"
 
-    # Count the output's edges before release and find the first one after it
-    edges = full_swing_edges(times, output, vdd, RAIL_SHARE)
-    figures["early_edges"] = sum(1 for at, _ in edges if at < RELEASE)
-    first = [at for at, sign in edges if sign > 0 and at >= RELEASE]
-    figures["first_rise"] = first[0] - RELEASE if first else "no full-swing rising edge after rstb"
+    # Count f16 against the tank over 16 while only the feedback divider runs
+    divided = [at for at, sign in full_swing_edges(times, wave["v(f16)"], vdd, RAIL_SHARE) if sign > 0]
+    first = [at for at in divided if at >= RELEASE]
+    figures["f16_first"] = first[0] - RELEASE if first else "no full-swing rising edge of f16 after rstb"
+    figures["f16_rises"] = sum(1 for at in divided if COUNT_FROM <= at < STAGE_RELEASE)
+    cycles = crossings(times, tank, 0.0, "rise", hysteresis=TANK_HYSTERESIS)
+    figures["tank_sixteenths"] = np.count_nonzero((cycles >= COUNT_FROM) & (cycles < STAGE_RELEASE)) / DIVIDER_RATIO
 
-    # Read trim at release and at the end
-    figures["trim_release"] = float(np.interp(RELEASE, times, trim))
+    # Count the output's edges and its highest level before the stage's release, and find its first rise after
+    edges = full_swing_edges(times, output, vdd, RAIL_SHARE)
+    figures["early_edges"] = sum(1 for at, _ in edges if at < STAGE_RELEASE)
+    figures["early_peak"] = float(output[times < STAGE_RELEASE].max())
+    first = [at for at, sign in edges if sign > 0 and at >= STAGE_RELEASE]
+    figures["first_rise"] = first[0] - STAGE_RELEASE if first else "no full-swing rising edge after stage_rstb"
+
+    # Read trim at the stage's release and at the end
+    figures["trim_release"] = float(np.interp(STAGE_RELEASE, times, trim))
     figures["trim_end"] = float(trim[-1])
 
-    # Read the duty in windows from release and the time it settles
+    # Read the duty in windows from the stage's release and the time it settles
     if isinstance(figures["hertz"], str):
-        count = int(np.floor((times[-1] - RELEASE) / DUTY_WINDOW + 1e-6))
-        figures["windows"] = [(RELEASE + index * DUTY_WINDOW, None, "no tank frequency") for index in range(count)]
+        count = int(np.floor((times[-1] - STAGE_RELEASE) / DUTY_WINDOW + 1e-6))
+        figures["windows"] = [(STAGE_RELEASE + index * DUTY_WINDOW, None, "no tank frequency")
+                              for index in range(count)]
     else:
-        figures["windows"] = window_duties(times, output, vdd / 2, RELEASE, DUTY_WINDOW, 1 / figures["hertz"])
+        figures["windows"] = window_duties(times, output, vdd / 2, STAGE_RELEASE, DUTY_WINDOW, 1 / figures["hertz"])
     try:
         figures["settled"] = duty_settling([duty for _, duty, _ in figures["windows"]], DUTY_WINDOW, DUTY_BAND,
                                            DUTY_HOLD)
@@ -598,16 +618,20 @@ def stage_figures(wave, vdd):
 
 def stage_failures(figures):
     failures = []
+    if abs(figures["f16_rises"] - figures["tank_sixteenths"]) > COUNT_SLACK:
+        failures.append(f"f16 rose {figures['f16_rises']} times while stage_rstb was low, against "
+                        f"{figures['tank_sixteenths']:.2f} sixteenths of the tank's cycles")
     if figures["early_edges"]:
-        failures.append(f"clk_out gave {figures['early_edges']} full-swing edges before rstb")
-    for name in ("first_rise", "settled"):
+        failures.append(f"clk_out gave {figures['early_edges']} full-swing edges before stage_rstb")
+    for name in ("f16_first", "first_rise", "settled"):
         if isinstance(figures[name], str):
             failures.append(figures[name])
     return failures
 
 
 def stage_start(folder, record, corner_name):
-    """Run the whole pll with its output stage from en through rstb and write the corner's section of the record."""
+    """Run the whole pll with its output stage from en through both resets and write the corner's section of the
+    record."""
     outdiv = duty_bench()
     folder = Path(folder).resolve()
     header, vdd, temp, init = outdiv.signoff_run(folder, corner_name, run="base", bench="startup")
@@ -631,9 +655,9 @@ def stage_start(folder, record, corner_name):
     cpu.close("noise run")
 
     # Run from en through the stage's release
-    stop = RELEASE + STAGE_RUN
+    stop = STAGE_RELEASE + STAGE_RUN
     print(f"output stage start at {corner_name}, {vdd} V, {temp:g} C: en at {EN_AT * 1e9:g} ns, rstb at "
-          f"{RELEASE * 1e9:g} ns, run to {stop * 1e9:g} ns", flush=True)
+          f"{RELEASE * 1e9:g} ns, stage_rstb at {STAGE_RELEASE * 1e9:g} ns, run to {stop * 1e9:g} ns", flush=True)
     stale = corner.folder / "stage_start.txt"
     if stale.exists():
         stale.unlink()
@@ -644,8 +668,8 @@ def stage_start(folder, record, corner_name):
 
     figures = stage_figures(read_wrdata(corner.folder / "stage_start.txt"), vdd)
     seconds = sum(cpu.parts.values())
-    write_stage_record(outdiv, Path(record), corner, temp, view, density, figures, seconds)
     failures = stage_failures(figures)
+    write_stage_record(outdiv, Path(record), corner, temp, view, density, figures, failures, seconds)
     for failure in failures:
         print(f"output stage start at {corner_name}: {failure}", flush=True)
     print(f"output stage start at {corner_name}: {'FAIL' if failures else 'pass'}, {seconds:.0f} s of ngspice CPU, "
@@ -658,7 +682,7 @@ def number(value, unit, scale=1.0, digits=3):
     return value if isinstance(value, str) else f"{value * scale:.{digits}f} {unit}"
 
 
-def write_stage_record(outdiv, record, corner, temp, view, density, figures, seconds):
+def write_stage_record(outdiv, record, corner, temp, view, density, figures, failures, seconds):
     """Replace this corner's section of the record and keep the others."""
     run = corner.folder.relative_to(ROOT)
     base = (corner.folder.parent / "base").relative_to(ROOT)
@@ -667,25 +691,30 @@ def write_stage_record(outdiv, record, corner, temp, view, density, figures, sec
         "",
         f"Run in `{run}` at {corner.name}, {corner.vdd:g} V and {temp:g} °C, with the header and start-up file of "
         f"the signoff sim startup run in `{base}` and the {view} netlists of that run. The tank noise was sized "
-        f"at {density * 1e12:.2f} pA/sqrt(Hz). `en` rises at {EN_AT * 1e9:g} ns and `rstb` at {RELEASE * 1e9:g} ns, "
-        f"and the run ends at {(RELEASE + STAGE_RUN) * 1e9:g} ns. It took {seconds:.0f} s of ngspice CPU. This "
-        f"section is written by `make stage-start CORNER={corner.name}`.",
+        f"at {density * 1e12:.2f} pA/sqrt(Hz). `en` rises at {EN_AT * 1e9:g} ns, `rstb` at {RELEASE * 1e9:g} ns and "
+        f"`stage_rstb` at {STAGE_RELEASE * 1e9:g} ns, and the run ends at {(STAGE_RELEASE + STAGE_RUN) * 1e9:g} ns. "
+        f"It took {seconds:.0f} s of ngspice CPU. This section is written by `make stage-start CORNER={corner.name}`.",
         "",
         "| Figure | Value |",
         "|---|---|",
-        f"| Tank differential peak over the 1 ns before `rstb` | {number(figures['swing'], 'V')} |",
-        f"| Tank frequency after `rstb` | {number(figures['hertz'], 'GHz', 1e-9, 4)} |",
-        f"| Full-swing edges of `clk_out` before `rstb` | {figures['early_edges']} |",
-        f"| First rising edge of `clk_out` after `rstb` | {number(figures['first_rise'], 'ns', 1e9)} |",
-        f"| `trim` at `rstb` (half the supply is {corner.vdd / 2:g} V) | "
+        f"| First full-swing rise of `f16` after `rstb` | {number(figures['f16_first'], 'ns', 1e9)} |",
+        f"| Rises of `f16` from {(COUNT_FROM - EN_AT) * 1e9:g} ns after `en` until `stage_rstb` | "
+        f"{figures['f16_rises']} |",
+        f"| Tank cycles over 16 in the same stretch | {figures['tank_sixteenths']:.2f} |",
+        f"| Tank differential peak over the 1 ns before `stage_rstb` | {number(figures['swing'], 'V')} |",
+        f"| Full-swing edges of `clk_out` before `stage_rstb` | {figures['early_edges']} |",
+        f"| Highest level of `clk_out` before `stage_rstb` | {number(figures['early_peak'], 'V')} |",
+        f"| Tank frequency after `stage_rstb` | {number(figures['hertz'], 'GHz', 1e-9, 4)} |",
+        f"| First rising edge of `clk_out` after `stage_rstb` | {number(figures['first_rise'], 'ns', 1e9)} |",
+        f"| `trim` at `stage_rstb` (half the supply is {corner.vdd / 2:g} V) | "
         f"{number(figures['trim_release'], 'V', 1, 4)} |",
         f"| `trim` at the end of the run | {number(figures['trim_end'], 'V', 1, 4)} |",
         "",
-        "| Window after `rstb`, ns | Duty, % |",
+        "| Window after `stage_rstb`, ns | Duty, % |",
         "|---|---|",
     ]
     for opens, duty, reason in figures["windows"]:
-        start = (opens - RELEASE) * 1e9
+        start = (opens - STAGE_RELEASE) * 1e9
         value = f"{duty:.2f}" if duty is not None else f"not measured: {reason}"
         lines.append(f"| {start:.0f} to {start + DUTY_WINDOW * 1e9:.0f} | {value} |")
     lines.append("")
@@ -694,27 +723,44 @@ def write_stage_record(outdiv, record, corner, temp, view, density, figures, sec
         lines.append(f"The duty is {settled}.")
     else:
         last = figures["windows"][-1][1]
-        lines.append(f"The duty settles {settled * 1e9:.0f} ns after `rstb`, from where every window lies within "
-                     f"{DUTY_BAND:g} points of the last window's {last:.2f}%.")
+        lines.append(f"The duty settles {settled * 1e9:.0f} ns after `stage_rstb`, from where every window lies "
+                     f"within {DUTY_BAND:g} points of the last window's {last:.2f}%.")
+    lines.append("")
+    if failures:
+        lines.append("The run fails: " + "; ".join(failures) + ".")
+    else:
+        lines.append("The run passes: `f16` counted the tank over 16 while `stage_rstb` was low, `clk_out` gave no "
+                     "full-swing edge before `stage_rstb`, and it started and settled after it.")
     section = "\n".join(lines) + "\n"
 
     # Keep the other corners' sections
     title = [
         "# Output stage start-up",
         "",
-        "The sequencer holds the output stage in reset while the oscillator starts, and raises `rstb` "
-        f"{RESET_CYCLES} logic cycles ({RESET_CYCLES * LOGIC_CYCLE * 1e9:g} ns) after `en`. Each section comes from "
-        "one transistor run of the whole pll with its output stage (`outdiv`, `outbuf` and `dcc`), 150 fF on `clk_out` "
-        "and the output stage's wiring estimate where the stage is a schematic. The bank is at code 1000 with "
-        "`preset` high, the reference is low and divide-by-1 is selected. The tank is started by its own noise, as "
-        "in the start-up bench, and every logic input is driven through 1 kΩ.",
+        f"The sequencer raises `rstb` {RESET_CYCLES} logic cycles ({RESET_CYCLES * LOGIC_CYCLE * 1e9:g} ns) after "
+        "`en`, which starts `fbdiv`, so that `f16` counts for the band search. It holds the output stage (`outdiv` "
+        "and `dcc`) in reset with `stage_rstb` until the search has ended, and raises it with the release of "
+        "`preset`, about 9 µs after `en`. A transistor run of 9 µs at 4 GHz is out of reach, so these runs raise "
+        f"`stage_rstb` {STAGE_CYCLES} logic cycles ({STAGE_CYCLES * LOGIC_CYCLE * 1e9:g} ns) after `en`, at the end "
+        "of the start step, where the sequencer raises it when the bank override skips the search. That time "
+        "stands in for the end of the search. The runs hold the bank at code 1000 throughout, whereas the search "
+        "steps the code through the bank while the stage is held, so they show the stage held still beside a "
+        "running `fbdiv` and its start from a running oscillator, not the search itself.",
         "",
-        "A full-swing edge runs from within 10% of one rail to within 10% of the other. The duty of `clk_out` is "
-        f"read in {DUTY_WINDOW * 1e9:g} ns windows from `rstb`, the first from the third rising edge after `rstb`, as "
-        "the duty bench reads a mode that has just started, and the others over their whole cycles. Every cycle "
-        "must lie within 5% of the tank's period, so a window that holds a wrong cycle is not measured. The duty "
-        f"has settled from the start of the stretch of windows, running to the end of the run, that lie within "
-        f"{DUTY_BAND:g} points of the last window, and the stretch must last at least {DUTY_HOLD} windows.",
+        "Each section comes from one transistor run of the whole pll with its output stage (`outdiv`, `outbuf` and "
+        "`dcc`), 150 fF on `clk_out` and the output stage's wiring estimate where the stage is a schematic. `preset` "
+        "is high, the reference is low and divide-by-1 is selected. The tank is started by its own noise, as in the "
+        "start-up bench, and every logic input is driven through 1 kΩ.",
+        "",
+        f"`f16` is counted from {(COUNT_FROM - RELEASE) * 1e9:g} ns after `rstb` until `stage_rstb` and must agree "
+        f"with the tank's rising zero crossings over 16 within {COUNT_SLACK} count. A full-swing edge runs from "
+        "within 10% of one rail to within 10% of the other, and `clk_out` must give none before `stage_rstb`. The "
+        f"duty of `clk_out` is read in {DUTY_WINDOW * 1e9:g} ns windows from `stage_rstb`, the first from the third "
+        "rising edge after `stage_rstb`, as the duty bench reads a mode that has just started, and the others over "
+        "their whole cycles. Every cycle must lie within 5% of the tank's period, so a window that holds a wrong "
+        "cycle is not measured. The duty has settled from the start of the stretch of windows, running to the end "
+        f"of the run, that lie within {DUTY_BAND:g} points of the last window, and the stretch must last at least "
+        f"{DUTY_HOLD} windows.",
         "",
     ]
     outdiv.replace_section(record, title, corner.name, section)

@@ -3,6 +3,7 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from sawyer import fit
@@ -79,3 +80,81 @@ def test_transistor_run_drives_stage_rstb_like_rstb(tmp_path, monkeypatch):
 
     print(f"rstb {' '.join(source('rstb'))}, stage_rstb {' '.join(source('stage_rstb'))}")
     assert source("stage_rstb") == source("rstb")
+
+
+# stage-start run
+def stage_wave(f16_from=None, output_from=None, step=2e-12):
+    """Tank at 3.95 GHz from 100 ns, f16 from 1 ns after rstb, clk_out at half duty from 1.5 ns after stage_rstb."""
+    startup = bench("startup")
+    f16_from = startup.RELEASE + 1e-9 if f16_from is None else f16_from
+    output_from = startup.STAGE_RELEASE + 1.5e-9 if output_from is None else output_from
+    time = np.arange(0.0, startup.STAGE_RELEASE + startup.STAGE_RUN + step / 2, step)
+    hertz = 3.95e9
+    cycles = time * hertz
+    tank = np.where(time >= 100e-9, 0.6, 0.0) * np.sin(2 * np.pi * cycles)
+
+    def square(start, period_cycles):
+        phase = ((time - start) * hertz / period_cycles) % 1
+        return np.where((time >= start) & (phase < 0.5), VDD, 0.0)
+
+    return {
+        "time": time, "v(tp)": 0.7 + tank, "v(tn)": 0.7 - tank,
+        "v(f16)": square(f16_from, 16), "v(clk_out)": square(output_from, 1),
+        "v(trim)": np.full_like(time, VDD / 2),
+    }
+
+
+def test_stage_start_deck_releases_the_stage_after_fbdiv(tmp_path, monkeypatch):
+    startup = bench("startup")
+    monkeypatch.setattr(startup, "estimate_lines", lambda *arguments: "* no wiring estimate")
+    (tmp_path / "startup_cells.spice").write_text("* cells\n")
+    corner = Corner(name="tt", vdd=VDD, header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
+                    folder=tmp_path)
+    deck = startup.stage_start_deck(corner, startup.FIRST, 17e-12, "gminsteps=0").splitlines()
+
+    def rise(net):
+        source = next(line for line in deck if line.startswith(f"v{net} {net}_drive 0 pwl("))
+        return float(source.split("pwl(")[1].split()[2])
+
+    print(f"rstb rises at {rise('rstb') * 1e9:.1f} ns, stage_rstb at {rise('stage_rstb') * 1e9:.1f} ns")
+    assert rise("rstb") == pytest.approx(startup.RELEASE)
+    assert rise("stage_rstb") == pytest.approx(startup.STAGE_RELEASE)
+    assert startup.STAGE_RELEASE > startup.RELEASE + 500e-9
+    placed = {line.split()[0]: line.split() for line in deck if line.startswith("x")}
+    assert "rstb" in placed["xfbdiv"] and "stage_rstb" not in placed["xfbdiv"]
+    assert "stage_rstb" in placed["xoutdiv"] and "stage_rstb" in placed["xdcc"]
+    stop = next(line.split()[2] for line in deck if line.startswith("tran "))
+    assert float(stop) == pytest.approx(startup.STAGE_RELEASE + startup.STAGE_RUN)
+
+
+def test_stage_figures_of_a_known_start():
+    startup = bench("startup")
+    figures = startup.stage_figures(stage_wave(), VDD)
+    print(f"f16 {figures['f16_rises']} rises against {figures['tank_sixteenths']:.2f}, first clk_out rise "
+          f"{figures['first_rise'] * 1e9:.3f} ns after stage_rstb")
+    assert figures["f16_rises"] > 150
+    assert abs(figures["f16_rises"] - figures["tank_sixteenths"]) <= 1
+    assert figures["f16_first"] == pytest.approx(1e-9, abs=0.01e-9)
+    assert figures["early_edges"] == 0 and figures["early_peak"] == 0.0
+    assert figures["first_rise"] == pytest.approx(1.5e-9, abs=0.01e-9)
+    assert figures["hertz"] == pytest.approx(3.95e9, rel=1e-4)
+    assert figures["settled"] == 0.0
+    assert startup.stage_failures(figures) == []
+
+
+def test_stage_figures_fail_a_stopped_f16_and_an_early_output():
+    startup = bench("startup")
+
+    # f16 held in reset with the stage
+    figures = startup.stage_figures(stage_wave(f16_from=startup.STAGE_RELEASE + 1e-9), VDD)
+    failures = startup.stage_failures(figures)
+    print("\n".join(failures))
+    assert figures["f16_rises"] == 0
+    assert any(failure.startswith("f16 rose 0 times") for failure in failures)
+
+    # Output released with fbdiv
+    figures = startup.stage_figures(stage_wave(output_from=startup.RELEASE + 1.5e-9), VDD)
+    failures = startup.stage_failures(figures)
+    print("\n".join(failures))
+    assert figures["early_edges"] > 100
+    assert any("before stage_rstb" in failure for failure in failures)
