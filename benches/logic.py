@@ -12,8 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sawyer.deck import print_figures, run_bench  # noqa: E402
 from sawyer.logicbench import (  # noqa: E402
-    RESET_BENCH, LogicError, calibration_cases, cold_start_cases, compile_bench, read_band_table, run_case,
-    run_image, sequence_cases,
+    RESET_BENCH, LogicError, calibration_cases, cold_start_cases, compile_bench, missing_checks, read_band_table,
+    run_case, run_image, sequence_cases,
 )
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -70,6 +70,12 @@ def main():
                 print(f"  miss: {line}")
                 missed.append(name)
             failures += result.failures
+
+            # Every case checks the output stage's reset
+            for check in missing_checks(result):
+                print(f"  miss: no {check} check in the log")
+                missed.append(name)
+                failures += 1
             if "lock_time_us" in result.figures:
                 print(f"  lock time {result.figures['lock_time_us']:.3f} us")
             if case.name == f"{SEQUENCE_CORNER}_slow_outside":

@@ -17,8 +17,7 @@ module registers (
   output logic       m2,
   output logic       m3,
   output logic       load,
-  input  logic       rstb,
-  input  logic       start_load,
+  input  logic       stage_rstb,
   input  logic       locked,
   input  logic       lost,
   input  logic       cal_done,
@@ -66,10 +65,11 @@ module registers (
     else if (lost) lock_lost <= 1'b1;
     else if (write_enable && address == STATUS && write_data[1]) lock_lost <= 1'b0;
 
-  // Load one cycle after the mode settles, and at the end of every cold start
+  // Load one cycle after the mode settles. The output stage takes the mode as a level while
+  // stage_rstb is low, so no load is issued then.
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) load <= 1'b0;
-    else load <= start_load || (mode_written && rstb);
+    else load <= mode_written && stage_rstb;
 
   // Read port, registered
   always_ff @(posedge clock or negedge reset_n)

@@ -18,7 +18,8 @@ module sawyer_logic (
   output logic       m2,
   output logic       m3,
   output logic       load,
-  output logic       rstb
+  output logic       rstb,
+  output logic       stage_rstb
 );
 
   localparam logic [2:0] SEARCH = 3'd2, ACQUIRE = 3'd3, TRACK = 3'd4, ERROR = 3'd5;
@@ -28,7 +29,7 @@ module sawyer_logic (
   logic enable, recalibrate, override;
   logic [3:0] bank_code, search_code, band_next;
   logic search_clear, search_start, search_done, search_error;
-  logic start_load, arm, locked, lost, cal_done, cal_error, retune;
+  logic arm, locked, lost, cal_done, cal_error, retune;
   logic [2:0] state;
 
   // Logic clock: the reference halved
@@ -52,7 +53,7 @@ module sawyer_logic (
     .clock(clock), .reset_n(reset_sync_n),
     .address(address), .write_enable(write_enable), .write_data(write_data), .read_data(read_data),
     .enable(enable), .recalibrate(recalibrate), .override(override), .bank_code(bank_code),
-    .m1(m1), .m2(m2), .m3(m3), .load(load), .rstb(rstb), .start_load(start_load),
+    .m1(m1), .m2(m2), .m3(m3), .load(load), .stage_rstb(stage_rstb),
     .locked(locked), .lost(lost), .cal_done(cal_done), .cal_error(cal_error), .state(state), .code(band)
   );
 
@@ -60,7 +61,7 @@ module sawyer_logic (
     .clock(clock), .reset_n(reset_sync_n),
     .enable(enable), .recalibrate(recalibrate), .override(override), .retune(retune), .f16_count(f16_count),
     .search_done(search_done), .search_error(search_error), .search_clear(search_clear),
-    .search_start(search_start), .en(en), .preset(preset), .rstb(rstb), .start_load(start_load), .arm(arm),
+    .search_start(search_start), .en(en), .preset(preset), .rstb(rstb), .stage_rstb(stage_rstb), .arm(arm),
     .state(state), .cal_done(cal_done), .cal_error(cal_error)
   );
 

@@ -22,7 +22,7 @@ module sequencer #(
   output logic        en,
   output logic        preset,
   output logic        rstb,
-  output logic        start_load,
+  output logic        stage_rstb,
   output logic        arm,
   output logic [2:0]  state,
   output logic        cal_done,
@@ -32,7 +32,6 @@ module sequencer #(
   localparam logic [2:0] OFF = 3'd0, START = 3'd1, SEARCH = 3'd2, ACQUIRE = 3'd3, TRACK = 3'd4, ERROR = 3'd5;
 
   logic [8:0]  timer;
-  logic        cold;
   logic [15:0] run_start;
 
   assign search_clear = state == OFF || state == START;
@@ -41,39 +40,39 @@ module sequencer #(
     if (!reset_n) begin
       state <= OFF;
       timer <= '0;
-      cold <= 1'b0;
       run_start <= '0;
       en <= 1'b0;
       preset <= 1'b1;
       rstb <= 1'b0;
+      stage_rstb <= 1'b0;
       arm <= 1'b0;
-      start_load <= 1'b0;
       search_start <= 1'b0;
       cal_done <= 1'b0;
       cal_error <= 1'b0;
     end
     else begin
-      start_load <= 1'b0;
       search_start <= 1'b0;
 
-      // Disable: stop the oscillator and hold both dividers in reset
+      // Disable: stop the oscillator and hold the feedback divider and the output stage in reset
       if (!enable) begin
         state <= OFF;
         en <= 1'b0;
         preset <= 1'b1;
         rstb <= 1'b0;
+        stage_rstb <= 1'b0;
         arm <= 1'b0;
         cal_done <= 1'b0;
         cal_error <= 1'b0;
       end
 
-      // Start from cold, or again from the preset on recalibrate with the dividers running
+      // Start from cold, or again from the preset on recalibrate with the feedback divider running.
+      // The output stage stays in reset until the preset is released, so clk_out never carries the search.
       else if (state == OFF || recalibrate) begin
         state <= START;
         timer <= '0;
-        cold <= state == OFF || !rstb;
         en <= 1'b1;
         preset <= 1'b1;
+        stage_rstb <= 1'b0;
         arm <= 1'b0;
         cal_done <= 1'b0;
         cal_error <= 1'b0;
@@ -88,11 +87,10 @@ module sequencer #(
           if (timer == 9'(START_CYCLES - 1)) begin
             timer <= '0;
             if (f16_count - run_start >= 16'(RUN_COUNTS)) begin
-              start_load <= cold;
-              cold <= 1'b0;
               if (override) begin
                 state <= ACQUIRE;
                 preset <= 1'b0;
+                stage_rstb <= 1'b1;
               end
               else begin
                 state <= SEARCH;
@@ -101,10 +99,7 @@ module sequencer #(
             end
 
             // No clock from the divider: reset it again and wait another start step
-            else begin
-              cold <= 1'b1;
-              rstb <= 1'b0;
-            end
+            else rstb <= 1'b0;
           end
         end
 
@@ -119,6 +114,7 @@ module sequencer #(
               state <= ACQUIRE;
               timer <= '0;
               preset <= 1'b0;
+              stage_rstb <= 1'b1;
             end
           end
 

@@ -36,6 +36,9 @@ INSIDE_COUNTS = 2.5
 OUTSIDE_COUNTS = 0.5
 OUTSIDE_LEAST_COUNTS = 4.5
 
+# Checks of the output stage's reset that every case must print, so a case that skips them fails
+STAGE_CHECKS = ("stage_sequence", "stage_edges", "f16_in_stage_reset")
+
 
 class LogicError(BenchError):
     pass
@@ -310,6 +313,12 @@ def parse_run(text, source="run"):
     if figures["failures"] != len(failed):
         raise LogicError(f"{source}: 'failures = {figures['failures']:g}' against {len(failed)} failed checks")
     return RunResult(checks, failed, model_errors, figures)
+
+
+def missing_checks(result, wanted=STAGE_CHECKS):
+    """Names of the wanted checks that a run did not print, passed or failed."""
+    printed = {CHECK.match(line).group(2) for line in result.checks}
+    return [name for name in wanted if name not in printed]
 
 
 def run_image(image, folder, name, arguments):

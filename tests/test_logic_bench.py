@@ -25,8 +25,9 @@ def table():
     return lb.BandTable(0.9, 0.35, 1.39, 0.0, 0.005, band)
 
 
-def log(failed=0, figures=""):
+def log(failed=0, figures="", stage=True):
     lines = [f"check case part{k}: FAIL (made up) at 1.0 us" for k in range(failed)]
+    lines += [f"check case {name}: pass (made up)" for name in (lb.STAGE_CHECKS if stage else ())]
     lines += ["check case other: pass (made up)", figures, f"failures = {failed}", "end"]
     return "\n".join(line for line in lines if line) + "\n"
 
@@ -80,6 +81,23 @@ def test_counts_a_model_error_as_a_failure(bench, capsys):
         "failures = 0", "ERROR: pll_model.sv:281: pll_model: vctrl outside\nfailures = 0")
     module.main()
     assert figures(capsys.readouterr().out)["failures"] == 1
+
+
+def test_counts_a_case_without_the_stage_reset_checks(bench, capsys):
+    module, logs = bench
+    logs["tt_override"] = log(stage=False)
+    logs["ff_step_0.1"] = log(figures="lock_time_us = 10.0").replace("check case stage_edges: pass (made up)\n", "")
+    module.main()
+    out = capsys.readouterr().out
+    print(out)
+    assert figures(out)["failures"] == len(lb.STAGE_CHECKS) + 1
+    assert "miss: no stage_edges check in the log" in out
+
+
+def test_missing_checks_reads_passed_and_failed_checks():
+    text = ("check restart stage_sequence: FAIL (made up) at 1.0 us\ncheck restart f16_in_stage_reset: pass (made up)\n"
+            "failures = 1\nend\n")
+    assert lb.missing_checks(lb.parse_run(text)) == ["stage_edges"]
 
 
 def test_fails_without_the_flag_or_the_reset_figure(bench):

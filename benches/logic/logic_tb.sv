@@ -22,7 +22,7 @@ module logic_tb;
   logic       write_enable = 0;
   logic [7:0] write_data = 0;
   logic [7:0] read_data;
-  logic       clock, en, preset, m1, m2, m3, load, rstb, fb, f16_model, f16;
+  logic       clock, en, preset, m1, m2, m3, load, rstb, stage_rstb, fb, f16_model, f16;
   logic [3:0] band;
   real        vctrl, frequency;
 
@@ -31,13 +31,14 @@ module logic_tb;
     .fb(fb), .f16(f16_model), .vctrl(vctrl), .frequency(frequency)
   );
 
-  // rstb holds the feedback divider in reset with the output stage
+  // rstb holds the feedback divider in reset
   assign f16 = f16_model & rstb;
 
   sawyer_logic dut (
     .reference(reference_logic), .reset_n(reset_n), .f16(f16),
     .address(address), .write_enable(write_enable), .write_data(write_data), .read_data(read_data),
-    .clock(clock), .en(en), .preset(preset), .band(band), .m1(m1), .m2(m2), .m3(m3), .load(load), .rstb(rstb)
+    .clock(clock), .en(en), .preset(preset), .band(band), .m1(m1), .m2(m2), .m3(m3), .load(load), .rstb(rstb),
+    .stage_rstb(stage_rstb)
   );
 
   // References, from the run's settings on
@@ -129,7 +130,7 @@ module logic_tb;
 
   always @(negedge clock) begin
     cycles++;
-    if (!rstb) taken = {m3, m2, m1};
+    if (!stage_rstb) taken = {m3, m2, m1};
     else if (load && frequency > 0.0) taken = {m3, m2, m1};
     if ({m3, m2, m1} !== mode_seen) begin
       if (load || load_seen)
@@ -140,7 +141,7 @@ module logic_tb;
     if (load && !load_seen) begin
       loads++;
       load_rise_cycle = cycles;
-      if (!rstb || !(frequency > 0.0))
+      if (!stage_rstb || !(frequency > 0.0))
         check("load_with_clock", 0, "load raised while the output stage had no clock or was in reset");
       if (cycles - mode_changed_cycle < 1)
         check("load_after_mode", 0, "load rose in the cycle in which the mode moved");
@@ -150,8 +151,8 @@ module logic_tb;
 
   // No unknown output once the logic is out of reset. The outputs are gathered on a net first,
   // because $isunknown on an inline concatenation read unknown bits that were not there.
-  logic [18:0] outputs;
-  assign outputs = {read_data, en, preset, band, m1, m2, m3, load, rstb};
+  logic [19:0] outputs;
+  assign outputs = {read_data, en, preset, band, m1, m2, m3, load, rstb, stage_rstb};
 
   logic unknown_seen = 0;
 
@@ -159,11 +160,59 @@ module logic_tb;
   always @(negedge clock)
     if (reset_n && $isunknown(outputs)) begin
       if (!unknown_seen)
-        check("known_outputs", 0, $sformatf("read_data %b, en %b, preset %b, band %b, m %b, load %b, rstb %b",
-                                            read_data, en, preset, band, {m3, m2, m1}, load, rstb));
+        check("known_outputs", 0,
+              $sformatf("read_data %b, en %b, preset %b, band %b, m %b, load %b, rstb %b, stage_rstb %b",
+                        read_data, en, preset, band, {m3, m2, m1}, load, rstb, stage_rstb));
       unknown_seen = 1;
     end
     else unknown_seen = 0;
+
+  // Output stage reset: high exactly in the acquire and track states, which are those with the
+  // preset released, and f16 counting at least three times a logic cycle while it is low with the
+  // feedback divider free. Each wrong stretch is reported once.
+  localparam int LEAST_COUNTS = 3;
+  integer stage_rises = 0, stage_falls = 0, stage_wrong_cycles = 0, held_counts = 0, held_cycles = 0;
+  logic   stage_seen = 0, stage_wrong = 0, wanted_stage;
+
+  always @(posedge f16) if (stage_rstb === 1'b0) held_counts++;
+
+  task automatic check_held_counts(input string when);
+    check("f16_in_stage_reset", held_cycles > 0 && held_counts >= LEAST_COUNTS * held_cycles,
+          $sformatf("%0d rises of f16 in %0d cycles with stage_rstb low and rstb high, %s", held_counts,
+                    held_cycles, when));
+  endtask
+
+  always @(negedge clock)
+    if (reset_n) begin
+      wanted_stage = dut.state == ACQUIRE || dut.state == TRACK;
+      if (stage_rstb !== wanted_stage || stage_rstb !== !preset) begin
+        if (!stage_wrong)
+          check("stage_sequence", 0, $sformatf("stage_rstb %b in state %0d with preset %b", stage_rstb, dut.state,
+                                               preset));
+        stage_wrong = 1;
+        stage_wrong_cycles++;
+      end
+      else stage_wrong = 0;
+      if (stage_rstb === 1'b0 && rstb) held_cycles++;
+      if (stage_rstb === 1'b1 && !stage_seen) begin
+        stage_rises++;
+        check_held_counts("at its rise");
+      end
+      if (stage_rstb === 1'b0 && stage_seen) begin
+        stage_falls++;
+        held_counts = 0;
+        held_cycles = 0;
+      end
+      stage_seen = stage_rstb === 1'b1;
+    end
+
+  task automatic check_stage_edges(input integer rises, input integer falls);
+    check("stage_sequence", stage_wrong_cycles == 0,
+          $sformatf("%0d cycles with stage_rstb out of the sequence", stage_wrong_cycles));
+    check("stage_edges", stage_rises == rises && stage_falls == falls,
+          $sformatf("%0d rises and %0d falls of stage_rstb, expected %0d and %0d", stage_rises, stage_falls, rises,
+                    falls));
+  endtask
 
   // Logic's own lock flag, watched for the slip cases
   logic locked_seen = 0;
@@ -215,7 +264,8 @@ module logic_tb;
     read_register(CODE, code);
     check("search_finished", status[2] && !status[3], $sformatf("cal_done %b, cal_error %b", status[2], status[3]));
     check("code", codes[code[3:0]], $sformatf("code %04b, allowed%s", code[3:0], code_list(codes)));
-    check("loop_released", !preset && en && rstb, $sformatf("preset %b, en %b, rstb %b", preset, en, rstb));
+    check("loop_released", !preset && en && rstb && stage_rstb,
+          $sformatf("preset %b, en %b, rstb %b, stage_rstb %b", preset, en, rstb, stage_rstb));
     if (reached) detail = $sformatf("within %.0f ppm %.3f us after en", PPM_BAND, lock_time_ns() / 1000.0);
     else detail = "never within the band";
     check("locked_in_time", reached && lock_time_ns() <= LOCK_LIMIT_NS, detail);
@@ -237,9 +287,10 @@ module logic_tb;
     held = 1;
     repeat (128) begin
       @(negedge clock);
-      held &= band == end_code[3:0] && preset && en && dut.state == ERROR;
+      held &= band == end_code[3:0] && preset && en && !stage_rstb && dut.state == ERROR;
     end
-    check("bank_held", held, "band, preset and en over the next 128 cycles");
+    check("bank_held", held, "band, preset, en and stage_rstb low over the next 128 cycles");
+    check_held_counts("through the search and the error");
     $display("cal_error_flagged = %0d", reached && status[3] && code[3:0] == end_code[3:0] && held);
   endtask
 
@@ -266,9 +317,15 @@ module logic_tb;
 
     power_on();
 
-    if (case_name == "cold_start") cold_start(2'd1);
+    if (case_name == "cold_start") begin
+      cold_start(2'd1);
+      check_stage_edges(1, 0);
+    end
 
-    else if (case_name == "calibration_error") calibration_error();
+    else if (case_name == "calibration_error") begin
+      calibration_error();
+      check_stage_edges(0, 0);
+    end
 
     // Slip from the start: the logic's reference runs apart from the loop's, which it can't follow
     else if (case_name == "slip") begin
@@ -282,6 +339,9 @@ module logic_tb;
       end
       check("lock_lost", status[1], $sformatf("status %b", status));
       check("never_locked", !status[0] && !locked_seen, "locked stayed low");
+      check("stage_kept", stage_rstb && dut.state == TRACK,
+            $sformatf("stage_rstb %b in state %0d after the loss of lock", stage_rstb, dut.state));
+      check_stage_edges(1, 0);
     end
 
     // Lock, a mode write in lock, then a slip, the sticky flag and its clear
@@ -308,7 +368,8 @@ module logic_tb;
       logic_half_ns = model_half_ns / (1.0 + 4000e-6);
       #5000;
       read_register(STATUS, status);
-      check("slip_lost", !status[0] && status[1], $sformatf("status %b", status));
+      check("slip_lost", !status[0] && status[1] && stage_rstb,
+            $sformatf("status %b, stage_rstb %b", status, stage_rstb));
       logic_half_ns = model_half_ns;
       #3000;
       read_register(STATUS, status);
@@ -317,6 +378,7 @@ module logic_tb;
       #3000;
       read_register(STATUS, status);
       check("lost_cleared", !status[1], $sformatf("status %b", status));
+      check_stage_edges(1, 0);
     end
 
     // Recalibrate after the reference has moved towards the next code
@@ -329,12 +391,23 @@ module logic_tb;
       read_register(CONTROL, control);
       check("recalibrate_clears", !control[1], $sformatf("control %b", control));
       wait_state(SEARCH, 2000.0, reached);
-      check("searched_again", reached && rstb, "search after recalibrate, dividers left running");
+      check("searched_again", reached && rstb && !stage_rstb,
+            $sformatf("search after recalibrate, rstb %b, stage_rstb %b", rstb, stage_rstb));
+
+      // A mode written during the search is taken as a level, with no load
+      start_loads = loads;
+      write_register(CONTROL, control_word(1, 2'd2, 0));
+      repeat (2) @(negedge clock);
+      check("mode_in_stage_reset", loads == start_loads && taken == 3'b010 && dut.state == SEARCH,
+            $sformatf("%0d loads, output stage holds %b", loads - start_loads, taken));
       wait_settled(25000.0, reached);
       read_register(CODE, code);
       read_register(STATUS, status);
       check("moved_code", move_codes[code[3:0]], $sformatf("code %04b, allowed%s", code[3:0], code_list(move_codes)));
       check("relocked", reached && status[2] && !status[3], $sformatf("status %b", status));
+      check("mode_kept", loads == start_loads && taken == 3'b010 && stage_rstb,
+            $sformatf("%0d loads, output stage holds %b, stage_rstb %b", loads - start_loads, taken, stage_rstb));
+      check_stage_edges(2, 1);
     end
 
     // Bank override: no search, and the loop locks on the register's code
@@ -342,7 +415,8 @@ module logic_tb;
       write_register(BANK, 8'(bank));
       write_register(CONTROL, control_word(1, 2'd1, 1));
       wait_state(ACQUIRE, 3000.0, reached);
-      check("search_skipped", reached && band == bank[3:0], $sformatf("band %04b", band));
+      check("search_skipped", reached && band == bank[3:0] && stage_rstb,
+            $sformatf("band %04b, stage_rstb %b", band, stage_rstb));
       wait_settled(15000.0, reached);
       read_register(STATUS, status);
       read_register(CODE, code);
@@ -353,37 +427,44 @@ module logic_tb;
       wait_state(TRACK, 5000.0, reached);
       write_register(BANK, 8'(new_bank));
       repeat (3) @(negedge clock);
-      check("retuned", reached && band == new_bank[3:0] && dut.state == ACQUIRE,
-            $sformatf("band %04b, state %0d", band, dut.state));
+      check("retuned", reached && band == new_bank[3:0] && dut.state == ACQUIRE && stage_rstb,
+            $sformatf("band %04b, state %0d, stage_rstb %b", band, dut.state, stage_rstb));
       wait_settled(15000.0, reached);
       check("retuned_locked", reached, $sformatf("mean %.6f GHz over 16 feedback periods", mean_hz / 1e9));
+      check_stage_edges(1, 0);
     end
 
-    // One write of enable and divide-by-3, then disable and enable again with divide-by-3 kept
+    // One write of enable and divide-by-3, taken as a level in reset, then disable and enable again
+    // with divide-by-3 kept
     else if (case_name == "restart") begin
       write_register(CONTROL, control_word(1, 2'd3, 0));
-      check("reset_at_start", !rstb && m3, $sformatf("rstb %b, m %b", rstb, {m3, m2, m1}));
+      check("reset_at_start", !rstb && !stage_rstb && m3,
+            $sformatf("rstb %b, stage_rstb %b, m %b", rstb, stage_rstb, {m3, m2, m1}));
       wait_state(SEARCH, 3000.0, reached);
       repeat (2) @(negedge clock);
-      check("start_load", reached && loads == 1 && taken == 3'b100, $sformatf("%0d loads, output stage holds %b",
-            loads, taken));
+      check("mode_in_stage_reset", reached && rstb && !stage_rstb && loads == 0 && taken == 3'b100,
+            $sformatf("rstb %b, stage_rstb %b, %0d loads, output stage holds %b", rstb, stage_rstb, loads, taken));
       wait_settled(25000.0, reached);
-      check("first_lock", reached, $sformatf("mean %.6f GHz over 16 feedback periods", mean_hz / 1e9));
+      check("first_lock", reached && stage_rstb && loads == 0 && taken == 3'b100,
+            $sformatf("mean %.6f GHz over 16 feedback periods, stage_rstb %b, %0d loads, output stage holds %b",
+                      mean_hz / 1e9, stage_rstb, loads, taken));
 
       write_register(CONTROL, control_word(0, 2'd3, 0));
       @(negedge clock);
-      check("disabled", !en && !rstb && preset && m3 && taken == 3'b100,
-            $sformatf("en %b, rstb %b, preset %b, output stage holds %b", en, rstb, preset, taken));
+      check("disabled", !en && !rstb && !stage_rstb && preset && m3 && taken == 3'b100,
+            $sformatf("en %b, rstb %b, stage_rstb %b, preset %b, output stage holds %b", en, rstb, stage_rstb, preset,
+                      taken));
       #1000;
-      start_loads = loads;
       write_register(CONTROL, control_word(1, 2'd3, 0));
       wait_state(SEARCH, 3000.0, reached);
       repeat (2) @(negedge clock);
-      check("restart_load", reached && loads == start_loads + 1 && taken == 3'b100,
-            $sformatf("%0d loads, output stage holds %b", loads - start_loads, taken));
+      check("restart_mode", reached && !stage_rstb && loads == 0 && taken == 3'b100,
+            $sformatf("stage_rstb %b, %0d loads, output stage holds %b", stage_rstb, loads, taken));
       wait_settled(25000.0, reached);
       read_register(STATUS, status);
-      check("second_lock", reached && status[2] && !status[3], $sformatf("status %b", status));
+      check("second_lock", reached && status[2] && !status[3] && stage_rstb,
+            $sformatf("status %b, stage_rstb %b", status, stage_rstb));
+      check_stage_edges(2, 1);
     end
 
     else $fatal(1, "logic_tb: no case named %s", case_name);

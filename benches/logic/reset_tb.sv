@@ -11,19 +11,20 @@ module reset_tb;
   logic       write_enable;
   logic [7:0] write_data;
   logic [7:0] read_data;
-  logic       clock, en, preset, m1, m2, m3, load, rstb;
+  logic       clock, en, preset, m1, m2, m3, load, rstb, stage_rstb;
   logic [3:0] band;
-  logic [19:0] outputs, unknown = '0;
+  logic [20:0] outputs, unknown = '0;
   logic       watching = 0;
   integer     failures = 0;
 
   sawyer_logic dut (
     .reference(reference), .reset_n(reset_n), .f16(f16),
     .address(address), .write_enable(write_enable), .write_data(write_data), .read_data(read_data),
-    .clock(clock), .en(en), .preset(preset), .band(band), .m1(m1), .m2(m2), .m3(m3), .load(load), .rstb(rstb)
+    .clock(clock), .en(en), .preset(preset), .band(band), .m1(m1), .m2(m2), .m3(m3), .load(load), .rstb(rstb),
+    .stage_rstb(stage_rstb)
   );
 
-  assign outputs = {read_data, clock, en, preset, band, m1, m2, m3, load, rstb};
+  assign outputs = {read_data, clock, en, preset, band, m1, m2, m3, load, rstb, stage_rstb};
 
   // 125 MHz reference, and f16 at exactly twice it while the oscillator runs and the divider is free
   always #4 reference = ~reference;
@@ -33,7 +34,7 @@ module reset_tb;
   end
 
   // Note every output bit that is ever unknown once reset has been applied
-  always @(outputs or reference) if (watching) for (int k = 0; k < 20; k++) if ($isunknown(outputs[k])) unknown[k] = 1;
+  always @(outputs or reference) if (watching) for (int k = 0; k < $bits(outputs); k++) if ($isunknown(outputs[k])) unknown[k] = 1;
 
   task automatic check(input string name, input logic condition, input string detail);
     if (condition) $display("check reset %s: pass (%s)", name, detail);
@@ -44,17 +45,17 @@ module reset_tb;
   endtask
 
   task automatic check_reset_values(input string name);
-    check(name, en === 0 && preset === 1 && rstb === 0 && load === 0 && band === 4'b1000
+    check(name, en === 0 && preset === 1 && rstb === 0 && stage_rstb === 0 && load === 0 && band === 4'b1000
                 && {m3, m2, m1} === 3'b001 && read_data === 8'h00 && clock === 0,
-          $sformatf("en %b, preset %b, rstb %b, load %b, band %b, m %b, read_data %h, clock %b",
-                    en, preset, rstb, load, band, {m3, m2, m1}, read_data, clock));
+          $sformatf("en %b, preset %b, rstb %b, stage_rstb %b, load %b, band %b, m %b, read_data %h, clock %b",
+                    en, preset, rstb, stage_rstb, load, band, {m3, m2, m1}, read_data, clock));
   endtask
 
   task automatic check_released(input string name);
-    check(name, en === 0 && preset === 1 && rstb === 0 && load === 0 && band === 4'b1000
+    check(name, en === 0 && preset === 1 && rstb === 0 && stage_rstb === 0 && load === 0 && band === 4'b1000
                 && {m3, m2, m1} === 3'b001 && read_data === 8'h04,
-          $sformatf("en %b, preset %b, rstb %b, load %b, band %b, m %b, read_data %h",
-                    en, preset, rstb, load, band, {m3, m2, m1}, read_data));
+          $sformatf("en %b, preset %b, rstb %b, stage_rstb %b, load %b, band %b, m %b, read_data %h",
+                    en, preset, rstb, stage_rstb, load, band, {m3, m2, m1}, read_data));
   endtask
 
   task automatic write_register(input logic [1:0] where, input logic [7:0] value);
@@ -84,7 +85,7 @@ module reset_tb;
 
     write_register(2'd0, 8'b0000_1101);
     wait (dut.state == TRACK);
-    check("tracking", 1, "reached the lock detector's state");
+    check("tracking", stage_rstb === 1, $sformatf("reached the lock detector's state, stage_rstb %b", stage_rstb));
     #2000;
 
     // Reset again while running, away from any clock edge
