@@ -23,7 +23,8 @@ Every circuit figure on this page is from schematic netlists at the corners belo
 | preset | in | high ties the control voltage to `vmid` and holds the pump's output off |
 | m1, m2, m3 | in | one-hot output mode: divide by 1, 2 or 3 |
 | load | in | strobe that takes the mode; it must last at least a few output clock cycles |
-| rstb | in | low resets the feedback divider and the output stage |
+| rstb | in | low resets the feedback divider |
+| stage_rstb | in | low resets the output stage (`outdiv` and `dcc`) and holds `clk_out` still |
 | clk_out | out | output clock into the ADC's 150 fF |
 | fb | out | divided feedback clock, 125 MHz in lock |
 | f16 | out | oscillator divided by 16, 250 MHz, for the band-search counter |
@@ -36,7 +37,7 @@ The logic starts the macro when you set `enable` in the control register:
 
 1. `en` rises with `preset` high and code 1000 on the bank. The bias, the tank and the clocks settle within 115 ns of `en`, and the preset brings `vctrl` within 10 mV of `vmid` within 360 ns (startup bench, schematic, worst of tt, ss and ff; 540 ns slow and cold). The start step lasts 64 logic cycles (1.02 µs).
 2. The band search counts `f16` against the reference in four binary decisions and a final comparison of the two codes around the crossing, each window after a 0.1 µs settle, with `preset` held.
-3. `preset` is released and the loop pulls in. The output stage is held in reset until the oscillator runs, and `load` is issued with the stored mode at every start.
+3. `preset` is released and the loop pulls in. The output stage is held in reset by `stage_rstb` from `en` until this release, while `fbdiv` runs for the search, so `clk_out` starts with the chosen code about 9 µs after `en`. The stage takes the stored mode as a level while it is held, and no `load` is issued then.
 
 From `en` the model's cold start under the logic reaches 100 ppm of 4.0 GHz within 10.39, 10.85 and 10.43 µs at tt, ss and ff (model, worst of five reference placements, fits of the model bench runs that wrote `model/params`, row `lock_time`, at most 15 µs). `locked` asserts later, once the accumulated count difference has held within one count over four 1024-cycle windows (doc/logic.md).
 
@@ -48,15 +49,15 @@ A mode change is break before make. While `load` is high the outgoing divider fi
 
 ## Duty-cycle corrector
 
-The corrector `dcc` holds the mean of `clk_out` at half the supply in every mode by trimming the first stage of the output buffer. While `rstb` is low, `trim` sits at half the supply. During a mode change's break-before-make gap it holds its value. Figures from the schematic with the wiring estimate:
+The corrector `dcc` holds the mean of `clk_out` at half the supply in every mode by trimming the first stage of the output buffer. While `stage_rstb` is low, `trim` sits at half the supply. During a mode change's break-before-make gap it holds its value. Figures from the schematic with the wiring estimate:
 
-- After `rstb` rises or after any mode change, every mode settles within 0.5 points of its final duty within 141 ns at tt, 341 ns at ss and 81 ns at ff, divide by 3 the slowest (`make settling`, runs/dcc_settling.md).
+- After `stage_rstb` rises or after any mode change, every mode settles within 0.5 points of its final duty within 141 ns at tt, 341 ns at ss and 81 ns at ff, divide by 3 the slowest (`make settling`, runs/dcc_settling.md).
 - From `en` under the logic's sequencer, `clk_out` stays still until `rstb`, and divide by 1 then settles to 50.78% within 80 ns at tt and to 50.59% within 60 ns at ss (`make stage-start`, runs/output_stage_start.md).
 - With `trim` held, divide by 1 moves over 38.1 to 69.5% at tt and 40.5 to 57.5% at ff and -40 °C (`make dcc-range`, runs/dcc_range.md). That is 0.5 points short upward of the plan's 8 points at ff, and it is listed as unmet.
 
 Slow and cold, divide by 1 rests near 0.6 V of trim, far from half the supply. A loop bench run at ss and -40 °C that started from half the supply read 62% duty after release, falling to 55.6% over 80 ns. In that run two early cycles reached only 1.29 and 1.35 V (schematic, commit 7780811). Use `clk_out` once the loop reports lock, by which time the corrector has long settled.
 
-You must hold the output stage in reset (`rstb` low) until the oscillator runs, with the stored mode on `m1` to `m3`, because `load` is retimed by the oscillator's own clock. The logic's start-up sequencer does this.
+You must hold the output stage in reset (`stage_rstb` low) until the oscillator runs, with the stored mode on `m1` to `m3`, because `load` is retimed by the oscillator's own clock. `rstb` resets only the feedback divider, so `f16` can count while the stage is held. The logic's start-up sequencer holds the stage until the band search has ended.
 
 ## Performance
 

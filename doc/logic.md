@@ -1,6 +1,6 @@
 # Logic
 
-The logic starts the loop, chooses the oscillator's bank code, watches the lock and holds the registers through which you control the PLL. It is synthesisable SystemVerilog in `rtl/`, one block a file, with `sawyer_logic` at the top. It runs on its own clock, the reference divided by two (62.5 MHz from a 125 MHz reference), and brings that clock out on `clock` so that your register port can run on it. It drives `en`, `band[3:0]`, `preset`, `m1` to `m3`, `load` and `rstb` of the `pll` and reads its `f16` output and the reference.
+The logic starts the loop, chooses the oscillator's bank code, watches the lock and holds the registers through which you control the PLL. It is synthesisable SystemVerilog in `rtl/`, one block a file, with `sawyer_logic` at the top. It runs on its own clock, the reference divided by two (62.5 MHz from a 125 MHz reference), and brings that clock out on `clock` so that your register port can run on it. It drives `en`, `band[3:0]`, `preset`, `m1` to `m3`, `load`, `rstb` and `stage_rstb` of the `pll` and reads its `f16` output and the reference.
 
 | File | Block |
 |---|---|
@@ -23,14 +23,18 @@ Writing `enable` starts the sequence below. The times are for a 125 MHz referenc
 
 | State | `state` | What happens | Logic cycles | Time |
 |---|---|---|---|---|
-| off | 0 | `en` low, `preset` high, `rstb` low | | |
-| start | 1 | `en` high, `preset` holds `vctrl` at `vmid`, code 1000. `rstb` rises after 16 cycles. `f16` must count at least 32 in cycles 32 to 63, then `load` is issued with the stored mode | 64 | 1.02 µs |
-| search | 2 | band search, with `preset` on | 498 | 7.97 µs |
-| acquire | 3 | `preset` released, the loop pulls in, the lock detector waits | 256 | 4.10 µs |
+| off | 0 | `en` low, `preset` high, `rstb` and `stage_rstb` low | | |
+| start | 1 | `en` high, `preset` holds `vctrl` at `vmid`, code 1000, `stage_rstb` low. `rstb` rises after 16 cycles. `f16` must count at least 32 in cycles 32 to 63 | 64 | 1.02 µs |
+| search | 2 | band search, with `preset` on and `stage_rstb` low | 498 | 7.97 µs |
+| acquire | 3 | `preset` released and `stage_rstb` raised in the same cycle, the loop pulls in, the lock detector waits | 256 | 4.10 µs |
 | track | 4 | lock detector armed, `locked` after four lock windows held | 4096 | 65.5 µs |
-| error | 5 | `cal_error` set, code held at the end code, `preset` kept on | | |
+| error | 5 | `cal_error` set, code held at the end code, `preset` kept on and `stage_rstb` kept low | | |
 
-`rstb` also holds the feedback divider in reset, so the sequencer can't watch `f16` before it releases `rstb`. It releases `rstb` 256 ns after `en`, over twice the oscillator's slowest start on transistors (107 ns at ss in the start-up bench), and then checks that `f16` counts. If it does not, `rstb` goes low again and the start step begins again. The output stage takes its mode as a level while `rstb` is low, and the `load` at the end of the start takes it again once its clock runs, so a mode written while the oscillator was off is never lost.
+`rstb` holds the feedback divider in reset, so the sequencer can't watch `f16` before it releases `rstb`. It releases `rstb` 256 ns after `en`, over twice the oscillator's slowest start on transistors (107 ns at ss in the start-up bench), and then checks that `f16` counts. If it does not, `rstb` goes low again and the start step begins again.
+
+`stage_rstb` holds the output stage (`outdiv` and `dcc`) in reset. It is low from `enable` until the search ends, again from every `recalibrate` until the search ends, and in the error state, and it rises in the cycle in which `preset` is released. It is therefore high exactly in the acquire and track states. `f16` keeps counting throughout, because `stage_rstb` does not reach `fbdiv`. `clk_out` starts near its final frequency about 9 µs after `enable` and never carries the oscillator's sweep through the bank codes. With the override set there is no search, and `stage_rstb` rises at the end of the start step. A loss of lock and a change of the override code in the acquire or track state leave `stage_rstb` high.
+
+The output stage takes its mode as a level while `stage_rstb` is low, because `outdiv`'s mode latches are open in reset. The logic issues no `load` then, so a mode written at any time before the stage is released is the one that it starts in.
 
 From `en` to the release of `preset` takes 564 logic cycles (9.02 µs). The oscillator's mean over 16 feedback periods then comes within 100 ppm of 32 times the reference and stays there. The logic testbench's cold starts give the lock time of each placement in the results below. `locked` asserts about 78.7 µs after `en`, which is set by the lock windows.
 
@@ -75,8 +79,8 @@ The register port is synchronous to `clock`. A write takes effect on the rising 
 
 | Register | Bit | Field | Reset | Function |
 |---|---|---|---|---|
-| control | 0 | enable | 0 | starts the PLL, and clearing it stops the oscillator and resets both dividers |
-| control | 1 | recalibrate | 0 | writing 1 searches again from the start step with the dividers left running, and it reads 0 |
+| control | 0 | enable | 0 | starts the PLL, and clearing it stops the oscillator and resets the feedback divider and the output stage |
+| control | 1 | recalibrate | 0 | writing 1 searches again from the start step with the feedback divider left running and the output stage in reset, and it reads 0 |
 | control | 3:2 | mode | 01 | 01 divide by 1, 10 divide by 2, 11 divide by 3, 00 no output |
 | control | 4 | override | 0 | drives the bank code from the bank register and skips the search |
 | bank | 3:0 | override code | 1000 | code used while override is set |
@@ -87,7 +91,7 @@ The register port is synchronous to `clock`. A write takes effect on the rising 
 | status | 6:4 | state | 000 | sequencer state, as in the start-up table |
 | code | 3:0 | selected code | 1000 | the code on `band` |
 
-A write that changes the mode drives `m1` to `m3` at once and raises `load` for one cycle, one cycle later, while `rstb` is high. A loss of lock in the same cycle as a write that clears `lock_lost` leaves it set. The override code is not used during a search or after a calibration error. A change of the code on `band` in the acquire or track state starts the acquire step again.
+A write that changes the mode drives `m1` to `m3` at once. While `stage_rstb` is high, `load` rises for one cycle, one cycle later. While `stage_rstb` is low, no `load` is issued and the stage takes the mode as a level. `stage_rstb` has no status bit, since it is high exactly in states 3 and 4 of the `state` field. A loss of lock in the same cycle as a write that clears `lock_lost` leaves it set. The override code is not used during a search or after a calibration error. A change of the code on `band` in the acquire or track state starts the acquire step again.
 
 ## Ports
 
@@ -106,7 +110,8 @@ A write that changes the mode drives `m1` to `m3` at once and raises `load` for 
 | band[3:0] | out | bank code |
 | m1, m2, m3 | out | one-hot mode to the output stage |
 | load | out | mode strobe to the output stage, one logic cycle |
-| rstb | out | resets the feedback divider and the output stage, active low |
+| rstb | out | resets the feedback divider, active low |
+| stage_rstb | out | resets the output stage (`outdiv` and `dcc`), active low, high while `preset` is released |
 
 Every output is a flip-flop output. The logic does not use the `pll`'s `fb` output.
 
@@ -133,33 +138,45 @@ A case reaches lock when the oscillator's mean over the last 16 feedback periods
 | reference_28mhz | tt | 28 MHz | `cal_error` on code 1111 |
 | slip_200ppm, slip_4000ppm | tt | 125 MHz, the logic's reference 200 ppm fast or 4000 ppm slow from the start | `lock_lost` set, `locked` never high |
 | lock | tt | 125 MHz | `locked`, a mode write in lock, a 4000 ppm slip, `lock_lost` sticky and cleared |
-| recalibrate | tt | at 0.3 of the step, moved to 0.7 after lock | search again with the dividers running, the other code, lock again |
-| override | tt | 125 MHz, override code nearer 4.0 GHz | no search, that code, lock, then the other code written while tracking, the acquire step again and lock |
-| restart | tt | 125 MHz | one write of enable and divide by 3, `rstb` low at the start, one `load` with divide by 3, disable and enable with divide by 3 kept |
+| recalibrate | tt | at 0.3 of the step, moved to 0.7 after lock | search again with `f16` counting and the output stage in reset, divide by 2 written during the search and taken with no `load`, the other code, lock again |
+| override | tt | 125 MHz, override code nearer 4.0 GHz | no search, that code with `stage_rstb` high, lock, then the other code written while tracking, the acquire step again with `stage_rstb` kept high and lock |
+| restart | tt | 125 MHz | one write of enable and divide by 3, `rstb` and `stage_rstb` low at the start, divide by 3 taken in reset with no `load`, disable and enable with divide by 3 kept |
 
-Throughout every case the testbench also checks that no output is unknown, that `load` rises only with `rstb` high and the oscillator running and at least one cycle after the mode last moved, and that the mode never moves while `load` is high. A stand-in for the output stage takes the mode as a level while `rstb` is low and on `load` while its clock runs.
+Throughout every case the testbench also checks that no output is unknown, that `load` rises only with `stage_rstb` high and the oscillator running and at least one cycle after the mode last moved, and that the mode never moves while `load` is high. A stand-in for the output stage takes the mode as a level while `stage_rstb` is low and on `load` while its clock runs.
+
+Every case also checks the output stage's reset, and the bench counts each of these checks that a case does not print as a failure:
+
+| Check | What it checks |
+|---|---|
+| stage_sequence | in every logic cycle, `stage_rstb` is high exactly in the acquire and track states and is the inverse of `preset`, and at the end of the case no cycle broke this |
+| stage_edges | the rises and falls of `stage_rstb` over the case: one rise for a cold start, the slips, the lock case and the override, none for a calibration error, two rises and one fall for the recalibration and the restart |
+| f16_in_stage_reset | at every rise of `stage_rstb`, and at a calibration error, `f16` rose at least three times a logic cycle over the cycles with `stage_rstb` low and `rstb` high |
+
+The slip and lock cases also check that `stage_rstb` stays high after `lock_lost` sets, and the calibration error cases that it stays low for the 128 cycles in which the end code is held.
 
 The slips are made by giving the logic its own reference, apart from the one that the model's detector sees. The loop stays locked to the model's reference, which it follows, and the logic's reference runs 200 or 4000 ppm away from it, so from the logic's side the oscillator slips against its reference by that much and the loop does not follow.
 
-The reset test (`benches/logic/reset_tb.sv`) runs the logic alone, with the register port unknown during reset and `f16` at exactly twice the reference while `en` and `rstb` are high. It checks the outputs' reset values, runs through a start and a search into the track state, resets the logic again away from any clock edge, and counts the output bits that were unknown at any time after the first reset.
+The reset test (`benches/logic/reset_tb.sv`) runs the logic alone, with the register port unknown during reset and `f16` at exactly twice the reference while `en` and `rstb` are high. It checks the outputs' reset values (`stage_rstb` low with `rstb`), runs through a start and a search into the track state, resets the logic again away from any clock edge, and counts the output bits that were unknown at any time after the first reset.
 
 `sawyer/coldstart.py` gives the model bench its lock time. `lock_times(parameter_file, folder)` runs the five cold-start placements above on one parameter file and returns each lock time in µs and the worst. A placement whose oscillator never stays within the band reads infinity.
 
 ### Tests
 
-`python3 -m pytest tests/test_logic.py tests/test_logic_bench.py tests/test_logic_rtl.py tests/test_coldstart.py` checks the parameter reader against a written table and garbled ones, the placements and calibration references against figures worked by hand for a table of codes 40 MHz apart, the log reader on good and garbled logs, the bench script's sum of failures and its choice of the calibration case on made-up logs, the synthesis by yosys (`read_slang`, `synth`, no latch, and a latch that must fail the check), the reset test and a copy of the logic whose bank register has no reset (four unknown bits), the search's nearer code and lock time around the model on that table, and the harness's lock times, its worst of two in either order, a placement that never locks and a run that stops early.
+`python3 -m pytest tests/test_logic.py tests/test_logic_bench.py tests/test_logic_rtl.py tests/test_coldstart.py` checks the parameter reader against a written table and garbled ones, the placements and calibration references against figures worked by hand for a table of codes 40 MHz apart, the log reader on good and garbled logs, the bench script's sum of failures, its choice of the calibration case and its count of a case that prints no check of the output stage's reset, on made-up logs, the synthesis by yosys (`read_slang`, `synth`, no latch, and a latch that must fail the check), the reset test and a copy of the logic whose bank register has no reset (four unknown bits), the search's nearer code and lock time around the model on that table, and the harness's lock times, its worst of two in either order, a placement that never locks and a run that stops early.
 
 ### Planted fault
 
-`tests/faults/logic_search_keeps_code_above.patch` makes the search end on the last code that counted above the target, without counting the neighbour, as in the design review's first finding. The whole logic bench on a patched copy of the work tree, with the committed fits (`python3 benches/logic.py --out build/logic/faultrun`), failed 16 checks in 13 cases: the cold starts at step_0.9 and on both sides of the boundary at every corner, step_0.1 at tt and ff, and fast_inside and recalibrate at tt. Each ended a code away from the nearer one, except fast_inside, which ended on code 0000 but judged it on the count of code 0001 and flagged a calibration error. `failures` read 41 with the model's errors, against 21 model errors and no failed check on the product.
+`tests/faults/logic_search_keeps_code_above.patch` makes the search end on the last code that counted above the target, without counting the neighbour, as in the design review's first finding. The whole logic bench on a patched copy of the work tree, with the committed fits (`python3 benches/logic.py --out build/logic/faultrun`), read `failures` = 17 in 13 cases, against 0 on the product: the cold starts at step_0.1, step_0.9 and above the boundary at every corner, below the boundary at ss and ff, and fast_inside and recalibrate at tt. Each ended a code away from the nearer one, except fast_inside, which ended on code 0000 but judged it on the count of code 0001 and flagged a calibration error, so it never released the output stage and failed `stage_edges` and printed no `f16_in_stage_reset`.
+
+`tests/faults/logic_reset_band_unreset.patch` takes the reset off the bank code register. It is applied by the reset test's own test, and the whole bench on a patched copy read `unknown_outputs` = 4 (the four bits of `band`) and `failures` = 2 (both checks of the reset values).
 
 ## Results
 
-The figures below come from the loop model with its committed fits at tt, ss and ff (`model/params`), in `signoff sim signoff/pll.toml logic --corner tt --samples 0 -j 1 --out build/logic/sim3`. Two earlier runs (`build/logic/sim1` and `sim2`), made before the override case gained its second code, gave the same figures. Icarus took 107, 180 and 210 CPU-seconds in the three runs, on a machine whose 8 cores were shared with other runs (a load average near 8 during the last).
+The figures below come from the loop model with its committed fits at tt, ss and ff (`model/params`), in `signoff sim signoff/pll.toml logic --corner tt -j 1`, whose runs are in `build/signoff/pll.sim.logic`. Icarus took 79 CPU-seconds.
 
 | Figure | Value | Row |
 |---|---|---|
-| failures | 21, all of them errors of the model after the release of the preset (see the note "Model errors after the release of the preset"); no check of the logic failed | `logic_bench`, missed |
+| failures | 0 | `logic_bench`, met |
 | cal_error_flagged | 1 | `logic_calibration_failure`, met |
 | unknown_outputs | 0 | `logic_reset`, met |
 
@@ -167,10 +184,10 @@ Lock time from `en`, µs, with the reference placed as in the cases above:
 
 | Placement | tt | ss | ff |
 |---|---|---|---|
-| step_0.1 | 10.14 | 10.15 | 9.88 |
-| step_0.5 | 10.25 | 10.98 | 10.05 |
-| step_0.9 | 10.24 | 10.50 | 10.19 |
-| boundary_above | 10.59 | 10.46 | 9.17 |
-| boundary_below | 10.61 | 10.51 | 10.34 |
+| step_0.1 | 9.93 | 10.22 | 10.43 |
+| step_0.5 | 10.14 | 10.85 | 9.84 |
+| step_0.9 | 9.82 | 10.62 | 10.02 |
+| boundary_above | 10.39 | 10.58 | 10.28 |
+| boundary_below | 9.85 | 10.64 | 10.19 |
 
-Every cold start ended on the nearer code, or on either code at step_0.5. The search flagged every outside case at every corner and the 28 MHz reference, and locked the inside cases at tt on the end codes (8.57 and 9.22 µs). Both slips set `lock_lost` with `locked` never high, the lock case asserted `locked` (78.7 µs after `en` in a separate run of that case on the same tt fit, with a probe of the logic's states), and the restart, override and recalibrate cases passed every check.
+Every cold start ended on the nearer code, or on either code at step_0.5. The search flagged every outside case at every corner and the 28 MHz reference, and locked the inside cases at tt on the end codes (8.61 and 8.97 µs). Both slips set `lock_lost` with `locked` never high and the output stage left running, the lock case asserted `locked` (78.7 µs after `en` in an earlier run of that case on the same tt fit, with a probe of the logic's states), and the restart, override and recalibrate cases passed every check. In every case `f16` rose at least 3.8 times a logic cycle while `stage_rstb` was low (17 times at 28 MHz), and `stage_rstb` followed the sequence in every cycle.

@@ -20,7 +20,7 @@ The circuit is the `pll` top level itself. The bench reads the body of `pll` fro
 | `ref` | low |
 | `en` | low, then rising at 5 ns in the start runs, and at the top of the supply ramp in the preset run |
 
-Note that `pll` drives `fbdiv` and the output stage from one `rstb`. The bench releases `fbdiv` alone, because the output stage is left out, so it simulates a state that the top level as drawn can't reach.
+`pll` resets `fbdiv` with `rstb` and the output stage with `stage_rstb`, which the logic holds low until the band search has ended. The bench releases `fbdiv` alone and leaves the output stage out, which is the state of the top level during the start.
 
 ## What starts the oscillator
 
@@ -124,7 +124,7 @@ The CPU times were measured on a machine shared with other design runs, and two 
 ## Limits of the bench
 
 - The release of `preset` and the pump's first pulses are not simulated. They belong to the band search and lock steps.
-- The output stage is represented by the charge that it draws in reset on a rising clock edge, although `pll` releases it with `fbdiv`.
+- The output stage is represented by the charge that it draws in reset on a rising clock edge. Its start after `stage_rstb` is recorded by `make stage-start` (runs/output_stage_start.md).
 - The preset settling and the oscillator start are separate runs, each from `en`. In the preset run the tank does not oscillate, so the varactors load `vctrl` with their capacitance at rest.
 - No mismatch samples are run. The buffer's offset in the bias cell moves `vmid` under mismatch, which the bench does not see.
 - The noise sources are a fixed seed and a fixed band. The growth from noise is physical, but its exact timing is one sample of it.
