@@ -62,7 +62,7 @@ The loop was first closed on the behavioural blocks of `behav/blocks.spice`, and
 
 ## Logic and model
 
-The logic (`rtl/`) divides the reference by two for its 62.5 MHz clock, holds the preset while it counts `f16` against the reference in Gray-read free-running counters, searches the bank in four binary decisions and a final comparison of the two codes around the crossing, releases the preset, and watches lock on the accumulated count difference. The `logic` bench runs its cases around the loop model at the committed fits of each corner (`model/params/`), and a reset test fails on any unknown output. `doc/logic.md` gives the sequence, the register map and the cases.
+The logic (`rtl/`) divides the reference by two for its 62.5 MHz clock, holds the preset while it counts `f16` against the reference in Gray-read free-running counters, searches the bank in four binary decisions and a final comparison of the two codes around the crossing, releases the preset and with it the output stage's own reset `stage_rstb`, and watches lock on the accumulated count difference. `rstb` resets only the feedback divider, so `f16` counts while the output stage is held. The `logic` bench runs its cases around the loop model at the committed fits of each corner (`model/params/`), and a reset test fails on any unknown output. `doc/logic.md` gives the sequence, the register map and the cases.
 
 The model (`model/pll_model.sv`) is what a chip team integrates for long runs. The `model` bench measures the pump, the oscillator, the filter, the start-up and the preset at its corner, writes the fitted parameters, prints the bandwidth and margin from the loop's equations with the sampling lag, checks them against the model's response to a small phase modulation, and runs the cold start under the logic at five reference placements for the lock time.
 
