@@ -21,7 +21,7 @@ The preset is the control voltage at which that tuning line gives 4.0 GHz, and t
 
 The corrector's `trim` starts at its divide-by-1 rest, since the run starts in lock, long after the logic released the output stage. The bench finds that rest with the `outdiv` bench's rest search (section "Corrector at rest") on the run's own cells and prints it as `trim_start_v`. A search that ends still drifting by more than 30 mV/µs fails the bench (note "Loop: clk_out stopped for 30 ns slow and cold with trim at half the supply").
 
-Two short runs of the same deck, with the reference held low and the dividers in reset for the first 3 ns, set the run's start:
+Two short runs of the same deck, with the reference held low and the feedback divider and the output stage in reset for the first 3 ns (`rstb` and `stage_rstb` rise together), set the run's start:
 
 1. From the settling run's lock voltage, the tank's frequency and the mean `vctrl` from 1 to 3 ns give the offset of the transistor tank from the tuning line, and how far `vctrl` drops as the tank starts (note "Transistor run started off its lock"). The filter is preset to the voltage at which the tuning line, shifted by that offset, gives 4.0 GHz, and `vctrl` starts higher by the drop.
 2. At that preset, the first feedback edge after the release of `rstb` is found, and `vctrl` and the tank's frequency are read again (`tank_error_ppm`). `vctrl` is started once more, from the secant through both runs.
