@@ -39,7 +39,7 @@ Other targets:
 | `make settling CORNER=ss` | the corrector's settling after reset in each mode and after each of the six mode changes, recorded in `runs/dcc_settling.md` |
 | `make dcc-range CORNER=ss` | the duty of every mode against a held trim, and where `dcc` leaves trim with `y` held at each rail, recorded in `runs/dcc_range.md` |
 | `make duty-spread CORNER=ss` | the duty of every mode over 30 mismatch samples, recorded in `runs/duty_spread.md` |
-| `make stage-start CORNER=tt` | the whole loop from `en`, with `fbdiv` released 256 ns later as the logic does and the output stage at 1024 ns in place of the end of the band search, recorded in `runs/output_stage_start.md` |
+| `make stage-start CORNER=tt` | the whole loop from `en`, with `fbdiv` released 256 ns later as the logic does and the output stage 1024 ns after `en` in place of the end of the band search, recorded in `runs/output_stage_start.md` |
 | `make outstage-wiring CORNER=ss` | the output stage's duty against its estimated wiring, 0 to 8 fF a node, and its dividers at 5.0 GHz, recorded in `runs/outstage_wiring.md` |
 | `make vco CORNER=ss` | one bench at one corner (also `pfdcp`, `outdiv`, `model`, `startup`, `loop`) |
 | `make logic` | the logic's Icarus benches around the model, once |

@@ -38,7 +38,7 @@ The schematic is `cells/dcc.sch`, with the reason for each size beside its devic
 The duty benches (`outdiv` and `outstage`) start the corrector at its rest in each mode. Each mode runs from reset with `trim` placed by `.ic` and dcc held out of its own reset. The drift of `trim` between 18.5 and 26 ns gives the next trial by a secant step, kept inside the bracket once drifts of both signs are found, and the run whose drift is under 30 mV/µs, or the tenth, gives the duty. The bench prints the largest remaining drift, which the project rows `dcc_rest_drift` and `outstage_rest_drift` hold under 100 mV/µs. The settling after reset and after each mode change is the make target `settling`, and the duty against a held trim the make target `dcc-range`. All figures below are from the schematic with the wiring estimate, nominal unless said otherwise.
 
 - **Settling** (`make settling`, runs/dcc_settling.md). At tt, ss and ff every mode settles within 141, 341 and 81 ns of reset or of a mode change, in the sense of every later 20 ns window within 0.5 points of the last. Divide by 3 is the slowest, against the 2 µs that the plan allows.
-- **Start from en** (`make stage-start`, runs/output_stage_start.md). This is the whole loop from `en`, with `fbdiv` released 256 ns later and the output stage by `stage_rstb` at 1024 ns, in place of the end of the band search. `clk_out` gives no full-swing edge before `stage_rstb`. After it, divide by 1 settles within 80 ns at tt (54.9% in the first 20 ns, 50.78% at the end). The run at ss has not been repeated with `stage_rstb`.
+- **Start from en** (`make stage-start`, runs/output_stage_start.md). This is the whole loop from `en`, with `fbdiv` released 256 ns later and the output stage by `stage_rstb` 1024 ns after `en`, in place of the end of the band search. `clk_out` gives no full-swing edge before `stage_rstb`. After it, divide by 1 settles within 80 ns at tt (54.9% in the first 20 ns, 50.78% at the end). The run at ss has not been repeated with `stage_rstb`.
 - **Mode changes** (`make mode-changes`, runs/mode_changes.md). All 36 changes pass at tt and at ss, with no runt, and `dcc` starting at its middle.
 - **Range** (`make dcc-range`, runs/dcc_range.md). With `trim` held from 0.2 to 1.7 V, divide by 1 gives 38.1 to 69.5% at tt and 40.5 to 57.5% at ff and -40 °C. The upward side at ff falls 0.5 points short of the plan's 8 (note "Corrector: divide-by-1 trim range short upward at ff"). At ss and 125 °C divide by 1 gives whole cycles only near the rest. `dcc` alone takes `trim` to 0.25 to 0.26 V with `y` held high and to the supply with `y` held low.
 - **Crossings** (runs/crossings.md). At the crossings of passives against transistors, every mode reads 49.4 to 50.8% at rest. Slow and cold and fast and hot are rows in CI.
