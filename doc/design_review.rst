@@ -8,7 +8,8 @@ first loop, findings 12 to 19), and cases 23 to 25 from the further points of it
 clean-clone CI run. Cases 26 to 29 come from the review of the self-calibrating loop and the drawn
 output stage (findings 20, 21, 23 and 24), and cases 30 and 31 from the same review (findings 22
 and 28). The corrector that case 30 adds changed the plan, and a reviewer who saw only the
-requirements and the changed plan found cases 32 and 33 (findings 34 and 37). Each row gives the
+requirements and the changed plan found cases 32 and 33 (findings 34 and 37). Case 34 comes from
+the review of the re-styled output stage and its corrector (finding 43). Each row gives the
 case, the fix taken into the design, and the test or run here that covers it. The column
 *Covered* says whether that test exists and runs in CI today.
 
@@ -385,3 +386,24 @@ case, the fix taken into the design, and the test or run here that covers it. Th
        place (runs/mode_changes.md)
      - no: make targets outside CI, recorded on the present cell: every settling case passes
        (at most 341 ns, divide by 1 to 3 at ss), and all 36 mode changes pass at tt and at ss
+   * - 34
+     - ``pll`` had one ``rstb`` to ``fbdiv``, ``outdiv`` and ``dcc``, and the sequencer needs 32
+       ``f16`` counts by logic cycle 63 after raising it, or it starts again. Holding that
+       ``rstb`` low until the search ends would repeat the start step for ever, with no search,
+       no lock and no ``clk_out``.
+     - blocks lock
+     - ``pll`` has a second reset, ``stage_rstb``, to ``outdiv`` and ``dcc`` alone, and ``rstb``
+       reaches ``fbdiv`` alone. The sequencer holds ``stage_rstb`` low from enable until the
+       search ends, during every recalibration and in the error state, and raises it with the
+       release of ``preset``. ``load`` is not issued while it is low, and the stage takes the
+       mode as a level then.
+     - Logic bench: every case checks ``stage_rstb`` against the sequence in every logic cycle,
+       its rises and falls, and that ``f16`` counts while it is low (checks ``stage_sequence``,
+       ``stage_edges`` and ``f16_in_stage_reset``), including loss of lock, recalibration, bank
+       override and the calibration error; the reset test holds it among the outputs that must
+       not be unknown. ``make stage-start`` (runs/output_stage_start.md) runs the whole
+       transistor ``pll`` with ``stage_rstb`` 768 ns after ``rstb`` in place of the search's end.
+     - yes: logic bench (row ``logic_bench``). The stage-start target runs outside CI, recorded at
+       tt on the present cells: ``f16`` rose 185 times against 184.75 tank cycles over 16 while
+       the stage was held, ``clk_out`` gave no full-swing edge before ``stage_rstb``, and divide
+       by 1 settled within 80 ns after it
