@@ -39,7 +39,7 @@ Other targets:
 | `make settling CORNER=ss` | the corrector's settling after reset in each mode and after each of the six mode changes, recorded in `runs/dcc_settling.md` |
 | `make dcc-range CORNER=ss` | the duty of every mode against a held trim, and where `dcc` leaves trim with `y` held at each rail, recorded in `runs/dcc_range.md` |
 | `make duty-spread CORNER=ss` | the duty of every mode over 30 mismatch samples, recorded in `runs/duty_spread.md` |
-| `make stage-start CORNER=tt` | the whole loop from `en` with the output stage released 256 ns later, as the logic does, recorded in `runs/output_stage_start.md` |
+| `make stage-start CORNER=tt` | the whole loop from `en`, with `fbdiv` released 256 ns later as the logic does and the output stage 1024 ns after `en` in place of the end of the band search, recorded in `runs/output_stage_start.md` |
 | `make outstage-wiring CORNER=ss` | the output stage's duty against its estimated wiring, 0 to 8 fF a node, and its dividers at 5.0 GHz, recorded in `runs/outstage_wiring.md` |
 | `make vco CORNER=ss` | one bench at one corner (also `pfdcp`, `outdiv`, `model`, `startup`, `loop`) |
 | `make logic` | the logic's Icarus benches around the model, once |
@@ -62,7 +62,7 @@ The loop was first closed on the behavioural blocks of `behav/blocks.spice`, and
 
 ## Logic and model
 
-The logic (`rtl/`) divides the reference by two for its 62.5 MHz clock, holds the preset while it counts `f16` against the reference in Gray-read free-running counters, searches the bank in four binary decisions and a final comparison of the two codes around the crossing, releases the preset, and watches lock on the accumulated count difference. The `logic` bench runs its cases around the loop model at the committed fits of each corner (`model/params/`), and a reset test fails on any unknown output. `doc/logic.md` gives the sequence, the register map and the cases.
+The logic (`rtl/`) divides the reference by two for its 62.5 MHz clock, holds the preset while it counts `f16` against the reference in Gray-read free-running counters, searches the bank in four binary decisions and a final comparison of the two codes around the crossing, releases the preset and with it the output stage's own reset `stage_rstb`, and watches lock on the accumulated count difference. `rstb` resets only the feedback divider, so `f16` counts while the output stage is held. The `logic` bench runs its cases around the loop model at the committed fits of each corner (`model/params/`), and a reset test fails on any unknown output. `doc/logic.md` gives the sequence, the register map and the cases.
 
 The model (`model/pll_model.sv`) is what a chip team integrates for long runs. The `model` bench measures the pump, the oscillator, the filter, the start-up and the preset at its corner, writes the fitted parameters, prints the bandwidth and margin from the loop's equations with the sampling lag, checks them against the model's response to a small phase modulation, and runs the cold start under the logic at five reference placements for the lock time.
 
