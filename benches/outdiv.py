@@ -115,21 +115,24 @@ CHANGE_STROBE = 16.0
 CHANGE_AFTER = 6.0
 CHANGE_PROCESSES = 3
 
-# Trim range: duty against trim held by a source, in ns and V
-# long enough for eight whole divide-by-3 cycles after the two skipped rises, slow corners included
+# Stage start, in ns: the longest that the output may take for its first full-swing rise after
+# rstb rises or load falls, which a window opened at that event allows
+RESET_LATENCY = 2.5
+LOAD_LATENCY = 1.0
+
+# Trim range: duty against trim held by a source, in ns and V, read once the stage runs at every corner
 RANGE_STOP = 15.0
-RANGE_WINDOW = (4.0, RANGE_STOP - 0.01)
+RANGE_WINDOW = (5.0, RANGE_STOP - 0.01)
 RANGE_LEVELS = (0.2, 0.5, 0.8, 1.1, 1.4, 1.7)
 # Trim limit runs: dcc alone with y held at a rail, long enough for the OTA to slew trim to its end
 LIMIT_RUN = 3000.0
 
 # Corrector settling, in ns: each mode from reset with trim at its middle, and each of the six
-# changes from the old mode's rest, judged in 20 ns windows of the duty from the new mode's start
+# changes from the old mode's rest, judged in 20 ns windows of the duty from the new mode's start.
+# A settled stretch holds at least three windows.
 SETTLE_RUN = {1: 500.0, 2: 1000.0, 3: 1500.0}
 SETTLE_WINDOW = 20.0
 SETTLE_BAND = 0.5
-# Windows start 1 ns after the new mode starts; a settled stretch holds at least three windows
-SETTLE_FROM = 1.0
 SETTLE_HOLD = 3
 SETTLE_LIMIT = 2000.0
 SETTLE_PROCESSES = 2
@@ -423,7 +426,7 @@ def measure_rest(rests, vdd):
         figures[f"trim{mode}_v"] = rest["trim"]
         figures[f"trim_drift{mode}_mv_us"] = rest["drift"]
         try:
-            duty, opened = settled_duty(wave["time"], wave["v(y)"], vdd / 2, start, stop, mode * PERIOD, skip=0,
+            duty, opened = settled_duty(wave["time"], wave["v(y)"], start, stop, mode * PERIOD, vdd=vdd,
                                         least_cycles=LEAST_CYCLES)
             figures[f"duty{mode}_pct"] = duty
             print(f"divide by {mode}: trim {rest['trim']:.4f} V after {rest['runs']} runs, duty {duty:.2f}% "
@@ -434,8 +437,8 @@ def measure_rest(rests, vdd):
         # Copy's delay over the settled divide-by-3 window
         if mode == 3:
             try:
-                rising, falling = edge_delays(wave["time"], wave["v(xdiv.r3_s)"], wave["v(xdiv.r3c_s)"], vdd / 2,
-                                              opened, stop)
+                rising, falling = edge_delays(wave["time"], wave["v(xdiv.r3_s)"], wave["v(xdiv.r3c_s)"], opened, stop,
+                                              vdd=vdd)
                 figures["r3c_delay_rise_ps"] = rising / 1e-12
                 figures["r3c_delay_fall_ps"] = falling / 1e-12
             except MeasurementError as error:
@@ -469,7 +472,7 @@ def measure_runts(wave, vdd):
     runts = 0
     for fastest, start, stop in RUNT_WINDOWS:
         shortest = RUNT_SHARE * fastest * PERIOD / 2
-        runts += runt_pulses(time, output, vdd / 2, start * NS, stop * NS, shortest)
+        runts += runt_pulses(time, output, start * NS, stop * NS, shortest, vdd=vdd)
     return runts
 
 
@@ -542,10 +545,12 @@ def judge_change(case, wave, vdd):
     shortest = RUNT_SHARE * faster * PERIOD / 2
 
     # Old mode before the strobe, new mode after it, each from its third rise
-    for key, mode, start, stop, least in (("old", case["first"], CHANGE_RESET, case["rise"] - 0.3, 2),
-                                          ("new", case["second"], case["fall"], case["stop"] - 0.2, 3)):
+    for key, mode, start, stop, least, latency in (
+            ("old", case["first"], CHANGE_RESET, case["rise"] - 0.3, 2, RESET_LATENCY * NS),
+            ("new", case["second"], case["fall"], case["stop"] - 0.2, 3, LOAD_LATENCY * NS)):
         try:
-            duty, _ = settled_duty(time, output, vdd / 2, start * NS, stop * NS, mode * PERIOD, least_cycles=least)
+            duty, _ = settled_duty(time, output, start * NS, stop * NS, mode * PERIOD, vdd=vdd, least_cycles=least,
+                                   latency=latency)
             result[key] = f"{duty:.1f}"
         except MeasurementError as error:
             result[key] = "fails"
@@ -554,8 +559,8 @@ def judge_change(case, wave, vdd):
     # Runts and the low gap between the last old pulse and the first new one
     try:
         start, stop = (CHANGE_RESET + 1.0) * NS, (case["stop"] - 0.2) * NS
-        result["runts"] = runt_pulses(time, output, vdd / 2, start, stop, shortest)
-        widths = pulse_widths(time, output, vdd / 2, start, stop)
+        result["runts"] = runt_pulses(time, output, start, stop, shortest, vdd=vdd)
+        widths = pulse_widths(time, output, start, stop, vdd=vdd)
         lows = [width for width, level in widths if level < 0]
         if lows:
             result["gap_ns"] = max(lows) / NS
@@ -650,8 +655,8 @@ def range_case(corner, drive, network, mode, level):
     run_ngspice(held, corner.folder, name)
     wave = read_wrdata(corner.folder / f"{name}.txt")
     try:
-        duty, _ = settled_duty(wave["time"], wave["v(y)"], corner.vdd / 2, RANGE_WINDOW[0] * NS,
-                               RANGE_WINDOW[1] * NS, mode * PERIOD, least_cycles=LEAST_CYCLES)
+        duty, _ = settled_duty(wave["time"], wave["v(y)"], RANGE_WINDOW[0] * NS, RANGE_WINDOW[1] * NS, mode * PERIOD,
+                               vdd=corner.vdd, least_cycles=LEAST_CYCLES)
         return duty
     except MeasurementError:
         return None
@@ -735,9 +740,10 @@ def trim_range(folder, record, corner_name):
         "",
         "Written by `make dcc-range CORNER=...` (`benches/outdiv.py --trim-range`), one section a corner. Each run "
         "drives the schematic stage through `clkbuf` from the tank's least swing, as the `outdiv` bench does, with "
-        "`trim` held by a source in place of `dcc`, and reads the duty at the load in percent from the third rise "
-        f"after {RANGE_WINDOW[0]:g} ns. 'No count' means no whole cycles of the mode's period, where the output "
-        "stops high or low. The limits of trim come from `dcc` alone, out of reset and active, with `y` held at "
+        "`trim` held by a source in place of `dcc`, and reads the duty at the load in percent over every whole "
+        f"cycle from {RANGE_WINDOW[0]:g} ns, counting only edges that cross 10% and 90% of the supply. 'No count' "
+        "means that the output stopped, swung short of either threshold or ran off the mode's period somewhere "
+        "in the window. The limits of trim come from `dcc` alone, out of reset and active, with `y` held at "
         f"one rail for {LIMIT_RUN / 1000:g} µs from trim at half the supply: the OTA's own output swing is what "
         "bounds trim.",
         "",
@@ -808,15 +814,16 @@ def settle_case(corner, drive, network, case, rests):
     try:
         run_ngspice(text, corner.folder, case["name"])
         wave = read_wrdata(corner.folder / waveform)
-        found = window_duties(wave["time"], wave["v(y)"], corner.vdd / 2, (begin + SETTLE_FROM) * NS,
-                              SETTLE_WINDOW * NS, case["new"] * PERIOD)
+        latency = RESET_LATENCY if case["old"] is None else LOAD_LATENCY
+        found = window_duties(wave["time"], wave["v(y)"], begin * NS, SETTLE_WINDOW * NS, case["new"] * PERIOD,
+                              vdd=corner.vdd, latency=latency * NS)
         duties = [duty for _, duty, _ in found]
         result["unread"] = sum(1 for duty in duties if duty is None)
         result["final"] = duties[-1]
         result["trim_start"] = float(wave["v(trim)"][0])
         result["trim_end"] = float(wave["v(trim)"][-1])
         try:
-            result["settle_ns"] = SETTLE_FROM + duty_settling(duties, SETTLE_WINDOW, SETTLE_BAND, SETTLE_HOLD)
+            result["settle_ns"] = duty_settling(duties, SETTLE_WINDOW, SETTLE_BAND, SETTLE_HOLD)
         except Unsettled as error:
             result["failures"].append(f"not settled within the run: {error}")
         else:
@@ -884,9 +891,11 @@ def write_settling(record, corner, temp, drive, rests, results, seconds):
         "the bench's secant search, and changes mode with the `load` strobe at the first divide-by-3 phase and "
         "300 ps of skew between the mode bits. The phase and skew move only the first pulses, which "
         "`runs/mode_changes.md` judges, so the six changes are run once each here, not at all 36 combinations. "
-        "The duty is read in 20 ns windows from 1 ns after the new mode starts (`rstb` rising or `load` falling), "
-        "the first from its third rise. A window with a cycle more than 5% off the mode's period counts as unread, "
-        "and the settling time is the start of the first window after the last unread one from which every window "
+        "The duty is read in 20 ns windows from the new mode's start (`rstb` rising or `load` falling), each from "
+        "its own start with no rise skipped, counting only edges that cross 10% and 90% of the supply. A window "
+        f"counts as unread where the output gives no such edge for more than a period (the first rise may come "
+        f"up to {RESET_LATENCY:g} ns after `rstb` or {LOAD_LATENCY:g} ns after `load`), or where a cycle lies "
+        "more than 5% off the mode's period, and the settling time is the start of the first window after the last unread one from which every window "
         "stays within 0.5 points of the last, in a stretch of at least three windows.",
         "",
     ]

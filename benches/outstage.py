@@ -90,8 +90,8 @@ def run_modes(corner, drive, network, name, wiring=None, hertz=outdiv.HERTZ, win
     duties, missing = {}, {}
     for mode, (start, stop) in windows.items():
         try:
-            duty, opened = settled_duty(wave["time"], wave["v(y)"], corner.vdd / 2, start * NS, stop * NS,
-                                        mode * period, least_cycles=LEAST_CYCLES)
+            duty, opened = settled_duty(wave["time"], wave["v(y)"], start * NS, stop * NS, mode * period,
+                                        vdd=corner.vdd, least_cycles=LEAST_CYCLES, latency=outdiv.LOAD_LATENCY * NS)
             duties[mode] = duty
             print(f"{name}: divide by {mode} from {opened / NS:.3f} ns to {stop:g} ns", flush=True)
         except MeasurementError as error:

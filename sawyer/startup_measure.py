@@ -5,7 +5,7 @@ from numbers import Real
 
 import numpy as np
 
-from sawyer.duty import MeasurementError, duty_cycle, settled_duty
+from sawyer.duty import MeasurementError, settled_duty
 from sawyer.waves import check_trace, crossings
 
 
@@ -313,16 +313,19 @@ def full_swing_edges(time, values, vdd, share=0.1):
     return sorted([(float(at), 1) for at in rises] + [(float(at), -1) for at in falls])
 
 
-def window_duties(time, values, level, start, width, period, skip=2):
+def window_duties(time, values, start, width, period, *, vdd, latency=0.0):
     """Duty in percent of each whole window from start to the end of the trace, or why it could not be read.
 
-    Returns (window start, duty or None, reason) for each window. The first window counts from the
-    rising edge after the first `skip`, since a divider just out of reset can run a short cycle there.
-    Every other window is read over its whole cycles, each within 5% of period.
+    Returns (window start, duty or None, reason) for each window. Every window is read from its own
+    start over its whole cycles with settled_duty, so only full-swing edges count, no rise is skipped,
+    and a window in which the output stops or runs off its period is unread. The first window's first
+    rise may come `latency` later, the time the stage takes to start after the event at `start`.
     """
     time, values = check_trace(time, values)
     if not (np.isfinite(width) and width > 0 and np.isfinite(period) and period > 0):
         raise ValueError(f"window and period must be positive, not {width!r} and {period!r}")
+    if not (isinstance(vdd, Real) and np.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"vdd must be positive, not {vdd!r}")
     if not time[0] <= start < time[-1]:
         raise ValueError(f"start {start:.4e} s lies outside the trace")
 
@@ -336,10 +339,8 @@ def window_duties(time, values, level, start, width, period, skip=2):
         opens = start + index * width
         closes = min(opens + width, time[-1])
         try:
-            if index == 0:
-                duty, _ = settled_duty(time, values, level, opens, closes, period, skip=skip)
-            else:
-                duty = duty_cycle(time, values, level, opens, closes, period)
+            duty, _ = settled_duty(time, values, opens, closes, period, vdd=vdd,
+                                   latency=latency if index == 0 else 0.0)
             found.append((opens, duty, ""))
         except MeasurementError as error:
             found.append((opens, None, str(error)))

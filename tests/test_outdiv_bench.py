@@ -114,6 +114,29 @@ def test_runt_after_a_change_fails():
     assert result["failures"]
 
 
+def test_new_mode_that_stops_fails():
+    print("checking a change into divide-by-1 whose output stops low 2 ns after it starts")
+    case = outdiv.change_case(3, 1, 0, 0.0)
+    old = divided(3, 2.0 * NS, case["rise"] * NS)
+    new = divided(1, (case["fall"] + 0.5) * NS, (case["fall"] + 2.5) * NS)
+    result = outdiv.judge_change(case, clock_from(old + new, case["stop"] * NS), 1.8)
+    assert result["new"] == "fails"
+    assert any("stopped" in failure and "stayed low" in failure for failure in result["failures"])
+
+
+def test_half_swing_pulse_in_the_gap_is_a_runt():
+    print("checking a 400 ps pulse to 1.1 V in the gap of a change from divide-by-3 to divide-by-1")
+    case = outdiv.change_case(3, 1, 0, 0.0)
+    old = divided(3, 2.0 * NS, case["rise"] * NS)
+    new = divided(1, (case["fall"] + 0.5) * NS, case["stop"] * NS)
+    wave = clock_from(old + new, case["stop"] * NS)
+    glitch = (wave["time"] > case["rise"] * NS + 3e-9) & (wave["time"] < case["rise"] * NS + 3.4e-9)
+    wave["v(y)"] = np.where(glitch, 1.1, wave["v(y)"])
+    result = outdiv.judge_change(case, wave, 1.8)
+    assert result["runts"] == 1
+    assert result["failures"]
+
+
 def test_new_mode_at_the_wrong_ratio_fails():
     print("checking a change into divide-by-2 that divides by 3")
     case = outdiv.change_case(1, 2, 0, 0.0)

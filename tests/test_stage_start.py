@@ -44,7 +44,7 @@ def test_full_swing_edges_refuse_garbled_input():
 def test_window_duties_follow_a_changing_duty():
     time = np.linspace(0.0, 60 * NS, 60001)
     values = np.where(time < 30 * NS, clock(time, PERIOD, 0.4), clock(time, PERIOD, 0.5))
-    found = window_duties(time, values, VDD / 2, 10 * NS, 10 * NS, PERIOD)
+    found = window_duties(time, values, 10 * NS, 10 * NS, PERIOD, vdd=VDD)
     assert [round(opens / NS) for opens, _, _ in found] == [10, 20, 30, 40, 50]
     duties = [duty for _, duty, _ in found]
     assert duties[0] == pytest.approx(40.0, abs=0.1)
@@ -55,9 +55,39 @@ def test_window_duties_follow_a_changing_duty():
 def test_window_duties_report_a_window_with_a_wrong_cycle():
     time = np.linspace(0.0, 40 * NS, 40001)
     values = np.where(time < 20 * NS, clock(time, 2 * PERIOD, 0.5), clock(time, PERIOD, 0.5))
-    found = window_duties(time, values, VDD / 2, 0.0, 10 * NS, PERIOD)
+    found = window_duties(time, values, 0.0, 10 * NS, PERIOD, vdd=VDD)
     assert found[0][1] is None and found[1][1] is None and "cycle" in found[1][2]
     assert found[3][1] == pytest.approx(50.0, abs=0.1)
+
+
+def test_window_duties_read_each_window_from_its_start():
+    print("checking a clock that stops low from 24 to 38 ns, inside the second window")
+    time = np.linspace(0.0, 60 * NS, 120001)
+    values = np.where((time > 24 * NS) & (time < 38 * NS), 0.0, clock(time, PERIOD, 0.5))
+    found = window_duties(time, values, 0.0, 20 * NS, PERIOD, vdd=VDD)
+    assert found[0][1] == pytest.approx(50.0, abs=0.1)
+    assert found[1][1] is None and "no full-swing edge for 14.125 ns from 23.880 ns" in found[1][2] and "stayed low" in found[1][2]
+    assert found[2][1] == pytest.approx(50.0, abs=0.1)
+
+
+def test_window_duties_refuse_a_half_swing_window():
+    print("checking a clock that swings from 0.45 to 1.35 V after 20 ns")
+    time = np.linspace(0.0, 40 * NS, 80001)
+    full = clock(time, PERIOD, 0.5)
+    values = np.where(time < 20 * NS, full, 0.45 + 0.5 * full)
+    found = window_duties(time, values, 0.0, 20 * NS, PERIOD, vdd=VDD)
+    assert found[0][1] == pytest.approx(50.0, abs=0.1)
+    assert found[1][1] is None and "short of both thresholds" in found[1][2]
+
+
+def test_window_duties_allow_the_first_window_its_latency():
+    print("checking a clock that starts 0.8 ns after the event that opens the first window")
+    time = np.linspace(0.0, 40 * NS, 80001)
+    values = clock(time, PERIOD, 0.5, start=10.8 * NS)
+    late = window_duties(time, values, 10 * NS, 10 * NS, PERIOD, vdd=VDD)
+    assert late[0][1] is None and "no full-swing rise" in late[0][2]
+    allowed = window_duties(time, values, 10 * NS, 10 * NS, PERIOD, vdd=VDD, latency=1 * NS)
+    assert allowed[0][1] == pytest.approx(50.0, abs=0.1)
 
 
 def test_window_duties_refuse_garbled_input():
@@ -66,11 +96,15 @@ def test_window_duties_refuse_garbled_input():
     bad = values.copy()
     bad[100] = np.nan
     with pytest.raises(ValueError):
-        window_duties(time, bad, VDD / 2, 0.0, 10 * NS, PERIOD)
+        window_duties(time, bad, 0.0, 10 * NS, PERIOD, vdd=VDD)
     with pytest.raises(ValueError):
-        window_duties(time, values, VDD / 2, 35 * NS, 10 * NS, PERIOD)
+        window_duties(time, values, 35 * NS, 10 * NS, PERIOD, vdd=VDD)
     with pytest.raises(ValueError):
-        window_duties(time, values, VDD / 2, 0.0, 10 * NS, 0.0)
+        window_duties(time, values, 0.0, 10 * NS, 0.0, vdd=VDD)
+    with pytest.raises(ValueError):
+        window_duties(time, values, 0.0, 10 * NS, PERIOD, vdd=0.0)
+    with pytest.raises(TypeError):
+        window_duties(time, values, VDD / 2, 0.0, 10 * NS, PERIOD)
 
 
 # duty settling

@@ -174,14 +174,18 @@ Each mode runs for 26 ns from reset (released at 2 ns) with the mode selected, `
 
 ## Duty
 
-`settled_duty(time, value, level, mode_start, stop, period)` returns the high share in percent over the whole cycles from the third rising edge after `mode_start` to the last rising edge before `stop`, and the time of that third edge. The first two cycles after a mode starts are left out, because a divider that has just started can run a short cycle there. At least `least_cycles` whole cycles (8 in both benches) must follow, and every cycle must lie within 5% of `period`, so a wrong ratio raises. `duty_cycle` does the same over a fixed window.
+Only full-swing edges count. A rising edge runs from below 10% of the supply to above 90%, and a falling edge back, with the thresholds taken from the corner's own `vdd`, not from the trace's swing. `full_swing_edges(time, value, vdd)` places each edge at its last crossing of `vdd`/2 before it passes the far threshold, so ringing at mid supply gives one edge and a pulse that misses either threshold is no edge.
 
-Edges are taken at `vdd`/2 with a hysteresis band 10% of the trace's swing wide. An edge counts once the trace has left the band on the far side, and it is placed at the last crossing of the level before that, so ringing at the level gives one edge. A glitch that stays inside the band is neither an edge nor a pulse.
+`settled_duty(time, value, start, stop, period, vdd=...)` returns the high share in percent over every whole cycle from the first rise after `start` to the last rise before `stop`, and the time of that first rise. No rise is skipped. The window is read from its own start, which is the start of the rest window in the duty benches and the rise of `rstb` or the fall of `load` in the make targets. The output must give a full-swing edge at least once a period (within 5%) over the whole window, from `start` to its first rise, between any two edges, and from its last edge to `stop`. A window that opens at `rstb` or `load` allows the first rise `latency` more, the time the stage takes to start (2.5 ns after `rstb` and 1 ns after `load`). At least `least_cycles` whole cycles (8 in both benches) must follow, and every cycle must lie within 5% of `period`, so a wrong ratio raises. `duty_cycle` does the same with at least two cycles.
+
+An output that stops, stops high or low, swings short of either threshold or runs off its period is a failure with its reason, and never a duty. The reason says what the output did over the stretch without an edge, for example `stopped: no full-swing edge for 14.125 ns from 23.880 ns, where the output stayed low (0.00 to 0.00 V)` or `swung only from 0.45 to 1.35 V, short of both thresholds`.
+
+A runt is a whole full-swing pulse, high or low, shorter than a given width, or any pulse that crosses `vdd`/2 (by more than 5% of the supply) but misses the far threshold. `runt_pulses` counts both kinds, `pulse_widths` gives the whole full-swing pulses, and `partial_pulses` the short-swing ones with their extremes.
 
 | Figure | Bench | Definition |
 |---|---|---|
-| `duty1_pct`, `duty2_pct`, `duty3_pct` | outdiv, outstage | Settled duty of each mode at the 150 fF load |
-| `runt_pulses` | outdiv | Whole pulses, high or low, shorter than 40% of the faster mode's half period, over four mode changes in a 103 ns run of the nominal run only, with the corrector started from reset |
+| `duty1_pct`, `duty2_pct`, `duty3_pct` | outdiv, outstage | Duty of each mode at the 150 fF load over the rest window |
+| `runt_pulses` | outdiv | Runts shorter than 40% of the faster mode's half period, over four mode changes in a 103 ns run of the nominal run only, with the corrector started from reset |
 
 ## Mode changes
 
@@ -189,12 +193,12 @@ Edges are taken at `vdd`/2 with a hysteresis band 10% of the trace's swing wide.
 
 ## What raises
 
-The duty functions raise `MeasurementError` for a trace of unequal lengths, a non-finite sample, a time that does not increase, a window outside the trace, fewer cycles than needed, a cycle off its period, and a cycle with other than one falling edge. Both benches print every figure that they measured and then exit non-zero if any mode could not be measured.
+The duty functions raise `MeasurementError` for a trace of unequal lengths, a non-finite sample, a time that does not increase, a supply that is not a positive number, a window outside the trace, a stretch without a full-swing edge, fewer cycles than needed, a cycle off its period, and a cycle with other than one falling edge. `window_duties` reports each window that can't be read with its reason, and raises for garbled input. Both benches print every figure that they measured and then exit non-zero if any mode could not be measured.
 
 ## Tests
 
 ```
-python3 -m pytest tests/test_duty.py tests/test_outdiv_bench.py tests/test_rest.py
+python3 -m pytest tests/test_duty.py tests/test_edge_delay.py tests/test_outdiv_bench.py tests/test_rest.py tests/test_stage_start.py
 ```
 
-They check known clocks (30%, 47% and 53%, inverted, on an uneven grid), 50 mV of ringing at every edge of 200 ps ramps, which must not move the duty, a period off by a factor of 2 either way, swapped edges, a 469 ps first cycle that the settled window must skip, a mode with too few cycles, runts against ringing, stuck, garbled and missing inputs, the half tank's resonance, the cell checks, the 36 change cases, and a change with a runt or at the wrong ratio. The corrector's tests check the drift of known ramps with and without ripple, in both signs and only inside the window, the secant step's zero with the pairs in both orders and its clamp at both ends, the settling time of window duties from above and below and with a late excursion, and garbled input for each.
+They check known clocks (30%, 43%, 47% and 53%, inverted, on an uneven grid), 50 mV of ringing at every edge of 200 ps ramps, which must not move the duty, a period off by a factor of 2 either way, swapped edges, a 469 ps first cycle that is read and fails, a clock from 0.45 to 1.35 V, clocks that miss only the 10% or only the 90% threshold of the supply, three missing cycles inside a window, a clock that stops high, a first rise that comes late with and without its latency, a mode with too few cycles, runts against ringing, a glitch to 1.2 V and a dip to 0.6 V, stuck, garbled and missing inputs, the half tank's resonance, the cell checks, the 36 change cases, and a change with a runt, a short-swing pulse in its gap, an output that stops after it, or at the wrong ratio. The window duties are checked on a clock that stops for 14 ns inside a window and on one that drops to half swing. The corrector's tests check the drift of known ramps with and without ripple, in both signs and only inside the window, the secant step's zero with the pairs in both orders and its clamp at both ends, the settling time of window duties from above and below and with a late excursion, and garbled input for each.

@@ -43,4 +43,6 @@ The duty benches (`outdiv` and `outstage`) start the corrector at its rest in ea
 - **Range** (`make dcc-range`, runs/dcc_range.md). With `trim` held from 0.2 to 1.7 V, divide by 1 gives 38.1 to 69.5% at tt and 40.5 to 57.5% at ff and -40 °C. The upward side at ff falls 0.5 points short of the plan's 8 (note "Corrector: divide-by-1 trim range short upward at ff"). At ss and 125 °C divide by 1 gives whole cycles only near the rest. `dcc` alone takes `trim` to 0.25 to 0.26 V with `y` held high and to the supply with `y` held low.
 - **Crossings** (runs/crossings.md). At the crossings of passives against transistors, every mode reads 49.4 to 50.8% at rest. Slow and cold and fast and hot are rows in CI.
 
+The settling, mode-change and range records above were read with the earlier duty reader, which took edges at 10% of the trace's own swing and read each window from its third rise. None of them has been written again with the full-swing reader (doc/measurements.md, section "Duty"), which counts only edges through 10% and 90% of the supply and reads each window from its start.
+
 The cell is not drawn yet.
