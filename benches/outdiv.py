@@ -47,6 +47,9 @@ CELL_PORTS = {
 }
 TEMPLATE = ROOT / "benches" / "outdiv.sp"
 
+# Blocks on their own supplies in the duty deck, whose power the rest runs print
+BLOCKS = ("clkbuf", "outdiv", "outbuf", "dcc")
+
 HERTZ = 4.0e9
 PERIOD = 1 / HERTZ
 NS = 1e-9
@@ -317,16 +320,26 @@ def stage_wiring(corner, node=NODE_FF, clock=CLOCK_FF):
                           clock=clock)
 
 
-def deck_text(corner, drive, network, waves, stop, waveform, power, wiring=None, hertz=HERTZ, trim=None):
+def deck_text(corner, drive, network, waves, stop, waveform, power, wiring=None, hertz=HERTZ, trim=None, held=None):
+    """The duty deck. `trim` starts dcc there out of its own reset, and `held` replaces dcc by a source
+    that holds trim. dcc's reset follows rstb unless the waves give it its own (`dcc_rstb`).
+    """
     if wiring is None:
         wiring = stage_wiring(corner)
+    waves = dict(waves)
+    if "dcc_rstb" not in waves:
+        waves["dcc_rstb"] = waves["rstb"] if trim is None else pwl([(0.0, 1)], corner.vdd)
+    if held is None:
+        corrector, probes = "Xdcc vdd_dcc vss dcc_rstb active y trim dcc", "v(xdcc.run)"
+    else:
+        corrector, probes = f"Vtrim trim 0 {held:.4f}", ""
     values = dict(waves, corner=corner.name, vdd=corner.vdd, header=corner.header.resolve(),
                   netlist=corner.netlist.resolve(), waveform=waveform, step=f"{STEP / 1e-12:g}p",
                   stop=f"{stop:g}n", power_from=f"{power[0]:g}n", power_to=f"{power[1]:g}n",
                   common_mode=f"{drive.common_mode:.5f}", amplitude=f"{drive.amplitude:.5f}",
                   second=f"{drive.second_ratio * drive.swing:.5f}", second_phase=f"{drive.second_phase_deg:.2f}",
                   wiring=wiring, hertz=f"{hertz:.6e}", gigahertz=f"{hertz / 1e9:g}",
-                  dcc_rstb="rstb" if trim is None else "vdd_out",
+                  corrector=corrector, probes=probes,
                   initial="" if trim is None else f".ic v(trim)={trim:.5f}",
                   **{name: f"{value:.6e}" for name, value in network.items()})
     return string.Template(TEMPLATE.read_text()).substitute(values)
@@ -372,8 +385,7 @@ def rest_run(corner, drive, network, mode, trim, name, wiring=None):
     if stale.exists():
         stale.unlink()
     waves = control_waves(corner.vdd, mode, [], RESET_RELEASE)
-    power = (REST_STOP - 3, REST_STOP)
-    text = deck_text(corner, drive, network, waves, REST_STOP, waveform, power, wiring=wiring, trim=trim)
+    text = deck_text(corner, drive, network, waves, REST_STOP, waveform, REST_WINDOW, wiring=wiring, trim=trim)
     output = run_ngspice(text, corner.folder, name)
     return read_wrdata(corner.folder / waveform), output
 
@@ -455,15 +467,27 @@ def rest_modes(corner, drive, network, cpu, prefix="rest", wiring=None):
     return rests
 
 
-def supply_currents(output):
-    """Mean supply currents of clkbuf, outdiv and outbuf with dcc over a run's power window, in uA."""
-    currents = {}
-    for name in ("div_current_ua", "out_current_ua", "clk_current_ua"):
-        found = re.search(r"^%s\s*=\s*(\S+)" % name, output, re.M)
-        if not found:
-            raise BenchError(f"{name} not in the run's log")
-        currents[name] = -1e6 * float(found.group(1))
-    return currents
+def block_powers(output):
+    """Supply power in mW of each block over a run's power window, from the run's log."""
+    powers = {}
+    for block in BLOCKS:
+        try:
+            powers[block] = printed_number(output, f"{block}_power_mw")
+        except ValueError as error:
+            raise BenchError(f"power of {block}: {error}") from None
+    return powers
+
+
+def power_figures(rests):
+    """Each block's power and the stage's in every mode at rest, and the largest stage power."""
+    figures = {}
+    for mode, rest in sorted(rests.items()):
+        powers = block_powers(rest["output"])
+        for block in BLOCKS:
+            figures[f"{block}_power{mode}_mw"] = powers[block]
+        figures[f"stage_power{mode}_mw"] = sum(powers.values())
+    figures["stage_power_mw"] = max(figures[f"stage_power{mode}_mw"] for mode in rests)
+    return figures
 
 
 # runts over mode changes
@@ -496,10 +520,10 @@ def duty_bench():
     first = rests[1]["wave"]
     figures["pin_swing_v"] = tank_drive(first["time"], first["v(tp)"], first["v(tn)"], HERTZ,
                                         (REST_WINDOW[1] - 4) * NS, REST_WINDOW[1] * NS)["swing"]
-    currents = supply_currents(rests[1]["output"])
-    figures["div1_supply_ua"] = currents["div_current_ua"]
-    figures["outbuf_supply_ua"] = currents["out_current_ua"]
-    figures["clkbuf_supply_ua"] = currents["clk_current_ua"]
+    try:
+        figures.update(power_figures(rests))
+    except BenchError as error:
+        failures.append(str(error))
 
     # Count runts over four mode changes, in the nominal run only
     if mismatch_seed() is None:
@@ -648,11 +672,9 @@ def range_case(corner, drive, network, mode, level):
     """Duty of one mode with trim held at `level` by a source in place of dcc; None where it can't be read."""
     name = f"range_m{mode}_{level * 1000:.0f}mv"
     waves = control_waves(corner.vdd, mode, [], RESET_RELEASE)
-    text = deck_text(corner, drive, network, waves, RANGE_STOP, f"{name}.txt", (RANGE_STOP - 3, RANGE_STOP))
-    held = re.sub(r"^Xdcc .*$", f"Vtrim trim 0 {level:.4f}", text, flags=re.M)
-    if held == text:
-        raise BenchError("the duty deck has no dcc instance to replace")
-    run_ngspice(held, corner.folder, name)
+    text = deck_text(corner, drive, network, waves, RANGE_STOP, f"{name}.txt", (RANGE_STOP - 3, RANGE_STOP),
+                     held=level)
+    run_ngspice(text, corner.folder, name)
     wave = read_wrdata(corner.folder / f"{name}.txt")
     try:
         duty, _ = settled_duty(wave["time"], wave["v(y)"], RANGE_WINDOW[0] * NS, RANGE_WINDOW[1] * NS, mode * PERIOD,

@@ -12,10 +12,11 @@
 .param cm=${common_mode} amp=${amplitude} second=${second} phase2=${second_phase}
 .param lside=${lside} rside=${rside} csub=${csub} rsub=${rsub} ctank=${ctank}
 
-* supplies, one a block for the current figures
+* supplies, one a block for the power figures
 Vclk vdd_clk 0 {vdd}
 Vdiv vdd_div 0 {vdd}
 Vout vdd_out 0 {vdd}
+Vdcc vdd_dcc 0 {vdd}
 Vss vss 0 0
 
 * tank sines, each side through half the tank
@@ -42,11 +43,13 @@ Vload load_src 0 PWL(${load})
 Vm1 m1_src 0 PWL(${m1})
 Vm2 m2_src 0 PWL(${m2})
 Vm3 m3_src 0 PWL(${m3})
+Vdccrstb dcc_rstb_src 0 PWL(${dcc_rstb})
 Rrstb rstb_src rstb 1k
 Rload load_src load 1k
 Rm1 m1_src m1 1k
 Rm2 m2_src m2 1k
 Rm3 m3_src m3 1k
+Rdccrstb dcc_rstb_src dcc_rstb 1k
 
 * device under test, with the pll's wiring on the clock nets and at the load
 * outdiv's o port lies against outbuf's input, and its wire is in outdiv's own drawn netlist.
@@ -55,7 +58,7 @@ Cck ck 0 10f
 Cckb ckb 0 10f
 Xdiv vdd_div vss ck ckb rstb load m1 m2 m3 o active outdiv
 Xout vdd_out vss o trim y outbuf
-Xdcc vdd_out vss ${dcc_rstb} active y trim dcc
+${corrector}
 Ctrim trim 0 5f
 Cactive active 0 5f
 Cwire y 0 10f
@@ -70,16 +73,24 @@ ${initial}
 * control
 .control
 set num_threads=1
-save v(y) v(tp) v(tn) v(trim) v(xdiv.r3_s) v(xdiv.r3c_s) i(Vdiv) i(Vout) i(Vclk)
+save v(y) v(tp) v(tn) v(trim) v(xdiv.r3_s) v(xdiv.r3c_s) ${probes} i(Vclk) i(Vdiv) i(Vout) i(Vdcc)
 tran ${step} ${stop}
-meas tran div_current_ua avg i(Vdiv) from=${power_from} to=${power_to}
-meas tran out_current_ua avg i(Vout) from=${power_from} to=${power_to}
-meas tran clk_current_ua avg i(Vclk) from=${power_from} to=${power_to}
-print div_current_ua out_current_ua clk_current_ua
+
+* supply power of each block
+let clkbuf_power = -1e3 * ${vdd} * i(Vclk)
+let outdiv_power = -1e3 * ${vdd} * i(Vdiv)
+let outbuf_power = -1e3 * ${vdd} * i(Vout)
+let dcc_power = -1e3 * ${vdd} * i(Vdcc)
+meas tran clkbuf_power_mw avg clkbuf_power from=${power_from} to=${power_to}
+meas tran outdiv_power_mw avg outdiv_power from=${power_from} to=${power_to}
+meas tran outbuf_power_mw avg outbuf_power from=${power_from} to=${power_to}
+meas tran dcc_power_mw avg dcc_power from=${power_from} to=${power_to}
+
+* waveforms
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata ${waveform} v(y) v(tp) v(tn) v(trim) v(xdiv.r3_s) v(xdiv.r3c_s)
+wrdata ${waveform} v(y) v(tp) v(tn) v(trim) v(xdiv.r3_s) v(xdiv.r3c_s) ${probes}
 quit
 .endc
 .end

@@ -212,3 +212,74 @@ def test_trim_limits_refuse_a_run_without_its_figures(tmp_path, monkeypatch, out
     monkeypatch.setattr(outdiv, "run_ngspice", lambda deck, folder, name: output)
     with pytest.raises(BenchError):
         outdiv.trim_limits(limit_corner(tmp_path))
+
+
+# power by block
+def power_log(clkbuf=3.1, outdiv=25.4, outbuf=4.6, dcc=0.05):
+    return (f"clkbuf_power_mw     =  {clkbuf:e} from=  1.85e-08 to=  2.599e-08\n"
+            f"outdiv_power_mw     =  {outdiv:e} from=  1.85e-08 to=  2.599e-08\n"
+            f"outbuf_power_mw     =  {outbuf:e} from=  1.85e-08 to=  2.599e-08\n"
+            f"dcc_power_mw        =  {dcc:e} from=  1.85e-08 to=  2.599e-08\n")
+
+
+def test_block_powers_read_each_block():
+    powers = outdiv.block_powers(power_log())
+    assert powers == pytest.approx({"clkbuf": 3.1, "outdiv": 25.4, "outbuf": 4.6, "dcc": 0.05})
+
+
+def test_power_figures_sum_the_blocks_and_take_the_largest_mode():
+    print("checking the stage total of each mode and the largest, with the largest mode first and last")
+    for largest in (1, 3):
+        outputs = {1: power_log(outdiv=20.0), 2: power_log(outdiv=12.0), 3: power_log(outdiv=8.0)}
+        outputs[largest] = power_log(outdiv=30.0)
+        figures = outdiv.power_figures({mode: {"output": text} for mode, text in outputs.items()})
+        assert figures["outdiv_power2_mw"] == pytest.approx(12.0)
+        assert figures["stage_power2_mw"] == pytest.approx(3.1 + 12.0 + 4.6 + 0.05)
+        assert figures["stage_power_mw"] == pytest.approx(3.1 + 30.0 + 4.6 + 0.05)
+        assert figures[f"stage_power{largest}_mw"] == figures["stage_power_mw"]
+
+
+@pytest.mark.parametrize("output", [
+    "",
+    power_log().replace("dcc_power_mw", "dcc_current"),
+    power_log().replace("2.540000e+01", "nan"),
+    power_log().replace("2.540000e+01", "25,4"),
+    power_log() + "outbuf_power_mw = 4.6\n",
+])
+def test_block_powers_refuse_a_missing_or_garbled_line(output):
+    with pytest.raises(BenchError):
+        outdiv.block_powers(output)
+
+
+def deck_corner(tmp_path):
+    return outdiv.Corner(name="tt", vdd=1.8, header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
+                         folder=tmp_path)
+
+
+def deck_drive():
+    drive = outdiv.Drive(swing=0.55, common_mode=0.56, second_ratio=0.02, second_phase_deg=20.0, tank_hertz=3.7e9)
+    drive.amplitude = 0.58
+    return drive, outdiv.half_tank(3.7e9)
+
+
+def test_deck_puts_each_block_on_its_own_supply(tmp_path):
+    drive, network = deck_drive()
+    waves = outdiv.control_waves(1.8, 1, [], 2.0)
+    text = outdiv.deck_text(deck_corner(tmp_path), drive, network, waves, 20.0, "y.txt", (13.0, 20.0), wiring="",
+                            trim=0.8)
+    assert "Xdcc vdd_dcc vss dcc_rstb active y trim dcc" in text
+    assert "Vdcc vdd_dcc 0 {vdd}" in text and "Xout vdd_out vss o trim y outbuf" in text
+    for block, source in (("clkbuf", "Vclk"), ("outdiv", "Vdiv"), ("outbuf", "Vout"), ("dcc", "Vdcc")):
+        assert f"let {block}_power = -1e3 * 1.8 * i({source})" in text
+        assert f"meas tran {block}_power_mw avg {block}_power from=13n to=20n" in text
+    assert "v(xdcc.run)" in text and ".ic v(trim)=0.80000" in text
+    assert "Vdccrstb dcc_rstb_src 0 PWL(0 1.8)" in text
+
+
+def test_deck_with_held_trim_has_no_corrector(tmp_path):
+    drive, network = deck_drive()
+    waves = outdiv.control_waves(1.8, 2, [], 2.0)
+    text = outdiv.deck_text(deck_corner(tmp_path), drive, network, waves, 15.0, "y.txt", (12.0, 15.0), wiring="",
+                            held=1.1)
+    assert "Vtrim trim 0 1.1000" in text
+    assert "Xdcc" not in text and "xdcc" not in text

@@ -170,6 +170,19 @@ Each mode runs for 26 ns from reset (released at 2 ns) with the mode selected, `
 | `trim_drift1_mv_us` to `trim_drift3_mv_us` | outdiv, outstage | Drift of `trim` over that run's window, signed |
 | `trim_drift_mv_us` | outdiv, outstage | Largest drift of the three, which the project rows hold under 100 mV/µs |
 
+Every rest run puts `clkbuf`, `outdiv`, `outbuf` and `dcc` on supplies of their own, and its deck measures the mean supply power of each over the rest window. The outdiv bench prints them from the run that gives each mode's duty.
+
+| Figure | Bench | Definition |
+|---|---|---|
+| `clkbuf_power1_mw` to `clkbuf_power3_mw` | outdiv | Power of the output `clkbuf` in each mode |
+| `outdiv_power1_mw` to `outdiv_power3_mw` | outdiv | Power of `outdiv` in each mode |
+| `outbuf_power1_mw` to `outbuf_power3_mw` | outdiv | Power of `outbuf` in each mode |
+| `dcc_power1_mw` to `dcc_power3_mw` | outdiv | Power of `dcc` in each mode |
+| `stage_power1_mw` to `stage_power3_mw` | outdiv | The four blocks together in each mode |
+| `stage_power_mw` | outdiv | The largest stage total of the three modes, which the project row `stage_power` holds at tt |
+
+A power line that is missing, printed twice or not a finite number fails the bench.
+
 `drift` raises for unequal lengths, a non-finite sample, a window outside the trace and fewer than 10 points in it. `secant_step` raises for a non-finite input, an empty range, and two levels or two drifts that are equal.
 
 ## Duty
