@@ -29,7 +29,7 @@ from sawyer.duty import (  # noqa: E402
 )
 from sawyer.startup_measure import Unsettled, duty_settling, printed_number, window_duties  # noqa: E402
 from sawyer.vco_measure import frequency, tank_drive  # noqa: E402
-from sawyer.waves import read_wrdata  # noqa: E402
+from sawyer.waves import crossings, read_wrdata  # noqa: E402
 from sawyer.wiring import CLOCK_FF, NODE_FF, estimate_lines, stage_views  # noqa: E402
 
 # The oscillator's own deck lines, so that its short run is wired as in the oscillator bench
@@ -71,21 +71,37 @@ CALIBRATION_STOP = 4e-9
 CALIBRATION_WINDOW = 2e-9
 
 # Corrector at rest, in ns. Each mode runs from reset with trim placed by .ic and dcc held out of
-# its own reset, so trim stays where it was put until the corrector's run rises, 7 to 14 ns after
-# the stage starts (ff to ss), and the window opens once the low-pass has recovered. The mode has
-# run for 16 ns by then, so the window takes every whole cycle. The drift of trim over the
-# window gives the next trial by a secant step, and the last run gives the duty. The first step
-# uses the drift's slope against trim at tt, about -40, -13 and -9 per us in divide by 1, 2 and 3.
-REST_STOP = 26.0
-REST_WINDOW = (18.5, REST_STOP - 0.01)
+# its own reset, so trim stays where it was put until the corrector's run rises, and the window
+# opens once run has risen and the low-pass has recovered. The drift of trim over the window gives
+# the next trial by a secant step. The first step uses the drift's slope against trim at tt,
+# about -40, -13 and -9 per us in divide by 1, 2 and 3.
 REST_FIRST_STEP = 0.15
 REST_LEAST_STEP = 0.05
 REST_SLOPE = {1: -40.0, 2: -13.0, 3: -9.0}
-REST_RUNS = 10
 REST_BRACKET_MARGIN = 0.1
 REST_SATURATED = 0.2
+# Drifts under 1 V/us, in mV/us, lie on the OTA's linear part, whose slew limit is 1.9 to 5 V/us
+REST_LINEAR = 1000.0
 REST_SETTLED = 30.0
 REST_MARGIN = 0.1
+
+# The duty benches stop each search at three runs and measure the run with the least drift.
+# Their window opens 1 ns after the latest rise of run seen in the three modes at that process and
+# temperature (rstb released at 2 ns), and lasts 7 ns, eight whole divide-by-3 cycles and the wait
+# for the first rise. A process and temperature not listed take the latest opening.
+DUTY_REST_RUNS = 3
+REST_OPENS = {
+    ("ff", -40.0): 10.75,
+    ("ss", -40.0): 16.5,
+    ("ss", 125.0): 18.5,
+}
+REST_LENGTH = 7.0
+
+# The loop bench's divide-by-1 rest search keeps its ten runs in 26 ns, read from 18.5 ns
+REST_STOP = 26.0
+REST_WINDOW = (18.5, REST_STOP - 0.01)
+REST_RUNS = 10
+
 
 # Mode changes for the runt count, nominal run only, in ns: each mode as (mode, bits change,
 # load rise, load fall, window end). The load strobe lasts one logic cycle (16 ns at 62.5 MHz), and the bit that rises follows
@@ -378,70 +394,159 @@ def prepare_drive(corner, cpu):
 
 
 # corrector at rest
-def rest_run(corner, drive, network, mode, trim, name, wiring=None):
+@dataclass
+class RestTiming:
+    open: float
+    stop: float
+
+    @property
+    def window(self):
+        return (self.open, self.stop - 0.01)
+
+
+LOOP_REST = RestTiming(REST_WINDOW[0], REST_STOP)
+
+
+def rest_timing(process, temp):
+    """Window of the duty benches' rest runs at one process and temperature, in ns."""
+    opens = REST_OPENS.get((process, float(temp)))
+    if opens is None:
+        opens = max(REST_OPENS.values())
+        print(f"rest runs: no window listed for {process} at {temp:g} C, so they open at {opens:g} ns", flush=True)
+    return RestTiming(opens, opens + REST_LENGTH)
+
+
+def bench_timing(corner):
+    """Rest window of a signoff run, from its process and temperature."""
+    process = os.environ.get("SIGNOFF_PROCESS", "").strip() or corner.name
+    try:
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_TEMP is not set to a temperature, so the rest window can't be chosen") from None
+    return rest_timing(process, temp)
+
+
+def check_run_rose(wave, timing, vdd):
+    """Fail unless the corrector's run rose before the window opened and stayed high through it."""
+    time, run = wave["time"], wave["v(xdcc.run)"]
+    rises = crossings(time, run, vdd / 2, "rise", hysteresis=0.4 * vdd)
+    opens = timing.open * NS
+    inside = run[(time >= opens) & (time <= timing.window[1] * NS)]
+    if rises.size == 0 or rises[0] > opens:
+        when = "never rose" if rises.size == 0 else f"rose at {rises[0] / NS:.3f} ns"
+        raise BenchError(f"the corrector's run {when}, after the window opened at {timing.open:g} ns, so the drift "
+                         "would hold a stretch with trim held")
+    if inside.size == 0 or inside.min() < 0.9 * vdd:
+        raise BenchError(f"the corrector's run fell inside the window from {timing.open:g} ns")
+    return float(rises[0])
+
+
+def rest_run(corner, drive, network, mode, trim, name, wiring=None, timing=LOOP_REST, hertz=HERTZ):
     """One run of a mode from reset with trim placed at `trim`; its waveform and log."""
     waveform = f"{name}.txt"
     stale = corner.folder / waveform
     if stale.exists():
         stale.unlink()
     waves = control_waves(corner.vdd, mode, [], RESET_RELEASE)
-    text = deck_text(corner, drive, network, waves, REST_STOP, waveform, REST_WINDOW, wiring=wiring, trim=trim)
+    text = deck_text(corner, drive, network, waves, timing.stop, waveform, timing.window, wiring=wiring, trim=trim,
+                     hertz=hertz)
     output = run_ngspice(text, corner.folder, name)
-    return read_wrdata(corner.folder / waveform), output
+    wave = read_wrdata(corner.folder / waveform)
+    check_run_rose(wave, timing, corner.vdd)
+    return wave, output
 
 
-def find_rest(corner, drive, network, mode, prefix, wiring=None):
-    """Trim where the corrector rests in one mode, by secant steps on its drift, and the last run there."""
+def find_rest(corner, drive, network, mode, prefix, wiring=None, timing=LOOP_REST, runs=REST_RUNS, start=None,
+              hertz=HERTZ):
+    """Trim where the corrector rests in one mode, by secant steps on its drift, and the run with the least drift.
+
+    The loop bench's search takes up to ten runs from half the supply. The duty benches' search,
+    with `runs` set to DUTY_REST_RUNS, takes three at most from `start` and steps by duty_step.
+    """
     low, high = REST_MARGIN, corner.vdd - REST_MARGIN
     trials = []
-    level = corner.vdd / 2
-    for index in range(REST_RUNS):
-        wave, output = rest_run(corner, drive, network, mode, level, f"{prefix}{mode}_{index}", wiring)
-        slope = drift(wave["time"], wave["v(trim)"], REST_WINDOW[0] * NS, REST_WINDOW[1] * NS) * 1e-3
+    level = corner.vdd / 2 if start is None else start
+    for index in range(runs):
+        wave, output = rest_run(corner, drive, network, mode, level, f"{prefix}{mode}_{index}", wiring, timing, hertz)
+        slope = drift(wave["time"], wave["v(trim)"], timing.window[0] * NS, timing.window[1] * NS) * 1e-3
         print(f"divide by {mode}: trim from {level:.4f} V drifts {slope:+.1f} mV/us", flush=True)
-        trials.append((level, slope))
-        if abs(slope) <= REST_SETTLED:
+        trials.append({"trim": level, "drift": slope, "wave": wave, "output": output})
+        if abs(slope) <= REST_SETTLED or index == runs - 1:
             break
-        rising = [trial for trial in trials if trial[1] > 0]
-        falling = [trial for trial in trials if trial[1] < 0]
-        if len(trials) == 1:
-            # Step by the loop's drift slope at tt, in mV/us for each mV of trim, kept between the least
-            # and the first step so that the two drifts differ by more than the runs' own scatter
-            step = min(REST_FIRST_STEP, max(REST_LEAST_STEP, abs(slope / REST_SLOPE[mode]) * 1e-3))
-            level += step if slope > 0 else -step
-        elif rising and falling:
-            # Stay inside the bracket: the OTA saturates, so a secant through two saturated drifts can
-            # land anywhere, and a step that lands near an end of the bracket is halved instead
-            below, above = max(rising), min(falling)
-            level = secant_step(below[0], below[1], above[0], above[1], low, high)
-            near, far = sorted((below[0], above[0]))
-            margin = REST_BRACKET_MARGIN * (far - near)
-            if not near + margin <= level <= far - margin:
-                level = (near + far) / 2
+        pairs = [(trial["trim"], trial["drift"]) for trial in trials]
+        if runs == DUTY_REST_RUNS:
+            level = duty_step(pairs, mode, low, high)
         else:
-            # Double the step while both drifts sit at the OTA's limit, where a secant says nothing
-            (first, first_drift), (second, second_drift) = trials[-2:]
-            if abs(second_drift - first_drift) < REST_SATURATED * max(abs(first_drift), abs(second_drift)):
-                level = min(high, max(low, second + 2 * (second - first)))
-            else:
-                level = secant_step(first, first_drift, second, second_drift, low, high)
-    level, slope = trials[-1]
-    return {"trim": level, "drift": slope, "runs": len(trials), "wave": wave, "output": output}
+            level = loop_step(pairs, mode, low, high)
+    best = min(trials, key=lambda trial: abs(trial["drift"]))
+    return dict(best, runs=len(trials), window=timing.window)
 
 
-def measure_rest(rests, vdd):
-    """Figures of the three modes at rest, and the reasons for any that could not be measured."""
+def bracket_step(pairs, low, high):
+    """Secant between the closest runs of either sign, or the bracket's middle where it lands near an end.
+
+    The OTA saturates, so a secant through two saturated drifts can land anywhere.
+    """
+    below = max(pair for pair in pairs if pair[1] > 0)
+    above = min(pair for pair in pairs if pair[1] < 0)
+    level = secant_step(below[0], below[1], above[0], above[1], low, high)
+    near, far = sorted((below[0], above[0]))
+    margin = REST_BRACKET_MARGIN * (far - near)
+    return level if near + margin <= level <= far - margin else (near + far) / 2
+
+
+def loop_step(pairs, mode, low, high):
+    """Next trial of the loop bench's search, in V, from the (trim, drift) pairs so far."""
+    level, slope = pairs[-1]
+    if len(pairs) == 1:
+        # Step by the loop's drift slope at tt, in mV/us for each mV of trim, kept between the least
+        # and the first step so that the two drifts differ by more than the runs' own scatter
+        step = min(REST_FIRST_STEP, max(REST_LEAST_STEP, abs(slope / REST_SLOPE[mode]) * 1e-3))
+        return level + (step if slope > 0 else -step)
+    if any(pair[1] > 0 for pair in pairs) and any(pair[1] < 0 for pair in pairs):
+        return bracket_step(pairs, low, high)
+
+    # Double the step while both drifts sit at the OTA's limit, where a secant says nothing
+    (first, first_drift), (second, second_drift) = pairs[-2:]
+    if abs(second_drift - first_drift) < REST_SATURATED * max(abs(first_drift), abs(second_drift)):
+        return min(high, max(low, second + 2 * (second - first)))
+    return secant_step(first, first_drift, second, second_drift, low, high)
+
+
+def duty_step(pairs, mode, low, high):
+    """Next trial of the duty benches' three-run search, in V, from the (trim, drift) pairs so far.
+
+    Without a bracket, the step is a Newton step from the run with the least drift. Its slope is the
+    secant's through the last two runs where both drifts lie under REST_LINEAR, and the mode's slope
+    at tt otherwise, because a secant through a saturated drift is too shallow and overshoots.
+    """
+    if any(pair[1] > 0 for pair in pairs) and any(pair[1] < 0 for pair in pairs):
+        return bracket_step(pairs, low, high)
+    level, slope = min(pairs, key=lambda pair: abs(pair[1]))
+    rate = REST_SLOPE[mode] * 1e3
+    if len(pairs) > 1:
+        (first, first_drift), (second, second_drift) = pairs[-2:]
+        if max(abs(first_drift), abs(second_drift)) < REST_LINEAR and first != second:
+            secant = (second_drift - first_drift) / (second - first)
+            if secant < 0:
+                rate = secant
+    step = max(-REST_FIRST_STEP, min(REST_FIRST_STEP, -slope / rate))
+    return min(high, max(low, level + step))
+
+
+def measure_rest(rests, vdd, hertz=HERTZ):
+    """Figures of the modes at rest, and the reasons for any that could not be measured."""
     figures, failures = {}, []
-    start, stop = REST_WINDOW[0] * NS, REST_WINDOW[1] * NS
     for mode, rest in sorted(rests.items()):
         wave = rest["wave"]
+        start, stop = rest["window"][0] * NS, rest["window"][1] * NS
         figures[f"trim{mode}_v"] = rest["trim"]
         figures[f"trim_drift{mode}_mv_us"] = rest["drift"]
         try:
-            duty, opened = settled_duty(wave["time"], wave["v(y)"], start, stop, mode * PERIOD, vdd=vdd,
+            duty, opened = settled_duty(wave["time"], wave["v(y)"], start, stop, mode / hertz, vdd=vdd,
                                         least_cycles=LEAST_CYCLES)
             figures[f"duty{mode}_pct"] = duty
-            print(f"divide by {mode}: trim {rest['trim']:.4f} V after {rest['runs']} runs, duty {duty:.2f}% "
+            print(f"divide by {mode}: trim {rest['trim']:.4f} V, the best of {rest['runs']} runs, duty {duty:.2f}% "
                   f"from {opened / NS:.3f} ns", flush=True)
         except MeasurementError as error:
             failures.append(f"divide by {mode} at rest: {error}")
@@ -459,10 +564,14 @@ def measure_rest(rests, vdd):
     return figures, failures
 
 
-def rest_modes(corner, drive, network, cpu, prefix="rest", wiring=None):
+def rest_modes(corner, drive, network, cpu, timing, prefix="rest", wiring=None, modes=(1, 2, 3), hertz=HERTZ):
+    """The duty benches' rest search in each mode, three runs at most, each mode from the last one's rest."""
     rests = {}
-    for mode in (1, 2, 3):
-        rests[mode] = find_rest(corner, drive, network, mode, prefix, wiring)
+    start = None
+    for mode in modes:
+        rests[mode] = find_rest(corner, drive, network, mode, prefix, wiring, timing, runs=DUTY_REST_RUNS,
+                                start=start, hertz=hertz)
+        start = rests[mode]["trim"]
         cpu.close(f"divide-by-{mode} rest runs")
     return rests
 
@@ -511,15 +620,17 @@ def duty_bench():
     drive, network = prepare_drive(corner, cpu)
 
     # Find each mode's rest and measure there
-    print(f"outdiv bench: corrector at rest in each mode, {REST_STOP:g} ns runs at {corner.vdd} V", flush=True)
-    rests = rest_modes(corner, drive, network, cpu)
+    timing = bench_timing(corner)
+    print(f"outdiv bench: corrector at rest in each mode, {timing.stop:g} ns runs read from {timing.open:g} ns "
+          f"at {corner.vdd} V", flush=True)
+    rests = rest_modes(corner, drive, network, cpu, timing)
     figures = {"tank_swing_v": drive.swing, "tank_common_mode_v": drive.common_mode,
                "tank_second_pct": 100 * drive.second_ratio, "source_amplitude_v": drive.amplitude}
     measured, failures = measure_rest(rests, corner.vdd)
     figures.update(measured)
     first = rests[1]["wave"]
     figures["pin_swing_v"] = tank_drive(first["time"], first["v(tp)"], first["v(tn)"], HERTZ,
-                                        (REST_WINDOW[1] - 4) * NS, REST_WINDOW[1] * NS)["swing"]
+                                        (timing.stop - 4) * NS, timing.window[1] * NS)["swing"]
     try:
         figures.update(power_figures(rests))
     except BenchError as error:
@@ -630,6 +741,22 @@ def signoff_run(folder, corner_name, run="duty", bench="outdiv"):
     if not (vdd and temp and init.is_file()):
         raise BenchError(f"{header} gives no supply or temperature, or {init} is missing")
     return header, float(vdd.group(1)), float(temp.group(1)), init.parent
+
+
+def signoff_rests(folder, corner_name):
+    """Each mode's rest trim, as the outdiv bench's own rest search in a make target's signoff sim run printed it."""
+    header, _, _, _ = signoff_run(folder, corner_name)
+    log = header.parent / "command.log"
+    if not log.is_file():
+        raise BenchError(f"the signoff sim run left no {log}")
+    figures = printed_figures(log)
+    missing = [mode for mode in (1, 2, 3) if f"trim{mode}_v" not in figures]
+    if missing:
+        raise BenchError(f"{log} gives no rest trim in divide by " + ", ".join(map(str, missing)))
+    rests = {mode: figures[f"trim{mode}_v"] for mode in (1, 2, 3)}
+    print("rest trims from the outdiv bench: " + ", ".join(f"{rests[mode]:.4f} V in divide by {mode}"
+                                                            for mode in (1, 2, 3)), flush=True)
+    return rests
 
 
 def target_corner(folder, corner_name, part):
@@ -865,7 +992,7 @@ def settling(folder, record, corner_name):
     vdd = corner.vdd
     cpu = CpuParts()
     drive, network = prepare_drive(corner, cpu)
-    rests = {mode: rest["trim"] for mode, rest in rest_modes(corner, drive, network, cpu).items()}
+    rests = signoff_rests(folder, corner_name)
 
     # Run each case, a few ngspice processes at a time
     cases = [{"old": None, "new": mode, "name": f"reset_m{mode}"} for mode in (1, 2, 3)]

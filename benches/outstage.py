@@ -109,9 +109,10 @@ def main_bench():
     drive, network = outdiv.prepare_drive(corner, cpu)
 
     # Find each mode's rest and measure there
-    print(f"outstage bench: corrector at rest in each mode, {outdiv.REST_STOP:g} ns runs at {corner.vdd} V",
-          flush=True)
-    rests = outdiv.rest_modes(corner, drive, network, cpu, prefix="outstage")
+    timing = outdiv.bench_timing(corner)
+    print(f"outstage bench: corrector at rest in each mode, {timing.stop:g} ns runs read from {timing.open:g} ns "
+          f"at {corner.vdd} V", flush=True)
+    rests = outdiv.rest_modes(corner, drive, network, cpu, timing, prefix="outstage")
     measured, failures = outdiv.measure_rest(rests, corner.vdd)
 
     # Figures: duty of every mode, and the wiring that the run carried

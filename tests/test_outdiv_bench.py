@@ -152,32 +152,134 @@ def test_printed_figures_reads_bench_lines(tmp_path):
     assert outdiv.printed_figures(log) == {"duty1_pct": 50.5, "duty2_pct": 49.25}
 
 
-def saturating_search(monkeypatch, rest_at, width):
-    """find_rest against a stand-in run whose trim drifts as a saturated OTA drives it."""
+def stand_in_search(monkeypatch, rate, mode=1, vdd=1.71, **options):
+    """find_rest against a stand-in run whose trim drifts at rate(level) V/s."""
     tried = []
 
-    def fake_run(corner, drive, network, mode, level, name, wiring=None):
+    def fake_run(corner, drive, network, mode, level, name, wiring=None, timing=outdiv.LOOP_REST,
+                 hertz=outdiv.HERTZ):
         tried.append(level)
-        time = np.linspace(0, outdiv.REST_STOP * 1e-9, 2601)
-        rate = -1.9e6 * np.tanh((level - rest_at) / width)
-        return {"time": time, "v(trim)": level + rate * time}, ""
+        time = np.linspace(0, timing.stop * 1e-9, 2601)
+        return {"time": time, "v(trim)": level + rate(level) * time}, ""
 
     monkeypatch.setattr(outdiv, "rest_run", fake_run)
-    corner = type("Corner", (), {"vdd": 1.71})()
-    return outdiv.find_rest(corner, None, None, 1, "test"), tried
+    corner = type("Corner", (), {"vdd": vdd})()
+    return outdiv.find_rest(corner, None, None, mode, "test", **options), tried
+
+
+def saturating(rest_at, width):
+    return lambda level: -1.9e6 * np.tanh((level - rest_at) / width)
+
+
+def clipped(rest_at, slope_per_us, limit=1.9e6):
+    """Drift of slope_per_us mV/us for each mV of trim from the rest, clipped at the OTA's slew."""
+    return lambda level: float(np.clip(slope_per_us * 1e6 * (level - rest_at), -limit, limit))
 
 
 def test_rest_search_settles_on_a_saturated_drift(monkeypatch):
-    rest, tried = saturating_search(monkeypatch, 0.62, 0.02)
+    print("checking the loop's ten-run search against a drift that saturates 20 mV from its rest")
+    rest, tried = stand_in_search(monkeypatch, saturating(0.62, 0.02))
     assert abs(rest["drift"]) <= outdiv.REST_SETTLED
     assert rest["trim"] == pytest.approx(0.62, abs=0.002)
     assert len(tried) <= outdiv.REST_RUNS
 
 
 def test_rest_search_on_a_gentle_drift(monkeypatch):
-    rest, tried = saturating_search(monkeypatch, 1.02, 0.5)
+    rest, tried = stand_in_search(monkeypatch, saturating(1.02, 0.5))
     assert abs(rest["drift"]) <= outdiv.REST_SETTLED
     assert len(tried) <= 4
+
+
+def duty_search(monkeypatch, rate, mode=1, vdd=1.71, start=None):
+    timing = outdiv.RestTiming(13.0, 20.0)
+    return stand_in_search(monkeypatch, rate, mode, vdd, timing=timing, runs=outdiv.DUTY_REST_RUNS, start=start)
+
+
+def test_duty_search_first_step_follows_the_trim_slope(monkeypatch):
+    print("checking that a drift of exactly the divide-by-3 slope rests after one step")
+    rest, tried = duty_search(monkeypatch, clipped(0.80, -9.0), mode=3)
+    assert tried == pytest.approx([0.855, 0.80], abs=1e-4)
+    assert abs(rest["drift"]) < 1.0 and rest["runs"] == 2
+
+
+def test_duty_search_starts_where_it_is_told(monkeypatch):
+    _, tried = duty_search(monkeypatch, clipped(0.80, -9.0), mode=3, start=0.83)
+    assert tried == pytest.approx([0.83, 0.80], abs=1e-4)
+
+
+def test_duty_search_closes_from_a_saturated_start(monkeypatch):
+    print("checking divide by 1 as at tt: 40 mV/us a mV, saturated at 1.9 V/us, rest 82 mV under half the supply")
+    rest, tried = duty_search(monkeypatch, clipped(0.818, -40.0), vdd=1.8)
+    assert len(tried) == 3
+    assert abs(rest["drift"]) <= outdiv.REST_SETTLED
+    assert rest["trim"] == pytest.approx(0.818, abs=1e-3)
+
+
+def test_duty_search_takes_the_secant_on_a_shallow_linear_drift(monkeypatch):
+    print("checking divide by 1 as at ff: 21 mV/us a mV, rest 8 mV under half the supply")
+    rest, tried = duty_search(monkeypatch, clipped(0.9367, -21.0), vdd=1.89)
+    assert len(tried) == 3
+    assert abs(rest["drift"]) <= outdiv.REST_SETTLED
+
+
+def test_duty_search_keeps_to_the_bracket(monkeypatch):
+    print("checking divide by 1 as at ss: 60 mV/us a mV, rest above half the supply, overshot by the first step")
+    rest, tried = duty_search(monkeypatch, clipped(0.88, -60.0))
+    assert tried[1] > 0.88 > tried[0]
+    assert abs(rest["drift"]) <= outdiv.REST_SETTLED
+
+
+def test_duty_search_stops_at_three_runs_and_keeps_the_least_drift(monkeypatch):
+    print("checking a drift a tenth as steep as the divide-by-1 slope, which three runs can't close")
+    rest, tried = duty_search(monkeypatch, clipped(0.60, -4.0))
+    assert len(tried) == outdiv.DUTY_REST_RUNS
+    drifts = {level: -4.0e3 * (level - 0.60) for level in tried}
+    closest = min(tried, key=lambda level: abs(drifts[level]))
+    assert rest["trim"] == closest and rest["drift"] == pytest.approx(drifts[closest], rel=1e-6)
+    assert rest["runs"] == 3 and rest["window"] == (13.0, 19.99)
+
+
+@pytest.mark.xfail(strict=True, reason="three runs can't close on a drift of 17 mV/us a mV that saturates 0.1 V "
+                                        "from a rest 0.23 V under half the supply, as divide by 1 does slow and cold")
+def test_duty_search_settles_far_from_half_the_supply(monkeypatch):
+    rest, _ = duty_search(monkeypatch, clipped(0.627, -17.0))
+    assert abs(rest["drift"]) <= 100.0
+
+
+# rest window
+def run_wave(rise_ns, fall_ns=None, vdd=1.8, stop_ns=20.0):
+    time = np.linspace(0, stop_ns * NS, 4001)
+    run = np.where(time >= rise_ns * NS, vdd, 0.0) if rise_ns is not None else np.zeros_like(time)
+    if fall_ns is not None:
+        run = np.where(time >= fall_ns * NS, 0.0, run)
+    return {"time": time, "v(xdcc.run)": run}
+
+
+def test_run_must_rise_before_the_window():
+    timing = outdiv.RestTiming(13.0, 20.0)
+    assert outdiv.check_run_rose(run_wave(12.2), timing, 1.8) == pytest.approx(12.2 * NS, abs=0.01 * NS)
+    with pytest.raises(BenchError, match="rose at 13.39"):
+        outdiv.check_run_rose(run_wave(13.4), timing, 1.8)
+    with pytest.raises(BenchError, match="never rose"):
+        outdiv.check_run_rose(run_wave(None), timing, 1.8)
+    with pytest.raises(BenchError, match="fell inside"):
+        outdiv.check_run_rose(run_wave(12.2, fall_ns=16.0), timing, 1.8)
+
+
+def test_rest_windows_follow_the_corner(monkeypatch):
+    slow = outdiv.rest_timing("ss", 125)
+    fast = outdiv.rest_timing("ff", -40)
+    assert fast.open < slow.open
+    for timing in (slow, fast):
+        assert timing.stop - timing.open == pytest.approx(outdiv.REST_LENGTH)
+        assert timing.window[1] - timing.window[0] >= 9 * 3 * PERIOD / NS - 0.01
+    assert outdiv.rest_timing("sf", 60).open == max(outdiv.REST_OPENS.values())
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(BenchError, match="SIGNOFF_TEMP"):
+        outdiv.bench_timing(outdiv.Corner("ss", 1.71, None, None, None))
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    assert outdiv.bench_timing(outdiv.Corner("ss", 1.71, None, None, None)).open == outdiv.REST_OPENS[("ss", -40.0)]
 
 
 # trim limits

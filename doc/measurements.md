@@ -162,7 +162,11 @@ Each tank side then becomes a sine source at exactly 4.0 GHz behind half the tan
 
 ## Corrector at rest
 
-Each mode runs for 26 ns from reset (released at 2 ns) with the mode selected, `trim` placed by `.ic` and `dcc` held out of its own reset, so `trim` stays where it was put until the corrector's `run` rises, 7 to 14 ns after the stage starts (ff to ss). `drift(time, value, start, stop)` gives the slope of a least-squares line through `trim` from 18.5 to 26 ns, once the low-pass has recovered from the reset. The first run starts at `vdd`/2, the second moves by the drift over the loop's slope at tt (0.05 to 0.15 V), and every later run by `secant_step(first, first_drift, second, second_drift, low, high)`, the zero of the line through two (level, drift) pairs, kept 0.1 V inside the rails. Once runs of both signs exist, the pairs are the closest on either side, and a step that lands within a tenth of the bracket's width of either end halves the bracket instead, because the OTA saturates and a secant through two saturated drifts can land anywhere. Before that, while two drifts differ by under a fifth, the step doubles. The search stops at a drift under 30 mV/µs or after ten runs, and the duty comes from that last run, over every whole cycle of the same window, since the mode has run for 16 ns by then.
+Each mode runs from reset (released at 2 ns) with the mode selected, `trim` placed by `.ic` and `dcc` held out of its own reset, so `trim` stays where it was put until the corrector's `run` rises. `run` rises 6.5, 9.2 and 13.5 ns after `active` at ff, tt and ss, and about 11.5 ns slow and cold. Each run therefore lasts as long as its own process and temperature need: the window opens 1 ns after the latest rise of `run` seen in the three modes there and lasts 7 ns, which holds eight whole divide-by-3 cycles and the wait for the first rise. The runs stop at 17.75 ns at ff, 23.5 ns slow and cold and 25.5 ns at ss, and a process and temperature without a window of their own take the latest. Every rest run saves `v(xdcc.run)` and fails, with the time at which `run` rose, unless `run` had risen before the window opened and stayed high through it, so a window that opens too early can't give a figure.
+
+`drift(time, value, start, stop)` gives the slope of a least-squares line through `trim` over the window. The search takes three runs at most in each mode. Divide by 1 starts at `vdd`/2, and each later mode at the rest of the mode before it. The second run takes a Newton step with the mode's slope at tt (about -40, -13 and -9 mV/µs for each mV of trim in divide by 1, 2 and 3), at most 0.15 V. Once runs of both signs exist, the third takes `secant_step(first, first_drift, second, second_drift, low, high)` between the closest on either side, the zero of the line through two (level, drift) pairs, kept 0.1 V inside the rails, and halves the bracket where that lands within a tenth of its width of either end. Otherwise the third takes a Newton step from the run with the least drift, with the secant's slope where both drifts lie under 1 V/µs and the mode's slope at tt where one is larger, because the OTA saturates and a secant through a saturated drift is too shallow. The search stops early at a drift under 30 mV/µs. The duty comes from the run with the least drift, over every whole cycle of its window.
+
+The loop bench's divide-by-1 rest search (section "The transistor run" above) keeps the earlier form: up to ten 26 ns runs read from 18.5 ns, from `vdd`/2, with its first step kept between 0.05 and 0.15 V and a doubled step while two drifts differ by under a fifth.
 
 | Figure | Bench | Definition |
 |---|---|---|

@@ -35,7 +35,7 @@ The schematic is `cells/dcc.sch`, with the reason for each size beside its devic
 
 ## Simulated here
 
-The duty benches (`outdiv` and `outstage`) start the corrector at its rest in each mode. Each mode runs from reset with `trim` placed by `.ic` and dcc held out of its own reset. The drift of `trim` between 18.5 and 26 ns gives the next trial by a secant step, kept inside the bracket once drifts of both signs are found, and the run whose drift is under 30 mV/µs, or the tenth, gives the duty. The bench prints the largest remaining drift, which the project rows `dcc_rest_drift` and `outstage_rest_drift` hold under 100 mV/µs. The settling after reset and after each mode change is the make target `settling`, and the duty against a held trim the make target `dcc-range`. All figures below are from the schematic with the wiring estimate, nominal unless said otherwise.
+The duty benches (`outdiv` and `outstage`) start the corrector at its rest in each mode. Each mode runs from reset with `trim` placed by `.ic` and dcc held out of its own reset. The drift of `trim` over a 7 ns window that opens 1 ns after `run` has risen at that process and temperature gives the next trial, and of at most three runs the one with the least drift gives the duty (section "Corrector at rest" of "Output stage duty"). The bench prints the largest remaining drift, which the project rows `dcc_rest_drift` and `outstage_rest_drift` hold under 100 mV/µs. The settling after reset and after each mode change is the make target `settling`, and the duty against a held trim the make target `dcc-range`. All figures below are from the schematic with the wiring estimate, nominal unless said otherwise.
 
 - **Settling** (`make settling`, runs/dcc_settling.md). At tt, ss and ff every mode settles within 141, 341 and 81 ns of reset or of a mode change, in the sense of every later 20 ns window within 0.5 points of the last. Divide by 3 is the slowest, against the 2 µs that the plan allows.
 - **Start from en** (`make stage-start`, runs/output_stage_start.md). This is the whole loop from `en`, with the output stage released 256 ns later as the logic does. `clk_out` gives no full-swing edge before `rstb`. After it, divide by 1 settles within 80 ns at tt (54.9% in the first 20 ns, 50.78% at the end) and within 60 ns at ss (47.6%, then 50.59%).
@@ -43,6 +43,6 @@ The duty benches (`outdiv` and `outstage`) start the corrector at its rest in ea
 - **Range** (`make dcc-range`, runs/dcc_range.md). With `trim` held from 0.2 to 1.7 V, divide by 1 gives 38.1 to 69.5% at tt and 40.5 to 57.5% at ff and -40 °C. The upward side at ff falls 0.5 points short of the plan's 8 (note "Corrector: divide-by-1 trim range short upward at ff"). At ss and 125 °C divide by 1 gives whole cycles only near the rest. `dcc` alone takes `trim` to 0.25 to 0.26 V with `y` held high and to the supply with `y` held low.
 - **Crossings** (runs/crossings.md). At the crossings of passives against transistors, every mode reads 49.4 to 50.8% at rest. Slow and cold and fast and hot are rows in CI.
 
-The settling, mode-change and range records above were read with the earlier duty reader, which took edges at 10% of the trace's own swing and read each window from its third rise. None of them has been written again with the full-swing reader (doc/measurements.md, section "Duty"), which counts only edges through 10% and 90% of the supply and reads each window from its start.
+The settling, mode-change and range records above were read with the earlier duty reader, which took edges at 10% of the trace's own swing and read each window from its third rise. None of them has been written again with the full-swing reader (section "Duty" of "Output stage duty"), which counts only edges through 10% and 90% of the supply and reads each window from its start.
 
 The cell is not drawn yet.
