@@ -73,11 +73,11 @@ CALIBRATION_WINDOW = 2e-9
 # Corrector at rest, in ns. Each mode runs from reset with trim placed by .ic and dcc held out of
 # its own reset, so trim stays where it was put until the corrector's run rises, and the window
 # opens once run has risen and the low-pass has recovered. The drift of trim over the window gives
-# the next trial by a secant step. The first step uses the drift's slope against trim at tt,
-# about -40, -13 and -9 per us in divide by 1, 2 and 3.
+# the next trial by a secant step. The first step uses the drift's slope against trim near the
+# rest at tt, in mV/us for each mV of trim in divide by 1, 2 and 3.
 REST_FIRST_STEP = 0.15
 REST_LEAST_STEP = 0.05
-REST_SLOPE = {1: -40.0, 2: -13.0, 3: -9.0}
+REST_SLOPE = {1: -24.0, 2: -8.0, 3: -5.0}
 REST_BRACKET_MARGIN = 0.1
 REST_SATURATED = 0.2
 # Drifts under 1 V/us, in mV/us, lie on the OTA's linear part, whose slew limit is 1.9 to 5 V/us
@@ -92,15 +92,19 @@ REST_MARGIN = 0.1
 DUTY_REST_RUNS = 3
 REST_OPENS = {
     ("ff", -40.0): 10.75,
+    ("ff", 125.0): 12.5,
+    ("tt", 27.0): 13.75,
     ("ss", -40.0): 16.5,
     ("ss", 125.0): 18.5,
 }
 REST_LENGTH = 7.0
 
-# The loop bench's divide-by-1 rest search keeps its ten runs in 26 ns, read from 18.5 ns
+# The loop bench's divide-by-1 rest search keeps its ten runs in 26 ns, read from 18.5 ns, and the
+# first step of its earlier slope, so that its runs stay as they were
 REST_STOP = 26.0
 REST_WINDOW = (18.5, REST_STOP - 0.01)
 REST_RUNS = 10
+LOOP_SLOPE = -40.0
 
 
 # Mode changes for the runt count, nominal run only, in ns: each mode as (mode, bits change,
@@ -499,9 +503,9 @@ def loop_step(pairs, mode, low, high):
     """Next trial of the loop bench's search, in V, from the (trim, drift) pairs so far."""
     level, slope = pairs[-1]
     if len(pairs) == 1:
-        # Step by the loop's drift slope at tt, in mV/us for each mV of trim, kept between the least
-        # and the first step so that the two drifts differ by more than the runs' own scatter
-        step = min(REST_FIRST_STEP, max(REST_LEAST_STEP, abs(slope / REST_SLOPE[mode]) * 1e-3))
+        # Step by the drift's slope, kept between the least and the first step so that the two drifts
+        # differ by more than the runs' own scatter
+        step = min(REST_FIRST_STEP, max(REST_LEAST_STEP, abs(slope / LOOP_SLOPE) * 1e-3))
         return level + (step if slope > 0 else -step)
     if any(pair[1] > 0 for pair in pairs) and any(pair[1] < 0 for pair in pairs):
         return bracket_step(pairs, low, high)

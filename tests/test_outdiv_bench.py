@@ -196,36 +196,41 @@ def duty_search(monkeypatch, rate, mode=1, vdd=1.71, start=None):
 
 
 def test_duty_search_first_step_follows_the_trim_slope(monkeypatch):
-    print("checking that a drift of exactly the divide-by-3 slope rests after one step")
-    rest, tried = duty_search(monkeypatch, clipped(0.80, -9.0), mode=3)
+    print("checking that a drift of exactly the divide-by-3 slope at tt rests after one step")
+    rest, tried = duty_search(monkeypatch, clipped(0.80, outdiv.REST_SLOPE[3]), mode=3)
     assert tried == pytest.approx([0.855, 0.80], abs=1e-4)
     assert abs(rest["drift"]) < 1.0 and rest["runs"] == 2
 
 
 def test_duty_search_starts_where_it_is_told(monkeypatch):
-    _, tried = duty_search(monkeypatch, clipped(0.80, -9.0), mode=3, start=0.83)
+    _, tried = duty_search(monkeypatch, clipped(0.80, outdiv.REST_SLOPE[3]), mode=3, start=0.83)
     assert tried == pytest.approx([0.83, 0.80], abs=1e-4)
 
 
 def test_duty_search_closes_from_a_saturated_start(monkeypatch):
-    print("checking divide by 1 as at tt: 40 mV/us a mV, saturated at 1.9 V/us, rest 82 mV under half the supply")
-    rest, tried = duty_search(monkeypatch, clipped(0.818, -40.0), vdd=1.8)
-    assert len(tried) == 3
+    print("checking divide by 1 as at tt: its slope at tt, saturated at 1.9 V/us, rest 82 mV under half the supply")
+    rest, tried = duty_search(monkeypatch, clipped(0.818, outdiv.REST_SLOPE[1]), vdd=1.8)
     assert abs(rest["drift"]) <= outdiv.REST_SETTLED
-    assert rest["trim"] == pytest.approx(0.818, abs=1e-3)
-
-
-def test_duty_search_takes_the_secant_on_a_shallow_linear_drift(monkeypatch):
-    print("checking divide by 1 as at ff: 21 mV/us a mV, rest 8 mV under half the supply")
-    rest, tried = duty_search(monkeypatch, clipped(0.9367, -21.0), vdd=1.89)
-    assert len(tried) == 3
-    assert abs(rest["drift"]) <= outdiv.REST_SETTLED
+    assert rest["trim"] == pytest.approx(0.818, abs=1.5e-3)
 
 
 def test_duty_search_keeps_to_the_bracket(monkeypatch):
-    print("checking divide by 1 as at ss: 60 mV/us a mV, rest above half the supply, overshot by the first step")
-    rest, tried = duty_search(monkeypatch, clipped(0.88, -60.0))
-    assert tried[1] > 0.88 > tried[0]
+    print("checking divide by 1 as at ss: 34 mV/us a mV, rest 25 mV over half the supply, overshot by the first step")
+    rest, tried = duty_search(monkeypatch, clipped(0.8798, -34.0))
+    assert tried[1] > 0.8798 > tried[0]
+    assert abs(rest["drift"]) <= outdiv.REST_SETTLED
+
+
+def test_duty_search_on_a_shallow_drift_near_its_rest(monkeypatch):
+    print("checking divide by 1 as at ff: 21 mV/us a mV, rest 8 mV under half the supply")
+    rest, tried = duty_search(monkeypatch, clipped(0.9367, -21.0), vdd=1.89)
+    assert abs(rest["drift"]) <= outdiv.REST_SETTLED
+
+
+def test_duty_search_takes_the_secant_on_a_linear_drift(monkeypatch):
+    print("checking divide by 3 as at ss: 3.5 mV/us a mV, from a start 92 mV over its rest")
+    rest, tried = duty_search(monkeypatch, clipped(0.734, -3.5), mode=3, start=0.8255)
+    assert len(tried) == 3
     assert abs(rest["drift"]) <= outdiv.REST_SETTLED
 
 

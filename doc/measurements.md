@@ -162,9 +162,19 @@ Each tank side then becomes a sine source at exactly 4.0 GHz behind half the tan
 
 ## Corrector at rest
 
-Each mode runs from reset (released at 2 ns) with the mode selected, `trim` placed by `.ic` and `dcc` held out of its own reset, so `trim` stays where it was put until the corrector's `run` rises. `run` rises 6.5, 9.2 and 13.5 ns after `active` at ff, tt and ss, and about 11.5 ns slow and cold. Each run therefore lasts as long as its own process and temperature need: the window opens 1 ns after the latest rise of `run` seen in the three modes there and lasts 7 ns, which holds eight whole divide-by-3 cycles and the wait for the first rise. The runs stop at 17.75 ns at ff, 23.5 ns slow and cold and 25.5 ns at ss, and a process and temperature without a window of their own take the latest. Every rest run saves `v(xdcc.run)` and fails, with the time at which `run` rose, unless `run` had risen before the window opened and stayed high through it, so a window that opens too early can't give a figure.
+Each mode runs from reset (released at 2 ns) with the mode selected, `trim` placed by `.ic` and `dcc` held out of its own reset, so `trim` stays where it was put until the corrector's `run` rises. `run` rises 6.5, 9.2 and 13.5 ns after `active` at ff, tt and ss, about 11.5 ns slow and cold and 8.1 ns fast and hot. Each run therefore lasts as long as its own process and temperature need: the window opens 1 ns after the latest rise of `run` seen in the three modes there, rounded up to a quarter nanosecond, and lasts 7 ns, which holds eight whole divide-by-3 cycles and the wait for the first rise. A process and temperature without a window of their own take the latest.
 
-`drift(time, value, start, stop)` gives the slope of a least-squares line through `trim` over the window. The search takes three runs at most in each mode. Divide by 1 starts at `vdd`/2, and each later mode at the rest of the mode before it. The second run takes a Newton step with the mode's slope at tt (about -40, -13 and -9 mV/µs for each mV of trim in divide by 1, 2 and 3), at most 0.15 V. Once runs of both signs exist, the third takes `secant_step(first, first_drift, second, second_drift, low, high)` between the closest on either side, the zero of the line through two (level, drift) pairs, kept 0.1 V inside the rails, and halves the bracket where that lands within a tenth of its width of either end. Otherwise the third takes a Newton step from the run with the least drift, with the secant's slope where both drifts lie under 1 V/µs and the mode's slope at tt where one is larger, because the OTA saturates and a secant through a saturated drift is too shallow. The search stops early at a drift under 30 mV/µs. The duty comes from the run with the least drift, over every whole cycle of its window.
+| Process and temperature | `run` rises, ns | Window, ns | Run that gave the rise |
+|---|---|---|---|
+| ff, -40 °C | 9.33 to 9.61 | 10.75 to 17.75 | outdiv bench at ff, commit e540f43 |
+| ff, 125 °C, 1.71 V | 11.07 to 11.36 | 12.5 to 19.5 | outdiv bench fast and hot, commit e540f43 |
+| tt, 27 °C | 12.26 to 12.54 | 13.75 to 20.75 | outdiv bench at tt, commit c76815d |
+| ss, -40 °C | 14.94 to 15.41 | 16.5 to 23.5 | outdiv bench slow and cold, commit e540f43 |
+| ss, 125 °C | 17.45 | 18.5 to 25.5 | outdiv bench at ss, commit e540f43 |
+
+The rises come from the first rest run of each mode in a `signoff sim` run of the outdiv bench, nominal, on the schematic with the wiring estimate, with `rstb` released at 2 ns; at ss only divide by 1 was read. Every rest run saves `v(xdcc.run)` and fails, with the time at which `run` rose, unless `run` had risen before the window opened and stayed high through it, so a window that opens too early can't give a figure.
+
+`drift(time, value, start, stop)` gives the slope of a least-squares line through `trim` over the window. The search takes three runs at most in each mode. Divide by 1 starts at `vdd`/2, and each later mode at the rest of the mode before it. The second run takes a Newton step with the mode's slope near its rest at tt, at most 0.15 V. That slope is about -24, -8 and -5 mV/µs for each mV of trim in divide by 1, 2 and 3, from the rest runs of a `signoff sim` run of the outdiv bench at tt (schematic with the wiring estimate, commit c76815d). At ss the same runs give about -34, -6 and -3.5, at ff -21 in divide by 1 and -6 in divide by 3, and slow and cold -17 in divide by 1 and 1.5 to 3 in divide by 3. Once runs of both signs exist, the third takes `secant_step(first, first_drift, second, second_drift, low, high)` between the closest on either side, the zero of the line through two (level, drift) pairs, kept 0.1 V inside the rails, and halves the bracket where that lands within a tenth of its width of either end. Otherwise the third takes a Newton step from the run with the least drift, with the secant's slope where both drifts lie under 1 V/µs and the mode's slope at tt where one is larger, because the OTA saturates and a secant through a saturated drift is too shallow. The search stops early at a drift under 30 mV/µs. The duty comes from the run with the least drift, over every whole cycle of its window.
 
 The loop bench's divide-by-1 rest search (section "The transistor run" above) keeps the earlier form: up to ten 26 ns runs read from 18.5 ns, from `vdd`/2, with its first step kept between 0.05 and 0.15 V and a doubled step while two drifts differ by under a fifth.
 
