@@ -87,17 +87,20 @@ signoff: setup netlist
 	signoff run signoff/outdiv.toml
 	signoff run signoff/pll.toml
 
-# The six mode changes at each divide-by-3 phase, with the mode bits skewed by 0 and 300 ps, at
-# one corner, into that corner's section of runs/mode_changes.md. The signoff sim run of the
-# outdiv bench writes the corner's header and start-up file, and may exit non-zero while a row
-# that it feeds is open or its duty cannot be read, so the record is judged by the runner.
+# The six mode changes at each divide-by-3 phase, with the mode bits skewed by 0 and 300 ps, and a
+# reset with the oscillator running at each phase in each mode, at one corner, into that corner's
+# section of runs/mode_changes.md. The signoff sim run of the outdiv bench writes the corner's header
+# and start-up file and finds each mode's rest, where the cases start, and may exit non-zero while a
+# row that it feeds is open, so the record is judged by the runner. CASES picks cases by name
+# (CASES=r2_p0,m31_*) and RECORD writes elsewhere, which a run of a few cases should.
 MODE_CHANGES := build/mode-changes/$(CORNER)
+RECORD ?= runs/mode_changes.md
 
 .PHONY: mode-changes
 mode-changes: setup netlist
 	rm -rf $(MODE_CHANGES)
-	-signoff sim signoff/pll.toml outdiv --corner $(CORNER) --samples 0 -j 1 --out $(MODE_CHANGES)/duty
-	python3 benches/outdiv.py --mode-changes $(MODE_CHANGES) --corner $(CORNER) --record runs/mode_changes.md
+	-signoff sim signoff/pll.toml outdiv --corner $(CORNER) --at temp=$(CORNER_TEMP_$(CORNER)) --samples 0 -j 1 --out $(MODE_CHANGES)/duty
+	python3 benches/outdiv.py --mode-changes $(MODE_CHANGES) --corner $(CORNER) --record $(RECORD) $(if $(CASES),--cases $(CASES))
 
 # The output stage's start on the whole pll at one corner, held in reset from en until the
 # sequencer's rstb 256 ns later, into that corner's section of runs/output_stage_start.md. The

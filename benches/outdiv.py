@@ -2,6 +2,7 @@
 """Output stage duty bench"""
 
 import argparse
+import fnmatch
 import hashlib
 import importlib.util
 import math
@@ -25,7 +26,7 @@ from sawyer.deck import (  # noqa: E402
     run_bench, run_ngspice, mismatch_seed,
 )
 from sawyer.duty import (  # noqa: E402
-    MeasurementError, drift, edge_delays, pulse_widths, runt_pulses, secant_step, settled_duty,
+    LOW, MeasurementError, drift, edge_delays, pulse_widths, runt_pulses, secant_step, settled_duty,
 )
 from sawyer.startup_measure import Unsettled, duty_settling, printed_number, window_duties  # noqa: E402
 from sawyer.vco_measure import frequency, tank_drive  # noqa: E402
@@ -137,6 +138,15 @@ CHANGE_BITS_AHEAD = 0.15
 CHANGE_STROBE = 16.0
 CHANGE_AFTER = 6.0
 CHANGE_PROCESSES = 3
+
+# Reset while running, in ns: rstb taken low for 3 ns at each of the three divide-by-3 phases,
+# with the stage and dcc reset together. y must stay under 10% of the supply from 1 ns after
+# rstb falls until it rises.
+RESET_PHASES = (0, 1, 2)
+RESET_AT = 7.1
+RESET_HOLD = 3.0
+RESET_PARKED = 1.0
+RESET_AFTER = 6.0
 
 # Stage start, in ns: the longest that the output may take for its first full-swing rise after
 # rstb rises or load falls, which a window opened at that event allows
@@ -676,6 +686,57 @@ def change_case(first, second, phase, skew):
             "name": f"m{first}{second}_p{phase}_s{int(round(skew * 1000))}"}
 
 
+def reset_case(mode, phase):
+    """Stimulus and times, in ns, of one reset with the oscillator running."""
+    fall = RESET_AT + phase * PERIOD / NS
+    rise = fall + RESET_HOLD
+    return {"first": mode, "second": mode, "phase": phase, "reset": True, "fall": fall, "rise": rise,
+            "stop": rise + RESET_AFTER, "name": f"r{mode}_p{phase}"}
+
+
+def reset_waves(vdd, case):
+    """Control sources of a reset case: the stage from reset into its mode, then rstb low for a while."""
+    waves = control_waves(vdd, case["first"], [], CHANGE_RESET)
+    waves["rstb"] = pwl([(0.0, 0), (CHANGE_RESET, 1), (case["fall"], 0), (case["rise"], 1)], vdd)
+    waves["dcc_rstb"] = pwl([(0.0, 1), (case["fall"], 0), (case["rise"], 1)], vdd)
+    return waves
+
+
+def judge_reset(case, wave, vdd):
+    """Duty before and after a reset with the oscillator running, y during it, and the runts around it."""
+    time, output = wave["time"], wave["v(y)"]
+    mode = case["first"]
+    shortest = RUNT_SHARE * mode * PERIOD / 2
+    result = {"runts": None, "parked_v": None, "old": "", "new": "", "failures": []}
+
+    # The mode before the reset and after it, each from its own start
+    for key, start, stop, least in (("old", CHANGE_RESET, case["fall"] - 0.3, 2),
+                                    ("new", case["rise"], case["stop"] - 0.2, 3)):
+        try:
+            duty, _ = settled_duty(time, output, start * NS, stop * NS, mode * PERIOD, vdd=vdd, least_cycles=least,
+                                   latency=RESET_LATENCY * NS)
+            result[key] = f"{duty:.1f}"
+        except MeasurementError as error:
+            result[key] = "fails"
+            result["failures"].append(f"divide by {mode} {'before' if key == 'old' else 'after'} the reset: {error}")
+
+    # y parked low through the reset
+    parked = (time >= (case["fall"] + RESET_PARKED) * NS) & (time <= case["rise"] * NS)
+    result["parked_v"] = float(output[parked].max())
+    if result["parked_v"] > LOW * vdd:
+        result["failures"].append(f"y reaches {result['parked_v']:.2f} V during the reset, over {LOW * vdd:.2f} V")
+
+    # Runts on either side of it
+    try:
+        result["runts"] = runt_pulses(time, output, (CHANGE_RESET + 1.0) * NS, (case["stop"] - 0.2) * NS, shortest,
+                                      vdd=vdd)
+    except MeasurementError as error:
+        result["failures"].append(f"runts: {error}")
+    if result["runts"]:
+        result["failures"].append(f"{result['runts']} runts under {shortest / 1e-12:.0f} ps or short of a rail")
+    return result
+
+
 def judge_change(case, wave, vdd):
     """Runt count, gap and the two modes' periods of one mode change."""
     time, output = wave["time"], wave["v(y)"]
@@ -713,15 +774,20 @@ def judge_change(case, wave, vdd):
     return result
 
 
-def run_change(corner, drive, network, case):
-    waves = control_waves(corner.vdd, case["first"], case["changes"], CHANGE_RESET)
+def run_change(corner, drive, network, case, rests):
+    """Run one mode change or reset case from the old mode's rest and judge it."""
+    if case.get("reset"):
+        waves, judge, power = reset_waves(corner.vdd, case), judge_reset, (case["fall"] - 2, case["fall"])
+    else:
+        waves = control_waves(corner.vdd, case["first"], case["changes"], CHANGE_RESET)
+        judge, power = judge_change, (case["rise"] - 2, case["rise"])
     waveform = f"{case['name']}.txt"
-    text = deck_text(corner, drive, network, waves, case["stop"], waveform, (case["rise"] - 2, case["rise"]))
+    text = deck_text(corner, drive, network, waves, case["stop"], waveform, power, trim=rests[case["first"]])
     try:
         run_ngspice(text, corner.folder, case["name"])
-        result = judge_change(case, read_wrdata(corner.folder / waveform), corner.vdd)
+        result = judge(case, read_wrdata(corner.folder / waveform), corner.vdd)
     except (BenchError, ValueError) as error:
-        result = {"runts": None, "gap_ns": None, "first_high_ns": None, "old": "", "new": "",
+        result = {"runts": None, "gap_ns": None, "first_high_ns": None, "parked_v": None, "old": "", "new": "",
                   "failures": [f"simulation: {str(error).splitlines()[0]}"]}
     verdict = "pass" if not result["failures"] else "FAIL"
     print(f"{case['name']}: {verdict} {'; '.join(result['failures'])}", flush=True)
@@ -776,22 +842,34 @@ def target_corner(folder, corner_name, part):
     return corner, temp
 
 
-def mode_changes(folder, record, corner_name):
-    """Run every mode change at one corner and write its section of the record."""
+def change_cases(patterns=None):
+    """The 36 mode changes and the 9 resets, or those whose names match one of the patterns."""
+    cases = [change_case(a, b, phase, skew) for a, b in CHANGES for phase in PHASES for skew in SKEWS]
+    cases += [reset_case(mode, phase) for mode in (1, 2, 3) for phase in RESET_PHASES]
+    if patterns:
+        cases = [case for case in cases if any(fnmatch.fnmatchcase(case["name"], pattern) for pattern in patterns)]
+        if not cases:
+            raise BenchError("no case matches " + ", ".join(patterns))
+    return cases
+
+
+def mode_changes(folder, record, corner_name, patterns=None):
+    """Run the mode changes and resets at one corner and write its section of the record."""
     folder = Path(folder).resolve()
     corner, temp = target_corner(folder, corner_name, "changes")
     vdd = corner.vdd
     cpu = CpuParts()
+    rests = signoff_rests(folder, corner_name)
     drive, network = prepare_drive(corner, cpu)
 
     # Run the cases, three ngspice processes at a time
-    cases = [change_case(a, b, phase, skew) for a, b in CHANGES for phase in PHASES for skew in SKEWS]
+    cases = change_cases(patterns)
     print(f"mode changes: {len(cases)} runs at {corner_name}, {vdd} V, {temp:g} C", flush=True)
     with ThreadPoolExecutor(max_workers=CHANGE_PROCESSES) as pool:
-        results = list(pool.map(lambda case: run_change(corner, drive, network, case), cases))
+        results = list(pool.map(lambda case: run_change(corner, drive, network, case, rests), cases))
     cpu.close("mode changes")
     seconds = sum(cpu.parts.values())
-    write_record(Path(record), corner, temp, drive, results, seconds)
+    write_record(Path(record), corner, temp, drive, rests, results, seconds)
     failed = [result["name"] for result in results if result["failures"]]
     print(f"mode changes at {corner_name}: {len(results) - len(failed)} of {len(results)} pass, "
           f"{seconds:.0f} s of ngspice CPU", flush=True)
@@ -1055,29 +1133,44 @@ def write_settling(record, corner, temp, drive, rests, results, seconds):
     replace_section(record, title, corner.name, "\n".join(lines) + "\n")
 
 
-def write_record(record, corner, temp, drive, results, seconds):
+def write_record(record, corner, temp, drive, rests, results, seconds):
     """Replace this corner's section of the record and keep the others."""
     source = ROOT / "cells" / "outdiv.sch"
     digest = hashlib.sha256(source.read_bytes()).hexdigest()[:12] if source.is_file() else "absent"
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    text = lambda value: "" if value is None else f"{value:.3f}" if isinstance(value, float) else str(value)
+    verdict = lambda result: "pass" if not result["failures"] else "fails: " + "; ".join(result["failures"])
+    changes = [result for result in results if not result.get("reset")]
+    resets = [result for result in results if result.get("reset")]
     lines = [
         f"## {corner.name}",
         "",
         f"Run in `{corner.folder.relative_to(ROOT)}` at {corner.name}, {corner.vdd:g} V and {temp:g} °C, on the "
         f"schematic netlists of `build/xschem` (`cells/outdiv.sch` with SHA-256 {digest}, work tree on commit "
         f"{commit.stdout.strip() or 'unknown'}). The tank gave {drive.swing:.4f} V a side on {drive.common_mode:.4f} V "
-        f"at code {TANK_CODE:04b}, driven at {drive.amplitude:.4f} V from the source. The runs took "
-        f"{seconds:.0f} s of ngspice CPU.",
-        "",
-        "| Change | Phase | Skew, ps | Old duty, % | New duty, % | Runts | Gap, ns | First high, ns | Result |",
-        "|---|---|---|---|---|---|---|---|---|",
+        f"at code {TANK_CODE:04b}, driven at {drive.amplitude:.4f} V from the source. Trim started at "
+        + ", ".join(f"{rests[mode]:.4f} V in divide by {mode}" for mode in (1, 2, 3))
+        + f". The {len(results)} runs took {seconds:.0f} s of ngspice CPU.",
     ]
-    for result in results:
-        text = lambda value: "" if value is None else f"{value:.3f}" if isinstance(value, float) else str(value)
-        verdict = "pass" if not result["failures"] else "fails: " + "; ".join(result["failures"])
-        lines.append(f"| {result['first']} to {result['second']} | {result['phase']} | "
-                     f"{result['skew'] * 1000:.0f} | {result['old']} | {result['new']} | {text(result['runts'])} | "
-                     f"{text(result['gap_ns'])} | {text(result['first_high_ns'])} | {verdict} |")
+    if changes:
+        lines += [
+            "",
+            "| Change | Phase | Skew, ps | Old duty, % | New duty, % | Runts | Gap, ns | First high, ns | Result |",
+            "|---|---|---|---|---|---|---|---|---|",
+        ]
+        for result in changes:
+            lines.append(f"| {result['first']} to {result['second']} | {result['phase']} | "
+                         f"{result['skew'] * 1000:.0f} | {result['old']} | {result['new']} | {text(result['runts'])} | "
+                         f"{text(result['gap_ns'])} | {text(result['first_high_ns'])} | {verdict(result)} |")
+    if resets:
+        lines += [
+            "",
+            "| Reset in | Phase | Duty before, % | Highest y in reset, V | Duty after, % | Runts | Result |",
+            "|---|---|---|---|---|---|---|",
+        ]
+        for result in resets:
+            lines.append(f"| divide by {result['first']} | {result['phase']} | {result['old']} | "
+                         f"{text(result['parked_v'])} | {result['new']} | {text(result['runts'])} | {verdict(result)} |")
     section = "\n".join(lines) + "\n"
 
     # Keep the other corners' sections
@@ -1085,14 +1178,18 @@ def write_record(record, corner, temp, drive, results, seconds):
         "# Mode changes",
         "",
         "Written by `make mode-changes CORNER=...` (`benches/outdiv.py --mode-changes`), one section a corner. "
-        "Each run resets the stage and `dcc` into the first mode, so trim starts at its middle, moves the mode "
-        "bits 150 ps before `load` rises, the rising "
-        "bit 0 or 300 ps after the falling one, and holds `load` for 16 ns. The strobe is placed at each of the "
-        "three divide-by-3 phases, a clock cycle apart. A runt is a whole pulse shorter than 40% of the faster "
-        "mode's half period, the gap is the longest low pulse, and the first high is the pulse after it. The old "
-        "and new duties are read from the third rise of each mode, over at least two and three whole cycles. "
-        "The runs end 16 ns after the change, long before `dcc` settles, so these duties are those of a trim near "
-        "its middle and not the corrected ones, which `runs/dcc_settling.md` gives.",
+        "Each run resets the stage into the first mode with `dcc` out of reset and trim at that mode's rest, "
+        "which the corner's `outdiv` bench run found. A change moves the mode bits 150 ps before `load` rises, "
+        "the rising bit 0 or 300 ps after the falling one, and holds `load` for 16 ns. The strobe is placed at "
+        "each of the three divide-by-3 phases, a clock cycle apart. A reset takes `rstb` of the stage and of "
+        "`dcc` low for 3 ns with the oscillator running, at each of the same three phases, and `y` must stay "
+        "under 10% of the supply from 1 ns after `rstb` falls until it rises. Only edges that cross 10% and "
+        "90% of the supply count. A runt is a whole pulse shorter than 40% of the faster mode's half period, "
+        "or a pulse that crosses half the supply and misses the far threshold. The gap is the longest low "
+        "pulse, and the first high is the pulse after it. The duties before and after are read from the "
+        "reset's release or the fall of `load`, over at least two and three whole cycles, with no rise "
+        f"skipped, and the first rise may come up to {RESET_LATENCY:g} ns after `rstb` or {LOAD_LATENCY:g} ns "
+        "after `load`.",
         "",
     ]
     replace_section(record, title, corner.name, section)
@@ -1116,6 +1213,8 @@ def main():
     parser.add_argument("--settling", metavar="FOLDER", help="settle the corrector from a signoff sim run")
     parser.add_argument("--trim-range", metavar="FOLDER", help="duty against a held trim from a signoff sim run")
     parser.add_argument("--spread", metavar="FOLDER", help="duty spread over the samples of a signoff sim run")
+    parser.add_argument("--cases", help="mode changes: only the cases whose names match these comma-separated "
+                                         "patterns, such as r2_p0,m31_*")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--record", default=str(ROOT / "runs" / "mode_changes.md"))
     arguments = parser.parse_args()
@@ -1128,7 +1227,8 @@ def main():
             str(ROOT / "runs" / "dcc_settling.md")
         sys.exit(settling(arguments.settling, record, arguments.corner))
     if arguments.mode_changes:
-        sys.exit(mode_changes(arguments.mode_changes, arguments.record, arguments.corner))
+        patterns = arguments.cases.split(",") if arguments.cases else None
+        sys.exit(mode_changes(arguments.mode_changes, arguments.record, arguments.corner, patterns))
     duty_bench()
 
 

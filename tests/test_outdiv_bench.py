@@ -87,6 +87,67 @@ def test_every_change_and_phase_is_run():
     cases = {(a, b, p, s) for a, b in outdiv.CHANGES for p in outdiv.PHASES for s in outdiv.SKEWS}
     assert len(cases) == 36
     assert {(a, b) for a, b, _, _ in cases} == {(a, b) for a in (1, 2, 3) for b in (1, 2, 3) if a != b}
+    names = [case["name"] for case in outdiv.change_cases()]
+    assert len(names) == len(set(names)) == 45
+    assert sorted(name for name in names if name.startswith("r")) == [f"r{m}_p{p}" for m in (1, 2, 3) for p in (0, 1, 2)]
+
+
+def test_cases_can_be_picked_by_name():
+    assert [case["name"] for case in outdiv.change_cases(["r2_p0", "m31_p1_s*"])] == \
+        ["m31_p1_s0", "m31_p1_s300", "r2_p0"]
+    with pytest.raises(BenchError, match="no case matches"):
+        outdiv.change_cases(["r4_*"])
+
+
+def test_reset_cases_step_by_one_clock_and_reset_dcc_too():
+    cases = [outdiv.reset_case(2, phase) for phase in outdiv.RESET_PHASES]
+    assert np.diff([case["fall"] for case in cases]) == pytest.approx([PERIOD / NS] * 2)
+    case = cases[1]
+    assert case["rise"] - case["fall"] == pytest.approx(3.0)
+    waves = outdiv.reset_waves(1.8, case)
+    assert waves["rstb"].split()[:2] == ["0", "0"]
+    assert f"{case['fall']:.4f}n 1.8" in waves["rstb"] and f"{case['rise']:.4f}n 0" in waves["rstb"]
+    assert waves["dcc_rstb"].split()[:2] == ["0", "1.8"]
+    assert f"{case['fall']:.4f}n 1.8" in waves["dcc_rstb"] and f"{case['rise']:.4f}n 0" in waves["dcc_rstb"]
+    assert waves["m2"].split()[:2] == ["0", "1.8"]
+
+
+def reset_trace(case, mode, parked=0.0, after=0.5, glitch=None):
+    """Clean output of a mode before and after a reset, `parked` volts in it, new edges `after` ns from release."""
+    old = divided(mode, 2.0 * NS, case["fall"] * NS)
+    new = divided(mode, (case["rise"] + after) * NS, case["stop"] * NS)
+    wave = clock_from(old + new, case["stop"] * NS)
+    held = (wave["time"] > (case["fall"] + 0.3) * NS) & (wave["time"] < case["rise"] * NS)
+    wave["v(y)"] = np.where(held, parked, wave["v(y)"])
+    if glitch is not None:
+        wave["v(y)"] = np.where((wave["time"] > glitch[0] * NS) & (wave["time"] < glitch[1] * NS), 1.8,
+                                wave["v(y)"])
+    return wave
+
+
+def test_clean_reset_passes():
+    print("checking a divide-by-3 reset with y low throughout and clean cycles on both sides")
+    case = outdiv.reset_case(3, 0)
+    result = outdiv.judge_reset(case, reset_trace(case, 3), 1.8)
+    assert result["failures"] == []
+    assert result["runts"] == 0 and result["parked_v"] < 0.01
+    assert float(result["old"]) == pytest.approx(50.0, abs=0.5) and float(result["new"]) == pytest.approx(50.0, abs=0.5)
+
+
+def test_reset_that_parks_y_high_fails():
+    print("checking a divide-by-2 reset that holds y at the supply")
+    case = outdiv.reset_case(2, 1)
+    result = outdiv.judge_reset(case, reset_trace(case, 2, parked=1.8), 1.8)
+    assert any("y reaches 1.80 V during the reset" in failure for failure in result["failures"])
+
+
+def test_runt_after_a_reset_fails():
+    print("checking a 40 ps pulse just after a divide-by-1 reset is released")
+    case = outdiv.reset_case(1, 2)
+    wave = reset_trace(case, 1, after=0.6, glitch=(case["rise"] + 0.2, case["rise"] + 0.24))
+    result = outdiv.judge_reset(case, wave, 1.8)
+    assert result["runts"] == 1
+    assert any("runts" in failure for failure in result["failures"])
 
 
 # judging a mode change

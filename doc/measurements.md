@@ -216,7 +216,12 @@ A runt is a whole full-swing pulse, high or low, shorter than a given width, or 
 
 ## Mode changes
 
-`make mode-changes CORNER=tt` runs the six changes between the modes, with `load` placed at each of the three divide-by-3 phases and the rising mode bit 0 or 300 ps after the falling one, and writes that corner's section of `runs/mode_changes.md`. The falling bit moves 150 ps before `load` rises, and `load` lasts 16 ns. Each case judges the old mode over at least two cycles before the strobe, the new mode over at least three after it, the runt pulses, and the longest low pulse (the gap).
+`make mode-changes CORNER=tt` first runs the outdiv bench at the corner's own temperature, whose rest search gives each mode's trim, and then runs the six changes between the modes and a reset in each mode, and writes that corner's section of `runs/mode_changes.md`. Every case starts with `trim` at the old mode's rest and `dcc` out of reset.
+
+- A change places `load` at each of the three divide-by-3 phases, with the rising mode bit 0 or 300 ps after the falling one. The falling bit moves 150 ps before `load` rises, and `load` lasts 16 ns. The case judges the old mode over at least two cycles from the release of `rstb`, the new mode over at least three from the fall of `load`, the runts, and the longest low pulse (the gap).
+- A reset takes `rstb` of the stage and of `dcc` low for 3 ns with the oscillator running, at 7.1 ns and one and two oscillator cycles later. `y` must stay under 10% of the supply from 1 ns after `rstb` falls until it rises. The case judges the mode over at least two cycles before the reset and three after its release, and the runts from 1 ns after the first release to the end.
+
+`CASES` picks cases by name (`r2_p0` is the reset in divide by 2 at phase 0, `m31_p1_s300` the change from 3 to 1 at phase 1 with 300 ps of skew), and `RECORD` writes the section elsewhere, which a run of a few cases should.
 
 ## What raises
 
