@@ -108,14 +108,15 @@ def main_bench():
           + (", with the wiring estimate" if view == "schematic" else ""), flush=True)
     drive, network = outdiv.prepare_drive(corner, cpu)
 
-    # Find each mode's rest and measure there
+    # Find the divide-by-3 rest and measure there. The other modes and crossings are judged once, by
+    # the outdiv bench in the loop's configuration.
     timing = outdiv.bench_timing(corner)
-    print(f"outstage bench: corrector at rest in each mode, {timing.stop:g} ns runs read from {timing.open:g} ns "
+    print(f"outstage bench: corrector at rest in divide by 3, {timing.stop:g} ns runs read from {timing.open:g} ns "
           f"at {corner.vdd} V", flush=True)
-    rests = outdiv.rest_modes(corner, drive, network, cpu, timing, prefix="outstage")
+    rests = outdiv.rest_modes(corner, drive, network, cpu, timing, prefix="outstage", modes=(3,))
     measured, failures = outdiv.measure_rest(rests, corner.vdd)
 
-    # Figures: duty of every mode, and the wiring that the run carried
+    # Figures: the divide-by-3 duty, and the wiring that the run carried
     figures = {name: value for name, value in measured.items() if not name.startswith("r3c_")}
     wiring = largest_wiring(corner.netlist.read_text())
     figures["wiring_node_max_ff"] = wiring["node_ff"]

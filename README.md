@@ -129,7 +129,7 @@ The plots are written by `tools/plot_lock.py` and `tools/plot_tuning.py` from an
 | vco | `benches/vco.py` | oscillator range and band overlap, gain at the locking point |
 | pfdcp | `benches/pfdcp.py` | reference spur, static phase error |
 | outdiv | `benches/outdiv.py` | duty in each mode from the oscillator's own least swing with the corrector at rest, its remaining drift, runt pulses after mode changes |
-| outstage | `benches/outstage.py` (in `signoff/outdiv.toml`) | duty of every mode of the stage, buffer and corrector alone behind clkbuf with the corrector at rest, and the wiring that the run carries |
+| outstage | `benches/outstage.py` (in `signoff/outdiv.toml`) | divide-by-3 duty of the stage, buffer and corrector alone behind clkbuf with the corrector at rest, and the wiring that the run carries; every other duty case is judged by the outdiv bench |
 | loop | `benches/loop.py` | lock, frequency error, settling, model agreement (settling run); count, sign, power (transistor run) |
 | model | `benches/model.py` | bandwidth, phase margin, lock time |
 | startup | `benches/startup.py` | start-up time, preset settling |

@@ -144,7 +144,7 @@ They build every signal in the test itself, on uneven time grids from fixed seed
 
 # Output stage duty
 
-The outdiv bench (`benches/outdiv.py`) drives `clkbuf`, `outdiv`, `outbuf` and `dcc` into 150 fF from the tank's least swing at its own corner, and the outstage bench (`benches/outstage.py`) drives the same stage in the configuration of the drawn cells, through the schematic `clkbuf`. The duty code is in `sawyer/duty.py` and reads the single-scale files of `sawyer/waves.py`.
+The outdiv bench (`benches/outdiv.py`) drives `clkbuf`, `outdiv`, `outbuf` and `dcc` into 150 fF from the tank's least swing at its own corner, and the outstage bench (`benches/outstage.py`) drives the same stage in the configuration of the drawn cells, through the schematic `clkbuf`, in divide by 3 alone. Every other duty case is judged once, by the outdiv bench. The duty code is in `sawyer/duty.py` and reads the single-scale files of `sawyer/waves.py`.
 
 ## The outdiv bench's drive
 
@@ -180,9 +180,9 @@ The loop bench's divide-by-1 rest search (section "The transistor run" above) ke
 
 | Figure | Bench | Definition |
 |---|---|---|
-| `trim1_v`, `trim2_v`, `trim3_v` | outdiv, outstage | `trim` at the start of the run that gives each mode's duty |
-| `trim_drift1_mv_us` to `trim_drift3_mv_us` | outdiv, outstage | Drift of `trim` over that run's window, signed |
-| `trim_drift_mv_us` | outdiv, outstage | Largest drift of the three, which the project rows hold under 100 mV/µs |
+| `trim1_v`, `trim2_v`, `trim3_v` | outdiv; outstage the last alone | `trim` at the start of the run that gives each mode's duty |
+| `trim_drift1_mv_us` to `trim_drift3_mv_us` | outdiv; outstage the last alone | Drift of `trim` over that run's window, signed |
+| `trim_drift_mv_us` | outdiv, outstage | Largest drift of the modes that the bench runs, which the project row `dcc_rest_drift` holds under 100 mV/µs in the outdiv bench |
 
 Every rest run puts `clkbuf`, `outdiv`, `outbuf` and `dcc` on supplies of their own, and its deck measures the mean supply power of each over the rest window. The outdiv bench prints them from the run that gives each mode's duty.
 
@@ -211,7 +211,7 @@ A runt is a whole full-swing pulse, high or low, shorter than a given width, or 
 
 | Figure | Bench | Definition |
 |---|---|---|
-| `duty1_pct`, `duty2_pct`, `duty3_pct` | outdiv, outstage | Duty of each mode at the 150 fF load over the rest window |
+| `duty1_pct`, `duty2_pct`, `duty3_pct` | outdiv; outstage `duty3_pct` alone | Duty of each mode at the 150 fF load over the rest window |
 | `runt_pulses` | outdiv | Runts shorter than 40% of the faster mode's half period, over four mode changes in a 103 ns run of the nominal run only, with the corrector started from reset |
 
 ## Mode changes
