@@ -148,14 +148,17 @@ duty-spread: setup netlist
 	-signoff sim signoff/pll.toml outdiv --corner $(CORNER) --at temp=$(CORNER_TEMP_$(CORNER)) --samples 30 -j 4 --out $(DUTY_SPREAD)
 	python3 benches/outdiv.py --spread $(DUTY_SPREAD) --corner $(CORNER)
 
-# Wiring sweep of the output stage's schematic at one corner, 0 to 8 fF on every listed inner node
-# and a 5.0 GHz run of the dividers, into that corner's section of runs/outstage_wiring.md. The
+# Wiring sweep of the output stage's schematic at one corner and temperature (TEMP, the corner's own
+# unless given, so TEMP=-40 with CORNER=ss is slow and cold): every mode at rest with the estimate
+# and with 1.5 times it, and the dividers' count with 1.5 times it at 4.5 GHz at ss or at the
+# oscillator's highest frequency at ff, into that corner's section of runs/outstage_wiring.md. The
 # signoff sim run writes the corner's header and start-up file, and may exit non-zero while a row
-# that it feeds is open or a mode does not divide, so the record is written by the sweep itself.
-WIRING_SWEEP := build/outstage-wiring/$(CORNER)
+# that it feeds is open, so the record is written by the sweep itself.
+SWEEP_TEMP = $(or $(TEMP),$(CORNER_TEMP_$(CORNER)))
+WIRING_SWEEP := build/outstage-wiring/$(CORNER)_$(SWEEP_TEMP)
 
 .PHONY: outstage-wiring
 outstage-wiring: setup netlist
 	rm -rf $(WIRING_SWEEP)
-	-signoff sim signoff/outdiv.toml outstage --corner $(CORNER) --schematic --samples 0 -j 1 --out $(WIRING_SWEEP)/base
+	-signoff sim signoff/outdiv.toml outstage --corner $(CORNER) --at temp=$(SWEEP_TEMP) --schematic --samples 0 -j 1 --out $(WIRING_SWEEP)/base
 	python3 benches/outstage.py --wiring-sweep $(WIRING_SWEEP) --corner $(CORNER) --record runs/outstage_wiring.md

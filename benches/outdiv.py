@@ -31,7 +31,7 @@ from sawyer.duty import (  # noqa: E402
 from sawyer.startup_measure import Unsettled, duty_settling, printed_number, window_duties  # noqa: E402
 from sawyer.vco_measure import frequency, tank_drive  # noqa: E402
 from sawyer.waves import crossings, read_wrdata  # noqa: E402
-from sawyer.wiring import CLOCK_FF, NODE_FF, estimate_lines, stage_views  # noqa: E402
+from sawyer.wiring import estimate_lines, stage_views  # noqa: E402
 
 # The oscillator's own deck lines, so that its short run is wired as in the oscillator bench
 SPEC = importlib.util.spec_from_file_location("vco_bench", ROOT / "benches" / "vco.py")
@@ -236,11 +236,13 @@ def side_impedance(network, hertz):
 
 
 # tank run
-def tank_deck(corner, per_cycle):
-    level = corner.vdd - vco.CONTROL_HEADROOM
+def tank_deck(corner, per_cycle, code=TANK_CODE, level=None):
+    """The oscillator's deck at one bank code and vctrl, by default those of the least swing."""
+    if level is None:
+        level = corner.vdd - vco.CONTROL_HEADROOM
     step = 1 / (per_cycle * vco.HIGHEST_FREQUENCY)
     return "\n".join([
-        f"Tank at {corner.name}, {corner.vdd} V: code {TANK_CODE:04b}, vctrl {level:.3f} V, both clkbuf cells as load",
+        f"Tank at {corner.name}, {corner.vdd} V: code {code:04b}, vctrl {level:.3f} V, both clkbuf cells as load",
         "",
         "* includes",
         f".include {corner.header}",
@@ -254,9 +256,9 @@ def tank_deck(corner, per_cycle):
         "vosc vdd_osc 0 {vdd}",
         "vsup vdd 0 {vdd}",
         "ven en 0 {vdd}",
-        *vco.bank_lines(TANK_CODE),
+        *vco.bank_lines(code),
         "",
-        "* control at the top of the pump's window",
+        "* control",
         *vco.control_lines(f"{level:.5f}"),
         "",
         *vco.oscillator_lines(),
@@ -277,21 +279,29 @@ def tank_deck(corner, per_cycle):
     ]) + "\n"
 
 
-def measure_tank(corner):
-    """Swing a side, common mode and second harmonic of the tank at its least swing.
+def run_tank(corner, code=TANK_CODE, level=None, name="outdiv_tank"):
+    """The oscillator's run at one code and vctrl, and its waveform.
 
     A run that overflows the varactor model's cosh is repeated once at twice the steps,
     as the oscillator bench does.
     """
+    stale = corner.folder / "tank.txt"
+    if stale.exists():
+        stale.unlink()
     for per_cycle in (vco.STEPS_PER_CYCLE, 2 * vco.STEPS_PER_CYCLE):
         try:
-            run_ngspice(tank_deck(corner, per_cycle), corner.folder, "outdiv_tank")
+            run_ngspice(tank_deck(corner, per_cycle, code, level), corner.folder, name)
             break
         except BenchError as error:
             if "out of range for cosh" not in str(error) or per_cycle != vco.STEPS_PER_CYCLE:
                 raise
             print("tank: varactor model overflowed, repeated at twice the steps", flush=True)
-    wave = read_wrdata(corner.folder / "tank.txt")
+    return read_wrdata(corner.folder / "tank.txt")
+
+
+def measure_tank(corner):
+    """Swing a side, common mode and second harmonic of the tank at its least swing."""
+    wave = run_tank(corner)
     time, plus, minus = wave["time"], wave["v(tp)"], wave["v(tn)"]
 
     # Compare the last two windows to be sure that the swing has settled
@@ -344,10 +354,10 @@ def duty_schedule():
     return [(mode, bits, rise, fall, bits + SKEW) for mode, bits, rise, fall, _ in SCHEDULE]
 
 
-def stage_wiring(corner, node=NODE_FF, clock=CLOCK_FF):
-    """Estimated wiring lines when the netlist holds the stage's schematic, none when it is extracted."""
-    return estimate_lines(corner.netlist.read_text(), "xdiv.", "xout.", "ck", "ckb", "o", vss="vss", node=node,
-                          clock=clock)
+def stage_wiring(corner, scale=1.0):
+    """Estimated wiring lines, `scale` times the estimate, when the netlist holds the stage's schematic, none
+    when it is extracted."""
+    return estimate_lines(corner.netlist.read_text(), "xdiv.", "xout.", "ck", "ckb", "o", vss="vss", scale=scale)
 
 
 def deck_text(corner, drive, network, waves, stop, waveform, power, wiring=None, hertz=HERTZ, trim=None, held=None):
@@ -1195,16 +1205,20 @@ def write_record(record, corner, temp, drive, rests, results, seconds):
     replace_section(record, title, corner.name, section)
 
 
-def replace_section(record, title, corner_name, section):
-    """Write a record of one section a corner, with this corner's section new and the others kept."""
+def replace_section(record, title, heading, section):
+    """Write a record of one section a corner, with this section new and the others kept.
+
+    A section is known by its heading, the corner's name alone or with its conditions after it.
+    """
     sections = {}
     if record.is_file():
         for block in re.split(r"(?m)^(?=## )", record.read_text()):
             if block.startswith("## "):
-                sections[block.split()[1]] = block.rstrip("\n") + "\n"
-    sections[corner_name] = section
-    order = sorted(sections, key=lambda name: (["tt", "ss", "ff"] + [name]).index(name))
-    record.write_text("\n".join(title) + "\n" + "\n".join(sections[name] for name in order))
+                sections[block.splitlines()[0][3:].strip()] = block.rstrip("\n") + "\n"
+    sections[heading] = section
+    corners = ["tt", "ss", "ff"]
+    place = lambda name: (corners.index(name.split()[0]) if name.split()[0] in corners else len(corners), name)
+    record.write_text("\n".join(title) + "\n" + "\n".join(sections[name] for name in sorted(sections, key=place)))
 
 
 def main():

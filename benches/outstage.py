@@ -3,6 +3,7 @@
 
 import argparse
 import importlib.util
+import math
 import os
 import sys
 import time as clock
@@ -18,7 +19,8 @@ from sawyer.deck import (  # noqa: E402
 )
 from sawyer.duty import MeasurementError, settled_duty  # noqa: E402
 from sawyer.waves import read_wrdata  # noqa: E402
-from sawyer.wiring import CLOCK_FF, NODE_FF, largest_wiring, stage_views  # noqa: E402
+from sawyer.vco_measure import frequency  # noqa: E402
+from sawyer.wiring import largest_wiring, stage_views  # noqa: E402
 
 SPEC = importlib.util.spec_from_file_location("outdiv_bench", ROOT / "benches" / "outdiv.py")
 outdiv = importlib.util.module_from_spec(SPEC)
@@ -38,11 +40,17 @@ WINDOWS = {3: (4.0, 14.0), 2: (16.15, 24.0), 1: (26.15, 30.8)}
 STOP = 31.0
 LEAST_CYCLES = 8
 
-# Wiring sweep at one corner: fF on every listed inner node, the clocks at their estimate, and
-# one run of the dividers with the tank at 5.0 GHz at the estimate itself
-SWEEP_NODE_FF = (0, 1, 2, 3, 4, 5, 6, 7, 8)
-FAST_HERTZ = 5.0e9
+# Classes of the floorplan's wiring estimate, each printed as its largest wiring
+WIRING_CLASSES = ("group", "between", "trunk")
+
+# Wiring sweep at one corner: every mode at rest with the estimate and with 1.5 times it, and the
+# dividers' count with 1.5 times it at 4.5 GHz slow (ss at either temperature) or, at ff, at the
+# oscillator's highest frequency, code 0000 with vctrl at the bottom of the pump's window
+SWEEP_SCALES = (1.0, 1.5)
+FAST_SCALE = 1.5
+SLOW_FAST_HERTZ = 4.5e9
 FAST_WINDOWS = {3: (4.0, 14.0), 2: (16.15, 24.0)}
+CORNER_TEMPS = {"tt": 27.0, "ss": 125.0, "ff": -40.0}
 
 
 def stage_corner(corner):
@@ -99,6 +107,23 @@ def run_modes(corner, drive, network, name, wiring=None, hertz=outdiv.HERTZ, win
     return duties, missing
 
 
+def wiring_figures(netlist_text):
+    """Largest wiring in fF of each class of the estimate on the stage's listed nets, as simulated."""
+    wiring = largest_wiring(netlist_text)
+    figures = {}
+    for kind in WIRING_CLASSES:
+        try:
+            net, value = wiring[kind]
+            value = float(value)
+        except (KeyError, TypeError, ValueError):
+            raise BenchError(f"the stage's wiring gives no {kind} figure: {wiring!r}") from None
+        if not (math.isfinite(value) and value >= 0):
+            raise BenchError(f"the stage's {kind} wiring reads {value!r} fF on {net}")
+        figures[f"wiring_{kind}_max_ff"] = value
+        print(f"largest {kind} wiring: {value:.2f} fF on {net}", flush=True)
+    return figures
+
+
 def main_bench():
     began = clock.process_time()
     cpu = CpuParts()
@@ -118,11 +143,7 @@ def main_bench():
 
     # Figures: the divide-by-3 duty, and the wiring that the run carried
     figures = {name: value for name, value in measured.items() if not name.startswith("r3c_")}
-    wiring = largest_wiring(corner.netlist.read_text())
-    figures["wiring_node_max_ff"] = wiring["node_ff"]
-    figures["wiring_clock_max_ff"] = wiring["clock_ff"]
-    print(f"largest wiring: {wiring['node_ff']:.2f} fF on {wiring['node_net']}, "
-          f"{wiring['clock_ff']:.2f} fF on {wiring['clock_net']}", flush=True)
+    figures.update(wiring_figures(corner.netlist.read_text()))
     print_figures(figures)
     print("\n".join(cpu.report("outstage")))
     print(f"bench CPU {clock.process_time() - began:.1f} s in python, {children_cpu():.1f} s in ngspice")
@@ -145,69 +166,128 @@ def sweep_corner(folder, corner_name):
     return corner, temp
 
 
+def sweep_plan(corner_name):
+    """The sweep's rows at one corner: (kind, scale of the estimate, clock), kind 'rest' or 'count'.
+
+    A count row's clock is a frequency in Hz, or 'highest' for the oscillator's own highest.
+    """
+    rows = [("rest", scale, outdiv.HERTZ) for scale in SWEEP_SCALES]
+    if corner_name == "ss":
+        rows.append(("count", FAST_SCALE, SLOW_FAST_HERTZ))
+    elif corner_name == "ff":
+        rows.append(("count", FAST_SCALE, "highest"))
+    return rows
+
+
+def highest_frequency(corner):
+    """The oscillator's highest frequency: code 0000 with vctrl at the bottom of the pump's window, from its own run."""
+    wave = outdiv.run_tank(corner, code=0b0000, level=outdiv.vco.CONTROL_LOW, name="fastest_tank")
+    hertz = frequency(wave["time"], wave["v(tp)"] - wave["v(tn)"], outdiv.TANK_STOP - outdiv.TANK_WINDOW,
+                      outdiv.TANK_STOP)
+    print(f"tank: code 0000 with vctrl at {outdiv.vco.CONTROL_LOW:g} V runs at {hertz / 1e9:.4f} GHz", flush=True)
+    return hertz
+
+
+def sweep_row(corner, drive, network, cpu, timing, kind, scale, clock):
+    """One row of the sweep: each mode's duty or the reason it gives none, and the largest drift of a rest row."""
+    wiring = outdiv.stage_wiring(corner, scale=scale)
+    hertz = highest_frequency(corner) if clock == "highest" else clock
+    label = f"{scale:g} times the estimate, {hertz / 1e9:.3f} GHz"
+    if kind == "rest":
+        prefix = f"rest_{scale:g}x_"
+        rests = outdiv.rest_modes(corner, drive, network, cpu, timing, prefix=prefix, wiring=wiring, hertz=hertz)
+        measured, failures = outdiv.measure_rest(rests, corner.vdd, hertz=hertz)
+        duties = {mode: measured[f"duty{mode}_pct"] for mode in (1, 2, 3) if f"duty{mode}_pct" in measured}
+        missing = {mode: reason for mode in (1, 2, 3) for reason in failures
+                   if reason.startswith(f"divide by {mode} ")}
+        return {"label": label + ", at rest", "duties": duties, "missing": missing, "failures": failures,
+                "drift": measured["trim_drift_mv_us"]}
+    duties, missing = run_modes(corner, drive, network, f"count_{scale:g}x", wiring=wiring, hertz=hertz,
+                                windows=FAST_WINDOWS)
+    cpu.close(f"count at {hertz / 1e9:.3f} GHz")
+    return {"label": label + ", count", "duties": duties, "missing": missing, "failures": list(missing.values()),
+            "drift": None}
+
+
+def failed_row(kind, scale, clock, error):
+    """A row whose runs stopped, with the reason in place of every mode it reads."""
+    modes = (1, 2, 3) if kind == "rest" else tuple(FAST_WINDOWS)
+    reason = str(error).splitlines()[0]
+    return {"label": f"{scale:g} times the estimate, {clock}, {'at rest' if kind == 'rest' else 'count'}",
+            "duties": {}, "missing": {mode: reason for mode in modes}, "failures": [reason], "drift": None}
+
+
 def wiring_sweep(folder, record, corner_name):
-    """Duty of each mode against the estimated wiring on every inner node, and the dividers at 5.0 GHz."""
+    """Every mode at rest with the estimate and 1.5 times it, and the dividers' count at a higher clock."""
     folder = Path(folder).resolve()
     corner, temp = sweep_corner(folder, corner_name)
     cpu = CpuParts()
     drive, network = outdiv.prepare_drive(corner, cpu)
+    timing = outdiv.rest_timing(corner_name, temp)
     rows = []
-    bare = outdiv.stage_wiring(corner, node=0, clock=0)
-    duties, missing = run_modes(corner, drive, network, "bare", wiring=bare)
-    rows.append(("none, 4.0 GHz", duties, missing))
-    for node in SWEEP_NODE_FF:
-        wiring = outdiv.stage_wiring(corner, node=node, clock=CLOCK_FF)
-        duties, missing = run_modes(corner, drive, network, f"node_{node}ff", wiring=wiring)
-        rows.append((f"{node} fF a node, {CLOCK_FF:g} fF a clock, 4.0 GHz", duties, missing))
-    fast_wiring = outdiv.stage_wiring(corner)
-    duties, missing = run_modes(corner, drive, network, "fast", wiring=fast_wiring, hertz=FAST_HERTZ,
-                                windows=FAST_WINDOWS)
-    rows.append((f"{NODE_FF:g} fF a node, {CLOCK_FF:g} fF a clock, {FAST_HERTZ / 1e9:g} GHz", duties, missing))
-    cpu.close("sweep")
+    for plan in sweep_plan(corner_name):
+        try:
+            rows.append(sweep_row(corner, drive, network, cpu, timing, *plan))
+        except (BenchError, ValueError) as error:
+            print(f"wiring sweep: {plan} failed: {error}", flush=True)
+            rows.append(failed_row(*plan, error))
     write_sweep(Path(record), corner, temp, drive, rows, sum(cpu.parts.values()))
-    failed = sum(1 for _, duties, missing in rows if missing)
-    print(f"wiring sweep at {corner_name}: {len(rows) - failed} of {len(rows)} runs divide in every mode", flush=True)
+    failed = sum(1 for row in rows if row["missing"])
+    print(f"wiring sweep at {corner_name}, {temp:g} C: {len(rows) - failed} of {len(rows)} rows count in every mode "
+          "they read", flush=True)
     return 0
+
+
+def sweep_heading(corner, temp):
+    """The corner's name at its own temperature, and the temperature after it otherwise."""
+    return corner.name if CORNER_TEMPS.get(corner.name) == float(temp) else f"{corner.name} at {temp:g} °C"
 
 
 def write_sweep(record, corner, temp, drive, rows, seconds):
     """Replace this corner's section of the sweep record and keep the others."""
     limits = {1: (45, 55), 2: (47, 53), 3: (47, 53)}
     lines = [
-        f"## {corner.name}",
+        f"## {sweep_heading(corner, temp)}",
         "",
         f"Run in `{corner.folder.relative_to(ROOT)}` at {corner.name}, {corner.vdd:g} V and {temp:g} °C, on the "
         f"schematic netlists of `build/xschem`. The tank gave {drive.swing:.4f} V a side on "
         f"{drive.common_mode:.4f} V at code {outdiv.TANK_CODE:04b}. The runs took {seconds:.0f} s of ngspice CPU.",
         "",
-        "| Wiring | Divide by 3, % | Divide by 2, % | Divide by 1, % | Result |",
-        "|---|---|---|---|---|",
+        "| Wiring and clock | Divide by 3, % | Divide by 2, % | Divide by 1, % | Largest drift, mV/µs | Result |",
+        "|---|---|---|---|---|---|",
     ]
-    for label, duties, missing in rows:
-        cells = []
-        for mode in (3, 2, 1):
-            cells.append(f"{duties[mode]:.2f}" if mode in duties else ("no count" if mode in missing else ""))
+    for row in rows:
+        duties, missing = row["duties"], row["missing"]
+        cells = [f"{duties[mode]:.2f}" if mode in duties else ("no count" if mode in missing else "")
+                 for mode in (3, 2, 1)]
+        drift = "" if row["drift"] is None else f"{row['drift']:.1f}"
         low = [mode for mode, duty in duties.items() if not limits[mode][0] <= duty <= limits[mode][1]]
         parts = []
         if missing:
             parts.append("no count in divide by " + ", ".join(map(str, sorted(missing, reverse=True))))
-        if low:
+        if low and row["drift"] is not None:
             parts.append("outside the limits in divide by " + ", ".join(map(str, sorted(low, reverse=True))))
-        verdict = "; ".join(parts) or "counts, duty met"
-        lines.append(f"| {label} | " + " | ".join(cells) + f" | {verdict} |")
+        verdict = "; ".join(parts) or ("counts, duty met" if row["drift"] is not None else "counts")
+        lines.append(f"| {row['label']} | " + " | ".join(cells) + f" | {drift} | {verdict} |")
+    for row in rows:
+        for reason in row["failures"]:
+            lines += ["", f"{row['label']}: {reason}"]
     section = "\n".join(lines) + "\n"
     title = [
         "# Output stage wiring sweep",
         "",
-        "Written by `make outstage-wiring CORNER=...` (`benches/outstage.py --wiring-sweep`), one section a corner. "
-        "Each run drives the schematic stage through `clkbuf` from the tank's least swing, as the `outstage` bench "
-        "does, with the estimated wiring of `spice/outstage_wiring.spice` set to the value in its row on every "
-        "listed inner node and 50 fF on each clock net. A mode that gives no whole cycles of the right period "
-        "reads 'no count'. The first row has no wiring at all, and the last clocks the dividers from the tank at "
-        "5.0 GHz with the estimate and reads divide by 3 and 2.",
+        "Written by `make outstage-wiring CORNER=... [TEMP=...]` (`benches/outstage.py --wiring-sweep`), one section "
+        "a corner and temperature. Each run drives the schematic stage through `clkbuf` from the tank's least swing, "
+        "as the `outstage` bench does, with the wiring estimate of `spice/outstage_wiring.spice` scaled as its row "
+        "says. A row at rest finds each mode's rest with the outdiv bench's three-run search and reads its duty there "
+        "with the full-swing reader. A count row runs the `load` schedule with trim from half the supply and reads "
+        "only whether divide by 3 and 2 give whole cycles of their period, at 4.5 GHz at ss and at the oscillator's "
+        "highest frequency at ff (code 0000 with `vctrl` at the bottom of the pump's window, from the oscillator's "
+        "own run in the target). 'No count' means that the output stopped, swung short of 10% or 90% of the supply "
+        "or ran off the mode's period.",
         "",
     ]
-    outdiv.replace_section(record, title, corner.name, section)
+    outdiv.replace_section(record, title, sweep_heading(corner, temp), section)
 
 
 def main():

@@ -40,7 +40,7 @@ Other targets:
 | `make dcc-range CORNER=ss` | the duty of every mode against a held trim, and where `dcc` leaves trim with `y` held at each rail, recorded in `runs/dcc_range.md` |
 | `make duty-spread CORNER=ss` | the duty of every mode over 30 mismatch samples, recorded in `runs/duty_spread.md` |
 | `make stage-start CORNER=tt` | the whole loop from `en` with the output stage released 256 ns later, as the logic does, recorded in `runs/output_stage_start.md` |
-| `make outstage-wiring CORNER=ss` | the output stage's duty against its estimated wiring, 0 to 8 fF a node, and its dividers at 5.0 GHz, recorded in `runs/outstage_wiring.md` |
+| `make outstage-wiring CORNER=ss` | every mode of the output stage at rest with its wiring estimate and with 1.5 times it, and its dividers' count with 1.5 times it at 4.5 GHz at ss or at the oscillator's highest frequency at ff (`TEMP=-40` with `CORNER=ss` for slow and cold), recorded in `runs/outstage_wiring.md` |
 | `make vco CORNER=ss` | one bench at one corner (also `pfdcp`, `outdiv`, `model`, `startup`, `loop`) |
 | `make logic` | the logic's Icarus benches around the model, once |
 | `make model-params` | rewrites `model/params/{tt,ss,ff}.par` from the model bench at each corner |

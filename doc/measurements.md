@@ -197,6 +197,16 @@ Every rest run puts `clkbuf`, `outdiv`, `outbuf` and `dcc` on supplies of their 
 
 A power line that is missing, printed twice or not a finite number fails the bench.
 
+The outstage bench also prints the wiring that its run carried, the largest of each class of the floorplan's estimate on the nets that `spice/outstage_wiring.spice` lists: the estimate's own values for a schematic stage and the extracted capacitors for a drawn one (`largest_wiring` of `sawyer/wiring.py`).
+
+| Figure | Bench | Definition |
+|---|---|---|
+| `wiring_group_max_ff` | outstage | Largest wiring inside a group, which the project row holds to 1.5 fF |
+| `wiring_between_max_ff` | outstage | Largest wiring between groups, held to 4 fF |
+| `wiring_trunk_max_ff` | outstage | Largest clock trunk, held to 20 fF |
+
+A class that is missing or whose value is not a finite number of at least 0 fF fails the bench.
+
 `drift` raises for unequal lengths, a non-finite sample, a window outside the trace and fewer than 10 points in it. `secant_step` raises for a non-finite input, an empty range, and two levels or two drifts that are equal.
 
 ## Duty
