@@ -1,0 +1,7 @@
+# Corrector: three rest runs leave divide by 1 drifting slow and cold
+
+The duty benches' rest search takes three runs in each mode. Its first version stepped from the slopes that the ten-run search used, -40, -13 and -9 mV/µs for each mV of trim in divide by 1, 2 and 3, and at tt it left divide by 1 drifting -332 mV/µs at trim 0.832 V, where divide by 1 read 51.43% (`signoff sim signoff/pll.toml outdiv --corner tt --at temp=27 --samples 0 -j 1`, schematic with the wiring estimate, commit c76815d). Slow and cold, the search as it stands leaves divide by 1 drifting -1162 mV/µs at trim 0.718 V, where it reads 54.63%, against a rest at 0.627 V and 51.22% that the ten-run search found (`signoff sim signoff/pll.toml outdiv --corner ss --samples 0 -j 1`, commits 4b903ca and e540f43).
+
+Cause: at tt the drift near the rest moves only -24, -8 and -5 mV/µs for each mV of trim, so the Newton step from the first run fell short by 40%. Slow and cold, divide by 1 rests 0.23 V under half the supply, and the OTA slews at its limit, about -1.6 to -1.8 V/µs, from half the supply down to about 0.72 V. Two runs there give two drifts at the limit, which say how far the rest lies only as a lower bound, and the third run, a Newton step of at most the mode's slope, still lands on the limit.
+
+Fix: the first step uses the slopes measured near the rest at tt, and the next run at tt rested divide by 1 at 0.819 V with 12 mV/µs left after three runs (commit 4b903ca). Slow and cold is not mended. The row `dcc_rest_drift` holds the drift at tt, ss and ff only, so the slow-and-cold duty rows read divide by 1 off its rest without failing. The mean of `y` over the window moves with trim where the drift is at its limit (183, 123 and 48 mV over half the supply at 0.855, 0.805 and 0.705 V slow and cold, in the rest runs of commit e540f43), so a step on it, or a start nearer each corner's rest, could close the gap, and neither was tried. The test `test_duty_search_settles_far_from_half_the_supply` holds the case as an expected failure.
