@@ -81,7 +81,7 @@ REST_LEAST_STEP = 0.05
 REST_SLOPE = {1: -24.0, 2: -8.0, 3: -5.0}
 REST_BRACKET_MARGIN = 0.1
 REST_SATURATED = 0.2
-# Drifts under 1 V/us, in mV/us, lie on the OTA's linear part, whose slew limit is 1.9 to 5 V/us
+# Drifts under 1 V/us, in mV/us, lie on the OTA's linear part, whose slew limit is about 1.7 to 5 V/us
 REST_LINEAR = 1000.0
 REST_SETTLED = 30.0
 REST_MARGIN = 0.1
@@ -481,12 +481,13 @@ def rest_run(corner, drive, network, mode, trim, name, wiring=None, timing=LOOP_
 
 
 def find_rest(corner, drive, network, mode, prefix, wiring=None, timing=LOOP_REST, runs=REST_RUNS, start=None,
-              hertz=HERTZ):
+              hertz=HERTZ, step=None):
     """Trim where the corrector rests in one mode, by secant steps on its drift, and the run with the least drift.
 
-    The loop bench's search takes up to ten runs from half the supply. The duty benches' search,
-    with `runs` set to DUTY_REST_RUNS, takes three at most from `start` and steps by duty_step.
+    The loop bench's search takes up to ten runs from half the supply and steps by loop_step. The
+    duty benches' search takes three at most from `start` and steps by duty_step.
     """
+    step = step or loop_step
     low, high = REST_MARGIN, corner.vdd - REST_MARGIN
     trials = []
     level = corner.vdd / 2 if start is None else start
@@ -497,11 +498,7 @@ def find_rest(corner, drive, network, mode, prefix, wiring=None, timing=LOOP_RES
         trials.append({"trim": level, "drift": slope, "wave": wave, "output": output})
         if abs(slope) <= REST_SETTLED or index == runs - 1:
             break
-        pairs = [(trial["trim"], trial["drift"]) for trial in trials]
-        if runs == DUTY_REST_RUNS:
-            level = duty_step(pairs, mode, low, high)
-        else:
-            level = loop_step(pairs, mode, low, high)
+        level = step([(trial["trim"], trial["drift"]) for trial in trials], mode, low, high)
     best = min(trials, key=lambda trial: abs(trial["drift"]))
     return dict(best, runs=len(trials), window=timing.window)
 
@@ -594,7 +591,7 @@ def rest_modes(corner, drive, network, cpu, timing, prefix="rest", wiring=None, 
     start = None
     for mode in modes:
         rests[mode] = find_rest(corner, drive, network, mode, prefix, wiring, timing, runs=DUTY_REST_RUNS,
-                                start=start, hertz=hertz)
+                                start=start, hertz=hertz, step=duty_step)
         start = rests[mode]["trim"]
         cpu.close(f"divide-by-{mode} rest runs")
     return rests

@@ -253,7 +253,8 @@ def test_rest_search_on_a_gentle_drift(monkeypatch):
 
 def duty_search(monkeypatch, rate, mode=1, vdd=1.71, start=None):
     timing = outdiv.RestTiming(13.0, 20.0)
-    return stand_in_search(monkeypatch, rate, mode, vdd, timing=timing, runs=outdiv.DUTY_REST_RUNS, start=start)
+    return stand_in_search(monkeypatch, rate, mode, vdd, timing=timing, runs=outdiv.DUTY_REST_RUNS, start=start,
+                           step=outdiv.duty_step)
 
 
 def test_duty_search_first_step_follows_the_trim_slope(monkeypatch):
