@@ -537,16 +537,25 @@ def loop_step(pairs, mode, low, high):
 def duty_step(pairs, mode, low, high):
     """Next trial of the duty benches' three-run search, in V, from the (trim, drift) pairs so far.
 
-    Without a bracket, the step is a Newton step from the run with the least drift. Its slope is the
-    secant's through the last two runs where both drifts lie under REST_LINEAR, and the mode's slope
-    at tt otherwise, because a secant through a saturated drift is too shallow and overshoots.
+    The step is a Newton step from the run with the least drift. Its slope is the secant's through
+    the closest runs on either side of the rest, or the last two runs without a bracket, where both
+    drifts lie under REST_LINEAR, and the mode's slope at tt otherwise, because a secant through a
+    saturated drift is too shallow and overshoots. A step stays inside a bracket, and a bracket of
+    two saturated drifts is halved.
     """
-    if any(pair[1] > 0 for pair in pairs) and any(pair[1] < 0 for pair in pairs):
-        return bracket_step(pairs, low, high)
+    rising = [pair for pair in pairs if pair[1] > 0]
+    falling = [pair for pair in pairs if pair[1] < 0]
+    if rising and falling:
+        ends = [max(rising), min(falling)]
+        if min(abs(ends[0][1]), abs(ends[1][1])) >= REST_LINEAR:
+            return (ends[0][0] + ends[1][0]) / 2
+        low, high = sorted(end[0] for end in ends)
+    else:
+        ends = pairs[-2:]
     level, slope = min(pairs, key=lambda pair: abs(pair[1]))
     rate = REST_SLOPE[mode] * 1e3
-    if len(pairs) > 1:
-        (first, first_drift), (second, second_drift) = pairs[-2:]
+    if len(ends) == 2:
+        (first, first_drift), (second, second_drift) = ends
         if max(abs(first_drift), abs(second_drift)) < REST_LINEAR and first != second:
             secant = (second_drift - first_drift) / (second - first)
             if secant < 0:

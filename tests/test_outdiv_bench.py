@@ -283,6 +283,20 @@ def test_duty_search_keeps_to_the_bracket(monkeypatch):
     assert abs(rest["drift"]) <= outdiv.REST_SETTLED
 
 
+def test_duty_search_steps_from_the_near_end_of_a_bracket(monkeypatch):
+    print("checking divide by 1 at 34 mV/us a mV, saturated at 1.9 V/us, bracketed by a first run 75 mV under "
+          "its rest and a second 4 mV over it, which the third must not leave for the bracket's middle")
+    rest, tried = duty_search(monkeypatch, clipped(0.9283, -34.0), start=0.8535)
+    assert tried[1] == pytest.approx(0.8535 + 1.9 / 24.0, abs=1e-4)
+    assert tried[2] == pytest.approx(tried[1] - 0.1485 / 24.0, abs=2e-4)
+    assert abs(rest["drift"]) < 100.0
+
+
+def test_duty_search_halves_a_bracket_of_saturated_drifts():
+    pairs = [(0.80, 1900.0), (0.95, -1900.0)]
+    assert outdiv.duty_step(pairs, 1, 0.1, 1.61) == pytest.approx(0.875)
+
+
 def test_duty_search_on_a_shallow_drift_near_its_rest(monkeypatch):
     print("checking divide by 1 as at ff: 21 mV/us a mV, rest 8 mV under half the supply")
     rest, tried = duty_search(monkeypatch, clipped(0.9367, -21.0), vdd=1.89)
