@@ -81,3 +81,29 @@ The outdiv bench now runs the oscillator itself before the output stage, and the
 | startup | 3 | 10.9 min |
 
 The two duty benches take 181 of the 308 CPU-minutes. Before the corrector they took about 30, and each run now searches the corrector's rest in every mode with runs of 26 ns, 2 to 7 of them a mode. On two cores the whole run would take about 2.6 hours, past the two hours that CI must keep to. It is held open in `signoff/pending` (`ci_two_cores`). What to cut is the rest runs' length, whose window waits for the slowest corner's `run` delay at every corner, and the number of runs a search takes.
+
+### Duty benches with rest runs sized by corner
+
+Each rest run now lasts as long as its own process and temperature need, the search stops at three runs a mode, and the outstage bench runs divide by 3 alone (section "Corrector at rest" of "Output stage duty"). The counts below are the benches' own (`bench CPU`, ngspice), from `signoff sim` runs of the schematic with the wiring estimate, one ngspice thread, on an 8-processor machine that other simulations shared at load averages of 5 to 9. "Before" is commit e540f43 and "after" commit 4b903ca for outdiv and cde5536 for outstage. No clean-clone run of CI was made.
+
+| Run | Before, s | After, s | Rest runs after, divide by 1, 2, 3 |
+|---|---|---|---|
+| outdiv, tt | not run | 156.2 | 3, 2, 2 |
+| outdiv, ss | 230.9 | 194.2, and 167.3 in a second run | 3, 3, 3 |
+| outdiv, ff | 197.4 | 166.8, and 159.5 in a second run | 2, 3, 3 |
+| outdiv, slow and cold | 301.6 | 196.8, and 167.7 in a second run | 3, 3, 3 |
+| outdiv, fast and hot | 179.3 | 124.7 | 3, 1, 3 |
+| outdiv, ss, 10 mismatch samples | | 91.3 to 121.4, 110.0 on average | 7 to 9 in all |
+| outstage, tt | | 28.3 | 2 |
+| outstage, ss | | 55.0 | 3 |
+| outstage, ff | | 41.4 | 3 |
+
+Every nominal outdiv run holds a 103 ns mode change run of 49 to 65 s, which the samples leave out. The tt and ff samples were not run, and the estimate takes each as its nominal run less that mode change run, 100 and 113 s.
+
+| Bench | Runs in CI | Estimate, CPU-minutes | Clean-clone run of c023df1 |
+|---|---|---|---|
+| outdiv | 35: 3 nominal, 30 samples, 2 crossings | 67.8 | 86.6 |
+| outstage | 33: 3 nominal, 30 samples | 22.7 | 94.5 |
+| Both | | 90.5 | 181.1 |
+
+The two duty benches are thus estimated at about 90 CPU-minutes, against the 60 that the plan allows them. Most of each rest run waits for the corrector's `run`: the window opens 10.75 to 18.5 ns into a run of 17.75 to 25.5 ns.
