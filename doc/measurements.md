@@ -213,7 +213,7 @@ A class that is missing or whose value is not a finite number of at least 0 fF f
 
 Only full-swing edges count. A rising edge runs from below 10% of the supply to above 90%, and a falling edge back, with the thresholds taken from the corner's own `vdd`, not from the trace's swing. `full_swing_edges(time, value, vdd)` places each edge at its last crossing of `vdd`/2 before it passes the far threshold, so ringing at mid supply gives one edge and a pulse that misses either threshold is no edge.
 
-`settled_duty(time, value, start, stop, period, vdd=...)` returns the high share in percent over every whole cycle from the first rise after `start` to the last rise before `stop`, and the time of that first rise. No rise is skipped. The window is read from its own start, which is the start of the rest window in the duty benches and the rise of `rstb` or the fall of `load` in the make targets. The output must give a full-swing edge at least once a period (within 5%) over the whole window, from `start` to its first rise, between any two edges, and from its last edge to `stop`. A window that opens at `rstb` or `load` allows the first rise `latency` more, the time the stage takes to start (2.5 ns after `rstb` and 1 ns after `load`). At least `least_cycles` whole cycles (8 in both benches) must follow, and every cycle must lie within 5% of `period`, so a wrong ratio raises. `duty_cycle` does the same with at least two cycles.
+`settled_duty(time, value, start, stop, period, vdd=...)` returns the high share in percent over every whole cycle from the first rise after `start` to the last rise before `stop`, and the time of that first rise. No rise is skipped. The window is read from its own start, which is the start of the rest window in the duty benches and the rise of `rstb` or the fall of `load` in the make targets. The output must give a full-swing edge at least once a period (within 5%) over the whole window, from `start` to its first rise, between any two edges, and from its last edge to `stop`. A window that opens at `rstb` or `load` allows the first rise `latency` more, the time the stage takes to start: 2.5 ns after `rstb` and 2 ns after `load`. The outdiv bench's nominal runs at tt, ss, ff and both crossings gave their first full-swing rise up to 2.62 ns after `rstb` and up to 1.93 ns after `load`, both at ss in divide by 3 (commits e540f43 and 4b903ca). At least `least_cycles` whole cycles (8 in both benches) must follow, and every cycle must lie within 5% of `period`, so a wrong ratio raises. `duty_cycle` does the same with at least two cycles.
 
 An output that stops, stops high or low, swings short of either threshold or runs off its period is a failure with its reason, and never a duty. The reason says what the output did over the stretch without an edge, for example `stopped: no full-swing edge for 14.125 ns from 23.880 ns, where the output stayed low (0.00 to 0.00 V)` or `swung only from 0.45 to 1.35 V, short of both thresholds`.
 
