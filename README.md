@@ -35,7 +35,7 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make netlist` | netlists every xschem cell into `build/xschem/`, beside the cells written as SPICE |
-| `make mode-changes CORNER=ss` | the 36 mode changes of the output stage, recorded in `runs/mode_changes.md` |
+| `make mode-changes CORNER=ss` | the 36 mode changes of the output stage and a reset with the clock running at each of three phases in each mode, every case from the old mode's rest, recorded in `runs/mode_changes.md` |
 | `make settling CORNER=ss` | the corrector's settling after reset in each mode and after each of the six mode changes, recorded in `runs/dcc_settling.md` |
 | `make dcc-range CORNER=ss` | the duty of every mode against a held trim, and where `dcc` leaves trim with `y` held at each rail, recorded in `runs/dcc_range.md` |
 | `make duty-spread CORNER=ss` | the duty of every mode over 30 mismatch samples, recorded in `runs/duty_spread.md` |
