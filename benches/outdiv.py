@@ -538,25 +538,23 @@ def loop_step(pairs, mode, low, high):
 def duty_step(pairs, mode, low, high):
     """Next trial of the duty benches' three-run search, in V, from the (trim, drift) pairs so far.
 
-    The step is a Newton step from the run with the least drift. Its slope is the secant's through
-    the closest runs on either side of the rest, or the last two runs without a bracket, where both
-    drifts lie under REST_LINEAR, and the mode's slope at tt otherwise, because a secant through a
-    saturated drift is too shallow and overshoots. A step stays inside a bracket, and a bracket of
-    two saturated drifts is halved.
+    Once runs of both signs exist, the step is the secant between the closest on either side, and a
+    bracket whose two drifts both lie over REST_LINEAR is halved. Without a bracket, the step is a
+    Newton step from the run with the least drift, with the secant's slope through the last two runs
+    where both drifts lie under REST_LINEAR, and the mode's slope at tt otherwise, because a secant
+    through a saturated drift is too shallow and overshoots.
     """
     rising = [pair for pair in pairs if pair[1] > 0]
     falling = [pair for pair in pairs if pair[1] < 0]
     if rising and falling:
-        ends = [max(rising), min(falling)]
-        if min(abs(ends[0][1]), abs(ends[1][1])) >= REST_LINEAR:
-            return (ends[0][0] + ends[1][0]) / 2
-        low, high = sorted(end[0] for end in ends)
-    else:
-        ends = pairs[-2:]
+        (first, first_drift), (second, second_drift) = max(rising), min(falling)
+        if min(abs(first_drift), abs(second_drift)) >= REST_LINEAR:
+            return (first + second) / 2
+        return secant_step(first, first_drift, second, second_drift, low, high)
     level, slope = min(pairs, key=lambda pair: abs(pair[1]))
     rate = REST_SLOPE[mode] * 1e3
-    if len(ends) == 2:
-        (first, first_drift), (second, second_drift) = ends
+    if len(pairs) > 1:
+        (first, first_drift), (second, second_drift) = pairs[-2:]
         if max(abs(first_drift), abs(second_drift)) < REST_LINEAR and first != second:
             secant = (second_drift - first_drift) / (second - first)
             if secant < 0:

@@ -283,12 +283,13 @@ def test_duty_search_keeps_to_the_bracket(monkeypatch):
     assert abs(rest["drift"]) <= outdiv.REST_SETTLED
 
 
-def test_duty_search_steps_from_the_near_end_of_a_bracket(monkeypatch):
+def test_duty_search_keeps_a_bracket_with_one_saturated_end(monkeypatch):
     print("checking divide by 1 at 34 mV/us a mV, saturated at 1.9 V/us, bracketed by a first run 75 mV under "
           "its rest and a second 4 mV over it, which the third must not leave for the bracket's middle")
     rest, tried = duty_search(monkeypatch, clipped(0.9283, -34.0), start=0.8535)
     assert tried[1] == pytest.approx(0.8535 + 1.9 / 24.0, abs=1e-4)
-    assert tried[2] == pytest.approx(tried[1] - 0.1485 / 24.0, abs=2e-4)
+    secant = tried[1] - 0.1485 * (tried[1] - 0.8535) / (0.1485 + 1.9)
+    assert tried[2] == pytest.approx(secant, abs=2e-4)
     assert abs(rest["drift"]) < 100.0
 
 
