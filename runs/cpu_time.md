@@ -98,6 +98,8 @@ Each rest run now lasts as long as its own process and temperature need, the sea
 | outstage, ss | | 55.0 | 3 |
 | outstage, ff | | 41.4 | 3 |
 
+A second run of the ss samples 1 to 7, on commit c5eda4b, whose third rest run takes the secant inside a bracket unless both ends saturate, gave the same rest runs except in sample 7 and took 89.2 to 120.1 s a sample. It ran in a scratch copy whose wiring module took the estimate's scale as a factor on the present estimate.
+
 Every nominal outdiv run holds a 103 ns mode change run of 49 to 65 s, which the samples leave out. The tt and ff samples were not run, and the estimate takes each as its nominal run less that mode change run, 100 and 113 s.
 
 | Bench | Runs in CI | Estimate, CPU-minutes | Clean-clone run of c023df1 |
