@@ -5,3 +5,6 @@ The duty benches' rest search takes three runs in each mode. Its first version s
 Cause: at tt the drift near the rest moves only -24, -8 and -5 mV/µs for each mV of trim, so the Newton step from the first run fell short by 40%. Slow and cold, divide by 1 rests 0.23 V under half the supply, and the OTA slews at its limit, about -1.6 to -1.8 V/µs, from half the supply down to about 0.72 V. Two runs there give two drifts at the limit, which say how far the rest lies only as a lower bound, and the third run, a Newton step of at most the mode's slope, still lands on the limit.
 
 Fix: the first step uses the slopes measured near the rest at tt, and the next run at tt rested divide by 1 at 0.819 V with 12 mV/µs left after three runs (commit 4b903ca). Slow and cold is not mended. The row `dcc_rest_drift` holds the drift at tt, ss and ff only, so the slow-and-cold duty rows read divide by 1 off its rest without failing. The mean of `y` over the window moves with trim where the drift is at its limit (183, 123 and 48 mV over half the supply at 0.855, 0.805 and 0.705 V slow and cold, in the rest runs of commit e540f43), so a step on it, or a start nearer each corner's rest, could close the gap, and neither was tried. The test `test_duty_search_settles_far_from_half_the_supply` holds the case as an expected failure.
+
+A bracket needs care too. The ten-run search halves a bracket where the secant lands within a tenth of its width of either end, and in ss mismatch sample 7 that sent the third divide-by-1 run from a bracket of +1813 and -74 mV/µs to its middle, which ended at 74 mV/µs (commit 4b903ca). A Newton step from the bracket's near end at the slope of tt overshot instead, since divide by 1 moves about 34 mV/µs a mV at ss, and samples 3 and 5 ended at 112 and 132 mV/µs where the secant had left 55 and 7 (commit 53b5cd3). The search now takes the secant inside a bracket and halves it only where both ends lie over 1 V/µs. Over ss samples 1 to 7 it then ended at 7.7 to 54.6 mV/µs, sample 7 at 33.0 (commit c5eda4b).
+
