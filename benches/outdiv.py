@@ -2,6 +2,7 @@
 """Output stage duty bench"""
 
 import argparse
+import fnmatch
 import hashlib
 import importlib.util
 import math
@@ -25,11 +26,11 @@ from sawyer.deck import (  # noqa: E402
     run_bench, run_ngspice, mismatch_seed,
 )
 from sawyer.duty import (  # noqa: E402
-    MeasurementError, drift, edge_delays, pulse_widths, runt_pulses, secant_step, settled_duty,
+    LOW, MeasurementError, drift, edge_delays, pulse_widths, runt_pulses, secant_step, settled_duty,
 )
 from sawyer.startup_measure import Unsettled, duty_settling, printed_number, window_duties  # noqa: E402
 from sawyer.vco_measure import frequency, tank_drive  # noqa: E402
-from sawyer.waves import read_wrdata  # noqa: E402
+from sawyer.waves import crossings, read_wrdata  # noqa: E402
 from sawyer.wiring import estimate_lines, stage_views  # noqa: E402
 
 # The oscillator's own deck lines, so that its short run is wired as in the oscillator bench
@@ -46,6 +47,9 @@ CELL_PORTS = {
     "dcc": "vdd vss rstb active y trim".split(),
 }
 TEMPLATE = ROOT / "benches" / "outdiv.sp"
+
+# Blocks on their own supplies in the duty deck, whose power the rest runs print
+BLOCKS = ("clkbuf", "outdiv", "outbuf", "dcc")
 
 HERTZ = 4.0e9
 PERIOD = 1 / HERTZ
@@ -68,21 +72,41 @@ CALIBRATION_STOP = 4e-9
 CALIBRATION_WINDOW = 2e-9
 
 # Corrector at rest, in ns. Each mode runs from reset with trim placed by .ic and dcc held out of
-# its own reset, so trim stays where it was put until the corrector's run rises, 7 to 14 ns after
-# the stage starts (ff to ss), and the window opens once the low-pass has recovered. The mode has
-# run for 16 ns by then, so the window takes every whole cycle. The drift of trim over the
-# window gives the next trial by a secant step, and the last run gives the duty. The first step
-# uses the drift's slope against trim at tt, about -40, -13 and -9 per us in divide by 1, 2 and 3.
-REST_STOP = 26.0
-REST_WINDOW = (18.5, REST_STOP - 0.01)
+# its own reset, so trim stays where it was put until the corrector's run rises, and the window
+# opens once run has risen and the low-pass has recovered. The drift of trim over the window gives
+# the next trial by a secant step. The first step uses the drift's slope against trim near the
+# rest at tt, in mV/us for each mV of trim in divide by 1, 2 and 3.
 REST_FIRST_STEP = 0.15
 REST_LEAST_STEP = 0.05
-REST_SLOPE = {1: -40.0, 2: -13.0, 3: -9.0}
-REST_RUNS = 10
+REST_SLOPE = {1: -24.0, 2: -8.0, 3: -5.0}
 REST_BRACKET_MARGIN = 0.1
 REST_SATURATED = 0.2
+# Drifts under 1 V/us, in mV/us, lie on the OTA's linear part, whose slew limit is about 1.7 to 5 V/us
+REST_LINEAR = 1000.0
 REST_SETTLED = 30.0
 REST_MARGIN = 0.1
+
+# The duty benches stop each search at three runs and measure the run with the least drift.
+# Their window opens 1 ns after the latest rise of run seen in the three modes at that process and
+# temperature (rstb released at 2 ns), and lasts 7 ns, eight whole divide-by-3 cycles and the wait
+# for the first rise. A process and temperature not listed take the latest opening.
+DUTY_REST_RUNS = 3
+REST_OPENS = {
+    ("ff", -40.0): 10.75,
+    ("ff", 125.0): 12.5,
+    ("tt", 27.0): 13.75,
+    ("ss", -40.0): 16.5,
+    ("ss", 125.0): 18.5,
+}
+REST_LENGTH = 7.0
+
+# The loop bench's divide-by-1 rest search keeps its ten runs in 26 ns, read from 18.5 ns, and the
+# first step of its earlier slope, so that its runs stay as they were
+REST_STOP = 26.0
+REST_WINDOW = (18.5, REST_STOP - 0.01)
+REST_RUNS = 10
+LOOP_SLOPE = -40.0
+
 
 # Mode changes for the runt count, nominal run only, in ns: each mode as (mode, bits change,
 # load rise, load fall, window end). The load strobe lasts one logic cycle (16 ns at 62.5 MHz), and the bit that rises follows
@@ -115,21 +139,34 @@ CHANGE_STROBE = 16.0
 CHANGE_AFTER = 6.0
 CHANGE_PROCESSES = 3
 
-# Trim range: duty against trim held by a source, in ns and V
-# long enough for eight whole divide-by-3 cycles after the two skipped rises, slow corners included
+# Reset while running, in ns: rstb taken low for 3 ns at each of the three divide-by-3 phases,
+# with the stage and dcc reset together. y must stay under 10% of the supply from 1 ns after
+# rstb falls until it rises.
+RESET_PHASES = (0, 1, 2)
+RESET_AT = 7.1
+RESET_HOLD = 3.0
+RESET_PARKED = 1.0
+RESET_AFTER = 6.0
+
+# Stage start, in ns: the longest that the output may take for its first full-swing rise after
+# rstb rises or load falls, which a window opened at that event allows on top of a period. The
+# outdiv bench's runs gave up to 2.62 ns after rstb and 1.93 ns after load, both at ss in divide by 3.
+RESET_LATENCY = 2.5
+LOAD_LATENCY = 2.0
+
+# Trim range: duty against trim held by a source, in ns and V, read once the stage runs at every corner
 RANGE_STOP = 15.0
-RANGE_WINDOW = (4.0, RANGE_STOP - 0.01)
+RANGE_WINDOW = (5.0, RANGE_STOP - 0.01)
 RANGE_LEVELS = (0.2, 0.5, 0.8, 1.1, 1.4, 1.7)
 # Trim limit runs: dcc alone with y held at a rail, long enough for the OTA to slew trim to its end
 LIMIT_RUN = 3000.0
 
 # Corrector settling, in ns: each mode from reset with trim at its middle, and each of the six
-# changes from the old mode's rest, judged in 20 ns windows of the duty from the new mode's start
+# changes from the old mode's rest, judged in 20 ns windows of the duty from the new mode's start.
+# A settled stretch holds at least three windows.
 SETTLE_RUN = {1: 500.0, 2: 1000.0, 3: 1500.0}
 SETTLE_WINDOW = 20.0
 SETTLE_BAND = 0.5
-# Windows start 1 ns after the new mode starts; a settled stretch holds at least three windows
-SETTLE_FROM = 1.0
 SETTLE_HOLD = 3
 SETTLE_LIMIT = 2000.0
 SETTLE_PROCESSES = 2
@@ -200,11 +237,13 @@ def side_impedance(network, hertz):
 
 
 # tank run
-def tank_deck(corner, per_cycle):
-    level = corner.vdd - vco.CONTROL_HEADROOM
+def tank_deck(corner, per_cycle, code=TANK_CODE, level=None):
+    """The oscillator's deck at one bank code and vctrl, by default those of the least swing."""
+    if level is None:
+        level = corner.vdd - vco.CONTROL_HEADROOM
     step = 1 / (per_cycle * vco.HIGHEST_FREQUENCY)
     return "\n".join([
-        f"Tank at {corner.name}, {corner.vdd} V: code {TANK_CODE:04b}, vctrl {level:.3f} V, both clkbuf cells as load",
+        f"Tank at {corner.name}, {corner.vdd} V: code {code:04b}, vctrl {level:.3f} V, both clkbuf cells as load",
         "",
         "* includes",
         f".include {corner.header}",
@@ -218,9 +257,9 @@ def tank_deck(corner, per_cycle):
         "vosc vdd_osc 0 {vdd}",
         "vsup vdd 0 {vdd}",
         "ven en 0 {vdd}",
-        *vco.bank_lines(TANK_CODE),
+        *vco.bank_lines(code),
         "",
-        "* control at the top of the pump's window",
+        "* control",
         *vco.control_lines(f"{level:.5f}"),
         "",
         *vco.oscillator_lines(),
@@ -241,21 +280,29 @@ def tank_deck(corner, per_cycle):
     ]) + "\n"
 
 
-def measure_tank(corner):
-    """Swing a side, common mode and second harmonic of the tank at its least swing.
+def run_tank(corner, code=TANK_CODE, level=None, name="outdiv_tank"):
+    """The oscillator's run at one code and vctrl, and its waveform.
 
     A run that overflows the varactor model's cosh is repeated once at twice the steps,
     as the oscillator bench does.
     """
+    stale = corner.folder / "tank.txt"
+    if stale.exists():
+        stale.unlink()
     for per_cycle in (vco.STEPS_PER_CYCLE, 2 * vco.STEPS_PER_CYCLE):
         try:
-            run_ngspice(tank_deck(corner, per_cycle), corner.folder, "outdiv_tank")
+            run_ngspice(tank_deck(corner, per_cycle, code, level), corner.folder, name)
             break
         except BenchError as error:
             if "out of range for cosh" not in str(error) or per_cycle != vco.STEPS_PER_CYCLE:
                 raise
             print("tank: varactor model overflowed, repeated at twice the steps", flush=True)
-    wave = read_wrdata(corner.folder / "tank.txt")
+    return read_wrdata(corner.folder / "tank.txt")
+
+
+def measure_tank(corner):
+    """Swing a side, common mode and second harmonic of the tank at its least swing."""
+    wave = run_tank(corner)
     time, plus, minus = wave["time"], wave["v(tp)"], wave["v(tn)"]
 
     # Compare the last two windows to be sure that the swing has settled
@@ -309,20 +356,31 @@ def duty_schedule():
 
 
 def stage_wiring(corner, scale=1.0):
-    """Estimated wiring lines when the netlist holds the stage's schematic, none when it is extracted."""
+    """Estimated wiring lines, `scale` times the estimate, when the netlist holds the stage's schematic, none
+    when it is extracted."""
     return estimate_lines(corner.netlist.read_text(), "xdiv.", "xout.", "ck", "ckb", "o", vss="vss", scale=scale)
 
 
-def deck_text(corner, drive, network, waves, stop, waveform, power, wiring=None, hertz=HERTZ, trim=None):
+def deck_text(corner, drive, network, waves, stop, waveform, power, wiring=None, hertz=HERTZ, trim=None, held=None):
+    """The duty deck. `trim` starts dcc there out of its own reset, and `held` replaces dcc by a source
+    that holds trim. dcc's reset follows rstb unless the waves give it its own (`dcc_rstb`).
+    """
     if wiring is None:
         wiring = stage_wiring(corner)
+    waves = dict(waves)
+    if "dcc_rstb" not in waves:
+        waves["dcc_rstb"] = waves["rstb"] if trim is None else pwl([(0.0, 1)], corner.vdd)
+    if held is None:
+        corrector, probes = "Xdcc vdd_dcc vss dcc_rstb active y trim dcc", "v(xdcc.run)"
+    else:
+        corrector, probes = f"Vtrim trim 0 {held:.4f}", ""
     values = dict(waves, corner=corner.name, vdd=corner.vdd, header=corner.header.resolve(),
                   netlist=corner.netlist.resolve(), waveform=waveform, step=f"{STEP / 1e-12:g}p",
                   stop=f"{stop:g}n", power_from=f"{power[0]:g}n", power_to=f"{power[1]:g}n",
                   common_mode=f"{drive.common_mode:.5f}", amplitude=f"{drive.amplitude:.5f}",
                   second=f"{drive.second_ratio * drive.swing:.5f}", second_phase=f"{drive.second_phase_deg:.2f}",
                   wiring=wiring, hertz=f"{hertz:.6e}", gigahertz=f"{hertz / 1e9:g}",
-                  dcc_rstb="rstb" if trim is None else "vdd_out",
+                  corrector=corrector, probes=probes,
                   initial="" if trim is None else f".ic v(trim)={trim:.5f}",
                   **{name: f"{value:.6e}" for name, value in network.items()})
     return string.Template(TEMPLATE.read_text()).substitute(values)
@@ -361,71 +419,163 @@ def prepare_drive(corner, cpu):
 
 
 # corrector at rest
-def rest_run(corner, drive, network, mode, trim, name, wiring=None):
+@dataclass
+class RestTiming:
+    open: float
+    stop: float
+
+    @property
+    def window(self):
+        return (self.open, self.stop - 0.01)
+
+
+LOOP_REST = RestTiming(REST_WINDOW[0], REST_STOP)
+
+
+def rest_timing(process, temp):
+    """Window of the duty benches' rest runs at one process and temperature, in ns."""
+    opens = REST_OPENS.get((process, float(temp)))
+    if opens is None:
+        opens = max(REST_OPENS.values())
+        print(f"rest runs: no window listed for {process} at {temp:g} C, so they open at {opens:g} ns", flush=True)
+    return RestTiming(opens, opens + REST_LENGTH)
+
+
+def bench_timing(corner):
+    """Rest window of a signoff run, from its process and temperature."""
+    process = os.environ.get("SIGNOFF_PROCESS", "").strip() or corner.name
+    try:
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_TEMP is not set to a temperature, so the rest window can't be chosen") from None
+    return rest_timing(process, temp)
+
+
+def check_run_rose(wave, timing, vdd):
+    """Fail unless the corrector's run rose before the window opened and stayed high through it."""
+    time, run = wave["time"], wave["v(xdcc.run)"]
+    rises = crossings(time, run, vdd / 2, "rise", hysteresis=0.4 * vdd)
+    opens = timing.open * NS
+    inside = run[(time >= opens) & (time <= timing.window[1] * NS)]
+    if rises.size == 0 or rises[0] > opens:
+        when = "never rose" if rises.size == 0 else f"rose at {rises[0] / NS:.3f} ns"
+        raise BenchError(f"the corrector's run {when}, after the window opened at {timing.open:g} ns, so the drift "
+                         "would hold a stretch with trim held")
+    if inside.size == 0 or inside.min() < 0.9 * vdd:
+        raise BenchError(f"the corrector's run fell inside the window from {timing.open:g} ns")
+    return float(rises[0])
+
+
+def rest_run(corner, drive, network, mode, trim, name, wiring=None, timing=LOOP_REST, hertz=HERTZ):
     """One run of a mode from reset with trim placed at `trim`; its waveform and log."""
     waveform = f"{name}.txt"
     stale = corner.folder / waveform
     if stale.exists():
         stale.unlink()
     waves = control_waves(corner.vdd, mode, [], RESET_RELEASE)
-    power = (REST_STOP - 3, REST_STOP)
-    text = deck_text(corner, drive, network, waves, REST_STOP, waveform, power, wiring=wiring, trim=trim)
+    text = deck_text(corner, drive, network, waves, timing.stop, waveform, timing.window, wiring=wiring, trim=trim,
+                     hertz=hertz)
     output = run_ngspice(text, corner.folder, name)
-    return read_wrdata(corner.folder / waveform), output
+    wave = read_wrdata(corner.folder / waveform)
+    check_run_rose(wave, timing, corner.vdd)
+    return wave, output
 
 
-def find_rest(corner, drive, network, mode, prefix, wiring=None):
-    """Trim where the corrector rests in one mode, by secant steps on its drift, and the last run there."""
+def find_rest(corner, drive, network, mode, prefix, wiring=None, timing=LOOP_REST, runs=REST_RUNS, start=None,
+              hertz=HERTZ, step=None):
+    """Trim where the corrector rests in one mode, by secant steps on its drift, and the run with the least drift.
+
+    The loop bench's search takes up to ten runs from half the supply and steps by loop_step. The
+    duty benches' search takes three at most from `start` and steps by duty_step.
+    """
+    step = step or loop_step
     low, high = REST_MARGIN, corner.vdd - REST_MARGIN
     trials = []
-    level = corner.vdd / 2
-    for index in range(REST_RUNS):
-        wave, output = rest_run(corner, drive, network, mode, level, f"{prefix}{mode}_{index}", wiring)
-        slope = drift(wave["time"], wave["v(trim)"], REST_WINDOW[0] * NS, REST_WINDOW[1] * NS) * 1e-3
+    level = corner.vdd / 2 if start is None else start
+    for index in range(runs):
+        wave, output = rest_run(corner, drive, network, mode, level, f"{prefix}{mode}_{index}", wiring, timing, hertz)
+        slope = drift(wave["time"], wave["v(trim)"], timing.window[0] * NS, timing.window[1] * NS) * 1e-3
         print(f"divide by {mode}: trim from {level:.4f} V drifts {slope:+.1f} mV/us", flush=True)
-        trials.append((level, slope))
-        if abs(slope) <= REST_SETTLED:
+        trials.append({"trim": level, "drift": slope, "wave": wave, "output": output})
+        if abs(slope) <= REST_SETTLED or index == runs - 1:
             break
-        rising = [trial for trial in trials if trial[1] > 0]
-        falling = [trial for trial in trials if trial[1] < 0]
-        if len(trials) == 1:
-            # Step by the loop's drift slope at tt, in mV/us for each mV of trim, kept between the least
-            # and the first step so that the two drifts differ by more than the runs' own scatter
-            step = min(REST_FIRST_STEP, max(REST_LEAST_STEP, abs(slope / REST_SLOPE[mode]) * 1e-3))
-            level += step if slope > 0 else -step
-        elif rising and falling:
-            # Stay inside the bracket: the OTA saturates, so a secant through two saturated drifts can
-            # land anywhere, and a step that lands near an end of the bracket is halved instead
-            below, above = max(rising), min(falling)
-            level = secant_step(below[0], below[1], above[0], above[1], low, high)
-            near, far = sorted((below[0], above[0]))
-            margin = REST_BRACKET_MARGIN * (far - near)
-            if not near + margin <= level <= far - margin:
-                level = (near + far) / 2
-        else:
-            # Double the step while both drifts sit at the OTA's limit, where a secant says nothing
-            (first, first_drift), (second, second_drift) = trials[-2:]
-            if abs(second_drift - first_drift) < REST_SATURATED * max(abs(first_drift), abs(second_drift)):
-                level = min(high, max(low, second + 2 * (second - first)))
-            else:
-                level = secant_step(first, first_drift, second, second_drift, low, high)
-    level, slope = trials[-1]
-    return {"trim": level, "drift": slope, "runs": len(trials), "wave": wave, "output": output}
+        level = step([(trial["trim"], trial["drift"]) for trial in trials], mode, low, high)
+    best = min(trials, key=lambda trial: abs(trial["drift"]))
+    return dict(best, runs=len(trials), window=timing.window)
 
 
-def measure_rest(rests, vdd):
-    """Figures of the three modes at rest, and the reasons for any that could not be measured."""
+def bracket_step(pairs, low, high):
+    """Secant between the closest runs of either sign, or the bracket's middle where it lands near an end.
+
+    The OTA saturates, so a secant through two saturated drifts can land anywhere.
+    """
+    below = max(pair for pair in pairs if pair[1] > 0)
+    above = min(pair for pair in pairs if pair[1] < 0)
+    level = secant_step(below[0], below[1], above[0], above[1], low, high)
+    near, far = sorted((below[0], above[0]))
+    margin = REST_BRACKET_MARGIN * (far - near)
+    return level if near + margin <= level <= far - margin else (near + far) / 2
+
+
+def loop_step(pairs, mode, low, high):
+    """Next trial of the loop bench's search, in V, from the (trim, drift) pairs so far."""
+    level, slope = pairs[-1]
+    if len(pairs) == 1:
+        # Step by the drift's slope, kept between the least and the first step so that the two drifts
+        # differ by more than the runs' own scatter
+        step = min(REST_FIRST_STEP, max(REST_LEAST_STEP, abs(slope / LOOP_SLOPE) * 1e-3))
+        return level + (step if slope > 0 else -step)
+    if any(pair[1] > 0 for pair in pairs) and any(pair[1] < 0 for pair in pairs):
+        return bracket_step(pairs, low, high)
+
+    # Double the step while both drifts sit at the OTA's limit, where a secant says nothing
+    (first, first_drift), (second, second_drift) = pairs[-2:]
+    if abs(second_drift - first_drift) < REST_SATURATED * max(abs(first_drift), abs(second_drift)):
+        return min(high, max(low, second + 2 * (second - first)))
+    return secant_step(first, first_drift, second, second_drift, low, high)
+
+
+def duty_step(pairs, mode, low, high):
+    """Next trial of the duty benches' three-run search, in V, from the (trim, drift) pairs so far.
+
+    Once runs of both signs exist, the step is the secant between the closest on either side, and a
+    bracket whose two drifts both lie over REST_LINEAR is halved. Without a bracket, the step is a
+    Newton step from the run with the least drift, with the secant's slope through the last two runs
+    where both drifts lie under REST_LINEAR, and the mode's slope at tt otherwise, because a secant
+    through a saturated drift is too shallow and overshoots.
+    """
+    rising = [pair for pair in pairs if pair[1] > 0]
+    falling = [pair for pair in pairs if pair[1] < 0]
+    if rising and falling:
+        (first, first_drift), (second, second_drift) = max(rising), min(falling)
+        if min(abs(first_drift), abs(second_drift)) >= REST_LINEAR:
+            return (first + second) / 2
+        return secant_step(first, first_drift, second, second_drift, low, high)
+    level, slope = min(pairs, key=lambda pair: abs(pair[1]))
+    rate = REST_SLOPE[mode] * 1e3
+    if len(pairs) > 1:
+        (first, first_drift), (second, second_drift) = pairs[-2:]
+        if max(abs(first_drift), abs(second_drift)) < REST_LINEAR and first != second:
+            secant = (second_drift - first_drift) / (second - first)
+            if secant < 0:
+                rate = secant
+    step = max(-REST_FIRST_STEP, min(REST_FIRST_STEP, -slope / rate))
+    return min(high, max(low, level + step))
+
+
+def measure_rest(rests, vdd, hertz=HERTZ):
+    """Figures of the modes at rest, and the reasons for any that could not be measured."""
     figures, failures = {}, []
-    start, stop = REST_WINDOW[0] * NS, REST_WINDOW[1] * NS
     for mode, rest in sorted(rests.items()):
         wave = rest["wave"]
+        start, stop = rest["window"][0] * NS, rest["window"][1] * NS
         figures[f"trim{mode}_v"] = rest["trim"]
         figures[f"trim_drift{mode}_mv_us"] = rest["drift"]
         try:
-            duty, opened = settled_duty(wave["time"], wave["v(y)"], vdd / 2, start, stop, mode * PERIOD, skip=0,
+            duty, opened = settled_duty(wave["time"], wave["v(y)"], start, stop, mode / hertz, vdd=vdd,
                                         least_cycles=LEAST_CYCLES)
             figures[f"duty{mode}_pct"] = duty
-            print(f"divide by {mode}: trim {rest['trim']:.4f} V after {rest['runs']} runs, duty {duty:.2f}% "
+            print(f"divide by {mode}: trim {rest['trim']:.4f} V, the best of {rest['runs']} runs, duty {duty:.2f}% "
                   f"from {opened / NS:.3f} ns", flush=True)
         except MeasurementError as error:
             failures.append(f"divide by {mode} at rest: {error}")
@@ -433,8 +583,8 @@ def measure_rest(rests, vdd):
         # Copy's delay over the settled divide-by-3 window
         if mode == 3:
             try:
-                rising, falling = edge_delays(wave["time"], wave["v(xdiv.r3_s)"], wave["v(xdiv.r3c_s)"], vdd / 2,
-                                              opened, stop)
+                rising, falling = edge_delays(wave["time"], wave["v(xdiv.r3_s)"], wave["v(xdiv.r3c_s)"], opened, stop,
+                                              vdd=vdd)
                 figures["r3c_delay_rise_ps"] = rising / 1e-12
                 figures["r3c_delay_fall_ps"] = falling / 1e-12
             except MeasurementError as error:
@@ -443,23 +593,39 @@ def measure_rest(rests, vdd):
     return figures, failures
 
 
-def rest_modes(corner, drive, network, cpu, prefix="rest", wiring=None):
+def rest_modes(corner, drive, network, cpu, timing, prefix="rest", wiring=None, modes=(1, 2, 3), hertz=HERTZ):
+    """The duty benches' rest search in each mode, three runs at most, each mode from the last one's rest."""
     rests = {}
-    for mode in (1, 2, 3):
-        rests[mode] = find_rest(corner, drive, network, mode, prefix, wiring)
+    start = None
+    for mode in modes:
+        rests[mode] = find_rest(corner, drive, network, mode, prefix, wiring, timing, runs=DUTY_REST_RUNS,
+                                start=start, hertz=hertz, step=duty_step)
+        start = rests[mode]["trim"]
         cpu.close(f"divide-by-{mode} rest runs")
     return rests
 
 
-def supply_currents(output):
-    """Mean supply currents of clkbuf, outdiv and outbuf with dcc over a run's power window, in uA."""
-    currents = {}
-    for name in ("div_current_ua", "out_current_ua", "clk_current_ua"):
-        found = re.search(r"^%s\s*=\s*(\S+)" % name, output, re.M)
-        if not found:
-            raise BenchError(f"{name} not in the run's log")
-        currents[name] = -1e6 * float(found.group(1))
-    return currents
+def block_powers(output):
+    """Supply power in mW of each block over a run's power window, from the run's log."""
+    powers = {}
+    for block in BLOCKS:
+        try:
+            powers[block] = printed_number(output, f"{block}_power_mw")
+        except ValueError as error:
+            raise BenchError(f"power of {block}: {error}") from None
+    return powers
+
+
+def power_figures(rests):
+    """Each block's power and the stage's in every mode at rest, and the largest stage power."""
+    figures = {}
+    for mode, rest in sorted(rests.items()):
+        powers = block_powers(rest["output"])
+        for block in BLOCKS:
+            figures[f"{block}_power{mode}_mw"] = powers[block]
+        figures[f"stage_power{mode}_mw"] = sum(powers.values())
+    figures["stage_power_mw"] = max(figures[f"stage_power{mode}_mw"] for mode in rests)
+    return figures
 
 
 # runts over mode changes
@@ -468,7 +634,7 @@ def measure_runts(wave, vdd):
     runts = 0
     for fastest, start, stop in RUNT_WINDOWS:
         shortest = RUNT_SHARE * fastest * PERIOD / 2
-        runts += runt_pulses(time, output, vdd / 2, start * NS, stop * NS, shortest)
+        runts += runt_pulses(time, output, start * NS, stop * NS, shortest, vdd=vdd)
     return runts
 
 
@@ -483,19 +649,21 @@ def duty_bench():
     drive, network = prepare_drive(corner, cpu)
 
     # Find each mode's rest and measure there
-    print(f"outdiv bench: corrector at rest in each mode, {REST_STOP:g} ns runs at {corner.vdd} V", flush=True)
-    rests = rest_modes(corner, drive, network, cpu)
+    timing = bench_timing(corner)
+    print(f"outdiv bench: corrector at rest in each mode, {timing.stop:g} ns runs read from {timing.open:g} ns "
+          f"at {corner.vdd} V", flush=True)
+    rests = rest_modes(corner, drive, network, cpu, timing)
     figures = {"tank_swing_v": drive.swing, "tank_common_mode_v": drive.common_mode,
                "tank_second_pct": 100 * drive.second_ratio, "source_amplitude_v": drive.amplitude}
     measured, failures = measure_rest(rests, corner.vdd)
     figures.update(measured)
     first = rests[1]["wave"]
     figures["pin_swing_v"] = tank_drive(first["time"], first["v(tp)"], first["v(tn)"], HERTZ,
-                                        (REST_WINDOW[1] - 4) * NS, REST_WINDOW[1] * NS)["swing"]
-    currents = supply_currents(rests[1]["output"])
-    figures["div1_supply_ua"] = currents["div_current_ua"]
-    figures["outbuf_supply_ua"] = currents["out_current_ua"]
-    figures["clkbuf_supply_ua"] = currents["clk_current_ua"]
+                                        (timing.stop - 4) * NS, timing.window[1] * NS)["swing"]
+    try:
+        figures.update(power_figures(rests))
+    except BenchError as error:
+        failures.append(str(error))
 
     # Count runts over four mode changes, in the nominal run only
     if mismatch_seed() is None:
@@ -533,6 +701,57 @@ def change_case(first, second, phase, skew):
             "name": f"m{first}{second}_p{phase}_s{int(round(skew * 1000))}"}
 
 
+def reset_case(mode, phase):
+    """Stimulus and times, in ns, of one reset with the oscillator running."""
+    fall = RESET_AT + phase * PERIOD / NS
+    rise = fall + RESET_HOLD
+    return {"first": mode, "second": mode, "phase": phase, "reset": True, "fall": fall, "rise": rise,
+            "stop": rise + RESET_AFTER, "name": f"r{mode}_p{phase}"}
+
+
+def reset_waves(vdd, case):
+    """Control sources of a reset case: the stage from reset into its mode, then rstb low for a while."""
+    waves = control_waves(vdd, case["first"], [], CHANGE_RESET)
+    waves["rstb"] = pwl([(0.0, 0), (CHANGE_RESET, 1), (case["fall"], 0), (case["rise"], 1)], vdd)
+    waves["dcc_rstb"] = pwl([(0.0, 1), (case["fall"], 0), (case["rise"], 1)], vdd)
+    return waves
+
+
+def judge_reset(case, wave, vdd):
+    """Duty before and after a reset with the oscillator running, y during it, and the runts around it."""
+    time, output = wave["time"], wave["v(y)"]
+    mode = case["first"]
+    shortest = RUNT_SHARE * mode * PERIOD / 2
+    result = {"runts": None, "parked_v": None, "old": "", "new": "", "failures": []}
+
+    # The mode before the reset and after it, each from its own start
+    for key, start, stop, least in (("old", CHANGE_RESET, case["fall"] - 0.3, 2),
+                                    ("new", case["rise"], case["stop"] - 0.2, 3)):
+        try:
+            duty, _ = settled_duty(time, output, start * NS, stop * NS, mode * PERIOD, vdd=vdd, least_cycles=least,
+                                   latency=RESET_LATENCY * NS)
+            result[key] = f"{duty:.1f}"
+        except MeasurementError as error:
+            result[key] = "fails"
+            result["failures"].append(f"divide by {mode} {'before' if key == 'old' else 'after'} the reset: {error}")
+
+    # y parked low through the reset
+    parked = (time >= (case["fall"] + RESET_PARKED) * NS) & (time <= case["rise"] * NS)
+    result["parked_v"] = float(output[parked].max())
+    if result["parked_v"] > LOW * vdd:
+        result["failures"].append(f"y reaches {result['parked_v']:.2f} V during the reset, over {LOW * vdd:.2f} V")
+
+    # Runts on either side of it
+    try:
+        result["runts"] = runt_pulses(time, output, (CHANGE_RESET + 1.0) * NS, (case["stop"] - 0.2) * NS, shortest,
+                                      vdd=vdd)
+    except MeasurementError as error:
+        result["failures"].append(f"runts: {error}")
+    if result["runts"]:
+        result["failures"].append(f"{result['runts']} runts under {shortest / 1e-12:.0f} ps or short of a rail")
+    return result
+
+
 def judge_change(case, wave, vdd):
     """Runt count, gap and the two modes' periods of one mode change."""
     time, output = wave["time"], wave["v(y)"]
@@ -541,10 +760,12 @@ def judge_change(case, wave, vdd):
     shortest = RUNT_SHARE * faster * PERIOD / 2
 
     # Old mode before the strobe, new mode after it, each from its third rise
-    for key, mode, start, stop, least in (("old", case["first"], CHANGE_RESET, case["rise"] - 0.3, 2),
-                                          ("new", case["second"], case["fall"], case["stop"] - 0.2, 3)):
+    for key, mode, start, stop, least, latency in (
+            ("old", case["first"], CHANGE_RESET, case["rise"] - 0.3, 2, RESET_LATENCY * NS),
+            ("new", case["second"], case["fall"], case["stop"] - 0.2, 3, LOAD_LATENCY * NS)):
         try:
-            duty, _ = settled_duty(time, output, vdd / 2, start * NS, stop * NS, mode * PERIOD, least_cycles=least)
+            duty, _ = settled_duty(time, output, start * NS, stop * NS, mode * PERIOD, vdd=vdd, least_cycles=least,
+                                   latency=latency)
             result[key] = f"{duty:.1f}"
         except MeasurementError as error:
             result[key] = "fails"
@@ -553,8 +774,8 @@ def judge_change(case, wave, vdd):
     # Runts and the low gap between the last old pulse and the first new one
     try:
         start, stop = (CHANGE_RESET + 1.0) * NS, (case["stop"] - 0.2) * NS
-        result["runts"] = runt_pulses(time, output, vdd / 2, start, stop, shortest)
-        widths = pulse_widths(time, output, vdd / 2, start, stop)
+        result["runts"] = runt_pulses(time, output, start, stop, shortest, vdd=vdd)
+        widths = pulse_widths(time, output, start, stop, vdd=vdd)
         lows = [width for width, level in widths if level < 0]
         if lows:
             result["gap_ns"] = max(lows) / NS
@@ -568,15 +789,20 @@ def judge_change(case, wave, vdd):
     return result
 
 
-def run_change(corner, drive, network, case):
-    waves = control_waves(corner.vdd, case["first"], case["changes"], CHANGE_RESET)
+def run_change(corner, drive, network, case, rests):
+    """Run one mode change or reset case from the old mode's rest and judge it."""
+    if case.get("reset"):
+        waves, judge, power = reset_waves(corner.vdd, case), judge_reset, (case["fall"] - 2, case["fall"])
+    else:
+        waves = control_waves(corner.vdd, case["first"], case["changes"], CHANGE_RESET)
+        judge, power = judge_change, (case["rise"] - 2, case["rise"])
     waveform = f"{case['name']}.txt"
-    text = deck_text(corner, drive, network, waves, case["stop"], waveform, (case["rise"] - 2, case["rise"]))
+    text = deck_text(corner, drive, network, waves, case["stop"], waveform, power, trim=rests[case["first"]])
     try:
         run_ngspice(text, corner.folder, case["name"])
-        result = judge_change(case, read_wrdata(corner.folder / waveform), corner.vdd)
+        result = judge(case, read_wrdata(corner.folder / waveform), corner.vdd)
     except (BenchError, ValueError) as error:
-        result = {"runts": None, "gap_ns": None, "first_high_ns": None, "old": "", "new": "",
+        result = {"runts": None, "gap_ns": None, "first_high_ns": None, "parked_v": None, "old": "", "new": "",
                   "failures": [f"simulation: {str(error).splitlines()[0]}"]}
     verdict = "pass" if not result["failures"] else "FAIL"
     print(f"{case['name']}: {verdict} {'; '.join(result['failures'])}", flush=True)
@@ -602,6 +828,22 @@ def signoff_run(folder, corner_name, run="duty", bench="outdiv"):
     return header, float(vdd.group(1)), float(temp.group(1)), init.parent
 
 
+def signoff_rests(folder, corner_name):
+    """Each mode's rest trim, as the outdiv bench's own rest search in a make target's signoff sim run printed it."""
+    header, _, _, _ = signoff_run(folder, corner_name)
+    log = header.parent / "command.log"
+    if not log.is_file():
+        raise BenchError(f"the signoff sim run left no {log}")
+    figures = printed_figures(log)
+    missing = [mode for mode in (1, 2, 3) if f"trim{mode}_v" not in figures]
+    if missing:
+        raise BenchError(f"{log} gives no rest trim in divide by " + ", ".join(map(str, missing)))
+    rests = {mode: figures[f"trim{mode}_v"] for mode in (1, 2, 3)}
+    print("rest trims from the outdiv bench: " + ", ".join(f"{rests[mode]:.4f} V in divide by {mode}"
+                                                            for mode in (1, 2, 3)), flush=True)
+    return rests
+
+
 def target_corner(folder, corner_name, part):
     """The corner of a make target's signoff sim run, on the schematic netlists, with its runs in folder/part."""
     header, vdd, temp, init = signoff_run(folder, corner_name)
@@ -615,22 +857,34 @@ def target_corner(folder, corner_name, part):
     return corner, temp
 
 
-def mode_changes(folder, record, corner_name):
-    """Run every mode change at one corner and write its section of the record."""
+def change_cases(patterns=None):
+    """The 36 mode changes and the 9 resets, or those whose names match one of the patterns."""
+    cases = [change_case(a, b, phase, skew) for a, b in CHANGES for phase in PHASES for skew in SKEWS]
+    cases += [reset_case(mode, phase) for mode in (1, 2, 3) for phase in RESET_PHASES]
+    if patterns:
+        cases = [case for case in cases if any(fnmatch.fnmatchcase(case["name"], pattern) for pattern in patterns)]
+        if not cases:
+            raise BenchError("no case matches " + ", ".join(patterns))
+    return cases
+
+
+def mode_changes(folder, record, corner_name, patterns=None):
+    """Run the mode changes and resets at one corner and write its section of the record."""
     folder = Path(folder).resolve()
     corner, temp = target_corner(folder, corner_name, "changes")
     vdd = corner.vdd
     cpu = CpuParts()
+    rests = signoff_rests(folder, corner_name)
     drive, network = prepare_drive(corner, cpu)
 
     # Run the cases, three ngspice processes at a time
-    cases = [change_case(a, b, phase, skew) for a, b in CHANGES for phase in PHASES for skew in SKEWS]
+    cases = change_cases(patterns)
     print(f"mode changes: {len(cases)} runs at {corner_name}, {vdd} V, {temp:g} C", flush=True)
     with ThreadPoolExecutor(max_workers=CHANGE_PROCESSES) as pool:
-        results = list(pool.map(lambda case: run_change(corner, drive, network, case), cases))
+        results = list(pool.map(lambda case: run_change(corner, drive, network, case, rests), cases))
     cpu.close("mode changes")
     seconds = sum(cpu.parts.values())
-    write_record(Path(record), corner, temp, drive, results, seconds)
+    write_record(Path(record), corner, temp, drive, rests, results, seconds)
     failed = [result["name"] for result in results if result["failures"]]
     print(f"mode changes at {corner_name}: {len(results) - len(failed)} of {len(results)} pass, "
           f"{seconds:.0f} s of ngspice CPU", flush=True)
@@ -642,15 +896,13 @@ def range_case(corner, drive, network, mode, level):
     """Duty of one mode with trim held at `level` by a source in place of dcc; None where it can't be read."""
     name = f"range_m{mode}_{level * 1000:.0f}mv"
     waves = control_waves(corner.vdd, mode, [], RESET_RELEASE)
-    text = deck_text(corner, drive, network, waves, RANGE_STOP, f"{name}.txt", (RANGE_STOP - 3, RANGE_STOP))
-    held = re.sub(r"^Xdcc .*$", f"Vtrim trim 0 {level:.4f}", text, flags=re.M)
-    if held == text:
-        raise BenchError("the duty deck has no dcc instance to replace")
-    run_ngspice(held, corner.folder, name)
+    text = deck_text(corner, drive, network, waves, RANGE_STOP, f"{name}.txt", (RANGE_STOP - 3, RANGE_STOP),
+                     held=level)
+    run_ngspice(text, corner.folder, name)
     wave = read_wrdata(corner.folder / f"{name}.txt")
     try:
-        duty, _ = settled_duty(wave["time"], wave["v(y)"], corner.vdd / 2, RANGE_WINDOW[0] * NS,
-                               RANGE_WINDOW[1] * NS, mode * PERIOD, least_cycles=LEAST_CYCLES)
+        duty, _ = settled_duty(wave["time"], wave["v(y)"], RANGE_WINDOW[0] * NS, RANGE_WINDOW[1] * NS, mode * PERIOD,
+                               vdd=corner.vdd, least_cycles=LEAST_CYCLES)
         return duty
     except MeasurementError:
         return None
@@ -734,9 +986,10 @@ def trim_range(folder, record, corner_name):
         "",
         "Written by `make dcc-range CORNER=...` (`benches/outdiv.py --trim-range`), one section a corner. Each run "
         "drives the schematic stage through `clkbuf` from the tank's least swing, as the `outdiv` bench does, with "
-        "`trim` held by a source in place of `dcc`, and reads the duty at the load in percent from the third rise "
-        f"after {RANGE_WINDOW[0]:g} ns. 'No count' means no whole cycles of the mode's period, where the output "
-        "stops high or low. The limits of trim come from `dcc` alone, out of reset and active, with `y` held at "
+        "`trim` held by a source in place of `dcc`, and reads the duty at the load in percent over every whole "
+        f"cycle from {RANGE_WINDOW[0]:g} ns, counting only edges that cross 10% and 90% of the supply. 'No count' "
+        "means that the output stopped, swung short of either threshold or ran off the mode's period somewhere "
+        "in the window. The limits of trim come from `dcc` alone, out of reset and active, with `y` held at "
         f"one rail for {LIMIT_RUN / 1000:g} µs from trim at half the supply: the OTA's own output swing is what "
         "bounds trim.",
         "",
@@ -807,15 +1060,16 @@ def settle_case(corner, drive, network, case, rests):
     try:
         run_ngspice(text, corner.folder, case["name"])
         wave = read_wrdata(corner.folder / waveform)
-        found = window_duties(wave["time"], wave["v(y)"], corner.vdd / 2, (begin + SETTLE_FROM) * NS,
-                              SETTLE_WINDOW * NS, case["new"] * PERIOD)
+        latency = RESET_LATENCY if case["old"] is None else LOAD_LATENCY
+        found = window_duties(wave["time"], wave["v(y)"], begin * NS, SETTLE_WINDOW * NS, case["new"] * PERIOD,
+                              vdd=corner.vdd, latency=latency * NS)
         duties = [duty for _, duty, _ in found]
         result["unread"] = sum(1 for duty in duties if duty is None)
         result["final"] = duties[-1]
         result["trim_start"] = float(wave["v(trim)"][0])
         result["trim_end"] = float(wave["v(trim)"][-1])
         try:
-            result["settle_ns"] = SETTLE_FROM + duty_settling(duties, SETTLE_WINDOW, SETTLE_BAND, SETTLE_HOLD)
+            result["settle_ns"] = duty_settling(duties, SETTLE_WINDOW, SETTLE_BAND, SETTLE_HOLD)
         except Unsettled as error:
             result["failures"].append(f"not settled within the run: {error}")
         else:
@@ -835,7 +1089,7 @@ def settling(folder, record, corner_name):
     vdd = corner.vdd
     cpu = CpuParts()
     drive, network = prepare_drive(corner, cpu)
-    rests = {mode: rest["trim"] for mode, rest in rest_modes(corner, drive, network, cpu).items()}
+    rests = signoff_rests(folder, corner_name)
 
     # Run each case, a few ngspice processes at a time
     cases = [{"old": None, "new": mode, "name": f"reset_m{mode}"} for mode in (1, 2, 3)]
@@ -883,38 +1137,55 @@ def write_settling(record, corner, temp, drive, rests, results, seconds):
         "the bench's secant search, and changes mode with the `load` strobe at the first divide-by-3 phase and "
         "300 ps of skew between the mode bits. The phase and skew move only the first pulses, which "
         "`runs/mode_changes.md` judges, so the six changes are run once each here, not at all 36 combinations. "
-        "The duty is read in 20 ns windows from 1 ns after the new mode starts (`rstb` rising or `load` falling), "
-        "the first from its third rise. A window with a cycle more than 5% off the mode's period counts as unread, "
-        "and the settling time is the start of the first window after the last unread one from which every window "
+        "The duty is read in 20 ns windows from the new mode's start (`rstb` rising or `load` falling), each from "
+        "its own start with no rise skipped, counting only edges that cross 10% and 90% of the supply. A window "
+        f"counts as unread where the output gives no such edge for more than a period (the first rise may come "
+        f"up to {RESET_LATENCY:g} ns after `rstb` or {LOAD_LATENCY:g} ns after `load`), or where a cycle lies "
+        "more than 5% off the mode's period, and the settling time is the start of the first window after the last unread one from which every window "
         "stays within 0.5 points of the last, in a stretch of at least three windows.",
         "",
     ]
     replace_section(record, title, corner.name, "\n".join(lines) + "\n")
 
 
-def write_record(record, corner, temp, drive, results, seconds):
+def write_record(record, corner, temp, drive, rests, results, seconds):
     """Replace this corner's section of the record and keep the others."""
     source = ROOT / "cells" / "outdiv.sch"
     digest = hashlib.sha256(source.read_bytes()).hexdigest()[:12] if source.is_file() else "absent"
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    text = lambda value: "" if value is None else f"{value:.3f}" if isinstance(value, float) else str(value)
+    verdict = lambda result: "pass" if not result["failures"] else "fails: " + "; ".join(result["failures"])
+    changes = [result for result in results if not result.get("reset")]
+    resets = [result for result in results if result.get("reset")]
     lines = [
         f"## {corner.name}",
         "",
         f"Run in `{corner.folder.relative_to(ROOT)}` at {corner.name}, {corner.vdd:g} V and {temp:g} °C, on the "
         f"schematic netlists of `build/xschem` (`cells/outdiv.sch` with SHA-256 {digest}, work tree on commit "
         f"{commit.stdout.strip() or 'unknown'}). The tank gave {drive.swing:.4f} V a side on {drive.common_mode:.4f} V "
-        f"at code {TANK_CODE:04b}, driven at {drive.amplitude:.4f} V from the source. The runs took "
-        f"{seconds:.0f} s of ngspice CPU.",
-        "",
-        "| Change | Phase | Skew, ps | Old duty, % | New duty, % | Runts | Gap, ns | First high, ns | Result |",
-        "|---|---|---|---|---|---|---|---|---|",
+        f"at code {TANK_CODE:04b}, driven at {drive.amplitude:.4f} V from the source. Trim started at "
+        + ", ".join(f"{rests[mode]:.4f} V in divide by {mode}" for mode in (1, 2, 3))
+        + f". The {len(results)} runs took {seconds:.0f} s of ngspice CPU.",
     ]
-    for result in results:
-        text = lambda value: "" if value is None else f"{value:.3f}" if isinstance(value, float) else str(value)
-        verdict = "pass" if not result["failures"] else "fails: " + "; ".join(result["failures"])
-        lines.append(f"| {result['first']} to {result['second']} | {result['phase']} | "
-                     f"{result['skew'] * 1000:.0f} | {result['old']} | {result['new']} | {text(result['runts'])} | "
-                     f"{text(result['gap_ns'])} | {text(result['first_high_ns'])} | {verdict} |")
+    if changes:
+        lines += [
+            "",
+            "| Change | Phase | Skew, ps | Old duty, % | New duty, % | Runts | Gap, ns | First high, ns | Result |",
+            "|---|---|---|---|---|---|---|---|---|",
+        ]
+        for result in changes:
+            lines.append(f"| {result['first']} to {result['second']} | {result['phase']} | "
+                         f"{result['skew'] * 1000:.0f} | {result['old']} | {result['new']} | {text(result['runts'])} | "
+                         f"{text(result['gap_ns'])} | {text(result['first_high_ns'])} | {verdict(result)} |")
+    if resets:
+        lines += [
+            "",
+            "| Reset in | Phase | Duty before, % | Highest y in reset, V | Duty after, % | Runts | Result |",
+            "|---|---|---|---|---|---|---|",
+        ]
+        for result in resets:
+            lines.append(f"| divide by {result['first']} | {result['phase']} | {result['old']} | "
+                         f"{text(result['parked_v'])} | {result['new']} | {text(result['runts'])} | {verdict(result)} |")
     section = "\n".join(lines) + "\n"
 
     # Keep the other corners' sections
@@ -922,29 +1193,37 @@ def write_record(record, corner, temp, drive, results, seconds):
         "# Mode changes",
         "",
         "Written by `make mode-changes CORNER=...` (`benches/outdiv.py --mode-changes`), one section a corner. "
-        "Each run resets the stage and `dcc` into the first mode, so trim starts at its middle, moves the mode "
-        "bits 150 ps before `load` rises, the rising "
-        "bit 0 or 300 ps after the falling one, and holds `load` for 16 ns. The strobe is placed at each of the "
-        "three divide-by-3 phases, a clock cycle apart. A runt is a whole pulse shorter than 40% of the faster "
-        "mode's half period, the gap is the longest low pulse, and the first high is the pulse after it. The old "
-        "and new duties are read from the third rise of each mode, over at least two and three whole cycles. "
-        "The runs end 16 ns after the change, long before `dcc` settles, so these duties are those of a trim near "
-        "its middle and not the corrected ones, which `runs/dcc_settling.md` gives.",
+        "Each run resets the stage into the first mode with `dcc` out of reset and trim at that mode's rest, "
+        "which the corner's `outdiv` bench run found. A change moves the mode bits 150 ps before `load` rises, "
+        "the rising bit 0 or 300 ps after the falling one, and holds `load` for 16 ns. The strobe is placed at "
+        "each of the three divide-by-3 phases, a clock cycle apart. A reset takes `rstb` of the stage and of "
+        "`dcc` low for 3 ns with the oscillator running, at each of the same three phases, and `y` must stay "
+        "under 10% of the supply from 1 ns after `rstb` falls until it rises. Only edges that cross 10% and "
+        "90% of the supply count. A runt is a whole pulse shorter than 40% of the faster mode's half period, "
+        "or a pulse that crosses half the supply and misses the far threshold. The gap is the longest low "
+        "pulse, and the first high is the pulse after it. The duties before and after are read from the "
+        "reset's release or the fall of `load`, over at least two and three whole cycles, with no rise "
+        f"skipped, and the first rise may come up to {RESET_LATENCY:g} ns after `rstb` or {LOAD_LATENCY:g} ns "
+        "after `load`.",
         "",
     ]
     replace_section(record, title, corner.name, section)
 
 
-def replace_section(record, title, corner_name, section):
-    """Write a record of one section a corner, with this corner's section new and the others kept."""
+def replace_section(record, title, heading, section):
+    """Write a record of one section a corner, with this section new and the others kept.
+
+    A section is known by its heading, the corner's name alone or with its conditions after it.
+    """
     sections = {}
     if record.is_file():
         for block in re.split(r"(?m)^(?=## )", record.read_text()):
             if block.startswith("## "):
-                sections[block.split()[1]] = block.rstrip("\n") + "\n"
-    sections[corner_name] = section
-    order = sorted(sections, key=lambda name: (["tt", "ss", "ff"] + [name]).index(name))
-    record.write_text("\n".join(title) + "\n" + "\n".join(sections[name] for name in order))
+                sections[block.splitlines()[0][3:].strip()] = block.rstrip("\n") + "\n"
+    sections[heading] = section
+    corners = ["tt", "ss", "ff"]
+    place = lambda name: (corners.index(name.split()[0]) if name.split()[0] in corners else len(corners), name)
+    record.write_text("\n".join(title) + "\n" + "\n".join(sections[name] for name in sorted(sections, key=place)))
 
 
 def main():
@@ -953,6 +1232,8 @@ def main():
     parser.add_argument("--settling", metavar="FOLDER", help="settle the corrector from a signoff sim run")
     parser.add_argument("--trim-range", metavar="FOLDER", help="duty against a held trim from a signoff sim run")
     parser.add_argument("--spread", metavar="FOLDER", help="duty spread over the samples of a signoff sim run")
+    parser.add_argument("--cases", help="mode changes: only the cases whose names match these comma-separated "
+                                         "patterns, such as r2_p0,m31_*")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--record", default=str(ROOT / "runs" / "mode_changes.md"))
     arguments = parser.parse_args()
@@ -965,7 +1246,8 @@ def main():
             str(ROOT / "runs" / "dcc_settling.md")
         sys.exit(settling(arguments.settling, record, arguments.corner))
     if arguments.mode_changes:
-        sys.exit(mode_changes(arguments.mode_changes, arguments.record, arguments.corner))
+        patterns = arguments.cases.split(",") if arguments.cases else None
+        sys.exit(mode_changes(arguments.mode_changes, arguments.record, arguments.corner, patterns))
     duty_bench()
 
 

@@ -104,6 +104,8 @@ COUNT_FROM = RELEASE + 20e-9
 COUNT_SLACK = 1
 TANK_HYSTERESIS = 0.05
 DUTY_WINDOW = 20e-9
+# The first full-swing rise may come this long after stage_rstb rises, as in the outdiv bench
+STAGE_LATENCY = 2.5e-9
 DUTY_BAND = 0.5
 
 # The last window always agrees with itself, so the duty counts as settled only over three windows
@@ -607,7 +609,8 @@ def stage_figures(wave, vdd):
         figures["windows"] = [(STAGE_RELEASE + index * DUTY_WINDOW, None, "no tank frequency")
                               for index in range(count)]
     else:
-        figures["windows"] = window_duties(times, output, vdd / 2, STAGE_RELEASE, DUTY_WINDOW, 1 / figures["hertz"])
+        figures["windows"] = window_duties(times, output, STAGE_RELEASE, DUTY_WINDOW, 1 / figures["hertz"], vdd=vdd,
+                                           latency=STAGE_LATENCY)
     try:
         figures["settled"] = duty_settling([duty for _, duty, _ in figures["windows"]], DUTY_WINDOW, DUTY_BAND,
                                            DUTY_HOLD)

@@ -35,12 +35,12 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make netlist` | netlists every xschem cell into `build/xschem/`, beside the cells written as SPICE |
-| `make mode-changes CORNER=ss` | the 36 mode changes of the output stage, recorded in `runs/mode_changes.md` |
+| `make mode-changes CORNER=ss` | the 36 mode changes of the output stage and a reset with the clock running at each of three phases in each mode, every case from the old mode's rest, recorded in `runs/mode_changes.md` |
 | `make settling CORNER=ss` | the corrector's settling after reset in each mode and after each of the six mode changes, recorded in `runs/dcc_settling.md` |
 | `make dcc-range CORNER=ss` | the duty of every mode against a held trim, and where `dcc` leaves trim with `y` held at each rail, recorded in `runs/dcc_range.md` |
 | `make duty-spread CORNER=ss` | the duty of every mode over 30 mismatch samples, recorded in `runs/duty_spread.md` |
 | `make stage-start CORNER=tt` | the whole loop from `en`, with `fbdiv` released 256 ns later as the logic does and the output stage 1024 ns after `en` in place of the end of the band search, recorded in `runs/output_stage_start.md` |
-| `make outstage-wiring CORNER=ss` | the output stage's duty against its estimated wiring, 0 to 8 fF a node, and its dividers at 5.0 GHz, recorded in `runs/outstage_wiring.md` |
+| `make outstage-wiring CORNER=ss` | every mode of the output stage at rest with its wiring estimate and with 1.5 times it, and its dividers' count with 1.5 times it at 4.5 GHz at ss or at the oscillator's highest frequency at ff (`TEMP=-40` with `CORNER=ss` for slow and cold), recorded in `runs/outstage_wiring.md` |
 | `make vco CORNER=ss` | one bench at one corner (also `pfdcp`, `outdiv`, `model`, `startup`, `loop`) |
 | `make logic` | the logic's Icarus benches around the model, once |
 | `make model-params` | rewrites `model/params/{tt,ss,ff}.par` from the model bench at each corner |
@@ -129,7 +129,7 @@ The plots are written by `tools/plot_lock.py` and `tools/plot_tuning.py` from an
 | vco | `benches/vco.py` | oscillator range and band overlap, gain at the locking point |
 | pfdcp | `benches/pfdcp.py` | reference spur, static phase error |
 | outdiv | `benches/outdiv.py` | duty in each mode from the oscillator's own least swing with the corrector at rest, its remaining drift, runt pulses after mode changes |
-| outstage | `benches/outstage.py` (in `signoff/outdiv.toml`) | duty of every mode of the stage, buffer and corrector alone behind clkbuf with the corrector at rest, and the wiring that the run carries |
+| outstage | `benches/outstage.py` (in `signoff/outdiv.toml`) | divide-by-3 duty of the stage, buffer and corrector alone behind clkbuf with the corrector at rest, and the wiring that the run carries; every other duty case is judged by the outdiv bench |
 | loop | `benches/loop.py` | lock, frequency error, settling, model agreement (settling run); count, sign, power (transistor run) |
 | model | `benches/model.py` | bandwidth, phase margin, lock time |
 | startup | `benches/startup.py` | start-up time, preset settling |

@@ -144,7 +144,7 @@ They build every signal in the test itself, on uneven time grids from fixed seed
 
 # Output stage duty
 
-The outdiv bench (`benches/outdiv.py`) drives `clkbuf`, `outdiv`, `outbuf` and `dcc` into 150 fF from the tank's least swing at its own corner, and the outstage bench (`benches/outstage.py`) drives the same stage in the configuration of the drawn cells, through the schematic `clkbuf`. The duty code is in `sawyer/duty.py` and reads the single-scale files of `sawyer/waves.py`.
+The outdiv bench (`benches/outdiv.py`) drives `clkbuf`, `outdiv`, `outbuf` and `dcc` into 150 fF from the tank's least swing at its own corner, and the outstage bench (`benches/outstage.py`) drives the same stage in the configuration of the drawn cells, through the schematic `clkbuf`, in divide by 3 alone. Every other duty case is judged once, by the outdiv bench. The duty code is in `sawyer/duty.py` and reads the single-scale files of `sawyer/waves.py`.
 
 ## The outdiv bench's drive
 
@@ -162,39 +162,85 @@ Each tank side then becomes a sine source at exactly 4.0 GHz behind half the tan
 
 ## Corrector at rest
 
-Each mode runs for 26 ns from reset (released at 2 ns) with the mode selected, `trim` placed by `.ic` and `dcc` held out of its own reset, so `trim` stays where it was put until the corrector's `run` rises, 7 to 14 ns after the stage starts (ff to ss). `drift(time, value, start, stop)` gives the slope of a least-squares line through `trim` from 18.5 to 26 ns, once the low-pass has recovered from the reset. The first run starts at `vdd`/2, the second moves by the drift over the loop's slope at tt (0.05 to 0.15 V), and every later run by `secant_step(first, first_drift, second, second_drift, low, high)`, the zero of the line through two (level, drift) pairs, kept 0.1 V inside the rails. Once runs of both signs exist, the pairs are the closest on either side, and a step that lands within a tenth of the bracket's width of either end halves the bracket instead, because the OTA saturates and a secant through two saturated drifts can land anywhere. Before that, while two drifts differ by under a fifth, the step doubles. The search stops at a drift under 30 mV/µs or after ten runs, and the duty comes from that last run, over every whole cycle of the same window, since the mode has run for 16 ns by then.
+Each mode runs from reset (released at 2 ns) with the mode selected, `trim` placed by `.ic` and `dcc` held out of its own reset, so `trim` stays where it was put until the corrector's `run` rises. `run` rises 6.5, 9.2 and 13.5 ns after `active` at ff, tt and ss, about 11.5 ns slow and cold and 8.1 ns fast and hot. Each run therefore lasts as long as its own process and temperature need: the window opens 1 ns after the latest rise of `run` seen in the three modes there, rounded up to a quarter nanosecond, and lasts 7 ns, which holds eight whole divide-by-3 cycles and the wait for the first rise. A process and temperature without a window of their own take the latest.
+
+| Process and temperature | `run` rises, ns | Window, ns | Run that gave the rise |
+|---|---|---|---|
+| ff, -40 °C | 9.33 to 9.61 | 10.75 to 17.75 | outdiv bench at ff, commit e540f43 |
+| ff, 125 °C, 1.71 V | 11.07 to 11.36 | 12.5 to 19.5 | outdiv bench fast and hot, commit e540f43 |
+| tt, 27 °C | 12.26 to 12.54 | 13.75 to 20.75 | outdiv bench at tt, commit c76815d |
+| ss, -40 °C | 14.94 to 15.41 | 16.5 to 23.5 | outdiv bench slow and cold, commit e540f43 |
+| ss, 125 °C | 17.45 | 18.5 to 25.5 | outdiv bench at ss, commit e540f43 |
+
+The rises come from the first rest run of each mode in a `signoff sim` run of the outdiv bench, nominal, on the schematic with the wiring estimate, with `rstb` released at 2 ns; at ss only divide by 1 was read. Every rest run saves `v(xdcc.run)` and fails, with the time at which `run` rose, unless `run` had risen before the window opened and stayed high through it, so a window that opens too early can't give a figure.
+
+`drift(time, value, start, stop)` gives the slope of a least-squares line through `trim` over the window. The search takes three runs at most in each mode. Divide by 1 starts at `vdd`/2, and each later mode at the rest of the mode before it. The second run takes a Newton step with the mode's slope near its rest at tt, at most 0.15 V. That slope is about -24, -8 and -5 mV/µs for each mV of trim in divide by 1, 2 and 3, from the rest runs of a `signoff sim` run of the outdiv bench at tt (schematic with the wiring estimate, commit c76815d). The rest runs of the outdiv bench on commit e540f43 give about -34, -6 and -3.5 at ss, -21 in divide by 1 and -6 in divide by 3 at ff, and -17 in divide by 1 and -1.3 to -3 in divide by 3 slow and cold. Once runs of both signs exist, the third run takes `secant_step(first, first_drift, second, second_drift, low, high)` between the closest on either side, the zero of the line through two (level, drift) pairs, kept 0.1 V inside the rails, and halves the bracket only where both drifts lie over 1 V/µs. Otherwise it takes a Newton step from the run with the least drift, with the slope of the line through the last two runs where both drifts lie under 1 V/µs and the mode's slope at tt where one is larger, because the OTA saturates and a line through a saturated drift is too shallow. The search stops early at a drift under 30 mV/µs. The duty comes from the run with the least drift, over every whole cycle of its window.
+
+The loop bench's divide-by-1 rest search (section "The transistor run" above) keeps the earlier form: up to ten 26 ns runs read from 18.5 ns, from `vdd`/2, with its first step kept between 0.05 and 0.15 V and a doubled step while two drifts differ by under a fifth.
 
 | Figure | Bench | Definition |
 |---|---|---|
-| `trim1_v`, `trim2_v`, `trim3_v` | outdiv, outstage | `trim` at the start of the run that gives each mode's duty |
-| `trim_drift1_mv_us` to `trim_drift3_mv_us` | outdiv, outstage | Drift of `trim` over that run's window, signed |
-| `trim_drift_mv_us` | outdiv, outstage | Largest drift of the three, which the project rows hold under 100 mV/µs |
+| `trim1_v`, `trim2_v`, `trim3_v` | outdiv; outstage the last alone | `trim` at the start of the run that gives each mode's duty |
+| `trim_drift1_mv_us` to `trim_drift3_mv_us` | outdiv; outstage the last alone | Drift of `trim` over that run's window, signed |
+| `trim_drift_mv_us` | outdiv, outstage | Largest drift of the modes that the bench runs, which the project row `dcc_rest_drift` holds under 100 mV/µs in the outdiv bench |
+
+Every rest run puts `clkbuf`, `outdiv`, `outbuf` and `dcc` on supplies of their own, and its deck measures the mean supply power of each over the rest window. The outdiv bench prints them from the run that gives each mode's duty.
+
+| Figure | Bench | Definition |
+|---|---|---|
+| `clkbuf_power1_mw` to `clkbuf_power3_mw` | outdiv | Power of the output `clkbuf` in each mode |
+| `outdiv_power1_mw` to `outdiv_power3_mw` | outdiv | Power of `outdiv` in each mode |
+| `outbuf_power1_mw` to `outbuf_power3_mw` | outdiv | Power of `outbuf` in each mode |
+| `dcc_power1_mw` to `dcc_power3_mw` | outdiv | Power of `dcc` in each mode |
+| `stage_power1_mw` to `stage_power3_mw` | outdiv | The four blocks together in each mode |
+| `stage_power_mw` | outdiv | The largest stage total of the three modes, which the project row `stage_power` holds at tt |
+
+A power line that is missing, printed twice or not a finite number fails the bench.
+
+The outstage bench also prints the wiring that its run carried, the largest of each class of the floorplan's estimate on the nets that `spice/outstage_wiring.spice` lists: the estimate's own values for a schematic stage and the extracted capacitors for a drawn one (`largest_wiring` of `sawyer/wiring.py`).
+
+| Figure | Bench | Definition |
+|---|---|---|
+| `wiring_group_max_ff` | outstage | Largest wiring inside a group, which the project row holds to 1.5 fF |
+| `wiring_between_max_ff` | outstage | Largest wiring between groups, held to 4 fF |
+| `wiring_trunk_max_ff` | outstage | Largest clock trunk, held to 20 fF |
+
+A class that is missing or whose value is not a finite number of at least 0 fF fails the bench.
 
 `drift` raises for unequal lengths, a non-finite sample, a window outside the trace and fewer than 10 points in it. `secant_step` raises for a non-finite input, an empty range, and two levels or two drifts that are equal.
 
 ## Duty
 
-`settled_duty(time, value, level, mode_start, stop, period)` returns the high share in percent over the whole cycles from the third rising edge after `mode_start` to the last rising edge before `stop`, and the time of that third edge. The first two cycles after a mode starts are left out, because a divider that has just started can run a short cycle there. At least `least_cycles` whole cycles (8 in both benches) must follow, and every cycle must lie within 5% of `period`, so a wrong ratio raises. `duty_cycle` does the same over a fixed window.
+Only full-swing edges count. A rising edge runs from below 10% of the supply to above 90%, and a falling edge back, with the thresholds taken from the corner's own `vdd`, not from the trace's swing. `full_swing_edges(time, value, vdd)` places each edge at its last crossing of `vdd`/2 before it passes the far threshold, so ringing at mid supply gives one edge and a pulse that misses either threshold is no edge.
 
-Edges are taken at `vdd`/2 with a hysteresis band 10% of the trace's swing wide. An edge counts once the trace has left the band on the far side, and it is placed at the last crossing of the level before that, so ringing at the level gives one edge. A glitch that stays inside the band is neither an edge nor a pulse.
+`settled_duty(time, value, start, stop, period, vdd=...)` returns the high share in percent over every whole cycle from the first rise after `start` to the last rise before `stop`, and the time of that first rise. No rise is skipped. The window is read from its own start, which is the start of the rest window in the duty benches and the rise of `rstb` or the fall of `load` in the make targets. The output must give a full-swing edge at least once a period (within 5%) over the whole window, from `start` to its first rise, between any two edges, and from its last edge to `stop`. A window that opens at `rstb` or `load` allows the first rise `latency` more, the time the stage takes to start: 2.5 ns after `rstb` and 2 ns after `load`. The outdiv bench's nominal runs at tt, ss, ff and both crossings gave their first full-swing rise up to 2.62 ns after `rstb` and up to 1.93 ns after `load`, both at ss in divide by 3 (commits e540f43 and 4b903ca). At least `least_cycles` whole cycles (8 in both benches) must follow, and every cycle must lie within 5% of `period`, so a wrong ratio raises. `duty_cycle` does the same with at least two cycles.
+
+An output that stops, stops high or low, swings short of either threshold or runs off its period is a failure with its reason, and never a duty. The reason says what the output did over the stretch without an edge, for example `stopped: no full-swing edge for 14.125 ns from 23.880 ns, where the output stayed low (0.00 to 0.00 V)` or `swung only from 0.45 to 1.35 V, short of both thresholds`.
+
+A runt is a whole full-swing pulse, high or low, shorter than a given width, or any pulse that crosses `vdd`/2 (by more than 5% of the supply) but misses the far threshold. `runt_pulses` counts both kinds, `pulse_widths` gives the whole full-swing pulses, and `partial_pulses` the short-swing ones with their extremes.
 
 | Figure | Bench | Definition |
 |---|---|---|
-| `duty1_pct`, `duty2_pct`, `duty3_pct` | outdiv, outstage | Settled duty of each mode at the 150 fF load |
-| `runt_pulses` | outdiv | Whole pulses, high or low, shorter than 40% of the faster mode's half period, over four mode changes in a 103 ns run of the nominal run only, with the corrector started from reset |
+| `duty1_pct`, `duty2_pct`, `duty3_pct` | outdiv; outstage `duty3_pct` alone | Duty of each mode at the 150 fF load over the rest window |
+| `runt_pulses` | outdiv | Runts shorter than 40% of the faster mode's half period, over four mode changes in a 103 ns run of the nominal run only, with the corrector started from reset |
 
 ## Mode changes
 
-`make mode-changes CORNER=tt` runs the six changes between the modes, with `load` placed at each of the three divide-by-3 phases and the rising mode bit 0 or 300 ps after the falling one, and writes that corner's section of `runs/mode_changes.md`. The falling bit moves 150 ps before `load` rises, and `load` lasts 16 ns. Each case judges the old mode over at least two cycles before the strobe, the new mode over at least three after it, the runt pulses, and the longest low pulse (the gap).
+`make mode-changes CORNER=tt` first runs the outdiv bench at the corner's own temperature, whose rest search gives each mode's trim, and then runs the six changes between the modes and a reset in each mode, and writes that corner's section of `runs/mode_changes.md`. Every case starts with `trim` at the old mode's rest and `dcc` out of reset.
+
+- A change places `load` at each of the three divide-by-3 phases, with the rising mode bit 0 or 300 ps after the falling one. The falling bit moves 150 ps before `load` rises, and `load` lasts 16 ns. The case judges the old mode over at least two cycles from the release of `rstb`, the new mode over at least three from the fall of `load`, the runts, and the longest low pulse (the gap).
+- A reset takes `rstb` of the stage and of `dcc` low for 3 ns with the oscillator running, at 7.1 ns and one and two oscillator cycles later. `y` must stay under 10% of the supply from 1 ns after `rstb` falls until it rises. The case judges the mode over at least two cycles before the reset and three after its release, and the runts from 1 ns after the first release to the end.
+
+`CASES` picks cases by name (`r2_p0` is the reset in divide by 2 at phase 0, `m31_p1_s300` the change from 3 to 1 at phase 1 with 300 ps of skew), and `RECORD` writes the section elsewhere, which a run of a few cases should.
 
 ## What raises
 
-The duty functions raise `MeasurementError` for a trace of unequal lengths, a non-finite sample, a time that does not increase, a window outside the trace, fewer cycles than needed, a cycle off its period, and a cycle with other than one falling edge. Both benches print every figure that they measured and then exit non-zero if any mode could not be measured.
+The duty functions raise `MeasurementError` for a trace of unequal lengths, a non-finite sample, a time that does not increase, a supply that is not a positive number, a window outside the trace, a stretch without a full-swing edge, fewer cycles than needed, a cycle off its period, and a cycle with other than one falling edge. `window_duties` reports each window that can't be read with its reason, and raises for garbled input. Both benches print every figure that they measured and then exit non-zero if any mode could not be measured.
 
 ## Tests
 
 ```
-python3 -m pytest tests/test_duty.py tests/test_outdiv_bench.py tests/test_rest.py
+python3 -m pytest tests/test_duty.py tests/test_edge_delay.py tests/test_outdiv_bench.py tests/test_rest.py tests/test_stage_start.py
 ```
 
-They check known clocks (30%, 47% and 53%, inverted, on an uneven grid), 50 mV of ringing at every edge of 200 ps ramps, which must not move the duty, a period off by a factor of 2 either way, swapped edges, a 469 ps first cycle that the settled window must skip, a mode with too few cycles, runts against ringing, stuck, garbled and missing inputs, the half tank's resonance, the cell checks, the 36 change cases, and a change with a runt or at the wrong ratio. The corrector's tests check the drift of known ramps with and without ripple, in both signs and only inside the window, the secant step's zero with the pairs in both orders and its clamp at both ends, the settling time of window duties from above and below and with a late excursion, and garbled input for each.
+They check known clocks (30%, 43%, 47% and 53%, inverted, on an uneven grid), 50 mV of ringing at every edge of 200 ps ramps, which must not move the duty, a period off by a factor of 2 either way, swapped edges, a 469 ps first cycle that is read and fails, a clock from 0.45 to 1.35 V, clocks that miss only the 10% or only the 90% threshold of the supply, three missing cycles inside a window, a clock that stops high, a first rise that comes late with and without its latency, a mode with too few cycles, runts against ringing, a glitch to 1.2 V and a dip to 0.6 V, stuck, garbled and missing inputs, the half tank's resonance, the cell checks, the 36 change cases, and a change with a runt, a short-swing pulse in its gap, an output that stops after it, or at the wrong ratio. The window duties are checked on a clock that stops for 14 ns inside a window and on one that drops to half swing. The corrector's tests check the drift of known ramps with and without ripple, in both signs and only inside the window, the secant step's zero with the pairs in both orders and its clamp at both ends, the settling time of window duties from above and below and with a late excursion, and garbled input for each.
