@@ -86,11 +86,13 @@ REST_LINEAR = 1000.0
 REST_SETTLED = 30.0
 REST_MARGIN = 0.1
 
-# The duty benches stop each search at three runs and measure the run with the least drift.
+# The duty benches stop each search at five runs and measure the run with the least drift. Three
+# runs closed tt and ss but left ff drifting 387 mV/us in divide by 2 with the lean outdiv, whose
+# rests lie 0.1 to 0.4 V from half the supply there.
 # Their window opens 1 ns after the latest rise of run seen in the three modes at that process and
 # temperature (rstb released at 2 ns), and lasts 7 ns, eight whole divide-by-3 cycles and the wait
 # for the first rise. A process and temperature not listed take the latest opening.
-DUTY_REST_RUNS = 3
+DUTY_REST_RUNS = 5
 REST_OPENS = {
     ("ff", -40.0): 10.75,
     ("ff", 125.0): 12.5,
@@ -486,7 +488,7 @@ def find_rest(corner, drive, network, mode, prefix, wiring=None, timing=LOOP_RES
     """Trim where the corrector rests in one mode, by secant steps on its drift, and the run with the least drift.
 
     The loop bench's search takes up to ten runs from half the supply and steps by loop_step. The
-    duty benches' search takes three at most from `start` and steps by duty_step.
+    duty benches' search takes DUTY_REST_RUNS at most from `start` and steps by duty_step.
     """
     step = step or loop_step
     low, high = REST_MARGIN, corner.vdd - REST_MARGIN
@@ -536,7 +538,7 @@ def loop_step(pairs, mode, low, high):
 
 
 def duty_step(pairs, mode, low, high):
-    """Next trial of the duty benches' three-run search, in V, from the (trim, drift) pairs so far.
+    """Next trial of the duty benches' search, in V, from the (trim, drift) pairs so far.
 
     Once runs of both signs exist, the step is the secant between the closest on either side, and a
     bracket whose two drifts both lie over REST_LINEAR is halved. Without a bracket, the step is a
@@ -551,7 +553,10 @@ def duty_step(pairs, mode, low, high):
         if min(abs(first_drift), abs(second_drift)) >= REST_LINEAR:
             return (first + second) / 2
         return secant_step(first, first_drift, second, second_drift, low, high)
-    level, slope = min(pairs, key=lambda pair: abs(pair[1]))
+    # Step from the latest of the runs with the least drift, within a percent, so that equal
+    # saturated drifts move on
+    least = min(abs(pair[1]) for pair in pairs)
+    level, slope = [pair for pair in pairs if abs(pair[1]) <= 1.01 * least][-1]
     rate = REST_SLOPE[mode] * 1e3
     if len(pairs) > 1:
         (first, first_drift), (second, second_drift) = pairs[-2:]
@@ -560,6 +565,9 @@ def duty_step(pairs, mode, low, high):
             if secant < 0:
                 rate = secant
     step = max(-REST_FIRST_STEP, min(REST_FIRST_STEP, -slope / rate))
+    if abs(slope) >= REST_LINEAR:
+        # A saturated drift gives no distance, so take the longest step towards the rest
+        step = REST_FIRST_STEP if slope > 0 else -REST_FIRST_STEP
     return min(high, max(low, level + step))
 
 
@@ -594,13 +602,17 @@ def measure_rest(rests, vdd, hertz=HERTZ):
 
 
 def rest_modes(corner, drive, network, cpu, timing, prefix="rest", wiring=None, modes=(1, 2, 3), hertz=HERTZ):
-    """The duty benches' rest search in each mode, three runs at most, each mode from the last one's rest."""
+    """The duty benches' rest search in each mode, DUTY_REST_RUNS at most, each mode from the first one's rest.
+
+    Divide by 2 rests up to 0.4 V from divide by 1 and 3 at ff, so no mode starts from divide by 2's rest.
+    """
     rests = {}
     start = None
     for mode in modes:
         rests[mode] = find_rest(corner, drive, network, mode, prefix, wiring, timing, runs=DUTY_REST_RUNS,
                                 start=start, hertz=hertz, step=duty_step)
-        start = rests[mode]["trim"]
+        if start is None:
+            start = rests[mode]["trim"]
         cpu.close(f"divide-by-{mode} rest runs")
     return rests
 

@@ -8,8 +8,9 @@ first loop, findings 12 to 19), and cases 23 to 25 from the further points of it
 clean-clone CI run. Cases 26 to 29 come from the review of the self-calibrating loop and the drawn
 output stage (findings 20, 21, 23 and 24), and cases 30 and 31 from the same review (findings 22
 and 28). The corrector that case 30 adds changed the plan, and a reviewer who saw only the
-requirements and the changed plan found cases 32 and 33 (findings 34 and 37). Case 34 comes from
-the review of the re-styled output stage and its corrector (finding 43). Each row gives the
+requirements and the changed plan found cases 32 and 33 (findings 34 and 37). Cases 34 to 40 come from
+the review of the re-styled output stage and its corrector (findings 43, 39, 42, 44, 45, 46 and
+47); its findings 40 and 41 are still open and are not in the table yet. Each row gives the
 case, the fix taken into the design, and the test or run here that covers it. The column
 *Covered* says whether that test exists and runs in CI today.
 
@@ -407,3 +408,68 @@ case, the fix taken into the design, and the test or run here that covers it. Th
        tt on the present cells: ``f16`` rose 185 times against 184.75 tank cycles over 16 while
        the stage was held, ``clk_out`` gave no full-swing edge before ``stage_rstb``, and divide
        by 1 settled within 80 ns after it
+   * - 35
+     - The stage drew 35 mW at tt, sized for a flat 5 fF on every node and 50 fF on every clock:
+       1431 µm of device width, 202 µm of gate on each last spine phase, and the loop's
+       transistor run read 47.3 mW against 36.
+     - power row missed
+     - ``outdiv`` is sized for 1.5 times the estimate of its floorplan (about 40 by 30 µm, nets
+       of 1.5 fF inside a group, up to 3.6 fF between groups, 8.1 fF a trunk), with two trunk
+       NANDs in place of the spine and each group's clocks gated with its enable, so only the
+       selected path is clocked (doc/cells/outdiv.md).
+     - ``outdiv`` bench prints each block's power and the stage's total in every mode, row
+       ``stage_power`` (at most 13 mW at tt); the loop's ``power`` row; parsing tested in
+       tests/test_outdiv_bench.py
+     - yes: both rows
+   * - 36
+     - The duty reader's band followed the trace's own swing and each window was read from its
+       third rise, so a half-swing output or a 14 ns gap read as a duty (16.7% in a window with
+       no edge for 14 ns).
+     - rows pass on nothing
+     - Every duty, settling and mode-change figure counts only cycles that cross 10% and 90% of
+       the supply, and every window is read from its own start with no rise skipped, allowing
+       2.5 ns after ``rstb`` and 2 ns after ``load`` for the first rise.
+     - Known-answer tests in tests/test_duty.py (half swing, a gap, a clock that stops high, a
+       known duty within 0.1 point, a late start) and tests/test_outdiv_bench.py
+     - yes
+   * - 37
+     - A reset with the clock running stopped the spine at once and parked ``y`` at the supply in
+       divide by 2 and 3, with 506 and 625 ps first lows after the release.
+     - wrong output in reset
+     - A reset takes the break-before-make path through the load retimer, and the clock stops
+       only once ``stop`` rises, about 4 ns later at tt, so ``o`` parks low first; ``stop``
+       falls with ``rstb`` at once.
+     - ``make mode-changes`` runs a reset with the clock running in each mode at three phases,
+       judged with ``y`` low during the reset and no runt on either side
+       (runs/mode_changes.md); case logic tested in tests/test_outdiv_bench.py
+     - no: make target outside CI
+   * - 38
+     - Judging each duty case once still left CI near 244 CPU-minutes: every rest run lasted
+       26 ns, sized for ss, and the search ran up to ten runs a mode.
+     - CI time
+     - Each rest run lasts as long as its own process and temperature need, a run whose
+       corrector had not started fails, the search takes three runs from the mode's trim slope,
+       and ``outstage`` runs divide by 3 alone.
+     - runs/cpu_time.md from the benches' own counts in a clean-clone CI run; search and
+       windows tested in tests/test_outdiv_bench.py
+     - yes: the CI run itself
+   * - 39
+     - A gate on the counters' clock alone delays it against the retimers' clock, and at ss the
+       retimer's master has only about 20 ps to spare, so the first divide-by-3 count after a
+       change came late and a 130 ps runt followed.
+     - runt at a mode change
+     - Each group's retimer clocks pass the same gate and the same enable as its counter's
+       clock, and ``hold``, which launches the enables, comes from the load retimer's clock of
+       the same kind of gate held on.
+     - ``make mode-changes`` at tt and ss, and the duty benches' rows at ss and slow and cold;
+       the stage was sized in runs with 1.5 times the estimate (doc/cells/outdiv.md)
+     - partly: the duty rows in CI, the mode changes outside it
+   * - 40
+     - The wiring-margin record predated the corrector and 1.5 times the estimate was never run.
+     - margin unknown
+     - ``make outstage-wiring`` runs every mode at rest with the estimate and with 1.5 times it,
+       and the dividers at 4.5 GHz at ss and slow and cold and at code 0000's highest frequency
+       at ff.
+     - runs/outstage_wiring.md; the 4.5 GHz count at ss is not met (note "Output stage: no count
+       at 4.5 GHz at ss", ``divider_speed`` on ``signoff/pending``)
+     - no: make target outside CI

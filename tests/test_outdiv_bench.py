@@ -284,12 +284,11 @@ def test_duty_search_keeps_to_the_bracket(monkeypatch):
 
 
 def test_duty_search_keeps_a_bracket_with_one_saturated_end(monkeypatch):
-    print("checking divide by 1 at 34 mV/us a mV, saturated at 1.9 V/us, bracketed by a first run 75 mV under "
-          "its rest and a second 4 mV over it, which the third must not leave for the bracket's middle")
+    print("checking divide by 1 at 34 mV/us a mV, saturated at 1.9 V/us, from a first run 75 mV under its rest: "
+          "the saturated drift takes the longest step, and the bracket of two saturated drifts is halved")
     rest, tried = duty_search(monkeypatch, clipped(0.9283, -34.0), start=0.8535)
-    assert tried[1] == pytest.approx(0.8535 + 1.9 / 24.0, abs=1e-4)
-    secant = tried[1] - 0.1485 * (tried[1] - 0.8535) / (0.1485 + 1.9)
-    assert tried[2] == pytest.approx(secant, abs=2e-4)
+    assert tried[1] == pytest.approx(0.8535 + outdiv.REST_FIRST_STEP, abs=1e-4)
+    assert tried[2] == pytest.approx(0.8535 + outdiv.REST_FIRST_STEP / 2, abs=1e-4)
     assert abs(rest["drift"]) < 100.0
 
 
@@ -311,19 +310,28 @@ def test_duty_search_takes_the_secant_on_a_linear_drift(monkeypatch):
     assert abs(rest["drift"]) <= outdiv.REST_SETTLED
 
 
-def test_duty_search_stops_at_three_runs_and_keeps_the_least_drift(monkeypatch):
-    print("checking a drift a tenth as steep as the divide-by-1 slope, which three runs can't close")
-    rest, tried = duty_search(monkeypatch, clipped(0.60, -4.0))
-    assert len(tried) == outdiv.DUTY_REST_RUNS
-    drifts = {level: -4.0e3 * (level - 0.60) for level in tried}
+def test_duty_search_stops_at_its_run_limit_and_keeps_the_least_drift(monkeypatch):
+    print("checking a drift a tenth as steep as the divide-by-1 slope from a rest 0.65 V away, which the runs can't close")
+    rate = clipped(0.20, -4.0)
+    rest, tried = duty_search(monkeypatch, rate)
+    assert len(tried) == outdiv.DUTY_REST_RUNS and len(set(tried)) == len(tried)
+    drifts = {level: rate(level) * 1e-3 for level in tried}
     closest = min(tried, key=lambda level: abs(drifts[level]))
+    assert abs(drifts[closest]) > outdiv.REST_SETTLED
     assert rest["trim"] == closest and rest["drift"] == pytest.approx(drifts[closest], rel=1e-6)
-    assert rest["runs"] == 3 and rest["window"] == (13.0, 19.99)
+    assert rest["runs"] == outdiv.DUTY_REST_RUNS and rest["window"] == (13.0, 19.99)
 
 
-@pytest.mark.xfail(strict=True, reason="three runs can't close on a drift of 17 mV/us a mV that saturates 0.1 V "
-                                        "from a rest 0.23 V under half the supply, as divide by 1 does slow and cold")
+def test_duty_search_closes_a_gentle_drift_within_its_runs(monkeypatch):
+    print("checking a drift a tenth as steep as the divide-by-1 slope from a rest 0.25 V away")
+    rest, tried = duty_search(monkeypatch, clipped(0.60, -4.0))
+    assert abs(rest["drift"]) <= outdiv.REST_SETTLED
+    assert len(tried) <= outdiv.DUTY_REST_RUNS
+
+
 def test_duty_search_settles_far_from_half_the_supply(monkeypatch):
+    print("checking a drift of 17 mV/us a mV that saturates 0.1 V from a rest 0.23 V under half the supply, "
+          "as divide by 1 does slow and cold")
     rest, _ = duty_search(monkeypatch, clipped(0.627, -17.0))
     assert abs(rest["drift"]) <= 100.0
 
