@@ -174,7 +174,7 @@ Each mode runs from reset (released at 2 ns) with the mode selected, `trim` plac
 
 The rises come from the first rest run of each mode in a `signoff sim` run of the outdiv bench, nominal, on the schematic with the wiring estimate, with `rstb` released at 2 ns; at ss only divide by 1 was read. Every rest run saves `v(xdcc.run)` and fails, with the time at which `run` rose, unless `run` had risen before the window opened and stayed high through it, so a window that opens too early can't give a figure.
 
-`drift(time, value, start, stop)` gives the slope of a least-squares line through `trim` over the window. The search takes three runs at most in each mode. Divide by 1 starts at `vdd`/2, and each later mode at the rest of the mode before it. The second run takes a Newton step with the mode's slope near its rest at tt, at most 0.15 V. That slope is about -24, -8 and -5 mV/µs for each mV of trim in divide by 1, 2 and 3, from the rest runs of a `signoff sim` run of the outdiv bench at tt (schematic with the wiring estimate, commit c76815d). The rest runs of the outdiv bench on commit e540f43 give about -34, -6 and -3.5 at ss, -21 in divide by 1 and -6 in divide by 3 at ff, and -17 in divide by 1 and -1.3 to -3 in divide by 3 slow and cold. Once runs of both signs exist, the third run takes `secant_step(first, first_drift, second, second_drift, low, high)` between the closest on either side, the zero of the line through two (level, drift) pairs, kept 0.1 V inside the rails, and halves the bracket only where both drifts lie over 1 V/µs. Otherwise it takes a Newton step from the run with the least drift, with the slope of the line through the last two runs where both drifts lie under 1 V/µs and the mode's slope at tt where one is larger, because the OTA saturates and a line through a saturated drift is too shallow. The search stops early at a drift under 30 mV/µs. The duty comes from the run with the least drift, over every whole cycle of its window.
+`drift(time, value, start, stop)` gives the slope of a least-squares line through `trim` over the window. The search takes five runs at most in each mode. Divide by 1 starts at `vdd`/2, and each later mode at divide by 1's rest, since divide by 2 rests up to 0.4 V away from the other two at ff. The second run takes a Newton step with the mode's slope near its rest at tt, at most 0.15 V. That slope is about -24, -8 and -5 mV/µs for each mV of trim in divide by 1, 2 and 3, from the rest runs of a `signoff sim` run of the outdiv bench at tt (schematic with the wiring estimate, commit c76815d). The rest runs of the outdiv bench on commit e540f43 give about -34, -6 and -3.5 at ss, -21 in divide by 1 and -6 in divide by 3 at ff, and -17 in divide by 1 and -1.3 to -3 in divide by 3 slow and cold. Once runs of both signs exist, the next run takes `secant_step(first, first_drift, second, second_drift, low, high)` between the closest on either side, the zero of the line through two (level, drift) pairs, kept 0.1 V inside the rails, and halves the bracket only where both drifts lie over 1 V/µs. Otherwise it takes a Newton step from the latest of the runs with the least drift, the longest step of 0.15 V where that drift lies over 1 V/µs, with the slope of the line through the last two runs where both drifts lie under 1 V/µs and the mode's slope at tt where one is larger, because the OTA saturates and a line through a saturated drift is too shallow. The search stops early at a drift under 30 mV/µs. The duty comes from the run with the least drift, over every whole cycle of its window.
 
 The loop bench's divide-by-1 rest search (section "The transistor run" above) keeps the earlier form: up to ten 26 ns runs read from 18.5 ns, from `vdd`/2, with its first step kept between 0.05 and 0.15 V and a doubled step while two drifts differ by under a fifth.
 

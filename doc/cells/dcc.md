@@ -39,7 +39,7 @@ The cell is about 30 by 26 µm, and its four MIM capacitors set its size: the in
 
 ## Simulated here
 
-The duty benches (`outdiv` and `outstage`) start the corrector at its rest in each mode. Each mode runs from reset with `trim` placed by `.ic` and dcc held out of its own reset. The drift of `trim` over a 7 ns window that opens 1 ns after `run` has risen at that process and temperature gives the next trial, and of at most three runs the one with the least drift gives the duty (section "Corrector at rest" of "Output stage duty"). The outdiv bench prints the largest remaining drift, which the project row `dcc_rest_drift` holds under 100 mV/µs, and the outstage bench runs divide by 3 alone. The settling after reset and after each mode change is the make target `settling`, and the duty against a held trim the make target `dcc-range`. All figures below are from the schematic with the wiring estimate, nominal unless said otherwise.
+The duty benches (`outdiv` and `outstage`) start the corrector at its rest in each mode. Each mode runs from reset with `trim` placed by `.ic` and dcc held out of its own reset. The drift of `trim` over a 7 ns window that opens 1 ns after `run` has risen at that process and temperature gives the next trial, and of at most five runs the one with the least drift gives the duty (section "Corrector at rest" of "Output stage duty"). The outdiv bench prints the largest remaining drift, which the project row `dcc_rest_drift` holds under 100 mV/µs, and the outstage bench runs divide by 3 alone. The settling after reset and after each mode change is the make target `settling`, and the duty against a held trim the make target `dcc-range`. All figures below are from the schematic with the wiring estimate, nominal unless said otherwise.
 
 - **Settling** (`make settling`, runs/dcc_settling.md). At tt, ss and ff every mode settles within 141, 341 and 81 ns of reset or of a mode change, in the sense of every later 20 ns window within 0.5 points of the last. Divide by 3 is the slowest, against the 2 µs that the plan allows.
 - **Start from en** (`make stage-start`, runs/output_stage_start.md). This is the whole loop from `en`, with `fbdiv` released 256 ns later and the output stage by `stage_rstb` 1024 ns after `en`, in place of the end of the band search. `clk_out` gives no full-swing edge before `stage_rstb`. After it, divide by 1 settles within 80 ns at tt (54.9% in the first 20 ns, 50.78% at the end). The run at ss has not been repeated with `stage_rstb`.

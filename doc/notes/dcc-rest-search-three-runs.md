@@ -1,4 +1,4 @@
-# Corrector: three rest runs leave divide by 1 drifting slow and cold
+# Corrector: three rest runs leave divide by 1 drifting slow and cold, and ff with the lean outdiv
 
 The duty benches' rest search takes three runs in each mode. Its first version stepped from the slopes that the ten-run search used, -40, -13 and -9 mV/µs for each mV of trim in divide by 1, 2 and 3, and at tt it left divide by 1 drifting -332 mV/µs at trim 0.832 V, where divide by 1 read 51.43% (`signoff sim signoff/pll.toml outdiv --corner tt --at temp=27 --samples 0 -j 1`, schematic with the wiring estimate, commit c76815d). Slow and cold, the search as it stands leaves divide by 1 drifting -1162 mV/µs at trim 0.718 V, where it reads 54.63%, against a rest at 0.627 V and 51.22% that the ten-run search found (`signoff sim signoff/pll.toml outdiv --corner ss --samples 0 -j 1`, commits 4b903ca and e540f43).
 
@@ -8,3 +8,6 @@ Fix: the first step uses the slopes measured near the rest at tt, and the next r
 
 A bracket needs care too. The ten-run search halves a bracket where the secant lands within a tenth of its width of either end, and in ss mismatch sample 7 that sent the third divide-by-1 run from a bracket of +1813 and -74 mV/µs to its middle, which ended at 74 mV/µs (commit 4b903ca). A Newton step from the bracket's near end at the slope of tt overshot instead, since divide by 1 moves about 34 mV/µs a mV at ss, and samples 3 and 5 ended at 112 and 132 mV/µs where the secant had left 55 and 7 (commit 53b5cd3). The search now takes the secant inside a bracket and halves it only where both ends lie over 1 V/µs. Over ss samples 1 to 7 it then ended at 7.7 to 54.6 mV/µs, sample 7 at 33.0 (commit c5eda4b).
 
+With outdiv re-sized to its floorplan, the rests moved: at ff divide by 2 rests near 1.49 V and divide by 1 and 3 near 1.08 V, against 0.945 V at half the supply, and three runs left divide by 2 drifting 387 mV/µs, over the 100 mV/µs of `dcc_rest_drift` (`signoff sim signoff/pll.toml outdiv --corner ff --samples 0`, commit ce7ae50). Two equal saturated drifts also sent the next run back to the same level, because the step was taken from the first of the two.
+
+Fix: the search takes up to five runs, a saturated drift (over 1 V/µs) takes the longest step, 0.15 V, from the latest of the runs with the least drift, and every mode starts from divide by 1's rest. The same command on the fixed search ended at 34.2 mV/µs at ff (divide by 2 after five runs) and at 20.5 mV/µs slow and cold, where divide by 1 read 51.32% after four runs, and tt and ss took three runs a mode as before. The test `test_duty_search_settles_far_from_half_the_supply` now passes.
