@@ -31,8 +31,9 @@ cw_krbl_b ${div}krbl_b ${vss} {${scale}*1.5f} ; group, 16 um
 cw_krl_b ${div}krl_b ${vss} {${scale}*1.5f} ; group, 16 um
 
 * outdiv control group: reset, load retimer, mode latches, enables
+cw_e1m ${div}e1m ${vss} {${scale}*1.5f} ; group, 16 um
+cw_e1q ${div}e1q ${vss} {${scale}*2.7f} ; between, 30 um
 cw_e1 ${div}e1 ${vss} {${scale}*2.7f} ; between, 30 um
-cw_e1n ${div}e1n ${vss} {${scale}*2.7f} ; between, 30 um
 cw_en2 ${div}en2 ${vss} {${scale}*3.6f} ; between, 40 um
 cw_en3 ${div}en3 ${vss} {${scale}*2.7f} ; between, 30 um
 cw_g2 ${div}g2 ${vss} {${scale}*3.6f} ; between, 40 um

@@ -10,7 +10,7 @@ A group's clocks (`ck2`, `kr2`, `krb2` for divide by 2, and `ck3`, `kr3`, `krb3`
 
 ## Mode changes and reset
 
-A mode change is taken on `load`. `load` and reset are retimed on `krl` by a clocked-CMOS flip-flop into `hold`. While `hold` is high the dividers' enables are low, so each divider finishes its pulse and parks with its output high and `o` low, and the three mode latches follow `m1` to `m3`. The divide-by-1 enable `e1` comes from a clocked inverter that moves only while `ckbs` is low, when the divide-by-1 leg's output is low anyway, so that output neither starts nor ends with a short pulse. One to two clocks after `load` falls, `hold` falls and only the selected path runs. The output therefore goes break before make, with a low gap as long as the `load` pulse.
+A mode change is taken on `load`. `load` and reset are retimed on `krl` by a clocked-CMOS flip-flop into `hold`. While `hold` is high the dividers' enables are low, so each divider finishes its pulse and parks with its output high and `o` low, and the three mode latches follow `m1` to `m3`. The divide-by-1 enable `e1` comes from a clocked-CMOS flip-flop on `ckbs`, whose slave drives `e1` itself and opens as `ckbs` falls, so `e1` settles early in a low half of `ckbs`, when the divide-by-1 leg's output is low anyway, and that output neither starts nor ends with a short pulse. One to two clocks after `load` falls, `hold` falls and only the selected path runs. The output therefore goes break before make, with a low gap as long as the `load` pulse.
 
 A reset that arrives with the clock running takes the same path. `rstb` low raises `hold` through the retimer, the running mode parks `o` low within about eight clock cycles, and only then does `stop` rise, 4 ns after `rstb` falls at tt (a `res_high_po` of 0.35 by 50 µm and an 8 by 8 µm MIM into an inverter and a NOR). `stop` holds both trunk NANDs high, and so every clock, and forces `hold` high, so the stage has one defined state at DC, where clkbuf's self-biased outputs sit at their thresholds. `stop` falls with `rstb` at once, the clocks start while `hold` is still high, and the selected divider is released one to two clocks later. `y` is therefore low through every reset in every mode, with no short pulse on either side. In the `pll` the stage's reset is `stage_rstb`, which the logic holds low until the band search ends.
 
@@ -42,9 +42,9 @@ The cell is about 40 by 30 µm, with five groups around a central clock column. 
 | Control | 0, 0 | 17 by 12 | reset inverter, stop delay (the resistor folded under the MIM), load retimer, mode latches, enables and group gates, `active` |
 | Divide by 3 | 0, 12 | 17 by 18 | two TSPC flip-flops, retimer, copy and `div3` |
 | Divide by 2 | 23, 14 | 17 by 16 | TSPC toggle, retimer, `r2n` |
-| Output | 23, 0 | 17 by 14 | `e1` clocked inverter, divide-by-1 NAND, merge NOR and output NAND at the right edge |
+| Output | 23, 0 | 17 by 14 | `e1` flip-flop, divide-by-1 NAND, merge NOR and output NAND at the right edge |
 
-The trunks `cks` and `ckbs` run side by side up the column from the trunk NANDs, about 26 µm, with a short stub into each group gate and a branch into the output group, about 45 µm of wire each. They switch in opposite directions, so the coupling between them counts twice, and the estimate gives each 90 µm, 8.1 fF. The gated clocks run from the column into their groups, 25 to 35 µm (2.3 to 3.2 fF), and the load retimer's pair 15 µm. The other nets between groups are the enables and gates from the control group (15 to 40 µm), `r2n` and `div3` into the output group (15 and 40 µm), `e1n` and `e1` (30 µm) and `o` (20 µm). Every net inside a group is counted as 16 µm, 1.5 fF, the most that a group of this size needs.
+The trunks `cks` and `ckbs` run side by side up the column from the trunk NANDs, about 26 µm, with a short stub into each group gate and a branch into the output group, about 45 µm of wire each. They switch in opposite directions, so the coupling between them counts twice, and the estimate gives each 90 µm, 8.1 fF. The gated clocks run from the column into their groups, 25 to 35 µm (2.3 to 3.2 fF), and the load retimer's pair 15 µm. The other nets between groups are the enables and gates from the control group (15 to 40 µm), `r2n` and `div3` into the output group (15 and 40 µm), `e1q` and `e1` (30 µm) and `o` (20 µm). Every net inside a group is counted as 16 µm, 1.5 fF, the most that a group of this size needs.
 
 ## Sizes
 
@@ -60,13 +60,40 @@ The schematic is `cells/outdiv.sch`, with the reason for each size beside its de
 | Counter buffers | 3.5/1.7 (`div3a_b`), 6/2.4 (`div2_b`, `div3b_b`), 4/1.5 (`r2n`) | keep the transmission gate off the dynamic output |
 | Retimers and copy | inverters 6/2.4, master gates 5/2, slave gates 4.5/1.5 | the master settles before `kr` rises at ss, and the copy's path fits in half a cycle |
 | Merge | `div3` NAND 3.6/1.7, NOR 12/2.4 series P | equal edges at `o` in divide by 2 and 3 |
-| Divide-by-1 leg and output | NAND 6/5, output NAND 9/6 | drive outbuf's first stage and 2.7 fF of wire (1.5 times) with equal edges |
+| Divide-by-1 leg and output | NAND 6/5 with a 1 µm PMOS on `e1`, output NAND 9/6 | drive outbuf's first stage and 2.7 fF of wire (1.5 times) with equal edges; the PMOS on `e1` only holds the leg off |
+| `e1` flip-flop | master P 4, N 2 in series; slave P 8, N 4 in series | the slave drives `e1` and its 17 fF within about 75 ps of the fall of `ckbs` slow and cold |
 | Keepers and pull-downs | 0.5 | act only while a group's clock is stopped |
 | Mode latches, load retimer, enables | 0.5 to 2 | static or clocked once per mode change |
 
 ## Simulated here
 
-RESULTS
+Every schematic run of the stage carries the wiring estimate of `spice/outstage_wiring.spice`, and a bench stops with an error when the estimate leaves out a net of either cell that drives a gate or joins PMOS to NMOS, or names a net that the cell lacks. The `outdiv` bench drives clkbuf with the tank's least swing and common mode through the tank's impedance, loads outbuf with 160 fF, starts the corrector at its rest in each mode and reads every duty with the full-swing reader, which counts only cycles that cross 10% and 90% of the supply and reads each window from its start (doc/measurements.md).
+
+These figures come from `signoff sim signoff/pll.toml outdiv --samples 0` at each corner on the schematic with the estimate, tt on commit ce7ae50 and the others on the search of commit cdedda2, which closes the corrector's rest at ff:
+
+| Run | duty1_pct | duty2_pct | duty3_pct | Stage power ÷1 / ÷2 / ÷3, mW | `r3_s` to `r3c_s`, ps (rise, fall) |
+|---|---|---|---|---|---|
+| tt | 50.95 | 50.19 | 49.68 | 12.04 / 11.99 / 12.75 | 128.6, 124.6 |
+| ss | 50.81 | 50.08 | 49.98 | 10.10 / 10.30 / 10.88 | 126.2, 124.2 |
+| ff | 50.80 | 49.74 | 49.36 | 14.08 / 13.83 / 14.61 | 128.4, 124.4 |
+| slow and cold (ss, 1.71 V, −40 °C) | 51.32 | 49.85 | 50.03 | 10.19 (largest) | |
+| fast and hot (ff, 1.71 V, 125 °C) | 50.65 | 49.91 | 49.59 | 12.27 (largest) | |
+
+At tt the stage draws, by block, in divide by 1 and divide by 3:
+
+| Block | ÷1, mW | ÷3, mW | Plan's budget ÷1 / ÷3, mW |
+|---|---|---|---|
+| output clkbuf | 4.69 | 4.69 | 5.4 / 5.4 |
+| outdiv | 2.91 | 6.39 | 2.5 / 3.5 |
+| outbuf | 4.40 | 1.63 | 4.5 / 1.5 |
+| dcc | 0.04 | 0.04 | 0.1 / 0.1 |
+| Stage | 12.04 | 12.75 | 12.5 / 10.5, within 13 |
+
+outdiv takes more than its line of the plan in divide by 3, because the divide-by-3 counter, its retimer and its copy are sized for ss and slow and cold with 1.5 times the estimate, and the output clkbuf takes less, since it now drives two trunk NANDs in place of the old spine and its 50 fF. The stage stays within the 13 mW of the project row `stage_power` in every mode, with 0.25 mW to spare in divide by 3. The loop's transistor run at tt reads 23.93 mW against the 36 allowed (`signoff sim signoff/pll.toml loop --corner tt --at temp=27`, commit fad832c), where it read 47.33 mW with the stage before this re-sizing.
+
+The stage was sized in scratch runs of the bench's deck with 1.5 times the estimate. It counts and holds every mode at 4.0 GHz at tt, ss, ff and both crossings there. At ff it counts at 4.5, 4.7 and 5.0 GHz, above the 4.43 GHz of code 0000. At ss and slow and cold it does not count at 4.5 GHz (note "Output stage: no count at 4.5 GHz at ss"), and the divide-by-3 copy loses its window from about 4.1 GHz at ss, so divide by 3 has only about 2% of frequency in hand there. In scratch runs at tt a reset with the clock running parked `y` low about 1.8 ns after `rstb` fell in every mode at three phases, before the clock stopped, and the six changes between pairs of modes gave no cycle more than 3% short. The records of `make mode-changes` and `make outstage-wiring` give the full sets (runs/mode_changes.md, runs/outstage_wiring.md).
+
+With the full-swing reader in place of the earlier reader, whose band followed the trace's own swing and which skipped each window's first two rises, the ss run of the stage before the re-sizing gave the same duties, since its rest windows were all full swing, and counted one runt where it had counted none: the first divide-by-1 high after a change from divide by 3 peaked at 1.49 V, under 90% of the supply. On the present stage the ss run also counts one runt, which the stretch row `mode_change_runts` prints and which gates nothing.
 
 ## Layout
 
