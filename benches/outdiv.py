@@ -141,13 +141,15 @@ CHANGE_STROBE = 16.0
 CHANGE_AFTER = 6.0
 CHANGE_PROCESSES = 3
 
-# Reset while running, in ns: rstb taken low for 3 ns at each of the three divide-by-3 phases,
-# with the stage and dcc reset together. y must stay under 10% of the supply from 1 ns after
-# rstb falls until it rises.
+# Reset while running, in ns: rstb taken low for 8 ns at each of the three divide-by-3 phases,
+# with the stage and dcc reset together, long enough for outdiv's stop to rise (about 4 ns at tt)
+# and stop the clock. y must stay under 10% of the supply from 2.5 ns after rstb falls until it
+# rises: the reset reaches the dividers through the load retimer, and the running mode finishes
+# its pulse and parks within about eight clock cycles.
 RESET_PHASES = (0, 1, 2)
 RESET_AT = 7.1
-RESET_HOLD = 3.0
-RESET_PARKED = 1.0
+RESET_HOLD = 8.0
+RESET_PARKED = 2.5
 RESET_AFTER = 6.0
 
 # Stage start, in ns: the longest that the output may take for its first full-swing rise after

@@ -103,7 +103,7 @@ def test_reset_cases_step_by_one_clock_and_reset_dcc_too():
     cases = [outdiv.reset_case(2, phase) for phase in outdiv.RESET_PHASES]
     assert np.diff([case["fall"] for case in cases]) == pytest.approx([PERIOD / NS] * 2)
     case = cases[1]
-    assert case["rise"] - case["fall"] == pytest.approx(3.0)
+    assert case["rise"] - case["fall"] == pytest.approx(outdiv.RESET_HOLD)
     waves = outdiv.reset_waves(1.8, case)
     assert waves["rstb"].split()[:2] == ["0", "0"]
     assert f"{case['fall']:.4f}n 1.8" in waves["rstb"] and f"{case['rise']:.4f}n 0" in waves["rstb"]
