@@ -1,6 +1,6 @@
 # Output stage wiring sweep
 
-Written by `make outstage-wiring CORNER=... [TEMP=...]` (`benches/outstage.py --wiring-sweep`), one section a corner and temperature. Each run drives the schematic stage through `clkbuf` from the tank's least swing, as the `outstage` bench does, with the wiring estimate of `spice/outstage_wiring.spice` scaled as its row says. A row at rest finds each mode's rest with the outdiv bench's three-run search and reads its duty there with the full-swing reader. A count row runs the `load` schedule with trim from half the supply and reads only whether divide by 3 and 2 give whole cycles of their period, at 4.5 GHz at ss and at the oscillator's highest frequency at ff (code 0000 with `vctrl` at the bottom of the pump's window, from the oscillator's own run in the target). 'No count' means that the output stopped, swung short of 10% or 90% of the supply or ran off the mode's period.
+Written by `make outstage-wiring CORNER=... [TEMP=...]` (`benches/outstage.py --wiring-sweep`), one section a corner and temperature. Each run drives the schematic stage through `clkbuf` from the tank's least swing, as the `outstage` bench does, with the wiring estimate of `spice/outstage_wiring.spice` scaled as its row says. A row at rest finds each mode's rest with the outdiv bench's rest search and reads its duty there with the full-swing reader. A count row runs the `load` schedule with trim from half the supply and reads only whether divide by 3 and 2 give whole cycles of their period, at 4.5 GHz at ss and at the oscillator's highest frequency at ff (code 0000 with `vctrl` at the bottom of the pump's window, from the oscillator's own run in the target). 'No count' means that the output stopped, swung short of 10% or 90% of the supply or ran off the mode's period.
 
 ## ss
 
