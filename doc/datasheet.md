@@ -45,7 +45,11 @@ If no code can reach the reference, `cal_error` is set, the bank is held and `pr
 
 ## Mode changes
 
-A mode change is break before make. While `load` is high the outgoing divider finishes its pulse and parks low, and the divide-by-1 output stops only while `ck` is low. One to two clocks after `load` falls, only the new path runs, from a known state. The output is low for the length of the strobe. On the schematic, the six changes between the three modes, each made at the three divide-by-3 phases and with the mode bits skewed by 0 and by 300 ps, gave no runt pulse at tt and ss with the corrector in place (`make mode-changes`, runs/mode_changes.md). After a change into divide-by-1 the first high pulse is 126 ps at tt and 100 ps at ss, against the 125 ps half cycle. The outdiv bench's own 103 ns mode-change run counted one runt fast and hot (ff, 1.71 V, 125 °C), where no row judges it, and none at tt, ss and ff.
+A mode change is break before make. While `load` is high the outgoing divider finishes its pulse and parks low, and the divide-by-1 output stops only while its clock is low. One to two clocks after `load` falls, only the new path runs, from a known state, and only its divider's clocks switch. The output is low for the length of the strobe.
+
+A reset with the clock running (`stage_rstb` low) takes the same path: the running mode parks `clk_out` low within about eight clock cycles, and the stage's clock stops only then, about 4 ns after `stage_rstb` falls at tt. `clk_out` stays low until `stage_rstb` rises, and the selected mode starts one to two clocks later.
+
+On the schematic with the wiring estimate (`make mode-changes`, runs/mode_changes.md), the six changes between the three modes, each at the three divide-by-3 phases and with the mode bits skewed by 0 and by 300 ps, and a reset with the clock running in each mode at three phases, all pass at tt, every case started with the corrector at the old mode's rest. At ss the 24 cases that neither start in nor enter divide by 1 pass, and 21 fail in divide by 1: its first high after a reset reaches only 1.47 V against the 90% threshold of 1.54 V, and after a change from divide by 3, which rests 0.15 V lower in trim, it stays under 1.10 V for the whole 6 ns run. Divide by 1 at ss reaches the load at full swing only close to its rest, which the output stage's next revision widens, and these cases stand in `signoff/pending`.
 
 ## Duty-cycle corrector
 

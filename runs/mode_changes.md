@@ -4,7 +4,7 @@ Written by `make mode-changes CORNER=...` (`benches/outdiv.py --mode-changes`), 
 
 ## tt
 
-Run in `build/mode-changes/tt/changes` at tt, 1.8 V and 27 °C, on the schematic netlists of `build/xschem` (`cells/outdiv.sch` with SHA-256 fb94d7ef3c2e, work tree on commit 183e182). The tank gave 0.5455 V a side on 0.5603 V at code 1111, driven at 0.5830 V from the source. Trim started at 0.9247 V in divide by 1, 0.9706 V in divide by 2, 0.8953 V in divide by 3. The 45 runs took 782 s of ngspice CPU.
+Run in `build/mode-changes/tt/changes` at tt, 1.8 V and 27 °C, on the schematic netlists of `build/xschem` (`cells/outdiv.sch` with SHA-256 fb94d7ef3c2e, work tree on commit 36182db). The tank gave 0.5455 V a side on 0.5603 V at code 1111, driven at 0.5830 V from the source. Trim started at 0.9247 V in divide by 1, 0.9706 V in divide by 2, 0.8953 V in divide by 3. The 45 runs took 1171 s of ngspice CPU.
 
 | Change | Phase | Skew, ps | Old duty, % | New duty, % | Runts | Gap, ns | First high, ns | Result |
 |---|---|---|---|---|---|---|---|---|
@@ -47,19 +47,19 @@ Run in `build/mode-changes/tt/changes` at tt, 1.8 V and 27 °C, on the schematic
 
 | Reset in | Phase | Duty before, % | Highest y in reset, V | Duty after, % | Runts | Result |
 |---|---|---|---|---|---|---|
-| divide by 1 | 0 | 50.0 | 1.831 | 50.2 | 0 | fails: y reaches 1.83 V during the reset, over 0.18 V |
-| divide by 1 | 1 | 50.0 | 1.831 | 50.2 | 0 | fails: y reaches 1.83 V during the reset, over 0.18 V |
-| divide by 1 | 2 | 50.1 | 1.831 | 50.2 | 0 | fails: y reaches 1.83 V during the reset, over 0.18 V |
-| divide by 2 | 0 | 50.1 | 1.875 | 49.9 | 0 | fails: y reaches 1.88 V during the reset, over 0.18 V |
-| divide by 2 | 1 | 50.1 | 1.875 | 49.9 | 0 | fails: y reaches 1.87 V during the reset, over 0.18 V |
-| divide by 2 | 2 | 50.1 | 1.875 | 49.9 | 0 | fails: y reaches 1.88 V during the reset, over 0.18 V |
-| divide by 3 | 0 | 49.6 | 1.876 | 49.7 | 0 | fails: y reaches 1.88 V during the reset, over 0.18 V |
-| divide by 3 | 1 | 49.7 | 1.876 | 49.7 | 0 | fails: y reaches 1.88 V during the reset, over 0.18 V |
-| divide by 3 | 2 | 49.7 | 1.876 | 49.7 | 0 | fails: y reaches 1.88 V during the reset, over 0.18 V |
+| divide by 1 | 0 | 50.0 | 0.001 | 50.0 | 0 | pass |
+| divide by 1 | 1 | 50.0 | 0.001 | 50.0 | 0 | pass |
+| divide by 1 | 2 | 50.1 | 0.001 | 50.0 | 0 | pass |
+| divide by 2 | 0 | 50.1 | 0.002 | 49.7 | 0 | pass |
+| divide by 2 | 1 | 50.1 | 0.001 | 49.7 | 0 | pass |
+| divide by 2 | 2 | 50.1 | 0.002 | 49.7 | 0 | pass |
+| divide by 3 | 0 | 49.6 | 0.002 | 49.7 | 0 | pass |
+| divide by 3 | 1 | 49.7 | 0.002 | 49.7 | 0 | pass |
+| divide by 3 | 2 | 49.7 | 0.002 | 49.7 | 0 | pass |
 
 ## ss
 
-Run in `build/mode-changes/ss/changes` at ss, 1.71 V and 125 °C, on the schematic netlists of `build/xschem` (`cells/outdiv.sch` with SHA-256 fb94d7ef3c2e, work tree on commit 183e182). The tank gave 0.5052 V a side on 0.5609 V at code 1111, driven at 0.5291 V from the source. Trim started at 0.9452 V in divide by 1, 0.9185 V in divide by 2, 0.8774 V in divide by 3. The 45 runs took 764 s of ngspice CPU.
+Run in `build/mode-changes/ss/changes` at ss, 1.71 V and 125 °C, on the schematic netlists of `build/xschem` (`cells/outdiv.sch` with SHA-256 fb94d7ef3c2e, work tree on commit 36182db). The tank gave 0.5052 V a side on 0.5609 V at code 1111, driven at 0.5291 V from the source. Trim started at 0.9452 V in divide by 1, 0.9185 V in divide by 2, 0.8774 V in divide by 3. The 45 runs took 1070 s of ngspice CPU.
 
 | Change | Phase | Skew, ps | Old duty, % | New duty, % | Runts | Gap, ns | First high, ns | Result |
 |---|---|---|---|---|---|---|---|---|
@@ -102,12 +102,12 @@ Run in `build/mode-changes/ss/changes` at ss, 1.71 V and 125 °C, on the schemat
 
 | Reset in | Phase | Duty before, % | Highest y in reset, V | Duty after, % | Runts | Result |
 |---|---|---|---|---|---|---|
-| divide by 1 | 0 | 47.5 | 1.783 | 47.2 | 1 | fails: y reaches 1.78 V during the reset, over 0.17 V; 1 runts under 50 ps or short of a rail |
-| divide by 1 | 1 | 47.7 | 1.783 | 47.2 | 1 | fails: y reaches 1.78 V during the reset, over 0.17 V; 1 runts under 50 ps or short of a rail |
-| divide by 1 | 2 | 47.9 | 1.782 | 47.2 | 1 | fails: y reaches 1.78 V during the reset, over 0.17 V; 1 runts under 50 ps or short of a rail |
-| divide by 2 | 0 | 49.8 | 1.783 | 49.5 | 0 | fails: y reaches 1.78 V during the reset, over 0.17 V |
-| divide by 2 | 1 | 49.8 | 1.782 | 49.5 | 0 | fails: y reaches 1.78 V during the reset, over 0.17 V |
-| divide by 2 | 2 | 49.8 | 1.783 | 49.5 | 0 | fails: y reaches 1.78 V during the reset, over 0.17 V |
-| divide by 3 | 0 | 49.8 | 1.783 | 49.8 | 0 | fails: y reaches 1.78 V during the reset, over 0.17 V |
-| divide by 3 | 1 | 49.8 | 1.783 | 49.8 | 0 | fails: y reaches 1.78 V during the reset, over 0.17 V |
-| divide by 3 | 2 | 49.8 | 1.783 | 49.8 | 0 | fails: y reaches 1.78 V during the reset, over 0.17 V |
+| divide by 1 | 0 | 47.5 | 0.002 | 46.1 | 2 | fails: 2 runts under 50 ps or short of a rail |
+| divide by 1 | 1 | 47.7 | 0.002 | 46.1 | 2 | fails: 2 runts under 50 ps or short of a rail |
+| divide by 1 | 2 | 47.9 | 0.003 | 46.1 | 2 | fails: 2 runts under 50 ps or short of a rail |
+| divide by 2 | 0 | 49.8 | 0.002 | 49.3 | 0 | pass |
+| divide by 2 | 1 | 49.8 | 0.002 | 49.3 | 0 | pass |
+| divide by 2 | 2 | 49.8 | 0.003 | 49.3 | 0 | pass |
+| divide by 3 | 0 | 49.8 | 0.003 | 49.7 | 0 | pass |
+| divide by 3 | 1 | 49.8 | 0.003 | 49.7 | 0 | pass |
+| divide by 3 | 2 | 49.8 | 0.003 | 49.7 | 0 | pass |
