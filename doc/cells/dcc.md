@@ -41,9 +41,9 @@ The cell is about 30 by 26 µm, and its four MIM capacitors set its size: the in
 
 The duty benches (`outdiv` and `outstage`) start the corrector at its rest in each mode. Each mode runs from reset with `trim` placed by `.ic` and dcc held out of its own reset. The drift of `trim` over a 7 ns window that opens 1 ns after `run` has risen at that process and temperature gives the next trial, and of at most five runs the one with the least drift gives the duty (section "Corrector at rest" of "Output stage duty"). The outdiv bench prints the largest remaining drift, which the project row `dcc_rest_drift` holds under 100 mV/µs, and the outstage bench runs divide by 3 alone. The settling after reset and after each mode change is the make target `settling`, and the duty against a held trim the make target `dcc-range`. All figures below are from the schematic with the wiring estimate, nominal unless said otherwise.
 
-- **Settling** (`make settling`, runs/dcc_settling.md). At tt, ss and ff every mode settles within 141, 341 and 81 ns of reset or of a mode change, in the sense of every later 20 ns window within 0.5 points of the last. Divide by 3 is the slowest, against the 2 µs that the plan allows.
-- **Start from en** (`make stage-start`, runs/output_stage_start.md). This is the whole loop from `en`, with `fbdiv` released 256 ns later and the output stage by `stage_rstb` 1024 ns after `en`, in place of the end of the band search. `clk_out` gives no full-swing edge before `stage_rstb`. After it, divide by 1 settles within 80 ns at tt (54.9% in the first 20 ns, 50.78% at the end). The run at ss has not been repeated with `stage_rstb`.
-- **Mode changes** (`make mode-changes`, runs/mode_changes.md). All 36 changes pass at tt and at ss, with no runt, and `dcc` starting at its middle.
+- **Settling** (`make settling`, runs/dcc_settling.md, recorded on the output stage before its re-sizing to the floorplan and with the earlier duty reader, not rerun). At tt, ss and ff every mode settles within 141, 341 and 81 ns of reset or of a mode change, in the sense of every later 20 ns window within 0.5 points of the last. Divide by 3 is the slowest, against the 2 µs that the plan allows.
+- **Start from en** (`make stage-start`, runs/output_stage_start.md, recorded with `stage_rstb` on the output stage before its re-sizing, not rerun). This is the whole loop from `en`, with `fbdiv` released 256 ns later and the output stage by `stage_rstb` 1024 ns after `en`, in place of the end of the band search. `clk_out` gives no full-swing edge before `stage_rstb`. After it, divide by 1 settles within 80 ns at tt (54.9% in the first 20 ns, 50.78% at the end). The run at ss has not been repeated with `stage_rstb`.
+- **Mode changes** (`make mode-changes`, runs/mode_changes.md). The 36 changes and the 9 resets with the clock running all pass at tt, every case from the old mode's rest. At ss the 21 cases with divide by 1 fail, because divide by 1 reaches the load at full swing only near its own rest (`mode_changes_ss_div1` in `signoff/pending`).
 - **Range** (`make dcc-range`, runs/dcc_range.md). With `trim` held from 0.2 to 1.7 V, divide by 1 gives 38.1 to 69.5% at tt and 40.5 to 57.5% at ff and -40 °C. The upward side at ff falls 0.5 points short of the plan's 8 (note "Corrector: divide-by-1 trim range short upward at ff"). At ss and 125 °C divide by 1 gives whole cycles only near the rest. `dcc` alone takes `trim` to 0.25 to 0.26 V with `y` held high and to the supply with `y` held low.
 - **Crossings** (runs/crossings.md). At the crossings of passives against transistors, every mode reads 49.4 to 50.8% at rest. Slow and cold and fast and hot are rows in CI.
 
