@@ -89,16 +89,18 @@ REST_MARGIN = 0.1
 # The duty benches stop each search at five runs and measure the run with the least drift. Three
 # runs closed tt and ss but left ff drifting 387 mV/us in divide by 2 with the lean outdiv, whose
 # rests lie 0.1 to 0.4 V from half the supply there.
-# Their window opens 1 ns after the latest rise of run seen in the three modes at that process and
-# temperature (rstb released at 2 ns), and lasts 7 ns, eight whole divide-by-3 cycles and the wait
-# for the first rise. A process and temperature not listed take the latest opening.
+# Their window opens 2.5 ns after the latest rise of run seen in the three modes at that process
+# and temperature on the stage before its re-sizing (rstb released at 2 ns), since the re-sized
+# stage starts later and mismatch moved run by up to 0.3 ns in CI, and lasts 7 ns, eight whole
+# divide-by-3 cycles and the wait for the first rise. A process and temperature not listed take
+# the latest opening.
 DUTY_REST_RUNS = 5
 REST_OPENS = {
-    ("ff", -40.0): 10.75,
-    ("ff", 125.0): 12.5,
-    ("tt", 27.0): 13.75,
-    ("ss", -40.0): 16.5,
-    ("ss", 125.0): 18.5,
+    ("ff", -40.0): 12.25,
+    ("ff", 125.0): 14.0,
+    ("tt", 27.0): 15.25,
+    ("ss", -40.0): 18.0,
+    ("ss", 125.0): 20.0,
 }
 REST_LENGTH = 7.0
 

@@ -56,7 +56,7 @@ On the schematic with the wiring estimate (`make mode-changes`, runs/mode_change
 The corrector `dcc` holds the mean of `clk_out` at half the supply in every mode by trimming the first stage of the output buffer. While `stage_rstb` is low, `trim` sits at half the supply. During a mode change's break-before-make gap it holds its value. Figures from the schematic with the wiring estimate:
 
 - After `stage_rstb` rises or after any mode change, every mode settles within 0.5 points of its final duty within 141 ns at tt, 341 ns at ss and 81 ns at ff, divide by 3 the slowest (`make settling`, runs/dcc_settling.md).
-- From `en`, with `fbdiv` released 256 ns later and the output stage held by `stage_rstb` until 1024 ns after `en` (a stand-in for the end of the band search), `f16` counts the tank over 16 while `clk_out` stays at 0 V, and divide by 1 then starts within 1.4 ns and settles to 50.78% within 80 ns at tt (`make stage-start`, runs/output_stage_start.md). The run at ss has not been repeated with `stage_rstb`.
+- From `en`, with `fbdiv` released 256 ns later and the output stage held by `stage_rstb` until 1024 ns after `en` (a stand-in for the end of the band search), `f16` counts the tank over 16 while `clk_out` stays at 0 V, and divide by 1 then starts within 1.4 ns and settles to 50.78% within 80 ns at tt (`make stage-start`, runs/output_stage_start.md, recorded on the output stage before its re-sizing to the floorplan and not rerun since). The run at ss has not been repeated with `stage_rstb`.
 - With `trim` held, divide by 1 moves over 38.1 to 69.5% at tt and 40.5 to 57.5% at ff and -40 °C (`make dcc-range`, runs/dcc_range.md). That is 0.5 points short upward of the plan's 8 points at ff, and it is listed as unmet.
 
 Slow and cold, divide by 1 rests near 0.6 V of trim, far from half the supply. A loop bench run at ss and -40 °C that started from half the supply read 62% duty after release, falling to 55.6% over 80 ns. In that run two early cycles reached only 1.29 and 1.35 V (schematic, commit 7780811). Use `clk_out` once the loop reports lock, by which time the corrector has long settled.

@@ -162,15 +162,15 @@ Each tank side then becomes a sine source at exactly 4.0 GHz behind half the tan
 
 ## Corrector at rest
 
-Each mode runs from reset (released at 2 ns) with the mode selected, `trim` placed by `.ic` and `dcc` held out of its own reset, so `trim` stays where it was put until the corrector's `run` rises. `run` rises 6.5, 9.2 and 13.5 ns after `active` at ff, tt and ss, about 11.5 ns slow and cold and 8.1 ns fast and hot. Each run therefore lasts as long as its own process and temperature need: the window opens 1 ns after the latest rise of `run` seen in the three modes there, rounded up to a quarter nanosecond, and lasts 7 ns, which holds eight whole divide-by-3 cycles and the wait for the first rise. A process and temperature without a window of their own take the latest.
+Each mode runs from reset (released at 2 ns) with the mode selected, `trim` placed by `.ic` and `dcc` held out of its own reset, so `trim` stays where it was put until the corrector's `run` rises. `run` rises 6.5, 9.2 and 13.5 ns after `active` at ff, tt and ss, about 11.5 ns slow and cold and 8.1 ns fast and hot. Each run therefore lasts as long as its own process and temperature need: the window opens 2.5 ns after the latest rise of `run` seen in the three modes there on the output stage before its re-sizing, rounded up to a quarter nanosecond, since the re-sized stage starts later and mismatch moved `run` by up to 0.3 ns in a CI run, and lasts 7 ns, which holds eight whole divide-by-3 cycles and the wait for the first rise. A process and temperature without a window of their own take the latest.
 
 | Process and temperature | `run` rises, ns | Window, ns | Run that gave the rise |
 |---|---|---|---|
-| ff, -40 °C | 9.33 to 9.61 | 10.75 to 17.75 | outdiv bench at ff, commit e540f43 |
-| ff, 125 °C, 1.71 V | 11.07 to 11.36 | 12.5 to 19.5 | outdiv bench fast and hot, commit e540f43 |
-| tt, 27 °C | 12.26 to 12.54 | 13.75 to 20.75 | outdiv bench at tt, commit c76815d |
-| ss, -40 °C | 14.94 to 15.41 | 16.5 to 23.5 | outdiv bench slow and cold, commit e540f43 |
-| ss, 125 °C | 17.45 | 18.5 to 25.5 | outdiv bench at ss, commit e540f43 |
+| ff, -40 °C | 9.33 to 9.61 | 12.25 to 19.25 | outdiv bench at ff, commit e540f43 |
+| ff, 125 °C, 1.71 V | 11.07 to 11.36 | 14.0 to 21.0 | outdiv bench fast and hot, commit e540f43 |
+| tt, 27 °C | 12.26 to 12.54 | 15.25 to 22.25 | outdiv bench at tt, commit c76815d |
+| ss, -40 °C | 14.94 to 15.41 | 18.0 to 25.0 | outdiv bench slow and cold, commit e540f43 |
+| ss, 125 °C | 17.45 | 20.0 to 27.0 | outdiv bench at ss, commit e540f43 |
 
 The rises come from the first rest run of each mode in a `signoff sim` run of the outdiv bench, nominal, on the schematic with the wiring estimate, with `rstb` released at 2 ns; at ss only divide by 1 was read. Every rest run saves `v(xdcc.run)` and fails, with the time at which `run` rose, unless `run` had risen before the window opened and stayed high through it, so a window that opens too early can't give a figure.
 

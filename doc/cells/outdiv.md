@@ -57,7 +57,7 @@ The schematic is `cells/outdiv.sch`, with the reason for each size beside its de
 | TSPC first stage | P 3 in parallel, clock P 3.5, N 1.7 in series (2.3 for the NAND3); the second divide-by-3 flip-flop P 4 and 4.5 in series, N 1.7 | full swing in the clock's low half at ss, the second flip-flop late in it |
 | TSPC second stage | precharge P 3.5, N 4.2 and 4.2 | the precharge completes in the low half, and the evaluation runs before the third stage moves |
 | TSPC third stage | P 8, N 2.5 and 2.5 | strong pull-up for the slow edge, weak series NMOS so the output does not dip |
-| Counter buffers | 3.5/1.7 (`div3a_b`), 6/2.4 (`div2_b`, `div3b_b`), 4/1.5 (`r2n`) | keep the transmission gate off the dynamic output |
+| Counter buffers | 3.5/1.7 (`div3a_b`), 6/2.4 (`div2_b`, `div3b_b`), 4.5/1.5 (`r2n`, whose PMOS sets the divide-by-2 duty: 4 µm read 47.7% at ff and 6 µm 54.0% at tt at mid trim) | keep the transmission gate off the dynamic output |
 | Retimers and copy | inverters 6/2.4, master gates 5/2, slave gates 4.5/1.5 | the master settles before `kr` rises at ss, and the copy's path fits in half a cycle |
 | Merge | `div3` NAND 3.6/1.7, NOR 12/2.4 series P | equal edges at `o` in divide by 2 and 3 |
 | Divide-by-1 leg and output | NAND 6/5 with a 1 µm PMOS on `e1`, output NAND 9/6 | drive outbuf's first stage and 2.7 fF of wire (1.5 times) with equal edges; the PMOS on `e1` only holds the leg off |
