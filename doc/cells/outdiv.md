@@ -91,7 +91,7 @@ At tt the stage draws, by block, in divide by 1 and divide by 3:
 
 outdiv takes more than its line of the plan in divide by 3, because the divide-by-3 counter, its retimer and its copy are sized for ss and slow and cold with 1.5 times the estimate, and the output clkbuf takes less, since it now drives two trunk NANDs in place of the old spine and its 50 fF. The stage stays within the 13 mW of the project row `stage_power` in every mode, with 0.25 mW to spare in divide by 3. The loop's transistor run at tt reads 23.93 mW against the 36 allowed (`signoff sim signoff/pll.toml loop --corner tt --at temp=27`, commit fad832c), where it read 47.33 mW with the stage before this re-sizing.
 
-The stage was sized in scratch runs of the bench's deck with 1.5 times the estimate. It counts and holds every mode at 4.0 GHz at tt, ss, ff and both crossings there. At ff it counts at 4.5, 4.7 and 5.0 GHz, above the 4.43 GHz of code 0000. At ss and slow and cold it does not count at 4.5 GHz (note "Output stage: no count at 4.5 GHz at ss"), and the divide-by-3 copy loses its window from about 4.1 GHz at ss, so divide by 3 has only about 2% of frequency in hand there. In the bench itself (`make outstage-wiring`, runs/outstage_wiring.md) every mode counts and meets its duty at rest with the estimate at ss and slow and cold, and with 1.5 times it slow and cold. With 1.5 times it at ss divide by 3 reads 47.25%, but its copy gave no edge after the retimer's and the corrector did not come to rest (370 mV/µs), so that margin is not met and stands in `signoff/pending` as `wiring_margin_div3`. In scratch runs at tt a reset with the clock running parked `y` low about 1.8 ns after `rstb` fell in every mode at three phases, before the clock stopped, and the six changes between pairs of modes gave no cycle more than 3% short. The records of `make mode-changes` and `make outstage-wiring` give the full sets (runs/mode_changes.md, runs/outstage_wiring.md).
+The stage was sized in scratch runs of the bench's deck with 1.5 times the estimate. It counts and holds every mode at 4.0 GHz at tt, ss, ff and both crossings there. At ff it counts at 4.5, 4.7 and 5.0 GHz, above the 4.43 GHz of code 0000. At ss and slow and cold it does not count at 4.5 GHz (note "Output stage: no count at 4.5 GHz at ss"), and the divide-by-3 copy loses its window from about 4.1 GHz at ss, so divide by 3 has only about 2% of frequency in hand there. In the bench itself (`make outstage-wiring`, runs/outstage_wiring.md) every mode counts and meets its duty at rest with the estimate at ss and slow and cold, and with 1.5 times it slow and cold. With 1.5 times it at ss divide by 3 reads 47.25%, but its copy gave no edge after the retimer's and the corrector did not come to rest (370 mV/µs), so that margin is not met and stands in `signoff/pending` as `wiring_margin_div3`. In scratch runs at tt a reset with the clock running parked `y` low about 1.8 ns after `rstb` fell in every mode at three phases, before the clock stopped, and the six changes between pairs of modes gave no cycle more than 3% short. The records of `make mode-changes` and `make outstage-wiring` give the full sets (runs/mode_changes.md, runs/outstage_wiring.md). Both were made with `r2n`'s PMOS at 4 µm, before it was widened to 4.5 µm in commit 6427df0 to centre divide by 2's duty, and have not been rerun since. The tables above come from the cell of commits ce7ae50 and cdedda2, before the divide-by-1 enable's flip-flop and the wider `r2n`; the README's CI run gives the present cell's duty and power rows.
 
 With the full-swing reader in place of the earlier reader, whose band followed the trace's own swing and which skipped each window's first two rises, the ss run of the stage before the re-sizing gave the same duties, since its rest windows were all full swing, and counted one runt where it had counted none: the first divide-by-1 high after a change from divide by 3 peaked at 1.49 V, under 90% of the supply. On the present stage the ss run also counts one runt, which the stretch row `mode_change_runts` prints and which gates nothing.
 
