@@ -68,19 +68,20 @@ The model (`model/pll_model.sv`) is what a chip team integrates for long runs. T
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit c023df1 (the stock ngspice, 8 processors), which ran `signoff run` on `signoff/outdiv.toml` and on `signoff/pll.toml`. It passed its tests, and both runs ended in `SIGNOFF OPEN`: every row that failed stands in `signoff/pending`, and the three planted faults of the loop were caught. It took 56 minutes of wall time, with a `make settling` run of two ngspice processes sharing the machine for its first half hour. Every cell is simulated from its schematic, the output stage carries its wiring estimate, and the duty rows start the corrector at rest.
+The figures below come from one run of `.ci/run` on a clean clone of commit 6427df0 (the stock ngspice, 8 processors), which ran `signoff run` on `signoff/outdiv.toml` and on `signoff/pll.toml`. It passed its tests, and both runs ended in `SIGNOFF OPEN`: every row that failed stands in `signoff/pending`, and the three planted faults of the loop were caught. It took 40 minutes 45 seconds of wall time, over the 30 minutes that CI aims at, and 229 CPU-minutes of user time (`/usr/bin/time` around `.ci/run`, alone on the machine). Every cell is simulated from its schematic, the output stage carries its floorplan's wiring estimate, and the duty rows start the corrector at rest and count only full-swing cycles.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | `loop_bandwidth` | 2 to 6 MHz | 4.30 | 3.56 | 4.61 | model, fitted by the model bench |
 | `phase_margin` | at least 55° | 63.0 | 65.3 | 61.0 | model, model bench |
-| `lock_time`, cold start under the logic | at most 15 µs | 10.39 | 10.85 | 10.42 | model, model bench |
+| `lock_time`, cold start under the logic | at most 15 µs | 10.39 | 10.85 | 10.35 | model, model bench |
 | `lock_corners`, settling run | at most 100 ps | 10.2 | 16.8 | 4.0 | schematic, loop bench |
 | `lock_slow_cold`, settling run | at most 100 ps | | 24.5 (−40 °C) | | schematic, loop bench |
 | `loop_settled` | at most 2 ps | 0.32 | 0.30 | 0.06 | schematic, loop bench |
 | `model_agreement` | at most 20% | 1.47 | 0.82 | 1.55 | schematic against model, loop bench |
 | `loop_count`, `loop_correction_sign`, transistor run | 0, 1 | 0, 1 | 0, 1 | 0, 1 | schematic, loop bench |
-| `power`, transistor run | at most 36 mW | **47.4** | | | schematic, loop bench; pending |
+| `power`, transistor run | at most 36 mW | 24.0 | 20.9 | 28.0 | schematic, loop bench |
+| `stage_power`, largest mode | at most 13 mW | 12.86 | 10.95 | 14.78 | schematic, outdiv bench (the row holds tt) |
 | `pump_gain_linearity` | 0.85 to 1.15 | 1.064 | 1.066 | 1.054 | schematic, pfdcp bench |
 | `pump_gain_error`, 10 samples | at most 15% | 10.4 | | | schematic, pfdcp bench |
 | `static_phase_error`, 10 samples | at most 100 ps | 32.2 | 52.3 | 21.5 | schematic, pfdcp bench |
@@ -89,15 +90,17 @@ The figures below come from one run of `.ci/run` on a clean clone of commit c023
 | `vco_tank_q` | at least 9 | **6.33** | **6.50** | **5.91** | schematic, vco bench; pending |
 | `startup_time`, `preset_settling` | at most 1000 ns | 82, 310 | 115, 360 | 48, 260 | schematic, startup bench |
 | `logic_bench`, `logic_calibration_failure`, `logic_reset` | 0, 1, 0 | 0, 1, 0 | | | model and RTL, logic bench |
-| `duty_div1`, 10 samples | 45 to 55% | 50.5 to 51.8 | 50.3 to 51.7 | 50.4 to 51.7 | schematic, outdiv bench |
-| `duty_div2`, 10 samples | 47 to 53% | 49.6 to 51.0 | 49.8 to 51.2 | 49.5 to 50.8 | schematic, outdiv bench |
-| `duty_div3`, 10 samples | 47 to 53% | 49.3 to 50.6 | 49.6 to 50.9 | 49.0 to 50.3 | schematic, outdiv bench |
-| `dcc_rest_drift`, 10 samples | at most 100 mV/µs | 29.1 | 29.9 | 19.6 | schematic, outdiv bench |
-| `duty_div1` to `duty_div3`, slow and cold; fast and hot | as above | | 51.2, 50.4, 50.0 | 50.6, 49.9, 49.5 | schematic, outdiv bench |
-| `outstage` rows, DRC, LVS, area | | | | | the stage is not drawn; pending |
+| `duty_div1`, 10 samples | 45 to 55% | 50.4 to 51.5 | 50.3 to 51.4 | 50.3 to 51.3 | schematic, outdiv bench |
+| `duty_div2`, 10 samples | 47 to 53% | 49.7 to 50.8 | 49.6 to 50.8 | 49.5 to 50.5 | schematic, outdiv bench |
+| `duty_div3`, 10 samples | 47 to 53% | 49.2 to 50.3 | 49.4 to 50.6 | 48.9 to 49.9 | schematic, outdiv bench |
+| `dcc_rest_drift`, 10 samples | at most 100 mV/µs | 27.5 | 27.4 | 28.2 | schematic, outdiv bench |
+| `duty_div1` to `duty_div3`, slow and cold; fast and hot | as above | | 50.96, 50.28, 50.01 | 50.51, 49.95, 49.49 | schematic, outdiv bench |
+| `outstage_duty_div3` and the three wiring rows | | | | | the stage is not drawn; pending |
 | Jitter, flow rows | | | | | pending (`signoff/pending`) |
 
-The whole run took 308 CPU-minutes of user time (`/usr/bin/time` around `.ci/run`). Of that, the duty benches with their rest searches took 181: `outdiv` 87 over its 35 runs (180 to 210 s a nominal run, 139 s a sample on average) and `outstage` 94 over its 35. The loop bench took 42 minutes over its four corners, pfdcp 22, vco 13 and startup 11. On a 2-core machine that is about 2.6 hours, past the two hours that CI must keep to; `ci_two_cores` in `signoff/pending` holds it open (runs/cpu_time.md).
+At tt the output stage draws 12.15, 12.12 and 12.86 mW in divide by 1, 2 and 3: the output clkbuf 4.68 mW, outdiv 3.03, 5.07 and 6.52 mW, outbuf 4.40, 2.33 and 1.63 mW, and dcc 0.04 mW (outdiv bench, same run). Before its re-sizing the stage drew 35.5 mW and the loop 47.3 mW.
+
+On a 2-core machine 229 CPU-minutes is about 1.9 hours if both cores stay busy, at the edge of CI's two hours; `ci_two_cores` in `signoff/pending` holds it open (runs/cpu_time.md).
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 

@@ -79,11 +79,24 @@ The figures come from the clean-clone CI run that the README's results table nam
 | Tank swing over what the feedback buffer needs at 5.0 GHz | 30.9 | 10.1 | 48.7 | schematic |
 | Start-up from `en` to full swing (ns) | 82 | 115 | 48 | schematic |
 | Preset settling from `en` (ns) | 310 | 360 | 260 | schematic |
-| Supply power in lock, divide-by-1 (mW) | 47.4, over the 36 allowed | 40.9 | 54.6 | schematic, loop bench's transistor run, output stage with its wiring estimate |
+| Supply power in lock, divide-by-1 (mW) | 24.0 | 20.9 | 28.0 | schematic, loop bench's transistor run, output stage with its wiring estimate |
+| Output stage power, largest mode (mW) | 12.86 | 10.95 | 14.78 | schematic, outdiv bench |
 
-The supply power is the mean over the last 8 reference cycles of the loop bench's transistor run on the schematic, in the clean-clone CI run of commit c023df1, with the corrector's trim started at its divide-by-1 rest. The loop bench prints the power only after it has counted exactly 32 full-swing rising edges of `clk_out` (from below 10% to above 90% of vdd) in every feedback period of that window, and otherwise it fails.
+The supply power is the mean over the last 8 reference cycles of the loop bench's transistor run on the schematic, in the clean-clone CI run of commit 6427df0, with the corrector's trim started at its divide-by-1 rest. The loop bench prints the power only after it has counted exactly 32 full-swing rising edges of `clk_out` (from below 10% to above 90% of vdd) in every feedback period of that window, and otherwise it fails.
 
-The output stage is simulated from its schematic with an estimate of its wiring (5 fF on every inner node, 50 fF on each clock net), with the corrector at rest. With it, every mode counts, and over tt, ss and ff with 10 mismatch samples each divide by 1, 2 and 3 read 50.3 to 51.8%, 49.5 to 51.2% and 49.0 to 50.9% (outdiv bench). Slow and cold they read 51.2, 50.4 and 50.0%, and fast and hot 50.6, 49.9 and 49.5%. The stage is not drawn yet, and it draws 14.2 mA (outdiv) and 2.5 mA (outbuf with `dcc`) at tt in divide by 1 (outdiv bench, same run), which puts the supply power over its limit. The loaded tank Q with the bank fully on reads 5.9 to 6.5 against the plan's 9.
+The output stage is simulated from its schematic with the wiring estimate of its floorplans (doc/cells/outdiv.md), with the corrector at rest and every duty read from full-swing cycles only. Every mode counts, and over tt, ss and ff with 10 mismatch samples each divide by 1, 2 and 3 read 50.3 to 51.5%, 49.5 to 50.8% and 48.9 to 50.6% (outdiv bench). Slow and cold they read 50.96, 50.28 and 50.01%, and fast and hot 50.51, 49.95 and 49.49%. The stage is not drawn yet. The loaded tank Q with the bank fully on reads 5.9 to 6.5 against the plan's 9.
+
+Power by block at tt (outdiv bench, same run), beside the plan's budget:
+
+| Block | Divide by 1 (mW) | Divide by 3 (mW) | Plan, ÷1 / ÷3 (mW) |
+|---|---|---|---|
+| Output clkbuf | 4.68 | 4.68 | 5.4 / 5.4 |
+| outdiv | 3.03 | 6.52 | 2.5 / 3.5 |
+| outbuf | 4.40 | 1.63 | 4.5 / 1.5 |
+| dcc | 0.04 | 0.04 | 0.1 / 0.1 |
+| Output stage | 12.15 | 12.86 | at most 13 |
+
+outdiv draws more than the plan books in divide by 3, since its divide-by-3 counter, retimer and copy are sized for ss and slow and cold with 1.5 times the wiring estimate, and the stage as a whole stays within its 13 mW.
 
 ## Register map
 
