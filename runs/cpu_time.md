@@ -109,3 +109,5 @@ Every nominal outdiv run holds a 103 ns mode change run of 49 to 65 s, which the
 | Both | | 90.5 | 181.1 |
 
 The two duty benches are thus estimated at about 90 CPU-minutes, against the 60 that the plan allows them. Most of each rest run waits for the corrector's `run`: the window opens 10.75 to 18.5 ns into a run of 17.75 to 25.5 ns.
+
+The clean-clone run of `.ci/run` on commit 6427df0, with the re-sized output stage, its five-run rest searches and the divide-by-3-only `outstage` bench, took 40 minutes 45 seconds of wall time and 229.4 CPU-minutes of user time on 8 processors, alone on the machine (`/usr/bin/time -v`). Its `signoff run` on `signoff/pll.toml` took 581 s for its three planted faults. The benches' own part-by-part counts of that run were not collected into this record.
