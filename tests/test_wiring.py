@@ -202,7 +202,7 @@ def test_unreadable_estimate_line_fails(tmp_path):
 
 def test_an_unknown_class_or_a_figure_over_its_class_fails(tmp_path):
     template = tmp_path / "wiring.spice"
-    for wrong in ("cw_x ${div}x ${vss} {${scale}*1.0f} $ spine, 11 um\n",
+    for wrong in ("cw_x ${div}x ${vss} {${scale}*1.0f} ; spine, 11 um\n",
                   "cw_x ${div}x ${vss} {${scale}*1.6f} ; group, 18 um\n",
                   "cw_x ${div}x ${vss} {${scale}*4.5f} ; between, 50 um\n",
                   "cw_x ${div}x ${vss} {${scale}*21.0f} ; trunk, 233 um\n"):
