@@ -93,14 +93,26 @@ signoff: setup netlist
 # and start-up file and finds each mode's rest, where the cases start, and may exit non-zero while a
 # row that it feeds is open, so the record is judged by the runner. CASES picks cases by name
 # (CASES=r2_p0,m31_*) and RECORD writes elsewhere, which a run of a few cases should.
-MODE_CHANGES := build/mode-changes/$(CORNER)
+CHANGE_TEMP = $(or $(TEMP),$(CORNER_TEMP_$(CORNER)))
+MODE_CHANGES = build/mode-changes/$(CORNER)_$(CHANGE_TEMP)$(if $(VDD),_$(VDD))
 RECORD ?= runs/mode_changes.md
 
 .PHONY: mode-changes
 mode-changes: setup netlist
 	rm -rf $(MODE_CHANGES)
-	-signoff sim signoff/pll.toml outdiv --corner $(CORNER) --at temp=$(CORNER_TEMP_$(CORNER)) --samples 0 -j 1 --out $(MODE_CHANGES)/duty
-	python3 benches/outdiv.py --mode-changes $(MODE_CHANGES) --corner $(CORNER) --record $(RECORD) $(if $(CASES),--cases $(CASES))
+	-signoff sim signoff/pll.toml outdiv --corner $(CORNER) --at temp=$(CHANGE_TEMP) $(AT_VDD) --samples 0 -j 1 --out $(MODE_CHANGES)/duty
+	python3 benches/outdiv.py --mode-changes $(MODE_CHANGES) --corner $(CORNER) --temp $(CHANGE_TEMP) --vdd $(or $(VDD),$(CORNER_VDD_$(CORNER))) --record $(RECORD) $(if $(CASES),--cases $(CASES))
+
+# One case of each change and each reset in every mismatch sample of one corner (SAMPLES of them), each
+# from that sample's own rests, into that corner's sample sections of the record, eight samples at a time
+MODE_SAMPLES := build/mode-changes/$(CORNER)_samples
+SAMPLES ?= 10
+
+.PHONY: mode-changes-samples
+mode-changes-samples: setup netlist
+	rm -rf $(MODE_SAMPLES)
+	-signoff sim signoff/pll.toml outdiv --corner $(CORNER) --samples $(SAMPLES) -j 8 --out $(MODE_SAMPLES)/duty
+	seq 1 $(SAMPLES) | xargs -P 8 -I{} python3 benches/outdiv.py --mode-changes $(MODE_SAMPLES) --corner $(CORNER) --sample {} --jobs 1 --record $(RECORD)
 
 # The output stage's start on the whole pll at one corner, with fbdiv released by rstb 256 ns after
 # en and the stage held by stage_rstb until 1024 ns, a stand-in for the end of the band search, into
@@ -123,20 +135,30 @@ SETTLING := build/settling/$(CORNER)
 CORNER_TEMP_tt := 27
 CORNER_TEMP_ss := 125
 CORNER_TEMP_ff := -40
+# Each corner's own supply, given to signoff sim with its temperature, so that it runs that one condition
+# and not also the supply of the crossing rows
+CORNER_VDD_tt := 1.8
+CORNER_VDD_ss := 1.71
+CORNER_VDD_ff := 1.89
+AT_VDD = --at vdd=$(or $(VDD),$(CORNER_VDD_$(CORNER)))
 
 .PHONY: settling
 settling: setup netlist
 	rm -rf $(SETTLING)
-	-signoff sim signoff/pll.toml outdiv --corner $(CORNER) --at temp=$(CORNER_TEMP_$(CORNER)) --samples 0 -j 1 --out $(SETTLING)/duty
+	-signoff sim signoff/pll.toml outdiv --corner $(CORNER) --at temp=$(CORNER_TEMP_$(CORNER)) $(AT_VDD) --samples 0 -j 1 --out $(SETTLING)/duty
 	python3 benches/outdiv.py --settling $(SETTLING) --corner $(CORNER) --record runs/dcc_settling.md
 
-# Duty of every mode against a held trim at one corner, into runs/dcc_range.md
-TRIM_RANGE := build/dcc-range/$(CORNER)
+# Duty and swing of every mode against a held trim at one corner and temperature (TEMP, the corner's
+# own unless given, so TEMP=-40 with CORNER=ss is slow and cold), and divide by 1 within 0.3 V of its
+# rest with the estimate and with 1.5 times it, into that section of runs/dcc_range.md. It exits
+# non-zero when a divide-by-1 cycle in that window misses 10% or 90% of the supply.
+RANGE_TEMP = $(or $(TEMP),$(CORNER_TEMP_$(CORNER)))
+TRIM_RANGE = build/dcc-range/$(CORNER)_$(RANGE_TEMP)
 
 .PHONY: dcc-range
 dcc-range: setup netlist
 	rm -rf $(TRIM_RANGE)
-	-signoff sim signoff/pll.toml outdiv --corner $(CORNER) --at temp=$(CORNER_TEMP_$(CORNER)) --samples 0 -j 1 --out $(TRIM_RANGE)/duty
+	-signoff sim signoff/pll.toml outdiv --corner $(CORNER) --at temp=$(RANGE_TEMP) $(AT_VDD) --samples 0 -j 1 --out $(TRIM_RANGE)/duty
 	python3 benches/outdiv.py --trim-range $(TRIM_RANGE) --corner $(CORNER)
 
 # Duty of every mode over 30 mismatch samples at one corner, into runs/duty_spread.md. signoff sim
@@ -161,5 +183,5 @@ WIRING_SWEEP := build/outstage-wiring/$(CORNER)_$(SWEEP_TEMP)
 .PHONY: outstage-wiring
 outstage-wiring: setup netlist
 	rm -rf $(WIRING_SWEEP)
-	-signoff sim signoff/outdiv.toml outstage --corner $(CORNER) --at temp=$(SWEEP_TEMP) --schematic --samples 0 -j 1 --out $(WIRING_SWEEP)/base
+	-signoff sim signoff/outdiv.toml outstage --corner $(CORNER) --at temp=$(SWEEP_TEMP) $(AT_VDD) --schematic --samples 0 -j 1 --out $(WIRING_SWEEP)/base
 	python3 benches/outstage.py --wiring-sweep $(WIRING_SWEEP) --corner $(CORNER) --record runs/outstage_wiring.md

@@ -2,6 +2,7 @@
 """Output stage duty bench"""
 
 import argparse
+import fcntl
 import fnmatch
 import hashlib
 import importlib.util
@@ -26,7 +27,8 @@ from sawyer.deck import (  # noqa: E402
     run_bench, run_ngspice, mismatch_seed,
 )
 from sawyer.duty import (  # noqa: E402
-    LOW, MeasurementError, drift, edge_delays, pulse_widths, runt_pulses, secant_step, settled_duty,
+    HIGH, LOW, MeasurementError, drift, edge_delays, pulse_widths, runt_pulses, secant_step, settled_duty,
+    swing_extremes,
 )
 from sawyer.startup_measure import Unsettled, duty_settling, printed_number, window_duties  # noqa: E402
 from sawyer.vco_measure import frequency, tank_drive  # noqa: E402
@@ -42,9 +44,9 @@ CELL_PORTS = {
     "vco": vco.VCO_PORTS,
     "bias": vco.BIAS_PORTS,
     "clkbuf": vco.CLKBUF_PORTS,
-    "outdiv": "vdd vss ck ckb rstb load m1 m2 m3 o active".split(),
+    "outdiv": "vdd vss ck ckb rstb load m1 m2 m3 o active s1 s2 s3".split(),
     "outbuf": "vdd vss a trim y".split(),
-    "dcc": "vdd vss rstb active y trim".split(),
+    "dcc": "vdd vss rstb active y trim s1 s2 s3".split(),
 }
 TEMPLATE = ROOT / "benches" / "outdiv.sp"
 
@@ -95,6 +97,8 @@ REST_MARGIN = 0.1
 # divide-by-3 cycles and the wait for the first rise. A process and temperature not listed take
 # the latest opening.
 DUTY_REST_RUNS = 5
+# A trial within this of an earlier one, in V, is no new trial
+REST_REPEAT = 0.001
 REST_OPENS = {
     ("ff", -40.0): 12.25,
     ("ff", 125.0): 14.0,
@@ -164,6 +168,11 @@ LOAD_LATENCY = 2.0
 RANGE_STOP = 15.0
 RANGE_WINDOW = (5.0, RANGE_STOP - 0.01)
 RANGE_LEVELS = (0.2, 0.5, 0.8, 1.1, 1.4, 1.7)
+# Divide by 1 must stay full swing for trim within 0.3 V of its rest, with 1.5 times the wiring estimate
+RANGE_SPAN = (-0.3, -0.15, 0.0, 0.15, 0.3)
+RANGE_SCALE = 1.5
+CORNER_TEMPS = {"tt": 27.0, "ss": 125.0, "ff": -40.0}
+CORNER_VDDS = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
 # Trim limit runs: dcc alone with y held at a rail, long enough for the OTA to slew trim to its end
 LIMIT_RUN = 3000.0
 
@@ -176,6 +185,9 @@ SETTLE_BAND = 0.5
 SETTLE_HOLD = 3
 SETTLE_LIMIT = 2000.0
 SETTLE_PROCESSES = 2
+# dcc's reset level as a share of the supply: the tap on its half-supply divider, 0.536 in a scratch
+# operating point of dcc alone at ss (0.917 V at 1.71 V); a mode's first entry after reset starts there
+RESET_TAP = 0.536
 
 
 @dataclass
@@ -367,9 +379,19 @@ def stage_wiring(corner, scale=1.0):
     return estimate_lines(corner.netlist.read_text(), "xdiv.", "xout.", "ck", "ckb", "o", vss="vss", scale=scale)
 
 
-def deck_text(corner, drive, network, waves, stop, waveform, power, wiring=None, hertz=HERTZ, trim=None, held=None):
-    """The duty deck. `trim` starts dcc there out of its own reset, and `held` replaces dcc by a source
-    that holds trim. dcc's reset follows rstb unless the waves give it its own (`dcc_rstb`).
+def initial_trim(trim, caps=None, path="xdcc."):
+    """The .ic line that starts dcc out of reset: trim at `trim` and each mode's capacitor at its level in
+    `caps` (mode to volts), or at `trim` where `caps` gives none."""
+    caps = caps or {}
+    levels = " ".join(f"v({path}h{mode})={caps.get(mode, trim):.5f}" for mode in (1, 2, 3))
+    return f".ic v({path[:-len('xdcc.')]}trim)={trim:.5f} {levels}"
+
+
+def deck_text(corner, drive, network, waves, stop, waveform, power, wiring=None, hertz=HERTZ, trim=None, held=None,
+              caps=None):
+    """The duty deck. `trim` starts dcc there out of its own reset, with each mode's capacitor at its level
+    in `caps` or at `trim`, and `held` replaces dcc by a source that holds trim. dcc's reset follows rstb
+    unless the waves give it its own (`dcc_rstb`).
     """
     if wiring is None:
         wiring = stage_wiring(corner)
@@ -377,7 +399,7 @@ def deck_text(corner, drive, network, waves, stop, waveform, power, wiring=None,
     if "dcc_rstb" not in waves:
         waves["dcc_rstb"] = waves["rstb"] if trim is None else pwl([(0.0, 1)], corner.vdd)
     if held is None:
-        corrector, probes = "Xdcc vdd_dcc vss dcc_rstb active y trim dcc", "v(xdcc.run)"
+        corrector, probes = "Xdcc vdd_dcc vss dcc_rstb active y trim s1 s2 s3 dcc", "v(xdcc.run)"
     else:
         corrector, probes = f"Vtrim trim 0 {held:.4f}", ""
     values = dict(waves, corner=corner.name, vdd=corner.vdd, header=corner.header.resolve(),
@@ -387,7 +409,7 @@ def deck_text(corner, drive, network, waves, stop, waveform, power, wiring=None,
                   second=f"{drive.second_ratio * drive.swing:.5f}", second_phase=f"{drive.second_phase_deg:.2f}",
                   wiring=wiring, hertz=f"{hertz:.6e}", gigahertz=f"{hertz / 1e9:g}",
                   corrector=corrector, probes=probes,
-                  initial="" if trim is None else f".ic v(trim)={trim:.5f}",
+                  initial="" if trim is None else initial_trim(trim, caps),
                   **{name: f"{value:.6e}" for name, value in network.items()})
     return string.Template(TEMPLATE.read_text()).substitute(values)
 
@@ -572,7 +594,15 @@ def duty_step(pairs, mode, low, high):
     if abs(slope) >= REST_LINEAR:
         # A saturated drift gives no distance, so take the longest step towards the rest
         step = REST_FIRST_STEP if slope > 0 else -REST_FIRST_STEP
-    return min(high, max(low, level + step))
+    following = min(high, max(low, level + step))
+    if any(abs(following - tried) < REST_REPEAT for tried, _ in pairs):
+        # A drift that grows away from the rest would send the search back to a level it has run, so
+        # step on past the furthest run in the drifts' direction, as far as the latest drift says
+        latest_drift = pairs[-1][1]
+        step = max(-REST_FIRST_STEP, min(REST_FIRST_STEP, -latest_drift / (REST_SLOPE[mode] * 1e3)))
+        edge = max(tried for tried, _ in pairs) if step > 0 else min(tried for tried, _ in pairs)
+        following = min(high, max(low, edge + step))
+    return following
 
 
 def measure_rest(rests, vdd, hertz=HERTZ):
@@ -813,7 +843,8 @@ def run_change(corner, drive, network, case, rests):
         waves = control_waves(corner.vdd, case["first"], case["changes"], CHANGE_RESET)
         judge, power = judge_change, (case["rise"] - 2, case["rise"])
     waveform = f"{case['name']}.txt"
-    text = deck_text(corner, drive, network, waves, case["stop"], waveform, power, trim=rests[case["first"]])
+    text = deck_text(corner, drive, network, waves, case["stop"], waveform, power, trim=rests[case["first"]],
+                     caps=rests)
     try:
         run_ngspice(text, corner.folder, case["name"])
         result = judge(case, read_wrdata(corner.folder / waveform), corner.vdd)
@@ -831,7 +862,11 @@ def signoff_run(folder, corner_name, run="duty", bench="outdiv"):
     if not header.is_file():
         # A run made with the corner's own temperature as --at carries it in its folder name
         found = [path for path in (Path(folder) / run / "spec" / bench).glob(f"{corner_name}_temp_*/header.spice")
-                 if re.fullmatch(rf"{corner_name}_temp_[-0-9.]+", path.parent.name)]
+                 if re.fullmatch(rf"{corner_name}_temp_[-0-9.]+(_vdd_[0-9.]+)?", path.parent.name)]
+        if len(found) > 1:
+            # A run given only a temperature also runs the crossing rows' supply; the corner's own is the one
+            # without a supply in its name
+            found = [path for path in found if "_vdd_" not in path.parent.name]
         header = found[0] if len(found) == 1 else header
     if not header.is_file():
         raise BenchError(f"no signoff sim {bench} run at {corner_name} under {folder}/{run}")
@@ -884,7 +919,21 @@ def change_cases(patterns=None):
     return cases
 
 
-def mode_changes(folder, record, corner_name, patterns=None):
+def run_name(corner, temp=None, vdd=None, sample=None):
+    """The folder that signoff sim names for a corner at a temperature and supply given by --at, or for one
+    of its mismatch samples: ss_temp_-40.0, ff_temp_125.0_vdd_1.71, ss_sample_3."""
+    if sample is not None:
+        return f"{corner}_sample_{int(sample)}"
+    name = corner if temp is None else f"{corner}_temp_{float(temp)}"
+    return name if vdd is None else f"{name}_vdd_{float(vdd):g}"
+
+
+# One case of each change and each reset for a mismatch sample: the strobe at the first phase, the rising
+# bit 300 ps late
+SAMPLE_CASES = [f"m{a}{b}_p0_s300" for a, b in CHANGES] + [f"r{mode}_p0" for mode in (1, 2, 3)]
+
+
+def mode_changes(folder, record, corner_name, patterns=None, jobs=CHANGE_PROCESSES):
     """Run the mode changes and resets at one corner and write its section of the record."""
     folder = Path(folder).resolve()
     corner, temp = target_corner(folder, corner_name, "changes")
@@ -893,10 +942,10 @@ def mode_changes(folder, record, corner_name, patterns=None):
     rests = signoff_rests(folder, corner_name)
     drive, network = prepare_drive(corner, cpu)
 
-    # Run the cases, three ngspice processes at a time
+    # Run the cases, `jobs` ngspice processes at a time
     cases = change_cases(patterns)
     print(f"mode changes: {len(cases)} runs at {corner_name}, {vdd} V, {temp:g} C", flush=True)
-    with ThreadPoolExecutor(max_workers=CHANGE_PROCESSES) as pool:
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(lambda case: run_change(corner, drive, network, case, rests), cases))
     cpu.close("mode changes")
     seconds = sum(cpu.parts.values())
@@ -908,20 +957,33 @@ def mode_changes(folder, record, corner_name, patterns=None):
 
 
 # trim range
-def range_case(corner, drive, network, mode, level):
-    """Duty of one mode with trim held at `level` by a source in place of dcc; None where it can't be read."""
-    name = f"range_m{mode}_{level * 1000:.0f}mv"
+def range_case(corner, drive, network, mode, level, wiring=None, tag=""):
+    """Duty and swing of one mode with trim held at `level` by a source in place of dcc.
+
+    The duty is None where the output can't be read; `high` and `low` are the lowest high and the
+    highest low of `y` over the window's periods, and `full` says that every cycle crossed 10% and 90%
+    of the supply.
+    """
+    name = f"range{tag}_m{mode}_{level * 1000:.0f}mv"
     waves = control_waves(corner.vdd, mode, [], RESET_RELEASE)
     text = deck_text(corner, drive, network, waves, RANGE_STOP, f"{name}.txt", (RANGE_STOP - 3, RANGE_STOP),
-                     held=level)
+                     wiring=wiring, held=level)
     run_ngspice(text, corner.folder, name)
     wave = read_wrdata(corner.folder / f"{name}.txt")
+    start, stop = RANGE_WINDOW[0] * NS, RANGE_WINDOW[1] * NS
     try:
-        duty, _ = settled_duty(wave["time"], wave["v(y)"], RANGE_WINDOW[0] * NS, RANGE_WINDOW[1] * NS, mode * PERIOD,
-                               vdd=corner.vdd, least_cycles=LEAST_CYCLES)
-        return duty
+        duty, _ = settled_duty(wave["time"], wave["v(y)"], start, stop, mode * PERIOD, vdd=corner.vdd,
+                               least_cycles=LEAST_CYCLES)
     except MeasurementError:
-        return None
+        duty = None
+    high, low = swing_extremes(wave["time"], wave["v(y)"], start, stop, mode * PERIOD)
+    full = duty is not None and high >= HIGH * corner.vdd and low <= LOW * corner.vdd
+    return {"mode": mode, "level": level, "duty": duty, "high": high, "low": low, "full": full}
+
+
+def range_cell(found):
+    duty = "no count" if found["duty"] is None else f"{found['duty']:.2f}"
+    return f"{duty} | {found['high']:.2f} / {found['low']:.2f} | {'yes' if found['full'] else 'no'}"
 
 
 def limit_deck(corner, rail):
@@ -936,8 +998,9 @@ def limit_deck(corner, rail):
         f"vrstb rstb 0 {vdd}",
         f"vactive active 0 {vdd}",
         f"vy y 0 {rail * vdd:g}",
-        "xdcc vdd vss rstb active y trim dcc",
-        f".ic v(trim)={vdd / 2:.4f}",
+        "xdcc vdd vss rstb active y trim s1 vss vss dcc",
+        f"vs1 s1 0 {vdd}",
+        initial_trim(vdd / 2),
         ".control",
         "set num_threads=1",
         f"tran 2n {LIMIT_RUN:g}n",
@@ -963,35 +1026,72 @@ def trim_limits(corner):
 
 
 def trim_range(folder, record, corner_name):
-    """Duty of each mode against a held trim, at one corner."""
+    """Duty and swing of each mode against a held trim at one corner, and divide by 1 within RANGE_SPAN of its
+    rest with the wiring estimate and with RANGE_SCALE times it."""
     folder = Path(folder).resolve()
     corner, temp = target_corner(folder, corner_name, "range")
     vdd = corner.vdd
     cpu = CpuParts()
     drive, network = prepare_drive(corner, cpu)
-    cases = [(mode, level) for mode in (1, 2, 3) for level in RANGE_LEVELS]
+    rests = signoff_rests(folder, corner_name)
+
+    # Divide by 1's rest with the scaled estimate, by the duty benches' own search from the bench's rest
+    scaled = stage_wiring(corner, RANGE_SCALE)
+    timing = rest_timing(corner.name.split("_")[0], temp)
+    found_rest = find_rest(corner, drive, network, 1, "range_rest", scaled, timing, runs=DUTY_REST_RUNS,
+                           start=rests[1], step=duty_step)
+    cpu.close("divide-by-1 rest runs")
+    window_rests = {1.0: (rests[1], None), RANGE_SCALE: (found_rest["trim"], found_rest["drift"])}
+
+    cases = [(mode, level, 1.0) for mode in (1, 2, 3) for level in RANGE_LEVELS]
+    cases += [(1, round(window_rests[scale][0] + offset, 4), scale) for scale in (1.0, RANGE_SCALE)
+              for offset in RANGE_SPAN]
+
+    def run(case):
+        mode, level, scale = case
+        wiring = None if scale == 1.0 else scaled
+        return range_case(corner, drive, network, mode, level, wiring, "" if scale == 1.0 else f"_x{scale:g}")
+
     with ThreadPoolExecutor(max_workers=CHANGE_PROCESSES) as pool:
-        duties = list(pool.map(lambda case: range_case(corner, drive, network, *case), cases))
+        results = dict(zip(cases, pool.map(run, cases)))
     limits = trim_limits(corner)
     cpu.close("range runs")
-    found = dict(zip(cases, duties))
     print(f"trim with y held low {limits['low'][0]:.4f} V, held high {limits['high'][0]:.4f} V", flush=True)
-    for mode in (1, 2, 3):
-        print(f"divide by {mode}: " + ", ".join(
-            f"{level:.1f} V {'no count' if found[mode, level] is None else format(found[mode, level], '.2f')}"
-            for level in RANGE_LEVELS), flush=True)
+    window_full = {}
+    for scale in (1.0, RANGE_SCALE):
+        rows = [results[1, round(window_rests[scale][0] + offset, 4), scale] for offset in RANGE_SPAN]
+        window_full[scale] = all(row["full"] for row in rows)
+        print(f"divide by 1 at {scale:g} times the estimate, rest {window_rests[scale][0]:.4f} V: " + ", ".join(
+            f"{row['level']:.3f} V {range_cell(row)}" for row in rows), flush=True)
+
     lines = [
-        f"## {corner.name}",
+        f"## {corner.name}" + ("" if temp == CORNER_TEMPS.get(corner.name) else f" at {temp:g} °C"),
         "",
         f"Run in `{corner.folder.relative_to(ROOT)}` at {corner.name}, {vdd:g} V and {temp:g} °C, on the schematic "
-        f"netlists of `build/xschem`, in {sum(cpu.parts.values()):.0f} s of ngspice CPU.",
+        f"netlists of `build/xschem`, in {sum(cpu.parts.values()):.0f} s of ngspice CPU. Each cell gives the duty in "
+        "percent, the lowest high and highest low of `y` in volts, and whether every cycle crossed 10% and 90% of "
+        "the supply.",
         "",
-        "| Mode | " + " | ".join(f"{level:.1f} V" for level in RANGE_LEVELS) + " |",
-        "|---|" + "---|" * len(RANGE_LEVELS),
+        "| Mode | " + " | ".join(f"{level:.1f} V: duty | high / low | full" for level in RANGE_LEVELS) + " |",
+        "|---|" + "---|---|---|" * len(RANGE_LEVELS),
     ]
     for mode in (1, 2, 3):
-        lines.append(f"| divide by {mode} | " + " | ".join(
-            "no count" if found[mode, level] is None else f"{found[mode, level]:.2f}" for level in RANGE_LEVELS) + " |")
+        lines.append(f"| divide by {mode} | " + " | ".join(range_cell(results[mode, level, 1.0])
+                                                         for level in RANGE_LEVELS) + " |")
+    lines += [
+        "",
+        f"Divide by 1 within {max(RANGE_SPAN):g} V of its rest. With the estimate the rest is the `outdiv` bench's "
+        f"({rests[1]:.4f} V); with {RANGE_SCALE:g} times it, the rest search's best of {found_rest['runs']} runs "
+        f"({found_rest['trim']:.4f} V, drifting {found_rest['drift']:+.1f} mV/µs).",
+        "",
+        "| Wiring | " + " | ".join(f"{offset:+.2f} V" for offset in RANGE_SPAN) + " | Every cycle full swing |",
+        "|---|" + "---|" * len(RANGE_SPAN) + "---|",
+    ]
+    for scale in (1.0, RANGE_SCALE):
+        rows = [results[1, round(window_rests[scale][0] + offset, 4), scale] for offset in RANGE_SPAN]
+        lines.append(f"| {scale:g} times | " + " | ".join(
+            f"{row['level']:.3f} V: " + range_cell(row).replace(" | ", ", ") for row in rows)
+            + f" | {'yes' if window_full[scale] else 'no'} |")
     lines += [
         "",
         f"With `y` held low, `dcc` takes trim to {limits['low'][0]:.4f} V (moving {limits['low'][1] * 1e3:+.2f} mV over "
@@ -1000,18 +1100,22 @@ def trim_range(folder, record, corner_name):
     title = [
         "# Trim range",
         "",
-        "Written by `make dcc-range CORNER=...` (`benches/outdiv.py --trim-range`), one section a corner. Each run "
-        "drives the schematic stage through `clkbuf` from the tank's least swing, as the `outdiv` bench does, with "
-        "`trim` held by a source in place of `dcc`, and reads the duty at the load in percent over every whole "
-        f"cycle from {RANGE_WINDOW[0]:g} ns, counting only edges that cross 10% and 90% of the supply. 'No count' "
-        "means that the output stopped, swung short of either threshold or ran off the mode's period somewhere "
-        "in the window. The limits of trim come from `dcc` alone, out of reset and active, with `y` held at "
-        f"one rail for {LIMIT_RUN / 1000:g} µs from trim at half the supply: the OTA's own output swing is what "
-        "bounds trim.",
+        "Written by `make dcc-range CORNER=... TEMP=...` (`benches/outdiv.py --trim-range`), one section a corner. "
+        "Each run drives the schematic stage through `clkbuf` from the tank's least swing, as the `outdiv` bench "
+        "does, with `trim` held by a source in place of `dcc`, and reads the duty at the load in percent over every "
+        f"whole cycle from {RANGE_WINDOW[0]:g} ns, counting only edges that cross 10% and 90% of the supply. 'No "
+        "count' means that the output stopped, swung short of either threshold or ran off the mode's period "
+        "somewhere in the window. Beside each duty stand the lowest high and the highest low of `y` over the "
+        "window's periods, and whether every cycle reached 90% and 10% of the supply. The second table holds "
+        f"divide by 1 within {max(RANGE_SPAN):g} V of its rest, with the wiring estimate and with {RANGE_SCALE:g} "
+        "times it, which the stage is sized for. The limits of trim come from `dcc` alone, out of reset and active, "
+        f"with `y` held at one rail for {LIMIT_RUN / 1000:g} µs from trim at half the supply: the OTA's own output "
+        "swing is what bounds trim.",
         "",
     ]
-    replace_section(Path(record), title, corner.name, "\n".join(lines) + "\n")
-    return 0
+    heading = lines[0][3:]
+    replace_section(Path(record), title, heading, "\n".join(lines) + "\n")
+    return 0 if all(window_full.values()) else 1
 
 
 # duty spread
@@ -1064,14 +1168,16 @@ def settle_case(corner, drive, network, case, rests):
     """Run one settling case and judge it."""
     if case["old"] is None:
         waves = control_waves(corner.vdd, case["new"], [], CHANGE_RESET)
-        begin, trim = CHANGE_RESET, None
+        begin, trim, caps = CHANGE_RESET, None, None
     else:
         change = change_case(case["old"], case["new"], 0, SKEW)
         waves = control_waves(corner.vdd, case["old"], change["changes"], CHANGE_RESET)
         begin, trim = change["fall"], rests[case["old"]]
+        caps = {mode: RESET_TAP * corner.vdd for mode in (1, 2, 3)}
+        caps[case["old"]] = trim
     stop = begin + SETTLE_RUN[case["new"]]
     waveform = f"{case['name']}.txt"
-    text = deck_text(corner, drive, network, waves, stop, waveform, (stop - 3, stop), trim=trim)
+    text = deck_text(corner, drive, network, waves, stop, waveform, (stop - 3, stop), trim=trim, caps=caps)
     result = dict(case, begin=begin, stop=stop, failures=[], settle_ns=None, final=None, unread=0)
     try:
         run_ngspice(text, corner.folder, case["name"])
@@ -1127,9 +1233,9 @@ def write_settling(record, corner, temp, drive, rests, results, seconds):
     order = {name: index for index, name in enumerate(
         ["reset_m1", "reset_m2", "reset_m3"] + [f"change_m{old}{new}" for old, new in CHANGES])}
     lines = [
-        f"## {corner.name}",
+        f"## {heading_of(corner.name)}",
         "",
-        f"Run in `{corner.folder.relative_to(ROOT)}` at {corner.name}, {corner.vdd:g} V and {temp:g} °C, on the "
+        f"Run in `{corner.folder.relative_to(ROOT)}` at {corner.name.split('_')[0]}, {corner.vdd:g} V and {temp:g} °C, on the "
         f"schematic netlists of `build/xschem`. The tank gave {drive.swing:.4f} V a side on {drive.common_mode:.4f} V. "
         f"The rest searches put trim at " + ", ".join(f"{rests[mode]:.4f} V in divide by {mode}" for mode in (1, 2, 3))
         + f". The runs took {seconds:.0f} s of ngspice CPU.",
@@ -1138,7 +1244,7 @@ def write_settling(record, corner, temp, drive, rests, results, seconds):
         "|---|---|---|---|---|---|---|---|",
     ]
     for result in sorted(results, key=lambda result: order[result["name"]]):
-        start = "reset, trim at its middle" if result["old"] is None else f"divide by {result['old']} at rest"
+        start = "reset, trim at the tap" if result["old"] is None else f"divide by {result['old']} at rest"
         number = lambda key, form: "" if result.get(key) is None else format(result[key], form)
         verdict = "pass" if not result["failures"] else "fails: " + "; ".join(result["failures"])
         lines.append(f"| {start} | {result['new']} | {number('trim_start', '.4f')} | {number('trim_end', '.4f')} | "
@@ -1148,9 +1254,12 @@ def write_settling(record, corner, temp, drive, rests, results, seconds):
         "",
         "Written by `make settling CORNER=...` (`benches/outdiv.py --settling`), one section a corner. Each run "
         "drives the schematic stage through `clkbuf` from the tank's least swing, as the `outdiv` bench does, with "
-        "`dcc` in place. A reset case holds the stage and `dcc` in reset for 1 ns with the new mode selected, so "
-        "trim starts at its middle. A change case starts in the old mode with trim at that mode's rest, found by "
-        "the bench's secant search, and changes mode with the `load` strobe at the first divide-by-3 phase and "
+        "`dcc` in place. A reset case starts from the operating point in reset with the new mode selected, so "
+        "trim and every capacitor start at `dcc`'s reset tap, 0.53 of the supply. A change case starts in the "
+        "old mode with trim and that mode's capacitor at its rest, found by the bench's secant search, and the "
+        "new mode's capacitor at the reset tap, as at the mode's first entry after reset, which is its longest "
+        "settling; a later entry starts at the new mode's own rest. It changes mode with the `load` strobe at the "
+        "first divide-by-3 phase and "
         "300 ps of skew between the mode bits. The phase and skew move only the first pulses, which "
         "`runs/mode_changes.md` judges, so the six changes are run once each here, not at all 36 combinations. "
         "The duty is read in 20 ns windows from the new mode's start (`rstb` rising or `load` falling), each from "
@@ -1161,7 +1270,7 @@ def write_settling(record, corner, temp, drive, rests, results, seconds):
         "stays within 0.5 points of the last, in a stretch of at least three windows.",
         "",
     ]
-    replace_section(record, title, corner.name, "\n".join(lines) + "\n")
+    replace_section(record, title, heading_of(corner.name), "\n".join(lines) + "\n")
 
 
 def write_record(record, corner, temp, drive, rests, results, seconds):
@@ -1174,9 +1283,9 @@ def write_record(record, corner, temp, drive, rests, results, seconds):
     changes = [result for result in results if not result.get("reset")]
     resets = [result for result in results if result.get("reset")]
     lines = [
-        f"## {corner.name}",
+        f"## {heading_of(corner.name)}",
         "",
-        f"Run in `{corner.folder.relative_to(ROOT)}` at {corner.name}, {corner.vdd:g} V and {temp:g} °C, on the "
+        f"Run in `{corner.folder.relative_to(ROOT)}` at {corner.name.split('_')[0]}, {corner.vdd:g} V and {temp:g} °C, on the "
         f"schematic netlists of `build/xschem` (`cells/outdiv.sch` with SHA-256 {digest}, work tree on commit "
         f"{commit.stdout.strip() or 'unknown'}). The tank gave {drive.swing:.4f} V a side on {drive.common_mode:.4f} V "
         f"at code {TANK_CODE:04b}, driven at {drive.amplitude:.4f} V from the source. Trim started at "
@@ -1208,13 +1317,17 @@ def write_record(record, corner, temp, drive, rests, results, seconds):
     title = [
         "# Mode changes",
         "",
-        "Written by `make mode-changes CORNER=...` (`benches/outdiv.py --mode-changes`), one section a corner. "
-        "Each run resets the stage into the first mode with `dcc` out of reset and trim at that mode's rest, "
-        "which the corner's `outdiv` bench run found. A change moves the mode bits 150 ps before `load` rises, "
-        "the rising bit 0 or 300 ps after the falling one, and holds `load` for 16 ns. The strobe is placed at "
-        "each of the three divide-by-3 phases, a clock cycle apart. A reset takes `rstb` of the stage and of "
-        "`dcc` low for 3 ns with the oscillator running, at each of the same three phases, and `y` must stay "
-        "under 10% of the supply from 1 ns after `rstb` falls until it rises. Only edges that cross 10% and "
+        "Written by `make mode-changes CORNER=... TEMP=... VDD=...` and `make mode-changes-samples CORNER=...` "
+        "(`benches/outdiv.py --mode-changes`), one section a corner, crossing or mismatch sample. Each run "
+        "resets the stage into the first mode with `dcc` out of reset, `trim` at that mode's rest and each "
+        "mode's capacitor at its own rest, which that corner's or sample's `outdiv` bench run found, so every "
+        "change starts from the old mode's rest into a mode visited before. A change moves the mode bits 150 ps "
+        "before `load` rises, the rising bit 0 or 300 ps after the falling one, and holds `load` for 16 ns. "
+        "The strobe is placed at each of the three divide-by-3 phases, a clock cycle apart; a mismatch sample "
+        "runs the first phase with 300 ps of skew only, and one reset in each mode. A reset takes `rstb` of the "
+        f"stage and of `dcc` low for {RESET_HOLD:g} ns with the oscillator running, at each of the same three "
+        f"phases, and `y` must stay under 10% of the supply from {RESET_PARKED:g} ns after `rstb` falls until "
+        "it rises. Only edges that cross 10% and "
         "90% of the supply count. A runt is a whole pulse shorter than 40% of the faster mode's half period, "
         "or a pulse that crosses half the supply and misses the far threshold. The gap is the longest low "
         "pulse, and the first high is the pulse after it. The duties before and after are read from the "
@@ -1223,7 +1336,7 @@ def write_record(record, corner, temp, drive, rests, results, seconds):
         "after `load`.",
         "",
     ]
-    replace_section(record, title, corner.name, section)
+    replace_section(record, title, heading_of(corner.name), section)
 
 
 def replace_section(record, title, heading, section):
@@ -1231,15 +1344,40 @@ def replace_section(record, title, heading, section):
 
     A section is known by its heading, the corner's name alone or with its conditions after it.
     """
-    sections = {}
-    if record.is_file():
-        for block in re.split(r"(?m)^(?=## )", record.read_text()):
-            if block.startswith("## "):
-                sections[block.splitlines()[0][3:].strip()] = block.rstrip("\n") + "\n"
-    sections[heading] = section
-    corners = ["tt", "ss", "ff"]
-    place = lambda name: (corners.index(name.split()[0]) if name.split()[0] in corners else len(corners), name)
-    record.write_text("\n".join(title) + "\n" + "\n".join(sections[name] for name in sorted(sections, key=place)))
+    # Samples run in parallel write one record, so each holds a lock beside it while it rewrites it
+    with open(record.with_name(record.name + ".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        sections = {}
+        if record.is_file():
+            for block in re.split(r"(?m)^(?=## )", record.read_text()):
+                if block.startswith("## "):
+                    sections[block.splitlines()[0][3:].strip()] = block.rstrip("\n") + "\n"
+        sections[heading] = section
+        corners = ["tt", "ss", "ff"]
+        place = lambda name: (corners.index(name.split()[0]) if name.split()[0] in corners else len(corners),
+                              name.split()[0], sample_number(name), name)
+        record.write_text("\n".join(title) + "\n" + "\n".join(sections[name] for name in sorted(sections, key=place)))
+
+
+def heading_of(name):
+    """A record's heading for a run folder: ss, 'ss at -40 °C', 'ff at 125 °C and 1.71 V', 'ss sample 3'."""
+    found = re.fullmatch(r"([a-z]+)(?:_temp_([-0-9.]+))?(?:_vdd_([0-9.]+))?(?:_sample_(\d+))?", name)
+    if not found:
+        return name
+    corner, temp, vdd, sample = found.groups()
+    if sample:
+        return f"{corner} sample {sample}"
+    own_vdd = vdd is None or float(vdd) == CORNER_VDDS.get(corner)
+    if temp is None or float(temp) == CORNER_TEMPS.get(corner) and own_vdd:
+        return corner
+    return f"{corner} at {float(temp):g} °C" + ("" if own_vdd else f" and {float(vdd):g} V")
+
+
+def sample_number(heading):
+    """The sample's number in a heading such as 'ss sample 3', 0 for a heading of no sample, so samples sort
+    by number after the corner's own sections."""
+    found = re.search(r"\bsample (\d+)$", heading)
+    return int(found.group(1)) if found else 0
 
 
 def main():
@@ -1251,6 +1389,11 @@ def main():
     parser.add_argument("--cases", help="mode changes: only the cases whose names match these comma-separated "
                                          "patterns, such as r2_p0,m31_*")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float, help="the temperature that the signoff sim run was given by --at")
+    parser.add_argument("--vdd", type=float, help="the supply that the signoff sim run was given by --at")
+    parser.add_argument("--sample", type=int, help="mode changes: this mismatch sample of the signoff sim run, "
+                                                   "one case of each change and reset")
+    parser.add_argument("--jobs", type=int, default=CHANGE_PROCESSES, help="ngspice processes at a time")
     parser.add_argument("--record", default=str(ROOT / "runs" / "mode_changes.md"))
     arguments = parser.parse_args()
     if arguments.spread:
@@ -1263,7 +1406,11 @@ def main():
         sys.exit(settling(arguments.settling, record, arguments.corner))
     if arguments.mode_changes:
         patterns = arguments.cases.split(",") if arguments.cases else None
-        sys.exit(mode_changes(arguments.mode_changes, arguments.record, arguments.corner, patterns))
+        if arguments.sample is not None:
+            patterns = patterns or SAMPLE_CASES
+        name = run_name(arguments.corner, None if arguments.sample is not None else arguments.temp, arguments.vdd,
+                        arguments.sample)
+        sys.exit(mode_changes(arguments.mode_changes, arguments.record, name, patterns, arguments.jobs))
     duty_bench()
 
 

@@ -56,7 +56,7 @@ Rdccrstb dcc_rstb_src dcc_rstb 1k
 Xbuf vdd_clk vss tp tn ck ckb clkbuf
 Cck ck 0 10f
 Cckb ckb 0 10f
-Xdiv vdd_div vss ck ckb rstb load m1 m2 m3 o active outdiv
+Xdiv vdd_div vss ck ckb rstb load m1 m2 m3 o active s1 s2 s3 outdiv
 Xout vdd_out vss o trim y outbuf
 ${corrector}
 Ctrim trim 0 5f

@@ -27,9 +27,9 @@ from sawyer.wiring import estimate_lines, stage_views  # noqa: E402
 
 CELLS = ["bias", "pfd", "chargepump", "loopfilter", "vco", "clkbuf", "etspc_div2", "tspc_div2", "outdiv", "outbuf", "dcc"]
 PLL_PORTS = "vdd vss en ref band0 band1 band2 band3 preset m1 m2 m3 load rstb stage_rstb clk_out fb f16".split()
-OUTDIV_PORTS = "vdd vss ck ckb rstb load m1 m2 m3 o active".split()
+OUTDIV_PORTS = "vdd vss ck ckb rstb load m1 m2 m3 o active s1 s2 s3".split()
 OUTBUF_PORTS = "vdd vss a trim y".split()
-DCC_PORTS = "vdd vss rstb active y trim".split()
+DCC_PORTS = "vdd vss rstb active y trim s1 s2 s3".split()
 DRIVEN = ("en", "ref", "band0", "band1", "band2", "band3", "preset", "rstb", "stage_rstb")
 SOURCE_OHMS = 1e3
 
@@ -151,9 +151,9 @@ def clock_load(corner):
         f"vckb ckb 0 pwl(0 0 3n 0 {3e-9 + CLOCK_EDGE:.4e} {vdd})",
         "",
         "* device under test and its own load",
-        "xoutdiv vdd 0 ck ckb rstb load m1 m2 m3 odiv active outdiv",
+        "xoutdiv vdd 0 ck ckb rstb load m1 m2 m3 odiv active s1 s2 s3 outdiv",
         "xoutbuf vdd 0 odiv trim clk_out outbuf",
-        "xdcc vdd 0 rstb active clk_out trim dcc",
+        "xdcc vdd 0 rstb active clk_out trim s1 s2 s3 dcc",
         "cload clk_out 0 150f",
         "",
         "* estimated wiring of a schematic output stage, none for an extracted one",

@@ -10,7 +10,7 @@ output stage (findings 20, 21, 23 and 24), and cases 30 and 31 from the same rev
 and 28). The corrector that case 30 adds changed the plan, and a reviewer who saw only the
 requirements and the changed plan found cases 32 and 33 (findings 34 and 37). Cases 34 to 40 come from
 the review of the re-styled output stage and its corrector (findings 43, 39, 42, 44, 45, 46 and
-47); its findings 40 and 41 are still open and are not in the table yet. Each row gives the
+47), and cases 41 and 42 from the same review's findings 40 and 41. Each row gives the
 case, the fix taken into the design, and the test or run here that covers it. The column
 *Covered* says whether that test exists and runs in CI today.
 
@@ -473,3 +473,35 @@ case, the fix taken into the design, and the test or run here that covers it. Th
      - runs/outstage_wiring.md; the 4.5 GHz count at ss is not met (note "Output stage: no count
        at 4.5 GHz at ss", ``divider_speed`` on ``signoff/pending``)
      - no: make target outside CI
+   * - 41
+     - Divide by 1 at ss and 125 °C reached the load at full swing only within about 0.1 V of
+       its trim rest: with ``trim`` held at 0.80 and 1.10 V its highs reached 1.45 V and its
+       lows 0.70 V, so an offset or a held trim after a mode change could stop the output.
+     - output stops
+     - Not met. Smaller trim legs on a stronger first stage held divide by 1 full swing within
+       0.3 V of its rest at ss and slow and cold, but left divide by 2 and 3 without a rest
+       between ff and slow and cold, and legs large enough for them were too steep at ss (three
+       attempts in the note "Output stage: divide by 1 swings fully only near its trim rest at
+       ss"; ``dcc_trim_margin`` on ``signoff/pending``). The corrector's memory of each mode's
+       rest (case 42) keeps divide by 1 at its own rest after a change.
+     - ``make dcc-range`` at tt, ss, ff and slow and cold prints the lowest high and highest low
+       beside each duty, and divide by 1 within 0.3 V of its rest with the estimate and with
+       1.5 times it (runs/dcc_range.md); the lowest-high measurement is tested in
+       tests/test_duty.py
+     - no: make target outside CI, and the figure is unmet
+   * - 42
+     - A change from divide by 3 to divide by 1 at ss started divide by 1 at divide by 3's rest,
+       0.15 to 0.2 V under its own, and lost the output for 14 ns, then gave 26 runts.
+     - runts after a mode change
+     - ``dcc`` holds one integrating capacitor a mode, joined to ``trim`` by outdiv's mode
+       latches, and reset sets all three to half the supply, so each mode restarts at its own
+       rest. The first divide-by-1 high after a change was also short at ss because ``e1`` stood
+       at 85% of the supply when the leg's clock first rose; the enable flip-flop's data devices
+       are wider (note "Output stage: first divide-by-1 high after a change from divide by 3
+       misses 90% at ss").
+     - ``make mode-changes`` at tt, ss, ff and both crossings from each mode's own rest, and
+       ``make mode-changes-samples`` with one case of each change and reset in each ss mismatch
+       sample from that sample's rests (runs/mode_changes.md); ``make settling`` from a first
+       entry after reset (runs/dcc_settling.md); the row ``mode_change_runts`` in CI; deck
+       tests in tests/test_outdiv_bench.py
+     - partly: the runt row in CI, the rest outside it

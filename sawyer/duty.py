@@ -154,6 +154,29 @@ def duty_cycle(time, value, start, stop, period, *, vdd, tolerance=0.05, latency
                         latency=latency)[0]
 
 
+def swing_extremes(time, value, start, stop, period):
+    """Lowest high and highest low over the whole periods from start: the least of each period's highest
+    value and the most of each period's lowest, in volts, at least two periods.
+
+    A periodic output that reaches 90% of the supply in every cycle has its lowest high above that.
+    """
+    time, value = _trace(time, value)
+    if not period > 0:
+        raise MeasurementError("period must be positive")
+    _covered(time, start, stop)
+    count = int((stop - start) / period + 1e-9)
+    if count < 2:
+        raise MeasurementError("fewer than two whole periods from %.4g to %.4g s" % (start, stop))
+    highs, lows = [], []
+    for index in range(count):
+        begin, end = start + index * period, start + (index + 1) * period
+        inside = (time > begin) & (time < end)
+        points = np.concatenate([np.interp([begin, end], time, value), value[inside]])
+        highs.append(float(points.max()))
+        lows.append(float(points.min()))
+    return min(highs), max(lows)
+
+
 def pulse_widths(time, value, start, stop, *, vdd):
     """Width and level (+1 high, -1 low) of every whole full-swing pulse between start and stop."""
     edges = full_swing_edges(time, value, vdd)

@@ -53,13 +53,10 @@ cw_sa ${div}sa ${vss} {${scale}*1.5f} ; group, 16 um
 cw_sb ${div}sb ${vss} {${scale}*1.5f} ; group, 16 um
 cw_stop ${div}stop ${vss} {${scale}*1.5f} ; group, 16 um
 cw_stopb ${div}stopb ${vss} {${scale}*1.8f} ; between, 20 um
-cw_x1 ${div}x1 ${vss} {${scale}*1.5f} ; group, 16 um
 cw_x1b ${div}x1b ${vss} {${scale}*1.5f} ; group, 16 um
 cw_x1f ${div}x1f ${vss} {${scale}*1.5f} ; group, 16 um
-cw_x2 ${div}x2 ${vss} {${scale}*1.5f} ; group, 16 um
 cw_x2b ${div}x2b ${vss} {${scale}*1.5f} ; group, 16 um
 cw_x2f ${div}x2f ${vss} {${scale}*1.5f} ; group, 16 um
-cw_x3 ${div}x3 ${vss} {${scale}*1.5f} ; group, 16 um
 cw_x3b ${div}x3b ${vss} {${scale}*1.5f} ; group, 16 um
 cw_x3f ${div}x3f ${vss} {${scale}*1.5f} ; group, 16 um
 

@@ -20,9 +20,9 @@ xfbdiv vdd vss ckfb rstb fb f16 fbdiv
 
 * output path, held in reset by stage_rstb until the search ends
 xbufout vdd vss tp tn ckout ckoutb clkbuf
-xoutdiv vdd vss ckout ckoutb stage_rstb load m1 m2 m3 odiv active outdiv
+xoutdiv vdd vss ckout ckoutb stage_rstb load m1 m2 m3 odiv active mode1 mode2 mode3 outdiv
 xoutbuf vdd vss odiv trim clk_out outbuf
-xdcc vdd vss stage_rstb active clk_out trim dcc
+xdcc vdd vss stage_rstb active clk_out trim mode1 mode2 mode3 dcc
 
 * estimated wiring
 cwtp tp vss 20f

@@ -8,6 +8,7 @@ import pytest
 from sawyer import waves
 from sawyer.duty import (
     MeasurementError, duty_cycle, full_swing_edges, partial_pulses, pulse_widths, runt_pulses, settled_duty,
+    swing_extremes,
 )
 from sawyer.waves import read_wrdata
 
@@ -299,3 +300,40 @@ def test_missing_and_garbled_files_raise(tmp_path):
     cut.write_text("time v(y) v(tp)\n0 0 0.5\n1e-12 0.1\n")
     with pytest.raises(ValueError):
         read_wrdata(cut)
+
+
+# swing extremes
+def test_swing_extremes_of_a_sine():
+    print("checking a 1.0 V sine on 0.9 V: highs 1.4 V, lows 0.4 V")
+    time = np.linspace(0, 10e-9, 20001)
+    value = 0.9 + 0.5 * np.sin(2 * np.pi * time / 250e-12)
+    high, low = swing_extremes(time, value, 1e-9, 9e-9, 250e-12)
+    assert high == pytest.approx(1.4, abs=1e-3) and low == pytest.approx(0.4, abs=1e-3)
+
+
+def test_swing_extremes_take_the_weakest_cycle_in_either_order():
+    print("checking one cycle that peaks at 1.2 V and another that bottoms at 0.3 V, in both orders")
+    time = np.linspace(0, 2e-9, 8001)
+    base = 0.9 + 0.9 * np.sin(2 * np.pi * time / 250e-12)
+    for short_high, short_low in ((1, 5), (5, 1)):
+        value = base.copy()
+        cycle = (time // 250e-12).astype(int)
+        value[(cycle == short_high) & (value > 1.2)] = 1.2
+        value[(cycle == short_low) & (value < 0.3)] = 0.3
+        high, low = swing_extremes(time, value, 0.0, 2e-9, 250e-12)
+        assert high == pytest.approx(1.2, abs=1e-3) and low == pytest.approx(0.3, abs=1e-3)
+
+
+def test_swing_extremes_refuse_a_short_or_garbled_window():
+    time = np.linspace(0, 1e-9, 1001)
+    value = np.sin(2 * np.pi * time / 250e-12)
+    with pytest.raises(MeasurementError):
+        swing_extremes(time, value, 0.0, 0.4e-9, 250e-12)
+    with pytest.raises(MeasurementError):
+        swing_extremes(time, value, 0.0, 2e-9, 250e-12)
+    with pytest.raises(MeasurementError):
+        swing_extremes(time, value[:-3], 0.0, 1e-9, 250e-12)
+    garbled = value.copy()
+    garbled[10] = np.nan
+    with pytest.raises(MeasurementError):
+        swing_extremes(time, garbled, 0.0, 1e-9, 250e-12)

@@ -297,6 +297,16 @@ def test_duty_search_halves_a_bracket_of_saturated_drifts():
     assert outdiv.duty_step(pairs, 1, 0.1, 1.61) == pytest.approx(0.875)
 
 
+def test_duty_search_never_repeats_a_trial():
+    print("checking divide by 2 as slow and cold: -294 mV/us at 1.074 V and -331 mV/us at 1.037 V, where the step "
+          "from the least drift would run 1.037 V again")
+    pairs = [(1.074, -293.6), (1.0373, -331.0)]
+    following = outdiv.duty_step(pairs, 2, 0.1, 1.61)
+    assert following < 1.0373 - outdiv.REST_REPEAT
+    assert following == pytest.approx(1.0373 - 331.0 / abs(outdiv.REST_SLOPE[2] * 1e3), abs=1e-6)
+    assert outdiv.duty_step(list(reversed(pairs)), 2, 0.1, 1.61) == pytest.approx(1.0373 - 293.6 / 8000.0, abs=1e-6)
+
+
 def test_duty_search_on_a_shallow_drift_near_its_rest(monkeypatch):
     print("checking divide by 1 as at ff: 21 mV/us a mV, rest 8 mV under half the supply")
     rest, tried = duty_search(monkeypatch, clipped(0.9367, -21.0), vdd=1.89)
@@ -383,9 +393,9 @@ def test_limit_deck_holds_y_at_each_rail(tmp_path):
     low, high = outdiv.limit_deck(corner, 0), outdiv.limit_deck(corner, 1)
     assert "vy y 0 0\n" in low and "vy y 0 1.8\n" in high
     for deck in (low, high):
-        assert "xdcc vdd vss rstb active y trim dcc" in deck
+        assert "xdcc vdd vss rstb active y trim s1 vss vss dcc" in deck and "vs1 s1 0 1.8" in deck
         assert "vrstb rstb 0 1.8" in deck and "vactive active 0 1.8" in deck
-        assert ".ic v(trim)=0.9000" in deck
+        assert ".ic v(trim)=0.90000 v(xdcc.h1)=0.90000 v(xdcc.h2)=0.90000 v(xdcc.h3)=0.90000" in deck
 
 
 def test_trim_limits_read_each_run(tmp_path, monkeypatch):
@@ -459,12 +469,12 @@ def test_deck_puts_each_block_on_its_own_supply(tmp_path):
     waves = outdiv.control_waves(1.8, 1, [], 2.0)
     text = outdiv.deck_text(deck_corner(tmp_path), drive, network, waves, 20.0, "y.txt", (13.0, 20.0), wiring="",
                             trim=0.8)
-    assert "Xdcc vdd_dcc vss dcc_rstb active y trim dcc" in text
+    assert "Xdcc vdd_dcc vss dcc_rstb active y trim s1 s2 s3 dcc" in text
     assert "Vdcc vdd_dcc 0 {vdd}" in text and "Xout vdd_out vss o trim y outbuf" in text
     for block, source in (("clkbuf", "Vclk"), ("outdiv", "Vdiv"), ("outbuf", "Vout"), ("dcc", "Vdcc")):
         assert f"let {block}_power = -1e3 * 1.8 * i({source})" in text
         assert f"meas tran {block}_power_mw avg {block}_power from=13n to=20n" in text
-    assert "v(xdcc.run)" in text and ".ic v(trim)=0.80000" in text
+    assert "v(xdcc.run)" in text and ".ic v(trim)=0.80000 v(xdcc.h1)=0.80000 v(xdcc.h2)=0.80000" in text
     assert "Vdccrstb dcc_rstb_src 0 PWL(0 1.8)" in text
 
 
@@ -475,3 +485,41 @@ def test_deck_with_held_trim_has_no_corrector(tmp_path):
                             held=1.1)
     assert "Vtrim trim 0 1.1000" in text
     assert "Xdcc" not in text and "xdcc" not in text
+
+
+def test_mode_change_deck_starts_each_capacitor_at_its_mode_rest(tmp_path):
+    drive, network = deck_drive()
+    waves = outdiv.control_waves(1.8, 3, [], 2.0)
+    text = outdiv.deck_text(deck_corner(tmp_path), drive, network, waves, 20.0, "y.txt", (13.0, 20.0), wiring="",
+                            trim=0.71, caps={1: 0.93, 2: 0.84, 3: 0.71})
+    assert ".ic v(trim)=0.71000 v(xdcc.h1)=0.93000 v(xdcc.h2)=0.84000 v(xdcc.h3)=0.71000" in text
+
+
+def test_initial_trim_in_the_pll():
+    line = outdiv.initial_trim(0.85, path="xpll.xdcc.")
+    assert line == ".ic v(xpll.trim)=0.85000 v(xpll.xdcc.h1)=0.85000 v(xpll.xdcc.h2)=0.85000 v(xpll.xdcc.h3)=0.85000"
+
+
+def test_run_names_follow_signoff_sim_folders():
+    assert outdiv.run_name("ss") == "ss"
+    assert outdiv.run_name("ss", temp=-40) == "ss_temp_-40.0"
+    assert outdiv.run_name("ff", temp=125, vdd=1.71) == "ff_temp_125.0_vdd_1.71"
+    assert outdiv.run_name("ss", sample=3) == "ss_sample_3"
+
+
+def test_record_headings_of_run_folders():
+    assert outdiv.heading_of("ss_temp_125.0") == "ss"
+    assert outdiv.heading_of("ss_temp_-40.0") == "ss at -40 °C"
+    assert outdiv.heading_of("ff_temp_125.0_vdd_1.71") == "ff at 125 °C and 1.71 V"
+    assert outdiv.heading_of("ss_sample_10") == "ss sample 10"
+    assert outdiv.heading_of("tt") == "tt"
+    assert outdiv.heading_of("ss_temp_125.0_vdd_1.71") == "ss"
+    assert outdiv.heading_of("ss_temp_-40.0_vdd_1.71") == "ss at -40 °C"
+
+
+def test_record_keeps_samples_in_number_order(tmp_path):
+    record = tmp_path / "record.md"
+    for heading in ("ss sample 10", "ss sample 2", "tt", "ss", "ff"):
+        outdiv.replace_section(record, ["# Title", ""], heading, f"## {heading}\n\nbody\n")
+    headings = [line[3:] for line in record.read_text().splitlines() if line.startswith("## ")]
+    assert headings == ["tt", "ss", "ss sample 2", "ss sample 10", "ff"]

@@ -15,7 +15,7 @@ The oscillator's gain is negative (varactor gates on `vctrl`, wells on the tank)
 
 ## Status
 
-Every analog block exists as transistors, and the loop locks at tt, ss, ff and slow and cold in the specification's two-run form. The SystemVerilog logic (`rtl/`, `doc/logic.md`) runs the start-up, the band search and the lock detection, and its benches close their loops around the real-number loop model (`model/`, `doc/model.md`), whose parameters the `model` bench fits from block simulations at each corner. The output stage (`outdiv`, `outbuf` and the duty-cycle corrector `dcc`) is sized to the floorplans in its cell pages: every schematic run carries the estimate of `spice/outstage_wiring.spice`, each net's wire at its floorplan length, and the stage was sized to count and hold its duty with 1.5 times it at ss and slow and cold. Only the selected divider's clocks run, a reset parks the output low before the stage's clock stops, and the stage has its own reset, `stage_rstb`, which the logic holds low until the band search ends. The stage draws 12.0 to 12.8 mW at tt in every mode, within its 13, and the loop within its 36 mW. `dcc` holds the mean of the output at half the supply in every mode through a trim on `outbuf`'s first stage, and the duty benches start it at rest and read every duty from full-swing cycles only. The stage is not drawn yet, and it does not count at 4.5 GHz at ss, which the plan asks for. The noise budget and the logic's flow through OpenROAD are not built yet. Every row that is not met, and every part that is not built, stands in `signoff/pending`, which CI prints.
+Every analog block exists as transistors, and the loop locks at tt, ss, ff and slow and cold in the specification's two-run form. The SystemVerilog logic (`rtl/`, `doc/logic.md`) runs the start-up, the band search and the lock detection, and its benches close their loops around the real-number loop model (`model/`, `doc/model.md`), whose parameters the `model` bench fits from block simulations at each corner. The output stage (`outdiv`, `outbuf` and the duty-cycle corrector `dcc`) is sized to the floorplans in its cell pages: every schematic run carries the estimate of `spice/outstage_wiring.spice`, each net's wire at its floorplan length, and the stage was sized to count and hold its duty with 1.5 times it at ss and slow and cold. Only the selected divider's clocks run, a reset parks the output low before the stage's clock stops, and the stage has its own reset, `stage_rstb`, which the logic holds low until the band search ends. The stage draws 12.0 to 12.8 mW at tt in every mode, within its 13, and the loop within its 36 mW. `dcc` holds the mean of the output at half the supply in every mode through a trim on `outbuf`'s first stage, with one integrating capacitor for each mode, so a mode change restarts at the new mode's own rest, and the duty benches start it at rest and read every duty from full-swing cycles only. The stage is not drawn yet, and it does not count at 4.5 GHz at ss, which the plan asks for. At ss divide by 1 swings fully only near its trim rest, not within the 0.3 V that the plan asks, and there the first or last divide-by-1 pulse around a mode change or a reset misses 90% of the supply. The noise budget and the logic's flow through OpenROAD are not built yet. Every row that is not met, and every part that is not built, stands in `signoff/pending`, which CI prints.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, signs the design off. Until `signoff/pending` is empty the run ends in `SIGNOFF OPEN` at best, which means that everything that failed is on that list.
 

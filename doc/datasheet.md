@@ -49,17 +49,17 @@ A mode change is break before make. While `load` is high the outgoing divider fi
 
 A reset with the clock running (`stage_rstb` low) takes the same path: the running mode parks `clk_out` low within about eight clock cycles, and the stage's clock stops only then, about 4 ns after `stage_rstb` falls at tt. `clk_out` stays low until `stage_rstb` rises, and the selected mode starts one to two clocks later.
 
-On the schematic with the wiring estimate (`make mode-changes`, runs/mode_changes.md), the six changes between the three modes, each at the three divide-by-3 phases and with the mode bits skewed by 0 and by 300 ps, and a reset with the clock running in each mode at three phases, all pass at tt, every case started with the corrector at the old mode's rest. At ss the 24 cases that neither start in nor enter divide by 1 pass, and 21 fail in divide by 1: its first high after a reset reaches only 1.47 V against the 90% threshold of 1.54 V, and after a change from divide by 3, which rests 0.15 V lower in trim, it stays under 1.10 V for the whole 6 ns run. Divide by 1 at ss reaches the load at full swing only close to its rest, which the output stage's next revision widens, and these cases stand in `signoff/pending`.
+On the schematic with the wiring estimate (`make mode-changes`, runs/mode_changes.md), the six changes between the three modes, each at the three divide-by-3 phases and with the mode bits skewed by 0 and by 300 ps, and a reset with the clock running in each mode at three phases, all pass at tt, every case started from the old mode's rest with each mode's corrector capacitor at its own rest. At ss the 18 cases that neither start in, leave nor enter divide by 1 pass, and 27 fail with one or two divide-by-1 pulses that miss 90% of the supply: the first high after the reset's release peaks at 1.48 V, the first after a change from divide by 2 or 3 at 1.37 to 1.39 V and the last before a change into divide by 2 at 1.537 V, against 1.539 V. Slow and cold 24 of the 45 pass and 21 fail in the same way, and at ff and fast and hot all 45 pass. Divide by 1 at ss reaches the load at full swing only close to its trim rest, and the first and last pulses of a run are the shortest; these cases stand in `signoff/pending`.
 
 ## Duty-cycle corrector
 
-The corrector `dcc` holds the mean of `clk_out` at half the supply in every mode by trimming the first stage of the output buffer. While `stage_rstb` is low, `trim` sits at half the supply. During a mode change's break-before-make gap it holds its value. Figures from the schematic with the wiring estimate:
+The corrector `dcc` holds the mean of `clk_out` at half the supply in every mode by trimming the first stage of the output buffer. It keeps one integrating capacitor for each mode, so a mode change restarts at the new mode's own rest. While `stage_rstb` is low, `trim` and all three capacitors sit at 0.53 of the supply, the middle of the trim range. During a mode change's break-before-make gap it holds its value. Figures from the schematic with the wiring estimate:
 
 - After `stage_rstb` rises or after any mode change, every mode settles within 0.5 points of its final duty within 141 ns at tt, 341 ns at ss and 81 ns at ff, divide by 3 the slowest (`make settling`, runs/dcc_settling.md).
 - From `en`, with `fbdiv` released 256 ns later and the output stage held by `stage_rstb` until 1024 ns after `en` (a stand-in for the end of the band search), `f16` counts the tank over 16 while `clk_out` stays at 0 V, and divide by 1 then starts within 1.4 ns and settles to 50.78% within 80 ns at tt (`make stage-start`, runs/output_stage_start.md, recorded on the output stage before its re-sizing to the floorplan and not rerun since). The run at ss has not been repeated with `stage_rstb`.
-- With `trim` held, divide by 1 moves over 38.1 to 69.5% at tt and 40.5 to 57.5% at ff and -40 °C (`make dcc-range`, runs/dcc_range.md). That is 0.5 points short upward of the plan's 8 points at ff, and it is listed as unmet.
+- With `trim` held, divide by 1 is full swing in every cycle within 0.3 V of its rest slow and cold with the wiring estimate, but at ss only at its rest, not 0.15 V either side of it (`make dcc-range`, runs/dcc_range.md). Over the whole trim range its duty moves by less than the plan's 8 points either way at ff, and both are listed as unmet.
 
-Slow and cold, divide by 1 rests near 0.6 V of trim, far from half the supply. A loop bench run at ss and -40 °C that started from half the supply read 62% duty after release, falling to 55.6% over 80 ns. In that run two early cycles reached only 1.29 and 1.35 V (schematic, commit 7780811). Use `clk_out` once the loop reports lock, by which time the corrector has long settled.
+Slow and cold, divide by 1 rests near 1.0 V of trim and at ss near 0.94 V, against the reset level of 0.92 V at 1.71 V (`signoff sim` of the `outdiv` bench at each, schematic). At ss divide by 1 swings fully only within about 0.1 V of its rest, so a start far from it, or an offset of the corrector, can give short pulses at the load for the first tens of nanoseconds. Use `clk_out` once the loop reports lock, by which time the corrector has long settled.
 
 You must hold the output stage in reset (`stage_rstb` low) until the oscillator runs, with the stored mode on `m1` to `m3`, because `load` is retimed by the oscillator's own clock. `rstb` resets only the feedback divider, so `f16` can count while the stage is held. The logic's start-up sequencer holds the stage until the band search has ended.
 

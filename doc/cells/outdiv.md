@@ -14,7 +14,7 @@ A mode change is taken on `load`. `load` and reset are retimed on `krl` by a clo
 
 A reset that arrives with the clock running takes the same path. `rstb` low raises `hold` through the retimer, the running mode parks `o` low within about eight clock cycles, and only then does `stop` rise, 4 ns after `rstb` falls at tt (a `res_high_po` of 0.35 by 50 µm and an 8 by 8 µm MIM into an inverter and a NOR). `stop` holds both trunk NANDs high, and so every clock, and forces `hold` high, so the stage has one defined state at DC, where clkbuf's self-biased outputs sit at their thresholds. `stop` falls with `rstb` at once, the clocks start while `hold` is still high, and the selected divider is released one to two clocks later. `y` is therefore low through every reset in every mode, with no short pulse on either side. In the `pll` the stage's reset is `stage_rstb`, which the logic holds low until the band search ends.
 
-`active` is a static NOR of `e1`, `en2` and `en3` and an inverter, out of every clock path. It is low in reset, during the break-before-make gap of a mode change and with no mode selected, so the corrector holds its trim while `o` is parked low.
+The three mode latches' outputs leave the cell as `s1` to `s3`, which join the corrector's capacitor of the mode taken (doc/cells/dcc.md). `active` is a static NOR of `e1`, `en2` and `en3` and an inverter, out of every clock path. It is low in reset, during the break-before-make gap of a mode change and with no mode selected, so the corrector holds its trim while `o` is parked low.
 
 ## Ports
 
@@ -31,6 +31,7 @@ A reset that arrives with the clock running takes the same path. `rstb` low rais
 | m3 | in | divide by 3 when set |
 | o | out | divided clock into outbuf |
 | active | out | high while the divide-by-1 leg or a divider drives `o`, for the corrector |
+| s1, s2, s3 | out | the mode latches: the mode taken at the last `load`, which picks the corrector's capacitor |
 
 ## Floorplan
 
@@ -61,7 +62,7 @@ The schematic is `cells/outdiv.sch`, with the reason for each size beside its de
 | Retimers and copy | inverters 6/2.4, master gates 5/2, slave gates 4.5/1.5 | the master settles before `kr` rises at ss, and the copy's path fits in half a cycle |
 | Merge | `div3` NAND 3.6/1.7, NOR 12/2.4 series P | equal edges at `o` in divide by 2 and 3 |
 | Divide-by-1 leg and output | NAND 6/5 with a 1 µm PMOS on `e1`, output NAND 9/6 | drive outbuf's first stage and 2.7 fF of wire (1.5 times) with equal edges; the PMOS on `e1` only holds the leg off |
-| `e1` flip-flop | master P 4, N 2 in series; slave P 8, N 4 in series | the slave drives `e1` and its 17 fF within about 75 ps of the fall of `ckbs` slow and cold |
+| `e1` flip-flop | master: clock devices P 4 and N 2, data devices P 6 and N 8; slave: P 8 and N 4, clock and data alike | the slave drives `e1` and its 17 fF within about 75 ps of the fall of `ckbs` slow and cold; the master's data devices, which load no trunk, are wider than its clock devices so that `e1m` settles within one master phase at ss, `e1` stands near the supply when `ckbs` first rises after a change into divide by 1 and falls before the leg's last pulse after a change out of it (note "Output stage: first divide-by-1 high after a change from divide by 3 misses 90% at ss") |
 | Keepers and pull-downs | 0.5 | act only while a group's clock is stopped |
 | Mode latches, load retimer, enables | 0.5 to 2 | static or clocked once per mode change |
 

@@ -11,3 +11,7 @@ A bracket needs care too. The ten-run search halves a bracket where the secant l
 With outdiv re-sized to its floorplan, the rests moved: at ff divide by 2 rests near 1.49 V and divide by 1 and 3 near 1.08 V, against 0.945 V at half the supply, and three runs left divide by 2 drifting 387 mV/µs, over the 100 mV/µs of `dcc_rest_drift` (`signoff sim signoff/pll.toml outdiv --corner ff --samples 0`, commit ce7ae50). Two equal saturated drifts also sent the next run back to the same level, because the step was taken from the first of the two.
 
 Fix: the search takes up to five runs, a saturated drift (over 1 V/µs) takes the longest step, 0.15 V, from the latest of the runs with the least drift, and every mode starts from divide by 1's rest. The same command on the fixed search ended at 34.2 mV/µs at ff (divide by 2 after five runs) and at 20.5 mV/µs slow and cold, where divide by 1 read 51.32% after four runs, and tt and ss took three runs a mode as before. The test `test_duty_search_settles_far_from_half_the_supply` now passes.
+
+With the smaller trim legs of an attempt that the cell did not keep (note "Output stage: divide by 1 swings fully only near its trim rest at ss", attempt 2), divide by 2 slow and cold drifted -294 mV/µs at 1.074 V and -331 mV/µs at 1.037 V, more steeply the further down it went, and the step from the run with the least drift sent the search back to 1.037 V three times (`signoff sim signoff/pll.toml outdiv --corner ss --at temp=-40 --samples 0`, working tree on commit 9eb5e4e).
+
+Fix: a step that lands within 1 mV of a level already run goes on past the furthest run in the drifts' direction instead, as far as the latest drift says at the mode's slope. The test `test_duty_search_never_repeats_a_trial` holds the case in both orders.
