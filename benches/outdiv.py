@@ -559,8 +559,18 @@ def loop_step(pairs, mode, low, high):
     # Double the step while both drifts sit at the OTA's limit, where a secant says nothing
     (first, first_drift), (second, second_drift) = pairs[-2:]
     if abs(second_drift - first_drift) < REST_SATURATED * max(abs(first_drift), abs(second_drift)):
-        return min(high, max(low, second + 2 * (second - first)))
-    return secant_step(first, first_drift, second, second_drift, low, high)
+        level = second + 2 * (second - first)
+    else:
+        level = secant_step(first, first_drift, second, second_drift, low, high)
+    # Every drift so far has one sign, so the rest lies beyond the furthest run in that direction. A drift
+    # that grows towards the rest, as divide by 1 gives slow and cold below its rest, turns the secant
+    # back, so step on past the furthest run instead
+    rising = slope > 0
+    furthest = max(pair[0] for pair in pairs) if rising else min(pair[0] for pair in pairs)
+    if (level <= furthest) if rising else (level >= furthest):
+        step = min(REST_FIRST_STEP, max(REST_LEAST_STEP, abs(second - first)))
+        level = furthest + (step if rising else -step)
+    return min(high, max(low, level))
 
 
 def duty_step(pairs, mode, low, high):

@@ -523,3 +523,14 @@ def test_record_keeps_samples_in_number_order(tmp_path):
         outdiv.replace_section(record, ["# Title", ""], heading, f"## {heading}\n\nbody\n")
     headings = [line[3:] for line in record.read_text().splitlines() if line.startswith("## ")]
     assert headings == ["tt", "ss", "ss sample 2", "ss sample 10", "ff"]
+
+
+def test_loop_search_steps_towards_the_rest_when_the_drift_grows_towards_it():
+    print("checking divide by 1 slow and cold: +3368 mV/us at 0.855 V and +5182 at 0.939 V, where the secant "
+          "turned back to 0.699 V")
+    pairs = [(0.855, 3368.0), (0.9392, 5181.9)]
+    following = outdiv.loop_step(pairs, 1, 0.1, 1.61)
+    assert following > 0.9392
+    assert following == pytest.approx(0.9392 + 0.0842, abs=1e-3)
+    falling = [(0.855, -3368.0), (0.7708, -5181.9)]
+    assert outdiv.loop_step(falling, 1, 0.1, 1.61) == pytest.approx(0.7708 - 0.0842, abs=1e-3)

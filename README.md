@@ -70,6 +70,8 @@ The model (`model/pll_model.sv`) is what a chip team integrates for long runs. T
 
 The figures below come from one run of `.ci/run` on a clean clone of commit 6427df0 (the stock ngspice, 8 processors), which ran `signoff run` on `signoff/outdiv.toml` and on `signoff/pll.toml`. It passed its tests, and both runs ended in `SIGNOFF OPEN`: every row that failed stands in `signoff/pending`, and the three planted faults of the loop were caught. It took 40 minutes 45 seconds of wall time, over the 30 minutes that CI aims at, and 229 CPU-minutes of user time (`/usr/bin/time` around `.ci/run`, alone on the machine). Every cell is simulated from its schematic, the output stage carries its floorplan's wiring estimate, and the duty rows start the corrector at rest and count only full-swing cycles.
 
+A later clean-clone run of `.ci/run` on commit 7457245, which added the corrector's capacitor for each mode, passed its 560 tests, ended `SIGNOFF OPEN` on `signoff/outdiv.toml` and `SIGNOFF FAIL` on `signoff/pll.toml`, whose only failing row was `lock_slow_cold`: the loop bench's rest search for the corrector ran away from divide by 1's rest slow and cold. The commit after it mends the search, and a `signoff sim` run of the loop bench at ss and -40 °C on it then met the row with 24.5 ps; the whole of CI has not been run again on it. In the run of 7457245 the output stage drew 12.15, 12.12 and 12.86 mW at tt in divide by 1, 2 and 3, the duty rows read 48.6 to 51.5% over the 30 mismatch samples of each mode, and the stretch row `mode_change_runts` counted no runt at tt, ss and ff (26 at ss in the run of 6427df0) and one slow and cold. It took 51 minutes 11 seconds of wall time and 254 CPU-minutes, with make targets of the output stage running on the machine during its first 10 minutes. The table below is from the run of 6427df0.
+
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | `loop_bandwidth` | 2 to 6 MHz | 4.30 | 3.56 | 4.61 | model, fitted by the model bench |

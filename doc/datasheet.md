@@ -55,7 +55,7 @@ On the schematic with the wiring estimate (`make mode-changes`, runs/mode_change
 
 The corrector `dcc` holds the mean of `clk_out` at half the supply in every mode by trimming the first stage of the output buffer. It keeps one integrating capacitor for each mode, so a mode change restarts at the new mode's own rest. While `stage_rstb` is low, `trim` and all three capacitors sit at 0.53 of the supply, the middle of the trim range. During a mode change's break-before-make gap it holds its value. Figures from the schematic with the wiring estimate:
 
-- After `stage_rstb` rises or after any mode change, every mode settles within 0.5 points of its final duty within 141 ns at tt, 341 ns at ss and 81 ns at ff, divide by 3 the slowest (`make settling`, runs/dcc_settling.md).
+- After `stage_rstb` rises, or at a mode's first entry after it, every mode settles within 0.5 points of its final duty within 160 ns at tt, 200 ns at ss and 120 ns at ff, divide by 2 the slowest at tt and ss; a later entry into a mode starts at that mode's own rest (`make settling`, runs/dcc_settling.md).
 - From `en`, with `fbdiv` released 256 ns later and the output stage held by `stage_rstb` until 1024 ns after `en` (a stand-in for the end of the band search), `f16` counts the tank over 16 while `clk_out` stays at 0 V, and divide by 1 then starts within 1.4 ns and settles to 50.78% within 80 ns at tt (`make stage-start`, runs/output_stage_start.md, recorded on the output stage before its re-sizing to the floorplan and not rerun since). The run at ss has not been repeated with `stage_rstb`.
 - With `trim` held, divide by 1 is full swing in every cycle within 0.3 V of its rest slow and cold with the wiring estimate, but at ss only at its rest, not 0.15 V either side of it (`make dcc-range`, runs/dcc_range.md). Over the whole trim range its duty moves by less than the plan's 8 points either way at ff, and both are listed as unmet.
 

@@ -15,3 +15,7 @@ Fix: the search takes up to five runs, a saturated drift (over 1 V/µs) takes th
 With the smaller trim legs of an attempt that the cell did not keep (note "Output stage: divide by 1 swings fully only near its trim rest at ss", attempt 2), divide by 2 slow and cold drifted -294 mV/µs at 1.074 V and -331 mV/µs at 1.037 V, more steeply the further down it went, and the step from the run with the least drift sent the search back to 1.037 V three times (`signoff sim signoff/pll.toml outdiv --corner ss --at temp=-40 --samples 0`, working tree on commit 9eb5e4e).
 
 Fix: a step that lands within 1 mV of a level already run goes on past the furthest run in the drifts' direction instead, as far as the latest drift says at the mode's slope. The test `test_duty_search_never_repeats_a_trial` holds the case in both orders.
+
+With the corrector's capacitor a mode, divide by 1 slow and cold rests near 1.01 V, against 0.96 V before, and the loop bench's ten-run search failed in the clean-clone CI run of commit 7457245 (row `lock_slow_cold`): from half the supply it read +3368 mV/µs at 0.855 V and +5182 mV/µs at 0.939 V, a drift that grows towards the rest there, and the secant through the two turned back to 0.699 V. Every later run sat at the OTA's limit, about +1.9 V/µs, and the doubling step carried the search down to its floor at 0.1 V.
+
+Fix: while every drift so far has one sign, the rest lies beyond the furthest run in that direction, so a secant or doubling step that lands short of that run is replaced by a step past it, as long as the last step and between 0.05 and 0.15 V. The test `test_loop_search_steps_towards_the_rest_when_the_drift_grows_towards_it` holds the case in both directions.
