@@ -101,7 +101,7 @@ RECORD ?= runs/mode_changes.md
 mode-changes: setup netlist
 	rm -rf $(MODE_CHANGES)
 	-signoff sim signoff/pll.toml outdiv --corner $(CORNER) --at temp=$(CHANGE_TEMP) $(AT_VDD) --samples 0 -j 1 --out $(MODE_CHANGES)/duty
-	python3 benches/outdiv.py --mode-changes $(MODE_CHANGES) --corner $(CORNER) --temp $(CHANGE_TEMP) --vdd $(or $(VDD),$(CORNER_VDD_$(CORNER))) --record $(RECORD) $(if $(CASES),--cases $(CASES))
+	python3 benches/outdiv.py --mode-changes $(MODE_CHANGES) --corner $(CORNER) --temp $(CHANGE_TEMP) --vdd $(RUN_VDD) --record $(RECORD) $(if $(CASES),--cases $(CASES))
 
 # One case of each change and each reset in every mismatch sample of one corner (SAMPLES of them), each
 # from that sample's own rests, into that corner's sample sections of the record, eight samples at a time
@@ -140,7 +140,8 @@ CORNER_TEMP_ff := -40
 CORNER_VDD_tt := 1.8
 CORNER_VDD_ss := 1.71
 CORNER_VDD_ff := 1.89
-AT_VDD = --at vdd=$(or $(VDD),$(CORNER_VDD_$(CORNER)))
+RUN_VDD = $(or $(VDD),$(CORNER_VDD_$(CORNER)))
+AT_VDD = --at vdd=$(RUN_VDD)
 
 .PHONY: settling
 settling: setup netlist

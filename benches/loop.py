@@ -368,7 +368,7 @@ def transistor_deck(corner, code, start, first_reference, stop, wrdata, vectors)
         "",
         "* corrector's trim and divide-by-1 capacitor at that mode's rest, as in lock, since its integrator has no",
         "* DC level; the other modes' capacitors at the same level",
-        outdiv.initial_trim(start["trim"], path="xpll.xdcc."),
+        outdiv.initial_trim(start["trim"], prefix="xpll."),
         "",
         "* control",
         ".control",

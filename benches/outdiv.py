@@ -379,12 +379,12 @@ def stage_wiring(corner, scale=1.0):
     return estimate_lines(corner.netlist.read_text(), "xdiv.", "xout.", "ck", "ckb", "o", vss="vss", scale=scale)
 
 
-def initial_trim(trim, caps=None, path="xdcc."):
+def initial_trim(trim, caps=None, prefix=""):
     """The .ic line that starts dcc out of reset: trim at `trim` and each mode's capacitor at its level in
-    `caps` (mode to volts), or at `trim` where `caps` gives none."""
+    `caps` (mode to volts), or at `trim` where `caps` gives none; `prefix` is the path of the cell holding dcc."""
     caps = caps or {}
-    levels = " ".join(f"v({path}h{mode})={caps.get(mode, trim):.5f}" for mode in (1, 2, 3))
-    return f".ic v({path[:-len('xdcc.')]}trim)={trim:.5f} {levels}"
+    levels = " ".join(f"v({prefix}xdcc.h{mode})={caps.get(mode, trim):.5f}" for mode in (1, 2, 3))
+    return f".ic v({prefix}trim)={trim:.5f} {levels}"
 
 
 def deck_text(corner, drive, network, waves, stop, waveform, power, wiring=None, hertz=HERTZ, trim=None, held=None,
@@ -532,6 +532,12 @@ def find_rest(corner, drive, network, mode, prefix, wiring=None, timing=LOOP_RES
     return dict(best, runs=len(trials), window=timing.window)
 
 
+def furthest_run(pairs, rising):
+    """The highest level run so far where `rising`, the lowest otherwise."""
+    levels = [pair[0] for pair in pairs]
+    return max(levels) if rising else min(levels)
+
+
 def bracket_step(pairs, low, high):
     """Secant between the closest runs of either sign, or the bracket's middle where it lands near an end.
 
@@ -566,7 +572,7 @@ def loop_step(pairs, mode, low, high):
     # that grows towards the rest, as divide by 1 gives slow and cold below its rest, turns the secant
     # back, so step on past the furthest run instead
     rising = slope > 0
-    furthest = max(pair[0] for pair in pairs) if rising else min(pair[0] for pair in pairs)
+    furthest = furthest_run(pairs, rising)
     if (level <= furthest) if rising else (level >= furthest):
         step = min(REST_FIRST_STEP, max(REST_LEAST_STEP, abs(second - first)))
         level = furthest + (step if rising else -step)
@@ -608,10 +614,8 @@ def duty_step(pairs, mode, low, high):
     if any(abs(following - tried) < REST_REPEAT for tried, _ in pairs):
         # A drift that grows away from the rest would send the search back to a level it has run, so
         # step on past the furthest run in the drifts' direction, as far as the latest drift says
-        latest_drift = pairs[-1][1]
-        step = max(-REST_FIRST_STEP, min(REST_FIRST_STEP, -latest_drift / (REST_SLOPE[mode] * 1e3)))
-        edge = max(tried for tried, _ in pairs) if step > 0 else min(tried for tried, _ in pairs)
-        following = min(high, max(low, edge + step))
+        step = max(-REST_FIRST_STEP, min(REST_FIRST_STEP, -pairs[-1][1] / (REST_SLOPE[mode] * 1e3)))
+        following = min(high, max(low, furthest_run(pairs, step > 0) + step))
     return following
 
 
@@ -1067,15 +1071,15 @@ def trim_range(folder, record, corner_name):
     limits = trim_limits(corner)
     cpu.close("range runs")
     print(f"trim with y held low {limits['low'][0]:.4f} V, held high {limits['high'][0]:.4f} V", flush=True)
-    window_full = {}
-    for scale in (1.0, RANGE_SCALE):
-        rows = [results[1, round(window_rests[scale][0] + offset, 4), scale] for offset in RANGE_SPAN]
-        window_full[scale] = all(row["full"] for row in rows)
+    window_rows = {scale: [results[1, round(window_rests[scale][0] + offset, 4), scale] for offset in RANGE_SPAN]
+                   for scale in (1.0, RANGE_SCALE)}
+    window_full = {scale: all(row["full"] for row in rows) for scale, rows in window_rows.items()}
+    for scale, rows in window_rows.items():
         print(f"divide by 1 at {scale:g} times the estimate, rest {window_rests[scale][0]:.4f} V: " + ", ".join(
             f"{row['level']:.3f} V {range_cell(row)}" for row in rows), flush=True)
 
     lines = [
-        f"## {corner.name}" + ("" if temp == CORNER_TEMPS.get(corner.name) else f" at {temp:g} °C"),
+        f"## {heading_of(run_name(corner.name, temp))}",
         "",
         f"Run in `{corner.folder.relative_to(ROOT)}` at {corner.name}, {vdd:g} V and {temp:g} °C, on the schematic "
         f"netlists of `build/xschem`, in {sum(cpu.parts.values()):.0f} s of ngspice CPU. Each cell gives the duty in "
@@ -1097,8 +1101,7 @@ def trim_range(folder, record, corner_name):
         "| Wiring | " + " | ".join(f"{offset:+.2f} V" for offset in RANGE_SPAN) + " | Every cycle full swing |",
         "|---|" + "---|" * len(RANGE_SPAN) + "---|",
     ]
-    for scale in (1.0, RANGE_SCALE):
-        rows = [results[1, round(window_rests[scale][0] + offset, 4), scale] for offset in RANGE_SPAN]
+    for scale, rows in window_rows.items():
         lines.append(f"| {scale:g} times | " + " | ".join(
             f"{row['level']:.3f} V: " + range_cell(row).replace(" | ", ", ") for row in rows)
             + f" | {'yes' if window_full[scale] else 'no'} |")

@@ -496,7 +496,7 @@ def test_mode_change_deck_starts_each_capacitor_at_its_mode_rest(tmp_path):
 
 
 def test_initial_trim_in_the_pll():
-    line = outdiv.initial_trim(0.85, path="xpll.xdcc.")
+    line = outdiv.initial_trim(0.85, prefix="xpll.")
     assert line == ".ic v(xpll.trim)=0.85000 v(xpll.xdcc.h1)=0.85000 v(xpll.xdcc.h2)=0.85000 v(xpll.xdcc.h3)=0.85000"
 
 
