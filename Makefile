@@ -27,6 +27,19 @@ $(NETLIST_DIR)/%.spice: cells/%.spice
 	@cp $< $@
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
+# Draw each cell that has a script under layout/, into build/layout
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+.PHONY: layout
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@echo "layout $*"
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< >$*.log 2>&1 </dev/null || { cat $*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "$@ not written"; exit 1; }
+
 clean:
 	rm -rf build
 
