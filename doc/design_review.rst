@@ -494,11 +494,15 @@ case, the fix taken into the design, and the test or run here that covers it. Th
        0.15 to 0.2 V under its own, and lost the output for 14 ns, then gave 26 runts.
      - runts after a mode change
      - ``dcc`` holds one integrating capacitor a mode, joined to ``trim`` by outdiv's mode
-       latches, and reset sets all three to half the supply, so each mode restarts at its own
-       rest. The first divide-by-1 high after a change was also short at ss because ``e1`` stood
-       at 85% of the supply when the leg's clock first rose; the enable flip-flop's data devices
-       are wider (note "Output stage: first divide-by-1 high after a change from divide by 3
-       misses 90% at ss").
+       latches, and reset sets all three to a tap at 0.53 of the supply, so each mode restarts
+       at its own rest. The first divide-by-1 high after a change was also short at ss because
+       ``e1`` stood at 85% of the supply when the leg's clock first rose; the enable flip-flop's
+       data devices are wider (note "Output stage: first divide-by-1 high after a change from
+       divide by 3 misses 90% at ss"). Partly met: every case passes at tt, ff and fast and
+       hot, and every case without divide by 1 passes at ss, slow and cold and in the ten ss
+       samples, but the first and last divide-by-1 pulses of a run still miss 90% there,
+       shortened stage by stage through outbuf (``mode_changes_ss_div1`` and
+       ``mode_changes_samples`` on ``signoff/pending``).
      - ``make mode-changes`` at tt, ss, ff and both crossings from each mode's own rest, and
        ``make mode-changes-samples`` with one case of each change and reset in each ss mismatch
        sample from that sample's rests (runs/mode_changes.md); ``make settling`` from a first

@@ -49,7 +49,7 @@ A mode change is break before make. While `load` is high the outgoing divider fi
 
 A reset with the clock running (`stage_rstb` low) takes the same path: the running mode parks `clk_out` low within about eight clock cycles, and the stage's clock stops only then, about 4 ns after `stage_rstb` falls at tt. `clk_out` stays low until `stage_rstb` rises, and the selected mode starts one to two clocks later.
 
-On the schematic with the wiring estimate (`make mode-changes`, runs/mode_changes.md), the six changes between the three modes, each at the three divide-by-3 phases and with the mode bits skewed by 0 and by 300 ps, and a reset with the clock running in each mode at three phases, all pass at tt, every case started from the old mode's rest with each mode's corrector capacitor at its own rest. At ss the 18 cases that neither start in, leave nor enter divide by 1 pass, and 27 fail with one or two divide-by-1 pulses that miss 90% of the supply: the first high after the reset's release peaks at 1.48 V, the first after a change from divide by 2 or 3 at 1.37 to 1.39 V and the last before a change into divide by 2 at 1.537 V, against 1.539 V. Slow and cold 24 of the 45 pass and 21 fail in the same way, and at ff and fast and hot all 45 pass. Divide by 1 at ss reaches the load at full swing only close to its trim rest, and the first and last pulses of a run are the shortest; these cases stand in `signoff/pending`.
+On the schematic with the wiring estimate (`make mode-changes`, runs/mode_changes.md), the six changes between the three modes, each at the three divide-by-3 phases and with the mode bits skewed by 0 and by 300 ps, and a reset with the clock running in each mode at three phases, all pass at tt, every case started from the old mode's rest with each mode's corrector capacitor at its own rest. At ss the 18 cases that neither start in, leave nor enter divide by 1 pass, and 27 fail with one or two divide-by-1 pulses that miss 90% of the supply: the first high after the reset's release peaks at 1.48 V, the first after a change from divide by 2 or 3 at 1.37 to 1.39 V and the last before a change into divide by 2 at 1.537 V, against 1.539 V. Slow and cold 24 of the 45 pass and 21 fail in the same way, and at ff and fast and hot all 45 pass. In ten ss mismatch samples, with one case of each change and reset a sample (`make mode-changes-samples`), 49 of the 90 cases pass and the 41 that fail all involve divide by 1. Divide by 1 at ss reaches the load at full swing only close to its trim rest, and the first and last pulses of a run are the shortest; these cases stand in `signoff/pending`.
 
 ## Duty-cycle corrector
 

@@ -55,8 +55,8 @@ The duty benches (`outdiv` and `outstage`) start the corrector at its rest in ea
 
 - **Settling** (`make settling`, runs/dcc_settling.md, read with the full-swing reader). Each mode settles from the reset tap after reset and, in each of the six changes, from the tap at its first entry after reset, within 160 ns at tt, 200 ns at ss and 120 ns at ff, in the sense of every later 20 ns window within 0.5 points of the last; divide by 2 is the slowest at tt and ss, against the 2 µs that the plan allows. Only divide by 1 after reset at ss has an unread first window, whose pulses miss 90% of the supply while `trim` moves from the tap to the rest. A later entry into a mode starts at its own rest and needs no settling.
 - **Start from en** (`make stage-start`, runs/output_stage_start.md, recorded with `stage_rstb` on the output stage before its re-sizing and before the corrector kept a capacitor for each mode, not rerun). This is the whole loop from `en`, with `fbdiv` released 256 ns later and the output stage by `stage_rstb` 1024 ns after `en`, in place of the end of the band search. `clk_out` gives no full-swing edge before `stage_rstb`. After it, divide by 1 settled within 80 ns at tt (54.9% in the first 20 ns, 50.78% at the end). The run at ss has not been repeated with `stage_rstb`.
-- **Mode changes** (`make mode-changes`, runs/mode_changes.md, read with the full-swing reader, every mode's capacitor at its own rest). The 36 changes and the 9 resets with the clock running all pass at tt. At ss the 18 cases that neither start in, leave nor enter divide by 1 pass, and the other 27 fail with one or two divide-by-1 pulses that miss 90% of the supply, the first after the reset's release or after a change into divide by 1, or the last before a change out of it (`mode_changes_ss_div1` in `signoff/pending`). Slow and cold 24 of the 45 pass and the 21 others fail the same way; at ff and fast and hot all 45 pass. The one case of each change and reset in each ss mismatch sample (`make mode-changes-samples`) was not run on the present cell.
-- **Range** (`make dcc-range`, runs/dcc_range.md, read with the full-swing reader, with the lowest high and highest low of every run). At ss divide by 1 is full swing at its rest and not 0.15 V either side of it; slow and cold it is full swing within 0.3 V of its rest with the estimate and from 0.15 V under to 0.3 V over it with 1.5 times the estimate. The target was not rerun at tt and ff on the present cell. `dcc` alone takes `trim` to 0.26 V at ss and 0.17 V slow and cold with `y` held high, and to the supply with `y` held low.
+- **Mode changes** (`make mode-changes`, runs/mode_changes.md, read with the full-swing reader, every mode's capacitor at its own rest). The 36 changes and the 9 resets with the clock running all pass at tt. At ss the 18 cases that neither start in, leave nor enter divide by 1 pass, and the other 27 fail with one or two divide-by-1 pulses that miss 90% of the supply, the first after the reset's release or after a change into divide by 1, or the last before a change out of it (`mode_changes_ss_div1` in `signoff/pending`). Slow and cold 24 of the 45 pass and the 21 others fail the same way; at ff and fast and hot all 45 pass. In the ten ss mismatch samples (`make mode-changes-samples`, one case of each change and reset a sample, working tree on commit f514fff) 49 of the 90 cases pass, and the 41 that fail all start in, leave or enter divide by 1.
+- **Range** (`make dcc-range`, runs/dcc_range.md, read with the full-swing reader, with the lowest high and highest low of every run). At ss divide by 1 is full swing at its rest and not 0.15 V either side of it; slow and cold it is full swing within 0.3 V of its rest with the estimate and from 0.15 V under to 0.3 V over it with 1.5 times the estimate. At tt divide by 1 is full swing at every held trim from 0.2 to 1.7 V (35.6 to 61.1%) and within 0.3 V of its rest with 1.5 times the estimate. At ff and -40 °C it is full swing everywhere too, but reaches only 52.5% at the top of the range and divide by 2 only 50.9% (working tree on commit f514fff). `dcc` alone takes `trim` to 0.26 V at ss and 0.17 V slow and cold with `y` held high, and to the supply with `y` held low.
 - **Crossings** (runs/crossings.md). At the crossings of passives against transistors, every mode read 49.4 to 50.8% at rest, on the stage before its re-sizing. Slow and cold and fast and hot are rows in CI.
 
 The cell is not drawn yet.

@@ -20,3 +20,9 @@ Attempts 1 to 3 ran in the same scratch deck on that cell, and 4 and the fix on 
 4. The master's data NMOS 6 µm in place of 2 and the slave's data PMOS 11 µm in place of 8. Neither loads a clock trunk. `e1` stood at 1.69 V when `ckbs` first rose, and the first high peaked at 1.55 V with the later ones unchanged. But the wider slave device loads `e1m`, whose rise at a change out of divide by 1 then took two master phases: `e1` dipped to 1.35 V in between, and the last divide-by-1 pulse before the gap peaked at 1.52 V at ss (the `outdiv` bench's mode-change run on the cell of 6427df0's sizes with this flip-flop, and a scratch rerun of it to 12 ns).
 
 Fix: the master's data devices wider both ways, PMOS 6 µm and NMOS 8 µm in place of 4 and 2, and the slave as it was (`cells/outdiv.sch`, devices M145 and M148). In a scratch rerun of the mode-change run at ss to 79 ns, on the cell of 6427df0's sizes with `dcc`'s capacitors from reset, no pulse from 8 to 79 ns missed a threshold: the last highs before the change into divide by 2 peaked at 1.65 V, and the first highs after the change from divide by 3 at 1.57, 1.63 and 1.64 V. The first high still comes out about 0.07 V under the later ones, since it starts from nodes that have sat at their rails through the gap, and clears the 1.54 V of 90% by about 30 mV; `make mode-changes` at ss and in the ss mismatch samples, with divide by 1 at its own rest, judges it (runs/mode_changes.md).
+
+## At divide by 1's own rest
+
+With each mode's capacitor at its own rest, `make mode-changes` still fails at ss and slow and cold on the first divide-by-1 high after a change or a reset and on the last before a change out of it (runs/mode_changes.md, schematic, working tree on commit 9eb5e4e and, for the ten ss mismatch samples, f514fff). In the samples 49 of the 90 cases pass, and all 41 that fail start in, leave or enter divide by 1.
+
+A scratch rerun of the slow and cold change from divide by 2 into divide by 1 (the deck of that make run, `m21_p0_s0`, saving the leg and outbuf's inner nodes) shows where the pulse is lost. `e1` stands at 1.50 V 20 ps before `ckbs` first rises, so the enable is no longer late. The first pulse of `o` is about 102 ps wide at half the supply and the next ones 110 and 115 ps, and each of outbuf's stages shortens the first pulse a little more, because it starts from nodes that sat at their rails through the gap while the later ones start from the partial swing of the running clock. `b2`'s first high peaks at 1.59 V against 1.72 V later, and `y`'s first high is 80 ps wide and peaks at 1.48 V against 125 ps and 1.69 V for the second. The loss is the divide-by-1 path's lack of bandwidth at ss and slow and cold, the same that leaves it full swing only near its trim rest (note "Output stage: divide by 1 swings fully only near its trim rest at ss"), and the cases stay on `signoff/pending` until that is mended.
