@@ -24,7 +24,7 @@ sys.path.insert(0, str(ROOT))
 
 from sawyer.deck import (  # noqa: E402
     COIL, BenchError, Corner, CpuParts, check_cell_ports, children_cpu, corner_from_environment, print_figures,
-    run_bench, run_ngspice, mismatch_seed,
+    run_bench, run_ngspice, mismatch_seed, split_subcircuits,
 )
 from sawyer.duty import (  # noqa: E402
     HIGH, LOW, MeasurementError, drift, edge_delays, pulse_widths, runt_pulses, secant_step, settled_duty,
@@ -33,7 +33,7 @@ from sawyer.duty import (  # noqa: E402
 from sawyer.startup_measure import Unsettled, duty_settling, printed_number, window_duties  # noqa: E402
 from sawyer.vco_measure import frequency, tank_drive  # noqa: E402
 from sawyer.waves import crossings, read_wrdata  # noqa: E402
-from sawyer.wiring import estimate_lines, stage_views  # noqa: E402
+from sawyer.wiring import estimate_lines, is_extracted, stage_views  # noqa: E402
 
 # The oscillator's own deck lines, so that its short run is wired as in the oscillator bench
 SPEC = importlib.util.spec_from_file_location("vco_bench", ROOT / "benches" / "vco.py")
@@ -704,8 +704,9 @@ def duty_bench():
     corner = corner_from_environment()
     check_cells(corner.netlist.read_text())
     view = stage_views(corner.netlist.read_text())
-    print(f"outdiv bench: outdiv and outbuf from their {view}"
-          + (", with the wiring estimate" if view == "schematic" else "") + ", dcc from its schematic", flush=True)
+    dcc_view = "extracted" if is_extracted(split_subcircuits(corner.netlist.read_text())["dcc"]) else "schematic"
+    print(f"outdiv bench: outdiv and outbuf, {view}" + (", with the wiring estimate" if "schematic" in view else "")
+          + f", dcc {dcc_view}", flush=True)
     drive, network = prepare_drive(corner, cpu)
 
     # Find each mode's rest and measure there

@@ -129,8 +129,8 @@ def main_bench():
     cpu = CpuParts()
     corner = stage_corner(corner_from_environment())
     view = stage_views(corner.netlist.read_text())
-    print(f"outstage bench: outdiv and outbuf from their {view}"
-          + (", with the wiring estimate" if view == "schematic" else ""), flush=True)
+    print(f"outstage bench: outdiv and outbuf, {view}"
+          + (", with the wiring estimate" if "schematic" in view else ""), flush=True)
     drive, network = outdiv.prepare_drive(corner, cpu)
 
     # Find the divide-by-3 rest and measure there. The other modes and crossings are judged once, by

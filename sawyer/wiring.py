@@ -24,16 +24,21 @@ def is_extracted(cell_text):
     return any(re.match(r"c\w*\s", line.strip(), re.I) for line in cell_text.splitlines())
 
 
-def stage_views(netlist_text):
-    """'schematic' or 'extracted' for each cell of the stage; both must agree."""
+def cell_views(netlist_text):
+    """'schematic' or 'extracted' for each cell of the stage, by name."""
     cells = split_subcircuits(netlist_text)
     missing = [name for name in STAGE_CELLS if name not in cells]
     if missing:
         raise BenchError("the netlist has no " + ", ".join(missing))
-    views = {name: "extracted" if is_extracted(cells[name]) else "schematic" for name in STAGE_CELLS}
-    if len(set(views.values())) != 1:
-        raise BenchError("outdiv and outbuf come from different views: " + str(views))
-    return views["outdiv"]
+    return {name: "extracted" if is_extracted(cells[name]) else "schematic" for name in STAGE_CELLS}
+
+
+def stage_views(netlist_text):
+    """'schematic' or 'extracted' where both cells agree, else 'extracted outbuf, schematic outdiv' and so on."""
+    views = cell_views(netlist_text)
+    if len(set(views.values())) == 1:
+        return views["outdiv"]
+    return ", ".join(f"{view} {name}" for name, view in sorted(views.items()))
 
 
 def estimate_nodes(path=ESTIMATE):
@@ -88,11 +93,14 @@ def wired_nets(cell_text):
 def check_estimate(netlist_text, path=ESTIMATE):
     """Fail unless the estimate names exactly the wired nets of each schematic cell."""
     cells = split_subcircuits(netlist_text)
+    views = cell_views(netlist_text)
     listed = defaultdict(set)
     for cell, net, _, _ in estimate_nodes(path):
         listed[cell].add(net)
     problems = []
     for cell in STAGE_CELLS:
+        if views[cell] != "schematic":
+            continue
         wired = wired_nets(cells[cell])
         named = listed[cell] - (set(PORT_NETS) if cell == "outdiv" else set())
         if wired - named:
@@ -103,16 +111,30 @@ def check_estimate(netlist_text, path=ESTIMATE):
         raise BenchError(f"{path}: " + "; ".join(problems))
 
 
+def holder_cell(line):
+    """The stage cell whose net an estimate line loads, or None for a comment."""
+    found = LINE.match(line)
+    if not found:
+        return None
+    return "outbuf" if found.group(1) == "buf" else "outdiv"
+
+
 def estimate_lines(netlist_text, div, buf, ck, ckb, o, vss="0", scale=1.0, path=ESTIMATE):
-    """The estimate times scale for a schematic stage, with instance paths such as 'xdiv.', or '' for an extracted one."""
-    if stage_views(netlist_text) == "extracted":
+    """The estimate times scale on the nets of the schematic cells, with instance paths such as 'xdiv.'.
+
+    An extracted cell carries its own wiring, so its lines are left out, and a stage drawn whole gets ''.
+    """
+    views = cell_views(netlist_text)
+    if set(views.values()) == {"extracted"}:
         return ""
     if not scale > 0:
         raise BenchError(f"wiring scale {scale!r} is not positive")
     check_estimate(netlist_text, path)
+    kept = [line for line in Path(path).read_text().splitlines()
+            if holder_cell(line) is None or views[holder_cell(line)] == "schematic"]
     values = dict(div=div, buf=buf, ck=ck, ckb=ckb, o=o, vss=vss, scale=f"{scale:g}")
     try:
-        return string.Template(Path(path).read_text()).substitute(values)
+        return string.Template("\n".join(kept) + "\n").substitute(values)
     except (KeyError, ValueError) as error:
         raise BenchError(f"{path}: {error}") from None
 
@@ -146,16 +168,15 @@ def net_wiring(cell_text):
 def largest_wiring(netlist_text, path=ESTIMATE, scale=1.0):
     """Largest wiring in fF of each class of the estimate's nets, as (cell.net, fF), as simulated.
 
-    An extracted stage gives its own capacitors on the listed nets. A schematic stage gives the
+    An extracted cell gives its own capacitors on the listed nets. A schematic cell gives the
     estimate's values times scale.
     """
-    extracted = stage_views(netlist_text) == "extracted"
-    if extracted:
-        cells = split_subcircuits(netlist_text)
-        wiring = {name: net_wiring(cells[name]) for name in STAGE_CELLS}
+    views = cell_views(netlist_text)
+    cells = split_subcircuits(netlist_text)
+    wiring = {name: net_wiring(cells[name]) for name in STAGE_CELLS if views[name] == "extracted"}
     worst = {}
     for kind in CLASSES:
-        found = [(f"{cell}.{net}", wiring[cell].get(net.lower(), 0.0) if extracted else value * scale)
+        found = [(f"{cell}.{net}", wiring[cell].get(net.lower(), 0.0) if cell in wiring else value * scale)
                  for cell, net, listed, value in estimate_nodes(path) if listed == kind]
         if not found:
             raise BenchError(f"{path} lists no {kind} net")

@@ -5,7 +5,10 @@ from pathlib import Path
 import pytest
 
 from sawyer.deck import BenchError
-from sawyer.wiring import check_estimate, estimate_lines, estimate_nodes, is_extracted, largest_wiring, net_wiring, value_of, wired_nets
+from sawyer.wiring import (
+    check_estimate, estimate_lines, estimate_nodes, is_extracted, largest_wiring, net_wiring, stage_views, value_of,
+    wired_nets,
+)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -74,10 +77,32 @@ def test_estimate_is_empty_for_an_extracted_stage():
     assert estimate_lines(extracted(), "xdiv.", "xout.", "ck", "ckb", "o") == ""
 
 
-def test_stage_from_two_views_fails():
-    mixed = extracted().split(".subckt outbuf")[0] + ".subckt outbuf" + SCHEMATIC.split(".subckt outbuf")[1]
-    with pytest.raises(BenchError):
-        estimate_lines(mixed, "xdiv.", "xout.", "ck", "ckb", "o")
+def drawn_outdiv():
+    return extracted().split(".subckt outbuf")[0] + ".subckt outbuf" + SCHEMATIC.split(".subckt outbuf")[1]
+
+
+def drawn_outbuf():
+    return SCHEMATIC.split(".subckt outbuf")[0] + ".subckt outbuf" + extracted().split(".subckt outbuf")[1]
+
+
+def test_estimate_leaves_out_a_drawn_cell(template):
+    only_outbuf = estimate_lines(drawn_outdiv(), "xdiv.", "xout.", "ck", "ckb", "o", path=template)
+    assert "cw_b1 xout.b1 0 {1*2.0f}" in only_outbuf
+    assert "cw_ck " not in only_outbuf and "cw_o " not in only_outbuf and "div2_x" not in only_outbuf
+    only_outdiv = estimate_lines(drawn_outbuf(), "xdiv.", "xout.", "ck", "ckb", "o", path=template)
+    assert "cw_ck ck 0 {1*12.0f}" in only_outdiv and "cw_o o 0 {1*3.0f}" in only_outdiv
+    assert "b1" not in only_outdiv
+
+
+def test_mixed_stage_takes_each_cell_from_its_own_view(tmp_path):
+    path = tmp_path / "wiring.spice"
+    path.write_text(WORST)
+    assert stage_views(drawn_outbuf()) == "extracted outbuf, schematic outdiv"
+    figures = largest_wiring(drawn_outbuf(), path, scale=1.5)
+    assert figures["between"] == ("outdiv.o", pytest.approx(4.5))
+    assert largest_wiring(drawn_outbuf(), path)["between"] == ("outdiv.o", pytest.approx(3.0))
+    assert largest_wiring(drawn_outdiv(), path)["between"] == ("outbuf.b1", pytest.approx(2.0))
+    assert largest_wiring(drawn_outdiv(), path)["group"] == ("outdiv.div3a_y", pytest.approx(4.0))
 
 
 def test_missing_cell_fails():
