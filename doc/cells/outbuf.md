@@ -35,3 +35,17 @@ The cell is about 32 by 8 µm, one group for each stage in a row from `a` at the
 ## Simulated here
 
 The figures that count are those of the `outdiv` bench, whose runs carry the wiring estimate on outbuf's three inner nodes (doc/cells/outdiv.md). In the `outdiv` bench at tt in divide by 1 (`signoff sim` on commit fad832c, schematic with the estimate), outbuf and dcc together draw 2.46 mA, against 5.06 mA for the six-stage chain that the four stages replaced. The cell is not drawn yet.
+
+## Layout
+
+`layout/outbuf.tcl` draws the cell at 33.2 by 8.1 µm, one group for each stage from `a` at the left to `y` at the right edge. Every device comes from the kit's generator with its gates horizontal, so the wide fingers lie along the cell, PMOS above and NMOS below a 1.3 µm channel. Each trim leg is a two-finger device whose inner contact is removed, so `tp_x` and `tn_x` are bare shared diffusion. The gates of stages 2 to 4 are strapped on li at both ends of their fingers and joined by an li bar in the channel, because the 7.5 and 9 µm fingers fed from one end would add 15 to 20 ps of poly delay. `y` leaves on a 1.05 µm bar of met1 and met2, and the rails are met1 and met2 over continuous taps.
+
+`make setup netlist layout`, then `signoff run signoff/outdiv.toml --only drc,lvs` (commit of this paragraph) gave zero errors in the kit's KLayout deck and in Magic's full rules, and an LVS match (area 268.92 µm²). `signoff extract signoff/outdiv.toml outbuf` gave the total capacitance below on the extracted layout, summed over every capacitor on the net (ground and coupling).
+
+| Net | Extracted (fF) | Estimate (fF) | Class limit (fF) | Drawn length, about (µm) |
+|---|---|---|---|---|
+| b1 | 4.19 | 0.9 | 4 | 17 |
+| b2 | 5.49 | 1.4 | 4 | 23 |
+| b3 | 9.26 | 1.8 | 4 | 30 |
+
+All three nets are over their estimate and over the 4 fF limit of their class. Most of it is coupling to the rails' nets (b3: 3.91 fF to `vdd`, 2.43 fF to `vss`), where the drain columns cross the source strips and the gate straps run beside them, and the rest is coupling to the neighbouring stages (b3: 1.70 fF to `y`, 1.23 fF to `b2`). `a` carries 1.63 fF and `trim` 1.36 fF inside the cell. The schematic has not been simulated with these figures.
