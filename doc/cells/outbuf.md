@@ -40,7 +40,7 @@ The figures that count are those of the `outdiv` bench, whose runs carry the wir
 
 `layout/outbuf.tcl` draws the cell at 33.2 by 8.1 µm, one group for each stage from `a` at the left to `y` at the right edge. Every device comes from the kit's generator with its gates horizontal, so the wide fingers lie along the cell, PMOS above and NMOS below a 1.3 µm channel. Each trim leg is a two-finger device whose inner contact is removed, so `tp_x` and `tn_x` are bare shared diffusion. The gates of stages 2 to 4 are strapped on li at both ends of their fingers and joined by an li bar in the channel, because the 7.5 and 9 µm fingers fed from one end would add 15 to 20 ps of poly delay. `y` leaves on a 1.05 µm bar of met1 and met2, and the rails are met1 and met2 over continuous taps.
 
-`make setup netlist layout`, then `signoff run signoff/outdiv.toml --only drc,lvs` (commit of this paragraph) gave zero errors in the kit's KLayout deck and in Magic's full rules, and an LVS match (area 268.92 µm²). `signoff extract signoff/outdiv.toml outbuf` gave the total capacitance below on the extracted layout, summed over every capacitor on the net (ground and coupling).
+`make setup netlist layout`, then `signoff run signoff/outdiv.toml --only drc,lvs` on the drawing of commit e92c4d2 gave zero errors in the kit's KLayout deck and in Magic's full rules, and an LVS match (area 268.92 µm²). `signoff extract signoff/outdiv.toml outbuf` gave the total capacitance below on the extracted layout, summed over every capacitor on the net (ground and coupling).
 
 | Net | Extracted (fF) | Estimate (fF) | Class limit (fF) | Drawn length, about (µm) |
 |---|---|---|---|---|
