@@ -59,4 +59,25 @@ The duty benches (`outdiv` and `outstage`) start the corrector at its rest in ea
 - **Range** (`make dcc-range`, runs/dcc_range.md, read with the full-swing reader, with the lowest high and highest low of every run). At ss divide by 1 is full swing at its rest and not 0.15 V either side of it; slow and cold it is full swing within 0.3 V of its rest with the estimate and from 0.15 V under to 0.3 V over it with 1.5 times the estimate. The target was not rerun at tt and ff on the present cell. `dcc` alone takes `trim` to 0.26 V at ss and 0.17 V slow and cold with `y` held high, and to the supply with `y` held low.
 - **Crossings** (runs/crossings.md). At the crossings of passives against transistors, every mode read 49.4 to 50.8% at rest, on the stage before its re-sizing. Slow and cold and fast and hot are rows in CI.
 
-The cell is not drawn yet.
+## Layout
+
+The cell is drawn by `layout/dcc.tcl` at 47.6 by 30.3 µm (1442 µm², the `dcc.area_um2` figure of the sign-off run). Its six MIM capacitors, from the kit's generator, set that size. A generator capacitor is 1.86 µm wider than its plate, so the integrators' row is 47.6 µm wide rather than 46. The transistors lie in two bands under the capacitors. The lower band holds the run delay, the hold gates, the OTA and its bias. The upper band holds the reset gates and the three capacitor gates, each under its own integrator. The resistors lie in three rows above the bands.
+
+Build it and check it from the worktree root as follows:
+
+    make setup netlist layout
+    signoff run signoff/outdiv.toml --only drc,lvs
+    signoff extract signoff/outdiv.toml dcc
+
+On commit 2e68549 the run passed DRC with no errors in the kit's KLayout deck or in Magic's full rules, and LVS matched. `signoff extract` wrote `build/extracted/dcc.spice`. The table sums the wiring capacitors on each net in that netlist (extracted layout, commit 2e68549).
+
+| Net | Wiring (fF) |
+|---|---|
+| trim | 14.65 |
+| mean | 10.61 |
+| y | 0.97 |
+| s1 | 1.40 |
+| s2 | 1.39 |
+| s3 | 1.34 |
+
+Note that `mean` runs about 25 µm from the low-pass resistor's end, down through both bands, to the OTA's gate. `trim` adds 14.65 fF of wiring inside the cell, on top of the 15 fF estimated above for the trim legs' gates and the wire to outbuf. No benchmark has been run on the extracted netlist.
