@@ -97,8 +97,10 @@ A later clean-clone run of `.ci/run` on commit 7457245, which added the correcto
 | `duty_div3`, 10 samples | 47 to 53% | 49.2 to 50.3 | 49.4 to 50.6 | 48.9 to 49.9 | schematic, outdiv bench |
 | `dcc_rest_drift`, 10 samples | at most 100 mV/µs | 27.5 | 27.4 | 28.2 | schematic, outdiv bench |
 | `duty_div1` to `duty_div3`, slow and cold; fast and hot | as above | | 50.96, 50.28, 50.01 | 50.51, 49.95, 49.49 | schematic, outdiv bench |
-| `outstage_duty_div3` and the three wiring rows | | | | | the stage is not drawn; pending |
+| `outstage_duty_div3` and the three wiring rows | | | | | outdiv is drawn only in part; pending |
 | Jitter, flow rows | | | | | pending (`signoff/pending`) |
+
+The output stage is being drawn in Magic, one hand-placed script a cell under `layout/` (`make layout` writes the GDS under `build/layout`). outbuf (33.2 by 8.1 µm, 268.9 µm²) and dcc (47.6 by 30.3 µm, 1442.3 µm²) pass the kit's KLayout deck and Magic's full rules with no error and match their schematics in LVS (`signoff run signoff/outdiv.toml`, areas as signoff gives them). dcc is signed off in `signoff/outdiv.toml`. outbuf is left out of it, because its inner nets extract at 4.2 to 9.3 fF against estimates of 0.9 to 1.8 fF and it must be redrawn. outdiv is drawn only in part, so the stage's total area is not known yet, and every duty row above still runs on the three schematics.
 
 At tt the output stage draws 12.15, 12.12 and 12.86 mW in divide by 1, 2 and 3: the output clkbuf 4.68 mW, outdiv 3.03, 5.07 and 6.52 mW, outbuf 4.40, 2.33 and 1.63 mW, and dcc 0.04 mW (outdiv bench, same run). Before its re-sizing the stage drew 35.5 mW and the loop 47.3 mW.
 

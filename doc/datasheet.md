@@ -84,7 +84,7 @@ The figures come from the clean-clone CI run that the README's results table nam
 
 The supply power is the mean over the last 8 reference cycles of the loop bench's transistor run on the schematic, in the clean-clone CI run of commit 6427df0, with the corrector's trim started at its divide-by-1 rest. The loop bench prints the power only after it has counted exactly 32 full-swing rising edges of `clk_out` (from below 10% to above 90% of vdd) in every feedback period of that window, and otherwise it fails.
 
-The output stage is simulated from its schematic with the wiring estimate of its floorplans (doc/cells/outdiv.md), with the corrector at rest and every duty read from full-swing cycles only. Every mode counts, and over tt, ss and ff with 10 mismatch samples each divide by 1, 2 and 3 read 50.3 to 51.5%, 49.5 to 50.8% and 48.9 to 50.6% (outdiv bench). Slow and cold they read 50.96, 50.28 and 50.01%, and fast and hot 50.51, 49.95 and 49.49%. The stage is not drawn yet. The loaded tank Q with the bank fully on reads 5.9 to 6.5 against the plan's 9.
+The output stage is simulated from its schematic with the wiring estimate of its floorplans (doc/cells/outdiv.md), with the corrector at rest and every duty read from full-swing cycles only. Every mode counts, and over tt, ss and ff with 10 mismatch samples each divide by 1, 2 and 3 read 50.3 to 51.5%, 49.5 to 50.8% and 48.9 to 50.6% (outdiv bench). Slow and cold they read 50.96, 50.28 and 50.01%, and fast and hot 50.51, 49.95 and 49.49%. dcc (1442.3 µm²) is drawn and signed off for DRC and LVS, outbuf (268.9 µm²) is drawn but must be redrawn for its wiring, and outdiv is drawn only in part, so these figures are from the schematics. The loaded tank Q with the bank fully on reads 5.9 to 6.5 against the plan's 9.
 
 Power by block at tt (outdiv bench, same run), beside the plan's budget:
 

@@ -49,3 +49,5 @@ The figures that count are those of the `outdiv` bench, whose runs carry the wir
 | b3 | 9.26 | 1.8 | 4 | 30 |
 
 All three nets are over their estimate and over the 4 fF limit of their class. Most of it is coupling to the rails' nets (b3: 3.91 fF to `vdd`, 2.43 fF to `vss`), where the drain columns cross the source strips and the gate straps run beside them, and the rest is coupling to the neighbouring stages (b3: 1.70 fF to `y`, 1.23 fF to `b2`). `a` carries 1.63 fF and `trim` 1.36 fF inside the cell. The schematic has not been simulated with these figures.
+
+Because the inner nets miss their class, the drawing is not listed in `signoff/outdiv.toml` or `signoff/pll.toml`, and every bench still runs the schematic with the estimate. The wiring row of the between class held with the drawing listed would fail at 9.26 fF (`signoff run signoff/outdiv.toml` on the working tree after merging the drawing). The cell must be redrawn with shorter drain columns kept off the source strips before it replaces the schematic.

@@ -98,7 +98,7 @@ With the full-swing reader in place of the earlier reader, whose band followed t
 
 ## Layout
 
-The layout script `layout/outdiv.tcl` draws only part of the cell so far: the control group (88 transistors, the stop-delay resistor and the MIM over the group) and the bottom row of the clock column (the two trunk NANDs and the `krl` and `krbl` gates, 20 transistors). The drawn part spans 46.2 by 12.2 µm. The divide-by-3 and divide-by-2 groups, the output group and the group gates for `ck2`, `ck3`, `kr2`, `krb2`, `kr3` and `krb3` are not drawn, and no port is labelled yet, so the cell has no `[[cell]]` entry in `signoff/outdiv.toml` and signoff's DRC, LVS and extraction were not run on it.
+The layout script `layout/outdiv.tcl` draws only part of the cell so far: the control group (88 transistors, the stop-delay resistor and the MIM over the group) and the bottom row of the clock column (the two trunk NANDs and the `krl` and `krbl` gates, 20 transistors). The drawn part spans 46.2 by 12.2 µm, and with the clock column's bottom row 17.7 µm wide at this pitch the whole cell would come out near 65 µm wide against the floorplan's 40 µm. The divide-by-3 and divide-by-2 groups, the output group and the group gates for `ck2`, `ck3`, `kr2`, `krb2`, `kr3` and `krb3` are not drawn, and no port is labelled yet, so the cell has no `[[cell]]` entry in `signoff/outdiv.toml` and signoff's DRC, LVS and extraction were not run on it.
 
 Each row is drawn with the PMOS diffusion under its vdd rail and the NMOS diffusion over its vss rail, and the gate contacts in a band between them. Nets run on horizontal met1 tracks, drains and gate contacts reach the tracks on li1, and the few nets between rows or groups run on vertical met2 straps. Inside the control group, ten nets (`hold`, `run`, `stopb`, `x1b`, `s3`, `en2`, `en3`, `m1`, `m2`, `m3`) cross between its two rows on met2 straps.
 
